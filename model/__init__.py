@@ -1,0 +1,1 @@
+"""Loop model of the PLL: the linearised loop (loop.py) and the kappa jitter budget (budget.py)."""
