@@ -8,10 +8,11 @@ Run by `signoff sim signoff/pll.toml loop --corner tt` (or `signoff run`), which
 
 Three steps, all on the same transistor deck (every analog block and the divider as transistors; no logic
 acts during the run: band, pump code and M are held):
-  1. characterise: two short open-loop runs (pfd_en low) at two preset control voltages give the ring's
-     frequency at the preset band; the control voltage for N * f_ref is interpolated (the preset voltage);
-  2. phase: one short open-loop run from that preset finds the delay from div_rst_n's release to the first
-     fb edge, so that the long run's first fb edge lands 1 ns after its reference edge;
+  1. characterise: two short open-loop runs (pfd_en low) at two control voltages give the ring's frequency
+     at the preset band; the control voltage for N * f_ref is found by the secant (the preset voltage),
+     each step checked by an open-loop run from it, until the ring is within 0.1% of N f_ref;
+  2. phase: that last open-loop run also gives the delay from div_rst_n's release to the first fb edge, so
+     that the long run's first fb edge lands 1 ns after its reference edge;
   3. lock: the closed loop from that start, for T_RUN; edges, lock, spur and power are measured by pllmeas.
 A simulation that fails, a figure that can't be measured or a run that does not reach lock ends the bench with
 a clear message and a non-zero exit, and prints no figure for it.
@@ -36,12 +37,14 @@ F_REF = 50e6           # reference, Hz
 M = 10                 # counter ratio; N = 2 M
 N = 2 * M
 BAND = int(os.environ.get("LOOP_BAND", "3"))     # preset band (0 fastest .. 7 slowest), from the ring bench at tt
-ICODE = int(os.environ.get("LOOP_ICODE", "4"))   # integral pump code
+ICODE = int(os.environ.get("LOOP_ICODE", "1"))   # integral pump code (loop constants: spice/pll.spice)
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
-T_EDGE = 130e-9        # the reference edge that starts the phase error
-T_RUN = float(os.environ.get("LOOP_T_RUN", "1.6e-6"))  # closed-loop run after T_EDGE
-V_CHAR = (0.50, 0.60)  # control voltages of the two characterisation runs, V
-T_CHAR = 70e-9         # length of a characterisation run
+T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
+T_RUN = float(os.environ.get("LOOP_T_RUN", "1.2e-6"))  # closed-loop run after T_EDGE
+V_CHAR = (0.46, 0.50)  # control voltages of the two characterisation runs, V (band 3 holds 1.0 GHz near 0.48 V)
+V_WINDOW = (0.40, 0.70)  # the ring bench's usable control window at tt, V
+T_CHAR = 50e-9         # length of a characterisation run
+PRESET_TOL = 1e-3      # preset frequency within 0.1% of N f_ref: the integral path's slow tail stays short
 TIMEOUT_S = 35 * 60    # one ngspice run may not pass this
 
 
@@ -56,7 +59,7 @@ def env(name):
     return v
 
 
-def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, save_all):
+def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, t_edge=T_EDGE):
     """The whole transistor deck with its bench around it."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
     band = bits(BAND, 3)
@@ -80,18 +83,19 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, save_all):
 .include {ROOT}/spice/pll.spice
 .option method=trap
 * ---- PARAMETERS ----
-* preset control voltage {v0:.4f} V; div_rst_n released at {t_rel*1e9:.4f} ns; pfd_en at {t_en*1e9:.3f} ns
+* preset control voltage {v0:.5f} V; div_rst_n released at {t_rel*1e9:.4f} ns; pfd_en at {t_en*1e9:.3f} ns;
+* the reference's source edge at {t_edge*1e9:.4f} ns starts the phase error
 * ---- SUPPLIES AND SOURCES ----
 * vdd feeds the IP alone (its current is the power row); vddb feeds the bench's drivers.
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 * reference: 100 ps edges into a kit buffer, which drives the PFD (real source impedance and edges)
-vrefs refs 0 pulse(0 {{vdd}} {T_EDGE - 3 * 2 * half - 60e-12:.6e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
+vrefs refs 0 pulse(0 {{vdd}} {t_edge - 3 * 2 * half:.9e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
 xrefbuf ref refs vddb 0 sg13g2_buf_2
 * div_rst_n and pfd_en: steps with 100 ps edges through kit buffers
-vrsts rsts 0 pwl(0 0 {t_rel:.6e} 0 {t_rel + 100e-12:.6e} {{vdd}})
+vrsts rsts 0 pwl(0 0 {t_rel:.9e} 0 {t_rel + 100e-12:.9e} {{vdd}})
 xrstbuf div_rst_n rsts vddb 0 sg13g2_buf_2
-vens ens 0 pwl(0 0 {t_en:.6e} 0 {t_en + 100e-12:.6e} {{vdd}})
+vens ens 0 pwl(0 0 {t_en:.9e} 0 {t_en + 100e-12:.9e} {{vdd}})
 xenbuf pfd_en ens vddb 0 sg13g2_buf_2
 * preset off for the whole run: the preset voltage is the initial condition on C1 (vctrl)
 r_preset preset_n vddb 1k
@@ -100,7 +104,8 @@ r_preset preset_n vddb 1k
 xpll ref clk_out fb vdd 0 band2 band1 band0 icode3 icode2 icode1 icode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll
 * clk_out load: 100 fF of cap_cmim (8.2 um square), the clock tree's input
 xcload clk_out 0 cap_cmim w=8.2u l=8.2u
-.ic v(xpll.vctrl)={v0:.5f} v(xpll.xvco.kick_p)={{vdd}} v(xpll.xvco.kick_n)={{vdd*0.5}}
+* start: C1 at the preset control voltage; stage 1's outputs apart so the ring starts the same way each run
+.ic v(xpll.vctrl)={v0:.5f} v(xpll.xvco.n1p)={vdd:.4f} v(xpll.xvco.n1n)={0.5 * vdd:.4f}
 * ---- MEASURES ----
 * done in Python from wrdata (pllmeas): edges, lock, spur, power
 * ---- CONTROL ----
@@ -163,45 +168,61 @@ def main():
             raise BenchError(f"missing file {f}")
     t_begin = time.time()
 
-    # 1. characterise the ring at the preset band, open loop (pfd_en low, divider in reset)
-    f_meas = []
-    off = T_EDGE + T_RUN + 1.0  # never
-    for k, v in enumerate(V_CHAR):
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, f"char{k}", False), f"char{k}", workdir)
-        f_meas.append(ring_freq(d, vdd, 0.5 * T_CHAR, T_CHAR))
+    # 1. characterise the ring at the preset band, open loop (pfd_en low, divider in reset): two points, then
+    #    the secant towards N f_ref; each later run starts from the newest preset and also finds the delay
+    #    from div_rst_n's release to the first fb edge (step 2)
     f_target = N * F_REF
-    (v_a, v_b), (f_a, f_b) = V_CHAR, f_meas
-    if f_a == f_b:
-        raise BenchError("the ring's frequency does not move with vctrl")
-    v0 = v_a + (f_target - f_a) * (v_b - v_a) / (f_b - f_a)
-    kv = (f_b - f_a) / (v_b - v_a)
-    print(f"char_f_{v_a:.2f}v_ghz = {f_a/1e9:.4f}")
-    print(f"char_f_{v_b:.2f}v_ghz = {f_b/1e9:.4f}")
-    print(f"kv_ghz_per_v = {kv/1e9:.4f}")
-    print(f"v_preset_v = {v0:.4f}")
-    if not (min(V_CHAR) - 0.2 <= v0 <= max(V_CHAR) + 0.2):
-        raise BenchError(f"band {BAND} needs vctrl = {v0:.3f} V for {f_target/1e9:.2f} GHz: outside the window")
-
-    # 2. phase: delay from div_rst_n release to the first fb rising edge, open loop from the preset
+    off = T_EDGE + T_RUN + 1e-6  # after every run ends: never released
+    pts = []
+    for k, v in enumerate(V_CHAR):
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, f"char{k}"), f"char{k}", workdir)
+        pts.append((v, ring_freq(d, vdd, 0.5 * T_CHAR, T_CHAR)))
+        print(f"char_f_{v:.3f}v_ghz = {pts[-1][1]/1e9:.5f}")
     t_rel_guess = T_EDGE - 40e-9
-    d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, t_rel_guess, off, T_EDGE + 30e-9, "phase", False),
-                          "phase", workdir)
+    for it in range(4):
+        (v_a, f_a), (v_b, f_b) = sorted(pts, key=lambda q: abs(q[1] - f_target))[:2]
+        if f_a == f_b:
+            raise BenchError("the ring's frequency does not move with vctrl")
+        v0 = v_a + (f_target - f_a) * (v_b - v_a) / (f_b - f_a)
+        if not (V_WINDOW[0] <= v0 <= V_WINDOW[1]):
+            raise BenchError(f"band {BAND} needs vctrl = {v0:.3f} V for {f_target/1e9:.2f} GHz: outside the window")
+        # 2. phase: open loop from the preset, the divider released at t_rel_guess
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, t_rel_guess, off, t_rel_guess + 25e-9, f"phase{it}"),
+                              f"phase{it}", workdir)
+        f0 = ring_freq(d, vdd, 25e-9, t_rel_guess)
+        pts.append((v0, f0))
+        print(f"preset_{it}_v = {v0:.5f}")
+        print(f"preset_{it}_f_error_pct = {(f0 / f_target - 1) * 100:.4f}")
+        if abs(f0 / f_target - 1) <= PRESET_TOL:
+            break
+    else:
+        raise BenchError(f"the preset control voltage did not reach {f_target/1e9:.2f} GHz within "
+                         f"{PRESET_TOL*100:.2f}% in 4 steps")
+    kv = (f_b - f_a) / (v_b - v_a)
+    print(f"kv_ghz_per_v = {kv/1e9:.4f}")
+    print(f"v_preset_v = {v0:.5f}")
     fb_up = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     fb_up = fb_up[fb_up > t_rel_guess]
     if len(fb_up) == 0:
         raise BenchError("no fb edge after div_rst_n was released: the divider did not run")
     delay = fb_up[0] - t_rel_guess
     ref_up = edges.crossings(d["time"], d["v(ref)"], vdd / 2, "rise")
-    t_ref0 = ref_up[np.argmin(abs(ref_up - T_EDGE))]   # the buffered reference edge that starts the error
-    t_rel = t_ref0 + PHASE_ERR - delay
+    t_ref_old = ref_up[np.argmin(abs(ref_up - T_EDGE))]
+    # The counter's first fb edge follows the release by a whole number of clock edges, so the error is set
+    # by moving the reference, not the release: its buffered edge lands PHASE_ERR before the first fb edge.
+    # Before the PFD is enabled the reference reaches nothing but the PFD's held inputs.
+    t_src_old = T_EDGE - round((T_EDGE - t_ref_old) * F_REF) / F_REF   # its source edge
+    t_ref0 = fb_up[0] - PHASE_ERR
+    t_edge = t_ref0 - (t_ref_old - t_src_old)            # the same buffer delay
+    if t_edge - 3 / F_REF < 0:
+        raise BenchError(f"the reference edge at {t_ref0*1e9:.2f} ns does not fit the run's start-up")
+    t_rel = t_rel_guess
     t_en = t_ref0 - 0.5 / F_REF                          # PFD and pumps on between reference edges
-    if t_rel < 20e-9 or t_rel > t_ref0:
-        raise BenchError(f"div_rst_n release at {t_rel*1e9:.2f} ns is outside the run's start-up")
     print(f"div_delay_ns = {delay*1e9:.4f}")
 
     # 3. the closed loop
     t_stop = t_ref0 + T_RUN
-    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, "lock", True), "lock", workdir)
+    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, "lock", t_edge), "lock", workdir)
     t = d["time"]
     ref_up = edges.crossings(t, d["v(ref)"], vdd / 2, "rise")
     fb_up = edges.crossings(t, d["v(fb)"], vdd / 2, "rise")
