@@ -50,7 +50,10 @@ plots: setup netlists
 # Long sweep, recorded: the ring bench at every corner and both temperatures (results in docs/runs/)
 ring-corners: netlists
 	mkdir -p docs/runs
-	for c in tt slow fast; do signoff sim signoff/pll.toml ring --corner $$c | tee docs/runs/ring_$$c.txt; done
+	for c in tt slow fast; do
+	  { echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $$c (schematic), $$(date -u +%F)"
+	    signoff sim signoff/pll.toml ring --corner $$c 2>&1 || echo "# exit $$?"; } > docs/runs/ring_$$c.txt
+	done
 
 clean:
 	rm -rf build

@@ -8,9 +8,10 @@ Run by `signoff sim signoff/pll.toml loop --corner tt` (or `signoff run`), which
 
 Three steps, all on the same transistor deck (every analog block and the divider as transistors; no logic
 acts during the run: band, pump code and M are held):
-  1. characterise: two short open-loop runs (pfd_en low) at two control voltages give the ring's frequency
-     at the preset band; the control voltage for N * f_ref is found by the secant (the preset voltage),
-     each step checked by an open-loop run from it, until the ring is within 0.1% of N f_ref;
+  1. characterise: short open-loop runs (pfd_en low) choose the preset band, as the band search would, the
+     band whose ring runs nearest N f_ref at vctrl = 0.56 V (stepping one band at a time from band 1);
+     then the control voltage for N f_ref in that band is found by the secant (the preset voltage), each
+     step checked by an open-loop run from it, until the ring is within 0.1% of N f_ref;
   2. phase: that last open-loop run also gives the delay from div_rst_n's release to the first fb edge, so
      that the long run's first fb edge lands 1 ns after its reference edge;
   3. lock: the closed loop from that start, for T_RUN; edges, lock, spur and power are measured by pllmeas.
@@ -36,13 +37,14 @@ from pllmeas.netlist import count_devices  # noqa: E402
 F_REF = 50e6           # reference, Hz
 M = 10                 # counter ratio; N = 2 M
 N = 2 * M
-BAND = int(os.environ.get("LOOP_BAND", "3"))     # preset band (0 fastest .. 7 slowest), from the ring bench at tt
+BAND_START = 1         # first band tried (0 fastest .. 7 slowest): 1.0 GHz sits in band 1 near 0.56 V at tt
 ICODE = int(os.environ.get("LOOP_ICODE", "1"))   # integral pump code (loop constants: spice/pll.spice)
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
 T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
 T_RUN = float(os.environ.get("LOOP_T_RUN", "1.2e-6"))  # closed-loop run after T_EDGE
-V_CHAR = (0.46, 0.50)  # control voltages of the two characterisation runs, V (band 3 holds 1.0 GHz near 0.48 V)
-V_WINDOW = (0.40, 0.70)  # the ring bench's usable control window at tt, V
+V_MID = 0.56           # the preset band is the one whose ring runs nearest N f_ref here, V: mid-window at every corner (ring bench)
+V_STEP = 0.03          # second characterisation point, towards the target, V
+V_WINDOW = (0.47, 0.68)  # outer bounds of the ring bench's usable control window over the corners, V
 T_CHAR = 50e-9         # length of a characterisation run
 PRESET_TOL = 1e-3      # preset frequency within 0.1% of N f_ref: the integral path's slow tail stays short
 TIMEOUT_S = 35 * 60    # one ngspice run may not pass this
@@ -59,14 +61,14 @@ def env(name):
     return v
 
 
-def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, t_edge=T_EDGE):
+def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, t_edge=T_EDGE):
     """The whole transistor deck with its bench around it."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
-    band = bits(BAND, 3)
+    band_bits = bits(band, 3)
     icode = bits(ICODE, 4)
     m = bits(M, 4)
     static = []
-    for name, b in zip(["band2", "band1", "band0"], band):
+    for name, b in zip(["band2", "band1", "band0"], band_bits):
         static.append(f"r_{name} {name} {'vddb' if b else '0'} 1k")
     for name, b in zip(["icode3", "icode2", "icode1", "icode0"], icode):
         static.append(f"r_{name} {name} {'vddb' if b else '0'} 1k")
@@ -75,7 +77,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, t_edge=T_EDGE):
     static = "\n".join(static)
     half = 0.5 / F_REF
     save = "v(ref) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) i(vdd)"
-    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {BAND}, icode {ICODE}
+    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {ICODE}
 * ---- OPTIONS ----
 .include {header}
 .include {netlist}
@@ -104,8 +106,11 @@ r_preset preset_n vddb 1k
 xpll ref clk_out fb vdd 0 band2 band1 band0 icode3 icode2 icode1 icode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll
 * clk_out load: 100 fF of cap_cmim (8.2 um square), the clock tree's input
 xcload clk_out 0 cap_cmim w=8.2u l=8.2u
-* start: C1 at the preset control voltage; stage 1's outputs apart so the ring starts the same way each run
-.ic v(xpll.vctrl)={v0:.5f} v(xpll.xvco.n1p)={vdd:.4f} v(xpll.xvco.n1n)={0.5 * vdd:.4f}
+* start: C1 at the preset control voltage (initial condition); a 100 uA, 200 ps charge kick into the ring's
+* output at 50 ps (bench stimulus, not IP) stands in for the noise that starts a ring in silicon, the same in
+* every run
+.ic v(xpll.vctrl)={v0:.5f}
+ikick 0 xpll.outp pulse(0 100u 50p 20p 20p 200p 1)
 * ---- MEASURES ----
 * done in Python from wrdata (pllmeas): edges, lock, spur, power
 * ---- CONTROL ----
@@ -173,11 +178,31 @@ def main():
     #    from div_rst_n's release to the first fb edge (step 2)
     f_target = N * F_REF
     off = T_EDGE + T_RUN + 1e-6  # after every run ends: never released
-    pts = []
-    for k, v in enumerate(V_CHAR):
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, f"char{k}"), f"char{k}", workdir)
-        pts.append((v, ring_freq(d, vdd, 0.5 * T_CHAR, T_CHAR)))
-        print(f"char_f_{v:.3f}v_ghz = {pts[-1][1]/1e9:.5f}")
+    # the preset band: the band search's choice at this corner, made here from the ring's own frequency at
+    # V_MID, stepping one band at a time from BAND_START until N f_ref is bracketed
+    char = {}
+
+    def char_run(band, v):
+        tag = f"char_b{band}_{len(char)}"
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, tag, band), tag, workdir)
+        f = ring_freq(d, vdd, 0.5 * T_CHAR, T_CHAR)
+        char[(band, v)] = f
+        print(f"char_b{band}_{v:.3f}v_ghz = {f/1e9:.5f}")
+        return f
+
+    band = BAND_START
+    f_mid = {band: char_run(band, V_MID)}
+    step = -1 if f_mid[band] < f_target else 1        # lower band code = faster
+    while 0 <= band + step <= 7:
+        band += step
+        f_mid[band] = char_run(band, V_MID)
+        if (f_mid[band] - f_target) * (f_mid[band - step] - f_target) <= 0:
+            break
+    band = min(f_mid, key=lambda b: abs(f_mid[b] - f_target))
+    print(f"preset_band = {band}")
+    v2 = V_MID - V_STEP if f_mid[band] < f_target else V_MID + V_STEP   # frequency rises as vctrl falls
+    char_run(band, v2)
+    pts = [(v, f) for (b, v), f in char.items() if b == band]
     t_rel_guess = T_EDGE - 40e-9
     for it in range(4):
         (v_a, f_a), (v_b, f_b) = sorted(pts, key=lambda q: abs(q[1] - f_target))[:2]
@@ -185,9 +210,9 @@ def main():
             raise BenchError("the ring's frequency does not move with vctrl")
         v0 = v_a + (f_target - f_a) * (v_b - v_a) / (f_b - f_a)
         if not (V_WINDOW[0] <= v0 <= V_WINDOW[1]):
-            raise BenchError(f"band {BAND} needs vctrl = {v0:.3f} V for {f_target/1e9:.2f} GHz: outside the window")
+            raise BenchError(f"band {band} needs vctrl = {v0:.3f} V for {f_target/1e9:.2f} GHz: outside the window")
         # 2. phase: open loop from the preset, the divider released at t_rel_guess
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, t_rel_guess, off, t_rel_guess + 25e-9, f"phase{it}"),
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, t_rel_guess, off, t_rel_guess + 25e-9, f"phase{it}", band),
                               f"phase{it}", workdir)
         f0 = ring_freq(d, vdd, 25e-9, t_rel_guess)
         pts.append((v0, f0))
@@ -222,7 +247,7 @@ def main():
 
     # 3. the closed loop
     t_stop = t_ref0 + T_RUN
-    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, "lock", t_edge), "lock", workdir)
+    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, "lock", band, t_edge), "lock", workdir)
     t = d["time"]
     ref_up = edges.crossings(t, d["v(ref)"], vdd / 2, "rise")
     fb_up = edges.crossings(t, d["v(fb)"], vdd / 2, "rise")

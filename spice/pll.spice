@@ -33,10 +33,12 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd vss pfd
 
 * integral pump into C1: pfd.up -> cp.dn (sink: vctrl falls, ring speeds up), pfd.dn -> cp.up
 xcpi dn dn_b up up_b icode3 icode2 icode1 icode0 vbn vbp pfd_en vctrl vdd vss cp
-* proportional pump into the Vbp half-replica (iprop); code tied to 6 (0110): I2 = 6 I_D/256 ~ 9 uA, so that
-* |K_V| I2 R_eff / N puts the crossover near f_ref/30 with the ring's measured K_V ~ -4.8 GHz/V at 1.0 GHz
-* (band 3, tt) and R_eff ~ 4.5 kOhm at vctrl 0.48 V (model/loop.py: -3 dB 2.2-2.7 MHz, zeta 1.6-1.9)
-xcpp dn dn_b up up_b vss vdd vdd vss vbn vbp pfd_en iprop vdd vss cp
+* proportional pump into the Vbp half-replica (iprop); code tied to 12 (1100): I2 = 12 I_D/256 ~ 18 uA.
+* The crossover is |K_VP| I2 R_eff / N, with K_VP = dF/dVbp at fixed vbn, about 0.64 of the ring's K_V
+* (-4.6 GHz/V at 1.0 GHz, band 3, tt; the loop bench's characterisation): code 6 gave a crossover of ~1.1 MHz
+* and a 230 ps overshoot of the 1 ns step in the tt lock run, as model/loop.py predicts with K_VP; code 12
+* puts the crossover near 1.9 MHz and the -3 dB near 2.55 MHz (loop.py: zeta 2.1, peaking 0.4 dB)
+xcpp dn dn_b up up_b vdd vdd vss vss vbn vbp pfd_en iprop vdd vss cp
 
 * ring: replica bias, three symmetric-load stages, band banks
 xvco vctrl iprop band2 band1 band0 outp outn vbn vbp vdd vss vco
@@ -50,8 +52,8 @@ xcnt q2 m3 m2 m1 m0 div_rst_n fb vdd vss counter
 xpre preset_n vctrl vdd vss vc_preset
 
 * C1: integrating capacitor on vctrl, 44 pF (cap_cmim 1.5 fF/um2, 171 um square, top plate on vctrl):
-*     zeta ~ 1.6-1.9 with I1 ~ 1.5-1.9 uA (icode 1) and I2 ~ 9-11 uA (code 6) into R_eff ~ 4.5 kOhm
-*     (model/loop.py with the ring's measured K_V; dev/loop_behavioural.sp with the first-cut K_V)
+*     zeta ~ 1.5-2 with I1 ~ 1.5 uA (icode 1) and I2 ~ 18 uA (code 12) into R_eff ~ 4.5 kOhm (model/loop.py
+*     with the ring's measured K_V and K_VP ~ 0.64 K_V; dev/loop_behavioural.sp with the first-cut K_V)
 xc1 vctrl vss cap_cmim w=171u l=171u
 * C2: ripple capacitor on vbp, 1.2 pF (28.3 um square); with the ~0.27 pF of load gates and wire on vbp the
 *     pole 1/(2 pi R_eff C) is ~18 MHz at tt (R_eff 5.9 kOhm at vctrl 0.55 V), ~12 x the crossover; bias's

@@ -28,47 +28,7 @@ of the stand-in, pulses narrower than 200 ps (dead zone).
 
 ## Failures and fixes
 
-1. Sink legs did not hold their current over the window.
-   Seen: a long-L sg13_lv_nmos unit (1u/2u at 2 uA) changed 14% between 0.35 and 0.85 V of drain (1u/8u still
-   7.5%); the PMOS unit (4u/2u) changed 2.5%. Cause: weak-inversion DIBL of the lv NMOS even at L = 2u.
-   Fix: sink legs cascoded (MNC at vcn, code switch inside the cascode) and a matching wide-swing diode
-   (MNDC/MND) in the NMOS reference. Run: benches/cp.sp DC match, code 4: -0.7 .. -2.9 % over 0.35..0.85 V.
-
-2. The delivered charge followed the PFD's true-to-complement skew.
-   Seen: out switches driven from up (P side) and dn_b (N side), dump switches from the other phase: with the
-   complement 40 ps early instead of 20 ps late, the lock-like net charge went from -0.01 to -0.48 fC
-   (~60 ps at code 4); P and N sides moved in opposite directions. Cause: the order of the out and dump
-   switch transitions, and so the charge stored on the switched node, was set by an external skew.
-   Fix: both gates of each side come from its true input alone (out gate, then dump gate = its inverse, the
-   same order on both sides); up_b and dn_b are not used. Run (scratch, before the final buffer): complement
-   late / early gave -0.138 / -0.133 fC.
-
-3. Cross-coupled make-before-break switch drivers lost the charge.
-   Seen: with NOR (P side) and NAND (N side) cross-coupled pairs the overlap of the two switches took 70 to
-   150 ps of the 200 ps pulse; up charge at out 0.85 V fell to 0.34 fC (expected ~1.5). Cause: during the
-   overlap the current splits by the dump-to-out voltage and the switch resistances, and the pair's slow
-   second edges made the overlap most of the pulse. Fix: dropped; the single-input drivers of entry 2 kept.
-
-4. The dump buffer was neither accurate nor stable at first.
-   Seen: (a) single-stage complementary pair: dump off by +8 .. -15 mV over the window (loop gain ~30, set by
-   the lv NMOS output conductance); the switched-node charge Cx x dV then moved the up charge at 0.85 V by
-   0.2 fC. (b) First two-stage version: dump stuck at 0.69 V for out above 0.65 V. Cause: the common-source
-   device needed o1 = 0.36 V, below the NMOS pair's tail node, so the pair's output device went into triode.
-   Fix: CS device 1.2u/1u, so o1 ~ 0.45 V inside both pairs' output range. (c) Then a 14 dB closed-loop peak
-   at 50 MHz (Miller cap 96 fF, stage 2 at 16 uA). Fix: CC 294 fF, stage 2 at 32 uA: 1.4 dB at 20 MHz (AC
-   run of the cell at out 0.6 V, scratch). Run: benches/cp.sp dump error +6.1 / +0.6 / -3.4 mV.
-
-5. Single-pulse charge readings scattered by +-30 ps.
-   Seen: one up, one down and one joint pulse 10 ns apart gave lock-like net charges from -0.8 to +0.3 fC
-   for the same circuit. Cause: after each pulse the bias nodes (gp, ~1.8 pF of mirror gate) and the buffer
-   recover over tens of ns, and out exchanges charge with the buffer's input gates meanwhile; a window of a
-   single event catches part of that exchange. Fix: the bench measures the net charge per cycle in periodic
-   steady state (third 20 ns cycle of 50 MHz pulses), which is the charge the loop integrates. Run:
-   benches/cp.sp TRAN part.
-
-6. vbp was not used for the source side (design choice, not a failure): a load-PMOS copy at vbp leaves
-   saturation when its drain (out = vctrl) rises above vbp, which is where the integral pump sits; the
-   source legs copy the tail through MNR and the PMOS diode MPD instead. The vbp port stays for the contract.
+Moved to docs/design-notes.md (section "Charge pump").
 
 ## For the integrator
 - up_b and dn_b are inputs that load nothing; the PFD may leave them as they are.

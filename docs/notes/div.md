@@ -60,15 +60,8 @@ Highest working frequency (scratch decks, same cells):
   twice its own limit (~1.8 GHz ss, not run).
 
 ## Design failures
-- **d2s duty off-centre.** Seen: with the first inverter PMOS M6 at 2u, clk duty 48.7 % at 1 GHz tt and
-  45.7 % at 1.4 GHz ss (first-cut deck, raw subcircuit, ideal 100 fF). Widening M6 made it worse (2.5u:
-  47.7 %, 3u: 46.8 % at tt). Cause: a wider PMOS raises the inverter's threshold, and the rising slew of
-  node a crosses a higher threshold later, which delays the rising clk edge. Fix: M6 = 1.75u (1.5u gave
-  50.9 % tt, 49.5 % ss 1.4 GHz). Shown by: benches/divider.sp clk_duty 49.6 % at 1 GHz tt.
-- **Corner selection by `.if` does not work.** Seen: a deck with `.if (corner == n)` around the three
-  `.lib cornerMOSlv.lib mos_xx` lines gave the same drain current for every n. Cause: ngspice reads `.lib`
-  before it evaluates `.if`. Fix: the bench holds the tt lines; slow and fast are the same deck with the
-  three `.lib` lines, `vdd_v` and `.temp` edited (header of benches/divider.sp).
+
+Moved to docs/design-notes.md (section "Divider: d2s, tspc_div2, counter").
 
 ## Open
 - The counter is 262 MOS of the loop's transistor count (the first version, which formed K-1 and muxed it
@@ -78,3 +71,35 @@ Highest working frequency (scratch decks, same cells):
 - Ring-side figures used here are a stand-in (swing 1.2 V to 0.55 V, 1 kOhm); the ring bench, with the
   real delay cells, checks d2s on the ring's own swing at each corner.
 - Mismatch (offset of the d2s pair moves its duty) not run.
+
+## Counter device count: reduction study (counter.sch unchanged)
+Aim: the counter's share of the loop deck (262 of 579 MOS) to ~150, same behaviour (exact /M for
+M = 6..10, fb from a flop, ~50 % duty, fixed first edge after rst_n), slow corner >= 0.75 GHz.
+
+Kit cell counts (MOS per cell in sg13g2_stdcell.spice): dfrbp_1 34, dfrbpq_1 32 (no xschem symbol in
+the kit: listed in sg13g2_stdcells/lacking_cells), dlhq_1 18, dlhrq_1 20, mux2_1 12, xor2/xnor2 10,
+a22oi 8, nand3/nor3/a21oi/o21ai/nand2b/nor2b/and2/or2 6, nand2/nor2/buf 4, inv 2. The present counter:
+4 dfrbp_1 (136) + 3 mux2 (36) + 4 xor2 and 2 xnor2 (60) + 2 nor3, 2 nor2, and2 (26) + buf_2 (4) = 262.
+M = 10 needs 4 state flops, so 128 MOS is the floor with reset flops (two latches cost more than a
+flop); ~150 leaves ~22 MOS of next-state logic for the whole programmable /6../10.
+
+Search (exhaustive, logic level, C program in scratch, not a project file): 4 flops reset to 0000,
+fb = one flop's Q, each flop's D either a wire from a Q/Q_N or one kit gate (the cells above, any inputs
+among Q, Q_N and m3..m0); accepted if, for every M = 6..10, the state cycle has length M, fb has one run
+of floor(M/2)..ceil(M/2) ones, and the first fb rise comes the same number of clk edges after reset.
+- Two gated flops and two wired flops: no solution at or below 164 MOS (all gate pairs).
+- Three gated flops (gates of <= 6 MOS) and one wire, at or below 152 MOS: stopped before it finished;
+  no solution in the part it covered (not conclusive).
+- Five-flop Johnson ring with one feedback gate: no single gate covers M = 6..10 (160 MOS of flops
+  before any logic anyway).
+- Hand candidate (~175 MOS): fb toggle flop F (F' = F xor tc) and a 3-flop Johnson-type ring whose
+  modulus P = K + (m0 and not F) is set by its feedback a' = nand(b, Z). Failed at the logic level:
+  for odd M the successor of the terminal state differs between P = 3 and P = 4, so the low half of
+  M = 7 counted 3 instead of 4; and from reset the first fb edge came 4 or 5 clk edges after release
+  depending on M. Fixes (P from F', ring reset into the terminal state through inverted storage) add
+  ~15-20 MOS; not built or simulated.
+Result: no design at or below ~150 MOS was found that keeps the behaviour; a sound design near
+175-190 MOS (4 flops with a modulus-switched ring, or a 5-flop Johnson ring with a tap select) is
+possible but was not built or simulated, so counter.sch stays the 262-MOS design and the benches were
+not rerun. Open: build the ~180-MOS variant and measure it with benches/divider.sp (tt M = 6..10 at
+0.6 and 1.4 GHz, slow M = 6 and 10 at 1.4 GHz, counter alone at slow to failure).

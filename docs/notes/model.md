@@ -61,18 +61,4 @@ Notes for the block designers:
 
 ## Design notes (failures: seen, cause, fix, run)
 
-- Bandwidth below the plan's centre. Seen: -3 dB 1.95 MHz at N = 20, tt (loop.py, first-cut constants),
-  against 2.5 MHz; the deck's fit gives 1.87 MHz. Cause: |K_V| I2 R_eff / N gives a crossover of f_ref/34,
-  not f_ref/30, and with zeta 1.5 the -3 dB point sits only 1.35 x above it. Fix (open): raise
-  |K_V| I2 R_eff to 2.25e8 rad/s (R_eff 7.5 kOhm, or a larger pump unit), with C1 28.4 pF and C2 0.97 pF;
-  the code cannot, it is at 15. Run: the R_eff sweep in this note's table of figures (loop.summary).
-- N = 12 over the bandwidth row if K_V does not follow the band. Seen: -3 dB 3.69 MHz (> 3.5 MHz) at N = 12
-  with K_V = -1.0 GHz/V and the N = 20 codes (loop.py; deck settles 0.24 us against 0.36). Cause: the
-  crossover scales with K_V / N. Fix: the band search puts N = 12 in a slower band where K_V ~ 0.6 GHz/V
-  (K_V/N constant, loop unchanged: 1.95 MHz), and the pump code follows N and band (DR-3). Run:
-  `python3 dev/settle.py --param nfb=12 --param kv=-0.6e9` against `--param nfb=12`. Open until the ring
-  bench measures K_V per band.
-- Deck slips (tool, not design): a `.spiceinit` with the environment's PDK=sky130A loaded missing OSDI
-  files (the deck has no kit devices, so none is used); XSPICE delays below 1 ps are refused (1 ps used);
-  `{param}` is not expanded in a control-block `tran` (the `.tran` line sits in the netlist). Each was seen
-  in the first runs of dev/loop_behavioural.sp and fixed there.
+Moved to docs/design-notes.md (section "Loop model and the behavioural loop").

@@ -29,21 +29,35 @@ DR-6's rule then asks for a bank span >= 1.3 x 1.67 x 2.8 = 6.1. Not met (see fa
 ~6x over 0.40-0.70 V at tt (a self-biased ring's I_D falls fast as vctrl nears vdd - |Vtp|).
 
 ## Band plan and tuning at tt (benches/ring.sp with npt = 4, window forced to 0.40-0.70 V)
-Frequency at d2s.clk (GHz); docs/plots/tuning_tt.png is drawn from this run's ring_tuning.dat.
-TT_TABLE
-- 1.0 GHz at tt: band 3 at vctrl ~ 0.48 V (also band 0 at 0.60, band 1 ~ 0.56, band 2 ~ 0.52, band 4 ~ 0.46).
-- K_V near 1.0 GHz in band 3: -4.8 GHz/V (negative: frequency falls as vctrl rises); band 0 at 0.60 V: -6.7 GHz/V.
+Frequency at d2s.clk (GHz); docs/plots/tuning_tt.png is drawn from this run's ring_tuning.dat by
+`scripts/plot_tuning.py DATA docs/plots/tuning_tt.png RUN`. The deck ran with its npt set to 4, its window
+set to 0.40-0.70 V and the pump tests left out of the window (the pumps give no window yet, failure 3).
+| band | 0.40 V | 0.50 V | 0.60 V | 0.70 V |
+|---|---|---|---|---|
+| 0 | 2.546 | 1.730 | 0.983 | 0.417 |
+| 1 | 2.017 | 1.344 | 0.749 | 0.311 |
+| 2 | 1.657 | 1.090 | 0.600 | 0.248 |
+| 3 | 1.400 | 0.914 | 0.502 | 0.206 |
+| 4 | 1.208 | 0.787 | 0.431 | 0.177 |
+| 5 | 1.062 | 0.690 | 0.378 | 0.155 |
+| 6 | 0.946 | 0.615 | 0.337 | 0.138 |
+| 7 | 0.854 | 0.555 | 0.303 | 0.124 |
+- 1.0 GHz at tt: band 3 at vctrl ~ 0.48 V (also band 0 at 0.60, band 1 ~ 0.55, band 2 ~ 0.51, band 4 ~ 0.44).
+- K_V near 1.0 GHz in band 3: -4.3 GHz/V (local, from the log-slope 0.40-0.50 V; chord -4.9 GHz/V; a
+  development run at 0.45/0.49 V gave -4.8 GHz/V). Negative: frequency falls as vctrl rises. Band 0 at
+  0.60 V: ~ -7 GHz/V. The run took 312 s (32 transient runs).
 - Temperature, tt, band 3, vctrl held at 0.49 V: -40 C 0.906 GHz, 27 C 0.967 GHz, 125 C 1.170 GHz (+29 %
   over the range; the ring speeds up when hot at this low overdrive). 1.0 GHz moves from vctrl ~ 0.47 V
   (-40 C) to ~ 0.53 V (125 C): a band chosen at one temperature end holds 1.0 GHz at the other inside a
-  0.40-0.70 V window. Development deck (vco + d2s + tspc_div2, vctrl held), not committed.
+  0.40-0.70 V window. Development deck (vco + d2s + tspc_div2, vctrl held, forward wire loads 5.9 fF),
+  not committed.
 
 ## Ring-only coverage at the extreme corners (benches/ring.sp, npt = 2, window forced to 0.40-0.70 V, pump tests dropped)
 | corner | band 0 at 0.40 V | band 7 at 0.70 V | min overlap | runtime |
 |---|---|---|---|---|
 | ss 1.14 V 125 C | 1.75 GHz (target >= 1.15) | 0.070 GHz (<= 0.52) | 433 % | 187 s |
 | ff 1.26 V -40 C | 4.06 GHz | 0.33 GHz (<= 0.52) | 229 % | 169 s |
-| tt 1.2 V 27 C | 2.59 GHz | 0.125 GHz | 380 % | 322 s (npt 4) |
+| tt 1.2 V 27 C | 2.55 GHz | 0.124 GHz | 384 % | 312 s (npt 4) |
 So the band plan covers 0.6-1.0 GHz at both extremes with any window that holds 0.40-0.70 V. (The ss and
 ff rows ran before the forward wire loads were raised from 5.9 to 7.6 fF and vbn/vbp from 16.9 to 22 fF
 with the 35 um stage pitch; the tt row and the plot after.) The divider
@@ -66,35 +80,8 @@ Rows ring_low, ring_high, band_overlap: not met (not measured where there is no 
 where the window is ~60 mV wide). The ring's own coverage is in the table above this one.
 
 ## Design failures (seen, cause, fix, run that shows it)
-1. Band span short of DR-6. Seen: slow-to-fast ratio 2.8 at fixed vctrl asks for a 6.1x span with 1.0 GHz
-   mid-window in a middle band; band 0 at mid-window (0.55 V, tt) runs at only 1.36 GHz, so a 6x bank would
-   put 1.0 GHz in band 0-1 at the window's low end. Cause: the agreed load (12u/0.26u) gives I_D 0.24 mA at
-   0.56 V against ~75 fF a node. Fix (partial): binary bank sized for coverage (3.0x span) and relying on
-   each band's ~6x tuning; 1.0 GHz at tt sits in band 3 at 0.48 V, below mid-window. The full fix (loads
-   at L = 0.13u or wider, with the bias replica and pump legs rescaled) is open, see below.
-   Runs: development decks (corner ratio, bands 0/3/4/7 at 0.40/0.55/0.70 V at three corners).
-2. First unit too small. Seen: unit 3u x 3u (13.5 fF) left the fast corner's band 7 at ~0.64 GHz at
-   vctrl 0.65 V (target <= 0.52 GHz inside the window). Cause: the 2.8x corner ratio. Fix: unit 3.8u x 3.8u
-   (21.7 fF); ff -40 C band 7 now 0.52 GHz at ~0.63 V and 0.33 GHz at 0.70 V (ring-only run above).
-3. No usable window at most corners. Seen: the ring bench finds no vctrl where the integral pump's up and
-   down currents match within 10 % and the proportional pump's within 5 %: at tt the integral pump's up
-   current is 7.7-10 % below its down current over 0.44-0.70 V and the proportional pump's 7-11 % at every
-   vctrl but near 0.30 V, so the window is empty at 27 C and -40 C and only ~50 mV wide at 125 C; rows
-   ring_low, ring_high, band_overlap fail or are not measured. Cause: the cp cell's source/sink match, not
-   the ring (the ring's own tests, tail saturation, swing and stage gain, hold over the whole 0.18-1.0 V
-   sweep at tt: as written they bind nowhere, so the window is the pumps' alone).
-   Fix: open, in cp; the deck prints the failing test on each side of the window to show which.
-4. Bench: signoff voided a run on a failed meas. Seen: "the measure tb found nothing" at slow 125 C when a
-   slow band gave fewer than 11 edges in the first try. Cause: the retry loop relied on a failing meas.
-   Fix: count clk's rising edges after start-up with vector operations first; meas only with >= 12 edges.
-   Run: signoff sim ring --corner slow (125 C) prints all band figures.
-5. Bench: run time 5.5 min. Seen: the first version carried the previous (faster) point's period into the
-   next run's step and stop time and retried with doubled time. Fix: estimate each point from the band
-   grid already run, step at 1/(1.15 f_est)/50, then check >= 50 steps a measured cycle (rerun finer if
-   not); npt = 2 for sign-off. Run: ring tt 125 C in ~150 s for 16 transient runs.
-6. Bench stand-in (development only): the first behavioural bias amplifier had the wrong sign and drove
-   vbn to hundreds of volts; found by printing vbn, fixed, then replaced by the bias cell as soon as it
-   was netlisted. Nothing of it is in the project.
+
+Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the ring bench").
 
 ## Open
 - Pump match (failure 3) gates every ring row: with the present cp the window is empty or ~50 mV wide.
