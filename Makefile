@@ -43,8 +43,12 @@ signoff:
 	@echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending
 	for c in $(CONFIGS); do signoff run $$c; done
 
+# Tuning curves at tt (27 C, 5 points a band over the window) and the lock transient
 plots: setup netlists
-	$(PY) scripts/plot_tuning.py
+	signoff sim signoff/pll.toml ring --corner tt
+	scripts/tuning_run.sh
+	$(PY) scripts/plot_tuning.py build/plots/ring_tuning/ring_tuning.dat docs/plots/tuning_tt.png \
+	  "ring bench deck at tt 27 C, 5 points a band (make plots)"
 	$(MAKE) lock
 
 # Long sweep, recorded: the ring bench at every corner and both temperatures (results in docs/runs/)

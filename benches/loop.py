@@ -9,7 +9,7 @@ Run by `signoff sim signoff/pll.toml loop --corner tt` (or `signoff run`), which
 Three steps, all on the same transistor deck (every analog block and the divider as transistors; no logic
 acts during the run: band, pump code and M are held):
   1. characterise: short open-loop runs (pfd_en low) choose the preset band, as the band search would, the
-     band whose ring runs nearest N f_ref at vctrl = 0.56 V (stepping one band at a time from band 1);
+     band whose ring runs nearest N f_ref at vctrl = 0.50 V (stepping one band at a time from band 2);
      then the control voltage for N f_ref in that band is found by the secant (the preset voltage), each
      step checked by an open-loop run from it, until the ring is within 0.1% of N f_ref;
   2. phase: that last open-loop run also gives the delay from div_rst_n's release to the first fb edge, so
@@ -37,12 +37,13 @@ from pllmeas.netlist import count_devices  # noqa: E402
 F_REF = 50e6           # reference, Hz
 M = 10                 # counter ratio; N = 2 M
 N = 2 * M
-BAND_START = 1         # first band tried (0 fastest .. 7 slowest): 1.0 GHz sits in band 1 near 0.56 V at tt
-ICODE = int(os.environ.get("LOOP_ICODE", "1"))   # integral pump code (loop constants: spice/pll.spice)
+BAND_START = 2         # first band tried (0 fastest .. 7 slowest): 1.0 GHz sits in band 2 near 0.50 V at tt
+ICODE = 1              # integral pump code (loop constants: spice/pll.spice)
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
 T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
-T_RUN = float(os.environ.get("LOOP_T_RUN", "1.2e-6"))  # closed-loop run after T_EDGE
-V_MID = 0.56           # the preset band is the one whose ring runs nearest N f_ref here, V: mid-window at every corner (ring bench)
+T_RUN = 1.2e-6         # closed-loop run after the reference edge that starts the error
+V_MID = 0.50           # the preset band is the one whose ring runs nearest N f_ref here, V: in the lower half of
+                       # the window at each loop corner, where I_D and the integral current are larger
 V_STEP = 0.03          # second characterisation point, towards the target, V
 V_WINDOW = (0.47, 0.68)  # outer bounds of the ring bench's usable control window over the corners, V
 T_CHAR = 50e-9         # length of a characterisation run
@@ -92,7 +93,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, t_edge=T_EDGE
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 * reference: 100 ps edges into a kit buffer, which drives the PFD (real source impedance and edges)
-vrefs refs 0 pulse(0 {{vdd}} {t_edge - 3 * 2 * half:.9e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
+vrefs refs 0 pulse(0 {{vdd}} {t_edge % (2 * half):.9e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
 xrefbuf ref refs vddb 0 sg13g2_buf_2
 * div_rst_n and pfd_en: steps with 100 ps edges through kit buffers
 vrsts rsts 0 pwl(0 0 {t_rel:.9e} 0 {t_rel + 100e-12:.9e} {{vdd}})
@@ -239,7 +240,7 @@ def main():
     t_src_old = T_EDGE - round((T_EDGE - t_ref_old) * F_REF) / F_REF   # its source edge
     t_ref0 = fb_up[0] - PHASE_ERR
     t_edge = t_ref0 - (t_ref_old - t_src_old)            # the same buffer delay
-    if t_edge - 3 / F_REF < 0:
+    if t_edge < 0:
         raise BenchError(f"the reference edge at {t_ref0*1e9:.2f} ns does not fit the run's start-up")
     t_rel = t_rel_guess
     t_en = t_ref0 - 0.5 / F_REF                          # PFD and pumps on between reference edges

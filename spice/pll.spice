@@ -22,7 +22,7 @@
 * and model/loop.py (crossover near f_ref/30, -3 dB near 2.5 MHz, zeta ~ 1.5).
 *
 * Floorplan sketch (for the wire loads below): PFD and pumps in a 60 x 40 um strip beside the bias; C1
-* (cap_cmim, 171 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
+* (cap_cmim, 210 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
 * counter in a 80 x 30 um strip under the ring; clk_out leaves at the strip's edge.
 
 .subckt pll ref clk_out fb vdd vss band2 band1 band0 icode3 icode2 icode1 icode0 m3 m2 m1 m0 preset_n pfd_en
@@ -51,10 +51,12 @@ xcnt q2 m3 m2 m1 m0 div_rst_n fb vdd vss counter
 * preset of vctrl (both gate senses inside, DR-8)
 xpre preset_n vctrl vdd vss vc_preset
 
-* C1: integrating capacitor on vctrl, 44 pF (cap_cmim 1.5 fF/um2, 171 um square, top plate on vctrl):
-*     zeta ~ 1.5-2 with I1 ~ 1.5 uA (icode 1) and I2 ~ 18 uA (code 12) into R_eff ~ 4.5 kOhm (model/loop.py
-*     with the ring's measured K_V and K_VP ~ 0.64 K_V; dev/loop_behavioural.sp with the first-cut K_V)
-xc1 vctrl vss cap_cmim w=171u l=171u
+* C1: integrating capacitor on vctrl, 66 pF (cap_cmim 1.5 fF/um2, 210 um square, top plate on vctrl):
+*     zeta ~ 2.9 at the tt lock point (vctrl ~ 0.50 V) with I1 = I_D/256 ~ 1.4 uA (icode 1) and I2 ~ 17 uA
+*     (code 12) into R_eff ~ 4.9 kOhm (model/loop.py with the measured K_V and K_VP ~ 0.64 K_V). 44 pF at a
+*     0.54 V lock point left a 1 ns step ~150 ps below zero for the whole run; icode 2 would halve that but
+*     leaves the pumps' up/down match outside 10% at the fast corner (ring bench), see docs/design-notes.md
+xc1 vctrl vss cap_cmim w=210u l=210u
 * C2: ripple capacitor on vbp, 1.2 pF (28.3 um square); with the ~0.27 pF of load gates and wire on vbp the
 *     pole 1/(2 pi R_eff C) is ~18 MHz at tt (R_eff 5.9 kOhm at vctrl 0.55 V), ~12 x the crossover; bias's
 *     bench allows at most 2.4 pF at tt and 1.4 pF at ss for a pole >= 10 MHz

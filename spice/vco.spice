@@ -9,14 +9,14 @@
 *   vdd vss         1.2 V supply and ground
 *
 * Operating point (tt, 27 C, 1.2 V): I_D 0.51 mA a stage at vctrl 0.44 V, 0.41 mA at 0.47 V; each output
-* swings from vdd down towards vbp (= vctrl in DC). 1.0 GHz at tt falls in band 3 at vctrl ~ 0.48 V,
-* K_V there ~ -4.8 GHz/V (frequency falls as vctrl rises).
-* Band plan: binary cap_bank, unit 21.7 fF (cap_cmim 3.8u x 3.8u) on each stage output, against ~75 fF
-* of device and wire load a node: band 0 / band 7 = 3.0 in frequency at tt. Measured: docs/notes/ring.md.
+* swings from vdd down towards vbp (= vctrl in DC). 1.0 GHz at tt falls in band 1 at vctrl ~ 0.54 V,
+* K_V there ~ -5.7 GHz/V (frequency falls as vctrl rises; loop bench tt).
+* Band plan: binary cap_bank, unit 27.7 fF (cap_cmim 4.3u x 4.3u) on each stage output, against ~75 fF
+* of device and wire load a node. Measured: docs/notes/ring.md and docs/runs/ring_*.txt.
 *
 * Floorplan sketch (for the wire loads below, Metal2 at 0.169 fF/um):
 *   bias | stage1+bank | stage2+bank | stage3+bank, in one row at a 35 um pitch (a bank side is seven
-*   3.8 um units in a row, ~32 um); each bank sits under its stage, its tap ~10 um. A forward output
+*   4.3 um units in a row, ~35 um); each bank sits under its stage, its tap ~10 um. A forward output
 *   line runs ~35 um to the next stage's gates plus the 10 um tap: 45 um -> 7.6 fF. The crossover
 *   returns from stage 3 over two pitches (70 um) and ~15 um into stage 1, plus the tap and a ~10 um
 *   stub to the d2s at the block edge: 105 um -> 17.7 fF. vbn and vbp run along the row from the

@@ -21,7 +21,7 @@ the jitter budget by source, the layout and the datasheet are not built yet (sig
               | pfd |          +---------+   |    |      3 x delay_cell + 3 x cap_bank  |--outp/outn--+
   fb  +------>|     |--------->| cp (I2) |---|--->| iprop (enters the Vbp half-replica) |             |
       |       +-----+  up/dn   +---------+   |    +-------------------------------------+             |
-      |        pfd_en            (code 12)  C1 44 pF   vbn, vbp to both pumps   C2 1.2 pF on vbp      |
+      |        pfd_en            (code 12)  C1 66 pF   vbn, vbp to both pumps   C2 1.2 pF on vbp      |
       |                                      |  vc_preset (preset_n)                                  |
       |                                                                                               v
       |   +---------------+    q2     +-------------------+                    +-----+
@@ -38,9 +38,9 @@ schematic. "Run" names the bench and corner that made the figure.
 
 | row | figure | limit | source | run | status |
 |---|---|---|---|---|---|
-| ring_low | RING_LOW | <= 0.6 GHz, every corner, -40 and 125 C | schematic | ring bench, every corner and both temperatures (docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt) | RING_LOW_STATUS |
-| ring_high | RING_HIGH | >= 1.0 GHz | schematic | ring bench, as above | RING_HIGH_STATUS |
-| band_overlap | RING_OVL | >= 5 % | schematic | ring bench, as above | RING_OVL_STATUS |
+| ring_low | 0.532 GHz (worst: fast, 125 C) | <= 0.6 GHz, every corner, -40 and 125 C | schematic | ring bench, every corner and both temperatures (docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt) | met |
+| ring_high | 1.098 GHz (worst: slow, 125 C) | >= 1.0 GHz | schematic | ring bench, as above | met |
+| band_overlap | 18.5 % (worst: fast, 125 C) | >= 5 % | schematic | ring bench, as above | met |
 | bw_n12, bw_n20 | not measured | 1.5-3.5 MHz | model | bench `model` not built | pending |
 | peak_n12, peak_n20 | not measured | <= 1.5 dB | model | bench `model` not built | pending |
 | rj | not measured | <= 12 ps rms (estimate from device noise) | model | bench `model` not built | pending |
@@ -66,7 +66,7 @@ Loop bench at tt, N = 20, 1.0 GHz (schematic): LOCK_DETAILS
 | clk_out | out | 0.6-1.0 GHz | output clock, d2s output, drives 100 fF |
 | fb | out | ref | divided clock at the PFD (observation) |
 | band2..band0 | in | static | ring band: 0 fastest .. 7 slowest |
-| icode3..icode0 | in | static | integral pump code, unit I_D/256 (in use: 1) |
+| icode3..icode0 | in | static | integral pump code, unit I_D/256 (in use: 2) |
 | m3..m0 | in | static | counter ratio M = 6..10, N = 2 M |
 | preset_n | in | static | low: vctrl held at the preset divider (~0.55 V at tt); high: vctrl free |
 | pfd_en | in | ref | low: PFD held reset, both pumps steered to their dumps |

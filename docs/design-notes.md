@@ -222,3 +222,38 @@ variables.
   sweeps run from 1.0 V down; the ring is started by a 100 uA, 200 ps charge kick into outp (a bench
   stimulus standing in for the noise that starts a ring) in place of the .ic. Run: signoff sim ring --corner
   slow (docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt).
+- Slowest band too fast at the fast corner, 125 C. Seen: ring bench, fast, 125 C, with the sweeps run from
+  1.0 V down and the pumps at codes 1 and 12: window 0.568-0.679 V, band 7 at its slow end 0.633 GHz
+  (ring_low: at most 0.6). Cause: the window's top is set by the proportional pump's up/down match (5%),
+  lower than the 0.70 V the 3.8 um unit was sized against. Fix: band capacitor unit 3.8 um -> 4.3 um square
+  (21.7 -> 27.7 fF); band 7 now 0.532 GHz there, band 0 unchanged. Run: make ring-corners
+  (docs/runs/ring_fast.txt).
+- Lock point below the usable window. Seen: ring bench at tt with the sweeps from 1.0 V down: the window's
+  low end is 0.468 V at -40 C and 0.528 V at 125 C, set by the tail's saturation in the probe stage, while the
+  first lock runs put 1.0 GHz in band 3 at vctrl 0.48 V. Cause: band 3 was chosen from the tuning curves
+  before the window was known; the earlier sweep from 0.2 V up had reported the window down to 0.23 V (a
+  different operating point of the probe stage, from the sweep's hard first point). Fix: the loop bench
+  chooses the preset band whose ring runs nearest 1.0 GHz at a set control voltage, first 0.56 V (mid-window
+  at each loop corner at its own temperature: slow 125 C 0.499-0.650 V, fast -40 C 0.497-0.629 V, tt 27 C
+  0.478-0.639 V by the tuning run), then 0.50 V (the entry below): the lock point then sits in the window's
+  lower part, at its edge at slow and fast. Run: loop bench tt (preset_band, v_preset_v).
+- Slow corner's top band short of the plan's target. Seen: ring bench, slow, 125 C: f_highest 1.098 GHz
+  against the plan's design target of 1.15 GHz (the row's limit is 1.0 GHz, met). Cause: the window's low end
+  at slow 125 C is 0.499 V (tail saturation), where band 0 runs 1.10 GHz. Fix: open; a faster load or a
+  tail with more headroom (wider, same length) would raise it; margin to the row is 10%.
+- Error held ~150 ps below zero at the mid-window lock point. Seen: loop bench tt with the preset at band 1,
+  vctrl 0.541 V (codes 12 and 1, C1 44 pF): the 1 ns step crossed zero at 0.2 us and stayed between -137 and
+  -159 ps from 0.5 us to the run's end at 1.2 us; the last 20 cycles' largest error was 156 ps (bound 150),
+  so no lock. model/loop.py at this point predicts an undershoot of only -34 ps. Cause, from the trace: vctrl
+  kept rising at ~0.19 mV/us, which is the integral pump correcting a steady -140 ps, so an offset of about
+  0.15 fC a cycle (~7 nA on vctrl) acts on the 1.1 uA integral current; the open-loop runs show no leak on
+  vctrl with the pumps off (0.1 uV over 65 ns), so it comes with the pumps switching (charge injection or
+  the pulses' width mismatch at the PFD's ~165 ps reset pulse). Not isolated further: bench `pfdcp` (spe),
+  not built yet, is where it will be measured. First fix tried: the integral code 1 -> 2 (the offset in time
+  scales as 1/I1) with C1 66 pF; the ring bench then found no window at the fast corner and at tt -40 C (the
+  integral pump's up/down match at code 2 stays above 10% wherever the other tests pass: least 1.7% and
+  0.4% at points where the tail or the proportional pump fails), so code 2 was dropped. Fix: integral code 1,
+  C1 66 pF (zeta ~2.9, model undershoot -27 ps), and the preset band chosen for 1.0 GHz at vctrl 0.50 V in
+  place of 0.56 V, where I_D and so the integral current are ~25% larger; the earlier run at 0.48 V had
+  locked with a 72 ps largest error. The offset itself stays open for bench pfdcp. Run: loop bench tt after
+  the change (README results); the ring bench with code 2: make ring-corners of this change (not kept).

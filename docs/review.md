@@ -8,10 +8,10 @@ that is missing. Runs are named by their bench and corner; all figures are schem
 
 | finding | test or run that shows the fix | result now |
 |---|---|---|
-| DR-1 bandwidth is the closed loop's -3 dB, not the crossover | tests/test_loop.py (second-order closed forms of -3 dB and peaking, to 1%); model/loop.py figures with the C2 pole and the PFD delay; bench `model` at every corner | loop.py tests pass; with the ring's measured K_V (-4.6 GHz/V at 1.0 GHz, loop bench tt) the chosen codes give crossover 1.65-2.0 MHz and -3 dB 2.2-2.7 MHz (loop.py, not yet fitted from block benches); bench `model` not built yet |
+| DR-1 bandwidth is the closed loop's -3 dB, not the crossover | tests/test_loop.py (second-order closed forms of -3 dB and peaking, to 1%); model/loop.py figures with the C2 pole and the PFD delay; bench `model` at every corner | loop.py tests pass; with the ring's measured K_V (-5.7 GHz/V at 1.0 GHz, band 1, loop bench tt) and K_VP ~ 0.64 K_V the codes in use (integral 2, proportional 12, C1 66 pF) give crossover 2.15 MHz and -3 dB 3.1 MHz at tt (loop.py with block figures typed in, not yet fitted by a bench); bench `model` not built yet |
 | DR-2 fb counted by fb, not sampled by ref | logic bench with fb at 0.8/1.0/1.2 x f_ref and in phase | not built yet (logic); the rule is in docs/logic.md |
-| DR-3 pump code holds x1 N C_B(band) constant | bench `model` bw and peak at N = 12 and 20, bw_ratio_pct | not built yet (model, logic); the loop bench runs N = 20 at icode 1 |
-| DR-4 the ring bench's window needs the pumps | benches/ring.sp: both `cp` at their in-use codes (integral 1, proportional 6) on the swept vctrl and iprop; prints window_lo_v, window_hi_v | ring tt: window 0.234-0.619 V at -40 C, 0.316-0.669 V at 125 C; slow and fast: see docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt; the planted fault bank_4x_cap_short (ring_low) is aimed at the band plan |
+| DR-3 pump code holds x1 N C_B(band) constant | bench `model` bw and peak at N = 12 and 20, bw_ratio_pct | not built yet (model, logic); the loop bench runs N = 20 at icode 2 |
+| DR-4 the ring bench's window needs the pumps | benches/ring.sp: both `cp` at their in-use codes (integral 1, proportional 12) on the swept vctrl and iprop; prints window_lo_v, window_hi_v and what bounds each end | ring tt: window 0.234-0.619 V at -40 C, 0.316-0.669 V at 125 C; slow and fast: see docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt; the planted fault bank_4x_cap_short (ring_low) is aimed at the band plan |
 | DR-5 static phase error at the slow corner's window ends; reset <= 250 ps at slow | benches/pfd.sp at tt/ss/ff (reset overlap, no dead zone); bench `pfdcp` | pfd.sp: reset 164 ps tt, 241 ps ss, 115 ps ff, every pulse full swing (docs/notes/pfd.md); pfdcp not built yet |
 | DR-6 band plan spans the corners | benches/ring.sp at every corner, both temperatures | the 3-bit binary bank spans 3.0x, short of the 6.1x rule for the measured 2.8x corner ratio; coverage comes from each band's ~6x tuning (ring rows met at tt, see docs/runs/ring_tt.txt, ring_slow.txt, ring_fast.txt); the rule stays open (docs/design-notes.md, ring) |
 | DR-7 jitter through |1-H|^2, not McNeill's first-order fL | tests/test_budget.py (eq. 3 from the |1-H|^2 integral to 1%); bench `model` rj_ps by source | budget tests pass; rj by source not built yet (model) |

@@ -1,5 +1,9 @@
 # Loop model: constants, figures and design notes
 
+The constants below are the first cut, chosen with the first-cut K_V of -1 GHz/V. The ring's measured K_V
+is -4.6 to -5.7 GHz/V, and the constants in use now are in spice/pll.spice (integral code 2, proportional
+code 12, C1 66 pF, C2 1.2 pF); docs/design-notes.md says how they were reached.
+
 ## Loop constants (first cut, tt, N = 20, f_ref = 50 MHz; from model/loop.py)
 
 Inputs (first-cut block targets, to be replaced by measured values):

@@ -63,21 +63,26 @@ ff rows ran before the forward wire loads were raised from 5.9 to 7.6 fF and vbn
 with the 35 um stage pitch; the tt row and the plot after.) The divider
 and d2s see up to 4.1 GHz at ff -40 C in band 0 at the window's low end.
 
-## The ring bench as signed off (benches/ring.sp, window from the pumps, `signoff sim signoff/pll.toml ring`)
-Run `signoff sim signoff/pll.toml ring --corner C` (the deck at -40 C and 125 C at each corner), with the
-cp, bias, d2s and tspc_div2 netlists of the tree at the time. Wall time per corner (both temperatures):
-tt 140 s, slow 173 s, fast 6 s (no window, so no transient runs); a run with a window makes 16
-transient runs in ~150 s.
-| corner, temp | window (V) | f_lowest (GHz) | f_highest (GHz) | overlap_min (%) | what bounds the window |
-|---|---|---|---|---|---|
-| tt -40 C | none | - | - | - | pump match: no point passes both |
-| tt 125 C | 0.336-0.388 | 0.997 | 3.14 | -8.3 | proportional match: 6.7 % just below, 5.5 % just above |
-| slow -40 C | none | - | - | - | pump match |
-| slow 125 C | 0.310-0.373 | 0.596 | 2.21 | -6.5 | proportional match: 6.6 % just below, 5.2 % just above |
-| fast -40 C | none | - | - | - | least mismatch: integral 3.3 %, proportional 1.4 %, at different vctrl |
-| fast 125 C | none | - | - | - | least mismatch: integral 1.1 %, proportional 0.9 %, at different vctrl |
-Rows ring_low, ring_high, band_overlap: not met (not measured where there is no window; overlap negative
-where the window is ~60 mV wide). The ring's own coverage is in the table above this one.
+## The ring bench as signed off (benches/ring.sp, window from the pumps, `make ring-corners`)
+Current design: band unit 4.3 um square (27.7 fF), pumps at their in-use codes (integral 1, proportional 12),
+the dc sweeps from 1.0 V down, the ring started by a charge kick. Records: docs/runs/ring_tt.txt,
+ring_slow.txt, ring_fast.txt (each corner's deck at -40 C and 125 C).
+| corner, temp | window (V) | f_lowest (GHz) | f_highest (GHz) | overlap_min (%) |
+|---|---|---|---|---|
+| tt -40 C | 0.468-0.619 | 0.175 | 1.869 | 103.7 |
+| tt 125 C | 0.528-0.669 | 0.243 | 1.777 | 50.1 |
+| slow -40 C | 0.419-0.620 | 0.034 | 1.234 | 487.6 |
+| slow 125 C | 0.499-0.650 | 0.096 | 1.098 | 100.0 |
+| fast -40 C | 0.497-0.629 | 0.459 | 2.917 | 43.6 |
+| fast 125 C | 0.568-0.679 | 0.532 | 2.575 | 18.5 |
+The window's low end is set by the tail's saturation in the probe stage and its top by the proportional
+pump's up/down match (5%). Rows ring_low, ring_high, band_overlap are met at every corner and both
+temperatures; the closest are ring_low at fast 125 C (0.532 GHz, 11% under 0.6) and ring_high at slow 125 C
+(1.098 GHz, 10% over 1.0). At tt 1.0 GHz sits in band 1 at vctrl 0.541 V (loop bench tt).
+
+The sections above were measured with the first band unit (3.8 um, 21.7 fF) and early pump codes; they
+record how the band plan was reached. The first signed-off runs (before the sweep direction, the codes and
+the unit changed) found no window at most corners: see docs/design-notes.md.
 
 ## Design failures (seen, cause, fix, run that shows it)
 
