@@ -29,7 +29,7 @@ def main(src, dst):
     ax[1].plot(t_us, d[:, 2], ".-", ms=2, lw=0.8, color="C1")
     ax[1].set_ylabel("vctrl (V)")
     ax[1].set_xlabel("time from the 1 ns phase step (us)")
-    fig.suptitle("Lock transient, all-transistor loop, N = 20, 1.0 GHz\n" + head[2:] + " (schematic)",
+    fig.suptitle("Lock transient, all-transistor loop, N = 20, 1.0 GHz\n" + head[2:].split(";")[0],
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(dst)

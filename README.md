@@ -46,17 +46,24 @@ schematic. "Run" names the bench and corner that made the figure.
 | rj | not measured | <= 12 ps rms (estimate from device noise) | model | bench `model` not built | pending |
 | rj_stretch | not measured | <= 9 ps rms | model | bench `model` not built | stretch, gates nothing |
 | cold_start | not measured | <= 25 us | model with the logic | not built | pending |
-| spur | SPUR | <= -32 dBc at 1.0 GHz | schematic | loop bench, LOCKRUN | SPUR_STATUS |
+| spur | -45.1 dBc at tt; -46.3 dBc at fast | <= -32 dBc at 1.0 GHz | schematic | loop bench tt (signoff sim); fast: the same bench script with a fast-corner header, development run | pending: no figure at slow, where the loop does not lock |
 | spe, spe_corners | not measured | <= 80 ps | schematic | bench `pfdcp` not built | pending |
-| power | POWER | <= 14 mW at 1.0 GHz, tt | schematic | loop bench, tt | POWER_STATUS |
-| lock_tt | LOCK_TT | locked | schematic | loop bench, tt | LOCK_TT_STATUS |
-| lock_corners | LOCK_CORNERS | locked at every corner | schematic | loop bench, every corner | LOCK_CORNERS_STATUS |
+| power | 2.39 mW | <= 14 mW at 1.0 GHz, tt | schematic | loop bench tt (last 20 reference cycles in lock) | met |
+| lock_tt | locked in 0.34 us; last 20 cycles within 78 ps, moving 0.6 ps a cycle | locked | schematic | loop bench tt (signoff sim) | met |
+| lock_corners | tt and fast lock (fast: 0.34 us, 53 ps); slow does not: the error drifts to -273 ps by 1.2 us | locked at every corner | schematic | loop bench tt; slow and fast: the bench script with corner headers, development runs | pending |
 | model_agree | not measured | <= 20 % | model vs schematic | needs the model | pending |
 | same_ratio | not measured | <= 10 % (stretch) | model | bench `model` not built | stretch, gates nothing |
 | logic_bench, reset_x | not measured | 0 | logic | not built | pending |
 | route, setup/hold slow/fast | not measured | 0 violations, slack >= 0 | flow | not built | pending |
 
-Loop bench at tt, N = 20, 1.0 GHz (schematic): LOCK_DETAILS
+Loop bench at tt, N = 20, 1.0 GHz (schematic; `signoff sim signoff/pll.toml loop --corner tt`): preset band 2
+at vctrl 0.495 V (ring K_V -4.98 GHz/V there), first fb edge 0.9995 ns after its reference edge, lock after
+0.34 us, last 20 cycles within 78 ps (a static offset, see docs/design-notes.md) and moving 0.6 ps a cycle,
+output period within 0.0006% of 1 ns, reference spur -45.1 dBc, supply power 2.39 mW. The run is 557 MOS and
+85 kit passives, 63,809 time steps for the 1.2 us closed loop, 968 s for that run and 1,150 s for the whole
+bench on one core, 66 MB of memory; docs/plots/lock_tt.png. Noiseless transient: no jitter figure comes from
+it. The slow and fast figures above come from the same bench script run by hand with a corner header of the
+signoff form (a development run); CI's `signoff run` runs the bench itself at every corner.
 
 ## Signals of `pll` (spice/pll.spice)
 
@@ -80,7 +87,7 @@ the kit's OSDI models), python3 with numpy, and `signoff`, the sign-off command.
 of the specification; only its last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that
 failed is on the pending list, signoff/pending, which CI prints).
 
-The main job, the all-transistor lock at the typical corner (~25 minutes on one core; writes
+The main job, the all-transistor lock at the typical corner (about 20 minutes on one core; writes
 docs/plots/lock_tt.png):
 
     make lock

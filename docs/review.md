@@ -25,5 +25,5 @@ that is missing. Runs are named by their bench and corner; all figures are schem
 | case | held for the plan? | test, run or rule | result now |
 |---|---|---|---|
 | C-1 fb count read before it is frozen, and stale when fb stops | held: in lock fb edges coincide with ref edges, so a read a fixed two ref cycles after the window closes can meet the counter's last edge; with fb at 35 MHz the last count comes up to 57 ns late; and a stopped fb leaves the last count in place | rule in docs/logic.md (cnt_done handshake into ref, count zero on a time-out of 8 cycles); pending `case_fb_count_done` | not built yet (logic) |
-| C-2 a band chosen at one temperature must hold at the other | held for the plan's 10% overlap; for this ring the bands are far wider | ring development deck, tt, band 3, vctrl held at 0.49 V: 0.906 GHz at -40 C, 1.170 GHz at 125 C; holding 1.0 GHz moves vctrl 0.47 -> 0.53 V, inside the tt window at both ends (0.316-0.619 V common to both temperatures) | holds at tt (development deck, docs/notes/ring.md); a bench that checks it at every corner is still open, pending `case_band_hold` |
+| C-2 a band chosen at one temperature must hold at the other | held for the plan's 10% overlap; this ring's bands are far wider (18-490% overlap over the window) | development deck at tt with the first band unit (3.8 um), band 3 held at vctrl 0.49 V: 0.906 GHz at -40 C, 1.170 GHz at 125 C; holding 1.0 GHz moved vctrl 0.47 -> 0.53 V, inside the tt window at both ends. Not rerun with the present 4.3 um unit | open, pending `case_band_hold`: no bench checks it at every corner yet |
 | C-3 a valid M write while locked leaves lock high out of the window | held: the plan did not say a write restarts the search | rule in docs/logic.md (an M write clears lock, holds div_rst_n low, restarts preset and search); pending `case_m_write_restart` | not built yet (logic) |
