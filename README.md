@@ -46,11 +46,11 @@ schematic. "Run" names the bench and corner that made the figure.
 | rj | not measured | <= 12 ps rms (estimate from device noise) | model | bench `model` not built | pending |
 | rj_stretch | not measured | <= 9 ps rms | model | bench `model` not built | stretch, gates nothing |
 | cold_start | not measured | <= 25 us | model with the logic | not built | pending |
-| spur | -45.1 dBc at tt; -46.3 dBc at fast | <= -32 dBc at 1.0 GHz | schematic | loop bench tt (signoff sim); fast: the same bench script with a fast-corner header, development run | pending: no figure at slow, where the loop does not lock |
+| spur | -45.1 dBc at tt; -46.3 dBc at fast | <= -32 dBc at 1.0 GHz | schematic | loop bench at every corner (`signoff run`, CI) | pending: no figure at slow, where the loop does not lock |
 | spe, spe_corners | not measured | <= 80 ps | schematic | bench `pfdcp` not built | pending |
 | power | 2.39 mW | <= 14 mW at 1.0 GHz, tt | schematic | loop bench tt (last 20 reference cycles in lock) | met |
 | lock_tt | locked in 0.34 us; last 20 cycles within 78 ps, moving 0.6 ps a cycle | locked | schematic | loop bench tt (signoff sim) | met |
-| lock_corners | tt and fast lock (fast: 0.34 us, 53 ps); slow does not: the error drifts to -273 ps by 1.2 us | locked at every corner | schematic | loop bench tt; slow and fast: the bench script with corner headers, development runs | pending |
+| lock_corners | tt and fast lock (fast: 0.34 us, 53 ps); slow does not: the error drifts to -273 ps by 1.2 us | locked at every corner | schematic | loop bench at every corner (`signoff run`, CI) | pending |
 | model_agree | not measured | <= 20 % | model vs schematic | needs the model | pending |
 | same_ratio | not measured | <= 10 % (stretch) | model | bench `model` not built | stretch, gates nothing |
 | logic_bench, reset_x | not measured | 0 | logic | not built | pending |
@@ -61,9 +61,10 @@ at vctrl 0.495 V (ring K_V -4.98 GHz/V there), first fb edge 0.9995 ns after its
 0.34 us, last 20 cycles within 78 ps (a static offset, see docs/design-notes.md) and moving 0.6 ps a cycle,
 output period within 0.0006% of 1 ns, reference spur -45.1 dBc, supply power 2.39 mW. The run is 557 MOS and
 85 kit passives, 63,809 time steps for the 1.2 us closed loop, 968 s for that run and 1,150 s for the whole
-bench on one core, 66 MB of memory; docs/plots/lock_tt.png. Noiseless transient: no jitter figure comes from
-it. The slow and fast figures above come from the same bench script run by hand with a corner header of the
-signoff form (a development run); CI's `signoff run` runs the bench itself at every corner.
+bench on one core, 66 MB of memory (in CI, with the other corners beside it: 691 s and 887 s);
+docs/plots/lock_tt.png. Noiseless transient: no jitter figure comes from it. The slow and fast figures come
+from CI's `signoff run` of the same bench (the same figures as the development runs of the bench script).
+The whole `signoff run` took 21 minutes on 8 cores.
 
 ## Signals of `pll` (spice/pll.spice)
 
@@ -110,6 +111,7 @@ corner and both temperatures, into docs/runs/).
 | benches/loop.py | loop bench (command): the whole transistor loop, lock, spur, power |
 | benches/{bias,cp,pfd,vc_preset,divider}.sp | block development decks (run by hand, figures in docs/notes/) |
 | pllmeas/ | measurement code of the loop bench (edges, lock, spur, power, device count), with tests |
+| scripts/ | netlister (xschem to build/netlist), plots (lock transient; tuning curves from the ring deck rerun at 27 C by tuning_run.sh) |
 | model/loop.py, model/budget.py | linear loop and kappa budget, with tests |
 | dev/loop_behavioural.sp | development deck: the loop on behavioural blocks (not the IP) |
 | docs/review.md, docs/design-notes.md, docs/logic.md | review table, design failures, the logic's rules |
