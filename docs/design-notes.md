@@ -259,7 +259,8 @@ variables.
   the change (README results); the ring bench with code 2: make ring-corners of this change (not kept).
 - The loop does not lock at the slow corner (open). Seen: the loop bench at slow (ss, 1.14 V, 125 C; a
   development run of its script, then CI's `signoff run` with the same figures), preset band 0 at vctrl
-  0.518 V: the 1 ns step crosses zero at 0.2 us, then the error drifts on to -273 ps at 1.2 us, still moving ~1 ps a cycle; tt settles at -78 ps and fast at about -53 ps
+  0.518 V: the 1 ns step crosses zero at 0.2 us, then the error drifts on to -273 ps at 1.2 us, still
+  moving ~1 ps a cycle; tt settles at -78 ps and fast at about -53 ps
   (largest errors of the last 20 cycles). Cause, from the three runs: the same charge offset a cycle as at
   tt (the entry above), larger at 125 C and acting on a smaller integral current (~0.9 uA at slow). Fix:
   open; it needs the pump's offset measured by bench pfdcp (static phase error, rows spe and spe_corners)
