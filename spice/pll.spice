@@ -18,8 +18,10 @@
 * amplifier's loop (DR-11), so R_eff ~ 1/g_m of that half-replica stands in for the filter resistor.
 * The ring speeds up when vctrl falls: pfd.up (ref leads) drives the pumps' dn (sink) inputs.
 *
-* Sized for: tt, 1.2 V, 27 C, 1.0 GHz at N = 20 in a middle band; loop constants from dev/loop_behavioural.sp
-* and model/loop.py (crossover near f_ref/30, -3 dB near 2.5 MHz, zeta ~ 1.5).
+* Sized for: tt, 1.2 V, 27 C, 1.0 GHz at N = 20 in band 2 at vctrl ~ 0.50 V (loop bench tt); loop constants
+* from model/loop.py with the ring's measured K_V (-5.0 GHz/V there) and K_VP ~ 0.64 K_V: crossover ~2.1 MHz
+* (f_ref/24), -3 dB ~2.9 MHz, zeta ~2.9; the plan's first cut (crossover f_ref/30, zeta 1.5) assumed a
+* K_V of -1 GHz/V (dev/loop_behavioural.sp). Not yet fitted by bench `model`.
 *
 * Floorplan sketch (for the wire loads below): PFD and pumps in a 60 x 40 um strip beside the bias; C1
 * (cap_cmim, 210 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
@@ -33,11 +35,10 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd vss pfd
 
 * integral pump into C1: pfd.up -> cp.dn (sink: vctrl falls, ring speeds up), pfd.dn -> cp.up
 xcpi dn dn_b up up_b icode3 icode2 icode1 icode0 vbn vbp pfd_en vctrl vdd vss cp
-* proportional pump into the Vbp half-replica (iprop); code tied to 12 (1100): I2 = 12 I_D/256 ~ 18 uA.
-* The crossover is |K_VP| I2 R_eff / N, with K_VP = dF/dVbp at fixed vbn, about 0.64 of the ring's K_V
-* (-4.6 GHz/V at 1.0 GHz, band 3, tt; the loop bench's characterisation): code 6 gave a crossover of ~1.1 MHz
-* and a 230 ps overshoot of the 1 ns step in the tt lock run, as model/loop.py predicts with K_VP; code 12
-* puts the crossover near 1.9 MHz and the -3 dB near 2.55 MHz (loop.py: zeta 2.1, peaking 0.4 dB)
+* proportional pump into the Vbp half-replica (iprop); code tied to 12 (1100): I2 = 12 I_D/256 ~ 17 uA at tt.
+* The crossover is |K_VP| I2 R_eff / N, with K_VP = dF/dVbp at fixed vbn, about 0.64 of the ring's K_V: at a
+* first lock point (band 3, vctrl 0.48 V, K_V -4.6 GHz/V) code 6 gave a crossover of ~1.1 MHz and a 230 ps
+* overshoot of the 1 ns step, as model/loop.py predicts with K_VP; code 12 doubles the crossover
 xcpp dn dn_b up up_b vdd vdd vss vss vbn vbp pfd_en iprop vdd vss cp
 
 * ring: replica bias, three symmetric-load stages, band banks
