@@ -162,7 +162,7 @@ def ring_freq(data, vdd, t0, t1):
     up = up[(up >= t0) & (up <= t1)]
     if len(up) < 5:
         raise BenchError(f"clk_out has {len(up)} rising edges in [{t0:.3g}, {t1:.3g}] s: the ring did not run")
-    return (len(up) - 1) / (up[-1] - up[0])
+    return 1 / lock.mean_period(up, t0, t1)
 
 
 def main():
@@ -174,9 +174,9 @@ def main():
             raise BenchError(f"missing file {f}")
     t_begin = time.time()
 
-    # 1. characterise the ring at the preset band, open loop (pfd_en low, divider in reset): two points, then
-    #    the secant towards N f_ref; each later run starts from the newest preset and also finds the delay
-    #    from div_rst_n's release to the first fb edge (step 2)
+    # 1. characterise the ring open loop (pfd_en low, divider in reset): choose the preset band, then the
+    #    secant towards N f_ref in it; each secant step is an open-loop run from the new preset that also
+    #    gives the delay from div_rst_n's release to the first fb edge (step 2)
     f_target = N * F_REF
     off = T_EDGE + T_RUN + 1e-6  # after every run ends: never released
     # the preset band: the band search's choice at this corner, made here from the ring's own frequency at
@@ -257,10 +257,8 @@ def main():
     t_r, err = lock.edge_errors(ref_up, fb_up)
     print(f"initial_phase_error_ns = {err[0]*1e9:.4f}")
     clk_up = edges.crossings(t, d["v(clk_out)"], vdd / 2, "rise")
-    t_last0 = t_r[-1] - 20 / F_REF
-    sel = clk_up[clk_up >= t_last0]
-    out_period = (sel[-1] - sel[0]) / (len(sel) - 1)
-    res = lock.judge(t_r, err, out_period, 1 / (N * F_REF), t_start=t_ref0)
+    # judge measures the output period over its own last window from these edge times
+    res = lock.judge(t_r, err, clk_up, 1 / (N * F_REF), t_start=t_ref0)
     vct = np.interp(t_r, t, d["v(xpll.vctrl)"])
     with open(workdir / "lock_trace.csv", "w") as fh:
         fh.write(f"# bench loop, corner {corner}, schematic netlists; t_ref_s, edge_error_s, vctrl_v\n")
@@ -274,7 +272,7 @@ def main():
                          f"max |error| {res.err_max*1e12:.1f} ps, max step {res.step_max*1e12:.2f} ps, "
                          f"period error {res.period_rel_err*100:.3f}%")
     t0w, t1w = t_r[-1] - 20 / F_REF, t_r[-1]
-    sp = spur.spur_dbc(t, d["v(clk_out)"], 1 / out_period, F_REF, t0w, t1w)
+    sp = spur.spur_dbc(t, d["v(clk_out)"], 1 / res.period_mean, F_REF, t0w, t1w)
     p_w = power.avg_power_w(t, d["i(vdd)"], vdd, t0w, t1w)
     counts = count_devices(Path(netlist).read_text() + (ROOT / "spice/vco.spice").read_text()
                            + (ROOT / "spice/pll.spice").read_text(), "pll")
