@@ -1,8 +1,9 @@
 """Reference-to-feedback edge error and the loop's lock definition.
 
-Lock (the loop bench's row): over the last n_last = 20 reference cycles the edge error stays within
-tol = 150 ps and moves under move = 5 ps a cycle, and the mean output period is 1/(N f_ref) within
-period_tol = 0.1%. A window of n_last cycles spans n_last + 1 paired reference edges and n_last steps.
+Lock (the loop bench's rows lock_tt and lock_corners, design review R-4 as RR-4 corrects it): over the
+last n_last = 20 reference cycles the edge error stays within tol = 80 ps (the static-phase-error row's
+limit), moves under move = 1 ps a cycle, and the mean output period is 1/(N f_ref) within
+period_tol = 100 ppm. A window of n_last cycles spans n_last + 1 paired reference edges and n_last steps.
 """
 from dataclasses import dataclass
 
@@ -64,7 +65,7 @@ class LockResult:
     n_cycles: int               # reference cycles judged (paired edges - 1)
 
 
-def judge(t_ref, err, out_period, target_period, n_last=20, tol=150e-12, move=5e-12, period_tol=1e-3,
+def judge(t_ref, err, out_period, target_period, n_last=20, tol=80e-12, move=1e-12, period_tol=100e-6,
           t_start=0.0):
     """Locked iff in the last n_last cycles |err| <= tol, |err step| per cycle < move and |period/target - 1| <= period_tol; lock_time = first ref edge from which every later window meets the err and step bounds, minus t_start."""
     t_ref = _edges(t_ref, "t_ref")

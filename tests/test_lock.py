@@ -43,18 +43,26 @@ def test_bad_edges(ref, fb):
 
 
 def test_lock_time_set_by_step_bound():
-    # err_k = 1 ns 0.8^k: within 150 ps from k = 9, steps 0.2 ns 0.8^k under 5 ps from k = 17
+    # err_k = 1 ns 0.8^k: within 80 ps from k = 12, steps 0.2 ns 0.8^k under 1 ps from k = 24
+    # (0.8^23 gives a 1.18 ps step, 0.8^24 a 0.94 ps step)
     k = np.arange(60)
     r = judge(refs(60), 1e-9 * 0.8 ** k, T_OUT, T_OUT, t_start=T0)
-    assert r.locked and r.lock_time == pytest.approx(17 * T)
+    assert r.locked and r.lock_time == pytest.approx(24 * T)
 
 
 def test_lock_time_set_by_error_bound():
-    # err_k = 300 ps - 4 ps k: steps always under 5 ps, within 150 ps from k = 38
-    k = np.arange(70)
-    r = judge(refs(70), 300e-12 - 4e-12 * k, T_OUT, T_OUT, t_start=T0)
-    assert r.locked and r.lock_time == pytest.approx(38 * T)
-    assert r.err_max == pytest.approx(abs(300e-12 - 4e-12 * 49)) and r.step_max == pytest.approx(4e-12)
+    # err_k = 160 ps - 0.8 ps k: steps always under 1 ps, within 80 ps from k = 100
+    k = np.arange(130)
+    r = judge(refs(130), 160e-12 - 0.8e-12 * k, T_OUT, T_OUT, t_start=T0)
+    assert r.locked and r.lock_time == pytest.approx(100 * T)
+    assert r.err_max == pytest.approx(abs(160e-12 - 0.8e-12 * 109)) and r.step_max == pytest.approx(0.8e-12)
+
+
+def test_old_bounds_no_longer_lock():
+    # a tail within 150 ps moving 4 ps a cycle was locked by the first loop's verdict; not by R-4's
+    k = np.arange(60)
+    r = judge(refs(60), 140e-12 - 4e-12 * (k % 2), T_OUT, T_OUT)
+    assert not r.locked and not r.err_ok and not r.step_ok
 
 
 @pytest.mark.parametrize("at, locked, lock_k", [(25, True, 26), (35, False, None)])
@@ -70,23 +78,23 @@ def test_glitch(at, locked, lock_k):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_worst_error_and_step_in_both_orders(sign):
     err = np.zeros(30)
-    err[-5], err[-3] = sign * 100e-12, -sign * 120e-12
+    err[-5], err[-3] = sign * 50e-12, -sign * 60e-12
     r = judge(refs(30), err, T_OUT, T_OUT)
-    assert r.err_max == pytest.approx(120e-12) and r.step_max == pytest.approx(120e-12)
+    assert r.err_max == pytest.approx(60e-12) and r.step_max == pytest.approx(60e-12)
     assert not r.locked and not r.step_ok and r.err_ok
 
 
-@pytest.mark.parametrize("rel, locked", [(+1.5e-3, False), (-1.5e-3, False), (+0.9e-3, True), (-0.9e-3, True)])
+@pytest.mark.parametrize("rel, locked", [(+1.5e-4, False), (-1.5e-4, False), (+0.9e-4, True), (-0.9e-4, True)])
 def test_output_period(rel, locked):
     r = judge(refs(30), np.zeros(30), T_OUT * (1 + rel), T_OUT)
     assert r.locked is locked and r.period_rel_err == pytest.approx(rel)
 
 
 def test_output_period_from_edges_in_last_window():
-    out = T0 + T_OUT * 1.002 * np.arange(30 * 20)
+    out = T0 + T_OUT * 1.0002 * np.arange(30 * 20)
     out[:100] += 1e-9                              # early disturbance outside the last window
     r = judge(refs(30), np.zeros(30), out, T_OUT)
-    assert r.period_rel_err == pytest.approx(2e-3) and not r.period_ok and not r.locked
+    assert r.period_rel_err == pytest.approx(2e-4) and not r.period_ok and not r.locked
 
 
 def test_run_shorter_than_window_fails():
