@@ -1,0 +1,58 @@
+"""scripts/results_table.py: the README's generated table from a small sign-off report (tests/cases/report_small)."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import results_table as rt  # noqa: E402
+
+CASE = ROOT / "tests/cases/report_small"
+
+
+def build(tmp_path, pending_text="# none\n"):
+    pend = tmp_path / "pending"
+    pend.write_text(pending_text)
+    return rt.build(CASE, "test run", config=CASE / "config.toml", pending=pend)
+
+
+def test_rows_figures_and_sources(tmp_path):
+    lines = build(tmp_path).splitlines()
+    assert len(lines) == 4
+    ring = [ln for ln in lines if ln.startswith("| ring_high")][0]
+    assert "1.0981 GHz (slow temp=125)" in ring and ">= 1 GHz" in ring and "| schematic |" in ring
+    assert "fast temp=-40, slow temp=125" in ring and "met on the schematic" in ring
+    rj = [ln for ln in lines if ln.startswith("| rj_stretch")][0]
+    assert "<= 9 ps" in rj and "model" in rj and rj.rstrip("| ").endswith("missed (stretch)")
+    assert "stretch, gates nothing" in rj
+
+
+def test_pending_row_says_so(tmp_path):
+    text = build(tmp_path, "pll:spec:ring_high   slow corner short by 2%\n")
+    assert "pending: slow corner short by 2%" in text
+
+
+def test_garbled_inputs_fail(tmp_path):
+    bad = tmp_path / "rep"
+    shutil.copytree(CASE, bad)
+    (bad / "spec/values.csv").write_text("row,where,value,unit\nring_high,tt,1.0x,GHz\n")
+    with pytest.raises(ValueError):
+        rt.build(bad, "x", config=CASE / "config.toml", pending=CASE / "pending")
+    shutil.copy(CASE / "spec/values.csv", bad / "spec/values.csv")
+    (bad / "spec/table.md").write_text("| Row | Worst |\n|---|---|\n| a | 1 |\n")
+    with pytest.raises(rt.TableError):
+        rt.build(bad, "x", config=CASE / "config.toml", pending=CASE / "pending")
+    with pytest.raises(FileNotFoundError):
+        rt.build(tmp_path / "missing", "x", config=CASE / "config.toml", pending=CASE / "pending")
+
+
+def test_readme_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n{rt.BEGIN}\nold\n{rt.END}\noutro\n")
+    rt.write_readme(readme, "| new |")
+    assert readme.read_text() == f"intro\n{rt.BEGIN}\n| new |\n{rt.END}\noutro\n"
+    readme.write_text("no markers\n")
+    with pytest.raises(rt.TableError):
+        rt.write_readme(readme, "| new |")
