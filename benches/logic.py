@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Bench `logic` (rows logic_bench and reset_x): pll_ctrl's self-checking benches in Icarus Verilog.
+
+Runs, each a separate vvp run in the work folder ($SIGNOFF_DIR, else build/logic):
+  - tb_fb_count: the fb counter alone against set fb clocks (0.8, 1.0, 1.2 x f_ref, in phase, 35 MHz,
+    4.6 MHz, stopped, back, stopping inside a window);
+  - tb_logic, pll_ctrl closed around model/pll_model.sv on the band tables typed into tests/cases/ from the
+    recorded ring runs (tt, slow, fast at -40 and 125 C): cold start at N = 12 and 20 on each; an M write
+    while locked, refused M values, fb stopped while locked, band and codes from the registers (tt -40 C);
+    a table where no band fits (error, then a restart by CTRL.start); a table
+    whose first trial runs at 0.70 GHz (the late count of C-1). The last two tables are made here from
+    band_table_tt_m40.txt by scaling every ring frequency (by 1/4, and so that band 4 runs 0.70 GHz at the
+    preset); they are written into the work folder, never into the project;
+  - tb_reset: the reset test.
+Prints `failures = N` (failed checks and model assertions, over every run) and `x_outputs = N` (unknown
+output bits after reset). A run that can't be made (no iverilog, a compile error, a crash, a time-out, a
+missing RESULT line) ends the bench with a non-zero exit and no figure.
+
+Listed misses: cold starts that the table says can't lock at its preset level (no band fits there, R-8).
+The logic must then raise error (judged, in failures); that the loop does not lock is listed, not counted.
+"""
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import run_model  # noqa: E402
+
+CASES_DIR = os.path.join(ROOT, "tests", "cases")
+TABLES = ["tt_m40", "tt_125", "slow_m40", "slow_125", "fast_m40", "fast_125"]
+
+# Cold starts whose table has no band at its preset level for the target (the bench's NOFIT line). Each
+# stays listed until the preset follows the control window (R-8); the logic's error there is judged.
+LISTED_MISSES = {
+    ("slow_m40", 6): "slow -40 C, N = 12: at the preset 0.52 V band 0 makes ~0.42 GHz, so no band fits (R-8)",
+    ("slow_m40", 10): "slow -40 C, N = 20: at the preset 0.52 V band 0 makes ~0.42 GHz, so no band fits (R-8)",
+    ("fast_125", 6): "fast 125 C, N = 12: at the preset 0.58 V band 7 makes ~0.79 GHz, over 0.6 GHz by more "
+                     "than half its step (R-8)",
+}
+
+
+def derived_table(src, dst, factor, note):
+    """Write src with every ring frequency multiplied by factor."""
+    out = [f"# Made by benches/logic.py for this run: {note}", f"# from {os.path.relpath(src, ROOT)}, "
+           f"every ring frequency x {factor:.6g}"]
+    with open(src) as f:
+        for line in f:
+            parts = line.split()
+            if parts and parts[0] == "ring":
+                out.append(f"ring {parts[1]} {parts[2]} {float(parts[3]) * factor:.6g}")
+            elif not line.startswith("#"):
+                out.append(line.rstrip("\n"))
+    with open(dst, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+def ring_f(table, band, v):
+    """ln F interpolated between a band's points, as the model does (for the late-count table's factor)."""
+    pts = []
+    with open(table) as f:
+        for line in f:
+            parts = line.split("#", 1)[0].split()
+            if parts and parts[0] == "ring" and int(parts[1]) == band:
+                pts.append((float(parts[2]), math.log(float(parts[3]))))
+    if len(pts) < 2:
+        raise RuntimeError(f"{table}: band {band} has fewer than 2 points")
+    i = 0
+    while i < len(pts) - 2 and v > pts[i + 1][0]:
+        i += 1
+    (v0, l0), (v1, l1) = pts[i], pts[i + 1]
+    return math.exp(l0 + (v - v0) * (l1 - l0) / (v1 - v0))
+
+
+def v_preset(table):
+    with open(table) as f:
+        for line in f:
+            parts = line.split("#", 1)[0].split()
+            if len(parts) == 2 and parts[0] == "v_preset":
+                return float(parts[1])
+    raise RuntimeError(f"{table}: no v_preset")
+
+
+def parse_run(name, out):
+    """(failures, checks, lines of interest). Raises if the RESULT line is missing or disagrees."""
+    fails = [l for l in out.splitlines() if l.startswith("CHECK FAIL")]
+    checks = [l for l in out.splitlines() if l.startswith("CHECK ")]
+    result = [l for l in out.splitlines() if l.startswith("RESULT ")]
+    if len(result) != 1:
+        raise RuntimeError(f"{name}: {len(result)} RESULT lines (expected 1)")
+    m = re.search(r"failures=(\d+) checks=(\d+)", result[0])
+    if not m or int(m.group(1)) != len(fails) or int(m.group(2)) != len(checks):
+        raise RuntimeError(f"{name}: RESULT line does not agree with its CHECK lines: {result[0]}")
+    return len(fails), len(checks), result[0]
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    work = os.path.abspath(work)
+    os.makedirs(work, exist_ok=True)
+    try:
+        tb_logic = run_model.compile_tb(work, "tb_logic", with_rtl=True)
+        tb_fbc = run_model.compile_tb(work, "tb_fb_count", with_rtl=True, model_path=None)
+        tb_reset = run_model.compile_tb(work, "tb_reset", with_rtl=True, model_path=None)
+    except RuntimeError as e:
+        print(f"logic bench: cannot build: {e}", file=sys.stderr)
+        return 2
+
+    base = os.path.join(CASES_DIR, "band_table_tt_m40.txt")
+    nofit = os.path.join(work, "table_nofit.txt")
+    late = os.path.join(work, "table_late_count.txt")
+    derived_table(base, nofit, 0.25, "no band fits (every band a quarter of tt -40 C)")
+    f4 = ring_f(base, 4, v_preset(base))
+    derived_table(base, late, 0.70e9 / f4, "band 4 at 0.70 GHz at the preset (late count, C-1)")
+
+    runs = []   # (name, vvp, plusargs, table key, m)
+    for t in TABLES:
+        for m in (6, 10):
+            runs.append((f"cold {t} N={2 * m}", tb_logic,
+                         {"case": "cold", "params": os.path.join(CASES_DIR, f"band_table_{t}.txt"), "m": m},
+                         t, m))
+    tt = os.path.join(CASES_DIR, "band_table_tt_m40.txt")
+    runs += [
+        ("mwrite tt_m40 N=20->12", tb_logic, {"case": "mwrite", "params": tt, "m": 10, "m2": 6}, None, None),
+        ("mwrite tt_m40 N=12->20", tb_logic, {"case": "mwrite", "params": tt, "m": 6, "m2": 10}, None, None),
+        ("override tt_m40 N=12 band 2", tb_logic, {"case": "override", "params": tt, "m": 6, "m2": 2}, None, None),
+        ("mrefuse tt_m40 N=20", tb_logic, {"case": "mrefuse", "params": tt, "m": 10}, None, None),
+        ("fbstop tt_m40 N=20", tb_logic, {"case": "fbstop", "params": tt, "m": 10}, None, None),
+        ("nofit N=20", tb_logic, {"case": "nofit", "params": nofit, "m": 10}, None, None),
+        ("nofit N=12", tb_logic, {"case": "nofit", "params": nofit, "m": 6}, None, None),
+        ("late count N=20", tb_logic, {"case": "late", "params": late, "m": 10}, None, None),
+        ("fb_count", tb_fbc, {}, None, None),
+    ]
+
+    def one(i_run):
+        i, (name, vvp, args, _, _) = i_run
+        return name, run_model.run_vvp(vvp, args, work, f"run{i:02d}.log")
+
+    failures, checks, misses, notes = 0, 0, [], []
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            outs = list(pool.map(one, enumerate(runs)))
+        for (name, out), (_, _, _, t, m) in zip(outs, runs):
+            f, c, result = parse_run(name, out)
+            failures += f
+            checks += c
+            for l in out.splitlines():
+                if l.startswith("CHECK FAIL"):
+                    print(f"  {name}: {l}")
+            locked = any(l.startswith("LOCK ") for l in out.splitlines())
+            nofit_line = [l for l in out.splitlines() if l.startswith("NOFIT")]
+            lock_line = [l for l in out.splitlines() if l.startswith("LOCK ")]
+            print(f"{name}: {f} of {c} checks failed; " + (lock_line[0] if lock_line else
+                                                          (nofit_line[0] if nofit_line else result)))
+            if t is not None:
+                key = (t, m)
+                if not locked and key in LISTED_MISSES:
+                    misses.append(f"{name}: {LISTED_MISSES[key]}")
+                elif not locked:
+                    failures += 1
+                    print(f"  {name}: CHECK FAIL: no lock and not a listed miss")
+                elif key in LISTED_MISSES:
+                    notes.append(f"{name}: listed as a miss but locks now; take it off the list")
+        rout = run_model.run_vvp(tb_reset, {}, work, "reset.log")
+    except RuntimeError as e:
+        print(f"logic bench: a run could not be made: {e}", file=sys.stderr)
+        return 3
+    m = re.search(r"RESULT case=reset x_outputs=(\d+) bits_sampled=(\d+)", rout)
+    if not m or int(m.group(2)) == 0:
+        print("logic bench: the reset test printed no result", file=sys.stderr)
+        return 3
+    for l in rout.splitlines():
+        if l.startswith("X "):
+            print(f"  reset: {l}")
+    for s in misses:
+        print(f"listed miss (not counted): {s}")
+    for s in notes:
+        print(f"note: {s}")
+    print(f"logic bench: {len(runs)} runs, {checks} checks; reset test sampled {m.group(2)} output bits")
+    print(f"failures = {failures}")
+    print(f"x_outputs = {int(m.group(1))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

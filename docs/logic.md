@@ -1,47 +1,165 @@
-# pll_ctrl: the logic's description (not built yet)
+# pll_ctrl: the logic
 
-The logic (`rtl/`, SystemVerilog, `ref` domain plus a small `fb` domain, asynchronous active-low reset on
-every flop) is not written yet; it stands in signoff/pending under `logic` and `flow`. This page holds the
-rules it must keep, from the plan and from the second reading of the plan (cases C-1 to C-3 in
-docs/review.md), so that the first RTL is written to them.
+`rtl/` holds the logic of bioclockring in synthesisable SystemVerilog, one module a file: the reference
+domain (`ref_clk`, the top's `ref`, 50 MHz) and a small `fb` domain inside the fb counter. Every flop has an
+asynchronous active-low reset; there are no latches; states are named enums. `model/pll_model.sv` is the
+single behavioural model that closes the logic's loops; bench `logic` (`benches/logic.py`) runs both in
+Icarus Verilog. Figures below are from that bench on the model (no transistor run is involved).
 
-## startup
-reset -> preset (vctrl at the preset divider, PFD and pumps off, divider in reset) -> band search -> acquire
--> watch.
+## Modules
+
+| file | what |
+|---|---|
+| pll_ctrl.sv | top: wires the blocks below, retimes `pfd_en` to ref's falling edge |
+| startup.sv | the sequencer: PRESET -> SEARCH -> ALIGN -> ACQUIRE -> WATCH, ERROR |
+| band_search.sv | binary band search MSB first, the fourth count, nearest band and the end-band check |
+| fb_count.sv | counts fb edges over a window of ref cycles (ref-side FSM) |
+| fb_window_counter.sv | the fb domain of the counter, clocked by fb itself |
+| lock_detect.sv | lock after two good windows of 64, loss at 3 off in a window of 256 |
+| pump_code.sv, pump_code_table.svh | icode from (M, band) by the generated table; pcode fixed; both overridable |
+| regs.sv | the register port |
+| sync2.sv, reset_sync.sv, cdc_capture.sv | the synchronisers, one for each kind of crossing |
+
+Ports of `pll_ctrl`: in `ref_clk fb rst_n reg_we reg_addr[2:0] reg_wdata[7:0]`; out `reg_rdata[7:0]`,
+to the analog top `band[2:0] icode[5:0] pcode[5:0] m[3:0] preset_n pfd_en div_rst_n`, and the status pins
+`lock loss error`. All outputs come from flops (`pfd_en` from a falling-edge flop, the rest rising).
+
+## Start-up (startup.sv)
+- reset -> **PRESET** for `T_PRESET` = 72 reference cycles (1.44 us): `preset_n`, `pfd_en` and `div_rst_n`
+  low; M moves to the divider in the slot's second cycle, while it is held; band 4 (the first trial). The
+  preset cell pulls vctrl in within 5 mV in 0.94-1.35 us (R-7), so 1.44 us leaves margin.
+- **SEARCH**: divider released, vctrl still preset; band_search runs (skipped with `band_ovr`).
+- **ALIGN**: 2 cycles with the divider reset at the chosen band.
+- **ACQUIRE**: `preset_n` and `div_rst_n` released on a reference rising edge, so the first fb edge comes
+  about one ring cycle after ref (DR-9); `pfd_en` rises on the next falling edge, half a cycle later, so
+  the PFD never meets a reference or fb edge at the moment it is enabled. lock_detect runs.
+- **WATCH**: locked. A loss of lock goes back to PRESET (preset, then search again).
+- **ERROR**: no band fits, or no lock within `ACQ_WINDOWS` = 12 acquire windows (~16.5 us): vctrl preset,
+  PFD off, divider reset, `error` high, until a restart.
+- A restart (CTRL.start, or a valid M write) goes to PRESET from any state at once: `div_rst_n`,
+  `preset_n`, `pfd_en` fall on the next edge, `lock` with them.
 
 ## fb_count (DR-2, C-1)
-- A counter clocked by `fb` itself, gated by a window flag launched on `ref`'s falling edge and synchronised
-  into the `fb` domain by a two-flop synchroniser; `fb` is never sampled by `ref`.
-- The count is read only after the `fb` domain says it is frozen: when the window flag's falling edge has
-  passed the `fb` synchroniser and the counter has stopped, the `fb` domain raises `cnt_done` (a level),
-  which is synchronised back into the `ref` domain (two flops); `ref` reads the count on `cnt_done`, never at
-  a fixed number of `ref` cycles. In lock, fb edges coincide with ref edges, so a read two ref cycles after
-  the window closes can land on the counter's last edge (63 -> 64 read mid-change as 0 or 127); in a search
-  at N = 20 with the ring at 0.7 GHz the counter's last edge comes up to 57 ns after the window closes.
-- If `cnt_done` does not come within a timeout of 8 reference cycles after the window closes (fb stopped or
-  far too slow), the count is taken as zero: the search reads "too slow", and the lock detector reads "lost".
-  A count is never reused for a later window.
-- Bench: fb at 0.8, 1.0 and 1.2 x f_ref, fb in phase with ref, and fb stopped between windows.
+- The count is made by fb itself: `fb_window_counter` counts fb rising edges while the window flag,
+  synchronised into fb by `sync2`, is high. `fb` is never sampled by `ref`.
+- The window flag is launched from a flop on ref's falling edge and is high for exactly `len` reference
+  cycles (32 in the search, 64 and 256 in the lock detector). In lock, fb's edges are near ref's rising
+  edges, half a cycle away from the flag's.
+- The fb domain's `busy` (high from the window's first counted edge to one fb edge after its last) comes
+  back through `sync2`; the reference side reads the count (`cdc_capture`) only when it has seen `busy`
+  high and then low: the count has then been still for at least one fb cycle and two reference cycles.
+- Before it opens a window the reference side waits for `busy` low, so a window of a stopped fb never runs
+  into the next. If `busy` does not answer within `T_OUT` = 48 reference cycles (0.96 us) after the window
+  (or before it), the count is zero and `timed_out` is set; a count is never reused.
+- T_OUT (RR-5): the slowest fb the search can see is the slowest band at the preset with N = 20: slow
+  corner, -40 C, band 7 at 0.52 V, ~0.10 GHz at the ring (ln F interpolated between the ring bench's two
+  window ends, docs/runs/ring_slow.txt), fb ~5.1 MHz, 196 ns. Four such periods and the synchronisers:
+  4 x 196 + 3 x 20 = 0.84 us < 0.96 us. The fb-count bench reads a 4.6 MHz fb 571 ns after its window.
+- fb domain reset: `reset_sync` on fb (asynchronous assertion, release on fb's edges). While the divider
+  is held reset, fb does not run and its domain stays reset; counts then time out and read zero.
 
 ## band_search (DR-10, C-2)
-- Binary search MSB first with vctrl preset, W = 32 reference cycles a count, then a fourth count at the
-  chosen band that decides "nearest" and the end-band check; `error` when even the end band misses by more
-  than its half range, or lock does not come within a timeout.
-- The band is chosen so that the target keeps a margin to the band's window end that covers the count error
-  (1 in 32, ~3%) plus the ring's frequency drift over temperature and supply after the search; the ring
-  bench's band overlap is sized for that margin (C-2).
+- Band 0 is the fastest. A count over W = 32 cycles reads 32 when the ring runs at N f_ref, whatever N is,
+  so the target is W. Each trial waits `SETTLE` = 25 cycles (0.5 us, the plan's settle budget for the bank
+  and bias; the model settles at once) after the band changes.
+- Trials MSB first: trial = result | bit; a count >= W keeps the bit. The result r is the slowest band with
+  a count >= W; r + 1 was always a failed trial, and its count is kept.
+- The fourth count, at r, decides: r + 1 when c_r x c_(r+1) > W^2 (the target nearer r + 1 in ln F), else r.
+  So the target sits within half a band step of the chosen band's preset frequency, and the lock point
+  near the preset (C-2: the band's margin to the window's ends is the ring's, see docs/runs).
+- `error` when an end band misses: r = 0 with c_0 < W and 2 (W - c_0) > c_0 - c_1, or r = 7 with c_7 > W
+  and 2 (c_7 - W) > c_6 - c_7 (more than half the step to the neighbour at the preset).
+- Time: four counts of ~65 cycles each (25 settle, 32 window, the answer), ~5.4 us.
 
-## pump_code (DR-3)
-icode from N and the chosen band, holding x1 N C_B(band) constant; overridable.
+## pump_code (DR-3, R-5)
+- `icode = icode_nom x (20 / N) x (r_band / r_nom)`, r_b = f(b) / f(0) at a fixed vctrl: holds
+  x1 N C_B(band) constant. `rtl/pump_code_table.svh` is generated by `scripts/gen_pump_code.py` (its header
+  gives the command). Inputs now: icode_nom 8 at N = 20 in band 2 (the loop bench's point), ratios
+  1.000 0.733 0.575 0.473 0.401 0.347 0.307 0.274 (geometric mean over the twelve window-end sets of
+  docs/runs/ring_*.txt). The codes run 4..23; one LSB is 4-25% of a code there (icode_nom sets that: at
+  icode_nom 32 the steps are ~3%). Rerun the generator with the final ratios and nominal code.
+- `pcode` = 48 (parameter `PCODE`). Both codes take the register values when their override bit is set.
 
 ## lock_detect
-Lock after 2 consecutive windows of 64 reference cycles within +-1 count; while locked, windows of 256
-cycles, loss of lock at 3 or more off (sticky flag), which restarts the search.
+Acquire: windows of 64; within +-1 of 64 is good; two good in a row is lock. Locked: windows of 256; 3 or
+more off (or a timed-out count, read as zero) is loss: `lock` falls, STATUS.loss is set (sticky) and the
+sequencer restarts from PRESET.
 
-## regs (C-3)
-- A small synchronous register port: M, band and code overrides, start, status (lock, loss, error, chosen
-  band).
-- An M outside 6..10 is refused with a status bit and changes nothing.
-- A valid M write while running clears `lock` at once, holds the divider in reset (`div_rst_n` low) while M
-  changes, and restarts from preset and band search: the loop is the same at every ratio, and `lock` never
-  stays high while the loop follows a new M outside its band's window.
+## Register port (regs.sv)
+Synchronous to `ref_clk`; the host writes from the third reference edge after `rst_n` rises (the
+reference domain leaves reset through `reset_sync`); reads are combinational from registered values.
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] start (write 1: restart; reads 0); [1] band_ovr; [2] icode_ovr; [3] pcode_ovr |
+| 1 | MDIV | rw | [3:0] M (reset 10). 6..10: taken; lock clears, the divider is held reset while M changes, start-up runs again from PRESET (C-3). Other values: refused, nothing changes but STATUS.m_refused |
+| 2 | BAND | rw | [2:0] band used with band_ovr (no search) |
+| 3 | ICODE | rw | [5:0] integral code used with icode_ovr |
+| 4 | PCODE | rw | [5:0] proportional code used with pcode_ovr |
+| 5 | STATUS | r, w1c | [0] lock; [1] loss (sticky); [2] error; [3] m_refused (sticky); [6:4] state (0 preset, 1 search, 2 align, 3 acquire, 4 watch, 5 error). Write 1 to bit 1 or 3 to clear it |
+| 6 | RESULT | r | [2:0] band in use; [7] the last search found no band |
+| 7 | CODES | r | [5:0] icode in use |
+
+## Clock-domain crossings
+| from -> to | signal | scheme | module |
+|---|---|---|---|
+| rst_n -> ref | reset | asynchronous assertion, synchronous release | reset_sync |
+| rst_n -> fb | reset | the same, on fb | reset_sync (in fb_count) |
+| ref -> fb | window flag | two-flop level synchroniser (flag held >= 32 cycles) | sync2 |
+| fb -> ref | busy | two-flop level synchroniser | sync2 |
+| fb -> ref | count[10:0] | qualified capture on the synchronised busy's fall | cdc_capture |
+
+## The model (model/pll_model.sv)
+Event driven: an event is an input change, a PFD reset, an fb edge, or a 2 ns tick. Between events each
+current is constant and every state moves by its closed form: vctrl (C1, with the preset's pull towards
+v_preset with tau_preset), v_prop on R_eff || C2, and the ring's phase, the exact integral of
+F(vctrl0) + K_V (vctrl - vctrl0) + K_VP v_prop, re-linearised at each event; fb edges are found by Newton on
+that integral. The ring table is ln F interpolated in vctrl between a band's points. Tristate PFD: up on
+ref, dn on fb, both cleared t_reset after the second; up sinks, dn sources, icode x iunit into C1 and
+pcode x iunit into R_eff || C2. Divider: its release puts the first fb edge on the ring's next cycle; M is
+latched at each fb rising edge. Assertions: vctrl inside 0..vdd, the ring's frequency positive, no fb edge
+lost, M 6..10 at each reload, and band, codes, M and preset_n known while the PFD or divider runs.
+It reads the model parameter file (+params=PATH); a missing, repeated, unknown or garbled item, a band
+with fewer than two points or points out of order stop the run.
+
+## Bench `logic` and its figures
+`python3 benches/logic.py` (signoff: `signoff sim signoff/pll.toml logic`, no corners; about 30 s, two runs
+at a time). Band tables: tests/cases/band_table_{tt,slow,fast}_{m40,125}.txt, from docs/runs/ring_*.txt
+(two points a band, the window's ends) with the loop constants each file names; the no-fit and late-count
+tables are made by the bench from band_table_tt_m40.txt in its work folder.
+
+Run of 2026-12-21 (signoff sim signoff/pll.toml logic; model with the logic, typed-in schematic tables):
+`failures = 0` over 21 runs and 227 checks, `x_outputs = 0` of 178 bits sampled.
+
+| table | N = 12: band, lock (us), edge error at the flag (ps) | N = 20: band, lock (us), edge error (ps) |
+|---|---|---|
+| tt -40 C | 2, 9.94, -26 | 0, 9.96, -163 |
+| tt 125 C | 5, 9.98, +413 | 2, 9.90, +548 |
+| slow -40 C | no band fits at 0.52 V: error (listed miss) | no band fits: error (listed miss) |
+| slow 125 C | 1, 9.94, -340 | 0, 10.06, +171 |
+| fast -40 C | 7, 9.94, +221 | 3, 9.90, +48 |
+| fast 125 C | no band fits at 0.58 V: error (listed miss) | 5, 9.90, +192 |
+
+- Lock comes at the earliest the rule allows (two acquire windows): preset 1.44 us, search ~5.4 us with
+  its 0.5 us settles, acquire and two windows ~3 us. The edge error at the flag is printed, not judged by
+  this bench: 26-548 ps, over the 150 ps the plan's cold-start figure assumes at 7 of 9 points
+  (docs/design-notes.md, Logic).
+- Listed misses (printed, not counted): slow -40 C at N = 12 and 20, fast 125 C at N = 12. There the
+  table's preset level (R-7's 0.52 / 0.58 V, following vdd) puts no band within half a step of the target;
+  the logic raises error as it must. They stay until the preset follows the window (R-8).
+- Other cases, all passing: counts at 0.8, 1.0, 1.2 x f_ref and in phase (exactly W); 35 MHz and 4.6 MHz;
+  fb stopped, back, and stopping inside a window; every count in the closed-loop runs against the fb edges
+  its window held; M writes 20 -> 12 and 12 -> 20 while locked; M = 5, 11, 15, 0 refused; fb stopped while
+  locked (zero count, loss, restart, lock again); band and codes from the registers (no search, lock at
+  N = 12 in band 2); the no-fit table (error, parked, then CTRL.start clears it); the late count (22).
+- Planted fault `band_search_wrong_way` (tests/faults/): on a scratch copy the bench reports
+  `failures = 26`.
+
+Other tools: Verilator 5.046 (`verilator --binary --timing`, by hand, not in the bench) ran tb_logic's
+cold case on the tt -40 C table at N = 20, with SETTLE then 8 cycles: lock at 8.597 us as in Icarus,
+edge error -161.8 ps (Icarus -162.7 ps). `verilator --lint-only -Wall` on rtl/ warns only of the two output pins left open on purpose
+(regs.m_refused, read through STATUS; fb_count.timed_out, a timed-out count reads zero). Yosys
+(read_slang, synth) builds pll_ctrl with no latch and `check -assert` clean: 1464 generic cells, 201 flops.
+
+Not done: the flow (OpenROAD) on pll_ctrl; the model against the transistors (bench `loop`'s
+model_error_pct would use `model/run_model.py`'s step_response; not run here); a cold-start plot.
