@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists lock test pytest signoff plots ring-corners clean
+.PHONY: all setup netlists lock test pytest signoff plots ring-corners crossings clean
 
 all: netlists
 
@@ -31,9 +31,22 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $<
 
 # The main job: the all-transistor loop locks at the typical corner; writes docs/plots/lock_tt.png
+# It ends 0 exactly when signoff says row lock_tt is met; the bench's other rows (spur, power, model_agree)
+# are printed but do not decide this job (`make test` judges them all). Otherwise it prints signoff's line
+# for the row and the bench's own message.
+LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 lock: setup netlists
-	signoff sim signoff/pll.toml loop --corner tt
-	$(PY) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/lock_trace.csv docs/plots/lock_tt.png
+	mkdir -p build
+	signoff sim signoff/pll.toml loop --corner tt 2>&1 | tee build/lock.log || true
+	if grep -q '^row lock_tt, met' build/lock.log; then
+	  $(PY) scripts/plot_lock.py $(LOCK_RUN)/lock_trace.csv docs/plots/lock_tt.png
+	  echo "make lock: row lock_tt met at tt; plot in docs/plots/lock_tt.png"
+	else
+	  echo "make lock: row lock_tt is not met at tt:" >&2
+	  grep -h -e '^row lock_tt' -e '^loop bench:' build/lock.log $(LOCK_RUN)/*.log 2>/dev/null | sort -u >&2 || \
+	    echo "  (signoff printed no line for row lock_tt; see build/lock.log)" >&2
+	  exit 1
+	fi
 
 # The tests: pytest, then signoff run on each configuration in signoff/
 test: setup netlists pytest signoff
@@ -58,6 +71,24 @@ ring-corners: netlists
 	  { echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $$c (schematic), $$(date -u +%F)"
 	    signoff sim signoff/pll.toml ring --corner $$c 2>&1 || echo "# exit $$?"; } > docs/runs/ring_$$c.txt
 	done
+
+# Crossed corners, recorded (outside CI): each block's shortest bench once at ss 1.14 V -40 C, ff 1.14 V
+# 125 C, and with passives against transistors (ff with res/cap wcs, ss with bcs). The configuration is
+# generated under build/ from signoff/pll.toml (scripts/crossings.py); results in docs/runs/crossings_*.txt.
+# Each corner has its own run folders, so corners may run side by side (make -j2 crossings: two at once).
+CROSS_BENCHES := ring pfdcp divider
+CROSS_CORNERS := ss_cold ff_hot ff_wcs ss_bcs
+crossings: $(CROSS_CORNERS:%=crossings-%)
+build/crossings/pll.toml: signoff/pll.toml signoff/pll.limits.toml scripts/crossings.py
+	mkdir -p build/crossings
+	python3 scripts/crossings.py $@ $(CROSS_BENCHES)
+crossings-%: netlists build/crossings/pll.toml
+	mkdir -p docs/runs
+	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (schematic), $$(date -u +%F)"
+	  for b in $(CROSS_BENCHES); do
+	    echo "## bench $$b"
+	    signoff sim build/crossings/pll.toml $$b --corner $* --out build/crossings/$*.$$b 2>&1 || echo "# exit $$?"
+	  done; } > docs/runs/crossings_$*.txt
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../build/netlist/d2s.spice
+.include ../build/netlist/bias.spice
 .include ../build/netlist/tspc_div2.spice
 .include ../build/netlist/counter.spice
 .option method=trap
@@ -52,7 +53,11 @@ xbm1 m1 ms1 vdd_aux 0 sg13g2_buf_1
 xbm0 m0 ms0 vdd_aux 0 sg13g2_buf_1
 
 **** DUT and its LOAD ****
-xd2s  inp inn clk vdd_d2s 0 d2s
+* d2s's tail gate from the replica bias's vbn at vctrl = vlo (the bias cell, no ring on it: vbn
+* is what the ring's tails would see at that vctrl; iprop left open = no proportional current)
+vvc vcb 0 {vlo}
+xbias vcb iprop vbn vbp vdd_aux 0 bias
+xd2s  inp inn vbn clk vdd_d2s 0 d2s
 * the top level's 100 fF on clk_out (kit MIM, 66.7 um2 at 1.5 fF/um2), charged from the d2s supply
 xcl clk 0 cap_cmim w=8.165u l=8.165u
 xdiv2 clk rst_n q vdd_tspc 0 tspc_div2

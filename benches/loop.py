@@ -1,54 +1,69 @@
 #!/usr/bin/env python3
 """Bench `loop`: the all-transistor PLL at one corner locks from a preset band and control voltage, N = 20,
-with a 1 ns reference phase error set through div_rst_n (rows lock_tt, lock_corners, spur, power).
+with a 1 ns reference phase error set through div_rst_n (rows lock_tt, lock_corners, spur, power,
+model_agree).
 
 Run by `signoff sim signoff/pll.toml loop --corner tt` (or `signoff run`), which sets SIGNOFF_HEADER
 (models, corner, temperature, {vdd}), SIGNOFF_NETLIST (every leaf cell's schematic netlist) and SIGNOFF_DIR
 (this run's folder). The levels above (spice/vco.spice, spice/pll.spice) are included from the project.
 
-Three steps, all on the same transistor deck (every analog block and the divider as transistors; no logic
-acts during the run: band, pump code and M are held):
-  1. characterise: short open-loop runs (pfd_en low) choose the preset band, as the band search would, the
-     band whose ring runs nearest N f_ref at vctrl = 0.50 V (stepping one band at a time from band 2);
-     then the control voltage for N f_ref in that band is found by the secant (the preset voltage), each
-     step checked by an open-loop run from it, until the ring is within 0.1% of N f_ref;
-  2. phase: that last open-loop run also gives the delay from div_rst_n's release to the first fb edge, so
-     that the long run's first fb edge lands 1 ns after its reference edge;
-  3. lock: the closed loop from that start, for T_RUN; edges, lock, spur and power are measured by pllmeas.
+Steps (every analog block and the divider as transistors; no logic acts during the run: band, pump codes
+and M are held at what the logic would set):
+  1. preset band: benches/charz.py's preset run gives the preset level of vctrl at this corner; the band is
+     the one whose ring runs nearest N f_ref there, as the band search chooses (ring runs of the vco with its
+     d2s and /2 load, stepping one band at a time until N f_ref is bracketed). The integral code is the
+     logic's pump-code table entry for (M, band), the proportional code PCODE.
+  2. characterisation for the model, in a second thread beside step 3: the PFD's reset pulse, the pump
+     currents and window (dc), the band's tuning curve, R_eff and the vbp pole (ac), K_V and K_VP at the lock
+     point; written as the model parameter file (benches/charz.py).
+  3. preset voltage: open-loop runs of the whole transistor deck (pfd_en low) find the vctrl at which the ring
+     runs at N f_ref, by the secant, until the estimate moves less than PRESET_TOL_V (0.2 mV, R-4); the last
+     of them also gives the delay from div_rst_n's release to the first fb edge, so that the long run's
+     first fb edge lands 1 ns after its reference edge. Its points join the model's band table.
+  4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own time to
+     the lock verdict (pllmeas.lock.judge) sets the transistor run, RUN_MARGIN (1.3) times as long (R-4).
+  5. lock: the closed transistor loop from that start; edges, lock, spur and power by pllmeas; the model's
+     edge errors against the transistors' over the settling give model_error_pct.
 A simulation that fails, a figure that can't be measured or a run that does not reach lock ends the bench with
 a clear message and a non-zero exit, and prints no figure for it.
 """
+import importlib.util
 import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
+import charz  # noqa: E402
+from model import run_model  # noqa: E402
 from pllmeas import edges, lock, power, spur, wave  # noqa: E402
 from pllmeas.netlist import count_devices  # noqa: E402
 
-# ---- loop settings of this bench (first cut; the plan's N = 20 lock) ----
+# ---- loop settings of this bench (the plan's N = 20 lock) ----
 F_REF = 50e6           # reference, Hz
 M = 10                 # counter ratio; N = 2 M
 N = 2 * M
-BAND_START = 2         # first band tried (0 fastest .. 7 slowest): 1.0 GHz sits in band 2 near 0.50 V at tt
-ICODE = 1              # integral pump code (loop constants: spice/pll.spice)
+BAND_START = 2         # first band tried at the preset level (0 fastest .. 7 slowest)
+PCODE = 48             # proportional code in use (unit I_D/1024; spice/pll.spice)
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
 T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
-T_RUN = 1.2e-6         # closed-loop run after the reference edge that starts the error
-V_MID = 0.50           # the preset band is the one whose ring runs nearest N f_ref here, V: in the lower half of
-                       # the window at each loop corner, where I_D and the integral current are larger
-V_STEP = 0.03          # second characterisation point, towards the target, V
-V_WINDOW = (0.47, 0.68)  # outer bounds of the ring bench's usable control window over the corners, V
-T_CHAR = 50e-9         # length of a characterisation run
-PRESET_TOL = 1e-3      # preset frequency within 0.1% of N f_ref: the integral path's slow tail stays short
-TIMEOUT_S = 35 * 60    # one ngspice run may not pass this
+T_MODEL = 8e-6         # the model's run from the start, long enough to reach its own verdict
+RUN_MARGIN = 1.3       # the transistor run lasts this many times the model's time to its verdict (R-4)
+V_STEP = 0.01          # second characterisation point, towards the target, V
+T_CHAR = 50e-9         # length of a characterisation run of the whole deck
+PRESET_TOL_V = 0.2e-3  # the preset voltage is set from the tuning curve within this (R-4)
+INLOCK_ERR = 100e-12   # the runs started in lock: the first fb edge this much after (and before) its reference
+INLOCK_CYCLES = 10     # reference cycles of each run started in lock (the specification's split)
+INLOCK_SPUR_CYCLES = 8 # spur and power over the last 8 of them (pllmeas.spur needs >= 8 reference periods)
+TIMEOUT_S = 30 * 60    # one ngspice run may not pass this
 
 
 class BenchError(RuntimeError):
@@ -62,28 +77,40 @@ def env(name):
     return v
 
 
-def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, t_edge=T_EDGE):
-    """The whole transistor deck with its bench around it."""
+def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge=T_EDGE, settle=None):
+    """The whole transistor deck with its bench around it; with settle (the split's settling run), the level
+    above from settle_subckt() in place of pll: behavioural ring and dividers, every other block transistors."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
-    band_bits = bits(band, 3)
-    icode = bits(ICODE, 4)
-    m = bits(M, 4)
     static = []
-    for name, b in zip(["band2", "band1", "band0"], band_bits):
-        static.append(f"r_{name} {name} {'vddb' if b else '0'} 1k")
-    for name, b in zip(["icode3", "icode2", "icode1", "icode0"], icode):
-        static.append(f"r_{name} {name} {'vddb' if b else '0'} 1k")
-    for name, b in zip(["m3", "m2", "m1", "m0"], m):
-        static.append(f"r_{name} {name} {'vddb' if b else '0'} 1k")
+    for prefix, value, n in (("band", band, 3), ("icode", icode, 6), ("pcode", PCODE, 6), ("m", M, 4)):
+        for k, b in zip(reversed(range(n)), bits(value, n)):
+            static.append(f"r_{prefix}{k} {prefix}{k} {'vddb' if b else '0'} 1k")
     static = "\n".join(static)
     half = 0.5 / F_REF
-    save = "v(ref) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) i(vdd)"
-    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {ICODE}
+    if settle is None:
+        save = "v(ref) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) i(vdd)"
+        top = f".include {ROOT}/spice/pll.spice"
+        dut = ("xpll ref clk_out fb vdd 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
+               "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll\n"
+               "* clk_out load: 100 fF of cap_cmim (8.2 um square), the clock tree's input\n"
+               "xcload clk_out 0 cap_cmim w=8.2u l=8.2u")
+        kick = ("* a 100 uA, 200 ps charge kick into the ring's output at 50 ps (bench stimulus, not IP) stands in for\n"
+                "* the noise that starts a ring in silicon, the same in every run\n"
+                "ikick 0 xpll.outp pulse(0 100u 50p 20p 20p 200p 1)")
+        step = "20p"
+    else:
+        save = "v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd)"
+        top = settle
+        dut = ("xpll ref fb vdd 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
+               "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll_settle")
+        kick = "* (no ring to start: the behavioural ring runs from t = 0)"
+        step = "100p"
+    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {PCODE}
 * ---- OPTIONS ----
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/vco.spice
-.include {ROOT}/spice/pll.spice
+{top}
 .option method=trap
 * ---- PARAMETERS ----
 * preset control voltage {v0:.5f} V; div_rst_n released at {t_rel*1e9:.4f} ns; pfd_en at {t_en*1e9:.3f} ns;
@@ -104,14 +131,10 @@ xenbuf pfd_en ens vddb 0 sg13g2_buf_2
 r_preset preset_n vddb 1k
 {static}
 * ---- DUT and its LOAD ----
-xpll ref clk_out fb vdd 0 band2 band1 band0 icode3 icode2 icode1 icode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll
-* clk_out load: 100 fF of cap_cmim (8.2 um square), the clock tree's input
-xcload clk_out 0 cap_cmim w=8.2u l=8.2u
-* start: C1 at the preset control voltage (initial condition); a 100 uA, 200 ps charge kick into the ring's
-* output at 50 ps (bench stimulus, not IP) stands in for the noise that starts a ring in silicon, the same in
-* every run
+{dut}
+* start: C1 at the preset control voltage (initial condition)
 .ic v(xpll.vctrl)={v0:.5f}
-ikick 0 xpll.outp pulse(0 100u 50p 20p 20p 200p 1)
+{kick}
 * ---- MEASURES ----
 * done in Python from wrdata (pllmeas): edges, lock, spur, power
 * ---- CONTROL ----
@@ -119,13 +142,79 @@ ikick 0 xpll.outp pulse(0 100u 50p 20p 20p 200p 1)
 set wr_singlescale
 set wr_vecnames
 save {save}
-tran 20p {t_stop:.6e}
+tran {step} {t_stop:.6e}
 wrdata {tag}.txt {save}
 print length(time)
 quit
 .endc
 .end
 """
+
+
+SETTLE_DROP = ("xvco", "xd2s", "xdiv2", "xcnt", "xw_clk", "xw_q2")
+
+
+def settle_subckt(pll_text, vdd, band, table, kvp_ratio, off0):
+    """The split's settling run (the specification's allowance where the whole transistor run passes 30
+    minutes a corner): spice/pll.spice's `pll` with its ring and dividers (vco, d2s, /2, counter) replaced by a
+    behavioural ring and divider fitted at this corner, every other block (PFD, both pumps, replica bias,
+    preset, C1, C2, wire loads) as transistors and kit passives, as drawn.
+
+    The behavioural ring: fb runs at F(v_eff) / N, F the band's tuning curve measured at this corner (table:
+    [(vctrl, Hz)]), v_eff = vctrl + kvp_ratio (vbp - vctrl - off0), so that dF/dvbp = K_VP and, with vbp at
+    its DC level vctrl + off0, F(vctrl). The replica bias stays a transistor cell; the ring's tail and load
+    gates on vbn and vbp are three delay_cells held static, with the vco's wire loads on vbn and vbp.
+    """
+    lines, body, inside = [], [], False
+    for ln in pll_text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and tok[1] == "pll":
+            inside = True
+            ports = [t for t in tok[2:] if t != "clk_out"]
+            body.append(".subckt pll_settle " + " ".join(ports))
+            continue
+        if not inside:
+            continue
+        if tok[0].lower() == ".ends":
+            break
+        if tok[0].startswith("*") or tok[0].lower() in SETTLE_DROP:
+            continue
+        body.append(ln)
+    if len(body) < 5:
+        raise BenchError("spice/pll.spice: no subckt pll to build the settling run from")
+    pts = sorted(table)
+    cntl = " ".join(f"{v:.5f}" for v, _ in pts)
+    freq = " ".join(f"{f / N:.6e}" for _, f in pts)
+    body += [
+        "* ---- split: behavioural ring and divider, fitted at this corner (not IP; the settling run only) ----",
+        "xbias vctrl iprop vbn vbp vdd vss bias",
+        "xld1 vdd vctrl vbn vbp ld1p ld1n vdd vss delay_cell",
+        "xld2 vdd vctrl vbn vbp ld2p ld2n vdd vss delay_cell",
+        "xld3 vdd vctrl vbn vbp ld3p ld3n vdd vss delay_cell",
+        "xwbn vbn vss cparasitic C=22f",
+        "xwbp vbp vss cparasitic C=22f",
+        f"bveff veff vss v = v(vctrl) + {kvp_ratio:.5f} * (v(vbp) - v(vctrl) - {off0:.5f})",
+        "* XSPICE controlled oscillator at F(v_eff) / N (the divided ring), its edges made analog with 100 ps",
+        "* ramps, then through 1 kOhm (a real source impedance) into the cell that stood at the counter's output",
+        f"aosc %v(veff) fbd ringdiv_b{band}",
+        f".model ringdiv_b{band} d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
+        " rise_delay=1e-12 fall_delay=1e-12)",
+        "adac [fbd] [fbo] ringdiv_dac",
+        f".model ringdiv_dac dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} input_load=1e-15"
+        " t_rise=100p t_fall=100p)",
+        "rfbo fbo fbs 1k",
+        "* the counter's output cell stands where the counter was",
+        "xfbbuf fb fbs vdd vss sg13g2_buf_2",
+        "xw_fbs fbs vss cparasitic C=2f",
+        ".ends pll_settle"]
+    return "\n".join(body)
 
 
 def run_ngspice(text, tag, workdir):
@@ -165,6 +254,44 @@ def ring_freq(data, vdd, t0, t1):
     return 1 / lock.mean_period(up, t0, t1)
 
 
+def load_pump_table():
+    """{(m, band): icode} from the logic's generated table, read by bench model's reader."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    table = mod.pump_code_table()
+    if table is None:
+        raise BenchError(f"{mod.TABLE}: the logic's pump-code table is missing")
+    return table
+
+
+def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_target, out):
+    """Model parameter file for this band (charz: dc window and pumps, tuning curve, R_eff, K_V, K_VP)."""
+    dc = charz.dc_sweep(b, [icode], PCODE, t_reset)
+    w = dc["window"]
+    vs = np.linspace(w[0], w[1], charz.RING_POINTS)
+    pts, est = [], f_target
+    for k, v in enumerate(vs):
+        f, _ = charz.ring_run(b, band, float(v), est, f"mring_b{band}_{k}")
+        pts.append((float(v), f))
+        est = f if k == 0 else f * f / pts[-2][1]
+    # K_V and K_VP at the preset level (the lock point lies within a few mV of it): K_VP from a DC current
+    # of -+ I_KVP into iprop (vbp moves by R_eff x I with vbn held), as benches/charz.py's lock point
+    fm, _ = charz.ring_run(b, band, v_preset - charz.DV_KV, f_target, "mkv_m")
+    fp, _ = charz.ring_run(b, band, v_preset + charz.DV_KV, f_target, "mkv_p")
+    fa, vbpa = charz.ring_run(b, band, v_preset, f_target, "mkvp_m", i_prop=-charz.I_KVP)
+    fb, vbpb = charz.ring_run(b, band, v_preset, f_target, "mkvp_p", i_prop=+charz.I_KVP)
+    if vbpb == vbpa:
+        raise charz.CharzError("vbp does not move with the iprop current")
+    lp = {"v_lock": v_preset, "kv": (fp - fm) / (2 * charz.DV_KV), "kvp": (fb - fa) / (vbpb - vbpa)}
+    vpts = sorted({v for v, _ in pts} | {v_preset})
+    zb = charz.vbp_impedance(b, vpts, PCODE)
+    iunit = [(float(v), float(u), float(d)) for v, u, d in
+             zip(dc["vctrl"], dc["pumps"]["lsb"]["up"], dc["pumps"]["lsb"]["dn"]) if w[0] <= v <= w[1]]
+    out.update(dc=dc, window=w, pts=pts, lp=lp, zb=zb, iunit=iunit, c1=c1, t_reset=t_reset,
+               v_preset=v_preset, tau_preset=tau_preset)
+
+
 def main():
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -173,65 +300,82 @@ def main():
         if not Path(f).is_file():
             raise BenchError(f"missing file {f}")
     t_begin = time.time()
-
-    # 1. characterise the ring open loop (pfd_en low, divider in reset): choose the preset band, then the
-    #    secant towards N f_ref in it; each secant step is an open-loop run from the new preset that also
-    #    gives the delay from div_rst_n's release to the first fb edge (step 2)
+    b = charz.Bench(header, netlist, workdir, vdd, corner)
     f_target = N * F_REF
-    off = T_EDGE + T_RUN + 1e-6  # after every run ends: never released
-    # the preset band: the band search's choice at this corner, made here from the ring's own frequency at
-    # V_MID, stepping one band at a time from BAND_START until N f_ref is bracketed
-    char = {}
+    off = 1.0      # div_rst_n and pfd_en of the open-loop runs: never released
 
-    def char_run(band, v):
-        tag = f"char_b{band}_{len(char)}"
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, tag, band), tag, workdir)
-        f = ring_freq(d, vdd, 0.5 * T_CHAR, T_CHAR)
-        char[(band, v)] = f
-        print(f"char_b{band}_{v:.3f}v_ghz = {f/1e9:.5f}")
-        return f
-
+    # 1. the preset band: the band search's choice at the preset level of this corner
+    pfd = charz.pfd_timing(b)
+    pre = charz.preset(b)
+    v_pre = pre["v_preset"]
+    print(f"v_preset_level_v = {v_pre:.5f}")
+    print(f"t_reset_ps = {pfd['t_reset']*1e12:.2f}")
+    f_pre = {}
     band = BAND_START
-    f_mid = {band: char_run(band, V_MID)}
-    step = -1 if f_mid[band] < f_target else 1        # lower band code = faster
+    f_pre[band], _ = charz.ring_run(b, band, v_pre, f_target, f"pre_b{band}")
+    step = -1 if f_pre[band] < f_target else 1        # lower band code = faster
     while 0 <= band + step <= 7:
         band += step
-        f_mid[band] = char_run(band, V_MID)
-        if (f_mid[band] - f_target) * (f_mid[band - step] - f_target) <= 0:
+        f_pre[band], _ = charz.ring_run(b, band, v_pre, f_pre[band - step], f"pre_b{band}")
+        if (f_pre[band] - f_target) * (f_pre[band - step] - f_target) <= 0:
             break
-    band = min(f_mid, key=lambda b: abs(f_mid[b] - f_target))
+    for bd in sorted(f_pre):
+        print(f"f_at_preset_b{bd}_ghz = {f_pre[bd]/1e9:.5f}")
+    band = min(f_pre, key=lambda bd: abs(f_pre[bd] / f_target - 1))
+    icode = load_pump_table()[(M, band)]
     print(f"preset_band = {band}")
-    v2 = V_MID - V_STEP if f_mid[band] < f_target else V_MID + V_STEP   # frequency rises as vctrl falls
-    char_run(band, v2)
-    pts = [(v, f) for (b, v), f in char.items() if b == band]
-    t_rel_guess = T_EDGE - 40e-9
-    for it in range(4):
+    print(f"icode = {icode}")
+    print(f"pcode = {PCODE}")
+
+    # 2. the model's characterisation, beside step 3
+    mchar, merr = {}, []
+
+    def char_thread():
+        try:
+            model_characterisation(b, band, pfd["t_reset"], icode, v_pre, pre["tau_preset"], pre["c1"],
+                                   f_target, mchar)
+        except Exception as e:          # reported below: the bench fails
+            merr.append(e)
+    th = threading.Thread(target=char_thread)
+    th.start()
+
+    # 3. the preset control voltage from the whole transistor deck, open loop, by the secant
+    pts = []
+
+    def open_run(v, t_rel, t_stop, tag):
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, t_rel, off, t_stop, tag, band, icode), tag, workdir)
+        f = ring_freq(d, vdd, min(25e-9, 0.5 * t_stop), t_rel if t_rel < t_stop else t_stop)
+        pts.append((v, f))
+        print(f"open_{tag}_v = {v:.5f}")
+        print(f"open_{tag}_f_ghz = {f/1e9:.6f}")
+        return d, f
+
+    v_a = v_pre
+    _, f_a = open_run(v_a, off, T_CHAR, "char0")
+    v_b = v_a - V_STEP if f_a < f_target else v_a + V_STEP    # frequency rises as vctrl falls
+    _, f_b = open_run(v_b, off, T_CHAR, "char1")
+    t_rel = T_EDGE - 40e-9
+    for it in range(6):
         (v_a, f_a), (v_b, f_b) = sorted(pts, key=lambda q: abs(q[1] - f_target))[:2]
         if f_a == f_b:
             raise BenchError("the ring's frequency does not move with vctrl")
-        v0 = v_a + (f_target - f_a) * (v_b - v_a) / (f_b - f_a)
-        if not (V_WINDOW[0] <= v0 <= V_WINDOW[1]):
-            raise BenchError(f"band {band} needs vctrl = {v0:.3f} V for {f_target/1e9:.2f} GHz: outside the window")
-        # 2. phase: open loop from the preset, the divider released at t_rel_guess
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, t_rel_guess, off, t_rel_guess + 25e-9, f"phase{it}", band),
-                              f"phase{it}", workdir)
-        f0 = ring_freq(d, vdd, 25e-9, t_rel_guess)
-        pts.append((v0, f0))
-        print(f"preset_{it}_v = {v0:.5f}")
+        kv = (f_b - f_a) / (v_b - v_a)
+        v0 = v_a + (f_target - f_a) / kv
+        d, f0 = open_run(v0, t_rel, t_rel + 25e-9, f"phase{it}")
         print(f"preset_{it}_f_error_pct = {(f0 / f_target - 1) * 100:.4f}")
-        if abs(f0 / f_target - 1) <= PRESET_TOL:
+        if abs((f_target - f0) / kv) <= PRESET_TOL_V:
             break
     else:
-        raise BenchError(f"the preset control voltage did not reach {f_target/1e9:.2f} GHz within "
-                         f"{PRESET_TOL*100:.2f}% in 4 steps")
-    kv = (f_b - f_a) / (v_b - v_a)
+        raise BenchError(f"the preset control voltage did not come within {PRESET_TOL_V*1e3:.1f} mV of "
+                         f"{f_target/1e9:.2f} GHz in 6 steps")
     print(f"kv_ghz_per_v = {kv/1e9:.4f}")
     print(f"v_preset_v = {v0:.5f}")
+    print(f"preset_residual_mv = {(f_target - f0) / kv * 1e3:.4f}")
     fb_up = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
-    fb_up = fb_up[fb_up > t_rel_guess]
+    fb_up = fb_up[fb_up > t_rel]
     if len(fb_up) == 0:
         raise BenchError("no fb edge after div_rst_n was released: the divider did not run")
-    delay = fb_up[0] - t_rel_guess
+    delay = fb_up[0] - t_rel
     ref_up = edges.crossings(d["time"], d["v(ref)"], vdd / 2, "rise")
     t_ref_old = ref_up[np.argmin(abs(ref_up - T_EDGE))]
     # The counter's first fb edge follows the release by a whole number of clock edges, so the error is set
@@ -242,49 +386,159 @@ def main():
     t_edge = t_ref0 - (t_ref_old - t_src_old)            # the same buffer delay
     if t_edge < 0:
         raise BenchError(f"the reference edge at {t_ref0*1e9:.2f} ns does not fit the run's start-up")
-    t_rel = t_rel_guess
-    t_en = t_ref0 - 0.5 / F_REF                          # PFD and pumps on between reference edges
+    fb_first_phase = fb_up[0]                           # the first fb edge after the release at t_rel
     print(f"div_delay_ns = {delay*1e9:.4f}")
 
-    # 3. the closed loop
-    t_stop = t_ref0 + T_RUN
-    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, "lock", band, t_edge), "lock", workdir)
+    # 4. the model from the same start: its own time to the lock verdict sets the settling run's length
+    th.join()
+    if merr:
+        raise BenchError(f"characterisation for the model failed: {merr[0]}")
+    # the band's tuning curve for the model and the split's behavioural ring: the whole deck's open-loop
+    # points around the lock point, and the ring-only points (vco + d2s + /2) outside them, scaled by the
+    # ratio of the two decks measured at the preset level (the whole deck loads the ring with the pumps, the
+    # preset and the divider too)
+    scale = pts[0][1] / f_pre[band]
+    print(f"deck_to_ring_ratio = {scale:.5f}")
+    lo, hi = min(v for v, _ in pts) - 5e-3, max(v for v, _ in pts) + 5e-3
+    curve = sorted(pts + [(v, f * scale) for v, f in mchar["pts"] if not lo <= v <= hi])
+    lp = mchar["lp"]
+    kvp_ratio = lp["kvp"] / lp["kv"]
+    params = workdir / "model_params.txt"
+    charz.write_params(params, corner, mchar["c1"], mchar["zb"][lp["v_lock"]][2], mchar["t_reset"],
+                       kvp_ratio, mchar["v_preset"], mchar["tau_preset"], {band: curve},
+                       {v: z[0] for v, z in mchar["zb"].items()}, mchar["iunit"], mchar["window"],
+                       comments=[f"bench loop: band {band} only, its tuning curve with the whole deck's "
+                                 f"open-loop points; kvp_ratio and c2 at the preset level {lp['v_lock']:.4f} V"])
+    charz.read_params(params)
+    print(f"window_lo_v = {mchar['window'][0]:.4f}")
+    print(f"window_hi_v = {mchar['window'][1]:.4f}")
+    print(f"model_kvp_ratio = {kvp_ratio:.4f}")
+    start = {"band": band, "icode": icode, "pcode": PCODE, "m": M, "vctrl0": v0, "phase_err_s": PHASE_ERR,
+             "t_run_s": T_MODEL}
+    try:
+        m_ref, m_err = run_model.step_response(params, start, workdir / "model_step")
+    except RuntimeError as e:
+        raise BenchError(f"the model's run failed: {e}")
+    m_ref, m_err = np.asarray(m_ref, float), np.asarray(m_err, float)
+    m_t0 = float(m_ref[0])          # the model's first reference edge is the step's (run_model's contract)
+    m_res = lock.judge(m_ref, m_err, 1 / (N * F_REF), 1 / (N * F_REF), t_start=m_t0)
+    if not m_res.locked:
+        raise BenchError(f"the model does not reach the lock verdict in {T_MODEL*1e6:.1f} us from this start: "
+                         f"last 20 cycles max |error| {m_res.err_max*1e12:.1f} ps, step {m_res.step_max*1e12:.2f} ps")
+    t_verdict = m_res.lock_time + 20 / F_REF
+    t_run = RUN_MARGIN * t_verdict
+    print(f"model_verdict_us = {t_verdict*1e6:.4f}")
+    print(f"run_us = {t_run*1e6:.4f}")
+
+    # 5. the settling run (split): behavioural ring and dividers, every other block transistors
+    vbp_dc = float(np.interp(v0, mchar["dc"]["vctrl"], mchar["dc"]["vbp"]))
+    print(f"vbp_offset_mv = {(vbp_dc - v0)*1e3:.3f}")
+    settle = settle_subckt((ROOT / "spice/pll.spice").read_text(), vdd, band, curve, kvp_ratio, vbp_dc - v0)
+    (workdir / "pll_settle.spice").write_text(settle + "\n")
+    buf_delay = t_ref_old - t_src_old
+    d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, off, off, T_EDGE + 25e-9, "settle_phase", band, icode,
+                               settle=settle), "settle_phase", workdir)
+    s_fb = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
+    s_fb = s_fb[s_fb > T_EDGE - 5e-9]
+    if len(s_fb) == 0:
+        raise BenchError("the settling run's behavioural divider gave no fb edge")
+    s_ref0 = s_fb[0] - PHASE_ERR
+    s_edge, s_en = s_ref0 - buf_delay, s_ref0 - 0.5 / F_REF
+    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode,
+                                      s_edge, settle=settle), "settle", workdir)
     t = d["time"]
     ref_up = edges.crossings(t, d["v(ref)"], vdd / 2, "rise")
     fb_up = edges.crossings(t, d["v(fb)"], vdd / 2, "rise")
-    ref_up = ref_up[ref_up > t_ref0 - 1e-9]
-    fb_up = fb_up[fb_up > t_rel]
-    t_r, err = lock.edge_errors(ref_up, fb_up)
-    print(f"initial_phase_error_ns = {err[0]*1e9:.4f}")
-    clk_up = edges.crossings(t, d["v(clk_out)"], vdd / 2, "rise")
-    # judge measures the output period over its own last window from these edge times
-    res = lock.judge(t_r, err, clk_up, 1 / (N * F_REF), t_start=t_ref0)
+    t_r, err = lock.edge_errors(ref_up[ref_up > s_ref0 - 1e-9], fb_up[fb_up > s_ref0 - 5e-9])
+    print(f"settle_initial_phase_error_ns = {err[0]*1e9:.4f}")
+    res = lock.judge(t_r, err, fb_up, 1 / F_REF, t_start=s_ref0)
     vct = np.interp(t_r, t, d["v(xpll.vctrl)"])
+    n_cmp = min(len(err), len(m_err))
+    e_m = m_err[:n_cmp]
     with open(workdir / "lock_trace.csv", "w") as fh:
-        fh.write(f"# bench loop, corner {corner}, schematic netlists; t_ref_s, edge_error_s, vctrl_v\n")
-        for a, b, c in zip(t_r, err, vct):
-            fh.write(f"{a:.6e},{b:.6e},{c:.6e}\n")
-    print(f"last_err_max_ps = {res.err_max*1e12:.3f}")
-    print(f"last_err_step_max_ps = {res.step_max*1e12:.3f}")
-    print(f"out_period_error_pct = {res.period_rel_err*100:.4f}")
+        fh.write(f"# bench loop, corner {corner}: settling run of the split (behavioural ring and dividers, "
+                 "every other block schematic transistors); t_ref_s, edge_error_s, vctrl_v, model_edge_error_s\n")
+        for k, (a, e, c) in enumerate(zip(t_r, err, vct)):
+            fh.write(f"{a:.6e},{e:.6e},{c:.6e},{e_m[k] if k < n_cmp else float('nan'):.6e}\n")
+    print(f"settle_last_err_max_ps = {res.err_max*1e12:.3f}")
+    print(f"settle_last_err_step_max_ps = {res.step_max*1e12:.3f}")
+    print(f"settle_fb_period_error_ppm = {res.period_rel_err*1e6:.2f}")
+    print(f"settle_time_steps = {steps}")
+    print(f"settle_run_wall_s = {wall:.1f}")
+    model_error = 100 * float(np.max(np.abs(e_m - err[:n_cmp]))) / float(np.max(np.abs(err[:n_cmp])))
+    print(f"model_cycles_compared = {n_cmp}")
+    print(f"model_error_pct = {model_error:.3f}")
     if not res.locked:
-        raise BenchError(f"the loop did not reach lock in {T_RUN*1e6:.2f} us at {corner}: last 20 cycles "
+        raise BenchError(f"the settling run did not reach lock in {t_run*1e6:.2f} us at {corner}: last 20 cycles "
                          f"max |error| {res.err_max*1e12:.1f} ps, max step {res.step_max*1e12:.2f} ps, "
-                         f"period error {res.period_rel_err*100:.3f}%")
-    t0w, t1w = t_r[-1] - 20 / F_REF, t_r[-1]
-    sp = spur.spur_dbc(t, d["v(clk_out)"], 1 / res.period_mean, F_REF, t0w, t1w)
-    p_w = power.avg_power_w(t, d["i(vdd)"], vdd, t0w, t1w)
-    counts = count_devices(Path(netlist).read_text() + (ROOT / "spice/vco.spice").read_text()
-                           + (ROOT / "spice/pll.spice").read_text(), "pll")
+                         f"fb period error {res.period_rel_err*1e6:.1f} ppm")
+    lock_us = res.lock_time
+
+    # 6. ten reference cycles on transistors alone, started in lock (at the lock voltage v0, the first fb edge
+    #    INLOCK_ERR after or before its reference edge): each cycle counts N ring cycles, and the loop corrects
+    #    with the right sign (the error falls towards zero, vctrl moves the right way). Both runs side by side.
+    inl, ierr = {}, []
+
+    def inlock(e0):
+        tag = f"inlock_{'lag' if e0 > 0 else 'lead'}"
+        t_ref0 = fb_first - e0
+        try:
+            dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
+                                          t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
+                                          t_ref0 - buf_delay), tag, workdir)
+            inl[e0] = (dd, st, wl, t_ref0)
+        except Exception as e:          # reported below: the bench fails
+            ierr.append(e)
+    fb_first = fb_first_phase
+    ths = [threading.Thread(target=inlock, args=(e0,)) for e0 in (+INLOCK_ERR, -INLOCK_ERR)]
+    for x in ths:
+        x.start()
+    for x in ths:
+        x.join()
+    if ierr:
+        raise BenchError(f"a run started in lock failed: {ierr[0]}")
+    ok_all = True
+    for e0 in (+INLOCK_ERR, -INLOCK_ERR):
+        dd, st, wl, t_ref0 = inl[e0]
+        side = "lag" if e0 > 0 else "lead"
+        tt = dd["time"]
+        r_up = edges.crossings(tt, dd["v(ref)"], vdd / 2, "rise")
+        f_up = edges.crossings(tt, dd["v(fb)"], vdd / 2, "rise")
+        c_up = edges.crossings(tt, dd["v(clk_out)"], vdd / 2, "rise")
+        tr, er = lock.edge_errors(r_up[r_up > t_ref0 - 1e-9], f_up[f_up > t_rel])
+        f_in = f_up[f_up > t_ref0 - 5e-9]
+        counts = [int(np.sum((c_up > a) & (c_up <= b))) for a, b in zip(f_in[:-1], f_in[1:])]
+        v_ct = np.interp([tr[0], tr[-1]], tt, dd["v(xpll.vctrl)"])
+        corr = er[-1] - er[0]                         # must oppose the start error
+        sign_ok = bool(corr * e0 < 0 and abs(corr) >= 0.1 * abs(e0) and (v_ct[1] - v_ct[0]) * e0 < 0)
+        count_ok = len(counts) >= INLOCK_CYCLES - 1 and all(c == N for c in counts)
+        print(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
+        print(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
+        print(f"inlock_{side}_vctrl_move_uv = {(v_ct[1] - v_ct[0])*1e6:.2f}")
+        print(f"inlock_{side}_count_min = {min(counts) if counts else 0}")
+        print(f"inlock_{side}_count_max = {max(counts) if counts else 0}")
+        print(f"inlock_{side}_right_sign = {int(sign_ok)}")
+        print(f"inlock_{side}_time_steps = {st}")
+        print(f"inlock_{side}_wall_s = {wl:.1f}")
+        ok_all = ok_all and sign_ok and count_ok
+        if e0 > 0:
+            t1w = tr[-1]
+            t0w = t1w - INLOCK_SPUR_CYCLES / F_REF
+            per = lock.mean_period(c_up, t0w, t1w)
+            sp = spur.spur_dbc(tt, dd["v(clk_out)"], 1 / per, F_REF, t0w, t1w)
+            p_w = power.avg_power_w(tt, dd["i(vdd)"], vdd, t0w, t1w)
+    counts_dev = count_devices(Path(netlist).read_text() + (ROOT / "spice/vco.spice").read_text()
+                               + (ROOT / "spice/pll.spice").read_text(), "pll")
+    print(f"device_count_mos = {counts_dev['mos']}")
+    print(f"device_count_passive = {counts_dev['cap'] + counts_dev['res']}")
+    if not ok_all:
+        raise BenchError("a run of ten reference cycles on transistors, started in lock, miscounted or corrected "
+                         "with the wrong sign (see inlock_* above)")
     print("locked = 1")
-    print(f"lock_us = {res.lock_time*1e6:.4f}")
+    print(f"lock_us = {lock_us*1e6:.4f}")
     print(f"spur_dbc = {sp.dbc:.2f}")
     print(f"spur_side_upper = {int(sp.side == 'upper')}")
     print(f"power_mw = {p_w*1e3:.4f}")
-    print(f"device_count_mos = {counts['mos']}")
-    print(f"device_count_passive = {counts['cap'] + counts['res']}")
-    print(f"time_steps = {steps}")
-    print(f"lock_run_wall_s = {wall:.1f}")
     print(f"bench_wall_s = {time.time() - t_begin:.1f}")
     print(f"peak_mem_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss/1024:.1f}")
 
@@ -292,6 +546,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, wave.WaveError, ValueError) as e:
+    except (BenchError, charz.CharzError, wave.WaveError, ValueError) as e:
         print(f"loop bench: {e}", file=sys.stderr)
         sys.exit(1)

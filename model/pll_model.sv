@@ -222,8 +222,12 @@ module pll_model (
           && seen_win))
       $fatal(1, "model: %s: an item is missing (corner f_ref c1 c2 t_reset kvp_ratio v_preset tau_preset window)",
              path);
+    // a band may be left out of the file (a bench that characterises only the band it runs); a band that
+    // is given needs two points, and a band left out stops the run when it is selected (ring_f)
     for (int i = 0; i < 8; i++)
-      if (ring_n[i] < 2) $fatal(1, "model: %s: band %0d has %0d ring points (at least 2)", path, i, ring_n[i]);
+      if (ring_n[i] == 1) $fatal(1, "model: %s: band %0d has 1 ring point (at least 2)", path, i);
+    if (ring_n[0] + ring_n[1] + ring_n[2] + ring_n[3] + ring_n[4] + ring_n[5] + ring_n[6] + ring_n[7] == 0)
+      $fatal(1, "model: %s: no ring line", path);
     if (reff_n < 1) $fatal(1, "model: %s: no reff line", path);
     if (iu_n < 1) $fatal(1, "model: %s: no iunit line", path);
   endtask
@@ -240,6 +244,7 @@ module pll_model (
 
   function automatic real ring_f(input int b, input real v);
     int i; real s;
+    if (ring_n[b] < 2) $fatal(1, "model: band %0d is selected but the parameter file gives no table for it", b);
     i = seg(b, v);
     s = (ring_lnf[b][i + 1] - ring_lnf[b][i]) / (ring_v[b][i + 1] - ring_v[b][i]);
     return $exp(ring_lnf[b][i] + (v - ring_v[b][i]) * s);

@@ -4,92 +4,116 @@ K {}
 V {}
 S {}
 E {}
-T {d2s: differential-to-CMOS clock buffer. A self-biased NMOS pair with a PMOS mirror load turns the ring} -600 -400 0 0 0.2 0.2 {}
-T {outputs into one single-ended slewing node (a), two inverters square it up and drive the load.} -600 -380 0 0 0.2 0.2 {}
-T {Ports: inp inn (in, ring output pair: each side swings from vdd down to vctrl, ~0.6-0.7 V, common mode} -600 -360 0 0 0.2 0.2 {}
-T {~0.85-0.9 V), clk (out, full CMOS, in phase with inp), vdd vss.} -600 -340 0 0 0.2 0.2 {}
-T {Sized at tt 1.2 V 27 C, 1.0 GHz, 100 fF top-level load plus the tspc_div2 clock input: duty ~50%,} -600 -320 0 0 0.2 0.2 {}
-T {~0.18 ns inp-to-clk, 0.46 mW with that load; slow 1.14 V 125 C and fast 1.26 V -40 C checked to 1.4 GHz.} -600 -300 0 0 0.2 0.2 {}
-T {The mirror makes the slew of node a symmetric (+-I_tail/C both ways), which keeps the duty near 50%} -600 -280 0 0 0.2 0.2 {}
-T {across vctrl (common mode) and frequency; the inverter M7 width trims the residual skew.} -600 -260 0 0 0.2 0.2 {}
-T {Input capacitance per side 4.2 fF tt (charge/swing, benches/divider.sp). Wire loads from a 12 x 8 um cell sketch.} -600 -240 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -600 -180 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -600 -140 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -600 -100 0 0 {name=p3 lab=clk}
-C {devices/iopin.sym} -600 -60 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -600 -20 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=nd}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l2 lab=tail}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l3 lab=inp}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {M1 W=2u L=0.13u: input pair, Lmin for speed; 2u keeps the ring load ~4 fF a side and steers the whole tail with the 0.6 V swing} 50 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l5 lab=a}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l6 lab=tail}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l7 lab=inn}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l8 lab=vss}
-T {M2 W=2u L=0.13u: input pair (as M1); M1 feeds the mirror diode so a is in phase with inp} 50 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l10 lab=nd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=nd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=vdd}
-T {M3 W=3u L=0.13u: mirror diode, Lmin: pole gm/C ~ 30 GHz at ~0.15 mA} 50 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l14 lab=a}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l15 lab=nd}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l16 lab=vdd}
-T {M4 W=3u L=0.13u: mirror output: sources I_tail into a when inp is high, so a slews +-I_tail/C} 50 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 20 700 0 0 {name=l20 lab=vss}
-T {M5 W=4u L=0.26u: tail, gate at vdd (no bias port): ~0.3 mA at the ring common mode; 2 Lmin for output resistance} 50 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M6 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.595p ad=0.595p ps=4.18u pd=4.18u}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l22 lab=b}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l23 lab=a}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l24 lab=vdd}
-T {M6 W=1.75u L=0.13u: first inverter PMOS: width trims the duty to 50% at tt 1 GHz (1.5u: 51%, 2u: 49%)} 750 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 720 120 0 0 {name=l25 lab=b}
-C {devices/lab_pin.sym} 720 180 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 680 150 0 0 {name=l27 lab=a}
-C {devices/lab_pin.sym} 720 150 0 0 {name=l28 lab=vss}
-T {M7 W=1u L=0.13u: first inverter NMOS, small: light load on the slewing node a} 750 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=M8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {d2s: differential-to-CMOS clock buffer. An NMOS pair with a PMOS mirror load turns the ring outputs into} -640 -480 0 0 0.2 0.2 {}
+T {one single-ended slewing node (a); two inverters square it up and drive the load.} -640 -460 0 0 0.2 0.2 {}
+T {Ports: inp inn (in, ring output pair: each side swings from vdd down to vctrl), vbn (in, the replica} -640 -440 0 0 0.2 0.2 {}
+T {bias's tail gate voltage), clk (out, full CMOS, in phase with inp), vdd vss.} -640 -420 0 0 0.2 0.2 {}
+T {Tracking (R-7): the tail M5 is a copy of the ring stage's tail (24u/0.26u, 3 um fingers) on the same vbn, so it} -640 -400 0 0 0.2 0.2 {}
+T {carries I_D and the slew of node a (I_D / C_a) follows the ring's own (I_D / C_node): the buffer's delay} -640 -380 0 0 0.2 0.2 {}
+T {and duty are a near-fixed share of the ring period over vctrl, band and corner, not a corner-set delay.} -640 -360 0 0 0.2 0.2 {}
+T {Sized at tt 1.2 V 27 C, band 0, vctrl over the window (0.47-0.64 V), 100 fF top-level load plus the tspc_div2} -640 -340 0 0 0.2 0.2 {}
+T {clock (docs/notes/div.md): duty 52.5-54.5 % (49.6-55.4 % at slow and fast), 0.17-0.22 ns ring crossing to clk at tt, 0.34-0.72 mA with the load;} -640 -320 0 0 0.2 0.2 {}
+T {and at the ring's top speed (band 0, vctrl at the pump's floor: 3.7 GHz tt, 5.2 GHz fast, 2.6 GHz slow) clk still swings rail to rail.} -640 -300 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -600 -240 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -600 -200 0 0 {name=p2 lab=inn}
+C {devices/ipin.sym} -600 -160 0 0 {name=p3 lab=vbn}
+C {devices/opin.sym} -600 -120 0 0 {name=p4 lab=clk}
+C {devices/iopin.sym} -600 -80 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 -40 0 0 {name=p6 lab=vss}
+N 20 -60 580 -60 {lab=vdd}
+N 20 -60 20 -30 {lab=vdd}
+N 220 -60 220 -30 {lab=vdd}
+N 440 -60 440 10 {lab=vdd}
+N 580 -60 580 10 {lab=vdd}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {devices/lab_pin.sym} 20 0 2 0 {name=l2 sig_type=std_logic lab=vdd}
+T {M3 W=4u L=0.13u ng=2: mirror diode, Lmin: its pole gm/C stays above 20 GHz at I_D; 4u keeps nd high enough that M1 stays saturated at the top speed (~1 mA)} -300 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {devices/lab_pin.sym} 220 0 2 0 {name=l3 sig_type=std_logic lab=vdd}
+T {M4 as M3: mirror output, sources I_D into a when inp is high, so a slews +-I_D/C_a both ways} 250 -50 0 0 0.2 0.2 {}
+N 20 30 20 60 {lab=nd}
+N 20 60 20 120 {lab=nd}
+N -20 0 -20 60 {lab=nd}
+N -20 60 20 60 {lab=nd}
+N 20 60 180 60 {lab=nd}
+N 180 60 180 0 {lab=nd}
+C {devices/lab_wire.sym} 100 60 0 0 {name=l4 sig_type=std_logic lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l30 lab=clk}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l31 lab=b}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l32 lab=vdd}
-T {M8 W=6u L=0.13u ng=2: driver PMOS, 2x NMOS for equal edges; ~60 ps edges into 100 fF + tspc clock} 750 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 20 150 2 0 {name=l5 sig_type=std_logic lab=vss}
+T {M1 M2 W=6u L=0.13u ng=2: input pair, Lmin for speed; half the ring pair's width at its full tail current: steers I_D fully} -300 230 0 0 0.2 0.2 {}
+T {on the ring's swing, ~7 fF a side on the ring's last stage (2x the old 2u pair at 0.3 mA, for 2-3x the slew at top speed)} -300 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {devices/lab_pin.sym} 220 150 2 0 {name=l6 sig_type=std_logic lab=vss}
+N -120 150 -20 150 {lab=inp}
+C {devices/lab_pin.sym} -120 150 0 0 {name=l7 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l8 sig_type=std_logic lab=inn}
+N 220 30 220 90 {lab=a}
+N 220 90 220 120 {lab=a}
+N 220 90 300 90 {lab=a}
+N 300 90 400 90 {lab=a}
+N 400 40 400 90 {lab=a}
+N 400 90 400 140 {lab=a}
+C {devices/lab_wire.sym} 260 90 0 0 {name=l9 sig_type=std_logic lab=a}
+N 20 180 20 240 {lab=tail}
+N 220 180 220 240 {lab=tail}
+N 20 240 120 240 {lab=tail}
+N 120 240 220 240 {lab=tail}
+N 120 240 120 270 {lab=tail}
+C {devices/lab_wire.sym} 70 240 0 0 {name=l10 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M5 l=0.26u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=4.56p ps=33.64u pd=27.04u}
+T {M5 W=24u L=0.26u ng=8: tail from vbn, the ring stage's tail copied 1:1 (same L, same 3 um fingers): carries I_D (R-7)} -300 340 0 0 0.2 0.2 {}
+N -120 300 80 300 {lab=vbn}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l11 sig_type=std_logic lab=vbn}
+N 120 330 120 380 {lab=vss}
+C {devices/lab_pin.sym} 120 380 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 300 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 40 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 720 420 0 0 {name=l33 lab=clk}
-C {devices/lab_pin.sym} 720 480 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 680 450 0 0 {name=l35 lab=b}
-C {devices/lab_pin.sym} 720 450 0 0 {name=l36 lab=vss}
-T {M9 W=3u L=0.13u: driver NMOS; fanout ~4 from the first inverter} 750 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=C1 model=cparasitic C=1.7f spiceprefix=X}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l37 lab=a}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l38 lab=vss}
-T {C1 1.7f: ~10 um of Metal2 from the mirror to the inverter} 730 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 750 0 0 {name=C2 model=cparasitic C=1.7f spiceprefix=X}
-C {devices/lab_pin.sym} 700 720 0 0 {name=l39 lab=b}
-C {devices/lab_pin.sym} 700 780 0 0 {name=l40 lab=vss}
-T {C2 1.7f: ~10 um of Metal2 to the driver gates} 730 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=C3 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l41 lab=clk}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l42 lab=vss}
-T {C3 2.5f: ~15 um of Metal2 across the driver to the clk pin} 730 890 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 40 2 0 {name=l14 sig_type=std_logic lab=vdd}
+T {M6 W=3u L=0.13u: first inverter PMOS, 1.5x M7 (see M7 for the threshold)} 350 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 440 140 2 0 {name=l15 sig_type=std_logic lab=vss}
+T {M7 W=2u L=0.13u: first inverter NMOS; lowers the threshold so a's slow (mirrored) rise crosses early: duty 49 % at the top speed (1.5u: 39 %, and clk 0.91 V at slow), 52.5-54.5 % in the window at tt} 350 200 0 0 0.2 0.2 {}
+N 440 70 440 90 {lab=b}
+N 440 90 440 110 {lab=b}
+N 440 90 490 90 {lab=b}
+N 490 90 540 90 {lab=b}
+N 540 40 540 90 {lab=b}
+N 540 90 540 140 {lab=b}
+C {devices/lab_wire.sym} 470 90 0 0 {name=l16 sig_type=std_logic lab=b}
+N 440 170 440 200 {lab=vss}
+C {devices/lab_pin.sym} 440 200 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 40 0 0 {name=M8 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
+C {devices/lab_pin.sym} 580 40 2 0 {name=l18 sig_type=std_logic lab=vdd}
+T {M8 W=12u L=0.13u ng=4: driver PMOS, 2x the NMOS for equal edges; swings 100 fF + the tspc clock fully up to the ring's top speed (6u reached 0.74 V at 3.7 GHz, tt)} 600 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=1.14p ps=13.36u pd=6.76u}
+C {devices/lab_pin.sym} 580 140 2 0 {name=l19 sig_type=std_logic lab=vss}
+T {M9 W=6u L=0.13u ng=2: driver NMOS} 600 200 0 0 0.2 0.2 {}
+N 580 70 580 90 {lab=clk}
+N 580 90 580 110 {lab=clk}
+N 580 90 630 90 {lab=clk}
+N 630 90 700 90 {lab=clk}
+C {devices/lab_pin.sym} 700 90 2 0 {name=l20 sig_type=std_logic lab=clk}
+N 580 170 580 200 {lab=vss}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l21 sig_type=std_logic lab=vss}
+N 300 90 300 120 {lab=a}
+C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=C1 model=cparasitic C=1.7f spiceprefix=X}
+C {devices/lab_pin.sym} 300 180 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {C1 1.7f: ~10 um of Metal2 from the mirror to the inverter} 260 430 0 0 0.2 0.2 {}
+N 490 90 490 260 {lab=b}
+C {sg13g2_pr/cap_cpara.sym} 490 290 0 0 {name=C2 model=cparasitic C=1.7f spiceprefix=X}
+C {devices/lab_pin.sym} 490 320 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {C2 1.7f: ~10 um of Metal2 to the driver gates} 460 450 0 0 0.2 0.2 {}
+N 630 90 630 260 {lab=clk}
+C {sg13g2_pr/cap_cpara.sym} 630 290 0 0 {name=C3 model=cparasitic C=2.5f spiceprefix=X}
+C {devices/lab_pin.sym} 630 320 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {C3 2.5f: ~15 um of Metal2 across the driver to the clk pin} 620 470 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ T {counter clock), vdd vss.} -600 -320 0 0 0.2 0.2 {}
 T {Reset: rst (rst_n through three inverters) pulls y low and cuts its precharge, so n3 is held high by M15} -600 -300 0 0 0.2 0.2 {}
 T {whatever clk does and q is low. After release, the first rising clk edge makes q rise. The three} -600 -280 0 0 0.2 0.2 {}
 T {inverters delay the release so the counter, reset by the same rst_n, leaves reset first.} -600 -260 0 0 0.2 0.2 {}
-T {Sized at tt 1.2 V 27 C: divides 0.4 to 5 GHz tested (ss 1.14 V 125 C: 0.2 to 3 GHz), 33 uW at 1 GHz;} -600 -240 0 0 0.2 0.2 {}
+T {Sized at tt 1.2 V 27 C and for the ring's top speed (5.2 GHz at fast -40 C, q duty ~50 % there, docs/notes/div.md);} -600 -240 0 0 0.2 0.2 {}
 T {clock input ~5 fF. Dynamic nodes x, y, n3 hold for a half clk period (0.4 GHz: 1.25 ns) with margin.} -600 -220 0 0 0.2 0.2 {}
 T {Wire loads from a 10 x 6 um cell sketch.} -600 -200 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -140 0 0 {name=p1 lab=clk}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 620 1080 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 580 1050 0 0 {name=l55 lab=rst}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l56 lab=vss}
 T {M14 W=0.3u L=0.13u: reset pull-down of y: holds n3 high through M15 whatever clk does} 650 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l58 lab=n3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l59 lab=y}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l60 lab=vdd}
-T {M15 W=1u L=0.13u: stage 3 pull-up (y low: n3 high)} 1250 -10 0 0 0.2 0.2 {}
+T {M15 W=2u L=0.13u: stage 3 pull-up (y low: n3 high); 1u left n3 rising so slowly that q was high 79 % of the time at 2.7 GHz (fast, -40 C)} 1250 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l61 lab=n3}
@@ -146,13 +146,13 @@ C {devices/lab_pin.sym} 1220 480 0 0 {name=l70 lab=q}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l71 lab=n3}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l72 lab=vdd}
 T {M18 W=2u L=0.13u: output inverter, 2x NMOS; drives four counter flop clocks ~12 fF} 1250 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l73 lab=q}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l75 lab=n3}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l76 lab=vss}
-T {M19 W=1u L=0.13u: output inverter NMOS} 1250 590 0 0 0.2 0.2 {}
+T {M19 W=2u L=0.13u: output inverter NMOS, equal to M18: q falls as fast as it rises into the counter's clock buffer} 1250 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 750 0 0 {name=C1 model=cparasitic C=0.5f spiceprefix=X}
 C {devices/lab_pin.sym} 1200 720 0 0 {name=l77 lab=x}
 C {devices/lab_pin.sym} 1200 780 0 0 {name=l78 lab=vss}

@@ -1,23 +1,88 @@
 # Divider chain: d2s, tspc_div2, counter
 
 Cells: `xschem/d2s.sch`, `xschem/tspc_div2.sch`, `xschem/counter.sch` (netlists by `scripts/netlist.sh`).
-Bench: `benches/divider.sp` (d2s -> tspc_div2 -> counter, ring stand-in source, top-level loads). All
+Benches: `benches/divider_top.sp` (bench `divider`, row divider_top: the chain at the ring's top speed) and
+`benches/divider.sp` (d2s -> tspc_div2 -> counter, ring stand-in source, top-level loads). All
 figures below are schematic figures (junction areas and estimated wire loads, no layout).
 
 ## Blocks
-- **d2s** (9 MOS): NMOS pair 2u/0.13u, PMOS mirror load 3u/0.13u, tail 4u/0.26u with its gate at vdd
-  (the cell has no bias port), then a first inverter (1u/1.75u) and a driver (3u/6u) into clk. The mirror
-  makes the single-ended node slew +-I_tail/C both ways, so duty holds over common mode and frequency.
+- **d2s** (9 MOS): NMOS pair 6u/0.13u (2 fingers), PMOS mirror load 4u/0.13u, tail 24u/0.26u (8 fingers)
+  with its gate on vbn: a 1:1 copy of the ring stage's tail, so it carries I_D and node a slews at
+  I_D / C_a, tracking the ring's own I_D / C_node (R-7); then a first inverter (3u/2u) and a driver
+  (12u/6u) into clk. Ports `inp inn vbn clk vdd vss`.
 - **tspc_div2** (19 MOS): TSPC positive-edge flop (p-latch x, precharged y, evaluating n3) whose n3 is its
   own data; an inverter buffers n3 to q. Reset: rst (rst_n through three minimum inverters) pulls y low and
-  cuts its precharge, so n3 stays high through M15 whatever clk does, and q is low.
-- **counter** (19 kit cells, 262 MOS): a 3-bit down-counter c counts half periods and a toggle flop T is fb
-  (through a buf_2). At c = 0, T toggles and c loads l = K-1+sk, sk = T and m0 (K = m3 m2 m1): K-1 for the
-  high half, K-1+m0 for the low half, so fb is high K and low K+m0 clk cycles, M = 2K + m0 (M = 2, 3, 5..10
-  and 15 checked at 0.75 GHz tt; 6..10 is the specified range). fb is a flop output: glitch-free.
-  Critical path: c -> nor3 (tc) -> mux2 select -> D; l settles over K-1 >= 2 cycles for M >= 6.
+  cuts its precharge, so n3 stays high through M15 whatever clk does, and q is low. M15 (n3's pull-up) and
+  M19 (q's pull-down) are 2u, so q keeps ~50 % duty at 2.7 GHz (fast, -40 C).
+- **counter** (13 kit cells, 212 MOS): a five-flop Johnson ring (dfrbp_1) whose first flop takes
+  d0 = not (q2 m2 + q3 e3 + q4) through one a221oi; e3 = M in {7, 8, 9} and flop 4's reset
+  rst4_n = rst_n and (M in {9, 10}) come from static gates. Even M: a Johnson ring of M/2 flops; odd M: the
+  nor of two adjacent taps drops one state (M = 7: 3 high, 4 low). fb = q0 through a buf_2: one rising edge
+  every M clk cycles, high floor(M/2) cycles; a flop output, glitch-free. The flops' clock comes from a
+  local buf_4, so tspc_div2 drives one cell input. Every path is flop -> flop or flop -> a221oi -> flop.
+  Codes outside 6..10 are not defined (the register port refuses them). Not self-correcting: it relies on
+  the reset that every start and every M write give.
+- The first version (tail gate at vdd, 2u pair, 6u/3u driver; a 262-MOS down-counter with a three-gate
+  path; M15 and M19 1u) is what the figures under "First version" below describe.
 
-## Reset and the first fb edge
+## Top speed (R-6, R-7): bench `divider` (benches/divider_top.sp)
+The vco in band 0 with the integral pump at its full code (63) holding its sink on, against C1, the bias
+amplifier's gate and the preset cell held open: vctrl settles at the pump's floor (a few uV) and the ring
+runs at its top speed; below ~0.2 V the bias amplifier's vbn stops rising (0.75 V) and the frequency is
+flat (tt: 3.97/4.00/4.00 GHz at 0.20/0.10/0.02 V, -40 C, first d2s). The real d2s (100 fF + wire), /2
+and counter count ring edges between fb edges, 3 fb periods each at M = 6 and M = 10. Schematic figures.
+
+| corner | f_ring_top_ghz | vctrl_top_v | count_m6 / count_m10 | count_errors | run |
+|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 3.69 | 5.4e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner tt |
+| slow ss 1.14 V 125 C | 2.62 | 1.4e-5 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner slow |
+| fast ff 1.26 V -40 C | 5.18 | 6.9e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner fast |
+| tt 1.2 V -40 C | 3.86 | 2.3e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner tt --at temp=-40 |
+
+Crossed corners (`make -j2 crossings`, docs/runs/crossings_*.txt, same bench and cells):
+
+| corner | f_ring_top_ghz | count_m6 / count_m10 | count_errors |
+|---|---|---|---|
+| ss_cold: ss 1.14 V -40 C, res/cap wcs | 2.81 | 12 / 20 | 0 |
+| ff_hot: ff 1.14 V 125 C, res/cap bcs | 3.91 | 12 / 20 | 0 |
+| ss_bcs: ss 1.14 V 125 C, res/cap bcs | 2.69 | 12 / 20 | 0 |
+| ff_wcs: ff 1.26 V -40 C, res/cap wcs | 5.05 | 12 / 20 | 0 |
+
+Before the rework (same bench, first d2s and counter): at tt one fb edge in the whole run at M = 6 (20 ns)
+and at M = 10 (31 ns), ring at 3.69 GHz; at fast one fb edge at M = 6 (ring 5.2 GHz);
+forced-vctrl runs (scratch copy of the bench, M = 6) counted right at 2.13 and 2.5 GHz (0.45, 0.40 V) and
+failed at 2.94 GHz (0.35 V) at tt, and counted right at 2.92, 3.42, 3.92 GHz (0.50-0.40 V) at fast -40 C.
+So the chain could not meet R-6 with the first cells (at fast no failing point was found above 0.40 V),
+and a clamp of vctrl would have had to act between ~0.37 V (where the tt chain stopped) and 0.419 V (the
+window's low end at slow -40 C): a ~50 mV band, across corners, for a clamp that must leak nA at most
+above it. The chain was made fast enough instead and no clamp is used. The bench runs ~3.5 min a corner (one core, busy host).
+
+d2s over the window (scratch deck: ring in band 0 at a forced vctrl, d2s into 100 fF + tspc_div2, tt 27 C,
+final sizes):
+
+| vctrl (V) | f ring (GHz) | clk duty | ring crossing -> clk | d2s supply current | clk swing |
+|---|---|---|---|---|---|
+| 0.10 (top speed) | 3.73 | 49.0 % | 134 ps | 1.13 mA | 0.00-1.14 V |
+| 0.47 (window low end) | 1.87 | 52.5 % | 165 ps | 0.72 mA | rail to rail |
+| 0.60 | 0.93 | 54.5 % | 221 ps | 0.34 mA | rail to rail |
+
+Same deck at slow (ss 1.14 V 125 C, wcs) and fast (ff 1.26 V -40 C, bcs), bands 0 and 7:
+
+| corner, band | vctrl (V) | f ring (GHz) | clk duty | ring crossing -> clk | d2s current |
+|---|---|---|---|---|---|
+| slow, 0 | 0.50 / 0.57 / 0.64 | 1.07 / 0.71 / 0.42 | 52.3 / 53.9 / 55.4 % | 265 / 316 / 414 ps | 0.39 / 0.25 / 0.14 mA |
+| fast, 0 | 0.50 / 0.56 / 0.62 | 2.79 / 2.18 / 1.61 | 53.4 / 54.3 / 55.2 % | 114 / 124 / 141 ps | 1.11 / 0.86 / 0.62 mA |
+| fast, 7 | 0.50 / 0.56 / 0.62 | 0.88 / 0.67 / 0.48 | 49.6 / 50.1 / 50.6 % | 143 / 158 / 181 ps | 0.69 / 0.54 / 0.38 mA |
+
+(slow band 7, ~0.1-0.3 GHz, gave too few edges in the 30 ns run: not measured.) clk swings rail to rail
+at every point. Band 0 is the worst case for duty (its period is shortest against node a's slew).
+
+The delay now follows the ring's current (0.13-0.22 ns here) rather than the corner alone. The first
+inverter's NMOS sets the duty: 1.5u gave 49.5-52.8 % in the window but 38.8 % at the top speed, where at
+slow (2.6 GHz) clk reached only 0.91 V and the /2 lost its clock; 2u gives 52.5-54.5 % in the window and
+49 % at the top. Not run: mismatch of the pair.
+
+## First version: reset and the first fb edge (down-counter; not rerun with the Johnson ring)
 - rst_n low: q low, every counter flop cleared (c = 0, T = 0), fb low.
 - After release, the first rising clk (d2s output) edge toggles q up; that first q edge sees c = 0 and sets
   T: **the first fb rising edge comes with the first rising d2s input edge after release** (then one every
@@ -32,7 +97,7 @@ figures below are schematic figures (junction areas and estimated wire loads, no
   For the loop: div_rst_n released on a reference edge gives the first fb edge t_delay + (0 to 1 ring
   period) later (0.63 to 1.63 ns at 1 GHz tt), the ring phase at release deciding which.
 
-## Figures (benches/divider.sp)
+## First version: figures (benches/divider.sp with the first d2s and counter; not rerun)
 tt 1.2 V 27 C, ring stand-in swing 1.2 V to 0.55 V, 60 ps edges through 1 kOhm; d2s loaded by 100 fF
 (cap_cmim) plus the tspc clock; fb loaded by a kit nand2 and 10 fF of wire.
 
@@ -63,16 +128,23 @@ Highest working frequency (scratch decks, same cells):
 
 Moved to docs/design-notes.md (section "Divider: d2s, tspc_div2, counter").
 
+benches/divider.sp at tt, 1.0 GHz, M = 6..10 (scratch copy with the point lists cut to these, final
+cells; ring stand-in swing 1.2 to 0.55 V, d2s tail from the bias cell's vbn at vctrl 0.55 V): division
+ratio 2M exact at every M (nfail 0); fb duty 49.8 % (M 6), 42.7 % (7), 49.8 % (8), 44.3 % (9), 49.9 % (10);
+d2s clk duty 54.7 %, input crossing to clk 147 ps, input edge to fb 0.65 ns; power d2s with 100 fF
+0.48 mW, tspc 0.029 mW, counter 0.105-0.113 mW (0.62 mW total); d2s input 8.4 fF a side (4.2 fF first).
+
 ## Open
-- The counter is 262 MOS of the loop's transistor count (the first version, which formed K-1 and muxed it
-  with K, had 284 at the same speed). Loading K and moving the odd-M extra cycle into the terminal count
-  (tc at c = 1 or 0) would drop three muxes and the decrement of l (about -40 MOS) at the cost of one xnor
-  in the critical path (ss limit towards ~0.75 GHz); not done.
-- Ring-side figures used here are a stand-in (swing 1.2 V to 0.55 V, 1 kOhm); the ring bench, with the
-  real delay cells, checks d2s on the ring's own swing at each corner.
+- No clamp on vctrl: the chain counts at the ring's top speed at tt, slow and fast (table above), so R-6
+  is met by speed. Not run: the divider bench at tt -40 C and slow -40 C inside CI (only at each corner's
+  own temperature; the crossings target runs ss at -40 C), and the top speed with the other bands (slower).
+- tspc_div2's lowest frequency: its dynamic nodes were checked down to 0.2 GHz (first version); the band
+  search can run band 7 at the window's slow end at 0.034 GHz (slow, -40 C, ring bench): not run.
+- Release-phase sweep and benches/divider.sp's full lists not rerun with the Johnson counter and the new
+  d2s (M = 6..10 at 1 GHz tt only, below).
 - Mismatch (offset of the d2s pair moves its duty) not run.
 
-## Counter device count: reduction study (counter.sch unchanged)
+## Counter device count: reduction study (of the first, down-counter design)
 Aim: the counter's share of the loop deck (262 of 579 MOS) to ~150, same behaviour (exact /M for
 M = 6..10, fb from a flop, ~50 % duty, fixed first edge after rst_n), slow corner >= 0.75 GHz.
 
