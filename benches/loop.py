@@ -52,7 +52,6 @@ F_REF = 50e6           # reference, Hz
 M = 10                 # counter ratio; N = 2 M
 N = 2 * M
 BAND_START = 2         # first band tried at the preset level (0 fastest .. 7 slowest)
-PCODE = 48             # proportional code in use (unit I_D/1024; spice/pll.spice)
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
 T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
 T_MODEL = 8e-6         # the model's run from the start, long enough to reach its own verdict
@@ -104,7 +103,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
         dut = ("xpll ref fb vdd 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
                "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll_settle")
         kick = "* (no ring to start: the behavioural ring runs from t = 0)"
-        step = "100p"
+        step = "50p"   # the XSPICE oscillator needs it: at 100p its edge at 10 ns stalled the step control
     return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {PCODE}
 * ---- OPTIONS ----
 .include {header}
@@ -141,6 +140,8 @@ r_preset preset_n vddb 1k
 .control
 set wr_singlescale
 set wr_vecnames
+* enough digits that the sub-femtosecond steps ngspice takes at a breakpoint print as distinct times
+set numdgt=16
 save {save}
 tran {step} {t_stop:.6e}
 wrdata {tag}.txt {save}
@@ -151,6 +152,7 @@ quit
 """
 
 
+SETTLE_RAMP = 300e-12   # edges of the behavioural divider's output, before the kit buffer
 SETTLE_DROP = ("xvco", "xd2s", "xdiv2", "xcnt", "xw_clk", "xw_q2")
 
 
@@ -201,14 +203,13 @@ def settle_subckt(pll_text, vdd, band, table, kvp_ratio, off0):
         "xwbn vbn vss cparasitic C=22f",
         "xwbp vbp vss cparasitic C=22f",
         f"bveff veff vss v = v(vctrl) + {kvp_ratio:.5f} * (v(vbp) - v(vctrl) - {off0:.5f})",
-        "* XSPICE controlled oscillator at F(v_eff) / N (the divided ring), its edges made analog with 100 ps",
-        "* ramps, then through 1 kOhm (a real source impedance) into the cell that stood at the counter's output",
-        f"aosc %v(veff) fbd ringdiv_b{band}",
-        f".model ringdiv_b{band} d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
-        " rise_delay=1e-12 fall_delay=1e-12)",
-        "adac [fbd] [fbo] ringdiv_dac",
-        f".model ringdiv_dac dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} input_load=1e-15"
-        " t_rise=100p t_fall=100p)",
+        "* XSPICE controlled square-wave oscillator at F(v_eff) / N (the divided ring; it integrates its",
+        "* frequency over every time step, so a proportional pulse of ~0.2 ns moves its phase as it moves the",
+        "* ring's), SETTLE_RAMP edges, then through 1 kOhm (a real source impedance) into the cell that stood at",
+        "* the counter's output",
+        f"aosc %v(veff) %v(fbo) ringdiv_b{band}",
+        f".model ringdiv_b{band} square(cntl_array=[{cntl}] freq_array=[{freq}] out_low=0 out_high={vdd:.3f}"
+        f" duty_cycle=0.5 rise_time={SETTLE_RAMP:.3e} fall_time={SETTLE_RAMP:.3e})",
         "rfbo fbo fbs 1k",
         "* the counter's output cell stands where the counter was",
         "xfbbuf fb fbs vdd vss sg13g2_buf_2",
@@ -254,11 +255,19 @@ def ring_freq(data, vdd, t0, t1):
     return 1 / lock.mean_period(up, t0, t1)
 
 
-def load_pump_table():
-    """{(m, band): icode} from the logic's generated table, read by bench model's reader."""
+def _model_bench():
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
+    return mod
+
+
+PCODE = _model_bench().PCODE     # proportional code in use: pll_ctrl's parameter PCODE (rtl/pll_ctrl.sv)
+
+
+def load_pump_table():
+    """{(m, band): icode} from the logic's generated table, read by bench model's reader."""
+    mod = _model_bench()
     table = mod.pump_code_table()
     if table is None:
         raise BenchError(f"{mod.TABLE}: the logic's pump-code table is missing")
@@ -302,7 +311,7 @@ def main():
     t_begin = time.time()
     b = charz.Bench(header, netlist, workdir, vdd, corner)
     f_target = N * F_REF
-    off = 1.0      # div_rst_n and pfd_en of the open-loop runs: never released
+    off = 20e-6    # div_rst_n and pfd_en of the open-loop runs: released after every run has ended
 
     # 1. the preset band: the band search's choice at the preset level of this corner
     pfd = charz.pfd_timing(b)

@@ -135,13 +135,26 @@ def omega_c0(p):
 
 
 def zeta(p):
-    """zeta = omega_c0 / (2 omega_n) = (I2 R_eff / 2) sqrt(|K_V| C1 / (N I1))."""
+    """zeta = omega_c0 / (2 omega_n) = (|K_VP| I2 R_eff / 2) sqrt(C1 / (N |K_V| I1))."""
     return omega_c0(p) / (2.0 * omega_n(p))
 
 
 def zero_hz(p):
-    """f_z = I1 / (2 pi I2 R_eff C1): the stabilising zero of the two-pump filter."""
-    return p["I1"] / (2.0 * math.pi * p["I2"] * p["R_eff"] * p["C1"])
+    """f_z = I1 |K_V| / (2 pi I2 R_eff |K_VP| C1): the stabilising zero of the two-pump filter.
+
+    The zero is where the two paths are equal: I1 / (w C1) x |K_V| = I2 R_eff x |K_VP|, so
+    w_z = I1 K_V / (I2 R_eff K_VP C1); with K_VP = K_V it is the classic I1 / (I2 R C1).
+    """
+    k = abs(p.get("K_VP", p["K_V"])) / abs(p["K_V"])
+    return p["I1"] / (2.0 * math.pi * k * p["I2"] * p["R_eff"] * p["C1"])
+
+
+def sampling_delay_s(f_ref):
+    """T_d = T_ref / 2 = 1 / (2 f_ref): the PFD compares phase once a reference period, which a continuous
+    model stands in for by half a period of delay on average (10 ns at 50 MHz)."""
+    if isinstance(f_ref, bool) or not isinstance(f_ref, (int, float)) or not f_ref > 0 or not math.isfinite(f_ref):
+        raise ValueError(f"f_ref={f_ref!r} must be a positive number")
+    return 0.5 / f_ref
 
 
 def ripple_pole_hz(p):

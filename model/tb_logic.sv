@@ -5,8 +5,9 @@
 //
 // Cases:
 //   cold      reset -> lock: the outcome the table implies (lock, or error when no band fits at the
-//             preset), the chosen band, lock within +t_limit_us, lock held, the ring at N f_ref; the edge
-//             error at the lock flag is printed (LOCK line), not judged.
+//             preset), the chosen band, lock within +t_limit_us, the model's edge error at the lock flag
+//             within 150 ps (printed in the LOCK line; +judge_edge=0 prints it without judging it, for
+//             model/run_model.py's cold_start), lock held, the ring at N f_ref.
 //   mwrite    lock at M, then a valid M write (+m2): lock clears at once, the divider is held in reset
 //             while M changes, the search restarts, lock at the new N at the right frequency (C-3).
 //   mrefuse   lock, then writes of M = 5, 11, 15: refused (STATUS.m_refused), M, lock and state unchanged.
@@ -48,6 +49,7 @@ module tb_logic;
   string case_name;
   real   t_ref_ns, t_release, t_lock_us = -1.0, edge_err_ps = 1e9, t_limit_us;
   int    m0, m2;
+  int    judge_edge = 1;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -82,14 +84,26 @@ module tb_logic;
   endtask
 
   // ---------------- edge error: each fb rising edge against its nearest reference edge ----------------
+  // With +trace=PATH every fb edge is written as `fb T_NS E_PS`, and the release of reset, the sequencer's
+  // entry into ACQUIRE and the lock flag as `reset T_NS`, `acquire T_NS` and `lock T_NS`.
   real t_ref_last = -1e9, e_last_ps = 1e9;
+  int  trace_fd = 0;
+  string trace_path;
+  initial if ($value$plusargs("trace=%s", trace_path)) begin
+    trace_fd = $fopen(trace_path, "w");
+    if (trace_fd == 0) $fatal(1, "tb_logic: cannot open trace file '%s'", trace_path);
+  end
   always @(posedge ref_clk) t_ref_last = $realtime;
   always @(posedge fb_model) begin
     real d;
     d = $realtime - t_ref_last;
     if (d > t_ref_ns / 2.0) d = d - t_ref_ns;
     e_last_ps = d * 1e3;
+    if (trace_fd != 0) $fdisplay(trace_fd, "fb %.3f %.2f", $realtime, e_last_ps);
   end
+  always @(u_ctrl.u_startup.state)
+    if (trace_fd != 0 && u_ctrl.u_startup.state == 3'd3) $fdisplay(trace_fd, "acquire %.3f", $realtime);
+  always @(posedge lock) if (trace_fd != 0) $fdisplay(trace_fd, "lock %.3f", $realtime);
 
   // ---------------- monitor: every count against the fb edges inside its window (C-1) ----------------
   int n_in_win = 0, n_win_snap = 0, n_counts = 0, n_count_bad = 0, n_timeouts = 0;
@@ -129,6 +143,7 @@ module tb_logic;
     #(3.3);
     rst_n = 1'b1;
     t_release = $realtime;
+    if (trace_fd != 0) $fdisplay(trace_fd, "reset %.3f", $realtime);
     repeat (3) @(posedge ref_clk);   // the reference domain leaves reset two edges after rst_n (reset_sync)
   endtask
 
@@ -187,14 +202,18 @@ module tb_logic;
           $sformatf("N = %0d: band %0d chosen, nearest at the preset %0d (tie margin %.3f)", 2 * m_start, band,
                     b_exp, margin));
     check(m == m_start[3:0], $sformatf("M at the divider is %0d", m));
-    check(icode == u_ctrl.u_codes.pump_icode_table(m, band) && pcode == 6'd48,
+    check(icode == u_ctrl.u_codes.pump_icode_table(m, band) && pcode == u_ctrl.PCODE,
           $sformatf("codes from the table: icode %0d, pcode %0d", icode, pcode));
     // edge error at the lock flag: the next fb edge against its reference edge
     @(posedge fb_model);
     #(1e-3);
     edge_err_ps = e_last_ps;
-    // reported, not judged here: the edge error at the flag follows the loop's constants and settling (the
-    // cold-start row's 150 ps is the model bench's); this bench judges the logic
+    // the acquire slot (pll_ctrl T_ACQ) holds the lock windows off while the slow mode settles, so the
+    // flag comes with the edge error within the cold-start figure's 150 ps (+judge_edge=0: printed only,
+    // for model/run_model.py, whose cold_start_us judges it with its own message)
+    if (judge_edge != 0)
+      check(edge_err_ps <= 150.0 && edge_err_ps >= -150.0,
+            $sformatf("N = %0d: edge error at the lock flag %.1f ps, within 150 ps", 2 * m_start, edge_err_ps));
     $display("LOCK %s N=%0d band=%0d icode=%0d t_lock_us=%.3f edge_error_ps=%.1f vctrl=%.4f", case_name,
              2 * m_start, band, icode, t_lock_us, edge_err_ps, u_model.vctrl);
   endtask
@@ -220,6 +239,7 @@ module tb_logic;
     if (!$value$plusargs("m=%d", m0)) m0 = 10;
     if (!$value$plusargs("m2=%d", m2)) m2 = 6;
     if (!$value$plusargs("t_limit_us=%f", t_limit_us)) t_limit_us = 25.0;
+    if (!$value$plusargs("judge_edge=%d", judge_edge)) judge_edge = 1;
     #(1e-6);
     @(posedge ref_clk);
 
@@ -369,6 +389,7 @@ module tb_logic;
     check(u_model.n_assert_fail == 0, $sformatf("model assertions: %0d failed", u_model.n_assert_fail));
     $display("RESULT case=%s failures=%0d checks=%0d cold_start_us=%.3f edge_error_ps=%.1f outside_window=%0d",
              case_name, failures, checks, t_lock_us, edge_err_ps, u_model.n_outside_window);
+    if (trace_fd != 0) $fclose(trace_fd);
     $finish;
   end
 endmodule

@@ -14,11 +14,15 @@ module pll_ctrl #(
   parameter int         T_PRESET    = 72,     // preset slot, reference cycles (1.44 us)
   parameter int         W_SEARCH    = 32,     // reference cycles a search count (DR-10)
   parameter int         SETTLE      = 25,     // reference cycles after a band change (0.5 us, the plan's budget)
+  parameter int         T_ACQ       = 293,    // acquire slot before the lock windows, reference cycles
+                                              // (5.86 us): the slow mode's settling from the preset to the
+                                              // lock point to 100 ps, worst over the band tables and
+                                              // M = 6..10, less two windows (scripts/acq_slot.py)
   parameter int         W_ACQ       = 64,     // lock windows (lock_detect)
   parameter int         W_TRK       = 256,
-  parameter int         ACQ_WINDOWS = 12,     // acquire time-out, in acquire windows (~16 us)
+  parameter int         ACQ_WINDOWS = 12,     // acquire time-out after the slot, in acquire windows (~16 us)
   parameter int         T_OUT       = 48,     // fb count time-out after the window (fb_count)
-  parameter logic [5:0] PCODE       = 6'd48,  // proportional code in use
+  parameter logic [5:0] PCODE       = 6'd58,  // proportional code in use (bench model: crossover over the corners)
   parameter logic [3:0] M_RESET     = 4'd10   // N = 20 after reset
 ) (
   input  logic       ref_clk,
@@ -67,7 +71,7 @@ module pll_ctrl #(
     .lock(lock), .loss_pulse(ld_loss), .error(error), .search_error(search_failed), .state(state_code),
     .band(band), .icode(icode), .loss(loss), .m_refused());  // m_refused is read through STATUS
 
-  startup #(.T_PRESET(T_PRESET)) u_startup (
+  startup #(.T_PRESET(T_PRESET), .T_ACQ(T_ACQ)) u_startup (
     .clk(ref_clk), .rst_n(rst_ref_n), .restart(restart), .m_new(m_new),
     .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
     .search_start(search_start), .search_abort(search_abort), .search_done(search_done),

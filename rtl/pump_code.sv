@@ -4,7 +4,7 @@
 // pcode: fixed at PCODE (the crossover already tracks: band and N cancel in it), unless overridden.
 // Both registered: they change one reference cycle after M or the band, while the PFD is still off.
 module pump_code #(
-  parameter logic [5:0] PCODE = 6'd48   // proportional code in use (I2 = 48 I_D/1024, spice/pll.spice)
+  parameter logic [5:0] PCODE = 6'd58   // proportional code in use (I2 = 58 I_D/1024, spice/pll.spice)
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -78,3 +78,22 @@ def test_rj_through_loop_model_is_labelled_and_below_open_band():
 def test_rj_refuses_bad_band():
     with pytest.raises(ValueError):
         budget.rj_ps({"ring": 1e-8}, 1e9, budget.h_first_order(1e6), 25e6, 10e3)
+
+
+def test_rj_integrates_10khz_to_25mhz():
+    """The row's band is 10 kHz to 25 MHz: rj_ps's default band, and its figure, follow it.
+    Closed form through a first-order loop at f_L = 2 MHz (kappa 2.73e-8 sqrt(s), f0 1 GHz):
+    sigma^2 = 2 f0^2 k^2 / f_L [atan(25e6 / f_L) - atan(10e3 / f_L)] / (2 pi f0)^2 -> 5.2965 ps;
+    from 0 to infinity it would be 5.4456 ps. The band's low end moved to 1 kHz gives 5.3045 ps, its top
+    moved to 250 MHz 5.4230 ps: each is outside the tolerance below, so a wrong band fails."""
+    f_l, f0 = 2e6, 1e9
+    est = budget.rj_ps({"ring": KAPPA_II}, f0, budget.h_first_order(f_l))
+    assert est.band_hz == (10e3, 25e6)
+    rad2 = 2 * f0**2 * KAPPA_II**2 / f_l * (math.atan(25e6 / f_l) - math.atan(10e3 / f_l))
+    assert est.rj_ps == pytest.approx(1e12 * math.sqrt(rad2) / (2 * math.pi * f0), rel=2e-4)
+    assert est.rj_ps == pytest.approx(5.2965, abs=0.0005)
+    full = budget.sigma_through_loop(KAPPA_II, f0, budget.h_first_order(f_l), 0.0, math.inf) * 1e12
+    assert full == pytest.approx(5.4456, abs=0.0005)
+    for band in ((1e3, 25e6), (10e3, 250e6), (10e3, 2.5e6), (100e3, 25e6)):
+        other = budget.rj_ps({"ring": KAPPA_II}, f0, budget.h_first_order(f_l), *band).rj_ps
+        assert abs(other / est.rj_ps - 1) > 1e-3

@@ -145,3 +145,62 @@ def test_lock_index_known_sequences():
     assert loop.lock_index(outside) is None
     assert loop.lock_index(-outside) is None
     assert loop.lock_index(np.full(20, 0.0)) is None     # too short for 20 cycle-to-cycle moves
+
+
+# --- the proportional path's own ring gain K_VP (dF/dVbp with vbn held) and the PFD's sampling delay ---
+
+def test_zero_with_kvp_known_number():
+    """w_z = I1 K_V / (I2 R_eff K_VP C1): at K_VP = K_V / 2 the zero doubles.
+    By hand: I1 8 uA, I2 30 uA, R_eff 6 kOhm, C1 44 pF: I1 / (2 pi I2 R C1) = 160.8 kHz; with K_VP = K_V / 2,
+    321.5 kHz."""
+    assert loop.zero_hz(BASE) == pytest.approx(160.76e3, rel=0.002)
+    half = dict(BASE, K_VP=BASE["K_V"] / 2)
+    assert loop.zero_hz(half) == pytest.approx(321.5e3, rel=0.002)
+    # ... and K_VP = 2 K_V halves it (a swapped ratio is caught)
+    assert loop.zero_hz(dict(BASE, K_VP=2 * BASE["K_V"])) == pytest.approx(80.38e3, rel=0.002)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.64, 1.6])
+def test_zero_is_where_paths_are_equal(ratio):
+    """At f_z the integral and proportional paths have equal magnitude (C2 = 0)."""
+    p = dict(BASE, K_VP=BASE["K_V"] * ratio)
+    s = 2j * math.pi * loop.zero_hz(p)
+    assert abs(loop.integral_path(s, p)) == pytest.approx(abs(loop.proportional_path(s, p)), rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.64])
+def test_kvp_equals_scaled_i2(ratio):
+    """A loop with K_VP = r K_V is, to second order, the loop with K_VP = K_V and I2 scaled by r: its
+    closed forms (reference() of the scaled loop) hold for the model's K_VP loop."""
+    check_against_closed_form(dict(BASE, K_VP=BASE["K_V"] * ratio), dict(BASE, I2=BASE["I2"] * ratio))
+
+
+def test_kvp_zeta_known_number():
+    # BASE zeta 1.492 (test_known_numbers); K_VP = 0.5 K_V halves the proportional gain: zeta 0.746
+    assert loop.zeta(dict(BASE, K_VP=0.5 * BASE["K_V"])) == pytest.approx(0.746, abs=0.002)
+
+
+def test_kvp_ignored_would_be_caught():
+    """A model that used K_V for the proportional path would miss the K_VP loop's closed forms."""
+    with pytest.raises(AssertionError):
+        check_against_closed_form(dict(BASE, K_VP=BASE["K_V"] * 0.5), BASE)
+
+
+def test_sampling_delay_is_half_reference_period():
+    assert loop.sampling_delay_s(50e6) == pytest.approx(10e-9, rel=1e-12)
+    assert loop.sampling_delay_s(25e6) == pytest.approx(20e-9, rel=1e-12)
+    for bad in (0.0, -50e6, float("nan"), "50e6", True):
+        with pytest.raises(ValueError):
+            loop.sampling_delay_s(bad)
+
+
+def test_phase_margin_with_stated_pfd_delay():
+    """C2 = 0, T_d = T_ref / 2 = 10 ns: the delay leaves the crossover and lowers the phase margin by
+    w_c T_d. By hand from the closed forms: w_c = 9.056e6 rad/s (1.441 MHz), w_z = 1.010e6 rad/s,
+    PM = 90 - atan(w_z / w_c) = 83.64 deg without delay; w_c T_d = 5.19 deg; PM = 78.45 deg."""
+    p = dict(BASE, T_d=loop.sampling_delay_s(BASE["f_ref"]))
+    assert loop.crossover_hz(p) == pytest.approx(1.4413e6, rel=0.002)
+    assert loop.phase_margin_deg(BASE) == pytest.approx(83.64, abs=0.05)
+    assert loop.phase_margin_deg(p) == pytest.approx(78.45, abs=0.05)
+    # a delay of a whole period (the sampling stated wrongly) misses the figure by 5 deg
+    assert abs(loop.phase_margin_deg(dict(BASE, T_d=20e-9)) - 78.45) > 4.0

@@ -1,0 +1,84 @@
+* drift bench: row drift (R-1): open-loop drift of the ring's frequency at fixed vctrl, band 0, over 1.0 us
+*
+* DUT: vco (replica bias, 3 x delay_cell, 3 x cap_bank with every bank node off, wire loads) loaded by its d2s,
+* whose clk drives the tspc_div2 and the top level's wire; vctrl held by the preset cell itself (preset_n low)
+* on the loop's C1, so the level is the preset's at this corner and temperature and nothing else moves it.
+* Band 0 switches every bank capacitor off: each off node is then held only by its keeper (cap_bank), the
+* case of the first bank, whose floating nodes charged through the switches' drain junctions and moved the
+* ring +0.38 % over 1.2 us at slow 125 C. A short bench of its own (the ring bench's other parts take many
+* minutes), so that the planted fault bank_keeper_missing reruns only this.
+* Measure: the frequency of d2s.clk from its rising edges over 0.10-0.55 us and 0.60-1.05 us of a 1.05 us run
+* (the first 0.1 us is the ring's start and the preset's last settling), at >= 60 time steps a cycle (at 23
+* steps a cycle a development deck's windows wobbled by +-300 ppm, at 39 by +-2 ppm: docs/notes/ring.md);
+* drift_ppm_per_us = |f2 - f1| / f1 / (time between the windows' centres).
+*
+*** OPTIONS
+.option num_threads=1 method=trap
+*** PARAMETERS
+* vdd: from the corner ({vdd})
+*** SUPPLIES AND SOURCES
+Vdd vdd 0 {vdd}
+* preset_n low through a kit buffer (a real edge and source impedance): the preset holds vctrl
+Vpn pns 0 0
+Xpnbuf preset_n pns vdd 0 sg13g2_buf_2
+* band 0: every bank bit low, through 1 kOhm
+Rb2 b2 0 1k
+Rb1 b1 0 1k
+Rb0 b0 0 1k
+Rrst vdd rst_n 1k
+* iprop: the proportional pump's node with no pump current (a zero current source, as the idle pump's output
+* is); the pumps are left out: their legs load only vbn and vbp, which sit at DC here
+Iip 0 iprop dc 0
+*** DUT and its LOAD
+.include $ROOT/spice/vco.spice
+Xvco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd 0 vco
+Xd2s outp outn vbn clk vdd 0 d2s
+Xdiv clk rst_n q vdd 0 tspc_div2
+XWclk clk 0 cparasitic C=10f
+Xpre preset_n vctrl vdd 0 vc_preset
+XC1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
+* start-up kick (bench stimulus, not IP): 100 uA for 200 ps into outp stands in for the noise that starts a ring
+Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
+* C1 starts at the preset level found by the operating point (the preset holds it there)
+*** MEASURES
+* printed: drift_f1_ghz, drift_f2_ghz, drift_vctrl_v, drift_ppm_per_us
+*** CONTROL
+.control
+set num_threads=1
+op
+let vcv = v(vctrl)
+echo "drift_vctrl_v = $&vcv"
+* band 0 runs up to ~2.9 GHz at the window's low end; at the preset it runs 1.0-1.6 GHz: 6 ps is >= 60 steps
+* a cycle up to 2.7 GHz
+tran 6p 1.05u 0 6p
+let vh = 0.5 * mean(v(vdd))
+let abv = v(clk) gt vh
+let nn1 = length(abv) - 1
+let nn2 = length(abv) - 2
+let rse = (abv[1,$&nn1] - abv[0,$&nn2]) gt 0.5
+let w1 = (time[1,$&nn1] gt 100n) * (time[1,$&nn1] lt 550n)
+let w2 = (time[1,$&nn1] gt 600n) * (time[1,$&nn1] lt 1050n)
+let n1 = mean(rse * w1) * length(rse)
+let n2 = mean(rse * w2) * length(rse)
+if (n1 < 40) or (n2 < 40)
+  echo "drift: too few clock edges ($&n1, $&n2): the ring did not run"
+  quit
+end
+let e1 = floor(n1) - 1
+let e2 = floor(n2) - 1
+meas tran da when v(clk)=vh rise=1 td=100n
+meas tran db when v(clk)=vh rise=$&e1 td=100n
+meas tran dcc when v(clk)=vh rise=1 td=600n
+meas tran dd when v(clk)=vh rise=$&e2 td=600n
+let fd1 = (e1 - 1) / (db - da)
+let fd2 = (e2 - 1) / (dd - dcc)
+let dtm = 0.5 * (dcc + dd) - 0.5 * (da + db)
+let drift = abs(fd2 - fd1) / fd1 / (dtm * 1e6) * 1e6
+let a1 = fd1 / 1e9
+let a2 = fd2 / 1e9
+echo "drift_f1_ghz = $&a1"
+echo "drift_f2_ghz = $&a2"
+echo "drift_ppm_per_us = $&drift"
+quit
+.endc
+.end

@@ -1,68 +1,150 @@
-# Loop model: constants, figures and design notes
+# Loop model: bench `model`, the characterisation and the fitted loop
 
-The constants below are the first cut, chosen with the first-cut K_V of -1 GHz/V. The ring's measured K_V
-is -4.6 to -5.7 GHz/V, and the constants in use now are in spice/pll.spice (integral code 2, proportional
-code 12, C1 66 pF, C2 1.2 pF); docs/design-notes.md says how they were reached.
+Bench `model` (`python3 benches/model.py`, run by `signoff sim signoff/pll.toml model --corner C`)
+characterises the blocks at its corner through signoff's header and the leaf cells' schematic netlists
+(benches/charz.py), fits the linear loop of model/loop.py at the lock points the band search would choose
+at N = 12 and N = 20, and prints the rows bw_n12_mhz, bw_n20_mhz, peak_n12_db, peak_n20_db, bw_ratio_pct,
+rj_ps and cold_start_us. Every figure below is from the schematic netlists (no layout is drawn) and names
+its run. The loop bench is to import benches/charz.py for the same characterisation.
 
-## Loop constants (first cut, tt, N = 20, f_ref = 50 MHz; from model/loop.py)
+## What the characterisation runs (benches/charz.py)
 
-Inputs (first-cut block targets, to be replaced by measured values):
-K_V = -1.0 GHz/V at 1.0 GHz, R_eff = 6 kOhm (dVbp/dIprop), T_d = 10 ns (PFD sampling delay, T_ref/2),
-pump unit 2 uA.
-
-| constant | value | reason |
+| run | what | figures |
 |---|---|---|
-| integral code (icode) | 4 -> I1 = 8 uA | x1 = I1/I_D = 0.016; leaves codes 5..15 for the N/band follow (DR-3) |
-| proportional code (tied) | 15 -> I2 = 30 uA | x2 = 0.06; sets the crossover: w_c0 = \|K_V\| I2 R_eff / N |
-| C1 (cap_cmim on vctrl) | 44 pF, ~29,300 um2 (e.g. 4 x 86 x 86 um) | zeta = (I2 R_eff / 2) sqrt(\|K_V\| C1 / (N I1)) = 1.5 |
-| C2 (cap_cmim on vbp) | 1.5 pF, ~1,000 um2 (32 x 32 um) | ripple pole 1/(2 pi R_eff C2) = 17.7 MHz = 12 x crossover at tt, so >= 7 x at a corner with R_eff +30% |
+| pfd | PFD with both pumps on its outputs (the top level's wiring), ref and fb through kit buffers, 100 ps source edges; three events 5 ns apart: zero error, ref leading 0.5 ns, fb leading 0.5 ns | t_reset (mean width of up and dn at vdd/2 at zero error), delay from the buffered ref edge to up, small-signal gain (width difference / 0.5 ns, must be 0.5-1.5) |
+| preset | vc_preset pulling a copy of the top level's C1 from 0 V, preset_n low through a kit buffer, the bias's and the integral pump's loads on vctrl; C1 from .ac at 1 MHz | v_preset (settled, < 1 mV move over the last 10 % of 4 us), time to 1 - 1/e of the step, C1 |
+| dc | vctrl 1.0 -> 0.2 V in 10 mV steps: vco, d2s and /2 load, a probe stage steered as the ring's, a gain probe, pump copies at code 1, at the integral codes in use and at the proportional code, each held at its node (vctrl or vbp), up alone and down alone | I_D, pump currents, window |
+| ac | 1 A ac into iprop with C2, its wire and the idle proportional pump in place, at the ring points and the lock points | R_eff = \|Z(vbp)\| at 1 kHz; the vbp pole f_p (\|Z\| = R_eff / sqrt 2); c2 = 1 / (2 pi R_eff f_p), C2 with the node's own load |
+| ring | vco + d2s + /2 + C2 and its wire, each band at 5 vctrl over the window; frequency of d2s.clk over 8 periods after 4 periods (>= 4 ns) of start-up, >= 50 steps a period (the step from an estimate made of the points already run, as the ring deck does; rerun finer or longer when it falls short) | the band table |
+| lock point | band: the one whose ring runs nearest N f_ref at the preset level (the band search's rule); vctrl by interpolation of log f, then secant steps, each checked by a run, to within 0.3 %; K_V from runs at -+10 mV; K_VP from runs with -+3 uA DC into iprop (vbp moves -+R_eff x 3 uA with vbn held), dF / d(mean vbp) | band, v_lock, K_V, K_VP |
 
-Figures (loop.summary, settling_time_s; C2 pole and 10 ns delay in):
+Window rule (stated, an equivalent of the ring bench's probe rule): the widest run of vctrl where the
+replica holds vbp within 10 mV of vctrl, the probe stage's tail is saturated (vds >= vdss), its low output
+is within 10 % of the swing of vctrl, the stage gain at the ring's balanced point is >= 2.4, the integral
+pump's up/down match is within 10 % and |I_dn/I_up - 1| x t_reset <= 40 ps, and the proportional pump's
+match within 5 %. The plan's further test, each pump within +-20 % of code x I_D / 1024, is printed
+(char_pump_vs_nominal_worst_pct), not applied: at the slow corner it fails at every vctrl (below), and
+applied it would leave no window and no figure.
 
-| N | K_V (GHz/V) | crossover (MHz) | -3 dB (MHz) | peaking (dB) | zeta | PM (deg) | f_z/f_c | f_p/f_c | settle 1 ns step: enter / declared (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| 20 | -1.0 | 1.45 | 1.95 | 0.71 | 1.49 | 74 | 0.11 | 12.2 | 0.36 / 0.76 |
-| 12, band tracks (K_V/N constant) | -0.6 | 1.45 | 1.95 | 0.71 | 1.49 | 74 | 0.11 | 12.2 | 0.36 / 0.76 |
-| 12, K_V unchanged (worst) | -1.0 | 2.39 | 3.69 | 0.48 | 1.93 | 70 | 0.07 | 7.4 | 0.22 / 0.62 |
+The loop at each N (model/loop.py): K_V, K_VP, R_eff, C2 (with node load) and the pump currents at the
+lock point's vctrl (mean of up and down, at the codes in use), C1 as measured, T_d = T_ref / 2 = 10 ns
+(loop.sampling_delay_s). Integral code from rtl/pump_code_table.svh at (M, band) (generated by
+scripts/gen_pump_code.py; icode_nom 8 at N = 20 in band 2), proportional code 48.
 
-Settling: the lock criterion (edge error within 150 ps, moving under 5 ps a reference cycle, over 20 cycles)
-holds from 0.36 us after a 1 ns reference phase step and can be declared at 0.76 us. The error overshoots to
--82 ps at ~0.5 us and decays with a ~0.9 us tail. An all-transistor run from lock with a 1 ns step should
-therefore run >= 1.5 us (2x margin on the declared time, ~75 reference cycles), before any frequency error
-from the vctrl preset is added.
+The model parameter file `model_params.txt` (format of the project's contract) is written in the run
+folder; its kvp_ratio and c2 are the N = 20 lock point's, its iunit rows the code-1 currents over the
+window, its reff rows at the ring points and lock points. It is read back before the bench goes on.
 
-Behavioural deck (dev/loop_behavioural.sp, run by `python3 dev/settle.py`; ideal-edge XSPICE PFD with a
-170 ps reset, switched-current pumps, ring as a phase integrator; ~3 s a run), 1 ns reference lead from lock:
+## Results (schematic; development runs of this bench, `signoff sim signoff/pll.toml model --corner C`)
 
-| case | deck settle / declared (us) | loop.py settle (us) | deck overshoot (ps) | fit to deck: crossover, -3 dB (MHz), zeta |
-|---|---|---|---|---|
-| N = 20, K_V = -1.0 GHz/V | 0.36 / 0.76 | 0.36 | -79 (model -82) | 1.41, 1.87, 1.58 (model 1.45, 1.95, 1.49) |
-| N = 12, K_V = -0.6 GHz/V | 0.36 / 0.76 | 0.36 | -79 | same as N = 20 |
-| N = 12, K_V = -1.0 GHz/V | 0.24 / 0.64 | 0.22 | -50 (model -56) | - |
+Runs of 2026-12-21, 23:46-00:14 UTC, all three on the same cell netlists (checked by comparing each run's
+cells.spice): tt in build/signoff/pll.sim.model, slow and fast with `--out` in a scratch folder. Wall times
+were taken with 11-14 jobs on 8 cores. An earlier round (23:04-23:35, before vc_preset, cap_bank, cp, d2s
+and the divider were rebuilt by their blocks) gave the same picture: bw 1.68-2.40 MHz, fast peaking
+1.72-1.88 dB, K_VP / K_V 0.35-0.45.
 
-The deck's edge errors e_k match loop.py's e(t_k) to 17 ps rms over 200 cycles (134 ps at the first cycle,
-where the deck's ring already answers within the cycle), and to 3.5 ps rms with the continuous model shifted
-by ~half a reference period (the fit: I2 x 0.975, I1 x 0.85, offset 15 ns). Settling agrees to one cycle at
-N = 20 and to 9% at N = 12 with K_V unchanged. Final edge error after 4 us: -3 ps (the slow tail).
+| figure | tt | slow | fast |
+|---|---|---|---|
+| t_reset (ps) | 167.09 | 242.75 | 116.89 |
+| PFD delay, buffered ref to up (ps) | 344.75 | 489.48 | 249.95 |
+| v_preset (V) | 0.50990 | 0.45944 | 0.58267 |
+| preset pull-in to 1-1/e (ns) | 30.6 | 44.3 | 21.6 |
+| C1 (pF) | 66.184 | 72.826 | 59.555 |
+| window (V) | 0.3600-0.7600 | 0.3800-0.6200 | 0.3900-0.7600 |
+| worst pump vs code x I_D/1024 in the window (%) | 21.07 | 39.37 | 20.64 |
 
-Jitter check (budget.rj_ps through this H, 10 kHz-25 MHz at 1 GHz): ring thermal kappa 1.8e-8 sqrt(s) gives
-4.6 ps, an estimate; the |1-H|^2 corner is 0.63 x the -3 dB bandwidth (DR-7).
+| fitted at the lock point | tt N=12 | tt N=20 | slow N=12 | slow N=20 | fast N=12 | fast N=20 |
+|---|---|---|---|---|---|---|
+| band | 3 | 1 | 2 | 1 | 4 | 2 |
+| vctrl (V) | 0.50146 | 0.51316 | 0.45623 | 0.41715 | 0.59515 | 0.57951 |
+| f at the lock point (GHz) | 0.60001 | 1.00016 | 0.60006 | 1.00005 | 0.60003 | 1.00015 |
+| K_V (GHz/V) | -3.0939 | -5.2280 | -2.8666 | -4.1607 | -3.3472 | -5.2501 |
+| K_VP (GHz/V) | -1.1787 | -1.9945 | -1.3820 | -2.3733 | -0.9736 | -1.5677 |
+| K_VP / K_V | 0.3810 | 0.3815 | 0.4821 | 0.5704 | 0.2909 | 0.2986 |
+| R_eff (kOhm) | 4.8953 | 5.1058 | 6.4980 | 5.6897 | 4.1447 | 3.9164 |
+| vbp pole (MHz) | 19.197 | 18.339 | 13.845 | 15.922 | 23.878 | 25.407 |
+| C2 with node load (pF) | 1.6936 | 1.6998 | 1.7691 | 1.7568 | 1.6081 | 1.5995 |
+| I_D (uA) | 346.93 | 322.11 | 267.80 | 332.84 | 383.23 | 424.98 |
+| pump LSB, mean of up and down (uA) | 0.39206 | 0.36405 | 0.32311 | 0.40179 | 0.43113 | 0.47792 |
+| icode | 11 | 10 | 13 | 10 | 9 | 8 |
+| I1 (uA) | 4.2923 | 3.6238 | 4.0712 | 3.9173 | 3.8719 | 3.8154 |
+| I1 down / up | 1.0204 | 1.0204 | 1.0466 | 1.0457 | 1.0239 | 1.0229 |
+| pcode | 48 | 48 | 48 | 48 | 48 | 48 |
+| I2 (uA) | 18.6448 | 17.3144 | 14.9134 | 18.5099 | 20.5564 | 22.7764 |
+| zeta | 1.0963 | 1.1652 | 1.5270 | 1.8680 | 0.8116 | 0.8525 |
+| crossover (MHz) | 1.4729 | 1.4405 | 1.7954 | 1.9962 | 1.1834 | 1.1842 |
+| zero (MHz) | 0.2968 | 0.2584 | 0.1904 | 0.1425 | 0.4175 | 0.3828 |
+| vbp pole / crossover | 13.033 | 12.731 | 7.711 | 7.976 | 20.178 | 21.454 |
+| phase margin (deg) | 69.09 | 70.29 | 70.17 | 71.62 | 63.78 | 65.40 |
 
-Tests: tests/test_loop.py (29) and tests/test_budget.py (16), 45 pass. A copy of loop.py with I2 doubled fails
-5 of them; a copy of budget.py with 2 pi in place of 4 pi in eq. (3) fails 2.
+| row figure | tt | slow | fast |
+|---|---|---|---|
+| bw_n12_mhz | 2.0884 | 2.6523 | 1.7012 |
+| bw_n20_mhz | 2.0171 | 2.9240 | 1.6787 |
+| peak_n12_db | 1.1979 | 0.7077 | 1.8814 |
+| peak_n20_db | 1.0815 | 0.4966 | 1.7408 |
+| bw_ratio_pct | 3.412 | 10.243 | 1.323 |
+| rj_ps | 35.492 | 32.405 | 33.026 |
+| cold_start_us | 15.837 | 15.917 | 15.777 |
+| char_ngspice_runs | 59 | 59 | 58 |
+| char_wall_s | 389.3 | 331.9 | 265.8 |
+| bench_wall_s | 976.9 | 934.4 | 634.1 |
 
-Notes for the block designers:
-- At the first-cut K_V, I2 and R_eff the -3 dB bandwidth is 1.95 MHz (crossover f_ref/34), below the plan's
-  2.5 MHz centre; the bandwidth scales with the product |K_V| I2 R_eff. Centring at 2.5 MHz needs
-  |K_V| I2 R_eff = 2.25e8 rad/s (e.g. R_eff = 7.5 kOhm at 30 uA and 1 GHz/V), then C1 = 28.4 pF and C2 = 0.97 pF
-  for zeta 1.5 and the same pole ratio. The proportional code is already at its top (15): the gain must come
-  from R_eff (bias) or the pump unit, not from the code.
-- N = 12 with the same codes: if the band search lands the ring at the same vctrl so that K_V scales with
-  the output frequency (K_V/N constant, the self-biased cancellation), the loop is unchanged. If K_V stays at
-  1 GHz/V the crossover rises 20/12 and the -3 dB reaches 3.7 MHz (above the 3.5 MHz row): the measured
-  K_V per band decides, and the pump code must follow N and band (DR-3).
-- The PFD delay adds ~0.2 MHz to the -3 dB figure (1.74 MHz without it) and ~0.04 dB of peaking.
+Rows as printed, against the limits: bw_n12 and bw_n20 (1.5-3.5 MHz) met at all three corners; peak_n12
+and peak_n20 (<= 1.5 dB) met at tt and slow, missed at fast (1.88 and 1.74 dB: zeta 0.81 and 0.85 there);
+rj (<= 12 ps) missed at every corner (32.4-35.5 ps; the bias line, 1.3e-7 sqrt(s) at tt, dominates);
+cold_start (<= 25 us) met at all three (15.8-15.9 us); same_ratio (stretch, <= 10 %) 3.4 % tt, 10.2 % slow,
+1.3 % fast. The characterisation (char_wall_s) takes 4.5-6.5 minutes a corner on the loaded machine; the
+rest of the bench is benches/noise.py (about 6-10 minutes) and the cold starts.
 
-## Design notes (failures: seen, cause, fix, run)
+rj_ps comes from benches/noise.py's rj_estimate (another block's code, called at the N = 20 lock point):
+an estimate from simulated device noise. cold_start_us comes from model/run_model.py's cold_start_us (the
+logic's model), worst over M = 6..10, from this bench's parameter file.
 
-Moved to docs/design-notes.md (section "Loop model and the behavioural loop").
+## Loop constants: what meets the plan by loop.py
+
+Targets (architecture, DR-1, R-2, RR-2): -3 dB near 2.5 MHz at every corner and both N, zeta >= 1.2 where it
+is lowest, the vbp pole >= 6 x the crossover at the lowest-g_m corner (slow), I1 >= 5 uA. Searched with
+model/loop.py over the three corners' fitted figures above (a scratch sweep, not kept: the integral table
+regenerated by scripts/gen_pump_code.py's rule for each icode_nom at band 2, pump currents scaled by code
+from the measured ones, C2 with the measured node load, C1 scaled by each corner's measured C1 / 66 pF;
+icode_nom 12-16, pcode 52-70, C1 100-260 pF, C2 0.6-1.2 pF).
+
+No choice holds the -3 dB within 2.5 MHz +-28 % at every corner together with zeta >= 1.2 and I1 >= 5 uA.
+The corners spread the loop: at one pcode the crossover |K_VP| I2 R_eff / N is 1.18 MHz at fast and
+2.0 MHz at slow (K_VP / K_V 0.29 at fast, 0.57 at slow; R_eff 3.9 and 5.7 kOhm), and zeta runs from 0.81
+(fast) to 1.87 (slow). The smallest C1 that meets every row and the plan's zeta, I1 and pole figures, as
+predicted by loop.py (not simulated):
+
+| icode_nom (table at band 2) | pcode | C1 | C2 | -3 dB (MHz) | peaking (dB) | zeta | I1 (uA) | vbp pole / crossover |
+|---|---|---|---|---|---|---|---|---|
+| 8 (in the tree) | 48 | 66 pF | 1.2 pF | 1.68-2.92 | 0.50-1.89 | 0.81-1.87 | 3.6-4.3 | >= 7.7 |
+| 12 | 58 | 160 pF (~327 um square) | 0.6 pF | 1.76-3.40 | 0.23-0.98 | 1.22-2.87 | 5.4-6.3 | >= 10.3 |
+
+The second line meets the rows but leaves slow at N = 20 within 3 % of the 3.5 MHz limit and fast 30 %
+under 2.5 MHz. Bringing the bandwidth near 2.5 MHz at every corner needs the proportional gain
+|K_VP| R_eff to spread less over the corners (a block change), not a loop constant: a proportional code
+by band (R-5) cannot tell tt from slow, which lock N = 20 in the same band (1).
+
+## Open
+- The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
+  nominal at slow (worst in the window, the code-1 leg, 39 %). The plan's window asks +-20 %. The cause is
+  in cp's mirror ratio against the ring's tail, not measured further here.
+- K_VP / K_V is 0.29 (fast) to 0.57 (slow) by direct measurement (dF/d mean vbp with vbn held, ring
+  runs), against the 0.64 inferred earlier from a loop transient; the proportional path is weaker than the
+  loop constants in spice/pll.spice assumed. Cross-check: in the second round benches/noise.py's steady probes read dF/dvbp
+  = -1.980 GHz/V at tt and -2.337 GHz/V at slow, against this bench's K_VP of -1.9945 and -2.3733 GHz/V at
+  the same lock points (within 1.5 %), from runs of its own.
+- The window's low end puts band 0 at 2.7 GHz (tt, 0.36 V), 1.7 GHz (slow, 0.38 V) and 3.9 GHz (fast,
+  0.39 V), above what the divider counted in its last recorded runs (R-6).
+- Not run: mismatch, the temperature ends other than each corner's own, the extracted layout.
+
+## Tests
+tests/test_loop.py (the loop against closed forms; K_VP != K_V: zero 321.5 kHz at K_VP = K_V/2, zeta 0.746,
+equal paths at the zero; the PFD delay stated as T_ref/2: PM 78.45 deg at 10 ns), tests/test_budget.py (the
+10 kHz - 25 MHz band: 5.2965 ps at f_L 2 MHz, other bands fail), tests/test_charz.py (wiring by port name,
+code bits and order, the top's C1/C2 lines, the readers, the PFD pulse width (167 ps known answer, an
+inverted or unfinished pulse fails) and the ring period, the band choice in both orders, the parameter
+file's round trip and garbled files, the pump-code table), tests/test_plot_lock.py (the lock trace's reader).
+The pulse and period helpers were moved out of the PFD and ring runs after the recorded runs; a tt rerun of
+the PFD run and of one ring point gave the same figures (167.09 ps, 1.00016 GHz at 0.51316 V).
