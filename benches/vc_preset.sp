@@ -1,61 +1,48 @@
-* vc_preset: preset level, divider current, pull-in time of C1 and off leakage into vctrl (DR-8; cold start's preset 1 us)
-* Run from a folder holding the kit .spiceinit, with PDK=ihp-sg13g2 (the netlist is included relative to benches/):
-*   ngspice -b benches/vc_preset.sp   (tt as written; for ss edit the CORNER lines: mos_ss res_wcs cap_wcs,
-*   temp 125, vsup 1.14; fast: mos_ff res_bcs cap_bcs, temp -40, vsup 1.26)
-
-*** OPTIONS ***
+* vc_preset bench: preset level, replica current, pull-in of C1 and off leakage into vctrl (R-7, R-8, DR-8)
+*
+* A signoff-style deck: the corner (models, {vdd}, temperature) comes from the header that signoff writes,
+* or, by hand, from the kit's corner lines put in front of it with the cells (docs/notes/ring.md names the
+* runs). The ring bench (benches/ring.sp) measures the level again beside the ring and its window.
+* Two cells pull their own C1 (66 pF cap_cmim, as in spice/pll.spice) from 0 V and from vdd; three more,
+* with preset_n high, hold vctrl at 0.4, 0.55 and 0.8 V through a metering source: their currents are the
+* off leakage into vctrl (those sources stand in for the loop holding vctrl, bench only).
+*
+*** OPTIONS
 .option num_threads=1
 .option method=trap
-
-*** CORNER ***
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2
-
-*** PARAMETERS ***
+*** PARAMETERS
 * preset_n: high at the operating point (leakage), low from 0.1 us to 2.1 us (preset), high again after
 .param ton=100n
 .param toff=2100n
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../build/netlist/vc_preset.spice
-
-*** SUPPLIES AND SOURCES ***
-vdd vdd 0 {vsup}
-vss vss 0 0
-* separate supply for the DUT that pulls C1 up from 0 V: its current is the divider current when on
-vdda vdda 0 {vsup}
+*** SUPPLIES AND SOURCES
+Vdd vdd 0 {vdd}
+* separate supply for the cell that pulls C1 up from 0 V: its current is the replica current when on
+Vdda vdda 0 {vdd}
 * 100 ps edges into a kit buf_2: real edge and source impedance on preset_n
-vpn pnsrc 0 pwl(0 {vsup} {ton} {vsup} {ton+100p} 0 {toff} 0 {toff+100p} {vsup})
-xbn preset_n pnsrc vdd vss sg13g2_buf_2
-
-*** DUT and its LOAD ***
-* a: pulls C1 from 0 V; b: pulls C1 from vdd (C1 = 30 pF cap_cmim, 141 x 141 um, top plate on vctrl)
-xa preset_n vca vdda vss vc_preset
-xc1a vca vss cap_cmim w=141.4u l=141.4u
-xb preset_n vcb vdd vss vc_preset
-xc1b vcb vss cap_cmim w=141.4u l=141.4u
-.ic v(vca)=0 v(vcb)={vsup}
-* leakage: three more cells with preset_n high and vctrl held at 0.4, 0.55 and 0.8 V by ideal sources
-* (bench only: they stand in for the loop holding vctrl; their currents are the leakage into vctrl)
-xl1 preset_n vl1 vdd vss vc_preset
-xl2 preset_n vl2 vdd vss vc_preset
-xl3 preset_n vl3 vdd vss vc_preset
-vl1 vl1 0 0.4
-vl2 vl2 0 0.55
-vl3 vl3 0 0.8
-
-*** MEASURES ***
-* leak_*_pa: current out of vctrl into the cell (positive = the cell pulls vctrl up) at the operating point,
-* preset_n high; idd_off_na: the first DUT's supply current, preset off; vpreset_v and idiv_ua at the end
-* of the preset; t_settle_*_ns: from preset_n falling to within 5 mV of the preset level, from 0 V and vdd;
-* vdrop_after_mv: vctrl drift 1 us after release (leakage and charge injection on C1).
-
-*** CONTROL ***
+Vpn pnsrc 0 pwl(0 {vdd} {ton} {vdd} {ton+100p} 0 {toff} 0 {toff+100p} {vdd})
+xbn preset_n pnsrc vdd 0 sg13g2_buf_2
+*** DUT and its LOAD
+* a: pulls C1 from 0 V; b: pulls C1 from vdd (C1 = 66 pF cap_cmim, 210 x 210 um, top plate on vctrl)
+xa preset_n vca vdda 0 vc_preset
+xc1a vca 0 cap_cmim w=210u l=210u
+xb preset_n vcb vdd 0 vc_preset
+xc1b vcb 0 cap_cmim w=210u l=210u
+.ic v(vca)=0 v(vcb)={vdd}
+* leakage: preset_n high, vctrl held at 0.4, 0.55 and 0.8 V
+xl1 preset_n vl1 vdd 0 vc_preset
+xl2 preset_n vl2 vdd 0 vc_preset
+xl3 preset_n vl3 vdd 0 vc_preset
+Vl1 vl1 0 0.4
+Vl2 vl2 0 0.55
+Vl3 vl3 0 0.8
+*** MEASURES
+* leak_*_pa: current out of vctrl into the cell (positive = the cell pulls vctrl up), preset_n high;
+* idd_off_na: the first cell's supply current, preset off; vpreset_v, vpreset_from_vdd_v and ipre_ua at
+* the end of the preset; t_settle_*_ns: from preset_n falling to within 5 mV (and 1 mV) of the level, from
+* 0 V and from vdd; vstep_release_mv: vctrl's step at release; vdrift_1us_after_mv: 1 us after it.
+*** CONTROL
 .control
 set num_threads=1
-set fails = 0
 op
 let leak_040_pa = i(vl1)*1e12
 let leak_055_pa = i(vl2)*1e12
@@ -66,35 +53,35 @@ echo "leak_055_pa = $&leak_055_pa"
 echo "leak_080_pa = $&leak_080_pa"
 echo "idd_off_na = $&idd_off_na"
 tran 1n 3100n
-let vpre = -1
-let idd = 0
 meas tran vpre FIND v(vca) AT=2090n
 meas tran vpreb FIND v(vcb) AT=2090n
 meas tran idd AVG i(vdda) FROM=2000n TO=2090n
-let idiv_ua = -idd*1e6
+let ipre_ua = -idd*1e6
 echo "vpreset_v = $&vpre"
 echo "vpreset_from_vdd_v = $&vpreb"
-echo "idiv_ua = $&idiv_ua"
-let vlo = vpre - 0.005
-let vhi = vpreb + 0.005
-let ta = -1
-let tb = -1
-meas tran ta WHEN v(vca)=$&vlo RISE=1
-meas tran tb WHEN v(vcb)=$&vhi FALL=1
-if (vpre < 0) or (ta < 0) or (tb < 0)
-  echo "FAIL: a measure failed"
-  set fails = 1
-end
-let t_settle_up_ns = (ta - 100e-9)*1e9
-let t_settle_down_ns = (tb - 100e-9)*1e9
-echo "t_settle_from_0v_ns = $&t_settle_up_ns"
-echo "t_settle_from_vdd_ns = $&t_settle_down_ns"
+echo "ipre_ua = $&ipre_ua"
+let vlo5 = vpre - 0.005
+let vhi5 = vpreb + 0.005
+let vlo1 = vpre - 0.001
+let vhi1 = vpreb + 0.001
+meas tran ta5 WHEN v(vca)=$&vlo5 RISE=1
+meas tran tb5 WHEN v(vcb)=$&vhi5 FALL=1
+meas tran ta1 WHEN v(vca)=$&vlo1 RISE=1
+meas tran tb1 WHEN v(vcb)=$&vhi1 FALL=1
+let t_settle_5mv_from_0v_ns = (ta5 - 100e-9)*1e9
+let t_settle_5mv_from_vdd_ns = (tb5 - 100e-9)*1e9
+let t_settle_1mv_from_0v_ns = (ta1 - 100e-9)*1e9
+let t_settle_1mv_from_vdd_ns = (tb1 - 100e-9)*1e9
+echo "t_settle_5mv_from_0v_ns = $&t_settle_5mv_from_0v_ns"
+echo "t_settle_5mv_from_vdd_ns = $&t_settle_5mv_from_vdd_ns"
+echo "t_settle_1mv_from_0v_ns = $&t_settle_1mv_from_0v_ns"
+echo "t_settle_1mv_from_vdd_ns = $&t_settle_1mv_from_vdd_ns"
 meas tran vrel FIND v(vca) AT=2150n
 meas tran vend FIND v(vca) AT=3100n
-let vdrop_after_mv = (vend - vpre)*1e3
 let vstep_release_mv = (vrel - vpre)*1e3
+let vdrift_1us_after_mv = (vend - vrel)*1e3
 echo "vstep_release_mv = $&vstep_release_mv"
-echo "vdrift_1us_after_mv = $&vdrop_after_mv"
-echo "fails = $fails"
+echo "vdrift_1us_after_mv = $&vdrift_1us_after_mv"
+quit
 .endc
 .end

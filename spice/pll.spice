@@ -6,7 +6,8 @@
 *   fb           out  divided clock at the PFD (observation)
 *   vdd vss           1.2 V supply
 *   band2..0     in   band of the ring's switched-capacitor bank (0 fastest .. 7 slowest)
-*   icode3..0    in   integral pump code (unit I_D/256); the proportional pump's code is tied here
+*   icode5..0    in   integral pump code, 6-bit binary (unit I_D/1024)
+*   pcode5..0    in   proportional pump code, 6-bit binary (unit I_D/1024)
 *   m3..m0       in   counter ratio M = 6..10; N = 2 M
 *   preset_n     in   low: vctrl held at the preset divider mid-window; high: vctrl free (DR-8)
 *   pfd_en       in   low: PFD held reset, both pumps steered to their dumps
@@ -18,50 +19,55 @@
 * amplifier's loop (DR-11), so R_eff ~ 1/g_m of that half-replica stands in for the filter resistor.
 * The ring speeds up when vctrl falls: pfd.up (ref leads) drives the pumps' dn (sink) inputs.
 *
-* Sized for: tt, 1.2 V, 27 C, 1.0 GHz at N = 20 in band 2 at vctrl ~ 0.50 V (loop bench tt); loop constants
-* from model/loop.py with the ring's measured K_V (-5.0 GHz/V there) and K_VP ~ 0.64 K_V: crossover ~2.1 MHz
-* (f_ref/24), -3 dB ~2.9 MHz, zeta ~2.9; the plan's first cut (crossover f_ref/30, zeta 1.5) assumed a
-* K_V of -1 GHz/V (dev/loop_behavioural.sp). Not yet fitted by bench `model`.
+* Sized for: 1.0 GHz at N = 20 at every corner, loop constants from bench model's fit at each corner (K_V,
+* K_VP = dF/dVbp with vbn held, R_eff, pump unit; schematic): at the 1.0 GHz lock point K_V is -4.2 to -5.3
+* GHz/V and K_VP only 0.30 (fast) to 0.57 (slow) of it, so the crossover spreads over the corners; C1, C2 and
+* the proportional code are set for zeta >= 1.2 and a -3 dB bandwidth inside 1.5-3.5 MHz at every corner
+* (docs/notes/model.md). The integral code follows N and band (rtl/pump_code_table.svh, DR-3).
 *
 * Floorplan sketch (for the wire loads below): PFD and pumps in a 60 x 40 um strip beside the bias; C1
-* (cap_cmim, 210 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
+* (cap_cmim, four 163.5 um squares, ~330 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
 * counter in a 80 x 30 um strip under the ring; clk_out leaves at the strip's edge.
 
-.subckt pll ref clk_out fb vdd vss band2 band1 band0 icode3 icode2 icode1 icode0 m3 m2 m1 m0 preset_n pfd_en
-+ div_rst_n
+.subckt pll ref clk_out fb vdd vss band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4
++ pcode3 pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n
 
 * phase-frequency detector; pfd_en low holds it reset
 xpfd ref fb pfd_en up up_b dn dn_b vdd vss pfd
 
 * integral pump into C1: pfd.up -> cp.dn (sink: vctrl falls, ring speeds up), pfd.dn -> cp.up
-xcpi dn dn_b up up_b icode3 icode2 icode1 icode0 vbn vbp pfd_en vctrl vdd vss cp
-* proportional pump into the Vbp half-replica (iprop); code tied to 12 (1100): I2 = 12 I_D/256 ~ 17 uA at tt.
+xcpi dn dn_b up up_b icode5 icode4 icode3 icode2 icode1 icode0 vbn vbp pfd_en vctrl vdd vss cp
+* proportional pump into the Vbp half-replica (iprop), code from the pcode port; in use 58 (111010, pll_ctrl's
+* PCODE): I2 = 58 I_D/1024 ~ 21 uA at tt.
 * The crossover is |K_VP| I2 R_eff / N, with K_VP = dF/dVbp at fixed vbn, about 0.64 of the ring's K_V: at a
-* first lock point (band 3, vctrl 0.48 V, K_V -4.6 GHz/V) code 6 gave a crossover of ~1.1 MHz and a 230 ps
-* overshoot of the 1 ns step, as model/loop.py predicts with K_VP; code 12 doubles the crossover
-xcpp dn dn_b up up_b vdd vdd vss vss vbn vbp pfd_en iprop vdd vss cp
+* first lock point (band 3, vctrl 0.48 V, K_V -4.6 GHz/V) code 24 gave a crossover of ~1.1 MHz and a 230 ps
+* overshoot of the 1 ns step, as model/loop.py predicts with K_VP; code 48 doubles the crossover
+xcpp dn dn_b up up_b pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 vbn vbp pfd_en iprop vdd vss cp
 
 * ring: replica bias, three symmetric-load stages, band banks
 xvco vctrl iprop band2 band1 band0 outp outn vbn vbp vdd vss vco
 
 * differential-to-CMOS buffer, then the divider: TSPC /2 and the /M counter
-xd2s outp outn clk_out vdd vss d2s
+* d2s's tail from vbn: it carries I_D, so its delay and duty follow the ring (R-7)
+xd2s outp outn vbn clk_out vdd vss d2s
 xdiv2 clk_out div_rst_n q2 vdd vss tspc_div2
 xcnt q2 m3 m2 m1 m0 div_rst_n fb vdd vss counter
 
-* preset of vctrl (both gate senses inside, DR-8)
+* preset of vctrl (both gate senses inside, DR-8): a load replica at a resistor-set I_D (R-8), 0.43-0.61 V
+* over the corner ends, 1 mV in <= 0.7 us on C1 (docs/notes/ring.md)
 xpre preset_n vctrl vdd vss vc_preset
 
-* C1: integrating capacitor on vctrl, 66 pF (cap_cmim 1.5 fF/um2, 210 um square, top plate on vctrl):
-*     zeta ~ 2.9 at the tt lock point (vctrl ~ 0.50 V) with I1 = I_D/256 ~ 1.4 uA (icode 1) and I2 ~ 17 uA
-*     (code 12) into R_eff ~ 4.9 kOhm (model/loop.py with the measured K_V and K_VP ~ 0.64 K_V). 44 pF at a
-*     0.54 V lock point left a 1 ns step ~150 ps below zero for the whole run; icode 2 would halve that but
-*     leaves the pumps' up/down match outside 10% at the fast corner (ring bench), see docs/design-notes.md
-xc1 vctrl vss cap_cmim w=210u l=210u
-* C2: ripple capacitor on vbp, 1.2 pF (28.3 um square); with the ~0.27 pF of load gates and wire on vbp the
-*     pole 1/(2 pi R_eff C) is ~18 MHz at tt (R_eff 5.9 kOhm at vctrl 0.55 V), ~12 x the crossover; bias's
-*     bench allows at most 2.4 pF at tt and 1.4 pF at ss for a pole >= 10 MHz
-xc2 vbp vss cap_cmim w=28.3u l=28.3u
+* C1: integrating capacitor on vctrl, 160 pF (cap_cmim 1.5 fF/um2, four 163.5 um squares, top plate on vctrl).
+*     Sized with I1 from the offset budget (R-2 as RR-2 corrects it: 0.2 fC a cycle costs <= 40 ps when
+*     I1 >= 5 uA; the pump-code table gives icode 15 at N = 20 in band 1, I1 ~ 5.5 uA at tt) so that zeta >= 1.2
+*     at the corner where it is lowest (fast: K_VP/K_V ~ 0.30), by model/loop.py from bench model's fitted K_V,
+*     K_VP, R_eff and pump unit at each corner (tt, slow, fast). 66 pF gave zeta 0.81-0.85 and 1.7-1.9 dB of
+*     peaking at fast with the proportional code 48 (docs/design-notes.md, loop).
+xc1 vctrl vss cap_cmim w=163.5u l=163.5u m=4
+* C2: ripple capacitor on vbp, 0.6 pF (20 um square); with the ~0.5 pF of load gates and wire on vbp the
+*     pole 1/(2 pi R_eff C) stays >= 10 x the crossover at every corner (bench model's fitted vbp pole and
+*     R_eff); 1.2 pF left it at ~6 x with the crossover raised by the proportional code 58
+xc2 vbp vss cap_cmim w=20u l=20u
 
 * estimated wire loads (Metal2, 0.169 fF/um, the flow platform's setRC.tcl)
 * vctrl: ~150 um from the integral pump past C1 and the preset to the bias amplifier

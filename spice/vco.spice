@@ -9,10 +9,12 @@
 *   vdd vss         1.2 V supply and ground
 *
 * Operating point (tt, 27 C, 1.2 V): I_D 0.51 mA a stage at vctrl 0.44 V, 0.41 mA at 0.47 V; each output
-* swings from vdd down towards vbp (= vctrl in DC). 1.0 GHz at tt falls in band 1 at vctrl ~ 0.54 V,
-* K_V there ~ -5.7 GHz/V (frequency falls as vctrl rises; loop bench tt).
-* Band plan: binary cap_bank, unit 27.7 fF (cap_cmim 4.3u x 4.3u) on each stage output, against ~75 fF
-* of device and wire load a node. Measured: docs/notes/ring.md and docs/runs/ring_*.txt.
+* swings from vdd down towards vbp (= vctrl in DC). Frequency falls as vctrl rises (K_V < 0).
+* Band plan: binary cap_bank, unit 43.7 fF (cap_cmim 5.4u x 5.4u) on each stage output, against ~75 fF
+* of device and wire load a node: band 7 runs at ~0.21 of band 0 at the preset level (vc_preset), so that
+* at the preset the bands bracket 0.6 and 1.0 GHz at every corner and both temperature ends (R-8). Each
+* off capacitor's bottom node is held at vdd by a keeper (R-1). Measured: docs/notes/ring.md and
+* docs/runs/ring_*.txt.
 *
 * Floorplan sketch (for the wire loads below, Metal2 at 0.169 fF/um):
 *   bias | stage1+bank | stage2+bank | stage3+bank, in one row at a 35 um pitch (a bank side is seven

@@ -6,10 +6,148 @@ sketch in `spice/vco.spice`), ngspice 45, IHP SG13G2 sg13_lv. Runs named below; 
 ## Cells
 - `delay_cell`: the agreed first-cut geometry, unchanged: pair 12u/0.13u ng=4, tail 24u/0.26u ng=8 at vbn,
   symmetric load of two 12u/0.26u ng=4 PMOS per side (one diode, one at vbp). 7 devices.
-- `cap_bank`: binary, per output 1x/2x/4x of a cap_cmim 3.8u x 3.8u unit (21.7 fF), each through an NMOS
-  switch W=2u L=0.13u (m = 1, 2, 4) to vss. 6 MOS + 6 MIM.
+- `cap_bank`: binary, per output 1x/2x/4x of a cap_cmim 5.4u x 5.4u unit (43.7 fF), each through an NMOS
+  switch W=2u L=0.13u (m = 1, 2, 4) to vss, and a keeper a switched node (PMOS W=0.15u L=2u, gate on the
+  bit) that holds an off node at vdd (R-1). 12 MOS + 6 MIM.
+- `vc_preset`: a copy of one stage side's load (PMOS 24u/0.26u, diode) fed by rppd Rset (w=2u l=13u), so
+  the preset holds the ring at a tail current set by the resistor (~0.3 mA at tt); NMOS switch to vctrl,
+  x held at vdd when off. 6 MOS, 1 rppd, one kit inverter.
 - `vco` (`spice/vco.spice`): bias + 3 delay_cell + 3 cap_bank + 8 wire loads. Flattened: 57 MOS (18 bias,
   21 ring, 18 switches), 19 MIM (18 bank, 1 bias compensation), 1 rppd, 15 cparasitic (8 in vco, 7 in bias).
+
+## This landing: drift (R-1), window (R-3), preset and bands (R-8, R-7), band hold (C-2)
+
+Every figure is schematic, ngspice 45, from the run named beside it. Runs of the ring bench named
+"ring CORNER T" are `signoff sim signoff/pll.toml ring --corner CORNER --at temp=T` of this landing's deck
+(the deck also runs the other temperature end in the same run, pass 2). "Development deck" means a deck in a
+scratch folder (vco + d2s + tspc_div2, vctrl from a source through 1 kOhm; with vc_preset and C1 where
+said), with the kit's corner lines as signoff writes them; those decks are not committed.
+
+### The bench (benches/ring.sp)
+- Window (R-3 as RR-3 corrects it): tail saturation (vdss of a tail copy at every point), full swing, stage
+  gain >= 2.4, the load PMOS in strong inversion (vgt >= 0.1 V), each pump within +-20 % of code x I_D /
+  1024 (integral at the code tied on Xcpi, 4; proportional 48), and |I_dn / I_up - 1| x t_reset <= 40 ps
+  with t_reset from the pfd in the deck. The 10 %/5 % match tests are gone.
+- Not done: the integral pump at the pump-code table's codes 16 and 40. A third cp as a probe with its own
+  code ties made the deck's ops fail: an op after a 0.1 V step of vctrl and a band change failed after
+  121-290 s ("timestep too small") with the probe in, and converged at once without it (development op
+  decks at slow -40 C). The check needs Xcpi's code ties as parameters the deck can step.
+- Run time: the three pumps are ~60 % of a time step's cost (a 3 ns transient of the deck: 26.8 s with
+  them, 11.0 s without, 1526 steps, on the loaded machine). Transient points change sources with `alter` and
+  no `reset`, so each op starts from the last solution; a reset put the temperature back to the netlist's
+  (found with a temper probe: `option temp` then `reset` gave -40 C again), so `option temp` is set after
+  every reset.
+- Open: at slow -40 C the dc op with the pumps sinking fails from scratch (at 1.0 V, and at 0.55 V inside the
+  deck, though a lone op deck at 0.55 V converged); the deck tries three starts, but ngspice's error voids
+  the run for signoff. Cause not isolated (the 6-bit cp, its holding source or the deck's other cells).
+
+### Preset (benches/vc_preset.sp, by hand with each corner's models; 66 pF C1)
+| corner, temp | level (V) | I_pre (uA) | to 5 mV from 0 V / vdd (ns) | to 1 mV (ns) | off leakage at 0.4/0.55/0.8 V (pA) |
+|---|---|---|---|---|---|
+| tt 27 C | 0.510 | 288 | 192 / 446 | 271 / 526 | -0.4 / -0.8 / -2.7 |
+| tt -40 C | 0.505 | 289 | 187 / 306 | 266 / 386 | (CMOS switch, before the fix) |
+| tt 125 C | 0.533 | 294 | 206 / 281 | 286 / 362 | (CMOS switch: 1270 / 1057 / 706) |
+| slow 125 C | 0.459 | 231 | 263 / 593 | 372 / 704 | -2.7 / -3.8 / -6.0 |
+| slow -40 C | 0.431 | 224 | 233 / 479 | 336 / 584 | (CMOS switch: 0.6 / 0.3 / -0.1) |
+| fast -40 C | 0.583 | 369 | 142 / 197 | 198 / 253 | (CMOS switch: 10 / 6 / -1.3) |
+| fast 125 C | 0.609 | 372 | 168 / 306 | 232 / 372 | -1.7 / -11.8 / -30.3 (CMOS switch: 5904 / 5259 / 4238) |
+The level and pull-in rows in brackets "(CMOS switch ...)" are from the same cell with its first pass gate
+(NMOS + PMOS 12u); the NMOS-only switch with x held at vdd leaves the level unchanged (0.509905 V at tt 27 C
+in both) and cut the leakage 200x at fast 125 C (design-notes, ring 11). Pull-in from vdd is the longer
+(only the NMOS pulls down): the preset slot needs >= 0.7 us for 1 mV at every corner end measured.
+
+### Bands at the preset (R-8) and the bank's size
+Development deck with vc_preset and C1, frequency at d2s.clk:
+| corner, temp | preset (V) | band 0 (GHz) | band 7 (GHz) | bank |
+|---|---|---|---|---|
+| slow -40 C | 0.452 | 1.001 | - | 4.3u unit, Rset 16u |
+| slow 125 C | 0.485 | 1.163 | - | 4.3u, 16u |
+| fast -40 C | 0.608 | 1.745 | 0.515 | 4.3u, 16u |
+| fast 125 C | 0.639 | 1.963 | 0.626 | 4.3u, 16u |
+| tt 125 C | 0.561 | 1.530 | - | 4.3u, 16u |
+| slow -40 C | 0.431 | 1.139 | 0.192 | 5.4u, 13u (this landing) |
+| fast 125 C | 0.609 | 2.183 | 0.502 | 5.4u, 13u (this landing) |
+At a fixed I_D the ring's frequency still spreads 1.96x over the corner ends (hot is faster: 1.13-1.16x;
+fast over slow ~1.7x), against 2.7x at the window's low end; the 4.3u bank spanned 3.1x, short of 1.96 x
+1.67 = 3.3x. With the 5.4u unit the bank spans ~4.3x and Rset 13u moves the preset down ~20-30 mV: at the
+two worst ends the bracket is 13.9 % (slow -40 C, band 0) and 16 % (fast 125 C, band 7).
+
+Ring fast -40 C (this deck but for its dc sweeps, which then ran from 1.0 V after a reset; pass 1 at 125 C
+voided by a slip since fixed, design-notes ring 13; figures of pass 0):
+window 0.405-0.760 V (both ends set by the pumps: integral dn +20.6 % above, +20.2 % below), t_reset
+115 ps, preset 0.583 V (177 mV above the low end), I_D 82 uA .. 1.02 mA over the window.
+| band | low end (GHz) | preset (GHz) | high end (GHz) | f / f(band 0) at the preset |
+|---|---|---|---|---|
+| 0 | 3.744 | 1.965 | 0.587 | 1 |
+| 1 | 2.711 | 1.326 | 0.366 | 0.675 |
+| 2 | 2.044 | 0.983 | 0.265 | 0.500 |
+| 3 | 1.628 | 0.776 | 0.203 | 0.395 |
+| 4 | 1.342 | 0.642 | 0.170 | 0.327 |
+| 5 | 1.142 | 0.544 | 0.141 | 0.277 |
+| 6 | 0.992 | 0.473 | 0.122 | 0.241 |
+| 7 | 0.875 | 0.416 | 0.106 | 0.212 |
+f_lowest 0.106 GHz, f_highest 3.744 GHz, overlap_min 362 %, preset_bracket 30.6 %. Picks at the preset and
+the move to lock: 0.6 GHz band 4 (+9.0 mV), 0.7 band 4 (-20.8 mV), 0.8 band 3 (-7.2 mV), 0.9 band 2
+(+11.9 mV), 1.0 band 2 (-4.2 mV, lock vctrl 0.579 V); lock_margin 157 mV. drift_ppm_per_us 40.9 (band 3 at
+the preset, windows 0.05-0.25 and 0.80-1.00 us): see below.
+
+Ring tt -40 C (this landing's deck and cells, but for the drift part's 20 steps a cycle; pass 0 figures):
+window 0.357-0.680 V (low end: tail saturation; high end: load vgt 0.092 V < 0.1 V), t_reset 163 ps,
+preset 0.505 V (149 mV above the low end), I_D 54 uA .. 0.75 mA over the window; the integral pump's dn
+current runs +16 % (high end) to +19 % (low end) over code x I_D / 1024, close to the +-20 % bound.
+| band | low end (GHz) | preset (GHz) | high end (GHz) | f / f(band 0) at the preset |
+|---|---|---|---|---|
+| 0 | 2.773 | 1.515 | 0.391 | 1 |
+| 1 | 1.886 | 0.967 | 0.225 | 0.638 |
+| 2 | 1.381 | 0.698 | 0.158 | 0.461 |
+| 3 | 1.082 | 0.543 | 0.119 | 0.358 |
+| 4 | 0.887 | 0.446 | 0.098 | 0.294 |
+| 5 | 0.749 | 0.375 | 0.081 | 0.248 |
+| 6 | 0.649 | 0.325 | 0.069 | 0.214 |
+| 7 | 0.571 | 0.285 | 0.060 | 0.188 |
+f_lowest 0.060 GHz, f_highest 2.773 GHz, overlap_min 383 %, preset_bracket 51.5 %. Picks and moves: 0.6 GHz
+band 3 (-21.7 mV, lock 0.484 V), 0.7 band 2 (-0.5 mV), 0.8 band 2 (-29.6 mV), 0.9 band 1 (+8.6 mV), 1.0 band
+1 (-7.4 mV, lock 0.498 V); lock_margin 119 mV.
+
+Development run of the tt -40 C deck with the pumps' three tests left out of the window (the deck printed
+"DEVELOPMENT RUN" at each window; not a sign-off figure), to run pass 2, which the pumps stop at 125 C:
+pass 1 as above (the window at -40 C was the same, bound by the ring's own tests); drift at 40 steps a cycle,
+band 3 at the preset: 0.542295 -> 0.542294 GHz, 2.3 ppm/us. At 125 C: window 0.407-0.770 V (the ring's
+tests), t_reset 166 ps, preset 0.533 V (126 mV above the low end); the pumps there run +22 % to +65 % (up)
+and +29 % to +45 % (dn) over nominal at the window's ends. Band hold, cold pick held hot (lock vctrl at
+125 C in the band picked at -40 C, distance to the nearer window end): 0.6 GHz band 3 0.547 V (140 mV), 0.7
+band 2 0.562 V (155 mV), 0.8 band 2 0.540 V (133 mV), 0.9 band 1 0.572 V (165 mV), 1.0 band 1 0.555 V
+(148 mV): band_hold_margin 133 mV. The hot-to-cold direction was not run.
+
+Ring fast 125 C: no usable window. Every vctrl fails the pumps' +-20 %: the integral pump's up current runs
+1.35x to 8x its nominal code x I_D / 1024, its dn current at least 1.32x, the proportional pump likewise;
+the ring's own tests hold over most of the sweep (tail 57, swing 77, gain 81, load vgt 69 of 81 points).
+The bench stops there, so no row of the ring bench has a figure at fast 125 C until the pump is within
++-20 % there (the pump's, not the ring's).
+
+### Drift (R-1)
+- Development deck, slow 125 C, band 0, vctrl 0.518 V (the R-1 case), 1.2 us at 20 ps steps, keepers in:
+  1.00916 -> 1.00915 GHz (3.8 ppm/us), the 4x node's mean 1.12327 -> 1.12333 V.
+- Development deck, slow 125 C, band 3 at the preset (0.4594 V), 1 us at 56 ps steps (39 a cycle), 60-period
+  windows every 100 ns: keepers in, 0.456023, 0.456022 (x5), 0.456021, 0.456022 GHz (flat within 2 ppm),
+  the 4x node's mean 1.1188 V throughout; keepers out (tests/faults/bank_keeper_missing.patch applied to a
+  copy): 0.451936 -> 0.452093 GHz (+347 ppm in 0.7 us, ~500 ppm/us), the node's mean 25 -> 57 -> 75 mV. The
+  bench itself was not run with the fault.
+- Ring fast -40 C (drift windows 0.05-0.25 and 0.80-1.00 us, 20 steps a cycle): 0.772183 -> 0.772206 GHz,
+  40.9 ppm/us. A development deck of the same case at 23 steps a cycle read, in 60-period windows every
+  100 ns, 0.772536, 0.772276, 0.772551, 0.772480, 0.772331, 0.772137, 0.772335, 0.772212 GHz: a +-300 ppm
+  wobble, not a ramp, while the 4x node's mean stayed at 1.2446-1.2456 V. With the slow case flat at 39 steps
+  a cycle, the wobble is taken as the time step's (not isolated further): the deck now runs the drift at
+  >= 40 steps a cycle with two 0.45 us windows. Not rerun at fast -40 C since.
+- Ring tt -40 C (two 0.45 us windows, 20 steps a cycle): 0.540001 -> 0.540067 GHz, 243 ppm/us. The same case
+  in a development deck at 40 ps steps (46 a cycle), 60-period windows every 100 ns: 0.542461, 0.542460,
+  0.542460, 0.542456, 0.542461, 0.542460, 0.542445, 0.542452 GHz (within +-15 ppm, no ramp), the 4x node's
+  mean 1.1782-1.1785 V. So the deck's 243 ppm/us is the time step's too; at 40 steps a cycle the two 0.45 us
+  windows resolve ~+-10 ppm/us, the row's whole margin: a finer step (80 a cycle) would double this part.
+- The tt -40 C run aborted one transient point ("timestep too small", node vctrl, 170 ns into a slow band's
+  point at the window's high end); the deck's retry measured the point, but ngspice's error voids the run
+  for signoff. Cause not isolated. A keeper of L = 0.5u (4x
+  stronger) ran band 3 3.4 % faster (0.798 GHz) with the same wobble; L = 2u kept.
 
 ## Operating point (tt, 1.2 V, 27 C; ring bench, dc part)
 | vctrl (V) | I_D a stage (mA) | vbn (V) | stage power (mW, 1.2 V x I_D) |
@@ -89,7 +227,15 @@ the unit changed) found no window at most corners: see docs/design-notes.md.
 Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the ring bench").
 
 ## Open
-- Pump match (failure 3) gates every ring row: with the present cp the window is empty or ~50 mV wide.
+- The pumps' +-20 % (R-3) gates every ring row: no window at fast 125 C (pump 1.32x nominal or more);
+  at tt -40 C and fast -40 C the integral pump's dn current sits at +19-21 % at the window's ends.
+- The ring bench's dc op at slow -40 C with the pumps on fails (design-notes ring 12): no figure at slow -40 C.
+- The integral pump at codes 16 and 40 is not checked (needs Xcpi's code ties as parameters).
+- Not rerun with this landing's cells and deck: `make ring-corners` (docs/runs/ring_*.txt are the first
+  landing's), the tuning plot (docs/plots/tuning_tt.png is the first bank's), the fault bank_keeper_missing
+  and bank_4x_cap_short through the bench (each shown on a development deck only, above).
+- Preset law: the level follows the load's threshold at a resistor-set current, not a fixed margin above the
+  tail-saturation point; its margin above that point is measured (149 mV tt -40 C, 177 mV fast -40 C).
 - Ring speed at mid-window (failure 1): a faster load would let the bank span grow towards DR-6's 6x and put
   1.0 GHz mid-window in a middle band at every corner; needs agreement with bias and pump (contract geometry).
 - Dynamic swing: the outputs' low level sits 0.1-0.15 V above vctrl at 1-2.5 GHz (the load does not settle
