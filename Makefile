@@ -90,5 +90,19 @@ crossings-%: netlists build/crossings/pll.toml
 	    signoff sim build/crossings/pll.toml $$b --corner $* --out build/crossings/$*.$$b 2>&1 || echo "# exit $$?"
 	  done; } > docs/runs/crossings_$*.txt
 
+# The integral pump code table rtl/pump_code_table.svh (generated; its header repeats the command). Inputs:
+# band ratios f(b)/f(0) at a fixed vctrl, the geometric mean over the twelve window-end sets of
+# docs/runs/ring_{tt,slow,fast}.txt; icode 12 at N = 20 in band 2 and the proportional code 58 (bench model).
+# Then the acquire slot T_ACQ (rtl/pll_ctrl.sv) those codes need, printed from the band tables.
+.PHONY: pump-code
+PUMP_RATIOS := 1 0.733 0.575 0.473 0.401 0.347 0.307 0.274
+PUMP_ICODE_NOM := 12
+PUMP_BAND_NOM := 2
+PUMP_PCODE := 58
+pump-code:
+	python3 scripts/gen_pump_code.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM)
+	python3 scripts/acq_slot.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM) \
+	  --pcode $(PUMP_PCODE) tests/cases/band_table_*.txt | tail -2
+
 clean:
 	rm -rf build

@@ -1,14 +1,15 @@
 * drift bench: row drift (R-1): open-loop drift of the ring's frequency at fixed vctrl, band 0, over 1.0 us
 *
 * DUT: vco (replica bias, 3 x delay_cell, 3 x cap_bank with every bank node off, wire loads) loaded by its d2s,
-* whose clk drives the tspc_div2 and the top level's wire; vctrl held by the preset cell itself (preset_n low)
-* on the loop's C1, so the level is the preset's at this corner and temperature and nothing else moves it.
+* whose clk drives the tspc_div2 and the top level's wire; vctrl held at 0.50 V (the 1.0 GHz lock points lie
+* at 0.49-0.58 V over the corners; R-1's case was 0.518 V at slow) by a source through 1 kOhm on the loop's
+* C1. (Held by the preset cell itself, the operating point at slow -40 C did not converge: docs/design-notes.md.)
 * Band 0 switches every bank capacitor off: each off node is then held only by its keeper (cap_bank), the
 * case of the first bank, whose floating nodes charged through the switches' drain junctions and moved the
 * ring +0.38 % over 1.2 us at slow 125 C. A short bench of its own (the ring bench's other parts take many
 * minutes), so that the planted fault bank_keeper_missing reruns only this.
 * Measure: the frequency of d2s.clk from its rising edges over 0.10-0.55 us and 0.60-1.05 us of a 1.05 us run
-* (the first 0.1 us is the ring's start and the preset's last settling), at >= 60 time steps a cycle (at 23
+* (the first 0.1 us is the ring's start), at >= 60 time steps a cycle (at 23
 * steps a cycle a development deck's windows wobbled by +-300 ppm, at 39 by +-2 ppm: docs/notes/ring.md);
 * drift_ppm_per_us = |f2 - f1| / f1 / (time between the windows' centres).
 *
@@ -18,9 +19,9 @@
 * vdd: from the corner ({vdd})
 *** SUPPLIES AND SOURCES
 Vdd vdd 0 {vdd}
-* preset_n low through a kit buffer (a real edge and source impedance): the preset holds vctrl
-Vpn pns 0 0
-Xpnbuf preset_n pns vdd 0 sg13g2_buf_2
+* vctrl: a static level through 1 kOhm
+Vc vcs 0 0.50
+Rc vcs vctrl 1k
 * band 0: every bank bit low, through 1 kOhm
 Rb2 b2 0 1k
 Rb1 b1 0 1k
@@ -35,11 +36,9 @@ Xvco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd 0 vco
 Xd2s outp outn vbn clk vdd 0 d2s
 Xdiv clk rst_n q vdd 0 tspc_div2
 XWclk clk 0 cparasitic C=10f
-Xpre preset_n vctrl vdd 0 vc_preset
 XC1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
 * start-up kick (bench stimulus, not IP): 100 uA for 200 ps into outp stands in for the noise that starts a ring
 Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
-* C1 starts at the preset level found by the operating point (the preset holds it there)
 *** MEASURES
 * printed: drift_f1_ghz, drift_f2_ghz, drift_vctrl_v, drift_ppm_per_us
 *** CONTROL
@@ -48,8 +47,7 @@ set num_threads=1
 op
 let vcv = v(vctrl)
 echo "drift_vctrl_v = $&vcv"
-* band 0 runs up to ~2.9 GHz at the window's low end; at the preset it runs 1.0-1.6 GHz: 6 ps is >= 60 steps
-* a cycle up to 2.7 GHz
+* band 0 at 0.50 V runs 1.3-2.9 GHz over the corners: 6 ps is >= 57 steps a cycle
 tran 6p 1.05u 0 6p
 let vh = 0.5 * mean(v(vdd))
 let abv = v(clk) gt vh

@@ -102,8 +102,9 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
         top = settle
         dut = ("xpll ref fb vdd 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
                "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll_settle")
-        kick = "* (no ring to start: the behavioural ring runs from t = 0)"
-        step = "50p"   # the XSPICE oscillator needs it: at 100p its edge at 10 ns stalled the step control
+        kick = ("* the behavioural ring's phase starts at zero (x = sin 0, y = cos 0)\n"
+                ".ic v(xpll.osx)=0 v(xpll.osy)=1")
+        step = "50p"   # the behavioural ring's phase integration: ~400 steps a 50 MHz cycle, 20 ppm
     return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {PCODE}
 * ---- OPTIONS ----
 .include {header}
@@ -152,7 +153,6 @@ quit
 """
 
 
-SETTLE_RAMP = 300e-12   # edges of the behavioural divider's output, before the kit buffer
 SETTLE_DROP = ("xvco", "xd2s", "xdiv2", "xcnt", "xw_clk", "xw_q2")
 
 
@@ -191,9 +191,7 @@ def settle_subckt(pll_text, vdd, band, table, kvp_ratio, off0):
         body.append(ln)
     if len(body) < 5:
         raise BenchError("spice/pll.spice: no subckt pll to build the settling run from")
-    pts = sorted(table)
-    cntl = " ".join(f"{v:.5f}" for v, _ in pts)
-    freq = " ".join(f"{f / N:.6e}" for _, f in pts)
+    pwl = ", ".join(f"{v:.5f}, {f / N:.6e}" for v, f in sorted(table))
     body += [
         "* ---- split: behavioural ring and divider, fitted at this corner (not IP; the settling run only) ----",
         "xbias vctrl iprop vbn vbp vdd vss bias",
@@ -203,13 +201,16 @@ def settle_subckt(pll_text, vdd, band, table, kvp_ratio, off0):
         "xwbn vbn vss cparasitic C=22f",
         "xwbp vbp vss cparasitic C=22f",
         f"bveff veff vss v = v(vctrl) + {kvp_ratio:.5f} * (v(vbp) - v(vctrl) - {off0:.5f})",
-        "* XSPICE controlled square-wave oscillator at F(v_eff) / N (the divided ring; it integrates its",
-        "* frequency over every time step, so a proportional pulse of ~0.2 ns moves its phase as it moves the",
-        "* ring's), SETTLE_RAMP edges, then through 1 kOhm (a real source impedance) into the cell that stood at",
-        "* the counter's output",
-        f"aosc %v(veff) %v(fbo) ringdiv_b{band}",
-        f".model ringdiv_b{band} square(cntl_array=[{cntl}] freq_array=[{freq}] out_low=0 out_high={vdd:.3f}"
-        f" duty_cycle=0.5 rise_time={SETTLE_RAMP:.3e} fall_time={SETTLE_RAMP:.3e})",
+        "* the divided ring's phase phi as a quadrature pair x = sin(phi), y = cos(phi) on two 1 pF nodes,",
+        "* dphi/dt = 2 pi F(v_eff) / N integrated at every time step (a proportional pulse of ~0.2 ns moves it as",
+        "* it moves the ring: a 0.25 ns, 10 MHz pulse moved it 47.9 ps against 50 ps; the frequency reads 20 ppm",
+        "* high at the 50 ps step, docs/design-notes.md); fb rises where x crosses zero upwards",
+        f"bw_ring wring vss v = 6.283185307 * pwl(v(veff), {pwl})",
+        "cosx osx vss 1p",
+        "cosy osy vss 1p",
+        "bosx vss osx i = 1e-12 * v(wring) * v(osy)",
+        "bosy vss osy i = -1e-12 * v(wring) * v(osx)",
+        f"bfbo fbo vss v = {vdd / 2:.4f} * (1 + tanh(20 * v(osx)))",
         "rfbo fbo fbs 1k",
         "* the counter's output cell stands where the counter was",
         "xfbbuf fb fbs vdd vss sg13g2_buf_2",
@@ -445,8 +446,10 @@ def main():
     settle = settle_subckt((ROOT / "spice/pll.spice").read_text(), vdd, band, curve, kvp_ratio, vbp_dc - v0)
     (workdir / "pll_settle.spice").write_text(settle + "\n")
     buf_delay = t_ref_old - t_src_old
+    # (the reference a quarter period off the behavioural divider's edges: with both ideal edges at 10 ns the
+    # step control collapsed, docs/design-notes.md)
     d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, off, off, T_EDGE + 25e-9, "settle_phase", band, icode,
-                               settle=settle), "settle_phase", workdir)
+                               T_EDGE + 5e-9, settle=settle), "settle_phase", workdir)
     s_fb = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
     s_fb = s_fb[s_fb > T_EDGE - 5e-9]
     if len(s_fb) == 0:

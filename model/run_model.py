@@ -12,11 +12,14 @@ parameter file, no lock).
         PFD off, vctrl held where it starts: fb's mean frequency over its edges.
     cold_start(params_path, m, workdir) -> dict
         pll_ctrl closed around the model from reset to its lock flag at N = 2 m: cold_start_us (from the
-        release of reset), edge_error_ps (the first fb edge after the flag against its reference edge),
-        band, icode.
+        release of reset), edge_error_ps (the model's edge error at the flag: the first fb rising edge
+        after the flag against its nearest reference rising edge, positive when fb lags), band, icode.
     cold_start_us(params_path, m, workdir) -> float
-        cold_start(...)['cold_start_us'].
+        cold_start(...)['cold_start_us'], the cold-start figure: the time to the logic's lock flag, which
+        counts only when the model's edge error there is within EDGE_ERROR_MAX_PS (150 ps); over that (or
+        no edge error read) it raises, and no figure is given.
 """
+import math
 import os
 import shutil
 import subprocess
@@ -25,6 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl")
 MODEL = os.path.join(ROOT, "model", "pll_model.sv")
 TIMEOUT_S = 600
+EDGE_ERROR_MAX_PS = 150.0   # the model's edge error at the lock flag for the cold-start figure to count
 
 RTL_FILES = ["sync2.sv", "reset_sync.sv", "cdc_capture.sv", "fb_window_counter.sv", "fb_count.sv",
              "band_search.sv", "lock_detect.sv", "pump_code.sv", "regs.sv", "startup.sv", "pll_ctrl.sv"]
@@ -171,8 +175,10 @@ def cold_start(params_path, m, workdir, t_limit_us=25.0):
     if not os.path.isfile(params_path):
         raise RuntimeError(f"parameter file missing: {params_path}")
     vvp = compile_tb(workdir, "tb_logic", with_rtl=True)
-    log = run_vvp(vvp, {"case": "cold", "params": params_path, "m": int(m), "t_limit_us": t_limit_us},
-                  workdir, f"cold_m{int(m)}.log")
+    # the edge error at the flag is printed, not judged, by the bench here (judge_edge=0): cold_start_us
+    # judges it, so that its message names the error
+    log = run_vvp(vvp, {"case": "cold", "params": params_path, "m": int(m), "t_limit_us": t_limit_us,
+                        "judge_edge": 0}, workdir, f"cold_m{int(m)}.log")
     lock_line = [l for l in log.splitlines() if l.startswith("LOCK ")]
     result = [l for l in log.splitlines() if l.startswith("RESULT ")]
     if not result:
@@ -180,11 +186,32 @@ def cold_start(params_path, m, workdir, t_limit_us=25.0):
     if not lock_line:
         raise RuntimeError(f"cold start at N = {2 * int(m)}: no lock\n" +
                            "\n".join(l for l in log.splitlines() if "FAIL" in l or l.startswith("NOFIT")))
+    n_fail = [kv.split("=", 1)[1] for kv in result[0].split() if kv.startswith("failures=")]
+    if len(n_fail) != 1 or not n_fail[0].isdigit():
+        raise RuntimeError(f"cold start: garbled RESULT line: {result[0]}")
+    if int(n_fail[0]) != 0:
+        raise RuntimeError(f"cold start at N = {2 * int(m)}: {n_fail[0]} checks of the logic bench failed\n" +
+                           "\n".join(l for l in log.splitlines() if l.startswith(("CHECK FAIL", "MODEL"))))
     fields = dict(kv.split("=", 1) for kv in lock_line[0].split()[2:])
     return {"cold_start_us": float(fields["t_lock_us"]), "edge_error_ps": float(fields["edge_error_ps"]),
             "band": int(fields["band"]), "icode": int(fields["icode"])}
 
 
+def check_edge_error(result, m):
+    """The cold-start figure of one run, in us; raises when the model's edge error at the flag is over
+    EDGE_ERROR_MAX_PS in either direction (the flag came while the loop was still settling) or unread."""
+    e = result.get("edge_error_ps")
+    if not isinstance(e, float) or not math.isfinite(e) or abs(e) >= 1e6:
+        raise RuntimeError(f"cold start at N = {2 * int(m)}: no edge error read at the lock flag ({e!r})")
+    if abs(e) > EDGE_ERROR_MAX_PS:
+        raise RuntimeError(f"cold start at N = {2 * int(m)}: the model's edge error at the lock flag is "
+                           f"{e:+.1f} ps, over {EDGE_ERROR_MAX_PS:.0f} ps: the flag came before the loop "
+                           f"settled (lock at {result['cold_start_us']:.3f} us, band {result['band']}); "
+                           f"no cold_start_us figure")
+    return result["cold_start_us"]
+
+
 def cold_start_us(params_path, m, workdir):
-    """Time from reset to the logic's lock flag at N = 2 m, in us (the model's edge error: cold_start)."""
-    return cold_start(params_path, m, workdir)["cold_start_us"]
+    """Time from reset to the logic's lock flag at N = 2 m, in us; raises when the model's edge error at
+    the flag is over 150 ps (check_edge_error)."""
+    return check_edge_error(cold_start(params_path, m, workdir), m)

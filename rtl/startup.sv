@@ -12,12 +12,16 @@
 // ALIGN    ALIGN_CYCLES with the divider reset at the chosen band, so that its release at a reference
 //          rising edge starts fb about one ring cycle after ref (DR-9).
 // ACQUIRE  preset released, divider released, PFD enabled (pfd_en is retimed to ref's falling edge in
-//          pll_ctrl, half a cycle after the release, away from both clocks' edges); lock_detect runs.
+//          pll_ctrl, half a cycle after the release, away from both clocks' edges). For the first T_ACQ
+//          cycles (the acquire slot) the loop settles and lock_detect is held off; then it runs. The slot
+//          is the settling of the loop's slow mode from the preset to the lock point (scripts/acq_slot.py):
+//          lock_detect counts frequency only and can't see the phase error that mode still holds.
 // WATCH    locked; lock_detect's loss sends the sequencer back to PRESET.
 // ERROR    vctrl preset, PFD off, divider reset; `error` high until a restart.
 module startup #(
   parameter int T_PRESET     = 72,
-  parameter int ALIGN_CYCLES = 2
+  parameter int ALIGN_CYCLES = 2,
+  parameter int T_ACQ        = 677    // acquire slot, reference cycles (< 1024; set in pll_ctrl)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -52,15 +56,19 @@ module startup #(
                             ST_WATCH = 3'd4, ST_ERROR = 3'd5} sstate_t;
   sstate_t state;
   logic [7:0] cyc;
+  logic [9:0] acq_cyc;     // cycles of the acquire slot
+  logic       acq_done;    // the slot is over: lock_detect may run
 
   assign state_code = state;
-  assign ld_run     = (state == ST_ACQUIRE) || (state == ST_WATCH);
+  assign ld_run     = (state == ST_ACQUIRE && acq_done) || (state == ST_WATCH);
   assign lock       = ld_lock && (state == ST_WATCH);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= ST_PRESET;
       cyc           <= 8'd0;
+      acq_cyc       <= 10'd0;
+      acq_done      <= 1'b0;
       band          <= 3'b100;
       m             <= 4'd10;
       preset_n      <= 1'b0;
@@ -77,6 +85,8 @@ module startup #(
         // back to preset: divider into reset and PFD off at once; M follows in PRESET's second cycle
         state        <= ST_PRESET;
         cyc          <= 8'd0;
+        acq_cyc      <= 10'd0;
+        acq_done     <= 1'b0;
         preset_n     <= 1'b0;
         pfd_en_q     <= 1'b0;
         div_rst_n    <= 1'b0;
@@ -125,12 +135,18 @@ module startup #(
               div_rst_n <= 1'b1;
               pfd_en_q  <= 1'b1;
               cyc       <= 8'd0;
+              acq_cyc   <= 10'd0;
+              acq_done  <= (T_ACQ == 0);
               state     <= ST_ACQUIRE;
             end else begin
               cyc <= cyc + 8'd1;
             end
           end
           ST_ACQUIRE: begin
+            if (!acq_done) begin
+              if (acq_cyc == T_ACQ[9:0] - 10'd1) acq_done <= 1'b1;
+              acq_cyc <= acq_cyc + 10'd1;
+            end
             if (ld_acq_fail) begin
               preset_n  <= 1'b0;
               pfd_en_q  <= 1'b0;

@@ -84,10 +84,39 @@ def test_step_response_corrects_its_error(tmp_path, err_s):
 
 
 def test_cold_start_tt(tmp_path):
+    # known good: the tt -40 C table at N = 20; the flag comes after the acquire slot (13.54 us) and two
+    # windows, with the slow mode settled: edge error well inside 150 ps
     r = run_model.cold_start(TT, 10, str(tmp_path / "w"))
-    assert 5.0 < r["cold_start_us"] < 25.0
+    assert 20.0 < r["cold_start_us"] < 25.0
     assert r["band"] == 0
+    assert abs(r["edge_error_ps"]) < 50.0
+    assert run_model.cold_start_us(TT, 10, str(tmp_path / "w10")) == r["cold_start_us"]
     assert run_model.cold_start_us(TT, 6, str(tmp_path / "w6")) < 25.0
+
+
+def test_cold_start_unsettled_flag_raises(tmp_path):
+    # known bad: C1 four times larger makes the slow mode four times slower (tau = kvp C1 R_eff pcode /
+    # icode); at N = 20 the lock point is ~11 mV from the preset, so at the flag the edge error is still
+    # ~ -0.38 ns: cold_start reports it and cold_start_us refuses to give the figure
+    text = open(TT).read().replace("c1 160e-12", "c1 640e-12")
+    assert "c1 640e-12" in text
+    params = tmp_path / "slow_mode.txt"
+    params.write_text(text)
+    r = run_model.cold_start(str(params), 10, str(tmp_path / "a"))
+    assert r["edge_error_ps"] < -250.0
+    with pytest.raises(RuntimeError, match="edge error at the lock flag"):
+        run_model.cold_start_us(str(params), 10, str(tmp_path / "b"))
+
+
+@pytest.mark.parametrize("e_ps, ok", [(149.0, True), (-149.0, True), (151.0, False), (-151.0, False),
+                                      (0.0, True), (float("nan"), False), (1e9, False), (None, False)])
+def test_edge_error_bound_both_signs(e_ps, ok):
+    r = {"cold_start_us": 15.8, "edge_error_ps": e_ps, "band": 0, "icode": 14}
+    if ok:
+        assert run_model.check_edge_error(r, 10) == 15.8
+    else:
+        with pytest.raises(RuntimeError):
+            run_model.check_edge_error(r, 10)
 
 
 def test_cold_start_no_fit_raises(tmp_path):

@@ -32,9 +32,11 @@ to the analog top `band[2:0] icode[5:0] pcode[5:0] m[3:0] preset_n pfd_en div_rs
 - **ALIGN**: 2 cycles with the divider reset at the chosen band.
 - **ACQUIRE**: `preset_n` and `div_rst_n` released on a reference rising edge, so the first fb edge comes
   about one ring cycle after ref (DR-9); `pfd_en` rises on the next falling edge, half a cycle later, so
-  the PFD never meets a reference or fb edge at the moment it is enabled. lock_detect runs.
+  the PFD never meets a reference or fb edge at the moment it is enabled. For the first `T_ACQ` = 677
+  cycles (13.54 us, the acquire slot) the loop settles with lock_detect held off; then lock_detect runs
+  (see "The acquire slot" below).
 - **WATCH**: locked. A loss of lock goes back to PRESET (preset, then search again).
-- **ERROR**: no band fits, or no lock within `ACQ_WINDOWS` = 12 acquire windows (~16.5 us): vctrl preset,
+- **ERROR**: no band fits, or no lock within `ACQ_WINDOWS` = 12 acquire windows (~16.5 us) after the slot: vctrl preset,
   PFD off, divider reset, `error` high, until a restart.
 - A restart (CTRL.start, or a valid M write) goes to PRESET from any state at once: `div_rst_n`,
   `preset_n`, `pfd_en` fall on the next edge, `lock` with them.
@@ -85,6 +87,37 @@ Acquire: windows of 64; within +-1 of 64 is good; two good in a row is lock. Loc
 more off (or a timed-out count, read as zero) is loss: `lock` falls, STATUS.loss is set (sticky) and the
 sequencer restarts from PRESET.
 
+The detector counts fb edges, so it sees frequency only: a window within +-1 of 64 means the ring within
+1.6% of N f_ref on average over 1.28 us, and a phase error that drifts by less than a reference cycle over
+a window changes no count. It can't see the loop's phase error; 150 ps is 0.0075 of an fb cycle. That is
+why the lock flag waits for the acquire slot, whose length comes from the loop's settling, not from a count.
+
+## The acquire slot (T_ACQ)
+After the release the proportional path catches the frequency within a few crossover periods, but the loop
+(overdamped) then holds a phase error theta while the integral pump walks vctrl from the preset to the lock
+point, and that slow mode takes microseconds. Without a slot the flag came after two windows (~3 us) with
+the model's edge error at -26 to +548 ps (docs/design-notes.md, Logic). `scripts/acq_slot.py` sets the slot
+from the model parameter files (tests/cases/band_table_*.txt) and the pump code table:
+
+    theta0 = |v_preset - v_lock| T_ref / (kvp_ratio I2 R_eff)      the proportional path's balance
+    tau    = kvp_ratio C1 R_eff pcode / icode                       1 / (2 pi f_z), the filter's zero
+    t      = tau ln(theta0 / 100 ps)                                100 ps: 2/3 of the figure's 150 ps
+    T_ACQ  = ceil(max t f_ref) - 2 W_ACQ                            the flag comes >= two windows later
+
+|v_preset - v_lock| is bounded by what the search allows, not taken from the table's own lock point: half
+the larger step to the chosen band's neighbour (ln F at the preset) plus a count's resolution 1/32, over
+the slope of ln F. With the constants now in use (C1 160 pF in spice/pll.spice, pcode 58, the icode table at 12 for N = 20
+in band 2, kvp_ratio 0.64 as typed in the tables) the worst over the six tables and M = 6..10 is fast 125 C,
+N = 20 (band 5, icode 7): 24.3 mV bound, tau 2.97 us, theta0 22.5 ns, t = 16.09 us, so T_ACQ = 805 - 128 =
+677 cycles (`make pump-code`, 2026-12-22). The formula was checked against the model's traces (tb_logic
++trace, tt 125 C N = 20, with the earlier constants C1 66 pF, pcode 48, icode 8, no slot): the table's own
+10.3 mV move gave 4.07 ns at the release and 100 ps 5.32 us after it, a fitted tau of 1.36 us (formula at
+the lock point 1.45 us). The slot costs 13.5 us of cold start, most of the 25 us limit: it grows with tau,
+so with C1, and falls as the integral code rises against the proportional one or with the fitted
+kvp_ratio (0.38 at tt in bench model's fit, against the typed 0.64: on that fit, with C1 160 pF, the
+script gives 8.05 us, T_ACQ = 275; scratch run, not in the tree). `make pump-code` reprints it; rerun it
+when the band tables or the pump codes change, and set `T_ACQ` in rtl/pll_ctrl.sv to its answer.
+
 ## Register port (regs.sv)
 Synchronous to `ref_clk`; the host writes from the third reference edge after `rst_n` rises (the
 reference domain leaves reset through `reset_sync`); reads are combinational from registered values.
@@ -122,28 +155,44 @@ lost, M 6..10 at each reload, and band, codes, M and preset_n known while the PF
 It reads the model parameter file (+params=PATH); a missing, repeated, unknown or garbled item, a band
 with fewer than two points or points out of order stop the run.
 
+`model/run_model.py` runs the model for the other benches. Its `cold_start_us(params, m, workdir)` (bench
+model's cold_start row, worst over M = 6..10) is the time from reset to the lock flag, given only when the
+model's edge error at the flag (the first fb edge after it, against its reference edge) is within 150 ps
+either way; over that, or with no edge error read, or with a failed check of the cold case, it raises with
+the error and no figure is printed. tests/test_run_model.py: known good (tt -40 C, N = 20: within 50 ps),
+known bad (the same table with C1 five times larger, so the slow mode is five times slower: -673 ps at the
+flag, raises), and the bound at +-149 / +-151 ps, NaN and no edge.
+
 ## Bench `logic` and its figures
 `python3 benches/logic.py` (signoff: `signoff sim signoff/pll.toml logic`, no corners; about 30 s, two runs
 at a time). Band tables: tests/cases/band_table_{tt,slow,fast}_{m40,125}.txt, from docs/runs/ring_*.txt
 (two points a band, the window's ends) with the loop constants each file names; the no-fit and late-count
 tables are made by the bench from band_table_tt_m40.txt in its work folder.
 
-Run of 2026-12-21 (signoff sim signoff/pll.toml logic; model with the logic, typed-in schematic tables):
-`failures = 0` over 21 runs and 227 checks, `x_outputs = 0` of 178 bits sampled.
+Run of 2026-12-22 with the acquire slot T_ACQ = 677 (signoff sim signoff/pll.toml logic; model with the
+logic, typed-in schematic tables with C1 160 pF; pcode 58, icode table at 12): `failures = 0` over 21 runs
+and 241 checks, `x_outputs = 0` of 178 bits sampled.
 
 | table | N = 12: band, lock (us), edge error at the flag (ps) | N = 20: band, lock (us), edge error (ps) |
 |---|---|---|
-| tt -40 C | 2, 9.94, -26 | 0, 9.96, -163 |
-| tt 125 C | 5, 9.98, +413 | 2, 9.90, +548 |
+| tt -40 C | 2, 23.48, -0.0 | 0, 23.50, -0.3 |
+| tt 125 C | 5, 23.52, +7.5 | 2, 23.44, +9.5 |
 | slow -40 C | no band fits at 0.52 V: error (listed miss) | no band fits: error (listed miss) |
-| slow 125 C | 1, 9.94, -340 | 0, 10.06, +171 |
-| fast -40 C | 7, 9.94, +221 | 3, 9.90, +48 |
-| fast 125 C | no band fits at 0.58 V: error (listed miss) | 5, 9.90, +192 |
+| slow 125 C | 1, 23.48, -2.7 | 0, 23.60, +2.7 |
+| fast -40 C | 7, 23.48, +0.6 | 3, 23.44, +0.2 |
+| fast 125 C | no band fits at 0.58 V: error (listed miss) | 5, 23.44, +4.3 |
 
-- Lock comes at the earliest the rule allows (two acquire windows): preset 1.44 us, search ~5.4 us with
-  its 0.5 us settles, acquire and two windows ~3 us. The edge error at the flag is printed, not judged by
-  this bench: 26-548 ps, over the 150 ps the plan's cold-start figure assumes at 7 of 9 points
-  (docs/design-notes.md, Logic).
+- Lock: preset 1.44 us, search ~5.4 us with its 0.5 us settles, the acquire slot 13.54 us, two windows
+  and their counts ~2.9 us: 23.44-23.60 us from reset, over the plan's 14 us design target and within the
+  25 us limit by 1.4 us. The cold case judges the edge error at the flag (within 150 ps). Without a slot
+  (C1 66 pF, pcode 48, icode 8) the flag came at 9.90-10.06 us with -26 to +548 ps there. The 150 ps at the
+  flag is not the transistor lock verdict (80 ps, R-4): that is bench `loop`'s.
+- The same cold start at every M = 6..10 on the five tables that lock (scratch run of tb_logic, not in the
+  bench): lock at 23.44-23.60 us, |edge error| at the flag <= 13.6 ps.
+- docs/plots/cold_start_tt_125.png: the model's edge error from the release to lock on the tt 125 C table at
+  N = 20 (`python3 scripts/plot_cold_start.py tests/cases/band_table_tt_125.txt 10
+  docs/plots/cold_start_tt_125.png`): +3.55 ns after the release, +28 ps at the slot's end, +9.6 ps at the
+  flag (the flag at 23.42 us in the trace; the bench's 23.44 us is read one reference edge later).
 - Listed misses (printed, not counted): slow -40 C at N = 12 and 20, fast 125 C at N = 12. There the
   table's preset level (R-7's 0.52 / 0.58 V, following vdd) puts no band within half a step of the target;
   the logic raises error as it must. They stay until the preset follows the window (R-8).
@@ -153,13 +202,14 @@ Run of 2026-12-21 (signoff sim signoff/pll.toml logic; model with the logic, typ
   locked (zero count, loss, restart, lock again); band and codes from the registers (no search, lock at
   N = 12 in band 2); the no-fit table (error, parked, then CTRL.start clears it); the late count (22).
 - Planted fault `band_search_wrong_way` (tests/faults/): on a scratch copy the bench reports
-  `failures = 26`.
+  `failures = 38` (run of 2026-12-22 with T_ACQ 677; 26 before the slot and its edge-error check).
 
 Other tools: Verilator 5.046 (`verilator --binary --timing`, by hand, not in the bench) ran tb_logic's
-cold case on the tt -40 C table at N = 20, with SETTLE then 8 cycles: lock at 8.597 us as in Icarus,
-edge error -161.8 ps (Icarus -162.7 ps). `verilator --lint-only -Wall` on rtl/ warns only of the two output pins left open on purpose
+cold case on the tt -40 C table at N = 20 before the acquire slot, with SETTLE then 8 cycles: lock at
+8.597 us as in Icarus, edge error -161.8 ps (Icarus -162.7 ps); not rerun with the slot. `verilator --lint-only -Wall` on rtl/ warns only of the two output pins left open on purpose
 (regs.m_refused, read through STATUS; fb_count.timed_out, a timed-out count reads zero). Yosys
-(read_slang, synth) builds pll_ctrl with no latch and `check -assert` clean: 1464 generic cells, 201 flops.
+(read_slang, synth) builds pll_ctrl with no latch and `check -assert` clean: 1541 generic cells, 212 flops
+(with the slot's 10-bit counter and done flag; run of 2026-12-21, T_ACQ 293; not rerun at 677).
 
 Not done: the flow (OpenROAD) on pll_ctrl; the model against the transistors (bench `loop`'s
-model_error_pct would use `model/run_model.py`'s step_response; not run here); a cold-start plot.
+model_error_pct would use `model/run_model.py`'s step_response; not run here).
