@@ -20,11 +20,15 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
-* Bias stand-in (bench fixture, not the DUT): the ring tail as an NMOS diode fed I_D for vbn, a PMOS diode
-* pair (2 x one load PMOS) carrying I_D for vbp; each reaches the pump through 1 kOhm. The real replica
-* bias drives the pump in bench pfdcp.
+* Bias stand-in (bench fixture, not the DUT): the ring tail fed I_D for vbn, its drain at a stage's tail
+* level through one input device of the stage with its gate at vdd - 0.15 V (the ring bench's probe level;
+* the pump copies the tail at that drain level, so a diode-connected tail would read the pump ~14 % low at
+* tt), a PMOS diode pair (2 x one load PMOS) carrying I_D for vbp; each reaches the pump through 1 kOhm. The
+* real replica bias drives the pump in bench pfdcp.
 ibn vddb vbnd 0.5m
-XTN vbnd vbnd vss vss sg13_lv_nmos w=24u l=0.26u ng=8 m=1
+vhis vhi 0 {vdd-0.15}
+XTK vbnd vhi tln vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XTN tln vbnd vss vss sg13_lv_nmos w=24u l=0.26u ng=8 m=1
 rbn vbnd vbn 1k
 ibp vbpd 0 0.5m
 XTP vbpd vbpd vddb vddb sg13_lv_pmos w=12u l=0.26u ng=4 m=2
