@@ -104,7 +104,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
                "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll_settle")
         kick = ("* the behavioural ring's phase starts at zero (x = sin 0, y = cos 0)\n"
                 ".ic v(xpll.osx)=0 v(xpll.osy)=1")
-        step = "50p"   # the behavioural ring's phase integration: ~400 steps a 50 MHz cycle, 20 ppm
+        step = "20p"   # at 50p the edges read +-3-5 ps a cycle of numerical noise (last 20 steps: 5.4 ps at tt), at 20p 0.7 ps
     return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {PCODE}
 * ---- OPTIONS ----
 .include {header}
@@ -302,6 +302,63 @@ def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_
                v_preset=v_preset, tau_preset=tau_preset)
 
 
+def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icode, workdir):
+    """The split's transistor part: two runs of INLOCK_CYCLES reference cycles on the whole transistor deck,
+    started in lock at v0 with the first fb edge INLOCK_ERR after (lag) and before (lead) its reference edge.
+    Prints each run's figures; returns (all counted N and corrected with the right sign, spur of the lag run
+    over its last INLOCK_SPUR_CYCLES, its supply power there in W)."""
+    inl, ierr = {}, []
+
+    def inlock(e0):
+        tag = f"inlock_{'lag' if e0 > 0 else 'lead'}"
+        t_ref0 = fb_first - e0
+        try:
+            dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
+                                          t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
+                                          t_ref0 - buf_delay), tag, workdir)
+            inl[e0] = (dd, st, wl, t_ref0)
+        except Exception as e:          # reported below: the bench fails
+            ierr.append(e)
+    ths = [threading.Thread(target=inlock, args=(e0,)) for e0 in (+INLOCK_ERR, -INLOCK_ERR)]
+    for x in ths:
+        x.start()
+    for x in ths:
+        x.join()
+    if ierr:
+        raise BenchError(f"a run started in lock failed: {ierr[0]}")
+    ok_all, sp, p_w = True, None, None
+    for e0 in (+INLOCK_ERR, -INLOCK_ERR):
+        dd, st, wl, t_ref0 = inl[e0]
+        side = "lag" if e0 > 0 else "lead"
+        tt = dd["time"]
+        r_up = edges.crossings(tt, dd["v(ref)"], vdd / 2, "rise")
+        f_up = edges.crossings(tt, dd["v(fb)"], vdd / 2, "rise")
+        c_up = edges.crossings(tt, dd["v(clk_out)"], vdd / 2, "rise")
+        tr, er = lock.edge_errors(r_up[r_up > t_ref0 - 1e-9], f_up[f_up > t_rel])
+        f_in = f_up[f_up > t_ref0 - 5e-9]
+        counts = [int(np.sum((c_up > a) & (c_up <= b))) for a, b in zip(f_in[:-1], f_in[1:])]
+        v_ct = np.interp([tr[0], tr[-1]], tt, dd["v(xpll.vctrl)"])
+        corr = er[-1] - er[0]                         # must oppose the start error
+        sign_ok = bool(corr * e0 < 0 and abs(corr) >= 0.1 * abs(e0) and (v_ct[1] - v_ct[0]) * e0 < 0)
+        count_ok = len(counts) >= INLOCK_CYCLES - 1 and all(c == N for c in counts)
+        print(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
+        print(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
+        print(f"inlock_{side}_vctrl_move_uv = {(v_ct[1] - v_ct[0])*1e6:.2f}")
+        print(f"inlock_{side}_count_min = {min(counts) if counts else 0}")
+        print(f"inlock_{side}_count_max = {max(counts) if counts else 0}")
+        print(f"inlock_{side}_right_sign = {int(sign_ok)}")
+        print(f"inlock_{side}_time_steps = {st}")
+        print(f"inlock_{side}_wall_s = {wl:.1f}")
+        ok_all = ok_all and sign_ok and count_ok
+        if e0 > 0:
+            t1w = tr[-1]
+            t0w = t1w - INLOCK_SPUR_CYCLES / F_REF
+            per = lock.mean_period(c_up, t0w, t1w)
+            sp = spur.spur_dbc(tt, dd["v(clk_out)"], 1 / per, F_REF, t0w, t1w)
+            p_w = power.avg_power_w(tt, dd["i(vdd)"], vdd, t0w, t1w)
+    return ok_all, sp, p_w
+
+
 def main():
     header, netlist, workdir = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -489,56 +546,7 @@ def main():
     # 6. ten reference cycles on transistors alone, started in lock (at the lock voltage v0, the first fb edge
     #    INLOCK_ERR after or before its reference edge): each cycle counts N ring cycles, and the loop corrects
     #    with the right sign (the error falls towards zero, vctrl moves the right way). Both runs side by side.
-    inl, ierr = {}, []
-
-    def inlock(e0):
-        tag = f"inlock_{'lag' if e0 > 0 else 'lead'}"
-        t_ref0 = fb_first - e0
-        try:
-            dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
-                                          t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
-                                          t_ref0 - buf_delay), tag, workdir)
-            inl[e0] = (dd, st, wl, t_ref0)
-        except Exception as e:          # reported below: the bench fails
-            ierr.append(e)
-    fb_first = fb_first_phase
-    ths = [threading.Thread(target=inlock, args=(e0,)) for e0 in (+INLOCK_ERR, -INLOCK_ERR)]
-    for x in ths:
-        x.start()
-    for x in ths:
-        x.join()
-    if ierr:
-        raise BenchError(f"a run started in lock failed: {ierr[0]}")
-    ok_all = True
-    for e0 in (+INLOCK_ERR, -INLOCK_ERR):
-        dd, st, wl, t_ref0 = inl[e0]
-        side = "lag" if e0 > 0 else "lead"
-        tt = dd["time"]
-        r_up = edges.crossings(tt, dd["v(ref)"], vdd / 2, "rise")
-        f_up = edges.crossings(tt, dd["v(fb)"], vdd / 2, "rise")
-        c_up = edges.crossings(tt, dd["v(clk_out)"], vdd / 2, "rise")
-        tr, er = lock.edge_errors(r_up[r_up > t_ref0 - 1e-9], f_up[f_up > t_rel])
-        f_in = f_up[f_up > t_ref0 - 5e-9]
-        counts = [int(np.sum((c_up > a) & (c_up <= b))) for a, b in zip(f_in[:-1], f_in[1:])]
-        v_ct = np.interp([tr[0], tr[-1]], tt, dd["v(xpll.vctrl)"])
-        corr = er[-1] - er[0]                         # must oppose the start error
-        sign_ok = bool(corr * e0 < 0 and abs(corr) >= 0.1 * abs(e0) and (v_ct[1] - v_ct[0]) * e0 < 0)
-        count_ok = len(counts) >= INLOCK_CYCLES - 1 and all(c == N for c in counts)
-        print(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
-        print(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
-        print(f"inlock_{side}_vctrl_move_uv = {(v_ct[1] - v_ct[0])*1e6:.2f}")
-        print(f"inlock_{side}_count_min = {min(counts) if counts else 0}")
-        print(f"inlock_{side}_count_max = {max(counts) if counts else 0}")
-        print(f"inlock_{side}_right_sign = {int(sign_ok)}")
-        print(f"inlock_{side}_time_steps = {st}")
-        print(f"inlock_{side}_wall_s = {wl:.1f}")
-        ok_all = ok_all and sign_ok and count_ok
-        if e0 > 0:
-            t1w = tr[-1]
-            t0w = t1w - INLOCK_SPUR_CYCLES / F_REF
-            per = lock.mean_period(c_up, t0w, t1w)
-            sp = spur.spur_dbc(tt, dd["v(clk_out)"], 1 / per, F_REF, t0w, t1w)
-            p_w = power.avg_power_w(tt, dd["i(vdd)"], vdd, t0w, t1w)
+    ok_all, sp, p_w = inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode, workdir)
     counts_dev = count_devices(Path(netlist).read_text() + (ROOT / "spice/vco.spice").read_text()
                                + (ROOT / "spice/pll.spice").read_text(), "pll")
     print(f"device_count_mos = {counts_dev['mos']}")

@@ -34,6 +34,53 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
 6. Bench stand-in (development only): the first behavioural bias amplifier had the wrong sign and drove
    vbn to hundreds of volts; found by printing vbn, fixed, then replaced by the bias cell as soon as it
    was netlisted. Nothing of it is in the project.
+7. Off bank nodes floated (R-1). Seen: slow 125 C, band 0, vctrl 0.518 V: +0.38 % in 1.2 us, the off node's
+   mean 0 -> +73 mV. Cause: with its bit low a cap's bottom node had only the off switch's drain junction,
+   which conducts on each negative swing. Fix: a keeper a node (PMOS W=0.15u L=2u, gate on the bit) holds
+   it at vdd. Run: development deck (vco + d2s + /2, vctrl held): 1.00916 -> 1.00915 GHz, 3.8 ppm/us, node
+   mean 1.1233 -> 1.1233 V; planted back by tests/faults/bank_keeper_missing.patch (row drift).
+8. Bench: the tail-saturation test read one point. Seen: window low end 0.468 V at tt -40 C, 0.357 V with
+   the fix. Cause: a `save` of @device[vdss] is dropped at each `reset`, so the test used the scalar vdss of
+   the sweep's last point (0.2 V) at every vctrl. Fix: save set again after each reset. Run: ring tt -40 C.
+9. Window top unbounded once the pumps' +-20 % replaced the 10 %/5 % match (R-3). Seen: window to 1.0 V
+   (the sweep's end, I_D 5 uA) at tt -40 C. Cause: no test binds at low current. Fix: the load PMOS's
+   overdrive vgt >= 0.1 V (strong inversion, the symmetric load's square law): top 0.680 V at tt -40 C.
+10. Preset at a fixed current missed the bracket (R-8). Seen: band 0 at the preset 1.001 GHz at slow -40 C
+   and band 7 0.626 GHz at fast 125 C (Rset 16u, unit 4.3u). Cause: at a fixed I_D the ring still spreads
+   1.96x over corners and temperature, and the bank spanned 3.1x. Fix: unit 5.4u (43.7 fF) and Rset 13u:
+   1.139 GHz and 0.502 GHz. Run: development deck (vco, d2s, /2, vc_preset with 66 pF) at both corners.
+11. Preset too slow and leaky (R-7). Seen: the divider preset took 0.94-1.35 us to 5 mV; the first replica
+   preset (CMOS pass gate 12u) leaked 5.9 nA into vctrl at fast 125 C (~25 ps of static phase error at
+   code 16). Cause: divider Thevenin 5.9 kOhm; the off pass gate's PMOS sat at Vgs ~ 0. Fix: replica at
+   I_D (Thevenin ~0.5 kOhm), NMOS-only switch with x held at vdd when off: 0.14-0.59 us to 5 mV, leakage
+   under 31 pA at every corner end. Run: benches/vc_preset.sp by hand at each corner (docs/notes/ring.md).
+12. Bench: ops failed or took minutes. Seen: a third pump as a code probe made every op after a vctrl step
+   fail (121-290 s, then "timestep too small"); without it the op was immediate; an op at 1.0 V from scratch
+   failed at slow -40 C with the pumps on. Cause not isolated (inside the 6-bit cp or its holding source).
+   Fix: no probe pump (the integral codes 16 and 40 stay unchecked); tran points change sources by alter
+   with no reset (op from the last solution); dc sweeps start near 0.55 V, up to three starts. Run: ring slow.
+   Slow -40 C still fails there (docs/notes/ring.md, open).
+13. Bench: the other temperature end ran half at the wrong temperature. Seen: ring fast -40 C found no window
+   at 125 C; its log shows one sweep at 125 C, the next at -40 C. Cause: a reset puts the temperature back to
+   the netlist's, and the `if pass = 1` that sets it again ran in the dc plot, where `pass` does not exist.
+   Fix: the bench's own plot selected after each reset. Run: ring fast 125 C and tt -40 C (this landing).
+14. Bench: no operating point at slow -40 C. Seen: the deck's first op (pumps off, vctrl 0.55 V) and the dc
+   sweep with the pumps sinking (vctrl 0.63 V, "timestep too small ... vctrl") fell through gmin and source
+   stepping and failed, with and without the pumps in the deck (the sweep failed at 0.63 V on node b2 with
+   them taken out); a 1 TOhm rshunt on every node or a .nodeset of vbn and vbp did not finish the op in 90 s
+   (with the bias cell before its last change, the rshunt alone ran that sweep in 4 s). Cause: Newton ran
+   out of iterations (ngspice's itl1 100, itl2 50) where the bias nears cut-off at the window's top; not a
+   second solution: the same op converges at higher limits to the same vbn, vbp (0.4744, 0.5540 V) as the
+   deck without pumps. Fix: .option itl1=1000 itl2=1000. Run: scratch op and sweep decks cut from the
+   slow -40 C deck, then ring slow -40 C (window 0.333-0.569 V).
+15. Bench: 15.8 min a run. Seen: 24 transient points at -40 C took 8 min (ring tt -40 C, ~20 s each, ~1000-1180
+   time steps a point, no reruns), the drift part one more 1 us run. Fix (part): the drift part moved to
+   benches/drift.sp (9.1 min for ring tt -40 C, from a deck with a 1 TOhm rshunt in place of the itl limits,
+   its pass 2 stopped by an empty 125 C window). Tried and taken back:
+   run length in periods of 1 / estimate (10.5 after start-up) in place of 1 / (0.8 x estimate): 820-900
+   steps a point, but the first point of each band >= 1 (estimate 0.85x the band before's, ~1.2x high) and
+   band 0's preset point (0.45x the low end's, 0.83x low: under 50 steps a cycle) each ran twice (1694
+   steps the rerun), so the run grew slower (ring tt and slow, this landing). Open: < 10 min with pass 2.
 
 ## Replica bias
 
@@ -65,6 +112,46 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
    Cause: the vbn pole (1/gm of MA7 against the ring's three tails) sits at a few x the UGF.
    Fix: CC 0.67 pF (21.2u x 21.2u): PM 62 deg tt, 51 deg ff, 70 deg ss at vctrl 0.55 V (>= 51 deg over
    0.40-0.75 V at every corner). Run: loop-gain copy described above.
+
+5. The bias's own noise set rj (35.5 ps at tt, bias 34.6 ps; estimate from simulated device noise).
+   Seen: ngspice per-device totals of the bias deck of benches/noise.py, weighted by the loop's |1 - H|^2
+   (tt, band 1, 0.5132 V): MR1 15.9, MR4 15.0, MR3 14.8, MP1 9.9, MP3 9.8, MP4 9.8, MA5 8.1, MA4 7.2 ps,
+   flicker most of each (MR1: 88 % of its power); 62 % of the bias's jitter power lies below 1 MHz, 34 %
+   below 500 kHz.
+   Cause: the replica (1/4 of a ring half-cell) and the Vbp half-replica (1/12) put their gate-referred
+   flicker on all three tails and loads at once; the ring moves +5 GHz/V on vbn, and near the loop's
+   bandwidth |1 - H| takes little away. Fix: replica m=8 (2x a ring half-cell, same L and fingers, so it
+   still matches), Vbp half-replica m=8 with R_eff restored by a kit resistor RH in series (entry 7), the
+   amplifier's pair 16u/1u, mirror 8u/1u and its tail MA1 and vbn diode MA7 doubled (I_D/6), CC 2.5 pF
+   (entry 8). Run: `python3 benches/noise.py` standalone at tt with the model bench's tt cells, lock point
+   and loop, only the bias swapped: rj 15.5 ps, bias 13.3 ps; at slow (a development model-bench loop,
+   band 1, 0.4172 V) 14.6 ps, bias 12.3, against 31.5 and 30.5 for the first cut in the same run
+   (docs/notes/bias.md). Still over the row (open): what is left is spread evenly over replica,
+   half-replica and amplifier. Bias current 2.9 I_D (0.96 mW at tt 0.55 V, from 0.15 mW).
+
+6. An RC filter on vbn added noise. Seen: rhigh 0.5u x 20u (~54 kOhm) and cap_cmim 40u x 40u (~2.4 pF, pole
+   ~1.2 MHz) between the bias loop's vbn and the ring's: bias 38.9 ps against 34.5 ps without it (scratch
+   copy of the bias deck, tt), the resistor alone 26.6 ps. Cause: its 4kTR (~30 nV/rtHz) is as large as the
+   bias's own noise near the loop bandwidth; a pole low enough to matter (most of the power is below 1 MHz)
+   needs R under ~5 kOhm and so C near 100 pF, and it sits in the integral path (vctrl reaches the ring only
+   through vbn) near the loop's zero (257 kHz at tt). Fix: dropped; device area instead (entry 5).
+
+7. A larger Vbp half-replica at longer L lost the tracking. Seen: loads 2u/0.52u with MP1 2.55u/0.52u (4x
+   the area at the same W/L): vbp - vctrl +23 to -18 mV over 0.36-0.78 V at tt (+30 to -19 at
+   slow), against +9.6 to +3.2 mV for the matched cut. Cause: the loads no longer share the ring loads'
+   L = 0.26u, so their V-I differs from the ring's over the window. Fix: keep the ring's geometry and copy it
+   8 times (m=8): its 1/gm falls to R_h ~ 0.65 kOhm and RH (rppd 1u x 17.2u) makes up R_eff; the noise
+   current of MP1, MP3, MP4 then lands on R_h alone. vbp - vctrl 3.3 to 5.5 mV over 0.40-0.75 V at tt.
+   Run: scratch tracking sweep, then benches/bias.sp at tt, ss, ff.
+
+8. The 8x replica on vbn cost phase margin. Seen: bias loop with CC 0.67 pF: PM 46 deg at tt 0.51 V; with
+   the pair 16u/1u and mirror 4u/2u, 39 deg; with the mirror 8u/2u and CC 1.5 pF, 37 deg at ff 0.6 V; with
+   the mirror 4u/1u and CC 1.5 pF, 50 deg at ff 0.51-0.60 V and a 4.9 dB peak of vctrl -> vbn at 56 MHz
+   (first cut 1.6 dB), close to the reference's 50 MHz; with the amplifier at I_D/6 (entry 5) and CC 2.0 pF,
+   56 deg and 4.1 dB at ff. Cause: MR1 m=8 puts 8x the replica's gate load on vbn (the pole past the UGF),
+   and a long, wide mirror puts the am pole near the UGF. Fix: mirror at L = 1u, CC 2.5 pF (41u x 41u):
+   PM 69 deg tt, 75 deg ss, 64 deg ff at 0.51 V, >= 62 deg over 0.36-0.75 V at every corner;
+   peak 0.5 dB tt, 2.9 dB ff. Run: loop-gain copy and benches/bias.sp (docs/notes/bias.md).
 
 ## Charge pump
 
@@ -109,6 +196,46 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
 6. vbp was not used for the source side (design choice, not a failure): a load-PMOS copy at vbp leaves
    saturation when its drain (out = vctrl) rises above vbp, which is where the integral pump sits; the
    source legs copy the tail through MNR and the PMOS diode MPD instead. The vbp port stays for the contract.
+
+7. Dump buffer off by -29 mV at slow 0.64 V (I_D 67 uA) and +30 mV at 0.42 V (I_D 0.5 mA); pfdcp's charge at
+   slow 0.64 V stopped following dt. Cause: o1 (a Vgs) falls with I_D as out rises, so the NMOS pair's output
+   device went into triode at the window's top (tt: o1 0.40 V, tail 0.38 V) and the PMOS pair's at the
+   bottom (slow: o1 0.77 V, tail 0.80 V); MBO 2u moved the fault to the top (-76 mV). Fix: pairs at W/L 1/4 (N),
+   1/2 (P), same areas, MBO 1.2u. Runs: scratch op/AC decks of the cell, I_D 67-700 uA, 3 corners; pfdcp.
+
+8. The pfdcp search first read a charge 9 ps off.
+   Seen: the net charge a cycle at the same point read -0.144 fC with a 50 ps largest time step and +0.003
+   fC with 10 ps (5 ps: +0.003, 20 ps: +0.006). Cause: a ~165 ps reset pulse sampled by a few steps; the
+   error is in the transient itself, not in the integral. Fix: largest step 10 ps in benches/pfdcp.sp.
+   Run: scratch decks of benches/pfdcp.sp at one point (tt, 0.55 V, dt -11.7 ps).
+
+9. Static phase error 94.6 ps at the slow corner's window top (open). Seen: pfdcp slow, 0.64 V: I_D 67 uA,
+   so I1 = 40 I_D/1024 = 2.6 uA, and -0.29 fC a cycle at zero error (tt 14.6 ps, fast 9.6 ps). Cause, from
+   scratch decks at that bias: ~57 % the dump buffer's -10 mV there, the rest the down side's larger charge a
+   pulse (0.49 against 0.42 fC with the dump forced to out). Fix: not done (notes/cp.md lists the ways on).
+   Run: signoff sim signoff/pll.toml pfdcp --corner slow.
+
+10. The unit ran 7-46 % above I_D/1024 against the ring's own I_D. Seen: with I_D as the ring bench takes it
+   (supply of a probe stage at the ring's levels), codes 6..35 and 58 over each corner's window: +7.4..+17.6 %
+   at -40 C, +16.9..+45.6 % at 125 C (fast 125 C, code 6 sourcing, the worst). Causes (scratch op decks):
+   MNR's drain at gp (0.7-1.0 V) against the tail's 0.22-0.50 V, so the short-L lv NMOS's DIBL ran the copy
+   high; MNR's one 1.5u finger carries 0.66-0.95 of the tail's current a micron (the tail's fingers are 3u:
+   narrow-width effect), which hid part of the first by an amount that moves with corner and temperature.
+   Fix: MNR one 3u finger (1/8, MPD 128 units), its drain held within -0.03..+0.06 V of the tail by the
+   cascode MNK 0.4u/0.13u with its gate at vdd. Run: scratch deck with the real vco, the ring bench's probe
+   and 31 pumps, tt/ss/ff at -40, 27 (tt) and 125 C: -3.9..+13.3 % (table in notes/cp.md); ring bench part 1
+   at slow (scratch output): windows 0.334..0.569 V at -40 C and 0.374..0.669 V at 125 C (empty before).
+11. A first cascode (MNK 0.75u on the 1.5u MNR) met +-20 % by a cancellation. Seen: -15.5..-6.2 % at slow
+   -40 C, +1.5..+15.5 % at fast 125 C. Cause: with DIBL removed, MNR's narrow-width deficit (item 10) was
+   left alone and grows at ss -40 C (gr there was 0.12 V above the tail). Fix: item 10's 3u finger; MNK
+   narrowed to 0.4u (~4x the pair's current density) so that gr sits at the tail's level: with the 3u MNR a
+   1.5u MNK (the pair's density) read +8.4..+23.6 %. Run: same scratch deck, codes 6/16/35, ss -40 C, ff
+   125 C (and ss 125 C, tt 27 C for the 1.5u MNK).
+12. Off code switches leaked +20 % onto code 6 at fast 125 C. Seen: sourcing excess ~0.5 uA, nearly the same
+   at codes 6, 16, 35; a fit over codes gives 8.9 nA a switch that is off. Cause: MPW 1u/0.13u, gate at vdd,
+   source at vdd, leaks 9.1 nA at ff 125 C. Fix: MPW 0.5u/0.5u (0.84 nA); the NMOS switches stay 0.5u/0.13u
+   (2.0 nA; 0.3u and 0.5u leak more in this kit). Run: scratch op deck of single devices, then the deck of
+   item 10.
 
 ## PFD and vc_preset
 
@@ -164,6 +291,33 @@ variables.
   `.lib cornerMOSlv.lib mos_xx` lines gave the same drain current for every n. Cause: ngspice reads `.lib`
   before it evaluates `.if`. Fix: the bench holds the tt lines; slow and fast are the same deck with the
   three `.lib` lines, `vdd_v` and `.temp` edited (header of benches/divider.sp).
+- **d2s tail at I_D/2 skewed the duty (R-7 rework).** Seen: tail 12u from vbn with a 4u pair: clk duty
+  52.4-56.7 % over the window in band 0 at tt (scratch deck, ring + d2s + /2 + 100 fF). Cause: node a's
+  slew (I_tail / C_a) against the ring's own: at half the ring's current the mirror's slow turn-off took a
+  larger share of the period. Fix: tail 24u, a 1:1 copy of the ring's tail (I_D), pair 6u, mirror 4u:
+  49.5-52.8 % (1.5u first-inverter NMOS; 52.5-54.5 % with the final 2u, next entry). Run: scratch d2s
+  sweep at tt, vctrl 0.47/0.6 V, band 0.
+- **d2s could not swing its load at the ring's top speed.** Seen: tt, band 0, vctrl 0.1 V (3.7 GHz):
+  node a and b swing rail to rail, but clk only 0.04-0.74 V, so tspc_div2 stopped (q one edge in 9 ns).
+  Cause: the 6u/3u driver into 100 fF + the /2 has a ~60 ps time constant against a 135 ps half period,
+  and the mirror's duty falls to 25-39 % at that current. Fix: driver 12u/6u, first inverter 3u/2u
+  (1.5u still left clk at 0.91 V at slow, 2.6 GHz): clk 0.00-1.14 V at tt 0.1 V, duty 49 %; in the
+  window 52.5-54.5 %. Run: scratch d2s sweeps (tt 0.1-0.6 V, slow at the pump's floor), divider bench.
+- **Chain stopped short of the ring's top speed (R-6).** Seen: divider bench at tt (ring band 0 at the
+  pump's floor, 3.69 GHz): one fb edge in the whole run at M = 6 and 10; forced-vctrl copies counted right
+  at 2.5 GHz (0.40 V) and not at 2.94 GHz (0.35 V). Cause: the first counter alone stops between 1.2 and
+  1.4 GHz at tt (its path c -> nor3 -> mux2 -> D), below the 1.85 GHz it needs; the d2s and /2 of that
+  run were short too (entries beside this one), so the point of failure was not isolated. Fix: counter
+  rebuilt as a five-flop Johnson ring with one a221oi of feedback (M = 6..10) and a local buf_4 clock; it
+  counts alone to 3.0 GHz at ff -40 C (30 ps-edge source). Run: divider bench, tt, slow, fast.
+- **tspc_div2's q stayed high 79 % of the time at 2.7 GHz.** Seen: fast -40 C, vctrl 0.1 V: the
+  counter's clock high 79 % (flops stuck after one shift; the counter alone counts right to 3.0 GHz at
+  ff -40 C from a 30 ps-edge source). Cause: n3 rose slowly through the 1u M15, and the 1u M19 pulled
+  q down weakly. Fix: M15 and M19 2u: duty 50.1 %. Run: scratch deck, then the divider bench at fast.
+- **Bench: ngspice's control language ate two names.** Seen: "RHS ne + 3 + 1 - nfb invalid" and
+  "&tstep: no such variable" in the first divider bench runs. Cause: `ne` is the not-equal operator, and
+  `destroy all` drops the vectors made while a tran plot is current. Fix: other names; results carried
+  in shell variables (`set x = "$&vec"`). Run: divider bench tt.
 
 ## Loop model and the behavioural loop
 
@@ -182,6 +336,28 @@ variables.
   files (the deck has no kit devices, so none is used); XSPICE delays below 1 ps are refused (1 ps used);
   `{param}` is not expanded in a control-block `tran` (the `.tran` line sits in the netlist). Each was seen
   in the first runs of dev/loop_behavioural.sp and fixed there.
+- Characterisation's ring runs did not converge. Seen: "singular matrix: check node vss", then "timestep too
+  small ... node vctrl", in every ring run once C2 was added (tt). Cause: C2's line was copied from
+  spice/pll.spice with its subcircuit node vss, which is no node of the bench, so C2's bottom floated. Fix:
+  benches/charz.py maps vss to the bench's ground. Run: bench model at tt (charz ring runs).
+- Characterisation window up to 0.84 V. Seen: with the plan's tests alone (tail, swing, each pump within
+  +-20 % of code x I_D/1024, up/down x t_reset) the window reached 0.84 V at tt, where band 3 runs at 34 MHz
+  and the band table took minutes. Cause: every pump tracks I_D, so a test relative to I_D does not bind.
+  Fix: the ring bench's own pump tests (up/down within 10 % and 5 %) and the replica's tracking added: tt
+  0.36-0.76 V. Run: bench model tt (char_window_lo_v, char_window_hi_v).
+- No window at the slow corner. Seen: bench model at slow stopped with "dc: no usable window": the pumps
+  deliver 16-24 % (code 1: 39 %) above code x I_D/1024 at every vctrl. Cause: cp's current ratio to the
+  ring's tail, not isolated here. Fix: the test is printed (char_pump_vs_nominal_worst_pct), not applied;
+  the pump's ratio is open for cp (docs/notes/model.md). Run: bench model slow.
+- Lock point off its target. Seen: the N = 20 lock point ran at 1.0187 GHz at tt (one secant step, not
+  re-run when within 10 mV); with a 1 % check on the +-3 uA runs' mean, slow (1.7 %) and fast (1.1 %) stopped.
+  Cause: one unchecked secant step on a curved tuning curve. Fix: secant steps, each checked by a run, to
+  within 0.3 % (tt 1.00004 GHz, slow 1.00002 GHz). Run: bench model tt and slow (fit_n20_f_ghz).
+- Proportional path weaker, and more spread over corners, than the loop constants assume. Seen (bench model,
+  1.0 GHz lock point, dF / d mean vbp with -+3 uA into iprop, vbn held): K_VP / K_V = 0.30 fast, 0.38 tt,
+  0.57 slow, against 0.64 inferred from a loop transient (Loop integration, below); at pcode 48 fast peaks
+  1.74-1.88 dB (zeta 0.81-0.85). Cause: with vbn held only the loads move; vctrl moves the tail current too.
+  Fix: open; loop.py finds no C1 and codes that hold 2.5 MHz at every corner (docs/notes/model.md).
 
 ## Loop integration (spice/pll.spice, benches/loop.py, benches/ring.sp)
 
@@ -257,12 +433,85 @@ variables.
   place of 0.56 V, where I_D and so the integral current are ~25% larger; the earlier run at 0.48 V had
   locked with a 72 ps largest error. The offset itself stays open for bench pfdcp. Run: loop bench tt after
   the change (README results); the ring bench with code 2: make ring-corners of this change (not kept).
-- The loop does not lock at the slow corner (open). Seen: the loop bench at slow (ss, 1.14 V, 125 C; a
-  development run of its script, then CI's `signoff run` with the same figures), preset band 0 at vctrl
-  0.518 V: the 1 ns step crosses zero at 0.2 us, then the error drifts on to -273 ps at 1.2 us, still
-  moving ~1 ps a cycle; tt settles at -78 ps and fast at about -53 ps
-  (largest errors of the last 20 cycles). Cause, from the three runs: the same charge offset a cycle as at
-  tt (the entry above), larger at 125 C and acting on a smaller integral current (~0.9 uA at slow). Fix:
-  open; it needs the pump's offset measured by bench pfdcp (static phase error, rows spe and spe_corners)
-  and then a pump whose switching charge cancels, or a larger integral current with the pump's up/down
-  match held inside 10% at code 2 and above. Row lock_corners stays pending.
+- The loop did not lock at the slow corner. Seen: the loop bench at slow (ss, 1.14 V, 125 C; a development
+  run of its script, then CI's `signoff run` with the same figures), preset band 0 at vctrl 0.518 V: the 1 ns
+  step crosses zero at 0.2 us, then the error drifts on to -273 ps at 1.2 us, still moving ~1 ps a cycle; tt
+  settled at -78 ps and fast at about -53 ps. Cause (corrected; this entry first blamed a charge offset of
+  the pumps, which was not measured): the band bank's off capacitors floated, and their bottom nodes charged
+  through the switches' drain junctions on each negative swing, so the open ring drifted +0.38 % over 1.2 us
+  at fixed vctrl at slow 125 C (+0.10 % at tt; design review R-1, two open-loop runs at fixed vctrl); the
+  loop followed that ramp with a steady error, growing as the ramp went on. The entry above ("error held
+  ~150 ps") has the same cause. Fix: keepers in cap_bank hold every off node at vdd (ring section, entry 7);
+  drift bench slow 125 C now 1.3 ppm/us. Run: `signoff sim signoff/pll.toml drift --corner slow`.
+- The whole-transistor lock run passed 30 minutes a corner. Seen: with the R-4 verdict (80 ps, 1 ps a cycle,
+  100 ppm over 20 cycles) and the run 1.3 x the model's own time to it, the tt run needs 2.2 us (model
+  verdict 1.7 us); its transistor run had not finished after 36 minutes on the loaded machine and was
+  stopped by the bench's 40-minute limit (the first loop's 1.2 us took 16 minutes). Cause: ~600 PSP devices
+  at 50 steps a 1 GHz cycle; the verdict's 1 ps bound needs the slow mode well settled. Fix: the split the
+  specification allows: the settling run on a behavioural ring and dividers fitted at that corner (every
+  other block transistors), plus ten reference cycles on transistors alone started in lock, twice (fb 100 ps
+  late and early), which show N ring cycles a reference cycle and a correction of the right sign; spur and
+  power come from the latter. Run: loop bench (settle_* and inlock_* figures).
+- The behavioural divider first ignored the proportional pulses. Seen: with XSPICE's d_osc as the divided
+  ring, the settling run's error fell to only 280 ps after 10 cycles where the model fell to 40 ps; a
+  0.25 ns control pulse that should move d_osc's phase by 50 ps moved it by 0 ps (scratch deck). Cause:
+  d_osc reads its control only at its own output events. Fix tried: XSPICE square, which integrates its
+  frequency over every time step (the same pulse: 53.5 ps); it stalled the step control ("timestep too
+  small" at its first edge, 10 ns, with 50 and 100 ps largest steps, with 0.3 and 1 ns edges, with gear; it
+  ran only with its control held constant or with no kit buffer on its output; cause not isolated). Fix:
+  the divided ring's phase as a quadrature pair of B-source integrators (x = sin, y = cos, dphi/dt =
+  2 pi F(v_eff)/N), fb from tanh(20 x) through 1 kOhm into the kit buffer: the same pulse moves it 47.9 ps
+  (50 ps expected), the free-running period reads 20 ppm long at a 50 ps step. Run: loop bench slow
+  (a development run of its settling part: locked in 0.32 us, edge errors within 6.9 % of the model's).
+- Loop constants from the fitted model. Seen: bench model at tt, slow and fast gives K_VP/K_V 0.30 (fast) to
+  0.57 (slow), not the 0.64 the constants assumed; with proportional code 48 and C1 66 pF zeta fell to
+  0.81-0.85 and peaking to 1.7-1.9 dB at fast (row 1.5 dB), and the integral current at N = 20 (code 8-13)
+  sat below R-2's 5 uA. Cause: the corner spread of the proportional path (R_eff and K_VP) is not cancelled
+  by the self-biased ratios in this 130 nm ring. Fix: proportional code 58, the pump-code table regenerated
+  at icode 12 for N = 20 in band 2 (15 in band 1, I1 ~ 5.5 uA at tt), C1 160 pF, C2 0.6 pF (loop.py with the
+  three corners' fitted figures: -3 dB 1.76-3.40 MHz, peaking <= 0.98 dB, zeta >= 1.22; a prediction, then
+  rerun through bench model). Run: bench model at each corner (docs/notes/model.md).
+- The drift bench's operating point at slow -40 C did not converge with the preset cell holding vctrl (gmin
+  and source stepping failed; the node named moved between runs). Cause: not isolated; the same deck with
+  vctrl from a source through 1 kOhm converges, and the preset cell with the bias alone converges (bench
+  model's preset run). Fix: the drift bench holds vctrl at 0.50 V from a source. Run: drift bench slow.
+
+## Logic and model (rtl/, model/pll_model.sv, benches/logic.py)
+
+- Model stopped on a good parameter file. Seen: "garbled line for 'co'" on `corner tt`. Cause: Icarus reads
+  "\r" in a string literal as a plain `r` (not a Verilog escape), so the comment stripper cut each line at
+  its first r. Fix: the stripper compares byte codes 10 and 13. Run: tests/test_run_model.py (28 pass).
+- Cold start at N = 12 ran at N = 20. Seen: bench logic, tt -40 C: M at the divider 10 after an M = 6 write.
+  Cause: the bench wrote one cycle after rst_n rose, while the reference domain was still reset (reset_sync
+  releases two edges later). Fix: the bench writes from the third edge; docs/logic.md says when the port
+  takes writes. Run: bench logic, cold tt_m40 N=12: band 2, lock 9.94 us.
+- Edge error at the lock flag over 150 ps. Seen: bench logic (model, typed-in tables): -26 to +548 ps at the
+  flag at the nine points that lock, over 150 ps at seven; tt 125 C N = 20: +548 ps. Cause: the count-based
+  detector sees frequency only (two 64-cycle windows within +-1), while the slow mode (tau 0.8-1.4 us in the
+  traces, +trace of tb_logic) still walks vctrl from the preset. Fix: an acquire slot before the lock windows,
+  from the slow mode's settling bound (scripts/acq_slot.py, docs/logic.md): T_ACQ = 677 cycles with C1 160 pF,
+  pcode 58, icode 12. Run: bench logic, |error| <= 9.5 ps at the flag, lock 23.44-23.60 us (limit 25 us).
+- No band at the preset (R-8 reproduced). Seen: bench logic, slow -40 C (N = 12, 20; band 0 ~0.42 GHz at
+  0.52 V) and fast 125 C (N = 12; band 7 ~0.79 GHz at 0.58 V): the search raises error. Cause: the preset
+  level follows vdd, not the window (R-7, R-8). Fix: open, in vc_preset; listed misses in bench logic.
+
+## Noise estimate (benches/noise.py; every jitter figure an estimate from simulated device noise)
+
+1. Sensitivity's cycle mean wrong by up to 8x. Seen: tt, band 2, 0.50 V: the kicks' mean h -829 s/C (outp),
+   -174 s/C (tail) against -99 and +429 s/C from steady +-10 uA runs. Cause (inferred): a common fitted period,
+   whose error (0.12 ps over the 6 cycles between kicks gives the ~730 s/C seen) adds one drift to every kick.
+   Fix: offsets against an unkicked reference run; the mean from the steady runs (20 phases still leave
+   ~+-100 s/C on it). Run: development runs of rj_estimate at tt (notes/noise.md).
+2. rj over the 12 ps row (open). Seen: bench model, 35.5 ps at tt, 43.3 at slow (recomputed by the present
+   code); bias 34.6 / 41.7, ring 7.9 / 11.2 (notes/noise.md). Cause: the replica bias's own noise, mostly
+   flicker of MR1, MR3, MR4, then MP1, MP3, MP4 and the amplifier (ngspice per-device totals), on vbn and vbp
+   of all three stages (+4 to +5 and -2 GHz/V). Fix: open, in the bias (larger devices there, or the noise
+   filtered); the ring's white kappa, 2.6 (tt) and 4.1e-8 sqrt(s) (slow), is also over the plan's 1.8.
+3. Steady-run means off by up to ~0.3 mV. Seen: the vctrl probe moved vbp 9.7-10.3 mV for 10 mV, and vbn in
+   the iprop probe by -0.09 to +0.27 mV. Cause: the window's integral, a time step short at each end, was
+   divided by the whole window. Fix: divide by the span integrated; vbp now 9.9 mV, vbn under 0.03 mV (rj at
+   slow 38.44 -> 38.40 ps from this alone). Run: development runs and the model bench's slow run, recomputed.
+4. dF/dvbp wrong in sign at slow. Seen: a one-sided 5 uA into iprop gave +0.75 GHz/V at slow, band 0, 0.515 V,
+   against -2.77 from h x gm and the model bench's -2.35. Cause: F is curved in vbp, with a minimum ~20 mV
+   above the lock point (+-5 uA: +33 / +201 MHz). Fix: +-1 uA and +-5 mV vctrl pairs, central differences:
+   -2.29 GHz/V; the two routes now agree within 25% at every corner run. Run: bench model slow, recomputed.

@@ -26,10 +26,13 @@ said), with the kit's corner lines as signoff writes them; those decks are not c
 ### The bench (benches/ring.sp)
 - Window (R-3 as RR-3 corrects it): tail saturation (vdss of a tail copy at every point), full swing, stage
   gain >= 2.4, the load PMOS in strong inversion (vgt >= 0.1 V), each pump within +-20 % of code x I_D /
-  1024 (integral at the code tied on Xcpi, 4; proportional 48), and |I_dn / I_up - 1| x t_reset <= 40 ps
+  1024 (integral at the code tied on Xcpi, 15; proportional 58), and |I_dn / I_up - 1| x t_reset <= 40 ps
   with t_reset from the pfd in the deck. The 10 %/5 % match tests are gone.
-- Not done: the integral pump at the pump-code table's codes 16 and 40. A third cp as a probe with its own
-  code ties made the deck's ops fail: an op after a 0.1 V step of vctrl and a band change failed after
+- Pump codes: integral 15 on Xcpi, the pump-code table's code at N = 20 (M = 10) in band 1, which the
+  bench's search picks for 1.0 GHz at tt -40 C (ring tt -40 C: pick_1p0_band = 1); proportional 58
+  (pll_ctrl's PCODE). The table's other integral codes (6..35 over N = 12..20; band 0 at N = 20 uses 21)
+  are not checked by the bench: one code a run. A third cp as a probe with its own code ties made the deck's
+  ops fail: an op after a 0.1 V step of vctrl and a band change failed after
   121-290 s ("timestep too small") with the probe in, and converged at once without it (development op
   decks at slow -40 C). The check needs Xcpi's code ties as parameters the deck can step.
 - Run time: the three pumps are ~60 % of a time step's cost (a 3 ns transient of the deck: 26.8 s with
@@ -37,9 +40,45 @@ said), with the kit's corner lines as signoff writes them; those decks are not c
   no `reset`, so each op starts from the last solution; a reset put the temperature back to the netlist's
   (found with a temper probe: `option temp` then `reset` gave -40 C again), so `option temp` is set after
   every reset.
-- Open: at slow -40 C the dc op with the pumps sinking fails from scratch (at 1.0 V, and at 0.55 V inside the
-  deck, though a lone op deck at 0.55 V converged); the deck tries three starts, but ngspice's error voids
-  the run for signoff. Cause not isolated (the 6-bit cp, its holding source or the deck's other cells).
+- Slow -40 C operating point (design-notes, ring 14): the first op and the sinking dc sweep ran out of
+  Newton iterations at ngspice's default limits (itl1 100, itl2 50) and fell through gmin and source
+  stepping; the deck sets itl1 = itl2 = 1000. Scratch decks cut from the slow -40 C deck (this landing's
+  cells): at the default limits the op failed (and, with the pumps taken out, the sweep failed at 0.63 V);
+  at 1000 the op (vbn 0.4744 V, vbp 0.5540 V, the same as without pumps) and both sinking sweeps (0.55-1.0 V
+  and 0.55-0.2 V, 46 and 36 points) converged. A 1 TOhm rshunt or a .nodeset of vbn and vbp did not finish
+  the op within 90 s.
+- Drift is no longer part of this deck (benches/drift.sp, row drift).
+
+### Ring bench at the corner ends (pump codes 15 / 58, itl limits; schematic)
+Runs: `signoff sim signoff/pll.toml ring --corner tt` (build/signoff) and `--corner slow` (scratch --out),
+each at -40 and 125 C, started together with 3 other designers' jobs on the machine (load ~9.5 on 8 cores).
+These runs used the deck with the tried-and-taken-back run length (design-notes ring 15); the committed deck
+has the earlier length rule, which measures the same 8 periods at the same step rule. Pass 0 figures (the
+run's own temperature); every window end is set by the ring's own tests (tail saturation below, load
+vgt < 0.1 V above), with the pumps inside +-20 % at both ends.
+| corner, temp | window (V) | t_reset (ps) | preset (V), margin (mV) | I_D (uA) | f_lowest / f_highest (GHz) | overlap_min (%) | preset_bracket (%) | lock_margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.359-0.679 | 162.7 | 0.505, 146 | 55-748 | 0.0609 / 2.768 | 378.6 | 52.1 | 117.6 |
+| tt 125 C | 0.410-0.769 | 166.5 | 0.533, 122 | 51-601 | 0.0766 / 2.534 | 307.8 | 42.1 | 104.3 |
+| slow -40 C | 0.333-0.569 | 235.4 | 0.431, 98 | 57-481 | 0.0523 / 1.830 | 222.8 | 14.3 | 70.5 |
+| slow 125 C | 0.374-0.669 | 237.7 | 0.459, 86 | - | 0.0542 / 1.795 | 245.1 | 30.4 | 42.1 |
+Pump error at the window's ends, tt -40 C: integral up -10.7 % / -10.0 %, dn -5.5 % / +2.1 % (high / low
+end); slow -40 C: up -14.2 % / -11.0 %, dn -10.9 % / -1.6 %; tt 125 C: up -3.2 % / -3.9 %, dn +14.2 % /
++10.5 %. Picks for 1.0 GHz: band 1 at tt -40, tt 125 and slow 125 C, band 0 at slow -40 C (table code 21
+at N = 20, above the 15 tied on Xcpi). Signoff's 30-minute limit stopped tt -40 C, tt 125 C and slow -40 C
+(pass 0 complete in each, pass 2 at the other end under way; no ngspice error in any log); slow 125 C
+finished in under 30 min with band_hold (hot-to-cold, bands picked at 125 C, lock vctrl at -40 C):
+0.6 GHz 59.9 mV, 0.7 31.5, 0.8 70.4, 0.9 48.2, 1.0 28.4 (lock 0.362 V, window 0.333-0.569 V): 28.4 mV.
+The 125 C runs' pass 2 windows at -40 C equal the -40 C runs' own (0.358867-0.679244 V at tt, 0.333117-
+0.569255 V at slow), so the other end runs at its temperature. Fast was not run with this deck (time);
+the fault check below ran on scratch decks.
+
+Planted fault bank_4x_cap_short (tests/faults/bank_4x_cap_short.patch applied to a copy, make netlists):
+scratch deck of this bench's circuit at fast 125 C, band 7 at the preset level (0.6089 V, read from
+vc_preset in the deck's op), 8 periods after 8 ns: 0.5024 GHz without the slip, 0.6543 GHz with it. So
+preset_bracket (band 7 at or below 0.6 GHz at the preset) reads <= -9.0 % with the slip at fast 125 C and
+fails; ring_low (judged at the window's high end, far slower) would not. The bench itself was not run with
+the fault.
 
 ### Preset (benches/vc_preset.sp, by hand with each corner's models; 66 pF C1)
 | corner, temp | level (V) | I_pre (uA) | to 5 mV from 0 V / vdd (ns) | to 1 mV (ns) | off leakage at 0.4/0.55/0.8 V (pA) |
@@ -144,9 +183,10 @@ The bench stops there, so no row of the ring bench has a figure at fast 125 C un
   0.542460, 0.542456, 0.542461, 0.542460, 0.542445, 0.542452 GHz (within +-15 ppm, no ramp), the 4x node's
   mean 1.1782-1.1785 V. So the deck's 243 ppm/us is the time step's too; at 40 steps a cycle the two 0.45 us
   windows resolve ~+-10 ppm/us, the row's whole margin: a finer step (80 a cycle) would double this part.
-- The tt -40 C run aborted one transient point ("timestep too small", node vctrl, 170 ns into a slow band's
-  point at the window's high end); the deck's retry measured the point, but ngspice's error voids the run
-  for signoff. Cause not isolated. A keeper of L = 0.5u (4x
+- The tt -40 C run of the deck before this landing aborted one transient point ("timestep too small", node
+  vctrl, 170 ns into band 7's point at the window's high end, 0.680 V, 61 MHz); the deck's retry measured the
+  point, but ngspice's error voids the run for signoff. Cause not isolated (see the bench's runs below for
+  whether it came back). A keeper of L = 0.5u (4x
   stronger) ran band 3 3.4 % faster (0.798 GHz) with the same wobble; L = 2u kept.
 
 ## Operating point (tt, 1.2 V, 27 C; ring bench, dc part)
@@ -227,10 +267,13 @@ the unit changed) found no window at most corners: see docs/design-notes.md.
 Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the ring bench").
 
 ## Open
-- The pumps' +-20 % (R-3) gates every ring row: no window at fast 125 C (pump 1.32x nominal or more);
-  at tt -40 C and fast -40 C the integral pump's dn current sits at +19-21 % at the window's ends.
-- The ring bench's dc op at slow -40 C with the pumps on fails (design-notes ring 12): no figure at slow -40 C.
-- The integral pump at codes 16 and 40 is not checked (needs Xcpi's code ties as parameters).
+- The pumps' +-20 % (R-3) gates every ring row; with this landing's cells the windows at tt and slow (both
+  ends) are the ring's own, the pumps inside +-20 %; fast not rerun (its 125 C end had no window before).
+- The integral pump is checked at code 15 only (the table's 6..35 are not; needs Xcpi's code ties as
+  parameters the deck can step).
+- Run time: over 10 min a run with pass 2 (design-notes ring 15); the band estimates that set each point's
+  step and length are the lever (a rerun costs ~2x a point).
+- The [[fault]] bank_4x_cap_short names ring_low; the row that sees it is preset_bracket (fast 125 C).
 - Not rerun with this landing's cells and deck: `make ring-corners` (docs/runs/ring_*.txt are the first
   landing's), the tuning plot (docs/plots/tuning_tt.png is the first bank's), the fault bank_keeper_missing
   and bank_4x_cap_short through the bench (each shown on a development deck only, above).
