@@ -463,6 +463,11 @@ variables.
   2 pi F(v_eff)/N), fb from tanh(20 x) through 1 kOhm into the kit buffer: the same pulse moves it 47.9 ps
   (50 ps expected), the free-running period reads 20 ppm long at a 50 ps step. Run: loop bench slow
   (a development run of its settling part: locked in 0.32 us, edge errors within 6.9 % of the model's).
+- The settling run's edge errors carried numerical noise. Seen: loop bench tt (development run), settling
+  run at a 50 ps largest step: the error jumped +-3-5 ps from cycle to cycle in its last 20 cycles (largest
+  step 5.4 ps against the verdict's 1 ps), where the model moved smoothly. Cause: the run's own resolution;
+  the same deck at a 20 ps largest step gives 0.69 ps (62,911 steps against 25,920). Fix: 20 ps largest step
+  in the settling run. Run: the same settle deck rerun by hand at 20 ps (scratch folder).
 - Loop constants from the fitted model. Seen: bench model at tt, slow and fast gives K_VP/K_V 0.30 (fast) to
   0.57 (slow), not the 0.64 the constants assumed; with proportional code 48 and C1 66 pF zeta fell to
   0.81-0.85 and peaking to 1.7-1.9 dB at fast (row 1.5 dB), and the integral current at N = 20 (code 8-13)

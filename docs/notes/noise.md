@@ -122,3 +122,10 @@ probes are right for noise; a proportional pulse of tens of mV at slow does not 
 - The model bench at fast (its fitted lock point); N = 12; temperature ends other than each corner's own;
   the development rows' netlists predate the band bank's enlarged unit and the d2s's vbn tail.
 - Mismatch; the extracted layout.
+
+## Latest figures (after the replica bias was rebuilt for noise)
+Bench model, development runs (`signoff sim signoff/pll.toml model --corner C --out build/mod_C`, schematic,
+the fitted loop at the 1.0 GHz lock point of each corner), estimate from simulated device noise: rj_ps 15.9
+(tt), 15.7 (slow), 13.0 (fast), against the row's 12 ps; the first-cut figures above are superseded. The
+bias's own share fell from 34.6 to ~13 ps at tt (docs/notes/bias.md); the ring alone gives ~8 ps. The sign-off
+figure at each corner is in the README's results table.
