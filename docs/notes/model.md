@@ -126,6 +126,34 @@ under 2.5 MHz. Bringing the bandwidth near 2.5 MHz at every corner needs the pro
 |K_VP| R_eff to spread less over the corners (a block change), not a loop constant: a proportional code
 by band (R-5) cannot tell tt from slow, which lock N = 20 in the same band (1).
 
+## With the loop constants in use (proportional 58, table code 12 at N = 20 in band 2, C1 160 pF, C2 0.6 pF)
+Bench model, development runs after the pump's unit was made to track the ring's tail and the replica bias
+was rebuilt for noise (`signoff sim signoff/pll.toml model --corner C --out build/mod_C`, schematic):
+
+| corner | bw_n12 / bw_n20 (MHz) | peak_n12 / peak_n20 (dB) | zeta n12 / n20 | I1 at N = 20 (uA) | rj_ps (estimate) | cold_start_us |
+|---|---|---|---|---|---|---|
+| tt | 2.05 / 1.89 | 0.57 / 0.58 | 1.68 / 1.67 | 4.66 | 15.9 | 23.50 |
+| slow | 2.11 / 2.58 | 0.46 / 0.27 | 1.92 / 2.59 | 4.70 | 15.7 | 23.54 |
+| fast | 1.72 / 1.79 | 0.90 / 0.74 | 1.28 / 1.44 | 4.98 | 13.0 | 23.48 |
+
+I1 at N = 20 sits 0.3-7 % under R-2's 5 uA (the pump's unit lost its ~15 % excess when it was made to track
+the ring's tail): the offset budget's 0.2 fC a cycle then costs 40-43 ps, not 40 ps; the next table code
+(13) would restore it at a few percent of zeta. Not changed in this landing (noted, not a row).
+
+## Loop bench (the split), development runs
+`signoff sim signoff/pll.toml loop --corner C --out build/loop_C`, schematic: the settling run (behavioural
+ring and dividers, every other block transistors) from the 1 ns step, and two runs of ten reference cycles on
+transistors alone started in lock (fb 100 ps late and early).
+
+| corner | model verdict / run (us) | settling: last 20 cycles max error, step (ps) | lock_us | model_error_pct | started in lock: count, sign | spur (dBc) | power (mW) | bench (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.88 / 1.14 | 42.0, 0.68 | 0.42 | 2.6 | 20 every cycle, right both ways | -48.0 | 3.30 | 29 |
+| slow | 0.84 / 1.09 | 32.3, 0.40 | 0.36 | 1.7 | 20 every cycle, right both ways | -52.2 | 3.16 | 32 |
+| fast | 1.56 / 2.03 | 21.5, 0.40 | 1.10 | 3.4 | 20 every cycle, right both ways | -48.4 | 4.46 | 35 |
+
+Devices of the whole transistor deck: 556 MOS and 86 kit passives. The sign-off figures of both benches at
+every corner are in the README's results table.
+
 ## Open
 - The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
   nominal at slow (worst in the window, the code-1 leg, 39 %). The plan's window asks +-20 %. The cause is
