@@ -13,6 +13,7 @@ The figures' source follows from the bench: ring, drift, divider, pfdcp and loop
 (schematic: no layout is drawn), model runs the fitted model, logic the RTL around the model.
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -57,18 +58,23 @@ def load_rows(config):
     return rows
 
 
+def _cells(line):
+    """The cells of a markdown table line; a pipe escaped as \\| stays inside its cell."""
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def read_table(path):
     """{about: {column: text}} from signoff's spec/table.md."""
     lines = [ln.strip() for ln in Path(path).read_text().splitlines() if ln.strip().startswith("|")]
     if len(lines) < 2:
         raise TableError(f"{path}: no table")
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    head = _cells(lines[0])
     for col in ("Row", "Worst", "Unit", "Where", "Status"):
         if col not in head:
             raise TableError(f"{path}: column {col!r} missing")
     out = {}
     for ln in lines[2:]:
-        cells = [c.strip() for c in ln.strip("|").split("|")]
+        cells = _cells(ln)
         if len(cells) != len(head):
             raise TableError(f"{path}: a row has {len(cells)} cells, the header {len(head)}: {ln[:80]}")
         out[cells[head.index("Row")]] = dict(zip(head, cells))

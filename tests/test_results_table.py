@@ -56,3 +56,15 @@ def test_readme_markers(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(rt.TableError):
         rt.write_readme(readme, "| new |")
+
+
+def test_escaped_pipe_stays_in_its_cell(tmp_path):
+    rep = tmp_path / "rep"
+    shutil.copytree(CASE, rep)
+    t = (rep / "spec/table.md").read_text().replace("| highest output frequency |", "| highest output frequency \\|f\\| |")
+    (rep / "spec/table.md").write_text(t)
+    cfg = tmp_path / "config.toml"
+    cfg.write_text((CASE / "config.toml").read_text().replace('about = "highest output frequency"',
+                                                               'about = "highest output frequency |f|"'))
+    text = rt.build(rep, "x", config=cfg, pending=CASE / "pending")
+    assert "1.0981 GHz (slow temp=125)" in text
