@@ -82,6 +82,16 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
    band 0's preset point (0.45x the low end's, 0.83x low: under 50 steps a cycle) each ran twice (1694
    steps the rerun), so the run grew slower (ring tt and slow, this landing). Open: < 10 min with pass 2.
 
+- The ring bench's run at slow -40 C gave no summary figures in the landing's CI run (open). Seen: CI's
+  `signoff run` of this landing (clean clone, 2026-12-22), ring bench slow -40 C: the transient at band 7,
+  vctrl 0.569 V (the window's top) aborted at 156 ns with "Timestep too small ... trouble with node vctrl";
+  the deck counted it as a run without a clock and printed no f_lowest, f_highest or overlap_min, so rows
+  ring_low, ring_high and band_overlap got no figure there (the other five corner and temperature runs
+  printed them, all met). A development run of an earlier length rule of the same deck measured that point
+  (0.052 GHz). Cause not isolated: the same node and message as the slow -40 C failures of entry 14, now in a
+  transient at the window's top where I_D is smallest. Fix: open; the rows were met before, so CI fails
+  until it is mended.
+
 ## Replica bias
 
 1. A single-stage amplifier cannot drive vbn over the window.
