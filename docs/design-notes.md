@@ -88,9 +88,12 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
   the deck counted it as a run without a clock and printed no f_lowest, f_highest or overlap_min, so rows
   ring_low, ring_high and band_overlap got no figure there (the other five corner and temperature runs
   printed them, all met). A development run of an earlier length rule of the same deck measured that point
-  (0.052 GHz). Cause not isolated: the same node and message as the slow -40 C failures of entry 14, now in a
-  transient at the window's top where I_D is smallest. Fix: open; the rows were met before, so CI fails
-  until it is mended.
+  (0.052 GHz), and the same point from a fresh operating point (the CI run's netlist, band 7 and vctrl set
+  before the first analysis; scratch deck) runs and oscillates at 52 MHz. Cause, not fully isolated: the
+  deck moves from point to point with alter and no reset, so each transient's operating point starts from
+  the last solution, and from there the step control failed at this point; a retry inside the deck can't
+  save the run, since signoff voids a run with any ngspice error. Fix: open (a reset before each band's
+  first point, at the cost of run time); the rows were met before, so CI fails until it is mended.
 
 ## Replica bias
 
