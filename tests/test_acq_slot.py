@@ -7,24 +7,15 @@ picks band 4 (1 GHz at the preset, icode 6 from the pump table at icode_nom 8, p
 theta0 = 24.48 mV x 20 ns / (0.64 x 48 x 0.3 uA x 5900) = 9.00 ns; t = tau ln(9.00 ns / 100 ps) = 8.97 us,
 so that row alone would give T_ACQ = ceil(8.97 us x 50 MHz) - 128 = 321. Worst over tables in both orders; garbled or missing fail.
 """
+from pathlib import Path
 import math
 
 import pytest
 
 from scripts import acq_slot, gen_pump_code
 
-BASE = """corner tt
-f_ref 50e6
-c1 66e-12
-c2 1.2e-12
-t_reset 165e-12
-kvp_ratio 0.64
-v_preset 0.55
-tau_preset 200e-9
-window 0.45 0.65
-reff 0.55 5900
-iunit 0.55 0.3e-6 0.3e-6
-"""
+# the scalar part of a model parameter file, shared by the model tests (written for them)
+BASE = (Path(__file__).resolve().parent / "cases" / "model_params_base.txt").read_text()
 
 
 def table(tmp_path, name="t.txt", c1=None, extra=""):

@@ -5,6 +5,7 @@ a step response corrects in the direction of its error, for a lag and a lead; th
 table for a known input. Bad inputs (a missing file, a garbled line, a missing item, points out of
 order) must fail. Without iverilog these tests fail: a check that can't run is not a pass.
 """
+from pathlib import Path
 import math
 import os
 
@@ -16,18 +17,8 @@ from scripts import gen_pump_code
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT = os.path.join(ROOT, "tests", "cases", "band_table_tt_m40.txt")
 
-BASE = """corner tt
-f_ref 50e6
-c1 66e-12
-c2 1.2e-12
-t_reset 165e-12
-kvp_ratio 0.64
-v_preset 0.55
-tau_preset 200e-9
-window 0.45 0.65
-reff 0.55 5900
-iunit 0.55 0.3e-6 0.3e-6
-"""
+# the scalar part of a model parameter file, shared by the model tests (written for them)
+BASE = (Path(__file__).resolve().parent / "cases" / "model_params_base.txt").read_text()
 
 
 def line_table(tmp_path, f_lo=1.5e9, f_hi=0.5e9, extra="", drop=None, ring_override=None):

@@ -23,3 +23,6 @@
   | band_table_slow_125.txt | docs/runs/ring_slow.txt, `ring slow temp=125` | 0.52 V |
   | band_table_fast_m40.txt | docs/runs/ring_fast.txt, `ring fast temp=-40` | 0.58 V (follows vdd, R-7) |
   | band_table_fast_125.txt | docs/runs/ring_fast.txt, `ring fast temp=125` | 0.58 V |
+- `model_params_base.txt`: the scalar part of a model parameter file (corner, f_ref, C1, C2, t_reset, kvp_ratio,
+  preset, window, one R_eff and one pump-unit point), written for tests/test_run_model.py and
+  tests/test_acq_slot.py, which add ring tables of their own; typed, not taken from a run.
