@@ -69,6 +69,16 @@ import numpy as np  # noqa: E402
 from model import budget, loop as loopmod  # noqa: E402
 from pllmeas import edges, wave  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import charz  # noqa: E402
+
+
+def top_level_caps():
+    """C1 (on vctrl) and C2 (on vbp) as instance lines of the top level, spice/pll.spice, with vss as 0:
+    the decks load vctrl and vbp as the loop does."""
+    caps = charz.top_caps((ROOT / "spice/pll.spice").read_text())
+    return f"xc1 {caps['c1']}", f"xc2 {caps['c2']}"
+
 ESTIMATE = "estimate from simulated device noise"
 
 # ---- settings -------------------------------------------------------------------------------------------
@@ -396,18 +406,19 @@ def ring_deck(header, netlist, vdd, band, vctrl, t_stop, step, kicks=None, tag="
              "* ---- SUPPLIES AND SOURCES ----",
              f"vdd vdd 0 {vdd}",
              f"vhi hi 0 {vdd}",
-             "* vctrl from the bench through 1 kOhm onto C1 (66 pF, as at the top level): the lock point held",
+             "* vctrl from the bench through 1 kOhm onto C1: the lock point held",
              f"vcs vcs 0 {vctrl}",
              "rcs vcs vctrl 1k",
              ".ic v(vctrl)=" + f"{vctrl}"]
+    xc1, xc2 = top_level_caps()
     for name, b in zip(("b2", "b1", "b0"), bits):
         lines.append(f"r_{name} {name} {'hi' if b else '0'} 1k")
     lines += ["rrst hi rst_n 1k",
               "* ---- DUT and its LOAD ----",
               "xvco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd 0 vco",
-              "xc1 vctrl 0 cap_cmim w=210u l=210u",
-              "* C2, ripple capacitor on vbp (1.2 pF), and the top level's wire loads",
-              "xc2 vbp 0 cap_cmim w=28.3u l=28.3u",
+              "* C1 and C2 (ripple capacitor on vbp) as at the top level, and its wire loads",
+              xc1,
+              xc2,
               "xw_vctrl vctrl 0 cparasitic C=25f",
               "xw_vbp vbp 0 cparasitic C=20f",
               "xw_vbn vbn 0 cparasitic C=20f",
@@ -483,7 +494,7 @@ def bias_pump_deck(header, netlist, vdd, vctrl, v_balanced, vbp_dc, g_n, g_p, ic
              "xs1 bal bal vbn vbp s1p s1n vdd 0 delay_cell",
              "xs2 bal bal vbn vbp s2p s2n vdd 0 delay_cell",
              "xs3 bal bal vbn vbp s3p s3n vdd 0 delay_cell",
-             "xc2 vbp 0 cap_cmim w=28.3u l=28.3u",
+             top_level_caps()[1],
              "xw_vbp vbp 0 cparasitic C=42f",
              "xw_vbn vbn 0 cparasitic C=42f",
              "* the ring's rate of time shift from vbn and vbp (noiseless VCVS, read-out only)",
@@ -879,8 +890,8 @@ def main(argv=None):
     ap.add_argument("--t-reset", type=float, required=True, help="PFD reset pulse, s")
     ap.add_argument("--n", type=int, default=20)
     ap.add_argument("--f-ref", type=float, default=50e6)
-    ap.add_argument("--c1", type=float, default=66e-12)
-    ap.add_argument("--c2", type=float, default=1.2e-12)
+    ap.add_argument("--c1", type=float, required=True, help="C1 of the loop model, F (the top level's: 160 pF)")
+    ap.add_argument("--c2", type=float, required=True, help="C2 of the loop model, F (the top level's: 0.6 pF)")
     ap.add_argument("--td", type=float, default=None, help="PFD sampling delay, s (default half a reference period)")
     a = ap.parse_args(argv)
     env = {}

@@ -2,7 +2,7 @@
 * DUT: pfd, the integral cp (dump buffer inside) on C1, with the replica bias making vbn and vbp from the
 * held vctrl; the proportional cp on the bias's iprop; both pumps load the PFD as at the top level.
 * At each held vctrl level a secant search on the ref-to-fb offset dt finds where the integral pump's net
-* charge in one reference cycle, in periodic steady state (third 20 ns cycle), is zero; spe_ps is the
+* charge in one reference cycle, in periodic steady state (the second 20 ns cycle), is zero; spe_ps is the
 * largest magnitude over the three levels, and the signed values are printed too.
 * The corner (models, .temp, .param vdd) and, for row spe, the mismatch sample come from signoff's header.
 * Sign: dt > 0 when fb's edge comes after ref's (ref leads). In lock the loop sits at the dt where the net
@@ -17,9 +17,9 @@
 * dt: ref-to-fb offset (s); vhold: vctrl held on C1 (V); t0: first ref edge; tref: 50 MHz reference
 .param dt=0 vhold=0.55
 .param t0=2n tref=20n
-* integral code 40 = 101000: about the highest the pump-code table is to pick (the table is not written yet;
-* I1 = 40 I_D/1024, ~20 uA at I_D 0.5 mA), where a charge offset of the pump is largest; proportional code
-* 48 = 110000 as at the top level
+* integral code 40 = 101000: above the highest the pump-code table picks (35, rtl/pump_code_table.svh), where
+* the pump's switches and mirror carry the most current (I1 = 40 I_D/1024, ~20 uA at I_D 0.5 mA);
+* proportional code 58 = 111010, pll_ctrl's PCODE, as at the top level
 
 *** SUPPLIES AND SOURCES ***
 vdd vdd 0 {vdd}
@@ -39,22 +39,24 @@ ri5 ens ic5 1k
 ri3 ens ic3 1k
 rp5 ens pc5 1k
 rp4 ens pc4 1k
+rp3 ens pc3 1k
+rp1 ens pc1 1k
 
 *** DUT and its LOAD ***
 * as in spice/pll.spice: pfd.up (ref leads) -> cp.dn (sink), pfd.dn -> cp.up
 xpfd ref_i fb_i pfd_en up up_b dn dn_b vdd 0 pfd
 xcpi dn dn_b up up_b ic5 0 ic3 0 0 0 vbn vbp pfd_en vcp vdd 0 cp
-xcpp dn dn_b up up_b pc5 pc4 0 0 0 0 vbn vbp pfd_en iprop vdd 0 cp
+xcpp dn dn_b up up_b pc5 pc4 pc3 0 pc1 0 vbn vbp pfd_en iprop vdd 0 cp
 * ammeter between the integral pump and C1 (measurement fixture): its current is the pump's output current
 vmeas vcp vctrl 0
-* C1 66 pF as at the top level, started at vhold (.ic): over the run it moves by under 0.1 mV
-xc1 vctrl 0 cap_cmim w=210u l=210u
+* C1 160 pF as at the top level (spice/pll.spice), started at vhold (.ic): over the run it moves by under 0.1 mV
+xc1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
 .ic v(vctrl)={vhold}
 * the rest of the loop on vctrl: the replica bias's amplifier input and the released preset divider
 xbias vctrl iprop vbn vbp vdd 0 bias
 xpre preset_n vctrl vdd 0 vc_preset
 * C2 on vbp as at the top level
-xc2 vbp 0 cap_cmim w=28.3u l=28.3u
+xc2 vbp 0 cap_cmim w=20u l=20u
 * the ring's load on vbn and vbp: its three stages, held in one switched state (inp at vdd, inn at vbp) as in
 * the bias bench: 3 tails on vbn, 6 load gates on vbp
 * xs1's supply is metered: its current is the tail current I_D at the held level (its tail is saturated)
@@ -75,8 +77,11 @@ xw_ref ref_i 0 cparasitic C=17f
 
 *** MEASURES ***
 * each step: the operating point at t = 0 (vctrl_start_v, i_d_ua: I_D from xs1's supply, vgp_mv and vgn_mv:
-*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v); dt_ps; q_cycle3_fc and
-*   q_cycle2_fc, the net charge into C1 in the third and second cycles; vctrl_move_mv over the run.
+*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v); dt_ps; q_cycle2_fc and
+*   q_cycle1_fc, the net charge into C1 in the second and first cycles; vctrl_move_mv over the run.
+* Two cycles: in a 60 ns version of this deck (sign-off run of 2026-12-22: tt, slow, fast and the 20 tt
+* samples), at each level's last step the second and third cycles' charges differed by at most 0.13 ps worth
+* at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 0.5 ps stop.
 * each level: spe_signed_ps (the dt of zero net charge), i_slope_ua (charge per dt near zero),
 *   i_nominal_ua (40 I_D/1024), slope_over_nominal, dt_left_ps (what the charge left at the last step is
 *   worth in time; the search stops under 0.5 ps).
@@ -132,7 +137,7 @@ foreach vh 0.50 0.57 0.64
     end
     alterparam dt = $dtx
     reset
-    tran 2p 60n 0 10p
+    tran 2p 40n 0 10p
     * the operating point at t = 0 (before the first edge): the same at every step of a level when the
     * sample's mismatch is kept across reset; different between samples
     let vgp = v(xcpi.gp)[0]*1e3
@@ -152,20 +157,18 @@ foreach vh 0.50 0.57 0.64
     let q = integ(i(vmeas))
     let q2 = 1e30
     let q3 = 1e30
-    let q4 = 1e30
     meas tran q2 find q at=20n
     meas tran q3 find q at=40n
-    meas tran q4 find q at=60n
-    if (q2 > 1e29) | (q3 > 1e29) | (q4 > 1e29)
+    if (q2 > 1e29) | (q3 > 1e29)
       echo "ERROR: pfdcp measure failed: level $li step $step dt $dtx"
       set fails = 1
       break
     end
-    let qc = (q4 - q3)*1e15
-    let qc2 = (q3 - q2)*1e15
+    let qc = (q3 - q2)*1e15
+    let qc1 = q2*1e15
     let dtp = $dtx*1e12
     let vce = (v(vctrl)[length(v(vctrl))-1] - v(vctrl)[0])*1e3
-    echo "pfdcp: level $li step $step dt_ps = $&dtp q_cycle3_fc = $&qc q_cycle2_fc = $&qc2 vctrl_move_mv = $&vce"
+    echo "pfdcp: level $li step $step dt_ps = $&dtp q_cycle2_fc = $&qc q_cycle1_fc = $&qc1 vctrl_move_mv = $&vce"
     if $step = 0
       set qa = "$&qc"
       let sl = $ratio*40*$idua/1024*1e-3

@@ -299,7 +299,8 @@ def test_standalone_outside_signoff_fails_clearly():
     import sys
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     args = ["--band", "2", "--vctrl", "0.5", "--kv=-5e9", "--kvp-ratio", "0.64", "--iunit", "0.39e-6",
-            "--reff", "5e3", "--icode", "4", "--pcode", "48", "--t-reset", "165e-12"]
+            "--reff", "5e3", "--icode", "4", "--pcode", "48", "--t-reset", "165e-12", "--c1", "160e-12",
+            "--c2", "0.6e-12"]
     r = subprocess.run([sys.executable, "benches/noise.py"] + args, env=env, capture_output=True, text=True,
                        timeout=60)
     assert r.returncode == 1 and "SIGNOFF_HEADER is not set" in r.stderr

@@ -108,7 +108,7 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | xschem/*.sch | leaf cells: pfd, cp, bias, delay_cell, cap_bank, d2s, tspc_div2, counter, vc_preset |
 | spice/vco.spice, spice/pll.spice | the levels above, hand-written SPICE |
 | benches/ring.sp | ring bench (deck): window, band coverage and overlap, preset bracket, band hold over temperature |
-| benches/drift.sp, benches/divider_top.sp, benches/pfdcp.sp | drift at fixed vctrl (R-1); the divider at the ring's top speed (R-6); static phase error |
+| benches/drift.sp, benches/divider_top.sp, benches/pfdcp.sp, benches/bank.sp | drift at fixed vctrl (R-1); the divider at the ring's top speed (R-6); static phase error; the band bank's steps (ac) |
 | benches/charz.py, benches/model.py, benches/noise.py | block characterisation at a corner; bench `model` (fitted loop, cold start); jitter estimate by source |
 | benches/loop.py | loop bench (command): lock (the split), spur, power, the model against the transistors |
 | benches/logic.py | logic bench (command): the self-checking bench around the model and the Icarus reset test |
@@ -128,4 +128,4 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | landing | what changed |
 |---|---|
 | first loop | every block as first-cut transistors; the loop locks at tt in ngspice; ring and loop benches; measurement code, loop model and kappa budget with tests; one planted circuit fault on the ring bench |
-| logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, model, logic; the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |
+| logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, bank, model, logic; the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |

@@ -50,10 +50,10 @@ run of this landing, whose figures the README's results table gives row by row; 
 | RR-5 the preset follows vdd; C-1's 8-cycle time-out too short | as R-8 for the preset; fb_count's time-out 48 reference cycles from the slowest fb the search can see (5.1 MHz at slow -40 C, band 7 at the preset) | as R-8; logic_bench met (CI) |
 
 ## Open after this landing (read from the files; each is listed in signoff/pending where it is a row)
-- Benches ring, pfdcp, divider_top, vc_preset and the noise estimate still load vctrl with the first loop's
-  66 pF as a hold capacitor and say "as at the top level"; the top level's C1 is now 160 pF. None of their
-  rows depends on it beyond the preset's pull-in, which bench model measures on the top level's C1
-  (tau_preset, its parameter file). To be brought to 160 pF with the next change of those decks.
+- The development deck benches/vc_preset.sp still pulls the first loop's 66 pF (its figures in
+  docs/notes/ring.md say so); bench model measures the preset's pull-in on the top level's C1 (tau_preset).
+  The sign-off benches ring, pfdcp, divider and the noise estimate load vctrl and vbp with the top level's
+  C1 (160 pF) and C2 (0.6 pF).
 - I1 at N = 20 is 4.66-4.98 uA, 0.3-7 % under R-2's 5 uA (see R-2).
 - The static phase error at the slow window's top (219 ps at 0.64 V) is the pump at a 67 uA I_D: the window's
   top is bounded by the ring's tests, not by the static-phase-error budget (row spe_corners, pending).

@@ -77,8 +77,16 @@ Planted fault bank_4x_cap_short (tests/faults/bank_4x_cap_short.patch applied to
 scratch deck of this bench's circuit at fast 125 C, band 7 at the preset level (0.6089 V, read from
 vc_preset in the deck's op), 8 periods after 8 ns: 0.5024 GHz without the slip, 0.6543 GHz with it. So
 preset_bracket (band 7 at or below 0.6 GHz at the preset) reads <= -9.0 % with the slip at fast 125 C and
-fails; ring_low (judged at the window's high end, far slower) would not. The bench itself was not run with
-the fault.
+fails; ring_low (judged at the window's high end, far slower) would not. The ring bench itself was not run
+with the fault.
+
+The fault is aimed at a short bench of the bank alone, `bank` (benches/bank.sp, row bank_dnl: the largest
+step error over codes 0..7, in units of the mean step, max 0.25 LSB): a fault reruns its row at every corner,
+and six ring runs cost ~110 CPU-minutes in CI against seconds for the bank's ac runs. Bank bench, schematic,
+one `signoff sim` run a corner: the node's capacitance (bank, its stage and the next stage's inputs) at 1 GHz
+from 73.9 fF (code 0) to 368.5 fF (code 7) at tt; mean step 42.1 fF tt, 45.8 fF slow, 37.9 fF fast; worst
+step error 0.044 LSB tt (code 3 to 4), 0.039 slow, 0.050 fast. With the slip (patch on a clean clone, make
+netlists, tt): 2.47 LSB, missed.
 
 ### Preset (benches/vc_preset.sp, by hand with each corner's models; 66 pF C1)
 | corner, temp | level (V) | I_pre (uA) | to 5 mV from 0 V / vdd (ns) | to 1 mV (ns) | off leakage at 0.4/0.55/0.8 V (pA) |
@@ -273,10 +281,10 @@ Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the 
   parameters the deck can step).
 - Run time: over 10 min a run with pass 2 (design-notes ring 15); the band estimates that set each point's
   step and length are the lever (a rerun costs ~2x a point).
-- The [[fault]] bank_4x_cap_short names ring_low; the row that sees it is preset_bracket (fast 125 C).
 - Not rerun with this landing's cells and deck: `make ring-corners` (docs/runs/ring_*.txt are the first
-  landing's), the tuning plot (docs/plots/tuning_tt.png is the first bank's), the fault bank_keeper_missing
-  and bank_4x_cap_short through the bench (each shown on a development deck only, above).
+  landing's), the tuning plot (docs/plots/tuning_tt.png is the first bank's), the fault bank_4x_cap_short
+  through the ring bench (shown on a development deck only, above; signoff's faults check runs it on the
+  bank bench).
 - Preset law: the level follows the load's threshold at a resistor-set current, not a fixed margin above the
   tail-saturation point; its margin above that point is measured (149 mV tt -40 C, 177 mV fast -40 C).
 - Ring speed at mid-window (failure 1): a faster load would let the bank span grow towards DR-6's 6x and put
