@@ -9,7 +9,7 @@ names the run that made the figures (e.g. "CI run of 2026-12-21, commit 1a2b3c4"
 and benches come from signoff/pll.toml and the files it includes; the status is signoff's, and a row on
 signoff/pending says so. The table goes between the README's two marker lines, replacing what stood there.
 
-The figures' source follows from the bench: ring, drift, divider, pfdcp and loop run transistors
+The figures' source follows from the bench: ring, drift, divider, pfdcp, bank and loop run transistors
 (schematic: no layout is drawn), model runs the fitted model, logic the RTL around the model.
 """
 import csv

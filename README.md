@@ -55,8 +55,9 @@ then early), which show N ring cycles a reference cycle and a correction of the 
 come from the first of these. lock_us and model_agree are figures of the settling run. Random jitter (rj) is
 an estimate from simulated device noise (benches/noise.py); no noiseless transient gives a jitter figure.
 
-Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, made by `make
-lock` on a fresh clone of this landing); docs/plots/cold_start_tt_125.png (the logic closed around the model
+Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
+model, made by `make lock` on a fresh clone of commit cf0873e with an empty HOME, 2026-12-22: 18 minutes,
+row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
 from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_slow.png (an estimate by
 source at slow, drawn before the replica bias was rebuilt for noise: its bias line, ~30 ps, is superseded by
 the figures above); docs/plots/tuning_tt.png (the first loop's bank, unit 4.3 um: not redrawn for the 5.4 um
