@@ -495,8 +495,14 @@ while pass < $passes
       end
 *     step: 50 a cycle of 1.15 x the estimate; run length in periods of 1 / (0.8 x the estimate): the
 *     estimates from the band before run up to ~1.2x high, and a run one period of 1 / estimate long
-*     gave too few edges and a rerun (design-notes, ring 15)
+*     gave too few edges and a rerun (design-notes, ring 15). The step is at most 100 ps: d2s's output clk
+*     switches in ~30 ps (80-20 %: 26 ps rising, 31 ps falling at slow -40 C), and at 367 ps steps (a 52
+*     MHz point) the trapezoidal rule rang on clk and the divider's nodes from step to step until the next
+*     edge stopped the run (design-notes, ring 16)
       let tmx = 1 / (1.15 * fest) / 50
+      if tmx > 1e-10
+        let tmx = 1e-10
+      end
       let tper = 1 / (0.8 * fest)
       let tries = 0
       let fok = 0
@@ -539,6 +545,9 @@ while pass < $passes
               let tries = 9
             else
               let tmx = tmeas / 55
+              if tmx > 1e-10
+                let tmx = 1e-10
+              end
               let tper = tmeas
             end
           else

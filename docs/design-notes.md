@@ -82,18 +82,27 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
    band 0's preset point (0.45x the low end's, 0.83x low: under 50 steps a cycle) each ran twice (1694
    steps the rerun), so the run grew slower (ring tt and slow, this landing). Open: < 10 min with pass 2.
 
-- The ring bench's run at slow -40 C gave no summary figures in the landing's CI run (open). Seen: CI's
-  `signoff run` of this landing (clean clone, 2026-12-22), ring bench slow -40 C: the transient at band 7,
-  vctrl 0.569 V (the window's top) aborted at 156 ns with "Timestep too small ... trouble with node vctrl";
-  the deck counted it as a run without a clock and printed no f_lowest, f_highest or overlap_min, so rows
-  ring_low, ring_high and band_overlap got no figure there (the other five corner and temperature runs
-  printed them, all met). A development run of an earlier length rule of the same deck measured that point
-  (0.052 GHz), and the same point from a fresh operating point (the CI run's netlist, band 7 and vctrl set
-  before the first analysis; scratch deck) runs and oscillates at 52 MHz. Cause, not fully isolated: the
-  deck moves from point to point with alter and no reset, so each transient's operating point starts from
-  the last solution, and from there the step control failed at this point; a retry inside the deck can't
-  save the run, since signoff voids a run with any ngspice error. Fix: open (a reset before each band's
-  first point, at the cost of run time); the rows were met before, so CI fails until it is mended.
+16. Bench: no ring figures at slow -40 C in a landing's CI run. Seen: the transient at band 7, vctrl 0.569 V
+   (the window's top, 52 MHz) aborted at 156.3 ns with "Timestep too small ... trouble with node vctrl",
+   five times over at the same instant (the deck's reruns keep the step and lengthen the run), so the deck
+   printed no f_lowest, f_highest, overlap_min or preset_bracket there and rows ring_low, ring_high,
+   band_overlap and preset_bracket had no figure (the other five runs printed them, all met). Rerunning that
+   run's own deck by hand reproduced it to the digit; with `itl4=100` or with a reset (an operating point
+   from scratch) before each band it failed the same way, so the operating point's history, the first
+   guess, was not the cause; a scratch deck at the same point with vctrl rounded to six digits ran. The
+   failed transient, written out at that point: d2s's output clk alternated +-7 to +-18 mV from step to step
+   since its last falling edge, and the divider's inner nodes with it, at the run's 367 ps step; the abort
+   came as d2s's inner node began its next edge. Cause: trapezoidal ringing on nodes whose edges are ~12x
+   shorter than the step (clk 80-20 %: 26 ps rising, 31 ps falling at slow -40 C, scratch deck at 2 ps
+   steps); which point it stops at turns on the last digits of vctrl and step. Fix: the ring bench's step at
+   most 100 ps (50 a cycle above ~175 MHz as before); it costs the slowest points up to ~3.7x their steps.
+   Tried and not taken: ngspice's `xmu=0.45` (damped trapezoidal rule) and `method=gear` at 50 steps a cycle
+   put a point's frequency +0.36 % and -0.32 % from the converged value (band 0, 0.431 V, slow -40 C:
+   1.14451 GHz by the trapezoidal rule at 400 steps a cycle, gear at 400 within 4e-5), where the trapezoidal
+   rule at 50 steps is -0.08 %. Run: `signoff sim signoff/pll.toml ring --corner slow` (schematic,
+   2026-12-22): both ends ran whole, -40 C band 7 at the window's top 0.0524 GHz; the points under 175 MHz
+   moved +0.08 to +0.2 % from the CI run's (finer steps); rows ring_low, ring_high, band_overlap and
+   preset_bracket met (14.3 % at -40 C, 30.4 % at 125 C); 19.7 minutes for the two runs side by side.
 
 ## Replica bias
 
