@@ -129,4 +129,4 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | landing | what changed |
 |---|---|
 | first loop | every block as first-cut transistors; the loop locks at tt in ngspice; ring and loop benches; measurement code, loop model and kappa budget with tests; one planted circuit fault on the ring bench |
-| logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, bank, model, logic; the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |
+| logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, bank, model, logic (the ring bench's step at most 100 ps); the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |

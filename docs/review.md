@@ -56,7 +56,9 @@ run of this landing, whose figures the README's results table gives row by row; 
   C1 (160 pF) and C2 (0.6 pF).
 - I1 at N = 20 is 4.66-4.98 uA, 0.3-7 % under R-2's 5 uA (see R-2).
 - The static phase error at the slow window's top (219 ps at 0.64 V) is the pump at a 67 uA I_D: the window's
-  top is bounded by the ring's tests, not by the static-phase-error budget (row spe_corners, pending).
+  top is bounded by the ring's tests, not by the static-phase-error budget (row spe_corners, pending after
+  three recorded attempts, docs/notes/cp.md).
 - The band-hold check over temperature (C-2) runs only with the ring bench's second pass (passes = 2), which
   passes signoff's 30 minutes a run on a loaded machine (row band_hold, pending).
-- The jitter estimate is 13-16 ps against 12 ps; the bias's noise is the largest share (row rj, pending).
+- The jitter estimate is 13-16 ps against 12 ps; the bias's noise is the largest share (row rj, pending after
+  three recorded attempts, docs/notes/bias.md).

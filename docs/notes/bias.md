@@ -68,6 +68,20 @@ gives ~8.0 ps at tt and ~7.9 ps at slow (ring, pumps, d2s). What is left is spre
 half-replica and the amplifier, each falling as 1/sqrt(area) at a fixed L and current density; halving the
 bias's share again asks ~4x this area and current in each (the replica alone would then draw ~8 I_D).
 
+### Row rj: attempts (estimates from simulated device noise, bench model at tt, schematic)
+| attempt | bias cell | rj_ps at tt | kappa of the bias (s^0.5) | run |
+|---|---|---|---|---|
+| 1 | first cut | 35.5 | (34.6 ps of it) | bench model, docs/notes/noise.md row (3) |
+| 2 | the cell in the tree (replica m=8, half-replica m=8 with RH, pair 16u/1u, amplifier at I_D/6, CC 2.5 pF) | 15.96 | 5.61e-8 | `signoff sim signoff/pll.toml model --corner tt`, 2026-12-22 (noise decks with the top level's C1, C2) |
+| 3 | attempt 2 with the replica MR1..MR4 m=16 | 14.36 | 4.86e-8 | the same bench on a scratch copy with the cell edited (vrep's wire load left at the m=8 estimate), 2026-12-22; not kept |
+
+Attempt 3 doubles the replica's current and area and takes 1.6 ps off; the loop barely moved (bw_n20 1.895 ->
+1.901 MHz, peak_n20 0.578 -> 0.574 dB, cold start 23.5 us both). It matches the scaling the step
+table above predicts (the replica devices' share falls by sqrt 2), and by the same scaling a replica at m=32
+leaves ~13.7 ps: the replica alone can't reach 12 ps; the amplifier (MA2..MA5) and the half-replica (MP) must
+fall with it, ~4x their area and current as well. Three attempts are recorded; the row stays pending until
+the whole specification is built.
+
 ## Figures of this cell (benches/bias.sp)
 
 | corner | vctrl, V | R_eff, kOhm | vbp - vctrl, mV | vrep - vctrl, mV | bias current, uA (I_D, uA) |

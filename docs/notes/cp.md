@@ -200,6 +200,19 @@ below the bottom -13.9 / -6.9 % and -14.4 / -9.7 %; integral ratio x t_reset 9.5
 Cost: one device more (80 MOS, was 79), MPD 64 -> 128 units (+512 um2 of gate), reference current I_D/16 ->
 I_D/8 a pump (+31 uA a pump at I_D 0.5 mA).
 
+## Row spe_corners: attempts (slow, 0.64 V, the window's top)
+| attempt | cell | slow spe at 0.50 / 0.57 / 0.64 V, ps | run |
+|---|---|---|---|
+| 1 | first 6-bit pump, unit ~1.2 I_D/1024 | -14.3 / -16.7 / -94.6 | pfdcp slow, table above |
+| 2 | unit tracking the ring's tail (MNR 3u at 1/8, MNK), unit I_D/1024 (the cell in the tree) | -13.0 / -16.5 / -219.3 | scratch rerun of the pfdcp deck (40 ns, nominal ss 125 C), 2026-12-22; 219.1 ps in the CI run before it (60 ns deck) |
+| 3 | attempt 2 with the down switches MNO, MNU 1u in place of 0.5u (to bring the two sides' switch charge closer) | -6.7 / -12.5 / -236.2 | scratch: the same deck with the cell's netlist edited, nominal ss 125 C, 2026-12-22; not kept |
+
+Attempt 3 halved the lower levels' error but the top's charge at dt = 0 grew (-0.386 against -0.355 fC a
+cycle) while the net-charge slope there stayed ~0.44 of the nominal 2.6 uA: at the top the pump's response to
+a short pulse is what fails, not the switches' balance. Best figure: 94.6 ps (attempt 1's cell); 219 ps with
+the cell in the tree. Three attempts are recorded; the row stays pending until the whole specification is
+built (the ways on below).
+
 ## Open
 - Row spe_corners fails at slow (94.6 ps at 0.64 V): the integral current falls with I_D (67 uA there) to
   2.6 uA at code 40. Ways on: a dump buffer whose output stage does not follow I_D down (its error is 57 %
