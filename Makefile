@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists lock test pytest signoff plots ring-corners crossings clean
+.PHONY: all setup netlists layout layout-plot lock test pytest signoff plots ring-corners crossings clean
 
 all: netlists
 
@@ -25,10 +25,28 @@ tools-check:
 	@for t in xschem ngspice signoff python3; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@[ -n "$${PDK_ROOT:-}" ] && [ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "PDK_ROOT must point at the kit (ihp-sg13g2 under it)" >&2; exit 1; }
 
-# xschem leaf cells -> build/netlist/CELL.spice (.subckt CELL)
-netlists: tools-check $(NETLISTS)
+# xschem leaf cells -> build/netlist/CELL.spice (.subckt CELL); the drawn vco's schematic (generated, no wire
+# loads) -> build/netlist/vco.spice
+netlists: tools-check $(NETLISTS) build/netlist/vco.spice
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $<
+build/netlist/vco.spice: spice/vco.spice scripts/vco_netlist.sh build/netlist/bias.spice build/netlist/delay_cell.spice build/netlist/cap_bank.spice
+	scripts/vco_netlist.sh $@
+
+# The one layout: layout/vco.tcl (Magic, the kit's device generators) -> build/layout/vco.gds (never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/vco.gds
+build/layout/vco.gds: layout/vco.tcl layout/gds_fix.py
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/vco.raw.gds
+	(cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl </dev/null > magic.log 2>&1) || true
+	[ -s build/layout/vco.raw.gds ] || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
+	python3 layout/gds_fix.py build/layout/vco.raw.gds $@
+
+# A small picture of the drawn vco (committed): docs/plots/vco_layout.png from the built GDS
+layout-plot: build/layout/vco.gds
+	python3 scripts/plot_layout.py build/layout/vco.gds docs/plots/vco_layout.png 900
 
 # The main job: the all-transistor loop locks at the typical corner; writes docs/plots/lock_tt.png
 # It ends 0 exactly when signoff says row lock_tt is met; the bench's other rows (spur, power, model_agree)
@@ -49,7 +67,7 @@ lock: setup netlists
 	fi
 
 # The tests: pytest, then signoff run on each configuration in signoff/
-test: setup netlists pytest signoff
+test: setup netlists layout pytest signoff
 pytest:
 	$(PY) -m pytest -q tests
 signoff:

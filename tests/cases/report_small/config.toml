@@ -1,4 +1,5 @@
 # test input of scripts/results_table.py: two rows, one of them a stretch row
+name = "pll"
 [[spec]]
 name = "ring_high"
 figure = "ring.f_highest_ghz"

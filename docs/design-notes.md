@@ -542,3 +542,11 @@ variables.
    against -2.77 from h x gm and the model bench's -2.35. Cause: F is curved in vbp, with a minimum ~20 mV
    above the lock point (+-5 uA: +33 / +201 MHz). Fix: +-1 uA and +-5 mV vctrl pairs, central differences:
    -2.29 GHz/V; the two routes now agree within 25% at every corner run. Run: bench model slow, recomputed.
+
+## Layout: the drawn vco (layout/vco.tcl, signoff/vco.toml)
+1. The drawn ring is slower than the loop was fitted for. Seen: bench vcoring, tt -40 C, band 0 at 0.36 V:
+   1.876 GHz extracted against 3.196 GHz on the schematic without wire loads and 2.768 GHz with the estimates
+   (the ring bench); band 5 at 0.86 of the bare schematic. Cause: the drawn slice is 60 um wide (the sketch's 35),
+   a stage output carries 12.9 fF of wiring (estimate 7.6) and the bank adds ~20 fF a side at code 0 (its bottom
+   nodes' wiring in series with the off units, 8.6 fF direct; notes/layout.md). Fix: open: the loop's re-fit on
+   the extracted vco (bank, preset, codes, C1/C2) before pll.toml takes the drawn vco (pending: vco_in_loop).

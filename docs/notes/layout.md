@@ -1,0 +1,86 @@
+# Layout: the drawn vco (layout/vco.tcl)
+
+The vco (ring, band bank, replica bias) is the IP's one layout, drawn by layout/vco.tcl in Magic on the kit's
+device generators (magic::gencell with sg13g2::sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), every wire at
+explicit coordinates. `make layout` writes build/layout/vco.gds (Magic's GDS, then layout/gds_fix.py adds the
+rppd resistors' EXTBlock layer, which Magic's generator leaves out and without which the kit's extraction finds
+no resistor). `make layout-plot` draws docs/plots/vco_layout.png from that GDS (scripts/plot_layout.py).
+
+## Floorplan (um)
+One row 254 x 45 (area 11,430 um2 by signoff's figure vco.area_um2):
+- x 0..46: bias, 46 x 45. The 41 um compensation MIM (XCC) covers it; under it the replica (MR1..MR4) at the
+  left, the amplifier and start-up, the two rppd resistors upright, and the half-replica (MP1..MP4) at the right
+  edge next to slice 1, the stage it copies. Ports vctrl, iprop on metal3 at the left edge.
+- x 46..60: routing gap: the crossover's two metal4 risers onto stage 1's inputs, vbn's and vbp's risers from the
+  bias's right edge onto the row's tracks, the vss strap from the bias's rail to the row's middle rail.
+- x 60..240: three alike slices in the same orientation, 60 um each: cap_bank (y 0..14.4) under its delay_cell
+  (y 14.4..44.4). Stage k's outputs leave its right edge on metal3 at the heights of stage k+1's inputs, so the
+  stages abut; each output also drops on a metal4 strap (x 26 and 33 in the slice) onto its bank. vbn, vbp and
+  the band bits b0..b2 run the row's length on metal3; vss is the rail between bank and stage, vdd the rails at
+  the top and bottom.
+- Crossover: stage 3's outp and outn run back over the delay cells on metal5 (two ~195 um returns 2 um apart) and
+  come down in the gap, outn onto stage 1's inp and outp onto its inn.
+- x 240..254: the outputs' run to the block edge (ports outp, outn; d2s attaches there) and the vdd strap that
+  joins the banks' bottom rail to the stages' top rail.
+
+Matching: the three slices are one cell each (delay_cell, cap_bank) placed alike; inside a delay_cell everything
+on outp is the mirror image of what is on outn about the slice's centre line (pair, loads, straps); inside a
+bank the outn half mirrors the outp half and all 14 units are one generated cap in one orientation.
+Dummies at the row's ends: a column of two dummy MIM units (the bank's unit, same generator call) one pitch
+beyond slice 1's first and slice 3's last unit (plates x 53.1..59.7 and 240.3..246.9), with the Metal5 tabs of a
+unit, both plates on vss, so that the outer units of the outer banks see the same neighbour at the same spacing
+as the units between slices (MIM edges 1.8 um apart at both ends, as between slices). LVS drops them as shorted
+dummies. The delay cells' devices sit 20 um in from each slice's edges with their own wells and taps, so each
+stage's devices see alike surroundings at both ends of the row; no MOS dummies are drawn.
+
+## Checks (signoff, this layout)
+- `signoff run signoff/vco.toml` whole on the first build (before the dummies), 2026-12-22: SIGNOFF PASS (lvs, drc,
+  pex, spec: vco_high at every corner and both ends, faults: the layout fault caught). With the dummies:
+  `--only drc,lvs` passed (LVS match, DRC 0); the whole run is CI's.
+- `signoff run signoff/vco.toml --only drc,lvs` on the first build of the assembled row: LVS 1 of 1 passed (Magic
+  extraction, netgen against build/netlist/vco.spice, the vco with its leaves and no estimated wire loads), DRC 0
+  errors in the kit's KLayout deck. Density and antenna rules are not run by signoff (its notes say so).
+- Each leaf alone (scratch configurations, not kept): delay_cell, cap_bank and bias each LVS-matched and DRC clean.
+- Planted fault vco_crossover_swapped (tests/faults/vco_crossover_swapped.patch: the two returns swapped at stage
+  1's inputs, so the ring has an even inversion): on a scratch copy, `make layout` then `signoff extract` gave
+  "the layout does not match the schematic: devices wired differently" (stage 2's pair on stage 1's outputs).
+
+## Extracted capacitance (Magic, capacitance only, tt; read from the leaves' extracted netlists)
+| net | extracted wiring | schematic's estimate (removed from the drawn block) |
+|---|---|---|
+| stage output (delay_cell alone) | 12.9 fF total, 3.1 fF to vss; outp-outn 1.3 fF | 7.6 fF a node (17.7 fF on stage 3's) |
+| bank, code 0, each output | 35.0 fF (the bank at 1 GHz, outputs at 0.85 V; schematic 14.9 fF) | - |
+| vbn (bias alone) | 20.7 fF | 16.9 fF in the bias + 22 fF along the row |
+| vrep / ax / am / vh (bias) | 22.1 / 22.2 / 10.5 / 14.7 fF | 8.5 / 7.6 / 1.7 / 3.4 fF |
+The bank's code-0 excess is ~8.6 fF of direct wiring on the output plus the bottom nodes' wiring (22.5 fF on
+sp2, 13.0 on sp1, 7.3 on sp0) in series with the off units; the bottom nodes couple to each other (sp1-sp2
+5.5 fF), so b0's step is 42.0 fF with b2 off and 38.2 fF with b2 on: the bank's DNL from that scratch ac deck
+is 0.078 LSB extracted against 0.043 schematic (row bank_dnl, max 0.25, is still run on the schematic bank).
+
+## The extracted ring (bench vcoring, signoff/vco.toml)
+Development run `signoff sim signoff/vco.toml vcoring --corner tt --at temp=-40` on the extracted vco (the
+first build): window 0.36-0.68 V (the ring's own dc tests, as the ring bench's), band 0 at 0.36 V 1.876 GHz,
+band 0 at 0.68 V 0.248 GHz; bands 1..5 at 0.36 V 1.399, 1.097, 0.900, 0.765, 0.667 GHz. The same deck on the
+schematic without wire loads (`--schematic`): band 0 3.196 GHz at 0.36 V, bands 1..6 2.095, 1.489, 1.146, 0.927,
+0.777, 0.669 GHz. Band 0 runs at 0.59 of the bare schematic, band 5 at 0.86: the fixed parasitics weigh most
+where the bank adds least. Against the ring bench's schematic with estimated wire loads (2.768 GHz, band 0 at
+tt -40 C, docs/notes/ring.md) the drawn ring's band 0 is 0.68.
+
+Bench vcoring at every corner and both ends, from that whole sign-off run (extracted vco, before the dummies,
+which add only vss-to-vbn coupling under the left column); window from the ring's own dc tests; f in GHz:
+| corner, temp | window (V) | f_highest (band 0 at the low end) | band 0 at the high end | band 7 at the low / high end |
+|---|---|---|---|---|
+| tt -40 C | 0.36-0.68 | 1.876 | 0.248 | 0.532 / 0.0566 |
+| tt 125 C | 0.41-0.77 | 1.739 | 0.284 | 0.515 / 0.0714 |
+| slow -40 C | 0.33-0.57 | 1.245 | 0.229 | 0.319 / 0.0489 |
+| slow 125 C | 0.38-0.67 | 1.193 | 0.223 | 0.315 / 0.0509 |
+| fast -40 C | 0.38-0.78 | 2.757 | 0.307 | 0.885 / 0.0777 |
+| fast 125 C | 0.44-0.88 | 2.423 | 0.335 | 0.815 / 0.0931 |
+vco_high (min 1.0 GHz) is met everywhere, by 19 % at slow 125 C. What it means for the loop: at slow -40 C band 0
+falls from 1.245 GHz at 0.33 V to 0.229 GHz at 0.57 V (ln f slope -7.1 /V), so at the present preset level
+(0.431 V, 98 mV above the window's low end, docs/notes/ring.md) band 0 makes ~0.61 GHz (interpolated in ln f,
+not run), against 1.143 GHz on the schematic with wire loads: the preset's bracket of 1.0 GHz (row
+preset_bracket) is lost at slow on the drawn vco. Band 0 would make 1.0 GHz at the preset only if the preset
+sat within ~30 mV of the window's low end at slow. The re-fit (more ring current for the same window, i.e. wider
+loads with the replica and pump units scaled, or less parasitic load on the stage outputs) is open
+(pending vco_in_loop).
