@@ -146,10 +146,10 @@ Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
 set num_threads=1
 * extra evenly spaced points a band over the window at T, for the tuning plot only (0 for sign-off)
 set nplot = 0
-* passes: 1 = this run's temperature T only (sign-off); 2 adds the other temperature end T2 and the band-hold
-* check (C-2, band_hold_margin_mv): with it a run passed signoff's 30 minutes at tt and slow -40 C on a loaded
-* machine, so sign-off leaves it out and row band_hold stays pending (docs/notes/ring.md)
-set passes = 1
+* passes: 1 = this run's temperature T only; 2 (sign-off) adds the other temperature end T2 and the band-hold
+* check (C-2, band_hold_margin_mv). Two passes take 25-31 minutes a run with eight runs side by side (signoff
+* sim at tt, slow and fast together, 2026-12-22), so the bench is given 75 minutes in signoff/pll.toml
+set passes = 2
 * the integral code tied on Xcpi (its ties belong to the pump's lines above)
 set icode = 15
 op

@@ -176,4 +176,4 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 |---|---|
 | first loop | every block as first-cut transistors; the loop locks at tt in ngspice; ring and loop benches; measurement code, loop model and kappa budget with tests; one planted circuit fault on the ring bench |
 | logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, bank, model, logic (the ring bench's step at most 100 ps); the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |
-| draw the ring | the vco drawn in Magic Tcl (layout/vco.tcl), DRC clean and LVS matched; signoff/vco.toml with bench vcoring (row vco_high on the extracted vco) and a planted layout fault (crossover swapped, caught by LVS); the layout picture; the PLL still on the vco's schematic until its re-fit |
+| draw the ring | the ring bench's second temperature pass in sign-off (row band_hold measured, C-2); the vco drawn in Magic Tcl (layout/vco.tcl), DRC clean and LVS matched; signoff/vco.toml with bench vcoring (row vco_high on the extracted vco) and a planted layout fault (crossover swapped, caught by LVS); the layout picture; the PLL still on the vco's schematic until its re-fit |

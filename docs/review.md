@@ -28,7 +28,7 @@ run of this landing, whose figures the README's results table gives row by row; 
 | case | held for the plan? | test, run or rule | result now |
 |---|---|---|---|
 | C-1 fb count read before it is frozen, and stale when fb stops | held: in lock fb edges coincide with ref edges, so a read a fixed two ref cycles after the window closes can meet the counter's last edge; a stopped fb left the last count in place | fb_count returns a done flag through a two-flop synchroniser and the count is read only then; no done within 48 reference cycles (four periods of the slowest fb the search can see, 5.1 MHz, plus the synchroniser) reads zero; bench `logic`: fb at 35 MHz (count arrives 151 ns after the window), 4.6 MHz, fb stopped (zero, lock lost) | met: logic_bench 0 failures (CI) |
-| C-2 a band chosen at one temperature must hold at the other | held for the plan's 10 % overlap; the search picks at one vctrl, so the pick must be checked | benches/ring.sp with passes = 2: each target's band picked at the preset at T, its lock vctrl at the other end against that end's window (band_hold_margin_mv) | slow 125 C: +28.4 mV (development run, hot to cold); the other runs with the second pass passed signoff's 30 minutes, so sign-off runs one pass and row band_hold is pending |
+| C-2 a band chosen at one temperature must hold at the other | held for the plan's 10 % overlap; the search picks at one vctrl, so the pick must be checked | benches/ring.sp with passes = 2: each target's band picked at the preset at T, its lock vctrl at the other end against that end's window (band_hold_margin_mv) | met: row band_hold at every corner and both directions, worst +28.0 mV (slow, picked at 125 C and held at -40 C); 91 mV tt, 126 mV fast (signoff sim ring at tt, slow, fast with both passes, 2026-12-22; sign-off: README results, CI) |
 | C-3 a valid M write while locked leaves lock high out of the window | held: the plan did not say a write restarts the search | regs: a valid M write clears lock, holds div_rst_n low and restarts preset and search; M outside 6..10 refused with a status bit; bench `logic`: M writes 20 -> 12 and 12 -> 20 while locked, refused 5, 11, 15, 0 | met: logic_bench 0 failures (CI) |
 
 ## Review of the first loop (R) and its corrections (RR)
@@ -58,8 +58,6 @@ run of this landing, whose figures the README's results table gives row by row; 
 - The static phase error at the slow window's top (219 ps at 0.64 V) is the pump at a 67 uA I_D: the window's
   top is bounded by the ring's tests, not by the static-phase-error budget (row spe_corners, pending after
   three recorded attempts, docs/notes/cp.md).
-- The band-hold check over temperature (C-2) runs only with the ring bench's second pass (passes = 2), which
-  passes signoff's 30 minutes a run on a loaded machine (row band_hold, pending).
 - The jitter estimate is 13-16 ps against 12 ps; the bias's noise is the largest share (row rj, pending after
   three recorded attempts, docs/notes/bias.md).
 - The PLL's rows run on the vco's schematic: the drawn vco (layout/vco.tcl, signoff/vco.toml) runs band 0 at

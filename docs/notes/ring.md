@@ -73,6 +73,21 @@ The 125 C runs' pass 2 windows at -40 C equal the -40 C runs' own (0.358867-0.67
 0.569255 V at slow), so the other end runs at its temperature. Fast was not run with this deck (time);
 the fault check below ran on scratch decks.
 
+Band hold with both passes in sign-off (C-2, row band_hold): `signoff sim signoff/pll.toml ring --corner C
+--out build/hold.C` at tt, slow and fast side by side, 2026-12-22 (docs/runs/ring_hold_C.txt; 25-31 minutes a
+run with eight runs at once, so the bench has 75 minutes in signoff/pll.toml). Margin of each target's lock
+vctrl at the other end, in the band picked at the run's own, to the nearer window end (mV):
+| run (picked at) | held at | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 GHz | band_hold_margin |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 125 C | 136.1 | 150.8 | 129.3 | 161.1 | 143.9 | 129.3 |
+| tt 125 C | -40 C | 124.4 | 91.5 | 116.5 | 91.0 | 138.4 | 91.0 |
+| slow -40 C | 125 C | 133.3 | 110.6 | 90.9 | 143.9 | 127.2 | 90.9 |
+| slow 125 C | -40 C | 59.4 | 31.0 | 69.9 | 47.8 | 28.0 | 28.0 |
+| fast -40 C | 125 C | 129.1 | 160.0 | 148.7 | 126.2 | 147.4 | 126.2 |
+| fast 125 C | -40 C | 139.6 | 136.2 | 143.4 | 161.4 | 135.6 | 135.6 |
+Worst +28.0 mV at slow, hot to cold (the 1.0 GHz pick, band 1, at -40 C); every other row of the bench as in
+the one-pass sign-off runs (ring_low, ring_high, band_overlap, preset_bracket unchanged).
+
 Planted fault bank_4x_cap_short (tests/faults/bank_4x_cap_short.patch applied to a copy, make netlists):
 scratch deck of this bench's circuit at fast 125 C, band 7 at the preset level (0.6089 V, read from
 vc_preset in the deck's op), 8 periods after 8 ns: 0.5024 GHz without the slip, 0.6543 GHz with it. So
