@@ -68,3 +68,33 @@ def test_escaped_pipe_stays_in_its_cell(tmp_path):
                                                                'about = "highest output frequency |f|"'))
     text = rt.build(rep, "x", config=cfg, pending=CASE / "pending")
     assert "1.0981 GHz (slow temp=125)" in text
+
+
+VCO = ROOT / "tests/cases/report_vco"
+
+
+def test_drawn_block_table_source_area_and_pending(tmp_path):
+    pend = tmp_path / "pending"
+    pend.write_text("pll:spec:vco_high   another configuration's key: not this row's\n")
+    text = rt.build(VCO, "test run", config=VCO / "config.toml", pending=pend)
+    row = [ln for ln in text.splitlines() if ln.startswith("| vco_high")][0]
+    assert "1.2 GHz (slow temp=125)" in row and "| extracted layout |" in row and row.endswith("| met |")
+    assert "| vco.area_um2 | 1234.5 um2 |" in text
+    pend.write_text("vco:spec:vco_high   slow corner short\n")
+    assert "pending: slow corner short" in rt.build(VCO, "x", config=VCO / "config.toml", pending=pend)
+
+
+def test_drawn_block_without_report_json_fails(tmp_path):
+    rep = tmp_path / "rep"
+    shutil.copytree(VCO, rep)
+    (rep / "report.json").unlink()
+    with pytest.raises(rt.TableError):
+        rt.build(rep, "x", config=rep / "config.toml", pending=CASE / "pending")
+
+
+def test_each_configuration_has_its_own_markers(tmp_path):
+    b_vco, e_vco = rt.markers("vco")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{rt.BEGIN}\nA\n{rt.END}\n{b_vco}\nB\n{e_vco}\n")
+    rt.write_readme(readme, "| v |", "vco")
+    assert readme.read_text() == f"{rt.BEGIN}\nA\n{rt.END}\n{b_vco}\n| v |\n{e_vco}\n"

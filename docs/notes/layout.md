@@ -36,7 +36,8 @@ stage's devices see alike surroundings at both ends of the row; no MOS dummies a
 ## Checks (signoff, this layout)
 - `signoff run signoff/vco.toml` whole on the first build (before the dummies), 2026-12-22: SIGNOFF PASS (lvs, drc,
   pex, spec: vco_high at every corner and both ends, faults: the layout fault caught). With the dummies:
-  `--only drc,lvs` passed (LVS match, DRC 0); the whole run is CI's.
+  `--only drc,lvs` passed (LVS match, DRC 0); CI on a clean clone of commit 849f2ce (with the dummies), 2026-12-22:
+  SIGNOFF PASS, vco_high worst 1.189 GHz at slow 125 C, the layout fault caught (README results).
 - `signoff run signoff/vco.toml --only drc,lvs` on the first build of the assembled row: LVS 1 of 1 passed (Magic
   extraction, netgen against build/netlist/vco.spice, the vco with its leaves and no estimated wire loads), DRC 0
   errors in the kit's KLayout deck. Density and antenna rules are not run by signoff (its notes say so).
@@ -84,3 +85,30 @@ preset_bracket) is lost at slow on the drawn vco. Band 0 would make 1.0 GHz at t
 sat within ~30 mV of the window's low end at slow. The re-fit (more ring current for the same window, i.e. wider
 loads with the replica and pump units scaled, or less parasitic load on the stage outputs) is open
 (pending vco_in_loop).
+
+## The PLL's ring bench on the extracted vco (a study on a scratch copy, not the committed configuration)
+A scratch copy of the project with one entry added to signoff/pll.toml (`[[cell]] name = "vco"`, layout
+build/layout/vco.gds, schematic build/netlist/vco.spice; bias, delay_cell and cap_bank still listed for the
+benches that use them alone) ran `signoff sim signoff/pll.toml ring` at slow and tt (one temperature pass,
+2026-12-22, before the dummies). signoff accepted it: each run's netlist is the extracted flat vco, and a deck's
+own `.include` of spice/vco.spice is dropped. The dc figures (window, t_reset, preset) equal the schematic's.
+| run | f_highest (GHz) | f_lowest (GHz) | band_overlap (%) | preset_bracket (%) | lock_margin (mV) |
+|---|---|---|---|---|---|
+| slow -40 C, extracted (schematic) | 1.229 (1.827) | 0.0495 (0.0524) | 278.4 (221.9) | -24.1 (+14.3) | 41.6 (70.0) |
+| slow 125 C | 1.216 (1.792) | 0.0513 (0.0543) | 297.0 (243.7) | -12.4 (+30.4) | 50.9 (41.4) |
+| tt -40 C | 1.875 (2.756) | 0.0572 (0.0610) | 459.2 (375.3) | +1.5 (+52.1) | 123.8 (116.2) |
+| tt 125 C | 1.732 (2.528) | 0.0720 (0.0767) | 365.3 (305.8) | +15.5 (+42.1) | 98.5 (103.3) |
+Extracted over schematic, per band: 0.66-0.68 in band 0, 0.75 in band 1, 0.80 in band 2, 0.94 in band 7 (a
+fixed extra load of 35-42 fF a node, 0.8-1.0 bank unit; the unit's step within 4 %). Band span at the preset
+f0/f7 falls from 5.9 to 4.15 (slow -40 C). Fast was not run.
+
+Re-fit estimates from those runs (arithmetic on the figures, nothing simulated): the preset's frequency must rise
+~1.32 x (1 + margin), set by slow -40 C band 0: ~1.5x the preset cell's load current (preset ~66 mV lower at slow
+-40 C, ~31 mV above the window's low end); with that alone fast 125 C band 7 would leave 0.6 GHz, so the bank
+unit grows with it (5.70 um for 3 % margin each side, 5.85 um for 5 %, 6.24 um for 10 %), or the layout's fixed
+load falls (the crossover returns give stage 3's outputs 49 fF against 27 fF on the inner nodes; the bank's
+bottom-node wiring 22.5 / 13 / 7.3 fF). The pump-code table follows the extracted band ratios (geometric mean of
+the twelve window-end sets: 1, 0.707, 0.543, 0.439, 0.373, 0.322, 0.285, 0.255); with the preset higher the
+crossover rises ~1.15x, so pcode 58 -> ~50; C1 and C2 can stay (zeta >= 1.2 where lowest, vbp's extracted 35 fF
+~3 % of its node). The python benches need small edits to take the drawn vco (charz.py and loop.py: no include
+of spice/vco.spice, ports from the netlist; noise.py: the tail probe by its flat name x1_tail).
