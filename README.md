@@ -103,9 +103,9 @@ an estimate from simulated device noise (benches/noise.py); no noiseless transie
 Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
 model, made by `make lock` on a fresh clone of commit cf0873e with an empty HOME, 2026-12-22: 18 minutes,
 row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
-from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_slow.png (an estimate by
-source at slow, drawn before the replica bias was rebuilt for noise: its bias line, ~30 ps, is superseded by
-the figures above); docs/plots/tuning_tt.png (the first loop's bank, unit 4.3 um: not redrawn for the 5.4 um
+from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_tt.png (phase noise by
+source at tt, the worst corner: an estimate from simulated device noise, drawn by scripts/plot_phase_noise.py
+from bench model's result in the CI run of commit 849f2ce, schematic); docs/plots/tuning_tt.png (the first loop's bank, unit 4.3 um: not redrawn for the 5.4 um
 unit yet); docs/plots/vco_layout.png (the drawn vco from `make layout-plot`, the GDS of `make layout`).
 
 ## Signals of `pll` (spice/pll.spice)

@@ -79,7 +79,8 @@ The bench printed rj_ps 38.443 with the code of that hour (one-sided 5 uA and 10
 means averaged over a window a time step short at each end: design notes, "Noise estimate" 3 and 4). The
 row is rj_estimate's result by the present code from that run's own ngspice outputs and netlists, with the
 runs the fixes feed (the four probe runs, the bias and pump decks) and the d2s deck rerun there.
-docs/plots/phase_noise_slow.png is drawn from this row.
+A plot drawn from this row (phase_noise_slow.png) was replaced by docs/plots/phase_noise_tt.png, from bench
+model's tt result in the CI run of commit 849f2ce (2026-12-22), the worst corner with the rebuilt bias.
 (2) `python3 benches/noise.py` under signoff's header for that corner, with the netlists of build/netlist
 at 22:38 UTC (d2s without its vbn tail) and trial loop values, not a fitted loop: K_V -5.0 (tt), -6.8
 (slow) and -5.1 GHz/V (fast), K_VP 0.64 K_V, I1 4 x 0.39 uA, I2 48 x 0.39 uA, R_eff 6 (tt) and 5 kOhm (slow,
