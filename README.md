@@ -105,8 +105,9 @@ model, made by `make lock` on a fresh clone of commit cf0873e with an empty HOME
 row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
 from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_tt.png (phase noise by
 source at tt, the worst corner: an estimate from simulated device noise, drawn by scripts/plot_phase_noise.py
-from bench model's result in the CI run of commit 849f2ce, schematic); docs/plots/tuning_tt.png (the first loop's bank, unit 4.3 um: not redrawn for the 5.4 um
-unit yet); docs/plots/vco_layout.png (the drawn vco from `make layout-plot`, the GDS of `make layout`).
+from bench model's result in the CI run of commit 849f2ce, schematic); docs/plots/tuning_tt.png (the ring's tuning curves at tt 27 C, schematic with
+estimated wire loads: the tt ring deck of the CI run of commit 849f2ce run again at 27 C with 7 points a band
+by scripts/tuning_run.sh, 2026-12-22); docs/plots/vco_layout.png (the drawn vco from `make layout-plot`, the GDS of `make layout`).
 
 ## Signals of `pll` (spice/pll.spice)
 
