@@ -101,7 +101,7 @@ come from the first of these. lock_us and model_agree are figures of the settlin
 an estimate from simulated device noise (benches/noise.py); no noiseless transient gives a jitter figure.
 
 Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
-model, made by `make lock` on a fresh clone of commit cf0873e with an empty HOME, 2026-12-22: 18 minutes,
+model, made by `make lock` on a fresh clone of commit 09694f2 with an empty HOME, 2026-12-22: 14 minutes,
 row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
 from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_tt.png (phase noise by
 source at tt, the worst corner: an estimate from simulated device noise, drawn by scripts/plot_phase_noise.py
