@@ -234,6 +234,10 @@ while pass < $passes
 *       a failed dc leaves no plot or an empty one: judged by the length of the swept source's vector (a
 *       failed let keeps lastlen at 0)
         set ph = $curplot
+*       placeholders: a record that can't be read (a probe device renamed, a node gone) leaves its placeholder,
+*       one point long, and the length test below stops the bench rather than judge without it
+        let xs = vector(1) - 99
+        let xo = vector(1) - 99
         let xc = v(vcs)
         let xq = abs(i(vc))
         let xp = abs(i(vip))
@@ -250,6 +254,19 @@ while pass < $passes
           let lastlen = 0
         else
           let lastlen = length({$ph}.xc)
+        end
+        if lastlen > 29
+*         (a length taken inside an if's test is not evaluated there: each is a vector first)
+          let lxo = length({$ph}.xo)
+          let lxs = length({$ph}.xs)
+          if lxo ne lastlen
+            echo "ring: the window probe's load vgt was not recorded (@n.xpb.xm5.nsg13_lv_pmos[vgt])"
+            quit
+          end
+          if lxs ne lastlen
+            echo "ring: the window probe's tail vdss - vds was not recorded"
+            quit
+          end
         end
         if lastlen < 30
           echo "ring: a dc sweep found no operating point from $&vs V; next start"

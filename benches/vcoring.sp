@@ -91,6 +91,10 @@ while hf < 2
     dc Vc 0.55 0.2 -0.01
   end
   set ph = $curplot
+* placeholders: a record that can't be read (a probe device renamed, a node gone) keeps its one-point
+* placeholder, and the length test below stops the bench rather than judge the window without it
+  let xs = vector(1) - 99
+  let xo = vector(1) - 99
   let xc = v(vcs)
   let xv = v(vctrl)
   let xs = @n.xts.nsg13_lv_nmos[vdss] - v(xpb.tail)
@@ -107,6 +111,17 @@ while hf < 2
   let npt = length({$ph}.xc)
   if npt < 30
     echo "vcoring: a dc sweep stopped after $&npt points"
+    quit
+  end
+* (a length taken inside an if's test is not evaluated there: each is a vector first)
+  let lxo = length({$ph}.xo)
+  let lxs = length({$ph}.xs)
+  if lxo ne npt
+    echo "vcoring: the window probe's load vgt was not recorded"
+    quit
+  end
+  if lxs ne npt
+    echo "vcoring: the window probe's tail vdss - vds was not recorded"
     quit
   end
   let m = 0

@@ -13,7 +13,9 @@ This landing draws the IP's one layout: the vco (ring, band bank, replica bias) 
 device generators (layout/vco.tcl), DRC-clean and LVS-matched by signoff, with its own configuration
 (signoff/vco.toml) whose bench runs the extracted ring. The PLL's rows are still simulated on the vco's
 schematic: the extracted ring runs slower than the loop was fitted for, and the loop's re-fit on it comes
-first (pending: vco_in_loop). The logic's flow and the datasheet are not built yet; what is open stands in
+first (pending: vco_in_loop). A first re-fit on a development configuration (a larger bank unit, a faster
+preset, pump codes from the drawn ring) met every ring row but band_hold at the slow corner, where the drawn
+ring lacks speed (docs/notes/layout.md, docs/design-notes.md). The logic's flow and the datasheet are not built yet; what is open stands in
 signoff/pending, each item with its reason.
 
 ## Block diagram
@@ -88,7 +90,7 @@ netgen against the vco with its leaves) and the planted layout fault are signoff
 <!-- end of generated vco results table -->
 
 Ring rows of the PLL on the schematic and on the extracted vco side by side: not yet (pending vco_in_loop);
-one development run of the extracted ring is in docs/notes/layout.md.
+the development runs of the extracted ring, before and after the first re-fit, are in docs/notes/layout.md.
 
 How the lock rows are run (bench `loop`, benches/loop.py): the whole transistor run from the 1 ns step
 passes 30 minutes a corner with the lock verdict of this landing (edge error within 80 ps, moving under 1 ps

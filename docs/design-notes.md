@@ -550,3 +550,32 @@ variables.
    a stage output carries 12.9 fF of wiring (estimate 7.6) and the bank adds ~20 fF a side at code 0 (its bottom
    nodes' wiring in series with the off units, 8.6 fF direct; notes/layout.md). Fix: open: the loop's re-fit on
    the extracted vco (bank, preset, codes, C1/C2) before pll.toml takes the drawn vco (pending: vco_in_loop).
+2. The preset no longer brackets the output range on the drawn ring. Seen: the ring bench on the extracted vco
+   (5.4 um bank unit, Rset 13 um, a development configuration): preset_bracket -24.1 % at slow -40 C (band 0 at
+   the preset 0.759 GHz) and -12.4 % at slow 125 C. Cause: item 1's fixed wiring (~35-42 fF a stage output)
+   slows band 0 most and narrows the span f(band 0) / f(band 7) at the preset (4.15 at slow -40 C against 5.9 on
+   the schematic). A faster preset alone can't mend it: in scratch decks (the extracted vco at the preset level,
+   Rset 13, 10, 9, 8 um) band 0 at slow 125 C and band 7 at fast 125 C rose together (x1.15 and x1.16 from 13 to
+   10 um), so slow -40 C's band 0 over fast 125 C's band 7 stays ~1.62, under the 1.0 / 0.6 = 1.67 the bracket
+   needs. Fix (development configuration, notes/layout.md): the unit 5.9 x 5.9 um (5.9 x 5.4 left ~0.4 %), Rset
+   7.2 um: preset_bracket 3.5 % at slow -40 C, 5.5 % at fast 125 C. Not in signoff/pll.toml: item 4.
+3. Bench: a window test read nothing and passed. Seen: with a drawn delay_cell as the ring bench's window probe
+   (its devices split per finger and renamed by the extraction; a development configuration), the window at tt
+   -40 C reached 0.99 V, the dc sweep's top; ngspice printed 'vector @n.xpb.xm5.nsg13_lv_pmos[vgt] is not
+   available' and the load-vgt test went on with whatever the unset record held. Cause: a failed `let` leaves
+   no vector and the deck did not check. Fix: the probe's records start as one-point placeholders and the deck
+   stops when one is shorter than the sweep (benches/ring.sp and benches/vcoring.sp). Checked on that
+   configuration: the bench stops with 'the window probe's load vgt was not recorded' and signoff reports the
+   rows not measured. A first form of the test, a length taken inside the if's own test, is not evaluated there
+   by ngspice and printed 'vector {dc1}.xo is not available' on every run, which signoff counts as a failed run;
+   each length is now a vector first.
+4. The drawn ring is too slow at the slow corner for a band picked hot to hold cold. Seen: the ring bench on the
+   re-fitted development configuration (item 2), slow: band_hold -22.2 mV (picked at 125 C, held at -40 C):
+   0.9 GHz goes to band 1 (0.804 GHz at the preset, nearer in ratio than band 0's 1.148), and band 1 reaches only
+   0.812 GHz at -40 C at the window's low end; the preset sits 9 mV above that end at 125 C. Cause: the drawn
+   ring's speed at the slow corner's window low end (f_highest 1.19 GHz, against 1.79 on the schematic), where
+   the tail leaves saturation (+10 mV vdss - vds at 125 C): band 0's 1.0 GHz at the preset forces the preset
+   near the low end, and the nearest-band rule (DR-10) leaves up to half a band step (x1.2) of speed-up plus the
+   temperature's. Fix: open (pending vco_in_loop): ~18 % more speed there, from the stage (a lower drop across
+   the pair, so the tail stays saturated to a lower vctrl) or from lighter drawn wiring (the crossover returns:
+   49-51 fF on stage 3's outputs against 27 fF on the inner nodes); signoff/pll.toml keeps the schematic vco.

@@ -112,3 +112,46 @@ the twelve window-end sets: 1, 0.707, 0.543, 0.439, 0.373, 0.322, 0.285, 0.255);
 crossover rises ~1.15x, so pcode 58 -> ~50; C1 and C2 can stay (zeta >= 1.2 where lowest, vbp's extracted 35 fF
 ~3 % of its node). The python benches need small edits to take the drawn vco (charz.py and loop.py: no include
 of spice/vco.spice, ports from the netlist; noise.py: the tail probe by its flat name x1_tail).
+
+## The loop on the drawn vco: re-fit, attempt 1 (a development configuration, not signoff/pll.toml)
+What changed in that configuration: signoff/pll.toml listed the vco, the band bank and the replica bias with their
+layouts (so every bench got the extracted netlists; delay_cell stayed the schematic, a measurement fixture alone);
+the benches took the vco from signoff's netlist; the bank's unit grew from 5.4 x 5.4 to 5.9 x 5.9 um (the bank
+15.4 um tall, the row 254 x 45.4 um, 11,532 um2; DRC 0 and LVS match by `signoff run signoff/vco.toml --only
+drc,lvs`, and each leaf alone); Rset 13 -> 7.2 um (I_pre ~1.8x); the pump-code table from the drawn ring's band
+ratios (1, 0.690, 0.523, 0.419, 0.354, 0.303, 0.266, 0.237; icode 12 at N = 20 in band 2, pcode 58); the planted
+faults of the bank and the bias planted in both views (schematic and drawing), each caught on a copy.
+
+How the unit and Rset were chosen (scratch decks: the extracted vco with its d2s and /2 load, vc_preset on its own
+node, the ring run at the preset level; fast 125 C band 7, slow 125 C band 0; the unit scaled in the extracted
+netlist): Rset 13, 10, 9, 8 um gave band 7 at fast 125 C 0.469, 0.546 (5.4 um unit), 0.511, 0.542, 0.578
+(5.9 x 5.4 um), 0.478, 0.507, 0.541 GHz (5.9 x 5.9 um) and band 0 at slow 125 C 0.877 (13 um), 1.005-1.009,
+1.059-1.061, 1.120-1.122 GHz; slow -40 C found no operating point in those decks and was taken from the ring bench
+(0.759 GHz at 13 um) and the vcoring run's curve.
+
+Ring bench on that configuration (`signoff sim signoff/pll.toml ring --corner slow,fast,tt`, 2026-12-22; signoff
+marked the six runs failed for an ngspice message from a first form of the window records' length test, later
+mended, so these are the deck's own printed figures, not a sign-off):
+| corner, temp | window (V) | preset (V), above the low end (mV) | band 0 / band 7 at the preset (GHz) | f_highest (GHz) | preset_bracket (%) | band_hold (mV, picked here) |
+|---|---|---|---|---|---|---|
+| slow -40 C | 0.334-0.569 | 0.368, 34 | 1.035 / 0.230 | 1.197 | 3.5 | 10.1 |
+| slow 125 C | 0.374-0.669 | 0.384, 9 | 1.148 / 0.269 | 1.185 | 14.8 | -22.2 |
+| tt -40 C | 0.360-0.679 | 0.434, 74 | 1.397 / 0.341 | 1.827 | 39.7 | 48.6 |
+| tt 125 C | 0.411-0.769 | 0.448, 37 | 1.515 / 0.395 | 1.688 | 34.2 | 26.4 |
+| fast -40 C | 0.385-0.779 | 0.505, 120 | 1.820 / 0.495 | 2.655 | 17.6 | 96.5 |
+| fast 125 C | 0.437-0.788 | 0.518, 80 | 1.938 / 0.567 | 2.380 | 5.5 | 73.3 |
+ring_low (0.165 GHz worst, fast 125 C), ring_high (1.185 GHz, slow 125 C), band_overlap (199 %) and
+preset_bracket (3.5 %, slow -40 C) held; band_hold missed at slow, picked at 125 C and held at -40 C: the target
+0.9 GHz goes to band 1 (0.804 GHz at the preset, nearer in ratio than band 0's 1.148), and band 1 reaches only
+0.812 GHz at -40 C, at the window's low end (the tail leaves saturation there: vdss - vds +10 mV at 125 C, +3 mV
+at -40 C). Band 1 is picked for targets up to sqrt(0.804 x 1.148) = 0.961 GHz, so its range at -40 C would have
+to reach that: ~18 % more speed at the slow corner's window low end. The bank and the preset can't give it (a
+smaller unit speeds band 1 but loses the bracket at fast 125 C; a lower preset loses band 0's 1.0 GHz); the stage
+must be faster there, or the drawn wiring lighter (the crossover returns give stage 3's outputs 49-51 fF against
+27 fF on the inner nodes).
+
+Model and loop on that configuration (`signoff sim signoff/pll.toml model` and `loop --corner slow,fast,tt`,
+2026-12-22, the model fitted on the extracted vco): bw_n12 2.64 / 3.18 / 2.86 MHz and bw_n20 2.54 / 2.36 / 2.97
+MHz (fast / slow / tt), peaking 0.28-0.51 dB; the settling runs locked at every corner (band 2 at fast, 0 at slow,
+1 at tt; last-20-cycle edge error 40 / 9.4 / 34 ps, model_error 2.8 / 3.1 / 2.2 %). Those runs' remaining figures
+(rj, cold start, the in-lock runs) are not recorded here.
