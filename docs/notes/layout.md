@@ -153,5 +153,27 @@ must be faster there, or the drawn wiring lighter (the crossover returns give st
 Model and loop on that configuration (`signoff sim signoff/pll.toml model` and `loop --corner slow,fast,tt`,
 2026-12-22, the model fitted on the extracted vco): bw_n12 2.64 / 3.18 / 2.86 MHz and bw_n20 2.54 / 2.36 / 2.97
 MHz (fast / slow / tt), peaking 0.28-0.51 dB; the settling runs locked at every corner (band 2 at fast, 0 at slow,
-1 at tt; last-20-cycle edge error 40 / 9.4 / 34 ps, model_error 2.8 / 3.1 / 2.2 %). Those runs' remaining figures
-(rj, cold start, the in-lock runs) are not recorded here.
+1 at tt; last-20-cycle edge error 40 / 9.4 / 34 ps, model_error 2.8 / 3.1 / 2.2 %), and the runs started in lock
+held (lock_tt and lock_corners met); spur -42.7 dBc worst (slow), power 3.11-6.26 mW (6.26 at fast: the preset's
+faster bands lock at a higher I_D). rj, an estimate from simulated device noise: 9.2 ps fast, 15.1 ps slow (13.0
+and 15.7 on the schematic); cold start 23.5 us at fast and slow. The tt model run passed its 45-minute limit with
+the machine loaded (three other benches beside it) and gave no figure.
+
+What would give the slow corner its speed (a what-if on the extracted netlist, scratch decks after
+benches/vcoring.sp's window tests, slow -40 and 125 C, 2026-12-22; each finger of the flat netlist widened, the
+drawn wiring kept, so a redraw would differ; not run: the loop, noise, the fast and tt corners but for a few
+points). Band 0 / band 1 at the window's low end against the attempt-1 ring, at -40 C:
+| change | window low end (V) | band 0 | band 1 | vco current | at the preset: fast 125 C band 7 / slow -40 C band 0 (GHz) |
+|---|---|---|---|---|---|
+| as drawn (attempt 1) | 0.326 | 1.230 GHz | 0.839 GHz | 2.98 mA | 0.566 / 1.034 |
+| input pair 2x (replica's pair copy alike) | 0.269 | x1.13 | x1.20 | x1.35 | 0.587 / 0.939 (bracket lost) |
+| tail 2x (replica MR1, half-replica MP1 alike) | 0.293 | x1.16 | x1.16 | x1.17 | 0.567 / 1.061 |
+| tail 2.5x (alike) | 0.284 | x1.20 | x1.21 | x1.22 | 0.567 / 1.073 |
+| whole stage 1.25x | 0.321 | x1.16 | x1.20 | x1.27 | 0.694 (bracket broken) / 1.174 |
+| stage 3's wiring as the inner nodes' (upper bound) | 0.326 | x1.09 | x1.07 | x1.00 | 0.583 / 1.127 |
+| tail 2x, crossover returns spaced (coupling 14.3 -> 2.6 fF) | 0.293 | x1.23 | x1.22 | x1.17 | 0.578 / 1.127 |
+A wider tail keeps the tail saturated to a lower vctrl without loading the outputs, so it moves only the window's
+low end (f at the preset within 2-4 %, the bracket kept); with the replica left as it is, the stage sinks twice
+what the loads pass and the window shrinks instead (0.44-0.57 V at slow -40 C). The ~18 % band_hold needs comes
+from a 2.5x tail, or a 2x tail with the two crossover returns moved apart; that redraw and its ring bench are the
+next attempt.
