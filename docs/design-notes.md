@@ -576,6 +576,7 @@ variables.
    ring's speed at the slow corner's window low end (f_highest 1.19 GHz, against 1.79 on the schematic), where
    the tail leaves saturation (+10 mV vdss - vds at 125 C): band 0's 1.0 GHz at the preset forces the preset
    near the low end, and the nearest-band rule (DR-10) leaves up to half a band step (x1.2) of speed-up plus the
-   temperature's. Fix: open (pending vco_in_loop): ~18 % more speed there, from the stage (a lower drop across
-   the pair, so the tail stays saturated to a lower vctrl) or from lighter drawn wiring (the crossover returns:
-   49-51 fF on stage 3's outputs against 27 fF on the inner nodes); signoff/pll.toml keeps the schematic vco.
+   temperature's. Fix: open (pending vco_in_loop): ~18 % more speed there. A what-if on the extracted netlist
+   (notes/layout.md) ranks the levers: a 2.5x tail with the replica's MR1 and MP1 alike (+20/21 % in bands 0/1
+   at slow -40 C for +22 % current, the preset bracket kept), or a 2x tail with the crossover returns moved
+   apart; a wider pair loads the outputs and loses the bracket. signoff/pll.toml keeps the schematic vco.
