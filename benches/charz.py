@@ -661,6 +661,24 @@ quit
     raise CharzError(f"ring {tag}: no steady clock at band {band}, vctrl {v:.4f} V after 4 tries")
 
 
+def gain_kv(f_minus, f_plus, dv=DV_KV):
+    """K_V (Hz/V): central difference of two ring runs at vctrl -dv and +dv about a point."""
+    if not all(math.isfinite(x) for x in (f_minus, f_plus, dv)) or f_minus <= 0 or f_plus <= 0 or dv <= 0:
+        raise CharzError(f"K_V from F {f_minus!r}, {f_plus!r} Hz over +-{dv!r} V: not positive and finite")
+    return (f_plus - f_minus) / (2 * dv)
+
+
+def gain_kvp(run_minus, run_plus, what="K_VP"):
+    """K_VP = dF / d(mean vbp) (Hz/V) from two ring runs (F, mean vbp) at one vctrl, -I_KVP and +I_KVP into
+    iprop (vbp moves by R_eff x I with vbn held)."""
+    (fa, vbpa), (fb, vbpb) = run_minus, run_plus
+    if not all(math.isfinite(x) for x in (fa, vbpa, fb, vbpb)) or fa <= 0 or fb <= 0:
+        raise CharzError(f"{what}: ring runs ({fa!r} Hz, {vbpa!r} V), ({fb!r} Hz, {vbpb!r} V) not finite")
+    if vbpb == vbpa:
+        raise CharzError(f"{what}: vbp does not move with the iprop current")
+    return (fb - fa) / (vbpb - vbpa)
+
+
 def band_table(b, window, points=RING_POINTS, log=print):
     """{band: [(vctrl, f)]} with vctrl ascending, over the window."""
     vs = np.linspace(window[0], window[1], points)
@@ -717,7 +735,7 @@ def lock_point(b, table, f_target, v_preset, tag, log=print):
     # K_V about v0, and one secant step from it to the lock point
     fm, _ = ring_run(b, band, v0 - DV_KV, f0, f"{tag}_m")
     fp, _ = ring_run(b, band, v0 + DV_KV, f0, f"{tag}_p")
-    kv = (fp - fm) / (2 * DV_KV)
+    kv = gain_kv(fm, fp)
     if kv >= 0:
         raise CharzError(f"{tag}: K_V = {kv:.4g} Hz/V at band {band}, vctrl {v0:.4f} V: not negative")
     # secant to the lock point, each step checked by a run: within LOCK_TOL of the target
@@ -735,13 +753,11 @@ def lock_point(b, table, f_target, v_preset, tag, log=print):
         # far from where K_V was measured: measure it again about the lock point
         fm, _ = ring_run(b, band, v_lock - DV_KV, f_lock, f"{tag}_1m")
         fp, _ = ring_run(b, band, v_lock + DV_KV, f_lock, f"{tag}_1p")
-        kv = (fp - fm) / (2 * DV_KV)
+        kv = gain_kv(fm, fp)
     # K_VP at the lock point: -+ I_KVP into iprop
     fa, vbpa = ring_run(b, band, v_lock, f_target, f"{tag}_ipm", i_prop=-I_KVP)
     fb, vbpb = ring_run(b, band, v_lock, f_target, f"{tag}_ipp", i_prop=+I_KVP)
-    if vbpb == vbpa:
-        raise CharzError(f"{tag}: vbp does not move with the iprop current")
-    kvp = (fb - fa) / (vbpb - vbpa)
+    kvp = gain_kvp((fa, vbpa), (fb, vbpb), tag)
     log(f"char_{tag}_band = {band}")
     log(f"char_{tag}_vctrl_v = {v_lock:.5f}")
     log(f"char_{tag}_f_ghz = {f_lock/1e9:.5f}")

@@ -28,6 +28,7 @@ A simulation that fails, a figure that can't be measured or a run that does not 
 a clear message and a non-zero exit, and prints no figure for it.
 """
 import importlib.util
+import math
 import os
 import resource
 import subprocess
@@ -59,6 +60,7 @@ RUN_MARGIN = 1.3       # the transistor run lasts this many times the model's ti
 V_STEP = 0.01          # second characterisation point, towards the target, V
 T_CHAR = 50e-9         # length of a characterisation run of the whole deck
 PRESET_TOL_V = 0.2e-3  # the preset voltage is set from the tuning curve within this (R-4)
+LOCK_CYCLES = 20       # reference cycles of the lock verdict's window (pllmeas.lock.judge's n_last)
 INLOCK_ERR = 100e-12   # the runs started in lock: the first fb edge this much after (and before) its reference
 INLOCK_CYCLES = 10     # reference cycles of each run started in lock (the specification's split)
 INLOCK_SPUR_CYCLES = 8 # spur and power over the last 8 of them (pllmeas.spur needs >= 8 reference periods)
@@ -256,6 +258,49 @@ def ring_freq(data, vdd, t0, t1):
     return 1 / lock.mean_period(up, t0, t1)
 
 
+def verdict_time_s(lock_time, f_ref=F_REF, n_last=LOCK_CYCLES):
+    """Time from the start to the lock verdict: the locked tail's first reference edge plus the n_last
+    reference cycles of the verdict's window (pllmeas.lock.judge)."""
+    ok = all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (lock_time, f_ref, n_last))
+    if not (ok and lock_time >= 0 and f_ref > 0 and int(n_last) == n_last >= 1):
+        raise ValueError(f"lock time {lock_time!r} s, f_ref {f_ref!r} Hz, window {n_last!r} cycles")
+    return lock_time + n_last / f_ref
+
+
+def model_error_pct(model_err, err):
+    """model_agree's figure: the largest |model - transistors| of the ref-to-fb edge error over the cycles
+    both records hold (the first min(len) from the step), as a percentage of the transistors' largest
+    |error| over those cycles."""
+    m = np.asarray(model_err, dtype=float)
+    e = np.asarray(err, dtype=float)
+    if m.ndim != 1 or e.ndim != 1 or min(m.size, e.size) < 2:
+        raise ValueError(f"edge errors: model {m.shape}, transistors {e.shape}; need two 1-D records of >= 2")
+    n = min(m.size, e.size)
+    m, e = m[:n], e[:n]
+    if not (np.isfinite(m).all() and np.isfinite(e).all()):
+        raise ValueError("edge errors hold NaN or infinite values")
+    peak = float(np.max(np.abs(e)))
+    if peak <= 0:
+        raise ValueError("the transistors' edge error is zero throughout: nothing to normalise by")
+    return 100 * float(np.max(np.abs(m - e))) / peak
+
+
+def correction_right_sign(e0, err, v_ctrl):
+    """A run started in lock with its first fb edge e0 late (> 0) or early (< 0) corrects the right way:
+    the edge error moves against e0 (err[-1] - err[0] of the opposite sign, at least a tenth of |e0|) and
+    vctrl (first, last) moves the way that opposes it (down for a late fb: the ring speeds up as vctrl falls)."""
+    err = np.asarray(err, dtype=float)
+    v = np.asarray(v_ctrl, dtype=float)
+    if not (isinstance(e0, (int, float, np.floating)) and math.isfinite(e0) and e0 != 0):
+        raise ValueError(f"start error {e0!r}: must be non-zero and finite")
+    if err.ndim != 1 or err.size < 2 or not np.isfinite(err).all():
+        raise ValueError("edge errors: need a finite record of at least 2")
+    if v.shape != (2,) or not np.isfinite(v).all():
+        raise ValueError("vctrl: need its first and last value, finite")
+    corr = err[-1] - err[0]
+    return bool(corr * e0 < 0 and abs(corr) >= 0.1 * abs(e0) and (v[1] - v[0]) * e0 < 0)
+
+
 def _model_bench():
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
     mod = importlib.util.module_from_spec(spec)
@@ -291,9 +336,7 @@ def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_
     fp, _ = charz.ring_run(b, band, v_preset + charz.DV_KV, f_target, "mkv_p")
     fa, vbpa = charz.ring_run(b, band, v_preset, f_target, "mkvp_m", i_prop=-charz.I_KVP)
     fb, vbpb = charz.ring_run(b, band, v_preset, f_target, "mkvp_p", i_prop=+charz.I_KVP)
-    if vbpb == vbpa:
-        raise charz.CharzError("vbp does not move with the iprop current")
-    lp = {"v_lock": v_preset, "kv": (fp - fm) / (2 * charz.DV_KV), "kvp": (fb - fa) / (vbpb - vbpa)}
+    lp = {"v_lock": v_preset, "kv": charz.gain_kv(fm, fp), "kvp": charz.gain_kvp((fa, vbpa), (fb, vbpb))}
     vpts = sorted({v for v, _ in pts} | {v_preset})
     zb = charz.vbp_impedance(b, vpts, PCODE)
     iunit = [(float(v), float(u), float(d)) for v, u, d in
@@ -338,8 +381,7 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
         f_in = f_up[f_up > t_ref0 - 5e-9]
         counts = [int(np.sum((c_up > a) & (c_up <= b))) for a, b in zip(f_in[:-1], f_in[1:])]
         v_ct = np.interp([tr[0], tr[-1]], tt, dd["v(xpll.vctrl)"])
-        corr = er[-1] - er[0]                         # must oppose the start error
-        sign_ok = bool(corr * e0 < 0 and abs(corr) >= 0.1 * abs(e0) and (v_ct[1] - v_ct[0]) * e0 < 0)
+        sign_ok = correction_right_sign(e0, er, v_ct)
         count_ok = len(counts) >= INLOCK_CYCLES - 1 and all(c == N for c in counts)
         print(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
         print(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
@@ -488,11 +530,11 @@ def main():
         raise BenchError(f"the model's run failed: {e}")
     m_ref, m_err = np.asarray(m_ref, float), np.asarray(m_err, float)
     m_t0 = float(m_ref[0])          # the model's first reference edge is the step's (run_model's contract)
-    m_res = lock.judge(m_ref, m_err, 1 / (N * F_REF), 1 / (N * F_REF), t_start=m_t0)
+    m_res = lock.judge(m_ref, m_err, 1 / (N * F_REF), 1 / (N * F_REF), n_last=LOCK_CYCLES, t_start=m_t0)
     if not m_res.locked:
         raise BenchError(f"the model does not reach the lock verdict in {T_MODEL*1e6:.1f} us from this start: "
                          f"last 20 cycles max |error| {m_res.err_max*1e12:.1f} ps, step {m_res.step_max*1e12:.2f} ps")
-    t_verdict = m_res.lock_time + 20 / F_REF
+    t_verdict = verdict_time_s(m_res.lock_time)
     t_run = RUN_MARGIN * t_verdict
     print(f"model_verdict_us = {t_verdict*1e6:.4f}")
     print(f"run_us = {t_run*1e6:.4f}")
@@ -520,7 +562,7 @@ def main():
     fb_up = edges.crossings(t, d["v(fb)"], vdd / 2, "rise")
     t_r, err = lock.edge_errors(ref_up[ref_up > s_ref0 - 1e-9], fb_up[fb_up > s_ref0 - 5e-9])
     print(f"settle_initial_phase_error_ns = {err[0]*1e9:.4f}")
-    res = lock.judge(t_r, err, fb_up, 1 / F_REF, t_start=s_ref0)
+    res = lock.judge(t_r, err, fb_up, 1 / F_REF, n_last=LOCK_CYCLES, t_start=s_ref0)
     vct = np.interp(t_r, t, d["v(xpll.vctrl)"])
     n_cmp = min(len(err), len(m_err))
     e_m = m_err[:n_cmp]
@@ -534,7 +576,7 @@ def main():
     print(f"settle_fb_period_error_ppm = {res.period_rel_err*1e6:.2f}")
     print(f"settle_time_steps = {steps}")
     print(f"settle_run_wall_s = {wall:.1f}")
-    model_error = 100 * float(np.max(np.abs(e_m - err[:n_cmp]))) / float(np.max(np.abs(err[:n_cmp])))
+    model_error = model_error_pct(e_m, err[:n_cmp])
     print(f"model_cycles_compared = {n_cmp}")
     print(f"model_error_pct = {model_error:.3f}")
     if not res.locked:

@@ -267,6 +267,49 @@ def corner_1f3(kappa2_white_total, F_total):
     return F_total / (2.0 * kappa2_white_total)
 
 
+def steady_sensitivity(f_plus, f_minus, f_base, i_dc):
+    """A node's cycle-mean sensitivity <h> (s/C) from steady runs with +-i_dc into it: dF/F = -<h> I, so
+    <h> = -(F(+i_dc) - F(-i_dc)) / (F_0 2 i_dc); positive where charge into the node delays the edges."""
+    for name, v in (("F(+I)", f_plus), ("F(-I)", f_minus), ("F_0", f_base), ("I", i_dc)):
+        if not (isinstance(v, (int, float, np.floating)) and math.isfinite(v) and v > 0):
+            raise ValueError(f"steady run's {name} = {v!r}: must be positive and finite")
+    return -(f_plus - f_minus) / (f_base * 2 * i_dc)
+
+
+def filter_impedances(f, loop):
+    """(Z_int, Z_prop) at f: C1 on vctrl, 1 / (j 2 pi f C1), and the Vbp half-replica R_eff || C2,
+    R_eff / (1 + j 2 pi f R_eff C2): the nodes the integral and proportional pumps drive."""
+    w = 2j * math.pi * np.asarray(f, dtype=float)
+    z_int = 1.0 / (w * loop["C1"])
+    z_prop = loop["R_eff"] / (1.0 + w * loop["R_eff"] * loop["C2"])
+    return z_int, z_prop
+
+
+def phase_noise_by_source(f, f0, loop, t_reset, kappa2_ring, F_ring, s_xdot_bias, s_icp_int, s_icp_prop,
+                          s_d2s):
+    """Free-running S_phi (rad^2/Hz) of each source at f: the ring's white (kappa^2) and flicker (F) terms,
+    the bias's rate of time shift, each pump's current density on for t_reset f_ref of a cycle through its
+    node (C1: K_V; R_eff || C2: K_VP), and the d2s buffer's S_phi as given."""
+    duty = t_reset * loop["f_ref"]
+    z_int, z_prop = filter_impedances(f, loop)
+    return {
+        "ring thermal": s_phi_white(f, f0, math.sqrt(kappa2_ring)),
+        "ring flicker": s_phi_flicker(f, f0, F_ring),
+        "bias": s_phi_from_xdot(f, f0, s_xdot_bias),
+        "integral pump": s_phi_pump(f, loop["K_V"], z_int, duty, s_icp_int),
+        "proportional pump": s_phi_pump(f, loop.get("K_VP", loop["K_V"]), z_prop, duty, s_icp_prop),
+        "d2s buffer": s_d2s,
+    }
+
+
+def rj_by_source(f, s_phi, one_minus_h, f0):
+    """({source: closed-loop rms jitter, s}, rj): each source through |1 - H|^2, root-sum-square of them."""
+    if not s_phi:
+        raise ValueError("no noise source")
+    sigma = {k: closed_loop_jitter(f, v, one_minus_h, f0) for k, v in s_phi.items()}
+    return sigma, math.sqrt(sum(v * v for v in sigma.values()))
+
+
 # ---- decks ----------------------------------------------------------------------------------------------
 
 def subckt_ports(netlist_text, cell):
@@ -703,7 +746,7 @@ def rj_estimate(header, netlist, workdir, band, vctrl, loop, f0=1.0e9, *, icode,
     f_base = res_st["base"][0]
     h_dc, isf = {}, {}
     for node in NODES:
-        h_dc[node] = -(res_st[f"dc_{node}_p"][0] - res_st[f"dc_{node}_m"][0]) / (f_base * 2 * I_DC)
+        h_dc[node] = steady_sensitivity(res_st[f"dc_{node}_p"][0], res_st[f"dc_{node}_m"][0], f_base, I_DC)
         sel = np.array([n == node for n, _ in order])
         xs, hs = x[sel], h[sel]
         log(f"noise: h_{node}: kicks' mean {np.mean(hs):+.4e} s/C, rms {np.sqrt(np.mean(hs**2)):.4e} s/C; "
@@ -794,27 +837,16 @@ def rj_estimate(header, netlist, workdir, band, vctrl, loop, f0=1.0e9, *, icode,
     F_fl = sum(flick_gain.values())
     F_fl_isf = sum(flick_dev.values())
     logi = lambda c: np.interp(np.log10(f), np.log10(c["frequency"]), np.log10(c["onoise_spectrum"]))
-    duty = t_reset * loop["f_ref"]
-    w = 2j * math.pi * f
-    z_int = 1.0 / (w * loop["C1"])
-    z_prop = loop["R_eff"] / (1.0 + w * loop["R_eff"] * loop["C2"])
     nd = read_columns(workdir / "nz_d2s.txt", "frequency")
     s_d2s, sigma_edge_d2s = d2s_phase_noise(f, f0, nd["frequency"], nd["onoise_spectrum"], nd["inoise_spectrum"],
                                             slew)
     log(f"noise: d2s at the crossing ({v_cm:.3f} V, ring slew {slew/1e9:.2f} V/ns): "
         f"{sigma_edge_d2s*1e15:.1f} fs rms an edge ({ESTIMATE})")
-    s_phi = {
-        "ring thermal": s_phi_white(f, f0, math.sqrt(kappa2_th)),
-        "ring flicker": s_phi_flicker(f, f0, F_fl),
-        "bias": s_phi_from_xdot(f, f0, 10 ** (2 * logi(nb))),
-        "integral pump": s_phi_pump(f, loop["K_V"], z_int, duty, 10 ** (2 * logi(ni))),
-        "proportional pump": s_phi_pump(f, loop.get("K_VP", loop["K_V"]), z_prop, duty, 10 ** (2 * logi(npp))),
-        "d2s buffer": s_d2s,
-    }
-    sigma = {k: closed_loop_jitter(f, v, omh, f0) for k, v in s_phi.items()}
+    s_phi = phase_noise_by_source(f, f0, loop, t_reset, kappa2_th, F_fl, 10 ** (2 * logi(nb)),
+                                  10 ** (2 * logi(ni)), 10 ** (2 * logi(npp)), s_d2s)
+    sigma, rj = rj_by_source(f, s_phi, omh, f0)
     kappa = {k: kappa_equivalent(sg, f, omh, f0) for k, sg in sigma.items()}
     kappa["ring thermal (white)"] = math.sqrt(kappa2_th)
-    rj = math.sqrt(sum(v * v for v in sigma.values()))
     res = {
         "rj_ps": rj * 1e12,
         "sigma_ps": {k: v * 1e12 for k, v in sigma.items()},

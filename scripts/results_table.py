@@ -8,7 +8,9 @@ CONFIG; build/signoff/vco for signoff/vco.toml): its spec/table.md (one row a sp
 status), spec/values.csv (every figure with its corner) and, for a drawn block, report.json's figures (its
 area). RUN_LABEL names the run that made the figures (e.g. "CI run of 2026-12-21, commit 1a2b3c4"). The rows'
 names, limits and benches come from CONFIG and the files it includes; the status is signoff's, and a row on
-signoff/pending (key NAME:spec:ROW, NAME the configuration's name) says so. The table goes between the
+signoff/pending (key NAME:spec:ROW, NAME the configuration's name) says so. A figure must be a finite number:
+a NaN, a garbled figure, a missing area, or a row with no figure that is not on signoff/pending (whose reason
+the status then gives, beside "not measured") stops the table with an error. The table goes between the
 README's two marker lines for that configuration, replacing what stood there.
 
 The figures' source follows from the bench: ring, drift, divider, pfdcp, bank and loop run transistors on the
@@ -16,6 +18,7 @@ schematic (pll.toml simulates no drawn block yet), vcoring the extracted layout 
 the fitted model, logic the RTL around the model.
 """
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -52,11 +55,24 @@ def read_area(report_dir, cell):
     if isinstance(figs, list):
         figs = {f.get("name"): f.get("value") for f in figs}
     v = figs.get(f"{cell}.area_um2")
-    return None if v is None else float(v)
+    if v is None:
+        raise TableError(f"{path}: no figure {cell}.area_um2")
+    return finite_figure(v, f"{path}: {cell}.area_um2")
 
 
 class TableError(ValueError):
     pass
+
+
+def finite_figure(text, what):
+    """A figure as the report prints it, as a float; TableError unless it is a finite number."""
+    try:
+        v = float(text)
+    except (TypeError, ValueError):
+        raise TableError(f"{what}: figure {text!r} is not a number") from None
+    if not math.isfinite(v):
+        raise TableError(f"{what}: figure {text!r} is not finite")
+    return v
 
 
 def load_rows(config):
@@ -121,7 +137,7 @@ def read_values(path):
                 raise TableError(f"{path}: column {col!r} missing")
         out = {}
         for r in rd:
-            float(r["value"])       # a garbled figure fails here
+            finite_figure(r["value"], f"{path}: row {r['row']} at {r['where']}")
             out.setdefault(r["row"], []).append((r["where"], r["value"], r["unit"]))
     return out
 
@@ -149,12 +165,15 @@ def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT 
         t = table.get(about)
         corners = sorted({w for w, _, _ in values.get(name, [])})
         run = f"{run_label}: bench {bench}" + (f" ({', '.join(corners)})" if corners else "")
+        key = f"{name_cfg}:spec:{name}"
         if t is None or t.get("Worst", "") in ("", "-"):
+            if key not in pend:
+                raise TableError(f"row {name}: no figure in the report, and not on the pending list")
             fig = "not measured"
         else:
+            finite_figure(t["Worst"], f"row {name}")
             fig = f"{t['Worst']} {t['Unit']} ({t['Where']})".replace(" ()", "")
         status = t["Status"] if t else "not in the report"
-        key = f"{name_cfg}:spec:{name}"
         if key in pend:
             status = f"pending: {pend[key]}"
         if stretch:
@@ -162,9 +181,8 @@ def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT 
         out.append(f"| {name} | {fig} | {limit} | {source} | {run} | {status} |")
     if name_cfg != "pll":
         area = read_area(report_dir, name_cfg)
-        fig = "not measured" if area is None else f"{area:g} um2"
-        out.append(f"| {name_cfg}.area_um2 | {fig} | reported, not bounded | drawn layout | {run_label}: signoff's "
-                   f"lvs check | {'reported' if area is not None else 'not in the report'} |")
+        out.append(f"| {name_cfg}.area_um2 | {area:g} um2 | reported, not bounded | drawn layout | {run_label}: "
+                   f"signoff's lvs check | reported |")
     return "\n".join(out)
 
 

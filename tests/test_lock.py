@@ -55,7 +55,7 @@ def test_lock_time_set_by_error_bound():
     k = np.arange(130)
     r = judge(refs(130), 160e-12 - 0.8e-12 * k, T_OUT, T_OUT, t_start=T0)
     assert r.locked and r.lock_time == pytest.approx(100 * T)
-    assert r.err_max == pytest.approx(abs(160e-12 - 0.8e-12 * 109)) and r.step_max == pytest.approx(0.8e-12)
+    assert r.err_max == pytest.approx(abs(160e-12 - 0.8e-12 * 109), rel=1e-9, abs=0) and r.step_max == pytest.approx(0.8e-12, rel=1e-9, abs=0)
 
 
 def test_old_bounds_no_longer_lock():
@@ -80,7 +80,7 @@ def test_worst_error_and_step_in_both_orders(sign):
     err = np.zeros(30)
     err[-5], err[-3] = sign * 50e-12, -sign * 60e-12
     r = judge(refs(30), err, T_OUT, T_OUT)
-    assert r.err_max == pytest.approx(60e-12) and r.step_max == pytest.approx(60e-12)
+    assert r.err_max == pytest.approx(60e-12, rel=1e-9, abs=0) and r.step_max == pytest.approx(60e-12, rel=1e-9, abs=0)
     assert not r.locked and not r.step_ok and r.err_ok
 
 

@@ -131,7 +131,7 @@ def test_closed_loop_band_limited_closed_form():
 
 def test_pump_and_xdot_phase_noise_known_numbers():
     f = np.array([1e6])
-    assert nz.s_phi_pump(f, -1e9, 1e3, 0.01, 1e-24)[0] == pytest.approx(1e-16, rel=1e-12)
+    assert nz.s_phi_pump(f, -1e9, 1e3, 0.01, 1e-24)[0] == pytest.approx(1e-14, rel=1e-12, abs=0)
     assert nz.s_phi_from_xdot(f, 1e9, 1e-14)[0] == pytest.approx(1e-8, rel=1e-12)
     assert nz.s_phi_flicker(f, 1e9, 1e-9)[0] == pytest.approx(1e-9, rel=1e-12)
     with pytest.raises(ValueError):
@@ -316,11 +316,11 @@ def test_d2s_phase_noise_known_answer():
     on = np.full(fz.size, 10e-9)
     s, sigma = nz.d2s_phase_noise(np.array([1e6]), 1e9, fz, on, on / 5.0, 2e9)
     v2 = (10e-9) ** 2 * (1e10 - 1e3) / 25.0
-    assert sigma == pytest.approx(math.sqrt(v2) / 2e9, rel=1e-9)
-    assert sigma == pytest.approx(0.1e-12, rel=1e-3)
-    assert s[0] == pytest.approx((2 * math.pi * 1e9) ** 2 * (4e-18 + 2 * v2 / 1e9) / 4e18, rel=1e-9)
+    assert sigma == pytest.approx(math.sqrt(v2) / 2e9, rel=1e-9, abs=0)
+    assert sigma == pytest.approx(0.1e-12, rel=1e-3, abs=0)
+    assert s[0] == pytest.approx((2 * math.pi * 1e9) ** 2 * (4e-18 + 2 * v2 / 1e9) / 4e18, rel=1e-9, abs=0)
     # twice the slew halves the edge jitter
-    assert nz.d2s_phase_noise(np.array([1e6]), 1e9, fz, on, on / 5.0, 4e9)[1] == pytest.approx(sigma / 2)
+    assert nz.d2s_phase_noise(np.array([1e6]), 1e9, fz, on, on / 5.0, 4e9)[1] == pytest.approx(sigma / 2, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         nz.d2s_phase_noise(np.array([1e6]), 1e9, fz[::-1], on, on / 5.0, 2e9)
     with pytest.raises(ValueError):

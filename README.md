@@ -99,8 +99,13 @@ that verdict), so each corner takes the split the specification allows: a settli
 ring and dividers fitted at that corner (every other block transistors: PFD, both pumps, replica bias,
 preset, C1, C2), plus two runs of ten reference cycles on transistors alone started in lock (fb 100 ps late,
 then early), which show N ring cycles a reference cycle and a correction of the right sign; spur and power
-come from the first of these. lock_us and model_agree are figures of the settling run. Random jitter (rj) is
-an estimate from simulated device noise (benches/noise.py); no noiseless transient gives a jitter figure.
+come from the first of these. lock_us and model_agree are figures of the settling run. model_agree compares
+the model's settling from the same 1 ns step with the settling run's, edge by edge over the cycles both hold
+(the largest difference of the ref-to-fb edge error, as a share of the transistors' largest error); the
+settling run's ring and dividers are behavioural, fitted from the same ring curve and kvp_ratio that the
+model reads, so the row compares the loop's other blocks (PFD, pumps, replica bias, preset, C1, C2 on
+transistors) with the model, not the ring. Random jitter (rj) is an estimate from simulated device noise
+(benches/noise.py); no noiseless transient gives a jitter figure.
 
 Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
 model, made by `make lock` on a fresh clone of commit 09694f2 with an empty HOME, 2026-12-22: 14 minutes,
