@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists layout layout-plot lock test pytest signoff plots ring-corners crossings clean
+.PHONY: all setup netlists layout extract layout-plot lock test pytest signoff plots ring-corners crossings clean
 
 all: netlists
 
@@ -44,6 +44,15 @@ build/layout/vco.gds: layout/vco.tcl layout/gds_fix.py
 	[ -s build/layout/vco.raw.gds ] || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
 	python3 layout/gds_fix.py build/layout/vco.raw.gds $@
 
+# The drawn vco's extracted netlist that signoff simulates (signoff/vco.toml, key extracted): Magic's extraction
+# by `signoff extract` (build/extracted/vco.spice), then each transistor's parallel fingers merged into one
+# device with m = k (build/extracted/vco.merged.spice; generated, never committed)
+extract: build/extracted/vco.merged.spice
+build/extracted/vco.merged.spice: build/layout/vco.gds build/netlist/vco.spice scripts/merge_parallel.py
+	signoff extract signoff/vco.toml vco -D extracted= > build/extract.log 2>&1 || { cat build/extract.log >&2; exit 1; }
+	[ -s build/extracted/vco.spice ] || { echo "extract: signoff wrote no build/extracted/vco.spice" >&2; exit 1; }
+	python3 scripts/merge_parallel.py build/extracted/vco.spice $@
+
 # A small picture of the drawn vco (committed): docs/plots/vco_layout.png from the built GDS
 layout-plot: build/layout/vco.gds
 	python3 scripts/plot_layout.py build/layout/vco.gds docs/plots/vco_layout.png 900
@@ -67,7 +76,7 @@ lock: setup netlists
 	fi
 
 # The tests: pytest, then signoff run on each configuration in signoff/
-test: setup netlists layout pytest signoff
+test: setup netlists layout extract pytest signoff
 pytest:
 	$(PY) -m pytest -q tests
 signoff:

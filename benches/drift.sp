@@ -9,7 +9,7 @@
 * ring +0.38 % over 1.2 us at slow 125 C. A short bench of its own (the ring bench's other parts take many
 * minutes), so that the planted fault bank_keeper_missing reruns only this.
 * Measure: the frequency of d2s.clk from its rising edges over 0.10-0.55 us and 0.60-1.05 us of a 1.05 us run
-* (the first 0.1 us is the ring's start), at >= 60 time steps a cycle (at 23
+* (the first 0.1 us is the ring's start), at 60 time steps a cycle of the ring's own frequency (at 23
 * steps a cycle a development deck's windows wobbled by +-300 ppm, at 39 by +-2 ppm: docs/notes/ring.md);
 * drift_ppm_per_us = |f2 - f1| / f1 / (time between the windows' centres).
 *
@@ -47,8 +47,30 @@ set num_threads=1
 op
 let vcv = v(vctrl)
 echo "drift_vctrl_v = $&vcv"
-* band 0 at 0.50 V runs 1.3-2.9 GHz over the corners: 6 ps is >= 57 steps a cycle
-tran 6p 1.05u 0 6p
+* step: 60 a cycle of the ring's own frequency, read from a 25 ns run at 6 ps (band 0 at 0.50 V runs
+* 1.3-2.9 GHz over the corners; 6 ps is 57 steps a cycle at 2.9 GHz)
+tran 6p 25n 0 6p
+let vh = 0.5 * mean(v(vdd))
+let pa = -1
+let pb = -1
+meas tran pa when v(clk)=vh rise=3 > /dev/null
+meas tran pb when v(clk)=vh rise=13 > /dev/null
+let fest = 0
+if (pa > 0) and (pb > pa)
+  let fest = 10 / (pb - pa)
+end
+if (fest < 0.3e9) or (fest > 6e9)
+  echo "drift: the ring's frequency from the first 25 ns is not in 0.3-6 GHz: the ring did not run"
+  quit
+end
+let tstp = 1 / (60 * fest)
+if tstp > 15e-12
+  let tstp = 15e-12
+end
+set tstpv = "$&tstp"
+let a0 = fest / 1e9
+echo "drift: ring at $&a0 GHz in the first 25 ns; step $tstpv s"
+tran $tstpv 1.05u 0 $tstpv
 let vh = 0.5 * mean(v(vdd))
 let abv = v(clk) gt vh
 let nn1 = length(abv) - 1

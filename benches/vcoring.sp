@@ -20,7 +20,7 @@
 * The range is the longest run of consecutive points where all hold. Then one transient a point: band 0 at the
 * range's low end gives f_highest_ghz (the frequency falls as vctrl rises), and every band at the range's two
 * ends gives f_b<k>_lo_ghz and f_b<k>_hi_ghz.
-* Frequency: clk's rising edges, 8 periods after 4 periods (>= 2 ns) of start-up, at >= 50 steps a cycle and at
+* Frequency: clk's rising edges, 4 periods after 4 periods (>= 2 ns) of start-up, at >= 50 steps a cycle and at
 * most 100 ps a step (ring bench: design-notes, ring 16).
 *
 *** OPTIONS
@@ -203,7 +203,7 @@ while ib lt 16
     if tset lt 2e-9
       let tset = 2e-9
     end
-    let tstop = tset + 10 * tper
+    let tstop = tset + 7 * tper
     set tmxv = "$&tmx"
     set tstopv = "$&tstop"
     set tsetv = "$&tset"
@@ -219,9 +219,9 @@ while ib lt 16
     let rse = (abv[1,$&nn1] - abv[0,$&nn2]) gt 0.5
     let late = time[1,$&nn1] gt $tsetv
     let nrise = mean(rse * late) * length(rse)
-    if nrise ge 10
+    if nrise ge 6
       meas tran ta when v(clk)=vh rise=1 td=$tsetv > /dev/null
-      meas tran tb when v(clk)=vh rise=9 td=$tsetv > /dev/null
+      meas tran tb when v(clk)=vh rise=5 td=$tsetv > /dev/null
     end
     set tav = "$&ta"
     set tbv = "$&tb"
@@ -230,7 +230,7 @@ while ib lt 16
     let tries = tries + 1
     if $tav gt 0
       if $tbv gt $tav
-        let tmeas = ($tbv - $tav) / 8
+        let tmeas = ($tbv - $tav) / 4
         if tmeas ge 50 * tmx
           let fok = 1
           let tries = 9
@@ -252,7 +252,7 @@ while ib lt 16
     echo "vcoring: band $&bd at $&vcp V gave no clock edges"
     quit
   end
-  let f = 8 / ($tbv - $tav)
+  let f = 4 / ($tbv - $tav)
   let fg = f / 1e9
   set bs = "$&bd"
   if hi gt 0.5
