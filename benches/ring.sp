@@ -23,7 +23,7 @@
 *     t_reset is the pfd's reset pulse (up and dn both high at zero phase error) measured here at the same
 *     temperature, its outputs loaded with 20 fF as in benches/pfd.sp
 * Part 2 (tran, at T): every band at the window's low end, the preset level and the high end; frequency
-*   from d2s.clk, at least 50 steps a cycle, 8 periods after 4 periods (>= 2 ns) of start-up. Rows from
+*   from d2s.clk, at least 50 steps a cycle, 4 periods after 4 periods (>= 2 ns) of start-up. Rows from
 *   the ends; for each target 0.6 .. 1.0 GHz the band the search picks at the preset (nearest in ratio), the
 *   vctrl move from preset to lock in it (lock vctrl interpolated in ln f between the three points) and
 *   the preset's bracket of the targets (R-8).
@@ -316,7 +316,7 @@ while pass < $passes
     option temp=$t1s
   end
 * ---- the pfd's reset pulse at this temperature ----
-  tran 2p 3n 0 2p
+  tran 4p 2.6n 0 4p
   set tp = $curplot
   let vh = 0.5 * mean(v(vdd))
   meas tran tur when v(pu)=vh rise=1
@@ -515,7 +515,8 @@ while pass < $passes
 *     gave too few edges and a rerun (design-notes, ring 15). The step is at most 100 ps: d2s's output clk
 *     switches in ~30 ps (80-20 %: 26 ps rising, 31 ps falling at slow -40 C), and at 367 ps steps (a 52
 *     MHz point) the trapezoidal rule rang on clk and the divider's nodes from step to step until the next
-*     edge stopped the run (design-notes, ring 16)
+*     edge stopped the run (design-notes, ring 16). Frequency from 4 periods after 4 of start-up (>= 2 ns):
+*     after only 2 the ring still ran 0.1-0.7 % slow (tt -40 C, bands 0 and 1; most at the window's top)
       let tmx = 1 / (1.15 * fest) / 50
       if tmx > 1e-10
         let tmx = 1e-10
@@ -528,7 +529,7 @@ while pass < $passes
         if tset < 2e-9
           let tset = 2e-9
         end
-        let tstop = tset + 10 * tper
+        let tstop = tset + 7 * tper
         set tmxv = "$&tmx"
         set tstopv = "$&tstop"
         set tsetv = "$&tset"
@@ -544,9 +545,9 @@ while pass < $passes
         let rse = (abv[1,$&nn1] - abv[0,$&nn2]) gt 0.5
         let late = time[1,$&nn1] gt $tsetv
         let nrise = mean(rse * late) * length(rse)
-        if nrise >= 10
+        if nrise >= 6
           meas tran ta when v(clk)=vh rise=1 td=$tsetv > /dev/null
-          meas tran tb when v(clk)=vh rise=9 td=$tsetv > /dev/null
+          meas tran tb when v(clk)=vh rise=5 td=$tsetv > /dev/null
         end
         set tav = "$&ta"
         set tbv = "$&tb"
@@ -556,7 +557,7 @@ while pass < $passes
         if $tav > 0
           if $tbv > $tav
 *           measured: keep it if the step gave at least 50 points a cycle, else rerun finer
-            let tmeas = ($tbv - $tav) / 8
+            let tmeas = ($tbv - $tav) / 4
             if tmeas >= 50 * tmx
               let fok = 1
               let tries = 9
@@ -575,7 +576,7 @@ while pass < $passes
         end
       end
       if fok > 0.5
-        let f = 8 / ($tbv - $tav)
+        let f = 4 / ($tbv - $tav)
         let fprev = f
         let fg = f / 1e9
         let a1 = tvals[pass]
