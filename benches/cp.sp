@@ -71,9 +71,10 @@ xcp up up_b dn dn_b code5 code4 code3 code2 code1 code0 vbn vbp en out vdd vss c
 vo out 0 0.55
 
 *** MEASURES ***
-* DC: i_up_ua, i_dn_ua per code at out 0.55 V; over out 0.35..0.85 V at codes 4, 16, 40, 48: ratio_dn_up
-*   (I_dn / I_up) and dump_err_mv (dump minus out, both off); at codes 16 and 40 over I_D 0.25..0.7 mA:
-*   unit_up, unit_dn = I / (code x I_D / 1024) (1 = nominal).
+* DC: i_up_ua, i_dn_ua per code at out 0.55 V; over out 0.30..0.85 V at codes 4, 16, 40, 48: ratio_dn_up
+*   (I_dn / I_up), dump_err_mv (dump minus out, both off), and mnc_margin_mv, mns_margin_mv (vds - vdss of
+*   the code's largest sink leg's cascode MNC and mirror MNS while it sinks); at codes 16 and 40 over I_D
+*   0.25..0.7 mA: unit_up, unit_dn = I / (code x I_D / 1024) (1 = nominal).
 * TRAN: q_cycle_fc, net charge into out in one 20 ns cycle in steady state (3rd cycle): up pulses alone, dn
 *   pulses alone, both (as in lock) at out 0.42 / 0.55 / 0.68 V, both with en low; p_uw, pump supply over
 *   that cycle; spe_est_ps = -q_cycle / I (I the code's mean DC current at out 0.55 V): the phase offset that
@@ -134,7 +135,15 @@ foreach code 4 16 40 48
   alter v1 dc=$&b
   let b = (c - 2*floor(c/2))*$vsup_s
   alter v0 dc=$&b
-  foreach vout 0.35 0.42 0.48 0.55 0.62 0.68 0.75 0.85
+  * the code's largest leg, whose sink cascode and mirror headroom is read while it sinks
+  let hk = 5
+  let w = 32
+  while floor(c/w) = 0
+    let hk = hk - 1
+    let w = w/2
+  end
+  set hk_s = "$&hk"
+  foreach vout 0.30 0.35 0.42 0.48 0.55 0.62 0.68 0.75 0.85
     alter vo dc=$vout
     alter vusdc dc=$vsup_s
     alter vdsdc dc=0
@@ -146,11 +155,15 @@ foreach code 4 16 40 48
     op
     let idna = -i(vo)*1e6
     set idn_s = "$&idna"
+    let mnc = (@n.xcp.xmnc{$hk_s}.nsg13_lv_nmos[vds] - @n.xcp.xmnc{$hk_s}.nsg13_lv_nmos[vdss])*1e3
+    let mns = (@n.xcp.xmns{$hk_s}.nsg13_lv_nmos[vds] - @n.xcp.xmns{$hk_s}.nsg13_lv_nmos[vdss])*1e3
+    set mnc_s = "$&mnc"
+    set mns_s = "$&mns"
     alter vdsdc dc=0
     op
     let edump = (v(xcp.dump) - v(out))*1e3
     let rdu = $idn_s/$iup_s
-    echo "code = $code  out_v = $vout  i_up_ua = $iup_s  i_dn_ua = $idn_s  ratio_dn_up = $&rdu  dump_err_mv = $&edump"
+    echo "code = $code  out_v = $vout  i_up_ua = $iup_s  i_dn_ua = $idn_s  ratio_dn_up = $&rdu  dump_err_mv = $&edump  mnc_margin_mv = $mnc_s  mns_margin_mv = $mns_s"
   end
 end
 * ---------- DC: tracking of I_D (out = 0.55 V) ----------

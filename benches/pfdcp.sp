@@ -1,9 +1,11 @@
-* pfdcp bench: static phase error of the PFD and the integral pump at the control window's ends and middle (rows spe, spe_corners)
+* pfdcp bench: static phase error of the PFD and the integral pump over the lock range (rows spe, spe_corners)
 * DUT: pfd, the integral cp (dump buffer inside) on C1, with the replica bias making vbn and vbp from the
 * held vctrl; the proportional cp on the bias's iprop; both pumps load the PFD as at the top level.
-* At each held vctrl level a secant search on the ref-to-fb offset dt finds where the integral pump's net
-* charge in one reference cycle, in periodic steady state (the second 20 ns cycle), is zero; spe_ps is the
-* largest magnitude over the three levels, and the signed values are printed too.
+* Levels: vctrl held on C1 over the range where the loop can lock at this corner, at both temperature ends
+* for slow and fast (tt: 27 C only), each at the integral code the pump-code table gives there. At each level
+* a secant search on the ref-to-fb offset dt finds where the integral pump's net charge in one reference
+* cycle, in periodic steady state (the second 20 ns cycle), is zero; spe_ps is the largest magnitude over all
+* levels, and the signed values are printed too.
 * The corner (models, .temp, .param vdd) and, for row spe, the mismatch sample come from signoff's header.
 * Sign: dt > 0 when fb's edge comes after ref's (ref leads). In lock the loop sits at the dt where the net
 * charge is zero; that dt is the static phase error.
@@ -14,11 +16,11 @@
 .option noinit
 
 *** PARAMETERS ***
-* dt: ref-to-fb offset (s); vhold: vctrl held on C1 (V); t0: first ref edge; tref: 50 MHz reference
-.param dt=0 vhold=0.55
+* dt: ref-to-fb offset (s); vhold: vctrl held on C1 (V); t0: first ref edge; tref: 50 MHz reference;
+* c5..c0: the integral code's bits (set per level in CONTROL)
+.param dt=0 vhold=0.45
 .param t0=2n tref=20n
-* integral code 40 = 101000: above the highest the pump-code table picks (35, rtl/pump_code_table.svh), where
-* the pump's switches and mirror carry the most current (I1 = 40 I_D/1024, ~20 uA at I_D 0.5 mA);
+.param c5=0 c4=0 c3=1 c2=1 c1=1 c0=1
 * proportional code 58 = 111010, pll_ctrl's PCODE, as at the top level
 
 *** SUPPLIES AND SOURCES ***
@@ -35,17 +37,30 @@ xbf fb_i fsrc vddd 0 sg13g2_buf_2
 ven ens 0 {vdd}
 ren ens pfd_en 1k
 rpre ens preset_n 1k
-ri5 ens ic5 1k
-ri3 ens ic3 1k
+vi5 is5 0 {c5*vdd}
+vi4 is4 0 {c4*vdd}
+vi3 is3 0 {c3*vdd}
+vi2 is2 0 {c2*vdd}
+vi1 is1 0 {c1*vdd}
+vi0 is0 0 {c0*vdd}
+ri5 is5 ic5 1k
+ri4 is4 ic4 1k
+ri3 is3 ic3 1k
+ri2 is2 ic2 1k
+ri1 is1 ic1 1k
+ri0 is0 ic0 1k
 rp5 ens pc5 1k
 rp4 ens pc4 1k
 rp3 ens pc3 1k
 rp1 ens pc1 1k
+* temperature read-out (each level's temperature is checked against the one it asks for)
+btk tk 0 V=temper
+rtk tk 0 1meg
 
 *** DUT and its LOAD ***
 * as in spice/pll.spice: pfd.up (ref leads) -> cp.dn (sink), pfd.dn -> cp.up
 xpfd ref_i fb_i pfd_en up up_b dn dn_b vdd 0 pfd
-xcpi dn dn_b up up_b ic5 0 ic3 0 0 0 vbn vbp pfd_en vcp vdd 0 cp
+xcpi dn dn_b up up_b ic5 ic4 ic3 ic2 ic1 ic0 vbn vbp pfd_en vcp vdd 0 cp
 xcpp dn dn_b up up_b pc5 pc4 pc3 0 pc1 0 vbn vbp pfd_en iprop vdd 0 cp
 * ammeter between the integral pump and C1 (measurement fixture): its current is the pump's output current
 vmeas vcp vctrl 0
@@ -77,41 +92,252 @@ xw_ref ref_i 0 cparasitic C=17f
 
 *** MEASURES ***
 * each step: the operating point at t = 0 (vctrl_start_v, i_d_ua: I_D from xs1's supply, vgp_mv and vgn_mv:
-*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v); dt_ps; q_cycle2_fc and
-*   q_cycle1_fc, the net charge into C1 in the second and first cycles; vctrl_move_mv over the run.
+*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v, temp_c); dt_ps;
+*   q_cycle2_fc and q_cycle1_fc, the net charge into C1 in the second and first cycles; vctrl_move_mv.
 * Two cycles: in a 60 ns version of this deck (sign-off run of 2026-12-22: tt, slow, fast and the 20 tt
 * samples), at each level's last step the second and third cycles' charges differed by at most 0.13 ps worth
-* at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 0.5 ps stop.
-* each level: spe_signed_ps (the dt of zero net charge), i_slope_ua (charge per dt near zero),
-*   i_nominal_ua (40 I_D/1024), slope_over_nominal, dt_left_ps (what the charge left at the last step is
-*   worth in time; the search stops under 0.5 ps).
-* Figures: spe_lo_ps, spe_mid_ps, spe_hi_ps (signed, at 0.50 / 0.57 / 0.64 V), dt_left_*_ps and spe_ps (the
-*   largest magnitude), between pfdcp_results_begin and pfdcp_results_end.
+* at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 1 ps stop.
+* each level: spe_signed_ps (the dt of zero net charge), dt_last_ps (the last run's dt), i_slope_ua (charge
+*   per dt near zero), i_nominal_ua (code x I_D/1024), slope_over_nominal, dt_left_ps (what the charge left
+*   at the last run is worth in time; the search stops under 1 ps), and the headroom vds - vdss of each
+*   current source of the integral pump that the code turns on (source leg MPSk, sink leg MNSk, sink
+*   cascode MNCk), read at the end of the level's last run (both pumps idle, their currents in the dump at
+*   ~vctrl).
+* Figures (between pfdcp_results_begin and pfdcp_results_end): per level n = 1..: level_n_v, level_n_temp_c,
+*   level_n_code, spe_n_ps (signed), dt_left_n_ps, isrc_margin_n_mv; then spe_ps (the largest magnitude over
+*   all levels), lock_cover_mv (how far the levels reach past the lowest and highest lock point of each
+*   temperature end, the smaller; negative when a lock point lies outside), isrc_margin_mv (the smallest
+*   vds - vdss over the levels and the code's current sources) and cascode_margin_mv (the same over MNCk only).
 
 *** CONTROL ***
 .control
 set num_threads=1
 set fails = 0
+* ---- levels: where the loop can lock, and the code there ----
+* Source: the recorded ring runs docs/runs/ring_hold_{tt,slow,fast}.txt (schematic, signoff sim ring, both
+* temperature passes, 2026-12-22). For each target 0.6 .. 1.0 GHz (M = 6 .. 10) the band picked at the preset
+* (nearest in ratio) locks where ln f of that band, linear between its three points (window ends, preset),
+* meets the target: the run's own picks at T and, from the other end's run, its picks held at T (band_hold).
+* These reproduce the records' hold_<t>_mv within 0.3 mV. The range the search allows is wider: a pick locks
+* anywhere within half a band step (in ln f, at the preset) either side of its band's preset frequency; the
+* range is the union of those intervals, for the bands picked at T and for those picked at the other end
+* held at T (band 6's lower neighbour, band 7, is not in the records: its side lies inside the range from
+* the other bands). Lock points (V) and their codes (rtl/pump_code_table.svh, M and band):
+*   tt -40 C: 0.4509 (M9 b2, 13), 0.4516 (M7 b3, 14), 0.4763 (M8 b2, 15), 0.4844 (M6 b3, 16), 0.4986 (M10 b1,
+*     15), 0.5050 (M7 b2, 17), 0.5142 (M9 b1, 17); range 0.4240 .. 0.5248
+*   tt 125 C: 0.5147 (M9 b2, 13), 0.5168 (M7 b3, 14), 0.5407 (M8 b2, 15), 0.5475 (M6 b3, 16), 0.5554 (M10 b1,
+*     15), 0.5622 (M7 b2, 17), 0.5726 (M9 b1, 17); range 0.4786 .. 0.5870
+*   slow -40 C: 0.3619 (M10 b1, 15), 0.3647 (M7 b2, 17), 0.3816 (M9 b1, 17), 0.3931 (M6 b2, 20), 0.4036 (M8 b1,
+*     19), 0.4286 (M7 b1, 22), 0.4467 (M6 b1, 25), 0.4470 (M10 b0, 21), 0.4597 (M9 b0, 23);
+*     range 0.3542 .. 0.4612
+*   slow 125 C: 0.4157 (M10 b1, 15), 0.4209 (M7 b2, 17), 0.4407 (M9 b1, 17), 0.4568 (M6 b2, 20), 0.4652 (M8 b1,
+*     19), 0.4849 (M7 b1, 22), 0.5015 (M10 b0, 21), 0.5076 (M6 b1, 25), 0.5182 (M9 b0, 23);
+*     range 0.4061 .. 0.5202
+*   fast -40 C: 0.5208 (M10 b3, 10), 0.5214 (M7 b5, 10), 0.5247 (M6 b6, 11), 0.5289 (M8 b4, 10), 0.5467 (M9 b3,
+*     11), 0.5617 (M7 b4, 12), 0.5755 (M8 b3, 12), 0.5788 (M10 b2, 12), 0.5914 (M6 b4, 14), 0.5942 (M9 b2, 13);
+*     range 0.5106 .. 0.5979
+*   fast 125 C: 0.5876 (M10 b3, 10), 0.5887 (M7 b5, 10), 0.5929 (M6 b6, 11), 0.5971 (M8 b4, 10), 0.6156 (M9 b3,
+*     11), 0.6278 (M7 b4, 12), 0.6390 (M8 b3, 12), 0.6403 (M10 b2, 12), 0.6587 (M6 b4, 14), 0.6615 (M9 b2, 13);
+*     range 0.5752 .. 0.6673
+* Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C, where
+* the lock points lie between the two ends': the union of both ranges, in three levels); each level's code is
+* that of the nearest lock point. The corner's own temperature first (signoff: tt 27 C, slow 125 C, fast
+* -40 C), then the other end (option temp after every reset: a reset restores the netlist's temperature).
+* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal tt
+* run (the same .option seed line, only the model sections differ), so both run tt's three levels at 27 C.
+* one short run for the corner's temperature and supply
+tran 10p 20p
+let tk0 = v(tk)[0]
+let vd0 = v(vdd)[0]
+set tk0s = "$&tk0"
+set vd0s = "$&vd0"
+destroy all
+setplot new
+set keep = $curplot
+let tk0 = $tk0s
+let vd0 = $vd0s
+let lv = vector(6)
+let lt = vector(6)
+let lc = vector(6)
+* lowest and highest lock point of each end (index 0: the run's own temperature, 1: the other end)
+let lplo = vector(2)
+let lphi = vector(2)
+* cid: 1 tt, 2 slow, 3 fast
+let cid = 0
+if (abs(tk0 - 27) < 0.5) & (abs(vd0 - 1.2) < 1e-3)
+  let cid = 1
+  set corner = tt
+  set nlev = 3
+  let lv[0] = 0.424
+  let lt[0] = 27
+  let lc[0] = 13
+  let lv[1] = 0.505
+  let lt[1] = 27
+  let lc[1] = 17
+  let lv[2] = 0.587
+  let lt[2] = 27
+  let lc[2] = 17
+  let lplo[0] = 0.4509
+  let lphi[0] = 0.5726
+  let lplo[1] = 0.4509
+  let lphi[1] = 0.5726
+end
+if (abs(tk0 - 125) < 0.5) & (abs(vd0 - 1.14) < 1e-3)
+  let cid = 2
+  set corner = slow
+  set nlev = 6
+  let lv[0] = 0.406
+  let lt[0] = 125
+  let lc[0] = 15
+  let lv[1] = 0.463
+  let lt[1] = 125
+  let lc[1] = 19
+  let lv[2] = 0.520
+  let lt[2] = 125
+  let lc[2] = 23
+  let lv[3] = 0.354
+  let lt[3] = -40
+  let lc[3] = 15
+  let lv[4] = 0.408
+  let lt[4] = -40
+  let lc[4] = 19
+  let lv[5] = 0.461
+  let lt[5] = -40
+  let lc[5] = 23
+  let lplo[0] = 0.4157
+  let lphi[0] = 0.5182
+  let lplo[1] = 0.3619
+  let lphi[1] = 0.4597
+end
+if (abs(tk0 + 40) < 0.5) & (abs(vd0 - 1.26) < 1e-3)
+  let cid = 3
+  set corner = fast
+  set nlev = 6
+  let lv[0] = 0.511
+  let lt[0] = -40
+  let lc[0] = 10
+  let lv[1] = 0.554
+  let lt[1] = -40
+  let lc[1] = 11
+  let lv[2] = 0.598
+  let lt[2] = -40
+  let lc[2] = 13
+  let lv[3] = 0.575
+  let lt[3] = 125
+  let lc[3] = 10
+  let lv[4] = 0.621
+  let lt[4] = 125
+  let lc[4] = 11
+  let lv[5] = 0.667
+  let lt[5] = 125
+  let lc[5] = 13
+  let lplo[0] = 0.5208
+  let lphi[0] = 0.5942
+  let lplo[1] = 0.5876
+  let lphi[1] = 0.6615
+end
+if cid = 0
+  echo "ERROR: pfdcp: no lock range typed for $tk0s C at vdd $vd0s V (corners: tt 27 C 1.2 V, slow 125 C 1.14 V, fast -40 C 1.26 V)"
+  quit 1
+end
+echo "pfdcp: corner $corner at $tk0s C, $nlev levels"
+* coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV)
+let cover = 1e9
+let ie = 0
+while ie < 2
+  let vmin = 1e9
+  let vmax = -1e9
+  let n = 0
+  while n < $nlev
+    * a level counts for end 0 at the run's own temperature, for end 1 at the other (tt: both)
+    let own = abs(lt[n] - tk0) lt 0.5
+    let use = own * (1 - ie) + (1 - own) * ie
+    if cid = 1
+      let use = 1
+    end
+    if use > 0.5
+      if lv[n] < vmin
+        let vmin = lv[n]
+      end
+      if lv[n] > vmax
+        let vmax = lv[n]
+      end
+    end
+    let n = n + 1
+  end
+  let a1 = lplo[ie]
+  let a2 = lphi[ie]
+  let c1 = (a1 - vmin) * 1000
+  let c2 = (vmax - a2) * 1000
+  echo "pfdcp: end $&ie: levels $&vmin .. $&vmax V, lock points $&a1 .. $&a2 V: reach $&c1 mV below, $&c2 mV above"
+  if c1 < cover
+    let cover = c1
+  end
+  if c2 < cover
+    let cover = c2
+  end
+  let ie = ie + 1
+end
+* The net charge falls as dt rises, at a slope (fC/ps) of about ratio x code x I_D / 1024: the pump current
+* of the wider pulse's side times the PFD-and-switch gain near zero error (0.9 .. 1.6 over the levels of the
+* three corners, signoff sim runs of this deck, 2026-12-23). Each temperature end's first level starts from
+* ratio 1.3, each later level from the ratio its end's level before measured.
+set ratio_own = 1.3
+set ratio_oth = 1.3
+let spe_all = vector(6)
+let left_all = vector(6)
+let marg_all = vector(6)
+let cmarg_all = vector(6)
 set spemax = 0
-* The net charge falls as dt rises, at a slope (fC/ps) of about ratio x 40 I_D / 1024: the pump current of
-* the wider pulse's side times the PFD-and-switch gain near zero error (~1.55 at tt). The first level starts
-* from ratio 1.55, each later level from the ratio the level before measured.
-set ratio = 1.55
-* window ends and middle, held at every corner: each corner runs at one temperature (tt 27 C, slow 125 C,
-* fast -40 C), where the ring bench's windows are slow 0.499..0.650 V, fast 0.497..0.629 V and tt ~0.49..0.64 V
-* (interpolated between its -40 C and 125 C runs); 0.50 V is the highest low end, 0.64 V tt's top. The
-* ring's window over both temperature ends (0.42..0.68 V) is wider: at tt 27 C, 0.68 V leaves I_D at 82 uA.
-set li = 0
-foreach vh 0.50 0.57 0.64
-  let nli = $li + 1
-  set li = "$&nli"
+let li = 0
+while li < $nlev
+  let vhv = lv[li]
+  let tlv = lt[li]
+  let code = lc[li]
+  set vh = "$&vhv"
+  set tl = "$&tlv"
+  set code = "$&code"
+  let bits = vector(6)
+  let r = code
+  let w = 32
+  let k = 5
+  while k >= 0
+    let bits[k] = floor(r / w)
+    let r = r - bits[k] * w
+    let w = w / 2
+    let k = k - 1
+  end
+  let b5 = bits[5]
+  let b4 = bits[4]
+  let b3 = bits[3]
+  let b2 = bits[2]
+  let b1 = bits[1]
+  let b0 = bits[0]
+  alterparam c5 = $&b5
+  alterparam c4 = $&b4
+  alterparam c3 = $&b3
+  alterparam c2 = $&b2
+  alterparam c1 = $&b1
+  alterparam c0 = $&b0
   alterparam vhold = $vh
+  let lnum = li + 1
+  set lnum = "$&lnum"
+  let own = abs(lt[li] - tk0) lt 0.5
+  if own > 0.5
+    set ratio = $ratio_own
+  else
+    set ratio = $ratio_oth
+  end
   * secant on dt: a at 0, b where the slope says the charge is zero, then secant steps until the charge
-  * left is worth under 0.5 ps (|q| / slope); at most 6 steps
+  * left at the last run is worth under 1 ps (|q| / slope); at most 6 steps. The level's figure is the zero
+  * of the line through the last two runs (a step not run: over 1 ps the charge is linear in dt to well
+  * under 0.1 ps). Each run's plot is read, then destroyed.
   set dta = 0
   set dtb = 0
   set qa = 0
   set qb = 0
+  set slv = 0
+  set left = 0
   set done = 0
   set step = 0
   while $done = 0
@@ -131,13 +357,15 @@ foreach vh 0.50 0.57 0.64
     * a step past +-2 ns means the charge does not follow dt: the pump or the detector is not working
     let dtabs = abs($dtx)
     if dtabs > 2e-9
-      echo "ERROR: pfdcp: level $li step $step asks for dt = $dtx s: the net charge does not follow dt"
+      echo "ERROR: pfdcp: level $lnum step $step asks for dt = $dtx s: the net charge does not follow dt"
       set fails = 1
       break
     end
     alterparam dt = $dtx
     reset
+    option temp=$tl
     tran 2p 40n 0 10p
+    set tp = $curplot
     * the operating point at t = 0 (before the first edge): the same at every step of a level when the
     * sample's mismatch is kept across reset; different between samples
     let vgp = v(xcpi.gp)[0]*1e3
@@ -145,7 +373,13 @@ foreach vh 0.50 0.57 0.64
     let vbnv = v(vbn)[0]
     let vc0 = v(vctrl)[0]
     let idua = i(vmid)[0]*1e6
-    echo "pfdcp: level $li step $step vhold_v = $vh vctrl_start_v = $&vc0 i_d_ua = $&idua vgp_mv = $&vgp vgn_mv = $&vgn vbn_v = $&vbnv"
+    let tkv = v(tk)[0]
+    echo "pfdcp: level $lnum step $step vhold_v = $vh temp_c = $&tkv code = $code vctrl_start_v = $&vc0 i_d_ua = $&idua vgp_mv = $&vgp vgn_mv = $&vgn vbn_v = $&vbnv"
+    if abs(tkv - ($tl)) > 0.01
+      echo "ERROR: pfdcp: level $lnum ran at $&tkv C, not at the asked $tl C"
+      set fails = 1
+      break
+    end
     if abs(vc0 - $vh) > 1e-3
       echo "ERROR: pfdcp: vctrl started at $&vc0 V, not at the held $vh V"
       set fails = 1
@@ -160,7 +394,7 @@ foreach vh 0.50 0.57 0.64
     meas tran q2 find q at=20n
     meas tran q3 find q at=40n
     if (q2 > 1e29) | (q3 > 1e29)
-      echo "ERROR: pfdcp measure failed: level $li step $step dt $dtx"
+      echo "ERROR: pfdcp measure failed: level $lnum step $step dt $dtx"
       set fails = 1
       break
     end
@@ -168,11 +402,18 @@ foreach vh 0.50 0.57 0.64
     let qc1 = q2*1e15
     let dtp = $dtx*1e12
     let vce = (v(vctrl)[length(v(vctrl))-1] - v(vctrl)[0])*1e3
-    echo "pfdcp: level $li step $step dt_ps = $&dtp q_cycle2_fc = $&qc q_cycle1_fc = $&qc1 vctrl_move_mv = $&vce"
+    echo "pfdcp: level $lnum step $step dt_ps = $&dtp q_cycle2_fc = $&qc q_cycle1_fc = $&qc1 vctrl_move_mv = $&vce"
     if $step = 0
       set qa = "$&qc"
-      let sl = $ratio*40*$idua/1024*1e-3
+      let sl = $ratio*$code*$idua/1024*1e-3
       let dn = $&qc/sl*1e-12
+      * at least 1 ps from dt = 0, so that the measured slope is not lost in the charge's noise
+      if abs(dn) < 1e-12
+        let dn = 1e-12
+        if $&qc < 0
+          let dn = -1e-12
+        end
+      end
       set dtb = "$&dn"
     else
       set qb = "$&qc"
@@ -180,14 +421,17 @@ foreach vh 0.50 0.57 0.64
       let sl = (($qa) - ($qb))/((($dtb) - ($dta))*1e12)
       let left = abs($qb/sl)
       set left = "$&left"
-      if left < 0.5
+      set slv = "$&sl"
+      if left < 1
         set done = 1
       end
     end
+    setplot $keep
+    destroy $tp
     let nstep = $step + 1
     set step = "$&nstep"
     if ($done = 0) & ($step > 6)
-      echo "ERROR: pfdcp secant did not converge at level $li (charge left worth >= 0.5 ps after 6 steps)"
+      echo "ERROR: pfdcp secant did not converge at level $lnum (charge left worth >= 1 ps after 6 steps)"
       set fails = 1
       break
     end
@@ -195,45 +439,98 @@ foreach vh 0.50 0.57 0.64
   if $fails = 1
     break
   end
-  let spe = $dtb*1e12
-  * the slope over the code's nominal current 40 I_D / 1024 seeds the next level
-  let isl = sl*1e3
-  let inom = 40*$idua/1024
+  * headroom of the code's current sources at the last run's end (both pumps idle): vds - vdss (mV); a
+  * record that can't be read is an ngspice error, which voids the run
+  let mg = 1e9
+  let mgc = 1e9
+  let k = 0
+  while k < 6
+    if bits[k] > 0.5
+      set kk = "$&k"
+      let mps = (@n.xcpi.xmps{$kk}.nsg13_lv_pmos[vds] - @n.xcpi.xmps{$kk}.nsg13_lv_pmos[vdss]) * 1000
+      let mns = (@n.xcpi.xmns{$kk}.nsg13_lv_nmos[vds] - @n.xcpi.xmns{$kk}.nsg13_lv_nmos[vdss]) * 1000
+      let mnc = (@n.xcpi.xmnc{$kk}.nsg13_lv_nmos[vds] - @n.xcpi.xmnc{$kk}.nsg13_lv_nmos[vdss]) * 1000
+      echo "pfdcp: level $lnum leg $kk vds - vdss mV: MPS $&mps MNS $&mns MNC $&mnc"
+      if mps < mg
+        let mg = mps
+      end
+      if mns < mg
+        let mg = mns
+      end
+      if mnc < mg
+        let mg = mnc
+      end
+      if mnc < mgc
+        let mgc = mnc
+      end
+    end
+    let k = k + 1
+  end
+  if mg > 1e8
+    echo "ERROR: pfdcp: level $lnum has no current source on (code $code)"
+    set fails = 1
+    break
+  end
+  let spe = ($dtb + ($qb)/($slv)*1e-12)*1e12
+  let dtl = $dtb*1e12
+  * the slope over the code's nominal current code x I_D / 1024 seeds the next level
+  let isl = $slv*1e3
+  let inom = $code*$idua/1024
   let rnom = isl/inom
   if (rnom > 0.3) & (rnom < 5)
-    set ratio = "$&rnom"
+    if own > 0.5
+      set ratio_own = "$&rnom"
+    else
+      set ratio_oth = "$&rnom"
+    end
   end
-  echo "pfdcp: level $li spe_signed_ps = $&spe i_slope_ua = $&isl i_nominal_ua = $&inom slope_over_nominal = $&rnom dt_left_ps = $left"
-  if $li = 1
-    set spe_lo = "$&spe"
-    set left_lo = $left
-  end
-  if $li = 2
-    set spe_mid = "$&spe"
-    set left_mid = $left
-  end
-  if $li = 3
-    set spe_hi = "$&spe"
-    set left_hi = $left
-  end
+  echo "pfdcp: level $lnum vhold_v = $vh temp_c = $tl code = $code spe_signed_ps = $&spe dt_last_ps = $&dtl i_slope_ua = $&isl i_nominal_ua = $&inom slope_over_nominal = $&rnom dt_left_ps = $left isrc_margin_mv = $&mg cascode_margin_mv = $&mgc"
+  let spe_all[li] = spe
+  let left_all[li] = $left
+  let marg_all[li] = mg
+  let cmarg_all[li] = mgc
   let sm = $spemax
   if abs(spe) > sm
     let sa = abs(spe)
     set spemax = "$&sa"
   end
+  let li = li + 1
 end
 if $fails = 1
   echo "pfdcp: FAILED, no figures"
   quit 1
 end
 echo "pfdcp_results_begin"
-echo "spe_lo_ps = $spe_lo"
-echo "spe_mid_ps = $spe_mid"
-echo "spe_hi_ps = $spe_hi"
-echo "dt_left_lo_ps = $left_lo"
-echo "dt_left_mid_ps = $left_mid"
-echo "dt_left_hi_ps = $left_hi"
+let mgall = 1e9
+let mgcall = 1e9
+let n = 0
+while n < $nlev
+  let lnum = n + 1
+  set lnum = "$&lnum"
+  let a1 = lv[n]
+  let a2 = lt[n]
+  let a3 = lc[n]
+  let a4 = spe_all[n]
+  let a5 = left_all[n]
+  let a6 = marg_all[n]
+  echo "level_{$lnum}_v = $&a1"
+  echo "level_{$lnum}_temp_c = $&a2"
+  echo "level_{$lnum}_code = $&a3"
+  echo "spe_{$lnum}_ps = $&a4"
+  echo "dt_left_{$lnum}_ps = $&a5"
+  echo "isrc_margin_{$lnum}_mv = $&a6"
+  if marg_all[n] < mgall
+    let mgall = marg_all[n]
+  end
+  if cmarg_all[n] < mgcall
+    let mgcall = cmarg_all[n]
+  end
+  let n = n + 1
+end
 echo "spe_ps = $spemax"
+echo "lock_cover_mv = $&cover"
+echo "isrc_margin_mv = $&mgall"
+echo "cascode_margin_mv = $&mgcall"
 echo "pfdcp_results_end"
 quit 0
 .endc

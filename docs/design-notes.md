@@ -580,3 +580,34 @@ variables.
    (notes/layout.md) ranks the levers: a 2.5x tail with the replica's MR1 and MP1 alike (+20/21 % in bands 0/1
    at slow -40 C for +22 % current, the preset bracket kept), or a 2x tail with the crossover returns moved
    apart; a wider pair loads the outputs and loses the bracket. signoff/pll.toml keeps the schematic vco.
+5. The extracted vco ran three times slower than its schematic. Seen: a 30 ns ring run (tt -40 C, band 0,
+   0.50 V, d2s and /2 load, all three started together on the loaded machine) took 52.4 s of CPU with Magic's
+   extraction, 16.2 s with the schematic; the first re-fit's model bench at tt passed 45 minutes (8.3 on the
+   schematic). Cause: Magic writes each finger as a device of its own: 252 PSP devices against the schematic's
+   75. Fix: the project's extracted netlist merges each transistor's parallel fingers into one device with m = k
+   (scripts/merge_parallel.py, `make extract`; signoff/vco.toml's key extracted): 74 devices, 17.4 s, the same
+   frequency to ten digits (1.0440265473 GHz both). Run: /tmp scratch decks, 2026-12-23 (docs/notes/ci-time.md).
+
+## Verification time (CI)
+1. CI passed 45 minutes (84-104 in the last three runs, 47.5 on a clean clone of an idle machine). Seen: the
+   ring bench's six runs 15-19 minutes each, ~104 of ~270 CPU-minutes; the drift bench and its fault ~45.
+   Cause: each ring point ran 17.5 periods (8 measured after 4, in periods of 1 / (0.8 x the estimate)); the
+   pfd's reset pulse ran 3 ns at 2 ps; the drift run's step (6 ps) was set for the fastest corner's ring.
+   Fix: 4 periods measured after 4 (0.1-0.7 % slow after only 2, so the start-up stays); the reset pulse 2.6 ns
+   at 4 ps; the drift step 60 a cycle of the ring's own frequency. Run: docs/notes/ci-time.md.
+
+## Charge pump and pfdcp: lock-range levels, sink cascode headroom
+13. pfdcp judged the pump where the loop does not run. Seen: levels 0.50 / 0.57 / 0.64 V at code 40 (above the
+   table's 35), from a window before the band search; 219 ps at slow 0.64 V, where no band locks. Cause: the
+   deck's levels predate the band search and the pump-code table. Fix: levels over each corner's lock range at
+   both temperature ends (docs/runs/ring_hold_*.txt), at the table's code there; lock_cover_mv shows the reach.
+   Run: signoff sim pfdcp tt / slow / fast (2026-12-23): spe_ps 8.6 / 18.0 / 13.0 ps (notes/cp.md).
+14. Sink cascode MNC in triode over the slow lock range. Seen: vds - vdss -64 mV at slow 125 C, 0.406 V (pfdcp,
+   code 15); in triode below ~0.45 V at 125 C, ~0.34 V at -40 C. Cause: MNB (0.15u/1.5u, ~80x MNC's density)
+   held vcn flat over temperature while MNC's Vgs falls ~0.1 V to 125 C: ns sat 0.13 V over MNS's vdss. Fix:
+   MNBC (3 MNC units, diode) on MNBS (17 leg units in triode), MPB 16 units: ns ~1 Ut over vdss. Run: pfdcp
+   slow: worst vds - vdss +20.8 mV (MNS, -40 C), MNC +25.5 mV (125 C, 0.406 V).
+15. Bench: a pfdcp level ran at -120 C. Seen: fast's first level printed temp_c = -120. Cause: ngspice's
+   `compose v values -40 -40 -40` reads the list as one expression (-120), and `let x = a < b` as a
+   redirection. Fix: levels set by index (`let lt[0] = -40`), `lt` in let; each run's temperature is checked
+   against its level's. Run: signoff sim pfdcp fast: levels 1-3 at -40 C, 4-6 at 125 C.
