@@ -23,6 +23,8 @@ Runs, in order (schematic netlists; every block loaded by its next stage):
                 - the probe stage's tail stays saturated (vds >= vdss),
                 - the probe's low output lies within 10 % of the swing vdd - vctrl of vctrl,
                 - a stage's small-signal gain at the ring's balanced point is >= 2.4 (three stages need 2),
+                - the probe's vbp-gated load has an overdrive vgt >= 0.1 V at the low output (strong
+                  inversion, the symmetric load's square law; the ring bench's test),
                 - the integral pump's |I_dn / I_up - 1| x t_reset <= 40 ps (the static phase error's
                   design target),
                 - and the ring bench's own pump tests (benches/ring.sp): the integral pump's up and down
@@ -77,6 +79,7 @@ TRACK_TOL = 0.010            # the replica holds vbp within 10 mV of vctrl (the 
 MATCH_INT = 0.10             # integral pump's up/down match, |I_up - I_dn| / mean (ring bench's probe rule)
 MATCH_PROP = 0.05            # proportional pump's up/down match (ring bench's probe rule)
 GAIN_MIN = 2.4               # stage gain at the balanced point: a three-stage ring needs 2, kept with 20 %
+LOAD_VGT_MIN = 0.1           # the probe's vbp-gated load in strong inversion at the low output (ring bench's rule)
 TIMEOUT_S = 15 * 60          # one ngspice run may not pass this
 CMIM_PER_UM2 = 1.5e-15       # cap_cmim, for the comment lines only (C1 itself is measured)
 
@@ -176,6 +179,15 @@ def tail_device(cells_text):
         if len(tok) >= 6 and tok[2] == "vbn" and tok[5] == "sg13_lv_nmos":
             return tok[0].lower(), tok[1]
     raise CharzError("delay_cell: no sg13_lv_nmos with its gate on vbn (the tail)")
+
+
+def load_device(cells_text):
+    """Name of the delay cell's symmetric-load PMOS on outn whose gate is vbp (the ring bench's xm5)."""
+    for ln in subckt_body(cells_text, "delay_cell"):
+        tok = ln.split()
+        if len(tok) >= 6 and tok[1] == "outn" and tok[2] == "vbp" and tok[5] == "sg13_lv_pmos":
+            return tok[0].lower()
+    raise CharzError("delay_cell: no sg13_lv_pmos on outn with its gate on vbp (the load)")
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -489,6 +501,7 @@ def dc_sweep(b, icodes, pcode, t_reset):
     gprobe = instance("xpg", "delay_cell", b.ports["delay_cell"], {"inp": "gpp", "inn": "gpn", "vbn": "vbn",
                       "vbp": "vbp", "outp": "pg_p", "outn": "pg_n", "vdd": "vdd", "vss": "0"})
     dev = f"@n.xpb.{tail}.nsg13_lv_nmos"
+    load = f"@n.xpb.{load_device(b.cells)}.nsg13_lv_pmos"
     deck = b.head("charz dc: I_D, pump currents per code, usable window") + f"""
 *** SUPPLIES AND SOURCES
 vdd vdd 0 {{vdd}}
@@ -513,8 +526,9 @@ vgn gp gpn 5m
 .control
 set wr_singlescale
 set wr_vecnames
-save all {dev}[vds] {dev}[vdss]
+save all {dev}[vds] {dev}[vdss] {load}[vgt]
 dc vc 1.0 0.2 -0.01
+let vgt = {load}[vgt]
 let id = abs(i(vpb))
 let vds = {dev}[vds]
 let vdss = {dev}[vdss]
@@ -522,13 +536,15 @@ let vlo = v(pb_n)
 let vbpv = v(vbp)
 let vctl = v(vctrl)
 let gain = (v(pg_p) - v(pg_n)) / 0.01
-wrdata dc.txt vctl id vds vdss vlo vbpv gain {' '.join(save)}
+wrdata dc.txt vctl id vds vdss vlo vbpv gain vgt {' '.join(save)}
 quit
 .endc
 .end
 """
     b.run(deck, "dc")
     d = read_table(b.workdir / "dc.txt", "v-sweep")
+    if "vgt" not in d:
+        raise CharzError("dc: the probe load's vgt was not recorded (dc.txt has no vgt column)")
     order = np.argsort(d["vctl"])
     d = {k: v[order] for k, v in d.items()}
     vc, i_d = d["vctl"], d["id"]
@@ -536,6 +552,7 @@ quit
     for key, (code, _) in codes.items():
         cur[key] = {s: np.abs(d[f"i(v{key}{s})"]) for s in ("up", "dn")}
     ok = (np.abs(d["vbpv"] - vc) <= TRACK_TOL) & (d["vds"] >= d["vdss"]) & ((d["vlo"] - vc) <= SWING_TOL * (b.vdd - vc)) & (d["gain"] >= GAIN_MIN)
+    ok &= d["vgt"] >= LOAD_VGT_MIN
     # each pump against its nominal code x I_D / unit: reported over the window, not a bound of it (see above)
     vs_nominal = {key: {s: cur[key][s] / (code * i_d / b.cp_unit) for s in ("up", "dn")}
                   for key, (code, _) in codes.items()}
