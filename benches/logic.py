@@ -4,20 +4,23 @@
 Runs, each a separate vvp run in the work folder ($SIGNOFF_DIR, else build/logic):
   - tb_fb_count: the fb counter alone against set fb clocks (0.8, 1.0, 1.2 x f_ref, in phase, 35 MHz,
     4.6 MHz, stopped, back, stopping inside a window);
-  - tb_logic, pll_ctrl closed around model/pll_model.sv on the band tables typed into tests/cases/ from the
-    recorded ring runs (tt, slow, fast at -40 and 125 C): cold start at N = 12 and 20 on each; an M write
-    while locked, refused M values, fb stopped while locked, band and codes from the registers (tt -40 C);
-    a table where no band fits (error, then a restart by CTRL.start); a table
-    whose first trial runs at 0.70 GHz (the late count of C-1). The last two tables are made here from
-    band_table_tt_m40.txt by scaling every ring frequency (by 1/4, and so that band 4 runs 0.70 GHz at the
-    preset); they are written into the work folder, never into the project;
+  - tb_logic, pll_ctrl closed around model/pll_model.sv on the band tables in tests/cases/: the six typed
+    in from the recorded schematic ring runs (band_table_{tt,slow,fast}_{m40,125}.txt) and the five from
+    the ring bench on the extracted vco (band_table_drawn_*.txt; none at slow -40 C); cold start at
+    every N = 12..20 on each; an M write while locked, refused M values, fb stopped while locked, band and
+    codes from the registers (tt -40 C); a table where no band fits (error, then a restart by CTRL.start);
+    a table whose first trial runs at 0.70 GHz (the late count of C-1). The last two tables are made here
+    from band_table_tt_m40.txt by scaling every ring frequency (by 1/4, and so that band 4 runs 0.70 GHz at
+    the preset); they are written into the work folder, never into the project;
   - tb_reset: the reset test.
 Prints `failures = N` (failed checks and model assertions, over every run) and `x_outputs = N` (unknown
 output bits after reset). A run that can't be made (no iverilog, a compile error, a crash, a time-out, a
 missing RESULT line) ends the bench with a non-zero exit and no figure.
 
 Listed misses: cold starts that the table says can't lock at its preset level (no band fits there, R-8).
-The logic must then raise error (judged, in failures); that the loop does not lock is listed, not counted.
+The logic must then raise error: the run's NOFIT line must show error=1 and its no-fit check pass (judged,
+in failures); that the loop does not lock is listed, not counted. A listed case that locks, or that fails
+without its NOFIT line and error, is counted as a failure.
 """
 import math
 import os
@@ -30,15 +33,20 @@ sys.path.insert(0, ROOT)
 from model import run_model  # noqa: E402
 
 CASES_DIR = os.path.join(ROOT, "tests", "cases")
-TABLES = ["tt_m40", "tt_125", "slow_m40", "slow_125", "fast_m40", "fast_125"]
+SCHEMATIC = ["tt_m40", "tt_125", "slow_m40", "slow_125", "fast_m40", "fast_125"]
+DRAWN = ["drawn_tt_m40", "drawn_tt_125", "drawn_slow_125", "drawn_fast_m40", "drawn_fast_125"]  # slow -40 C:
+TABLES = SCHEMATIC + DRAWN                           # no table (band 0's preset point; tests/cases/README.md)
+MS = range(6, 11)             # N = 12..20
 
 # Cold starts whose table has no band at its preset level for the target (the bench's NOFIT line). Each
-# stays listed until the preset follows the control window (R-8); the logic's error there is judged.
+# stays listed until the ring or the preset moves (R-8); the logic's error there is judged.
+_SLOW = ("slow -40 C (schematic), N = {n}: at the preset 0.52 V band 0 makes 0.42 GHz, short of {f} GHz by "
+         "more than half its step (R-8)")
+_FAST = ("fast 125 C (schematic), N = {n}: at the preset 0.58 V band 7 makes 0.79 GHz, over {f} GHz by more "
+         "than half its step to band 6 (R-8)")
 LISTED_MISSES = {
-    ("slow_m40", 6): "slow -40 C, N = 12: at the preset 0.52 V band 0 makes ~0.42 GHz, so no band fits (R-8)",
-    ("slow_m40", 10): "slow -40 C, N = 20: at the preset 0.52 V band 0 makes ~0.42 GHz, so no band fits (R-8)",
-    ("fast_125", 6): "fast 125 C, N = 12: at the preset 0.58 V band 7 makes ~0.79 GHz, over 0.6 GHz by more "
-                     "than half its step (R-8)",
+    **{("slow_m40", m): _SLOW.format(n=2 * m, f=f"{0.1 * m:.1f}") for m in MS},
+    **{("fast_125", m): _FAST.format(n=2 * m, f=f"{0.1 * m:.1f}") for m in (6, 7)},
 }
 
 
@@ -117,7 +125,7 @@ def main():
 
     runs = []   # (name, vvp, plusargs, table key, m)
     for t in TABLES:
-        for m in (6, 10):
+        for m in MS:
             runs.append((f"cold {t} N={2 * m}", tb_logic,
                          {"case": "cold", "params": os.path.join(CASES_DIR, f"band_table_{t}.txt"), "m": m},
                          t, m))
@@ -138,7 +146,7 @@ def main():
         i, (name, vvp, args, _, _) = i_run
         return name, run_model.run_vvp(vvp, args, work, f"run{i:02d}.log")
 
-    failures, checks, misses, notes = 0, 0, [], []
+    failures, checks, misses = 0, 0, []
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             outs = list(pool.map(one, enumerate(runs)))
@@ -156,13 +164,18 @@ def main():
                                                           (nofit_line[0] if nofit_line else result)))
             if t is not None:
                 key = (t, m)
-                if not locked and key in LISTED_MISSES:
+                raised = len(nofit_line) == 1 and "error=1" in nofit_line[0].split() and f == 0
+                if not locked and key in LISTED_MISSES and raised:
                     misses.append(f"{name}: {LISTED_MISSES[key]}")
+                elif not locked and key in LISTED_MISSES:
+                    failures += 1
+                    print(f"  {name}: CHECK FAIL: a listed miss, but the logic did not judge it no-fit with error")
                 elif not locked:
                     failures += 1
                     print(f"  {name}: CHECK FAIL: no lock and not a listed miss")
                 elif key in LISTED_MISSES:
-                    notes.append(f"{name}: listed as a miss but locks now; take it off the list")
+                    failures += 1
+                    print(f"  {name}: CHECK FAIL: listed as a miss but locks now; take it off the list")
         rout = run_model.run_vvp(tb_reset, {}, work, "reset.log")
     except RuntimeError as e:
         print(f"logic bench: a run could not be made: {e}", file=sys.stderr)
@@ -176,8 +189,6 @@ def main():
             print(f"  reset: {l}")
     for s in misses:
         print(f"listed miss (not counted): {s}")
-    for s in notes:
-        print(f"note: {s}")
     print(f"logic bench: {len(runs)} runs, {checks} checks; reset test sampled {m.group(2)} output bits")
     print(f"failures = {failures}")
     print(f"x_outputs = {int(m.group(1))}")

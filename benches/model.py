@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench `model`: the fitted loop at this corner (rows bw_n12, bw_n20, peak_n12, peak_n20, same_ratio, rj,
-cold_start).
+cold_start; bandwidth and peaking printed at every N = 12..20 besides).
 
 Run by `signoff sim signoff/pll.toml model --corner tt` (or `signoff run`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
@@ -15,6 +15,13 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
      ICODE_NOMINAL; proportional code PCODE (both in units of I_D/1024).
   3. model/loop.py with those figures (C2 pole with the node's own load, PFD sampling delay T_ref/2):
      -3 dB bandwidth, peaking, crossover, zeta, zero, phase margin at each N; bw_ratio_pct = |bw20/bw12 - 1|.
+     At N = 14, 16, 18 no ring is run: the lock point comes from the band table (the same band rule, vctrl
+     by interpolation of log f), K_V from the table's ln-F slope there scaled by the measured-to-table
+     ratio of K_V at N = 12 and 20 (linear in N between them), K_VP / K_V linear in N between the two
+     measured points, R_eff and the vbp pole interpolated in vctrl over the ac points, and the pump current
+     at the table's code interpolated in code between the codes the dc sweeps ran (code 1, the table's
+     lowest and highest, those of N = 12 and 20). bw_nN_mhz and peak_nN_db at every N, then the worst
+     over N: bw_min_mhz, bw_max_mhz, bw_spread_pct = bw_max / bw_min - 1, peak_max_db and the N of each.
   4. rj_ps: benches/noise.py's rj_estimate at the 1.0 GHz lock point, an estimate from simulated device
      noise, when that module is there; cold_start_us: model/run_model.py's cold_start_us, worst over
      M = 6..10, when that module is there. A missing module prints no figure and says so on stderr.
@@ -48,7 +55,9 @@ def _load(path, name):
 charz = _load(ROOT / "benches/charz.py", "charz")
 
 F_REF = charz.F_REF
-NS = (12, 20)                 # the rows' division ratios
+NS = (12, 20)                 # the rows' division ratios: lock points measured by ring runs
+NS_TABLE = (14, 16, 18)       # lock points read off the band table (no ring run)
+NS_ALL = (12, 14, 16, 18, 20)
 def rtl_pcode(path=None):
     """The proportional code in use: pll_ctrl's parameter PCODE (rtl/pll_ctrl.sv), the one source of it."""
     path = Path(path or ROOT / "rtl/pll_ctrl.sv")
@@ -88,6 +97,52 @@ def pump_current(dc, key, v):
     up = np.interp(v, dc["vctrl"], dc["pumps"][key]["up"])
     dn = np.interp(v, dc["vctrl"], dc["pumps"][key]["dn"])
     return 0.5 * (up + dn), up, dn
+
+
+def ln_slope(pts, v):
+    """d ln f / d vctrl of a band's (vctrl, f) points at v: a parabola in ln f through the three points
+    nearest v (the two ends' segments when there are only two)."""
+    pts = sorted(pts)
+    if len(pts) < 2:
+        raise ValueError("a band needs two ring points for its slope")
+    if len(pts) == 2:
+        (v0, f0), (v1, f1) = pts
+        return (math.log(f1) - math.log(f0)) / (v1 - v0)
+    k = min(range(len(pts)), key=lambda i: abs(pts[i][0] - v))
+    k = min(max(k, 1), len(pts) - 2)
+    (x0, f0), (x1, f1), (x2, f2) = pts[k - 1:k + 2]
+    y0, y1, y2 = math.log(f0), math.log(f1), math.log(f2)
+    # derivative of the Lagrange parabola through the three points
+    return (y0 * (2 * v - x1 - x2) / ((x0 - x1) * (x0 - x2)) + y1 * (2 * v - x0 - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (2 * v - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def lin_n(n, y12, y20):
+    """Linear in N between the values at N = 12 and N = 20."""
+    return y12 + (y20 - y12) * (n - 12) / 8.0
+
+
+def code_current(points, code):
+    """A pump's current at `code`, linear in code between the codes run ({code: current}); raises
+    when code lies outside them."""
+    cs = sorted(points)
+    if not cs[0] <= code <= cs[-1]:
+        raise ValueError(f"code {code} outside the codes run ({cs[0]}..{cs[-1]})")
+    return float(np.interp(code, cs, [points[c] for c in cs]))
+
+
+def worst_over_n(bw, peak):
+    """{name: value} of the worst over N from {N: bw MHz} and {N: peaking dB}; raises on an empty, unequal
+    or non-finite input."""
+    if not bw or set(bw) != set(peak):
+        raise ValueError("bandwidth and peaking must be given at the same, non-empty set of N")
+    if not all(math.isfinite(x) and x > 0 for x in bw.values()) or not all(math.isfinite(x) for x in peak.values()):
+        raise ValueError("a bandwidth or peaking that is not a finite figure")
+    n_lo = min(bw, key=lambda n: (bw[n], n))
+    n_hi = max(bw, key=lambda n: (bw[n], -n))
+    n_pk = max(peak, key=lambda n: (peak[n], -n))
+    return {"bw_min_mhz": bw[n_lo], "bw_min_n": n_lo, "bw_max_mhz": bw[n_hi], "bw_max_n": n_hi,
+            "bw_spread_pct": (bw[n_hi] / bw[n_lo] - 1) * 100, "peak_max_db": peak[n_pk], "peak_max_n": n_pk}
 
 
 def optional_module(path, name):
@@ -181,13 +236,55 @@ def main():
                                  f"vctrl {lp[20]['v_lock']:.4f} V)"])
     charz.read_params(b.workdir / "model_params.txt")          # what was written reads back
 
-    # the rows
-    bw = {n: res[n][1]["bw_3db_mhz"] for n in NS}
-    out("bw_n12_mhz", bw[12])
-    out("bw_n20_mhz", bw[20])
-    out("peak_n12_db", res[12][1]["peaking_db"])
-    out("peak_n20_db", res[20][1]["peaking_db"])
+    # 3b. the loop at N = 14, 16, 18 from the table and the figures already measured (no simulation)
+    zv = sorted(zb)
+    pump_pts = {}                                         # {code: (dc sweep, key)}
+    for sweep in (dc, dc2):
+        for k, (c, _) in sweep["codes"].items():
+            if not k.startswith("p"):
+                pump_pts.setdefault(c, (sweep, k))
+    kv_scale = {n: lp[n]["kv"] / (lp[n]["f"] * ln_slope(ring[lp[n]["band"]], lp[n]["v_lock"])) for n in NS}
+    for n in NS:
+        out(f"fit_n{n}_kv_table_over_run", 1 / kv_scale[n], ".4f")
+    for n in NS_TABLE:
+        f_t = n * F_REF
+        band = charz.choose_band(ring, f_t, pre["v_preset"])
+        v = charz.interp_band(ring[band], f_t)
+        if v is None:
+            raise charz.CharzError(f"n{n}: band {band} (nearest {f_t/1e9:.2f} GHz at the preset level) does not "
+                                   f"reach it inside the window")
+        kv = f_t * ln_slope(ring[band], v) * lin_n(n, kv_scale[12], kv_scale[20])
+        kvp = kv * lin_n(n, lp[12]["kvp"] / lp[12]["kv"], lp[20]["kvp"] / lp[20]["kv"])
+        icode = ICODE_NOMINAL if table is None else table[(n // 2, band)]
+        i1 = code_current({c: pump_current(sw, k, v)[0] for c, (sw, k) in pump_pts.items()}, icode)
+        i2, _, _ = pump_current(dc2, f"p{PCODE}", v)
+        r_eff = float(np.interp(v, zv, [zb[x][0] for x in zv]))
+        f_p = float(np.interp(v, zv, [zb[x][1] for x in zv]))
+        p = dict(K_V=kv, K_VP=kvp, N=n, f_ref=F_REF, I1=i1, I2=i2, C1=pre["c1"], C2=1 / (2 * math.pi * r_eff * f_p),
+                 R_eff=r_eff, T_d=loop.sampling_delay_s(F_REF))
+        s = loop.summary(p)
+        res[n] = (p, s)
+        out(f"table_n{n}_band", band, "d")
+        out(f"table_n{n}_vctrl_v", v, ".5f")
+        out(f"table_n{n}_kv_ghz_per_v", kv / 1e9, ".4f")
+        out(f"table_n{n}_kvp_ratio", kvp / kv, ".4f")
+        out(f"table_n{n}_reff_kohm", r_eff / 1e3, ".4f")
+        out(f"table_n{n}_icode", icode, "d")
+        out(f"table_n{n}_i1_ua", i1 * 1e6, ".4f")
+        out(f"table_n{n}_i2_ua", i2 * 1e6, ".4f")
+        out(f"table_n{n}_zeta", s["zeta"], ".4f")
+        out(f"table_n{n}_phase_margin_deg", s["phase_margin_deg"], ".2f")
+
+    # the rows (n12, n20), every N, and the worst over N
+    bw = {n: res[n][1]["bw_3db_mhz"] for n in NS_ALL}
+    peak = {n: res[n][1]["peaking_db"] for n in NS_ALL}
+    for n in NS_ALL:
+        out(f"bw_n{n}_mhz", bw[n])
+    for n in NS_ALL:
+        out(f"peak_n{n}_db", peak[n])
     out("bw_ratio_pct", abs(bw[20] / bw[12] - 1) * 100, ".3f")
+    for k, v in worst_over_n(bw, peak).items():
+        out(k, v, "d" if k.endswith("_n") else ".4f")
     out("char_ngspice_runs", b.runs, "d")
     out("char_wall_s", time.time() - t_begin, ".1f")
 

@@ -357,18 +357,24 @@ module pll_model (
     return k_f0 * t + k_kv * vctrl_area(t) + k_kvp * vprop_area(t);
   endfunction
 
-  // Time (s) for the ring to gain `cycles` from the interval's start: Newton on Phi(t) = cycles
-  // (Phi is increasing while f > 0, which is asserted).
-  function automatic real time_to_gain(input real cycles);
-    real t, g, f;
+  // Time (s) for the ring to gain `cycles` from the interval's start, looked for inside the interval
+  // [0, t_max]: Newton on Phi(t) = cycles, kept inside its bracket by bisection. t_max + 1 s when the ring
+  // gains fewer cycles in the interval (the edge falls in a later one, linearised afresh there), -1 when
+  // the frequency is not positive at the interval's ends. (The linear form holds only until the next
+  // event: extrapolated past it, a pump pulse's current would drive f below zero.)
+  function automatic real time_to_gain(input real cycles, input real t_max);
+    real lo, hi, t, g;
+    if (freq_at(0.0) <= 0.0 || freq_at(t_max) <= 0.0) return -1.0;
+    if (phase_gain(t_max) < cycles) return t_max + 1.0;
+    lo = 0.0; hi = t_max;
     t = cycles / k_f0;
-    for (int it = 0; it < 60; it++) begin
+    if (!(t > lo && t < hi)) t = 0.5 * (lo + hi);
+    for (int it = 0; it < 100; it++) begin
       g = phase_gain(t) - cycles;
-      f = freq_at(t);
-      if (f <= 0.0) return -1.0;
-      t = t - g / f;
-      if (t < 0.0) t = 0.0;
       if (g < 0.0 ? -g < 1e-12 : g < 1e-12) return t;
+      if (g < 0.0) lo = t; else hi = t;
+      t = t - g / freq_at(t);
+      if (!(t > lo && t < hi)) t = 0.5 * (lo + hi);
     end
     return t;
   endfunction
@@ -500,7 +506,7 @@ module pll_model (
       t_next = now + DT_MAX;
       if (t_rst >= 0.0 && t_rst < t_next) t_next = t_rst;
       if (div_run) begin
-        dt_fb = time_to_gain((fb ? n_div / 2.0 : 1.0 * n_div) - phi);
+        dt_fb = time_to_gain((fb ? n_div / 2.0 : 1.0 * n_div) - phi, (t_next - now) * 1e-9);
         check(dt_fb >= 0.0, "fb edge predicted");
         if (dt_fb >= 0.0 && now + dt_fb * 1e9 < t_next) t_next = now + dt_fb * 1e9;
       end

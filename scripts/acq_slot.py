@@ -17,13 +17,31 @@ integral pump walks vctrl from the preset to the lock point:
 tau is 1 / (2 pi f_z), the two-pump filter's zero (model/loop.py, zero_hz); I2 = pcode iunit and
 I1 = icode iunit, so the pump's unit current cancels in tau.
 
-How far vctrl moves: the search leaves the target within half a band step (ln F, at the preset) of the
-chosen band, plus the count's resolution 1 / W_SEARCH. The bound used for the slot is that worst move,
-|v_preset - v_lock| <= (half the larger step to a neighbour + 1 / W_SEARCH) / |d ln F / d vctrl|, over
-every table and M = 6..10 with the band the search picks there; the lock point the table itself gives
-is printed beside it (the model's runs follow that one). R_eff and iunit are taken at both ends of the
-move, the worse used. theta_max is 100 ps, two thirds of the 150 ps the cold-start figure allows at the
-flag. The lock flag comes two acquire windows (2 W_ACQ cycles) or more after the slot, so
+How far vctrl moves is what rtl/band_search.sv lets the target sit from the chosen band's frequency at
+the preset. With x_b = F_b(v_preset) / (N f_ref), a count of band b reads floor or ceil of W x_b
+(W = W_SEARCH; within one edge either way). The search keeps a trial when its count is >= W, so r is the
+slowest band whose count reached W, and r + 1 failed; its fourth count, at r, then picks r + 1 when
+c_r c_(r+1) > W^2, else r (nearest in ln F), and at an end band raises error when
+2 |c_r - W| > |c_neighbour - c_r| (a linear test). With s > 1 the step to the neighbour on that side (the
+faster band's frequency over the slower one's, at the preset), the farthest target on each side of band b
+that still ends in b, every count read one edge off the way that lets it:
+
+    target below F_b (x > 1, vctrl rises):  b < 7:  (W x - 1)(W x / s - 1) = W^2    b kept against b + 1
+                                            b = 7:  x = (2 W + 4) / (W (3 - s))    no error at band 7
+    target above F_b (x < 1, vctrl falls):  b > 0:  (W x s + 1)(W x + 1) = W^2     b taken over b - 1
+                                            b = 0:  x = (2 W - 4) / (W (3 - 1/s))  no error at band 0
+
+(move_limits gives each in ln F). So between bands the bound is about half the step in ln F plus one
+count, and at the end bands it is set by the rule's linear miss test (at band 0 less than half the ln
+step, at band 7 more). Each side's ln F move is taken to vctrl along the band's own ln-F curve (the
+model's interpolation: the segment below or above the preset), and the slot uses the worse side. The band
+(or bands) the search can pick are found by running its rule on the table's counts at the preset with
+every count read both ways; a table and M where every reading ends in error are printed as `no fit` and
+left out (the logic must then raise error, which bench logic judges). The table's own lock point in that
+band is printed beside the bound (the model's runs follow that one). R_eff and iunit are taken at both
+ends of each side's move, the worse used. theta_max is 100 ps, two thirds of the 150 ps the cold-start
+figure allows at the flag. The lock flag comes two acquire windows (2 W_ACQ cycles) or more after the
+slot, so
 
     T_ACQ = ceil(max t_settle f_ref) - 2 W_ACQ      (not below 0)
 
@@ -103,30 +121,101 @@ def slope(p, band, v, dv=1e-4):
     return (ln_f(p, band, v + dv) - ln_f(p, band, v - dv)) / (2 * dv)
 
 
+def search(count, count_r, w=W_SEARCH):
+    """rtl/band_search.sv's rule on given counts: (band, error). count(b) is a trial's count of band b,
+    count_r the fourth count, at the result r (a function of r)."""
+    result, c_next, c_next_valid, c_prev, c_res = 0, 0, False, 0x7FF, 0x7FF
+    for bit in (4, 2, 1):
+        trial = result | bit
+        c = count(trial)
+        if c >= w:
+            result, c_prev, c_res = trial, c_res, c
+        else:
+            c_next, c_next_valid = c, True
+    c_r = count_r(result)
+    sat = lambda c: min(c, 255)
+    nearer_next = c_next_valid and result != 7 and sat(c_r) * sat(c_next) > w * w
+    fast_end = result == 0 and c_r < w and (not c_next_valid or c_next >= c_r or 2 * (w - c_r) > c_r - c_next)
+    slow_end = result == 7 and c_r > w and (c_prev <= c_r or 2 * (c_r - w) > c_prev - c_r)
+    return (result + 1 if nearer_next else result), (fast_end or slow_end)
+
+
+def outcomes(x, w=W_SEARCH):
+    """Every (band, error) the search can end with when band b runs at x[b] times the target: each count
+    (the three trials' and the fourth) read as floor or ceil of W x_b."""
+    reads = [sorted({math.floor(w * xb), math.ceil(w * xb)}) for xb in x]
+    out = set()
+    for pick in range(1 << 8):
+        trial = [reads[b][(pick >> b) & 1 if len(reads[b]) > 1 else 0] for b in range(8)]
+        for c_r in (0, 1):
+            out.add(search(lambda b: trial[b], lambda r: reads[r][min(c_r, len(reads[r]) - 1)], w))
+    return out
+
+
+def move_limits(lf, band, w=W_SEARCH):
+    """(above, below): the farthest the target may sit above and below band's frequency at the preset, in
+    ln F, with the search still ending in band (no error); lf[b] is ln F_b at the preset."""
+    if band > 0:
+        s = math.exp(lf[band - 1] - lf[band])
+        if s <= 1.0:
+            raise ValueError(f"band {band - 1} is not faster than band {band} at the preset")
+        # (W x s + 1)(W x + 1) = W^2, the smaller root x < 1
+        a, b, c = w * w * s, w * (s + 1), 1 - w * w
+        x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    else:
+        s = math.exp(lf[0] - lf[1])
+        x = (2 * w - 4) / (w * (3 - 1 / s))
+    above = -math.log(x)
+    if band < 7:
+        s = math.exp(lf[band] - lf[band + 1])
+        if s <= 1.0:
+            raise ValueError(f"band {band} is not faster than band {band + 1} at the preset")
+        # (W x - 1)(W x / s - 1) = W^2, the root x > 1
+        a, b, c = w * w / s, -w * (1 + 1 / s), 1 - w * w
+        x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    else:
+        s = math.exp(lf[6] - lf[7])
+        x = math.inf if s >= 3 else (2 * w + 4) / (w * (3 - s))
+    return above, math.log(x)
+
+
+def v_at(p, band, lnf):
+    """vctrl where band's ln F (the model's interpolation, end segments extended) equals lnf."""
+    pts = p["ring"][band]
+    if any(l1 >= l0 for (_, l0), (_, l1) in zip(pts, pts[1:])):
+        raise ValueError(f"band {band}: ln F does not fall with vctrl")
+    i = 0
+    while i < len(pts) - 2 and lnf < pts[i + 1][1]:
+        i += 1
+    (v0, l0), (v1, l1) = pts[i], pts[i + 1]
+    return v0 + (lnf - l0) * (v1 - v0) / (l1 - l0)
+
+
 def settle(p, m, icode_table, pcode):
-    """One table at N = 2 m: (band, dv_table, dv_bound, tau, theta0, t_settle) for the bound's move."""
+    """One table at N = 2 m: a list of rows (band, side, icode, dv_table, dv_bound, tau, theta0, t_settle),
+    one a band the search can pick and side of its move ('up': target above the band's preset frequency,
+    vctrl falls; 'down': below, vctrl rises); [] when every reading of the counts ends in error."""
     vp, target = p["v_preset"], math.log(2 * m * p["f_ref"])
     lf = [ln_f(p, b, vp) for b in range(8)]
-    band = min(range(8), key=lambda b: abs(lf[b] - target))
-    half = max(abs(lf[band] - lf[nb]) / 2 for nb in (band - 1, band + 1) if 0 <= nb <= 7)
-    k = abs(slope(p, band, vp))
-    dv_bound = (half + 1.0 / W_SEARCH) / k
-    # the table's own lock point: Newton on ln F(v) = target from the preset
-    v = vp
-    for _ in range(50):
-        v -= (ln_f(p, band, v) - target) / slope(p, band, v)
-    icode = icode_table[(m, band)]
+    bands = sorted({b for b, err in outcomes([math.exp(l - target) for l in lf]) if not err})
     t_ref = 1.0 / p["f_ref"]
-    worst = None
-    for v_end in (vp - dv_bound, vp + dv_bound):
-        reff = interp(p["reff"], v_end)
-        iunit = interp(p["iunit"], v_end)
-        tau = p["kvp_ratio"] * p["c1"] * reff * pcode / icode
-        theta0 = dv_bound * t_ref / (p["kvp_ratio"] * pcode * iunit * reff)
-        t = tau * math.log(max(theta0 / THETA_MAX_S, 1.0))
-        if worst is None or t > worst[-1]:
-            worst = (tau, theta0, t)
-    return (band, abs(v - vp), dv_bound) + worst
+    rows = []
+    for band in bands:
+        above, below = move_limits(lf, band)
+        v_lock = v_at(p, band, target)
+        icode = icode_table[(m, band)]
+        for side, v_end in (("up", v_at(p, band, lf[band] + above)), ("down", v_at(p, band, lf[band] - below))):
+            dv = abs(v_end - vp)
+            worst = None
+            for v in (vp, v_end):
+                reff, iunit = interp(p["reff"], v), interp(p["iunit"], v)
+                tau = p["kvp_ratio"] * p["c1"] * reff * pcode / icode
+                theta0 = dv * t_ref / (p["kvp_ratio"] * pcode * iunit * reff)
+                t = tau * math.log(max(theta0 / THETA_MAX_S, 1.0))
+                if worst is None or t > worst[-1]:
+                    worst = (tau, theta0, t)
+            rows.append((band, side, icode, abs(v_lock - vp), dv) + worst)
+    return rows
 
 
 def main(argv=None):
@@ -138,18 +227,27 @@ def main(argv=None):
     ap.add_argument("--pcode", type=int, default=58)
     a = ap.parse_args(argv)
     icodes, _ = gen_pump_code.icode_table(a.ratios, a.icode_nom, a.band_nom)
-    worst_t = 0.0
-    print("table  N  band  icode  dv_table_mv  dv_bound_mv  tau_us  theta0_ns  t_settle_us")
+    worst, f_ref = None, None
+    print("table  N  band  side  icode  dv_table_mv  dv_bound_mv  tau_us  theta0_ns  t_settle_us")
     for path in a.tables:
         p = read_table(path)
+        if f_ref is not None and p["f_ref"] != f_ref:
+            raise ValueError(f"{path}: f_ref {p['f_ref']:g} differs from the first table's {f_ref:g}")
+        f_ref = p["f_ref"]
+        name = os.path.basename(path)
         for m in range(6, 11):
-            band, dv_t, dv_b, tau, theta0, t = settle(p, m, icodes, a.pcode)
-            worst_t = max(worst_t, t)
-            print(f"{os.path.basename(path)} {2 * m} {band} {icodes[(m, band)]} {dv_t * 1e3:.1f} {dv_b * 1e3:.1f} "
-                  f"{tau * 1e6:.2f} {theta0 * 1e9:.2f} {t * 1e6:.2f}")
-    f_ref = read_table(a.tables[0])["f_ref"]
-    slot = max(0, math.ceil(worst_t * f_ref) - 2 * W_ACQ)
-    print(f"worst t_settle_us = {worst_t * 1e6:.2f}")
+            rows = settle(p, m, icodes, a.pcode)
+            if not rows:
+                print(f"{name} {2 * m} no fit: every reading of the counts ends in error")
+            for band, side, icode, dv_t, dv_b, tau, theta0, t in rows:
+                print(f"{name} {2 * m} {band} {side} {icode} {dv_t * 1e3:.1f} {dv_b * 1e3:.1f} {tau * 1e6:.2f} "
+                      f"{theta0 * 1e9:.2f} {t * 1e6:.2f}")
+                if worst is None or t > worst[0]:
+                    worst = (t, f"{name} N = {2 * m} band {band} ({side})")
+    if worst is None:
+        raise ValueError("no table and M where the search picks a band")
+    slot = max(0, math.ceil(worst[0] * f_ref) - 2 * W_ACQ)
+    print(f"worst t_settle_us = {worst[0] * 1e6:.2f} ({worst[1]})")
     print(f"T_ACQ = {slot}")
     return 0
 

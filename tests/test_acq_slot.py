@@ -1,11 +1,16 @@
-"""Tests of scripts/acq_slot.py: the acquire slot from the loop's slow-mode settling.
+"""Tests of scripts/acq_slot.py: the acquire slot from the loop's slow-mode settling, with the move bound
+taken from band_search.sv's own rule.
 
 Known answer: every band a straight line in ln F with d ln F / d vctrl = -5 /V, band b at the preset
-(0.55 V) running 1.2^(4 - b) GHz, R_eff 5900 ohm and the pump unit 0.3 uA everywhere. At N = 20 the search
-picks band 4 (1 GHz at the preset, icode 6 from the pump table at icode_nom 8, pcode 48); the move bound is
-(ln 1.2 / 2 + 1/32) / 5 = 24.48 mV; tau = 0.64 x 66 pF x 5900 x 48 / 6 = 1.994 us;
-theta0 = 24.48 mV x 20 ns / (0.64 x 48 x 0.3 uA x 5900) = 9.00 ns; t = tau ln(9.00 ns / 100 ps) = 8.97 us,
-so that row alone would give T_ACQ = ceil(8.97 us x 50 MHz) - 128 = 321. Worst over tables in both orders; garbled or missing fail.
+(0.55 V) running 1.2^(4 - b) GHz, R_eff 5900 ohm and the pump unit 0.3 uA everywhere. At N = 20 every
+count is exact (band 4: 32, band 5: 26.7, band 6: 22.2) and the search picks band 4 (icode 6 from the pump
+table at icode_nom 8, pcode 48). Farthest target above band 4 that still ends there:
+(32 x 1.2 + 1)(32 x + 1) = 1024, x = 0.88423, 0.12304 in ln F, 24.61 mV; below:
+(32 x - 1)(32 x / 1.2 - 1) = 1024, x = 1.12982, 0.12206, 24.41 mV. tau = 0.64 x 66 pF x 5900 x 48 / 6 =
+1.994 us; above: theta0 = 24.61 mV x 20 ns / (0.64 x 48 x 0.3 uA x 5900) = 9.052 ns,
+t = tau ln(9.052 ns / 100 ps) = 8.984 us, so that row alone gives T_ACQ = ceil(449.2) - 128 = 322.
+End bands: band 0 above, x = 60 / (32 (3 - 1/1.2)) = 0.86538 (0.14458); band 7 below,
+x = 68 / (32 (3 - 1.2)) = 1.18056 (0.16599).
 """
 from pathlib import Path
 import math
@@ -16,12 +21,13 @@ from scripts import acq_slot, gen_pump_code
 
 # the scalar part of a model parameter file, shared by the model tests (written for them)
 BASE = (Path(__file__).resolve().parent / "cases" / "model_params_base.txt").read_text()
+LF = [math.log(1.2 ** (4 - b)) for b in range(8)]
 
 
-def table(tmp_path, name="t.txt", c1=None, extra=""):
+def table(tmp_path, name="t.txt", c1=None, extra="", step=1.2):
     rings = ""
     for b in range(8):
-        f_p = 1.0e9 * 1.2 ** (4 - b)
+        f_p = 1.0e9 * step ** (4 - b)
         rings += f"ring {b} 0.40 {f_p * math.exp(5 * 0.15):.6g}\nring {b} 0.70 {f_p * math.exp(-5 * 0.15):.6g}\n"
     text = BASE if c1 is None else BASE.replace("c1 66e-12", f"c1 {c1}")
     p = tmp_path / name
@@ -29,16 +35,53 @@ def table(tmp_path, name="t.txt", c1=None, extra=""):
     return str(p)
 
 
+def test_search_rule_known_answers():
+    w = 32
+    one = lambda counts: acq_slot.search(lambda b: counts[b], lambda r: counts[r], w)
+    # band 3 reads 40, band 4 reads 26: 1040 > 1024, the search moves to 4; 39 x 26 = 1014 keeps 3
+    assert one([99, 80, 60, 40, 26, 20, 15, 10]) == (4, False)
+    assert one([99, 80, 60, 39, 26, 20, 15, 10]) == (3, False)
+    # a count of exactly W keeps its trial (>=), one below does not: 33 x 31 = 1023 then keeps band 3
+    assert one([99, 80, 60, 33, 32, 20, 15, 10]) == (4, False)
+    assert one([99, 80, 60, 33, 31, 20, 15, 10]) == (3, False)
+    # band 0 slow: 2 (32 - 28) = 8 is not over 28 - 20 = 8; 2 (32 - 27) = 10 is over 27 - 20 = 7
+    assert one([28, 20, 15, 12, 10, 8, 7, 6]) == (0, False)
+    assert one([27, 20, 15, 12, 10, 8, 7, 6]) == (0, True)
+    # band 7 fast: 2 (36 - 32) = 8 is not over 44 - 36 = 8; 2 (37 - 32) = 10 is over 44 - 37 = 7
+    assert one([99, 90, 80, 70, 60, 50, 44, 36]) == (7, False)
+    assert one([99, 90, 80, 70, 60, 50, 44, 37]) == (7, True)
+
+
+def test_outcomes_reads_each_count_both_ways():
+    assert acq_slot.outcomes([1.2 ** (4 - b) for b in range(8)]) == {(4, False)}
+    # bands 3 and 4 at 33.5 and 30.6 counts: 33 x 30 = 990 and 33 x 31 = 1023 keep 3, 34 x 31 = 1054 takes 4
+    x = [3.0, 2.5, 2.0, 33.5 / 32, 30.6 / 32, 0.7, 0.6, 0.5]
+    assert acq_slot.outcomes(x) == {(3, False), (4, False)}
+
+
+def test_move_limits_known_answer():
+    assert acq_slot.move_limits(LF, 4) == pytest.approx((0.12304, 0.12206), rel=1e-4)
+    assert acq_slot.move_limits(LF, 0)[0] == pytest.approx(0.14458, rel=1e-4)
+    assert acq_slot.move_limits(LF, 7)[1] == pytest.approx(0.16599, rel=1e-4)
+    # a band not faster than the next one at the preset fails
+    bad = list(LF)
+    bad[5] = bad[4]
+    with pytest.raises(ValueError):
+        acq_slot.move_limits(bad, 4)
+
+
 def test_known_answer(tmp_path):
     p = acq_slot.read_table(table(tmp_path))
     icodes, _ = gen_pump_code.icode_table(gen_pump_code.DEFAULT_RATIOS, 8, 2)
-    band, dv_table, dv_bound, tau, theta0, t = acq_slot.settle(p, 10, icodes, 48)
-    assert band == 4 and icodes[(10, 4)] == 6
+    rows = acq_slot.settle(p, 10, icodes, 48)
+    assert [(r[0], r[1], r[2]) for r in rows] == [(4, "up", 6), (4, "down", 6)]
+    band, side, icode, dv_table, dv_bound, tau, theta0, t = rows[0]
     assert dv_table == pytest.approx(0.0, abs=1e-6)
-    assert dv_bound == pytest.approx(24.48e-3, rel=1e-3)
+    assert dv_bound == pytest.approx(24.61e-3, rel=1e-3)
+    assert rows[1][4] == pytest.approx(24.41e-3, rel=1e-3)
     assert tau == pytest.approx(1.994e-6, rel=1e-3)
-    assert theta0 == pytest.approx(9.00e-9, rel=2e-3)
-    assert t == pytest.approx(8.97e-6, rel=2e-3)
+    assert theta0 == pytest.approx(9.052e-9, rel=2e-3)
+    assert t == pytest.approx(8.984e-6, rel=2e-3)
 
 
 def test_slot_worst_in_both_orders(tmp_path, capsys):
@@ -47,17 +90,33 @@ def test_slot_worst_in_both_orders(tmp_path, capsys):
     slots = []
     for order in ([fast, slow], [slow, fast]):
         assert acq_slot.main(["--icode-nom", "8", "--pcode", "48"] + order) == 0
-        last = capsys.readouterr().out.strip().splitlines()[-1]
-        slots.append(int(last.split("=")[1]))
+        out = capsys.readouterr().out.strip().splitlines()
+        slots.append(int(out[-1].split("=")[1]))
+        assert "b.txt" in out[-2]                       # the slower table is named as the worst
     assert slots[0] == slots[1]
     assert acq_slot.main(["--icode-nom", "8", "--pcode", "48", fast]) == 0
     out = capsys.readouterr().out.strip().splitlines()
     alone = int(out[-1].split("=")[1])
-    row = [r.split() for r in out if r.startswith("a.txt 20 ")]
-    assert len(row) == 1 and row[0][2:4] == ["4", "6"]   # the known answer's row (N = 20)
-    assert [float(x) for x in row[0][5:]] == pytest.approx([24.5, 1.99, 9.00, 8.97], rel=3e-3)
-    assert alone >= 321                                   # the worst of M = 6..10, at least N = 20's
+    row = [r.split() for r in out if r.startswith("a.txt 20 4 up ")]
+    assert len(row) == 1 and row[0][4] == "6"            # the known answer's row (N = 20)
+    assert [float(x) for x in row[0][6:]] == pytest.approx([24.6, 1.99, 9.05, 8.98], rel=3e-3)
+    assert alone >= 322                                   # the worst of M = 6..10, at least N = 20's
     assert slots[0] > 1.8 * alone                       # the slower table decides
+
+
+def test_no_fit_is_left_out(tmp_path, capsys):
+    # every band 4x slower: at N = 20 band 0 runs 0.52 GHz, so every reading ends in error
+    slow = table(tmp_path, "q.txt", step=1.2)
+    text = Path(slow).read_text().splitlines()
+    quarter = [f"ring {t[1]} {t[2]} {float(t[3]) / 4:.6g}" if t and t[0] == "ring" else " ".join(t)
+               for t in (l.split() for l in text)]
+    Path(slow).write_text("\n".join(quarter) + "\n")
+    p = acq_slot.read_table(slow)
+    icodes, _ = gen_pump_code.icode_table(gen_pump_code.DEFAULT_RATIOS, 8, 2)
+    assert acq_slot.settle(p, 10, icodes, 48) == []
+    # a set where no table and M fits gives no slot (fails), never a zero
+    with pytest.raises(ValueError):
+        acq_slot.main(["--icode-nom", "8", "--pcode", "48", slow])
 
 
 def test_missing_or_garbled_fails(tmp_path):
@@ -71,3 +130,7 @@ def test_missing_or_garbled_fails(tmp_path):
     bad.write_text(open(table(tmp_path)).read().replace("kvp_ratio 0.64\n", ""))
     with pytest.raises(ValueError):
         acq_slot.read_table(str(bad))
+    other = tmp_path / "fref.txt"
+    other.write_text(open(table(tmp_path)).read().replace("f_ref 50e6", "f_ref 25e6"))
+    with pytest.raises(ValueError):
+        acq_slot.main([table(tmp_path, "x.txt"), str(other)])

@@ -75,7 +75,7 @@ def test_step_response_corrects_its_error(tmp_path, err_s):
 
 
 def test_cold_start_tt(tmp_path):
-    # known good: the tt -40 C table at N = 20; the flag comes after the acquire slot (13.54 us) and two
+    # known good: the tt -40 C table at N = 20; the flag comes after the acquire slot (14.10 us) and two
     # windows, with the slow mode settled: edge error well inside 150 ps
     r = run_model.cold_start(TT, 10, str(tmp_path / "w"))
     assert 20.0 < r["cold_start_us"] < 25.0
@@ -83,6 +83,15 @@ def test_cold_start_tt(tmp_path):
     assert abs(r["edge_error_ps"]) < 50.0
     assert run_model.cold_start_us(TT, 10, str(tmp_path / "w10")) == r["cold_start_us"]
     assert run_model.cold_start_us(TT, 6, str(tmp_path / "w6")) < 25.0
+
+
+def test_cold_start_steep_ring_no_false_assertion(tmp_path):
+    # the drawn ring at slow 125 C, N = 12 (band 1 near the preset, K_VP x I2 R_eff over F): a down pulse's
+    # proportional current, extrapolated past the interval's end, drove the linear f below zero and the
+    # model's "fb edge predicted" assertion failed at every cycle; the edge is now sought inside the interval
+    drawn = os.path.join(ROOT, "tests", "cases", "band_table_drawn_slow_125.txt")
+    r = run_model.cold_start(drawn, 6, str(tmp_path / "w"))
+    assert r["band"] == 1 and abs(r["edge_error_ps"]) < 50.0
 
 
 def test_cold_start_unsettled_flag_raises(tmp_path):

@@ -517,10 +517,19 @@ variables.
   detector sees frequency only (two 64-cycle windows within +-1), while the slow mode (tau 0.8-1.4 us in the
   traces, +trace of tb_logic) still walks vctrl from the preset. Fix: an acquire slot before the lock windows,
   from the slow mode's settling bound (scripts/acq_slot.py, docs/logic.md): T_ACQ = 677 cycles with C1 160 pF,
-  pcode 58, icode 12. Run: bench logic, |error| <= 9.5 ps at the flag, lock 23.44-23.60 us (limit 25 us).
+  pcode 58, icode 12 (705 since: item below). Run: bench logic, |error| <= 9.5 ps at the flag, lock
+  23.44-23.60 us (limit 25 us).
 - No band at the preset (R-8 reproduced). Seen: bench logic, slow -40 C (N = 12, 20; band 0 ~0.42 GHz at
   0.52 V) and fast 125 C (N = 12; band 7 ~0.79 GHz at 0.58 V): the search raises error. Cause: the preset
   level follows vdd, not the window (R-7, R-8). Fix: open, in vc_preset; listed misses in bench logic.
+- Model assertion 'fb edge predicted' at every down pulse. Seen: bench logic, drawn slow 125 C table, N = 12
+  and 16: 1572 and 106 failures. Cause: time_to_gain's Newton extrapolated the pulse's proportional current
+  past the interval's end (|K_VP| I2 R_eff 0.64 GHz > F 0.62 GHz). Fix: the edge is sought inside the interval
+  (model/pll_model.sv). Run: signoff sim logic, 2026-12-23, failures = 0.
+- Acquire slot short of band_search's own rule. Seen: the bound took half the ln step + 1/32 at every band.
+  Cause: the end test is linear in counts and lets band 7 take 0.12 in ln F at a 1.12 step. Fix:
+  scripts/acq_slot.py runs the rule; T_ACQ 677 -> 705. Run: acq_slot on 11 tables; bench logic lock
+  23.98-24.24 us.
 
 ## Noise estimate (benches/noise.py; every jitter figure an estimate from simulated device noise)
 
@@ -611,3 +620,10 @@ variables.
    `compose v values -40 -40 -40` reads the list as one expression (-120), and `let x = a < b` as a
    redirection. Fix: levels set by index (`let lt[0] = -40`), `lt` in let; each run's temperature is checked
    against its level's. Run: signoff sim pfdcp fast: levels 1-3 at -40 C, 4-6 at 125 C.
+
+## Characterisation (benches/charz.py)
+1. Bench model stopped at tt after the pump's new sink cascode. Seen: "ring ring_b0_4: no steady clock at band 0,
+   vctrl 0.8300 V after 4 tries"; charz's window 0.36-0.83 V against the ring bench's 0.36-0.68 V (tt -40 C).
+   Cause: charz's window top was set by the proportional pump's up/down match alone, which the cascode made hold
+   to 0.83 V; it lacked the ring bench's load-overdrive test (the load PMOS below vgt 0.1 V). Fix: the same test
+   in charz (window 0.36-0.71 V at tt 27 C). Run: signoff sim model at tt, 2026-12-23 (bw 1.82-2.05 MHz).

@@ -32,8 +32,8 @@ to the analog top `band[2:0] icode[5:0] pcode[5:0] m[3:0] preset_n pfd_en div_rs
 - **ALIGN**: 2 cycles with the divider reset at the chosen band.
 - **ACQUIRE**: `preset_n` and `div_rst_n` released on a reference rising edge, so the first fb edge comes
   about one ring cycle after ref (DR-9); `pfd_en` rises on the next falling edge, half a cycle later, so
-  the PFD never meets a reference or fb edge at the moment it is enabled. For the first `T_ACQ` = 677
-  cycles (13.54 us, the acquire slot) the loop settles with lock_detect held off; then lock_detect runs
+  the PFD never meets a reference or fb edge at the moment it is enabled. For the first `T_ACQ` = 705
+  cycles (14.10 us, the acquire slot) the loop settles with lock_detect held off; then lock_detect runs
   (see "The acquire slot" below).
 - **WATCH**: locked. A loss of lock goes back to PRESET (preset, then search again).
 - **ERROR**: no band fits, or no lock within `ACQ_WINDOWS` = 12 acquire windows (~16.5 us) after the slot: vctrl preset,
@@ -70,7 +70,14 @@ to the analog top `band[2:0] icode[5:0] pcode[5:0] m[3:0] preset_n pfd_en div_rs
   So the target sits within half a band step of the chosen band's preset frequency, and the lock point
   near the preset (C-2: the band's margin to the window's ends is the ring's, see docs/runs).
 - `error` when an end band misses: r = 0 with c_0 < W and 2 (W - c_0) > c_0 - c_1, or r = 7 with c_7 > W
-  and 2 (c_7 - W) > c_6 - c_7 (more than half the step to the neighbour at the preset).
+  and 2 (c_7 - W) > c_6 - c_7 (more than half the step to the neighbour at the preset, in counts, so
+  linear in frequency: at band 0 it allows less than half the step in ln F, at band 7 more; with the step
+  ratio s and counts one edge off, up to x = (2 W - 4) / (W (3 - 1/s)) below the target at band 0 and
+  x = (2 W + 4) / (W (3 - s)) above it at band 7, x the band's frequency over the target). Bench logic's
+  expected rule (model/tb_logic.sv, `expected_band`) is half the step in ln F; no table now falls between
+  the two, but the drawn vco's slow 125 C table at N = 20 sits on the RTL's own edge (band 0 at 0.873 of
+  the target, counts 27.95 and 19.95: error when band 0's fourth count reads 27, band 0 when it reads 28;
+  the model's run locks in band 0, with the lock point 0.424 V, 50 mV above the window's low end).
 - Time: four counts of ~65 cycles each (25 settle, 32 window, the answer), ~5.4 us.
 
 ## pump_code (DR-3, R-5)
@@ -104,19 +111,39 @@ from the model parameter files (tests/cases/band_table_*.txt) and the pump code 
     t      = tau ln(theta0 / 100 ps)                                100 ps: 2/3 of the figure's 150 ps
     T_ACQ  = ceil(max t f_ref) - 2 W_ACQ                            the flag comes >= two windows later
 
-|v_preset - v_lock| is bounded by what the search allows, not taken from the table's own lock point: half
-the larger step to the chosen band's neighbour (ln F at the preset) plus a count's resolution 1/32, over
-the slope of ln F. With the constants now in use (C1 160 pF in spice/pll.spice, pcode 58, the icode table at 12 for N = 20
-in band 2, kvp_ratio 0.64 as typed in the tables) the worst over the six tables and M = 6..10 is fast 125 C,
-N = 20 (band 5, icode 7): 24.3 mV bound, tau 2.97 us, theta0 22.5 ns, t = 16.09 us, so T_ACQ = 805 - 128 =
-677 cycles (`make pump-code`, 2026-12-22). The formula was checked against the model's traces (tb_logic
-+trace, tt 125 C N = 20, with the earlier constants C1 66 pF, pcode 48, icode 8, no slot): the table's own
-10.3 mV move gave 4.07 ns at the release and 100 ps 5.32 us after it, a fitted tau of 1.36 us (formula at
-the lock point 1.45 us). The slot costs 13.5 us of cold start, most of the 25 us limit: it grows with tau,
-so with C1, and falls as the integral code rises against the proportional one or with the fitted
-kvp_ratio (0.38 at tt in bench model's fit, against the typed 0.64: on that fit, with C1 160 pF, the
-script gives 8.05 us, T_ACQ = 275; scratch run, not in the tree). `make pump-code` reprints it; rerun it
-when the band tables or the pump codes change, and set `T_ACQ` in rtl/pll_ctrl.sv to its answer.
+|v_preset - v_lock| is bounded by what band_search.sv's own rule lets through, not taken from the table's
+own lock point. With x_b = F_b(v_preset) / (N f_ref), each count reads floor or ceil of W x_b; the script
+runs the search's rule (trials, the fourth count's product test, the end-band test, the counts saturated
+at 255) on every reading of the table's counts to find the bands it can end in, and for each such band the
+farthest target on each side that still ends there, counts one edge off the way that lets it (s > 1 the
+step to the neighbour on that side at the preset):
+
+    target below F_b, vctrl rises:  b < 7: (W x - 1)(W x / s - 1) = W^2      b = 7: x = (2 W + 4) / (W (3 - s))
+    target above F_b, vctrl falls:  b > 0: (W x s + 1)(W x + 1) = W^2        b = 0: x = (2 W - 4) / (W (3 - 1/s))
+
+Between bands this is about half the step in ln F plus one count (the rule before this one: half the
+larger step plus 1/32); at the end bands the linear miss test sets it (band 7 allows ~0.12 in ln F at a
+1.12 step, against 0.09 before). Each side's ln-F move is taken to vctrl along the band's own ln-F curve
+on that side of the preset (the model's interpolation), and the worse side is used. A table and M where
+every reading ends in error is printed `no fit` and left out. With the constants now in use (C1 160 pF in
+spice/pll.spice, pcode 58, the icode table at 12 for N = 20 in band 2, kvp_ratio 0.64 as typed in the
+tables) the worst over the eleven tables and M = 6..10 is the schematic fast 125 C table at N = 16 (band 7,
+icode 7, target below band 7's preset frequency): 29.4 mV bound, tau 2.97 us, theta0 27.2 ns,
+t = 16.65 us, so T_ACQ = 833 - 128 = 705 cycles (`python3 scripts/acq_slot.py --ratios ... --icode-nom 12
+--band-nom 2 --pcode 58 tests/cases/band_table_*.txt`, as `make pump-code`, 2026-12-23; 677 before, from
+the old bound on the six schematic tables). The drawn vco's five tables alone give 445 (slow 125 C, N = 20,
+band 0, 11.45 us): their bands sit lower (higher icode, so a shorter tau), and their R_eff and iunit are
+the schematic tables'. No fit: schematic slow -40 C at every N, schematic fast 125 C at N = 12 and 14.
+The formula was checked against the model's traces (tb_logic +trace, tt 125 C N = 20, with the earlier
+constants C1 66 pF, pcode 48, icode 8, no slot): the table's own 10.3 mV move gave 4.07 ns at the release
+and 100 ps 5.32 us after it, a fitted tau of 1.36 us (formula at the lock point 1.45 us). The slot costs
+14.1 us of cold start, most of the 25 us limit: it grows with tau, so with C1, and falls as the integral
+code rises against the proportional one or with the fitted kvp_ratio (0.38 at tt in bench model's fit,
+against the typed 0.64). `make pump-code` reprints it; rerun it when the band tables or the pump codes
+change, and set `T_ACQ` in rtl/pll_ctrl.sv to its answer. Tests: tests/test_acq_slot.py (the rule on set
+counts: the product test at 1040 / 1014 and 1023, a count of exactly W, both end tests at their edge; every
+reading of a near tie; the limits' known answers; the slot of a straight-line table, 24.61 mV, 8.984 us,
+322 cycles; the worst in both orders; a no-fit set fails; garbled, missing or mixed-f_ref input fails).
 
 ## Register port (regs.sv)
 Synchronous to `ref_clk`; the host writes from the third reference edge after `rst_n` rises (the
@@ -146,8 +173,8 @@ reference domain leaves reset through `reset_sync`); reads are combinational fro
 Event driven: an event is an input change, a PFD reset, an fb edge, or a 2 ns tick. Between events each
 current is constant and every state moves by its closed form: vctrl (C1, with the preset's pull towards
 v_preset with tau_preset), v_prop on R_eff || C2, and the ring's phase, the exact integral of
-F(vctrl0) + K_V (vctrl - vctrl0) + K_VP v_prop, re-linearised at each event; fb edges are found by Newton on
-that integral. The ring table is ln F interpolated in vctrl between a band's points. Tristate PFD: up on
+F(vctrl0) + K_V (vctrl - vctrl0) + K_VP v_prop, re-linearised at each event; fb edges are found by Newton
+on that integral inside each interval (an edge beyond it is looked for in the next). The ring table is ln F interpolated in vctrl between a band's points. Tristate PFD: up on
 ref, dn on fb, both cleared t_reset after the second; up sinks, dn sources, icode x iunit into C1 and
 pcode x iunit into R_eff || C2. Divider: its release puts the first fb edge on the ring's next cycle; M is
 latched at each fb rising edge. Assertions: vctrl inside 0..vdd, the ring's frequency positive, no fb edge
@@ -164,45 +191,64 @@ known bad (the same table with C1 five times larger, so the slow mode is five ti
 flag, raises), and the bound at +-149 / +-151 ps, NaN and no edge.
 
 ## Bench `logic` and its figures
-`python3 benches/logic.py` (signoff: `signoff sim signoff/pll.toml logic`, no corners; about 30 s, two runs
-at a time). Band tables: tests/cases/band_table_{tt,slow,fast}_{m40,125}.txt, from docs/runs/ring_*.txt
-(two points a band, the window's ends) with the loop constants each file names; the no-fit and late-count
-tables are made by the bench from band_table_tt_m40.txt in its work folder.
+`python3 benches/logic.py` (signoff: `signoff sim signoff/pll.toml logic`, no corners; about 1.8 minutes,
+two runs at a time). Band tables (tests/cases/README.md): the six schematic ones,
+band_table_{tt,slow,fast}_{m40,125}.txt, from docs/runs/ring_*.txt (two points a band, the window's ends,
+preset 0.52-0.58 V following vdd), and five of the drawn vco, band_table_drawn_*.txt, from the ring bench on
+the extracted vco (three points a band: the window's ends and the preset; the preset following a load
+current, 0.46-0.61 V; none at slow -40 C, where band 0's point at the preset did not simulate:
+tests/cases/README.md); the no-fit and late-count tables are made by the bench from
+band_table_tt_m40.txt in its work folder. Cold starts at every N = 12..20 on each.
 
-Run of 2026-12-22 with the acquire slot T_ACQ = 677 (signoff sim signoff/pll.toml logic; model with the
-logic, typed-in schematic tables with C1 160 pF; pcode 58, icode table at 12): `failures = 0` over 21 runs
-and 241 checks, `x_outputs = 0` of 178 bits sampled.
+Run of 2026-12-23 with the acquire slot T_ACQ = 705 (`signoff sim signoff/pll.toml logic --out
+/tmp/C/logic`; model with the logic; pcode 58, icode table at 12; 1.8 minutes wall, 3.5 minutes CPU):
+`failures = 0` over 64 runs and 690 checks, `x_outputs = 0` of 178 bits sampled.
 
-| table | N = 12: band, lock (us), edge error at the flag (ps) | N = 20: band, lock (us), edge error (ps) |
-|---|---|---|
-| tt -40 C | 2, 23.48, -0.0 | 0, 23.50, -0.3 |
-| tt 125 C | 5, 23.52, +7.5 | 2, 23.44, +9.5 |
-| slow -40 C | no band fits at 0.52 V: error (listed miss) | no band fits: error (listed miss) |
-| slow 125 C | 1, 23.48, -2.7 | 0, 23.60, +2.7 |
-| fast -40 C | 7, 23.48, +0.6 | 3, 23.44, +0.2 |
-| fast 125 C | no band fits at 0.58 V: error (listed miss) | 5, 23.44, +4.3 |
+| table | band chosen at N = 12 / 14 / 16 / 18 / 20 | lock from reset (us) | max \|edge error\| at the flag (ps) | lock vctrl (V) |
+|---|---|---|---|---|
+| tt -40 C | 2 / 1 / 1 / 1 / 0 | 24.04-24.14 | 0.8 | 0.529-0.565 |
+| tt 125 C | 5 / 4 / 3 / 2 / 2 | 24.00-24.08 | 8.0 | 0.540-0.560 |
+| slow -40 C | no band fits at 0.52 V at any N: error (listed miss) | - | - | - |
+| slow 125 C | 1 / 1 / 1 / 0 / 0 | 24.04-24.16 | 11.3 | 0.497-0.538 |
+| fast -40 C | 7 / 5 / 4 / 4 / 3 | 24.00-24.06 | 3.4 | 0.568-0.592 |
+| fast 125 C | error / error (listed misses) / 7 / 6 / 5 | 24.00-24.06 | 9.3 | 0.575-0.578 |
+| drawn tt -40 C | 2 / 1 / 1 / 0 / 0 | 24.06-24.14 | 0.0 | 0.483-0.520 |
+| drawn tt 125 C | 3 / 2 / 1 / 1 / 0 | 24.04-24.08 | 0.7 | 0.510-0.556 |
+| drawn slow 125 C | 1 / 1 / 0 / 0 / 0 | 24.10-24.24 | 6.6 | 0.424-0.473 |
+| drawn fast -40 C | 3 / 3 / 2 / 1 / 1 | 23.98-24.08 | 0.0 | 0.562-0.594 |
+| drawn fast 125 C | 5 / 4 / 3 / 2 / 2 | 24.00-24.04 | 0.2 | 0.583-0.613 |
 
-- Lock: preset 1.44 us, search ~5.4 us with its 0.5 us settles, the acquire slot 13.54 us, two windows
-  and their counts ~2.9 us: 23.44-23.60 us from reset, over the plan's 14 us design target and within the
-  25 us limit by 1.4 us. The cold case judges the edge error at the flag (within 150 ps). Without a slot
-  (C1 66 pF, pcode 48, icode 8) the flag came at 9.90-10.06 us with -26 to +548 ps there. The 150 ps at the
-  flag is not the transistor lock verdict (80 ps, R-4): that is bench `loop`'s.
-- The same cold start at every M = 6..10 on the five tables that lock (scratch run of tb_logic, not in the
-  bench): lock at 23.44-23.60 us, |edge error| at the flag <= 13.6 ps.
+- Lock: preset 1.44 us, search ~5.4 us with its 0.5 us settles, the acquire slot 14.10 us, two windows
+  and their counts ~2.9 us: 23.98-24.24 us from reset, over the plan's 14 us design target and within the
+  25 us limit by 0.76 us (the drawn slow 125 C table at N = 18 the latest). The cold case judges the edge
+  error at the flag (within 150 ps). Without a slot (C1 66 pF, pcode 48, icode 8) the flag came at
+  9.90-10.06 us with -26 to +548 ps there. The 150 ps at the flag is not the transistor lock verdict
+  (80 ps, R-4): that is bench `loop`'s.
+- The drawn ring at slow 125 C: the preset sits 85 mV above the window's low end, and at N = 20 band 0
+  runs 0.873 of the target there, so the lock point is 0.424 V, 50 mV above the low end; that case is on
+  the end test's edge (band_search above). On the drawn tables every N locks.
 - docs/plots/cold_start_tt_125.png: the model's edge error from the release to lock on the tt 125 C table at
   N = 20 (`python3 scripts/plot_cold_start.py tests/cases/band_table_tt_125.txt 10
-  docs/plots/cold_start_tt_125.png`): +3.55 ns after the release, +28 ps at the slot's end, +9.6 ps at the
-  flag (the flag at 23.42 us in the trace; the bench's 23.44 us is read one reference edge later).
-- Listed misses (printed, not counted): slow -40 C at N = 12 and 20, fast 125 C at N = 12. There the
-  table's preset level (R-7's 0.52 / 0.58 V, following vdd) puts no band within half a step of the target;
-  the logic raises error as it must. They stay until the preset follows the window (R-8).
+  docs/plots/cold_start_tt_125.png`; run with T_ACQ 677, not redrawn at 705): +3.55 ns after the release,
+  +28 ps at the slot's end, +9.6 ps at the flag (the flag at 23.42 us in the trace).
+- Listed misses (printed, not counted): schematic slow -40 C at every N, schematic fast 125 C at N = 12
+  and 14. There the table's preset level (R-7's 0.52 / 0.58 V, following vdd) puts no band within half a
+  step of the target; a listed miss counts only with the run's NOFIT line showing error = 1 and its
+  no-fit check passed (the logic raises error as it must); a listed case that locks is counted.
 - Other cases, all passing: counts at 0.8, 1.0, 1.2 x f_ref and in phase (exactly W); 35 MHz and 4.6 MHz;
   fb stopped, back, and stopping inside a window; every count in the closed-loop runs against the fb edges
   its window held; M writes 20 -> 12 and 12 -> 20 while locked; M = 5, 11, 15, 0 refused; fb stopped while
   locked (zero count, loss, restart, lock again); band and codes from the registers (no search, lock at
   N = 12 in band 2); the no-fit table (error, parked, then CTRL.start clears it); the late count (22).
-- Planted fault `band_search_wrong_way` (tests/faults/): on a scratch copy the bench reports
-  `failures = 38` (run of 2026-12-22 with T_ACQ 677; 26 before the slot and its edge-error check).
+- Planted fault `band_search_wrong_way` (tests/faults/): `patch -p1 --dry-run` applies (hunk at line 108,
+  offset 1); on a scratch copy with it applied the bench reports `failures = 114` (run of 2026-12-23 with
+  T_ACQ 705 and the eleven tables; 38 on 2026-12-22 with six tables at N = 12 and 20).
+- The model: on the drawn slow 125 C table (band 1 near the preset, |K_VP| I2 R_eff above F) the model's
+  "fb edge predicted" assertion failed at every cycle of a down pulse at N = 12 and 16 (1572 and 106 times):
+  its Newton search for the next fb edge extrapolated the pulse's proportional current past the interval's
+  end, where the linear frequency falls below zero. It now looks for the edge inside the interval only
+  (model/pll_model.sv, time_to_gain); the other tables' runs are unchanged to the printed digit
+  (tests/test_run_model.py, test_cold_start_steep_ring_no_false_assertion).
 
 Other tools: Verilator 5.046 (`verilator --binary --timing`, by hand, not in the bench) ran tb_logic's
 cold case on the tt -40 C table at N = 20 before the acquire slot, with SETTLE then 8 cycles: lock at

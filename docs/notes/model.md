@@ -140,6 +140,32 @@ I1 at N = 20 sits 0.3-7 % under R-2's 5 uA (the pump's unit lost its ~15 % exces
 the ring's tail): the offset budget's 0.2 fC a cycle then costs 40-43 ps, not 40 ps; the next table code
 (13) would restore it at a few percent of zeta. Not changed in this landing (noted, not a row).
 
+## Every N = 12..20
+Bench model prints bw_nN_mhz and peak_nN_db at N = 12, 14, 16, 18, 20 and the worst over N (bw_min_mhz,
+bw_max_mhz, bw_spread_pct = bw_max / bw_min - 1, peak_max_db, each with its N); the rows still read n12 and
+n20. N = 12 and 20 are fitted at lock points measured by ring runs. N = 14, 16 and 18 add no simulation:
+their lock points are read off the bench's own band table (the same band rule, vctrl by interpolation of
+log f), K_V from the table's ln-F slope there (a parabola through the three nearest points) scaled by the
+measured-to-table K_V ratio at N = 12 and 20 (linear in N between them), K_VP / K_V linear in N between the
+two measured points, R_eff and the vbp pole interpolated in vctrl over the ac points, the integral pump
+current interpolated in code between the codes the dc sweeps ran. The table's slope reads K_V within
+0.3-0.4 % of the runs' at N = 12 and 20 (fit_nN_kv_table_over_run 1.0042, 1.0026).
+
+`signoff sim signoff/pll.toml model --corner tt --out /tmp/C/model` (2026-12-23, schematic, 9.0 minutes
+wall, 12.3 minutes CPU, on a loaded machine):
+
+| N | 12 | 14 | 16 | 18 | 20 |
+|---|---|---|---|---|---|
+| band | 3 | 2 | 2 | 1 | 1 |
+| icode | 16 | 17 | 15 | 17 | 15 |
+| -3 dB (MHz) | 2.0548 | 1.9566 | 2.0753 | 1.8509 | 1.8948 |
+| peaking (dB) | 0.5726 | 0.6264 | 0.5410 | 0.6526 | 0.5776 |
+| zeta | 1.684 | 1.597 | 1.740 | 1.556 | 1.671 |
+
+At tt N = 18 is the worst of both (the lowest bandwidth, 1.85 MHz, and the highest peaking, 0.65 dB), which
+no row sees; the spread over N is 12.1 % against bw_ratio_pct's 7.8 % between N = 12 and 20. Within the
+rows' 1.5-3.5 MHz and 1.5 dB at every N here. Slow and fast not run with these lines.
+
 ## Loop bench (the split), development runs
 `signoff sim signoff/pll.toml loop --corner C --out build/loop_C`, schematic: the settling run (behavioural
 ring and dividers, every other block transistors) from the 1 ns step, and two runs of ten reference cycles on
