@@ -10,9 +10,10 @@
 //     target then sits within half a band step of the chosen band's preset frequency, which keeps the
 //     lock point near the preset and away from the window's ends (C-2);
 //   - end bands: r = 0 with c_r < W (even the fastest band is slow) or r = 7 with c_r > W (even the
-//     slowest is fast): `error` when the miss is more than half the band's step to its neighbour at the
-//     preset, 2 |c_r - W| > |c_neighbour - c_r|. The neighbour's count is the kept one (c_next for band 0,
-//     c_prev, the kept trial before r, for band 7).
+//     slowest is fast): `error` when the target lies more than half the band's step to its neighbour
+//     beyond it in log frequency, the same nearest rule as between bands: W^2 c_next > c_r^3 at band 0,
+//     W^2 c_prev < c_r^3 at band 7 (c_next: band 1's count; c_prev: the kept trial before r, band 6's or
+//     a faster one's).
 module band_search #(
   parameter int W      = 32,   // reference cycles a count
   parameter int SETTLE = 25    // reference cycles after a band change before its count: 0.5 us, the plan's
@@ -48,17 +49,22 @@ module band_search #(
   logic [15:0] prod;
   logic [7:0]  c_r8, c_next8;   // counts saturated at 255 for the product: a search count above 255 means a
                                 // ring over 8x its target, where the choice does not hang on the product
-  logic [11:0] miss2, step;
+  logic [7:0]  c_prev8;
+  logic [15:0] sq_r;
+  logic [23:0] cube_r, w2_next, w2_prev;   // c_r^3 and W^2 times the neighbour's count (counts <= 255)
   logic        nearer_next, fast_end_miss, slow_end_miss;
   assign c_r8        = (c_r    > 11'd255) ? 8'd255 : c_r[7:0];
   assign c_next8     = (c_next > 11'd255) ? 8'd255 : c_next[7:0];
+  assign c_prev8     = (c_prev > 11'd255) ? 8'd255 : c_prev[7:0];
   assign prod        = c_r8 * c_next8;
   assign nearer_next = c_next_valid && (result != 3'd7) && (prod > W_SQ);
-  assign miss2       = (result == 3'd0) ? {(W_CNT - c_r), 1'b0} : {(c_r - W_CNT), 1'b0};
-  assign step        = (result == 3'd0) ? {1'b0, c_r - c_next} : {1'b0, c_prev - c_r};
+  assign sq_r        = c_r8 * c_r8;
+  assign cube_r      = 24'(sq_r) * 24'(c_r8);
+  assign w2_next     = 24'(W_SQ) * 24'(c_next8);
+  assign w2_prev     = 24'(W_SQ) * 24'(c_prev8);
   assign fast_end_miss = (result == 3'd0) && (c_r < W_CNT) &&
-                         (!c_next_valid || (c_next >= c_r) || (miss2 > step));
-  assign slow_end_miss = (result == 3'd7) && (c_r > W_CNT) && ((c_prev <= c_r) || (miss2 > step));
+                         (!c_next_valid || (c_next >= c_r) || (w2_next > cube_r));
+  assign slow_end_miss = (result == 3'd7) && (c_r > W_CNT) && ((c_prev <= c_r) || (w2_prev < cube_r));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

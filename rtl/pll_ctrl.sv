@@ -14,8 +14,8 @@ module pll_ctrl #(
   parameter int         T_PRESET    = 72,     // preset slot, reference cycles (1.44 us)
   parameter int         W_SEARCH    = 32,     // reference cycles a search count (DR-10)
   parameter int         SETTLE      = 25,     // reference cycles after a band change (0.5 us, the plan's budget)
-  parameter int         T_ACQ       = 705,    // acquire slot before the lock windows, reference cycles
-                                              // (14.10 us): the slow mode's settling from the preset to the
+  parameter int         T_ACQ       = 692,    // acquire slot before the lock windows, reference cycles
+                                              // (13.84 us): the slow mode's settling from the preset to the
                                               // lock point to 100 ps, worst over the band tables and
                                               // M = 6..10, less two windows (make pump-code)
   parameter int         W_ACQ       = 64,     // lock windows (lock_detect)

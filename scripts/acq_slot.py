@@ -21,19 +21,19 @@ How far vctrl moves is what rtl/band_search.sv lets the target sit from the chos
 the preset. With x_b = F_b(v_preset) / (N f_ref), a count of band b reads floor or ceil of W x_b
 (W = W_SEARCH; within one edge either way). The search keeps a trial when its count is >= W, so r is the
 slowest band whose count reached W, and r + 1 failed; its fourth count, at r, then picks r + 1 when
-c_r c_(r+1) > W^2, else r (nearest in ln F), and at an end band raises error when
-2 |c_r - W| > |c_neighbour - c_r| (a linear test). With s > 1 the step to the neighbour on that side (the
+c_r c_(r+1) > W^2, else r (nearest in ln F), and at an end band raises error when the target lies more
+than half the step to the neighbour beyond it in ln F: W^2 c_1 > c_0^3 at band 0, W^2 c_6 < c_7^3 at band 7. With s > 1 the step to the neighbour on that side (the
 faster band's frequency over the slower one's, at the preset), the farthest target on each side of band b
 that still ends in b, every count read one edge off the way that lets it:
 
     target below F_b (x > 1, vctrl rises):  b < 7:  (W x - 1)(W x / s - 1) = W^2    b kept against b + 1
-                                            b = 7:  x = (2 W + 4) / (W (3 - s))    no error at band 7
+                                            b = 7:  W^2 (W x s + 1) = (W x - 1)^3   no error at band 7
     target above F_b (x < 1, vctrl falls):  b > 0:  (W x s + 1)(W x + 1) = W^2     b taken over b - 1
-                                            b = 0:  x = (2 W - 4) / (W (3 - 1/s))  no error at band 0
+                                            b = 0:  W^2 (W x / s - 1) = (W x + 1)^3 no error at band 0
 
 (move_limits gives each in ln F). So between bands the bound is about half the step in ln F plus one
-count, and at the end bands it is set by the rule's linear miss test (at band 0 less than half the ln
-step, at band 7 more). Each side's ln F move is taken to vctrl along the band's own ln-F curve (the
+count, at the end bands too (their test is the same half step in ln F, against the step to the one
+neighbour). Each side's ln F move is taken to vctrl along the band's own ln-F curve (the
 model's interpolation: the segment below or above the preset), and the slot uses the worse side. The band
 (or bands) the search can pick are found by running its rule on the table's counts at the preset with
 every count read both ways; a table and M where every reading ends in error are printed as `no fit` and
@@ -135,8 +135,8 @@ def search(count, count_r, w=W_SEARCH):
     c_r = count_r(result)
     sat = lambda c: min(c, 255)
     nearer_next = c_next_valid and result != 7 and sat(c_r) * sat(c_next) > w * w
-    fast_end = result == 0 and c_r < w and (not c_next_valid or c_next >= c_r or 2 * (w - c_r) > c_r - c_next)
-    slow_end = result == 7 and c_r > w and (c_prev <= c_r or 2 * (c_r - w) > c_prev - c_r)
+    fast_end = result == 0 and c_r < w and (not c_next_valid or c_next >= c_r or w * w * sat(c_next) > sat(c_r) ** 3)
+    slow_end = result == 7 and c_r > w and (c_prev <= c_r or w * w * sat(c_prev) < sat(c_r) ** 3)
     return (result + 1 if nearer_next else result), (fast_end or slow_end)
 
 
@@ -164,7 +164,10 @@ def move_limits(lf, band, w=W_SEARCH):
         x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
     else:
         s = math.exp(lf[0] - lf[1])
-        x = (2 * w - 4) / (w * (3 - 1 / s))
+        if s <= 1.0:
+            raise ValueError("band 0 is not faster than band 1 at the preset")
+        # W^2 (W x / s - 1) = (W x + 1)^3, the root x < 1 (no error above it)
+        x = _root(lambda x: (w * x + 1) ** 3 - w * w * (w * x / s - 1), 1.0, 1e-3)
     above = -math.log(x)
     if band < 7:
         s = math.exp(lf[band] - lf[band + 1])
@@ -175,8 +178,30 @@ def move_limits(lf, band, w=W_SEARCH):
         x = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
     else:
         s = math.exp(lf[6] - lf[7])
-        x = math.inf if s >= 3 else (2 * w + 4) / (w * (3 - s))
+        if s <= 1.0:
+            raise ValueError("band 6 is not faster than band 7 at the preset")
+        # W^2 (W x s + 1) = (W x - 1)^3, the root x > 1 (no error below it)
+        x = _root(lambda x: w * w * (w * x * s + 1) - (w * x - 1) ** 3, 1.0, 100.0)
     return above, math.log(x)
+
+
+def _root(g, start, stop, n=200, scan=1000):
+    """The first x from start towards stop where g changes sign: a scan in scan steps, then bisection."""
+    lo, glo = start, g(start)
+    for k in range(1, scan + 1):
+        hi = start + (stop - start) * k / scan
+        if (g(hi) > 0) != (glo > 0):
+            break
+        lo, glo = hi, g(hi)
+    else:
+        raise ValueError(f"no sign change of the end test from {start} to {stop}")
+    for _ in range(n):
+        mid = 0.5 * (lo + hi)
+        if (g(mid) > 0) == (glo > 0):
+            lo, glo = mid, g(mid)
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
 def v_at(p, band, lnf):

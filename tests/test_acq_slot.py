@@ -44,12 +44,13 @@ def test_search_rule_known_answers():
     # a count of exactly W keeps its trial (>=), one below does not: 33 x 31 = 1023 then keeps band 3
     assert one([99, 80, 60, 33, 32, 20, 15, 10]) == (4, False)
     assert one([99, 80, 60, 33, 31, 20, 15, 10]) == (3, False)
-    # band 0 slow: 2 (32 - 28) = 8 is not over 28 - 20 = 8; 2 (32 - 27) = 10 is over 27 - 20 = 7
+    # band 0 slow: W^2 c_1 = 1024 x 20 = 20480 is not over 28^3 = 21952, but is over 27^3 = 19683
     assert one([28, 20, 15, 12, 10, 8, 7, 6]) == (0, False)
     assert one([27, 20, 15, 12, 10, 8, 7, 6]) == (0, True)
-    # band 7 fast: 2 (36 - 32) = 8 is not over 44 - 36 = 8; 2 (37 - 32) = 10 is over 44 - 37 = 7
-    assert one([99, 90, 80, 70, 60, 50, 44, 36]) == (7, False)
-    assert one([99, 90, 80, 70, 60, 50, 44, 37]) == (7, True)
+    # band 7 fast: W^2 c_6 = 1024 x 44 = 45056 is not under 35^3 = 42875, but is under 36^3 = 46656
+    assert one([99, 90, 80, 70, 60, 50, 44, 35]) == (7, False)
+    assert one([99, 90, 80, 70, 60, 50, 44, 36]) == (7, True)
+    # the linear test this replaced, 2 |c_r - W| > |c_neighbour - c_r|, let band 7 read 36 with no error
 
 
 def test_outcomes_reads_each_count_both_ways():
@@ -61,8 +62,10 @@ def test_outcomes_reads_each_count_both_ways():
 
 def test_move_limits_known_answer():
     assert acq_slot.move_limits(LF, 4) == pytest.approx((0.12304, 0.12206), rel=1e-4)
-    assert acq_slot.move_limits(LF, 0)[0] == pytest.approx(0.14458, rel=1e-4)
-    assert acq_slot.move_limits(LF, 7)[1] == pytest.approx(0.16599, rel=1e-4)
+    # end bands (step s = 1.2): band 0, the root x < 1 of (W x + 1)^3 = W^2 (W x / s - 1), x = 0.845081;
+    # band 7, the root x > 1 of W^2 (W x s + 1) = (W x - 1)^3, x = 1.154290 (numpy.roots of the cubics)
+    assert acq_slot.move_limits(LF, 0)[0] == pytest.approx(-math.log(0.84508134), rel=1e-6)
+    assert acq_slot.move_limits(LF, 7)[1] == pytest.approx(math.log(1.15428953), rel=1e-6)
     # a band not faster than the next one at the preset fails
     bad = list(LF)
     bad[5] = bad[4]

@@ -9,14 +9,17 @@ bias generator's Vbp half-replica, whose ~1/g_m stands in for the loop filter's 
 block is designed at transistor level on the kit; leaf cells are xschem schematics, the levels above are
 hand-written SPICE.
 
-This landing draws the IP's one layout: the vco (ring, band bank, replica bias) in Magic Tcl on the kit's
-device generators (layout/vco.tcl), DRC-clean and LVS-matched by signoff, with its own configuration
+The vco (ring, band bank, replica bias) is the IP's one layout, drawn in Magic Tcl on the kit's device
+generators (layout/vco.tcl), DRC-clean and LVS-matched by signoff, with its own configuration
 (signoff/vco.toml) whose bench runs the extracted ring. The PLL's rows are still simulated on the vco's
 schematic: the extracted ring runs slower than the loop was fitted for, and the loop's re-fit on it comes
-first (pending: vco_in_loop). A first re-fit on a development configuration (a larger bank unit, a faster
-preset, pump codes from the drawn ring) met every ring row but band_hold at the slow corner, where the drawn
-ring lacks speed (docs/notes/layout.md, docs/design-notes.md). The logic's flow and the datasheet are not built yet; what is open stands in
-signoff/pending, each item with its reason.
+first (pending: vco_in_loop). This landing makes the sign-off fit its time: the extracted vco's netlist has
+each transistor's parallel fingers merged into one device (the same frequency, a third of the run time), the
+ring, drift and vcoring benches run shorter with every row, corner and sample kept, and CI prints its time and
+each run's (docs/notes/ci-time.md). The static phase error is measured over the lock range the band search
+allows at each corner and both temperature ends, with the pump's sink cascode saturated there; the logic is
+checked on the drawn ring's band tables; bench model prints bandwidth and peaking at every N. The logic's
+flow and the datasheet are not built yet; what is open stands in signoff/pending, each item with its reason.
 
 ## Block diagram
 
@@ -151,7 +154,9 @@ The tests: pytest, then `signoff run` whole on each configuration in signoff/ (C
     make test
 
 Both set up what they need (a Python venv with numpy, matplotlib and pytest; the xschem netlists; `make test`
-also builds the layout, build/layout/vco.gds, with `make layout`); the
+also builds the layout, build/layout/vco.gds, with `make layout`, and the drawn vco's extracted netlist that
+signoff/vco.toml signs off on, with `make extract`: signoff's Magic extraction with each transistor's parallel
+fingers merged into one device, scripts/merge_parallel.py); the
 logic's benches need Icarus Verilog (`.ci/run` installs it when it is missing). Long sweeps are make targets
 whose results are recorded: `make ring-corners` (the ring bench at every corner and both temperatures, into
 docs/runs/), `make crossings` (each block's shortest bench at four crossed corners, docs/runs/crossings_*.txt),
@@ -174,6 +179,7 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | rtl/ | the logic, pll_ctrl (SystemVerilog): startup, fb_count, band_search, pump_code, lock_detect, regs |
 | model/pll_model.sv, model/tb_*.sv, model/run_model.py | the single behavioural model and its benches |
 | pllmeas/ | measurement code of the loop bench (edges, lock, spur, power, device count), with tests |
+| scripts/merge_parallel.py, scripts/run_times.py | the drawn vco's extracted netlist with parallel fingers merged; the wall minutes of each sign-off run (CI prints them; docs/notes/ci-time.md) |
 | scripts/ | netlister, the drawn vco's schematic (vco_netlist.sh), plots (layout picture, lock transient, tuning curves, phase noise by source, cold start), the README's results table (results_table.py), the pump-code table's generator, the crossings configuration |
 | model/loop.py, model/budget.py | linear loop (K_VP, C2 pole, PFD sampling delay) and kappa budget, with tests |
 | dev/loop_behavioural.sp | development deck: the loop on behavioural blocks (not the IP) |

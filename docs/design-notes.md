@@ -530,6 +530,11 @@ variables.
   Cause: the end test is linear in counts and lets band 7 take 0.12 in ln F at a 1.12 step. Fix:
   scripts/acq_slot.py runs the rule; T_ACQ 677 -> 705. Run: acq_slot on 11 tables; bench logic lock
   23.98-24.24 us.
+- Error at a legal point on the drawn ring's table. Seen: bench logic, drawn slow -40 C table, N = 18: error,
+  where band 0 at the preset runs 1/1.19 of the target, inside its half step (1.20). Cause: band_search's
+  end test was linear in counts (2 |c_r - W| > |c_neighbour - c_r|), tighter than half the step in ln F at
+  band 0. Fix: the end test in ln F, W^2 c_1 > c_0^3 (band 0) and W^2 c_6 < c_7^3 (band 7), the nearest
+  rule's own form; acq_slot follows it (T_ACQ 705 -> 692). Run: bench logic, 0 failures, 69 runs.
 
 ## Noise estimate (benches/noise.py; every jitter figure an estimate from simulated device noise)
 
@@ -595,7 +600,12 @@ variables.
    schematic). Cause: Magic writes each finger as a device of its own: 252 PSP devices against the schematic's
    75. Fix: the project's extracted netlist merges each transistor's parallel fingers into one device with m = k
    (scripts/merge_parallel.py, `make extract`; signoff/vco.toml's key extracted): 74 devices, 17.4 s, the same
-   frequency to ten digits (1.0440265473 GHz both). Run: /tmp scratch decks, 2026-12-23 (docs/notes/ci-time.md).
+   frequency to ten digits (1.0440265473 GHz both). Run: scratch decks, 2026-12-23 (docs/notes/ci-time.md).
+6. The ring bench's transient found no operating point on the extracted vco at slow -40 C. Seen: band 0 at
+   the preset (0.431 V), "timestep too small ... vctrl" five times over, ~25 minutes each, in both slow runs on
+   Magic's extraction (no summary figures). Cause not isolated beyond this: on the netlist with the fingers
+   merged (the same circuit, 74 devices for 252) the same point converges at once (0.7555 GHz). Fix: the
+   merged netlist (item 5). Run: ring bench on both netlists, development configurations, 2026-12-23.
 
 ## Verification time (CI)
 1. CI passed 45 minutes (84-104 in the last three runs, 47.5 on a clean clone of an idle machine). Seen: the

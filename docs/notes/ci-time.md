@@ -1,0 +1,63 @@
+# Verification time: what CI spends, bench by bench
+
+CI (`bash .ci/run`: build, pytest, then `signoff run` whole on signoff/pll.toml and signoff/vco.toml) has to end
+within 45 minutes on 8 cores (aim 30). signoff runs one simulation a core, eight at once, the specification's
+benches first and the planted faults after them (a fault reruns its row at every corner), then the next
+configuration. A deck is one ngspice thread, so its wall minutes on a free core are its CPU minutes; bench
+model's command runs two ngspice at once (benches/noise.py, PARALLEL = 2) in one core's slot.
+
+`.ci/run` prints its own time and, from scripts/run_times.py, the wall minutes of every run signoff made.
+
+## Before: the clean-clone CI of commit c0e18ce (schematic vco in every PLL bench)
+47.5 minutes on 8 cores (the three CI runs before it 84-104 minutes, on a shared machine): spec 31 minutes,
+~234 CPU-minutes; faults 11 minutes (~36); the vco's configuration 6.
+| bench | runs | CPU-minutes | note |
+|---|---|---|---|
+| ring | 6 (3 corners x 2 temperatures) | ~104 | 15-19 minutes a run: the critical path |
+| pfdcp | 23 (3 corners, 20 samples at tt) | ~42 | |
+| loop | 3 | ~34 | |
+| drift | 6 | ~25 | |
+| model | 3 | ~23 | two ngspice at once |
+| fault bank_keeper_missing (drift at every corner) | 6 | ~20 | |
+| fault bias_rh_decimal (model at every corner) | 3 | ~16 | |
+
+## Why the extracted vco was slow
+Magic writes each finger of a drawn transistor as a device of its own: the drawn vco's extraction holds 252 PSP
+devices and 337 capacitors, against the schematic's 75 devices (bias 18, delay_cell 3 x 7, cap_bank 3 x 12).
+A PSP device costs the same to evaluate whatever its width, so the extracted ring paid ~3.4x in devices. Fingers
+that share gate, bulk, model and size and join the same two nets carry the same voltages: k of them are one
+device with m = k. scripts/merge_parallel.py writes that netlist (`make extract`: `signoff extract`, then the
+merge; 74 devices), and signoff/vco.toml signs off on it (key extracted; signoff checks that it matches the
+schematic and holds Magic's capacitance: "682.8 fF and 2 resistors of wiring", all of it).
+
+Scratch decks, 2026-12-23, started together on the loaded machine (load 12-15 on 8 cores, so the seconds are
+long, the ratios fair): a 30 ns run of the vco with its d2s and /2 load at tt -40 C, band 0, vctrl 0.50 V.
+| vco netlist | MOS devices | CPU s | wall s | f (GHz) |
+|---|---|---|---|---|
+| schematic with estimated wire loads | 75 | 16.2 | 25.1 | 1.5697 |
+| Magic's extraction | 252 | 52.4 | 107.7 | 1.0440265473 |
+| Magic's extraction, fingers merged | 74 | 17.4 | 33.4 | 1.0440265473 |
+
+The same frequency to ten digits: merging changes no figure. The whole ring bench (tt -40 C, one run, both
+started together, a development version of the deck): in 14 minutes the merged extraction had measured 11
+points, the schematic 13 (the drawn ring's points run at 0.66-0.8 of the schematic's frequency, and a slower
+point takes more steps at the step's 100 ps cap).
+
+## The cuts (every row, corner, temperature end and the 20 mismatch samples kept)
+- ring (benches/ring.sp): each point's frequency from 4 periods after 4 of start-up (was 8 after 4); the pfd's
+  reset pulse 2.6 ns at 4 ps (was 3 ns at 2 ps). With only 2 periods of start-up the ring still ran 0.1-0.7 %
+  slow (tt -40 C, bands 0-1, most at the window's top), so the start-up stays at 4. The second pass already
+  runs only the bands picked at the first (their three points each, from which each target's lock vctrl at the
+  other end is interpolated).
+- vcoring (benches/vcoring.sp): the same 4 after 4 periods.
+- drift (benches/drift.sp): the step 60 a cycle of the ring's own frequency, read from a 25 ns run (was 6 ps at
+  every corner, set for fast's 2.9 GHz): at slow 125 C 70,021 time points and 181 s of CPU against 175,020 and
+  373 s (both started together). The figure moves within its numerical wobble of a few ppm/us: slow -40 /
+  125 C 1.34 / 4.02 ppm/us with the new step, 4.03 (CI of c0e18ce) / 1.12 (the A/B run) with 6 ps; the row's
+  limit is 10, the planted fault's drift thousands. The fault bank_keeper_missing reruns this bench, so it
+  falls with it.
+- the drawn vco's configuration: the merged extraction (above).
+
+## Budget (CPU-minutes a bench, whole CI on 8 cores)
+Filled in from the clean-clone CI of this landing (below): the budget is what that run took, with the
+extracted vco's factor from the table above.
