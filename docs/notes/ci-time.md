@@ -58,6 +58,26 @@ point takes more steps at the step's 100 ps cap).
   falls with it.
 - the drawn vco's configuration: the merged extraction (above).
 
+## The extracted vco in the PLL's benches (development configurations, 2026-12-23)
+A copy of the project whose signoff/pll.toml lists the vco as a [[cell]] with its layout (and, in the second,
+the merged netlist as its extracted view; the benches model and loop with "vco" in their cells), so that
+every bench that instantiates the vco runs the extracted one. Wall minutes by scripts/run_times.py; the load
+is the number of ngspice processes on the 8 cores while they ran.
+| bench, corner | Magic's extraction (252 devices), old deck | merged (74 devices), this deck | schematic, this deck |
+|---|---|---|---|
+| ring tt -40 C | 54.6 (load 13-15) | 16.9 (load 7-8) | 25.8 (load 12-15) |
+| ring tt 125 C | 51.2 | 16.0 | CI |
+| ring slow -40 C | 38.1, then no figures: band 0's transient at the preset found no operating point (design-notes, layout 6) | 18.6 | 13.6 (load 6-10) |
+| ring slow 125 C | 62.7, no figures (the same point) | 14.9 | 11.2 |
+| ring fast -40 C | 48.4 | 16.2 | 11.4 |
+| ring fast 125 C | 51.4 | 16.1 | 11.6 |
+| model tt | past 45 (the first re-fit, as recorded) | 13.6 wall, 11.9 CPU | 13.7 wall, 11.0 CPU (the two runs overlapping) |
+| loop tt | not run | 18.8 (settle 112,905 steps, each in-lock run 13,759) | 21.3 (62,911; 13,756), an earlier hour's load |
+| vcoring slow (vco.toml) | 6 runs in 6 minutes of CI before | 2.0-2.2 a run | - |
+The merged extraction costs the ring and model benches about what the schematic does (1.07x CPU in the
+30 ns A/B, 1.08x for bench model at tt, the ring bench's points 0.85x as many in the same time because the
+drawn ring runs slower); Magic's unmerged netlist ~3x, and at slow it does not converge.
+
 ## Budget (CPU-minutes a bench, whole CI on 8 cores)
 Filled in from the clean-clone CI of this landing (below): the budget is what that run took, with the
 extracted vco's factor from the table above.
