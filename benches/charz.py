@@ -56,7 +56,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,6 +70,7 @@ from pllmeas import edges, wave  # noqa: E402
 
 F_REF = 50e6                 # reference, Hz
 RING_POINTS = 5              # vctrl points a band over the window (both ends included)
+PARALLEL = 4                 # ngspice runs side by side (one thread each) where the runs are independent
 RING_PERIODS = 8             # periods measured after the start-up (an even count: d2s and /2 alternate ~1 ps)
 DV_KV = 0.010                # half step of the K_V difference at a lock point, V
 LOCK_TOL = 0.003             # the lock point's ring within 0.3 % of N f_ref (K_V is measured over +-1 %)
@@ -213,6 +216,7 @@ class Bench:
         self.caps = top_caps(self.pll_text)
         self.runs = 0
         self.wall = 0.0
+        self._count = threading.Lock()   # runs may go side by side (band_table, lock_point)
 
     @classmethod
     def from_env(cls):
@@ -242,8 +246,9 @@ class Bench:
             raise CharzError("ngspice is not installed") from None
         except subprocess.TimeoutExpired:
             raise CharzError(f"ngspice run {tag} passed {TIMEOUT_S} s; see {log}") from None
-        self.runs += 1
-        self.wall += time.time() - t0
+        with self._count:
+            self.runs += 1
+            self.wall += time.time() - t0
         txt = log.read_text(errors="replace")
         low = txt.lower()
         if r.returncode != 0 or "fatal" in low or "timestep too small" in low or "no such" in low:
@@ -696,26 +701,34 @@ def gain_kvp(run_minus, run_plus, what="K_VP"):
     return (fb - fa) / (vbpb - vbpa)
 
 
-def band_table(b, window, points=RING_POINTS, log=print):
-    """{band: [(vctrl, f)]} with vctrl ascending, over the window."""
+def band_table(b, window, points=RING_POINTS, log=print, parallel=PARALLEL):
+    """{band: [(vctrl, f)]} with vctrl ascending, over the window. Band 0's points run in turn, each estimated
+    from the ones before; then each band's points side by side (parallel ngspice runs, one thread each), each
+    estimated from the two bands before at the same vctrl, low: the step from band b - 1 to b is nearer 1
+    than the one before it (band 1: 0.65 of band 0, against 0.69-0.73 measured)."""
     vs = np.linspace(window[0], window[1], points)
-    f = {}
-    for band in range(8):
-        f[band] = []
-        for k, v in enumerate(vs):
-            if band == 0 and k == 0:
-                est = 4e9
-            elif band == 0 and k == 1:
-                est = 0.6 * f[0][0][1]
-            elif band == 0:
-                est = 0.9 * f[0][k - 1][1] ** 2 / f[0][k - 2][1]     # geometric: the fall steepens
-            elif k == 0:
-                est = 0.85 * f[band - 1][0][1]
+    f = {0: []}
+    for k, v in enumerate(vs):
+        if k == 0:
+            est = 4e9
+        elif k == 1:
+            est = 0.6 * f[0][0][1]
+        else:
+            est = 0.9 * f[0][k - 1][1] ** 2 / f[0][k - 2][1]     # geometric: the fall steepens
+        fr, _ = ring_run(b, 0, float(v), est, f"ring_b0_{k}")
+        f[0].append((float(v), fr))
+        log(f"char_ring_b0_v{v:.4f}_ghz = {fr/1e9:.5f}")
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        for band in range(1, 8):
+            if band == 1:
+                ests = [0.65 * f[0][k][1] for k in range(points)]
             else:
-                est = f[band][k - 1][1] * f[band - 1][k][1] / f[band - 1][k - 1][1]
-            fr, _ = ring_run(b, band, float(v), est, f"ring_b{band}_{k}")
-            f[band].append((float(v), fr))
-            log(f"char_ring_b{band}_v{v:.4f}_ghz = {fr/1e9:.5f}")
+                ests = [f[band - 1][k][1] ** 2 / f[band - 2][k][1] for k in range(points)]
+            runs = list(pool.map(lambda k: ring_run(b, band, float(vs[k]), ests[k], f"ring_b{band}_{k}"),
+                                 range(points)))
+            f[band] = [(float(v), fr) for v, (fr, _) in zip(vs, runs)]
+            for v, fr in f[band]:
+                log(f"char_ring_b{band}_v{v:.4f}_ghz = {fr/1e9:.5f}")
     return f
 
 
@@ -749,9 +762,11 @@ def lock_point(b, table, f_target, v_preset, tag, log=print):
         raise CharzError(f"{tag}: band {band} (nearest {f_target/1e9:.2f} GHz at the preset level) does not "
                          f"reach it inside the window")
     f0, _ = ring_run(b, band, v0, f_target, f"{tag}_0")
-    # K_V about v0, and one secant step from it to the lock point
-    fm, _ = ring_run(b, band, v0 - DV_KV, f0, f"{tag}_m")
-    fp, _ = ring_run(b, band, v0 + DV_KV, f0, f"{tag}_p")
+    # K_V about v0 (the pair side by side), and one secant step from it to the lock point
+    def pair(runs):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return list(pool.map(lambda a: ring_run(b, band, *a), runs))
+    (fm, _), (fp, _) = pair([(v0 - DV_KV, f0, f"{tag}_m"), (v0 + DV_KV, f0, f"{tag}_p")])
     kv = gain_kv(fm, fp)
     if kv >= 0:
         raise CharzError(f"{tag}: K_V = {kv:.4g} Hz/V at band {band}, vctrl {v0:.4f} V: not negative")
@@ -768,12 +783,10 @@ def lock_point(b, table, f_target, v_preset, tag, log=print):
                              f"secant steps, not within {LOCK_TOL*100:.1f} % of {f_target/1e9:.3f} GHz")
     if abs(v_lock - v0) > 2 * DV_KV:
         # far from where K_V was measured: measure it again about the lock point
-        fm, _ = ring_run(b, band, v_lock - DV_KV, f_lock, f"{tag}_1m")
-        fp, _ = ring_run(b, band, v_lock + DV_KV, f_lock, f"{tag}_1p")
+        (fm, _), (fp, _) = pair([(v_lock - DV_KV, f_lock, f"{tag}_1m"), (v_lock + DV_KV, f_lock, f"{tag}_1p")])
         kv = gain_kv(fm, fp)
     # K_VP at the lock point: -+ I_KVP into iprop
-    fa, vbpa = ring_run(b, band, v_lock, f_target, f"{tag}_ipm", i_prop=-I_KVP)
-    fb, vbpb = ring_run(b, band, v_lock, f_target, f"{tag}_ipp", i_prop=+I_KVP)
+    (fa, vbpa), (fb, vbpb) = pair([(v_lock, f_target, f"{tag}_ipm", -I_KVP), (v_lock, f_target, f"{tag}_ipp", +I_KVP)])
     kvp = gain_kvp((fa, vbpa), (fb, vbpb), tag)
     log(f"char_{tag}_band = {band}")
     log(f"char_{tag}_vctrl_v = {v_lock:.5f}")

@@ -16,9 +16,10 @@ PARALLEL runs at once). The ring is the vco at the lock point's band and vctrl w
  1. Timing sensitivity h(x) (s/C) of stage 1's nodes outp, outn and tail: the delay that a small charge
     injected at phase x of the cycle leaves on the ring's edges, divided by that charge; Hajimiri and
     Lee's impulse sensitivity function ("A General Theory of Phase Noise in Electrical Oscillators",
-    IEEE JSSC 1998, Section III) in time units, Gamma(x) = 2 pi f0 q_max h(x). One transient holds
-    KICKS_PER_NODE kicks a node, one every KICK_SPACING cycles at stepped phases; an unkicked reference
-    run of the same deck and step gives each segment's offset directly (no fitted period). Their shape is
+    IEEE JSSC 1998, Section III) in time units, Gamma(x) = 2 pi f0 q_max h(x). KICKS_PER_NODE kicks a node,
+    one every KICK_SPACING cycles at stepped phases, nodes interleaved, in ISF_RUNS transients side by side
+    (each a run of consecutive kicks from the same start); an unkicked reference run of the same deck and
+    step gives each segment's offset directly (no fitted period). Their shape is
     taken from the kicks; their cycle mean, which alone sets the response to slow noise, from steady runs
     with +-I_DC into each node (dF/F = -<h> I), which are exact for slow noise where 20 samples of a sharp
     function are not.
@@ -86,6 +87,7 @@ KICK_Q = 1.0e-15          # C: charge of one kick, ~1.5% of a node's swing charg
 KICK_WIDTH = 20e-12       # s: triangular kick, short against a 1 ns cycle
 KICKS_PER_NODE = 20       # phases a node (3 nodes: 60 kicks in one transient)
 KICK_SPACING = 6          # cycles between kicks: 3 edges left out, 3 averaged (~1% of the delay still settling)
+ISF_RUNS = 3              # kicked transients side by side (with the reference: PARALLEL runs at once)
 SKIP_EDGES = 3            # edges after a kick left out of its offset (amplitude settling)
 T_SETTLE = 30e-9          # s: start-up before the first kick (ring and bias settled)
 STEPS_PER_CYCLE = 200     # time-step ceiling of the kicked run: T / 200 (jitter-grade, as the tool notes ask)
@@ -99,7 +101,7 @@ T_RESET_RANGE = (10e-12, 2e-9)
 I_PROBE = 1e-6            # A, +- into iprop for dF/dvbp: F is curved in vbp (at slow, 0.518 V, +-5 uA moved it
                           # +33 and +201 MHz), so the probe stays small and the difference central
 TIMEOUT_S = 20 * 60
-PARALLEL = 2              # ngspice runs at once (one thread each)
+PARALLEL = 4              # ngspice runs at once (one thread each)
 I_DC = 10e-6              # A: steady current into a node (both signs) for its DC sensitivity
 T_DC = 40e-9              # s: the steady runs' length; edges after T_DC_WIN are averaged
 T_DC_WIN = 25e-9
@@ -694,31 +696,41 @@ def rj_estimate(header, netlist, workdir, band, vctrl, loop, f0=1.0e9, *, icode,
     T = float(np.mean(np.diff(e[-6:])))
     log(f"noise: ring period {T*1e12:.2f} ps ({1/T/1e9:.4f} GHz) at band {band}, vctrl {vctrl:.4f} V")
 
-    # 2. the kicks: one transient (nodes interleaved, phases stepped) and its unkicked reference
+    # 2. the kicks (nodes interleaved, phases stepped) in ISF_RUNS transients side by side, each a run of
+    #    consecutive kicks from the same start, and one unkicked reference as long as the longest
     step = T / STEPS_PER_CYCLE
-    kicks = {n: [] for n in NODES}
-    order = []
     t0 = e[-1]
     n_kicks = KICKS_PER_NODE * len(NODES)
-    for i in range(n_kicks):
-        node = NODES[i % len(NODES)]
-        phase = ((i // len(NODES)) + (i % len(NODES)) / len(NODES)) / KICKS_PER_NODE
-        tc = t0 + (i * KICK_SPACING + 2 + phase) * T
-        kicks[node].append((tc, KICK_Q))
-        order.append((node, tc))
-    t_stop = order[-1][1] + KICK_SPACING * T
+    per_run = -(-n_kicks // ISF_RUNS)
+    runs = []                                 # [(tag, kicks {node: [(t, q)]}, order [(node, t)], t_stop)]
+    for r in range(ISF_RUNS):
+        kicks, order_r = {n: [] for n in NODES}, []
+        for j, i in enumerate(range(r * per_run, min(n_kicks, (r + 1) * per_run))):
+            node = NODES[i % len(NODES)]
+            phase = ((i // len(NODES)) + (i % len(NODES)) / len(NODES)) / KICKS_PER_NODE
+            tc = t0 + (j * KICK_SPACING + 2 + phase) * T
+            kicks[node].append((tc, KICK_Q))
+            order_r.append((node, tc))
+        if order_r:
+            runs.append((f"isf{r}", kicks, order_r, order_r[-1][1] + KICK_SPACING * T))
+    t_stop = max(r[3] for r in runs)
     t_run = time.time()
-    run_many([(deck("isf", t_stop=t_stop, step=step, kicks=kicks), "isf"),
-              (deck("isf_ref", t_stop=t_stop, step=step), "isf_ref")], workdir)
-    log(f"noise: isf transients, {n_kicks} kicks and the reference, {t_stop*1e9:.0f} ns, "
+    run_many([(deck(tag, t_stop=ts, step=step, kicks=kk), tag) for tag, kk, _, ts in runs]
+             + [(deck("isf_ref", t_stop=t_stop, step=step), "isf_ref")], workdir)
+    log(f"noise: isf transients, {n_kicks} kicks in {len(runs)} runs and the reference, {t_stop*1e9:.0f} ns, "
         f"{time.time()-t_run:.0f} s")
     kd = wave.read_wrdata(workdir / "isf_ref.txt")
     er = _ring_edges(kd)
     er = er[er > T_SETTLE / 2]
-    ek = _ring_edges(wave.read_wrdata(workdir / "isf.txt"))
-    ek = ek[ek > T_SETTLE / 2]
-    kt = np.array([tc for _, tc in order])
-    x, h = isf_from_kicks(ek, er, kt, KICK_Q)
+    order, xs_all, hs_all = [], [], []
+    for tag, _, order_r, _ in runs:
+        ek = _ring_edges(wave.read_wrdata(workdir / f"{tag}.txt"))
+        ek = ek[ek > T_SETTLE / 2]
+        xr, hr = isf_from_kicks(ek, er, np.array([tc for _, tc in order_r]), KICK_Q)
+        order += order_r
+        xs_all.append(xr)
+        hs_all.append(hr)
+    x, h = np.concatenate(xs_all), np.concatenate(hs_all)
     T_ref = float(np.mean(np.diff(er[-20:])))
     # one settled cycle of the reference run gives the stage's bias points
     x_steer = (np.arange(N_STEER) + 0.5) / N_STEER

@@ -4,8 +4,9 @@
 
 signoff writes NAME.log.cmd when it starts a run and NAME.log as the run goes; the run's wall time is the
 last write of NAME.log less the writing of NAME.log.cmd. A deck runs one ngspice thread, so its wall time
-is its CPU time when the machine has a core for each run; bench model's command runs two ngspice at once
-(benches/noise.py, PARALLEL), so its CPU time is up to twice its wall time.
+is its CPU time when the machine has a core for each run; the commands of benches model and loop run up to
+four ngspice at once (benches/charz.py and benches/noise.py, PARALLEL), so their CPU time is more than their
+wall time.
 
 Usage: python3 scripts/run_times.py FOLDER [--by bench]
 Prints one line a run (`minutes  path`), then one line a bench (`bench NAME: N runs, S run-minutes, longest

@@ -195,3 +195,4 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | logic, model and corners | repairs of the first loop's review (bank keepers, integral current and C1, two 6-bit pump codes, lock verdict at 80 ps / 1 ps / 100 ppm, divider at the ring's top speed, d2s from vbn, preset from a load replica); benches drift, divider, pfdcp, bank, model, logic (the ring bench's step at most 100 ps); the SystemVerilog model and the logic; the split lock run at every corner; jitter by source (an estimate); results table generated from signoff's report |
 | draw the ring | the ring bench's second temperature pass in sign-off (row band_hold measured, C-2); the vco drawn in Magic Tcl (layout/vco.tcl), DRC clean and LVS matched; signoff/vco.toml with bench vcoring (row vco_high on the extracted vco) and a planted layout fault (crossover swapped, caught by LVS); the layout picture; the PLL still on the vco's schematic until its re-fit |
 | draw the ring (cont.) | the window probes' records checked by length in the ring and vcoring decks (a renamed probe device had passed unseen); the first re-fit of the loop on the drawn vco recorded as attempt 1 (every ring row met but band_hold at slow, the drawn ring too slow at the slow corner's window low end; the PLL stays on the vco's schematic); a what-if of the next step (a wider tail) |
+| CI time, pfdcp over the lock range | the drawn vco's extracted netlist with its parallel fingers merged (scripts/merge_parallel.py, `make extract`; signoff/vco.toml signs off on it: the same frequency, a third of the run time, and the slow corner's operating points converge); the ring and vcoring benches measure 4 periods after 4, the reset pulse and the drift step shortened, CI prints its time and each run's (scripts/run_times.py, docs/notes/ci-time.md); pfdcp over the lock range the band search allows at each corner and both temperature ends, at the table's codes, with the pump's sink cascode saturated there (row spe_corners met); the logic bench on the drawn ring's band tables (scripts/band_tables.py) at every N, band_search's end test in ln F, the acquire slot from its rule (T_ACQ 692); bench model's bandwidth and peaking at every N; charz's window with the ring bench's load test; known-answer tests of the bench code no test reached |

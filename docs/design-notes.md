@@ -614,6 +614,11 @@ variables.
    pfd's reset pulse ran 3 ns at 2 ps; the drift run's step (6 ps) was set for the fastest corner's ring.
    Fix: 4 periods measured after 4 (0.1-0.7 % slow after only 2, so the start-up stays); the reset pulse 2.6 ns
    at 4 ps; the drift step 60 a cycle of the ring's own frequency. Run: docs/notes/ci-time.md.
+2. The first clean-clone CI of these cuts took 44 min 53 s, 7 s inside the limit. Seen: pll's faults 13.9
+   minutes, the fault bias_rh_decimal's three model runs two at a time (signoff gives each of four faults two
+   cores), 7 minutes each. Cause: bench model ran its 59 characterisation runs one after another and its two
+   60-kick transients (~2.5 minutes) beside each other only. Fix: independent charz runs side by side (a
+   band's five points, the K_V and K_VP pairs), the kicks split over three runs (PARALLEL 4). Run: second CI.
 
 ## Charge pump and pfdcp: lock-range levels, sink cascode headroom
 13. pfdcp judged the pump where the loop does not run. Seen: levels 0.50 / 0.57 / 0.64 V at code 40 (above the

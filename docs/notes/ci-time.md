@@ -3,8 +3,10 @@
 CI (`bash .ci/run`: build, pytest, then `signoff run` whole on signoff/pll.toml and signoff/vco.toml) has to end
 within 45 minutes on 8 cores (aim 30). signoff runs one simulation a core, eight at once, the specification's
 benches first and the planted faults after them (a fault reruns its row at every corner), then the next
-configuration. A deck is one ngspice thread, so its wall minutes on a free core are its CPU minutes; bench
-model's command runs two ngspice at once (benches/noise.py, PARALLEL = 2) in one core's slot.
+configuration; each planted fault reruns its row with 8 / (the number of faults) cores (pll.toml has four:
+two cores each). A deck is one ngspice thread, so its wall minutes on a free core are its CPU minutes; the
+commands of benches model and loop run up to four ngspice at once (benches/charz.py, benches/noise.py,
+PARALLEL = 4; two before the second CI run below) in one core's slot.
 
 `.ci/run` prints its own time and, from scripts/run_times.py, the wall minutes of every run signoff made.
 
@@ -78,6 +80,39 @@ The merged extraction costs the ring and model benches about what the schematic 
 30 ns A/B, 1.08x for bench model at tt, the ring bench's points 0.85x as many in the same time because the
 drawn ring runs slower); Magic's unmerged netlist ~3x, and at slow it does not converge.
 
-## Budget (CPU-minutes a bench, whole CI on 8 cores)
-Filled in from the clean-clone CI of this landing (below): the budget is what that run took, with the
-extracted vco's factor from the table above.
+## After: clean-clone CI runs of this landing (schematic vco in every PLL bench)
+First run, commit 1560169, `bash .ci/run` in a fresh clone with an empty HOME, the machine otherwise idle,
+2026-12-23: green (pll SIGNOFF OPEN with only pending rows failing, 22 of 28 spec items; vco SIGNOFF PASS),
+44 min 53 s from `make clean` to the end: pll's spec 1686 s, its faults 835 s, the vco's configuration
+~2.5 minutes, build and pytest ~1.5. Wall minutes of each run (scripts/run_times.py, printed by the run):
+| bench | runs | run-minutes | longest | before (CI of c0e18ce) |
+|---|---|---|---|---|
+| ring | 6 | 70.2 | 13.4 (slow -40 C) | ~104, 15-19 a run |
+| pfdcp | 23 | 47.1 | 4.0 (slow; samples 1.4-2.3) | ~42 (at a superseded code and levels) |
+| loop | 3 | 34.8 | 13.7 (fast) | ~34 |
+| drift | 6 | 21.3 | 5.2 (fast) | ~25 |
+| model (two ngspice at once) | 3 | 21.2 | 7.4 | ~23 |
+| divider | 3 | 6.1 | 2.1 | |
+| logic, bank | 1, 3 | 1.9 | 1.8 | |
+| fault bias_rh_decimal (model at every corner, two cores) | 3 | 20.8 | 7.1 | ~16 |
+| fault bank_keeper_missing (drift at every corner, two cores) | 6 | 19.2 | 4.8 | ~20 |
+| faults band_search_wrong_way, bank_4x_cap_short | 1, 3 | 1.5 | 1.5 | |
+| vcoring (vco.toml, merged extraction) | 6 | 10.2 | 2.0 | |
+The faults took 13.9 minutes because the model fault's three corners ran two at a time, 7 minutes each, the
+model bench's characterisation running its 59 ring runs one after another and its two 60-kick transients
+(~2.5 minutes) beside each other only. So the charz ring runs that do not depend on each other now go side by
+side (a band's five points, each estimated from the two bands before; the K_V and K_VP pairs), the kicks are
+split over three transients of a third the length beside the reference (noise.py, ISF_RUNS), and PARALLEL is 4.
+
+## Budget (wall minutes of the whole CI on 8 cores, schematic vco)
+| part | first run | budget | with the extracted vco (merged; factor from the tables above) |
+|---|---|---|---|
+| build, pytest | 1.5 | 2 | 2 |
+| pll spec (~200 run-minutes on 8 cores, then its tail) | 28.1 | 28 | ~30 (ring, model x1.1; the vco is in ring, drift, divider, loop, model) |
+| pll faults (the model fault's corners two at a time) | 13.9 | 10 | ~11 |
+| vco configuration | 2.5 | 3 | 3 |
+| total | 44.9 | 43 | ~46: the next step (the extracted vco in pll.toml) needs further cuts, listed below |
+Cuts not made yet, in order of their worth: the ring bench's transient points without the pumps' 60 % of
+a time step (they are static there, but they load vbn and vbp as at the top level, so a deck of its own would
+need their gate load); the ring's second pass (its window at the other temperature, ~1 minute a run, is the
+other run's first pass); pfdcp's samples seeded from the nominal run's dt at each level.
