@@ -104,15 +104,35 @@ model bench's characterisation running its 59 ring runs one after another and it
 side (a band's five points, each estimated from the two bands before; the K_V and K_VP pairs), the kicks are
 split over three transients of a third the length beside the reference (noise.py, ISF_RUNS), and PARALLEL is 4.
 
-## Budget (wall minutes of the whole CI on 8 cores, schematic vco)
-| part | first run | budget | with the extracted vco (merged; factor from the tables above) |
+Second run, commit 43676c3 (the same with those changes), the same way, 2026-12-23: green (pll SIGNOFF OPEN,
+22 of 28 spec items, only pending rows failing; vco SIGNOFF PASS), 41 min 1 s: pll's spec 1800 s, its faults
+517 s, the vco's configuration ~1.7 minutes.
+| bench | runs | run-minutes | longest |
 |---|---|---|---|
-| build, pytest | 1.5 | 2 | 2 |
-| pll spec (~200 run-minutes on 8 cores, then its tail) | 28.1 | 28 | ~30 (ring, model x1.1; the vco is in ring, drift, divider, loop, model) |
-| pll faults (the model fault's corners two at a time) | 13.9 | 10 | ~11 |
-| vco configuration | 2.5 | 3 | 3 |
-| total | 44.9 | 43 | ~46: the next step (the extracted vco in pll.toml) needs further cuts, listed below |
-Cuts not made yet, in order of their worth: the ring bench's transient points without the pumps' 60 % of
-a time step (they are static there, but they load vbn and vbp as at the top level, so a deck of its own would
-need their gate load); the ring's second pass (its window at the other temperature, ~1 minute a run, is the
-other run's first pass); pfdcp's samples seeded from the nominal run's dt at each level.
+| ring | 6 | 78.4 | 14.8 |
+| pfdcp | 23 | 51.1 | 4.8 |
+| loop | 3 | 36.2 | 14.6 |
+| drift | 6 | 24.6 | 5.7 (fast, the last runs of the spec phase) |
+| model (up to four ngspice at once) | 3 | 14.8 | 5.3 |
+| divider, logic, bank | 7 | 9.3 | 2.5 |
+| fault bias_rh_decimal | 3 | 10.5 | 3.8 |
+| fault bank_keeper_missing | 6 | 16.5 | 4.0 (the faults' last) |
+| vcoring (vco.toml) | 6 | 7.5 | 1.5 |
+The faults fell from 13.9 to 8.6 minutes; the spec phase rose from 28.1 to 30.0, the model bench's side-by-side
+runs sharing the cores with the others (the decks ran ~10 % longer), and its tail is the drift bench's two
+fast runs (5.7 minutes each), which signoff starts last: the project's rows come after the specification's,
+and drift after divider and bank.
+
+## Budget (wall minutes of the whole CI on 8 cores, schematic vco)
+| part | first run | second run | budget | with the extracted vco (merged; factors from the tables above) |
+|---|---|---|---|---|
+| build, pytest | 1.5 | 1.5 | 2 | 2 |
+| pll spec (~200-230 run-minutes on 8 cores, then its tail) | 28.1 | 30.0 | 28 | ~31 (ring, model x1.1; the vco is in ring, drift, divider, loop, model) |
+| pll faults | 13.9 | 8.6 | 9 | ~10 |
+| vco configuration | 2.5 | 1.7 | 3 | 3 |
+| total | 44.9 | 41.0 | 42 | ~46: the next step (the extracted vco in pll.toml) needs the cuts below first |
+Cuts not made yet, in order of their worth: the drift row before divider and bank in signoff/pll.toml, so that
+its fast runs do not start last (~3 minutes of tail); the ring bench's transient points without the pumps'
+60 % of a time step (they are static there, but they load vbn and vbp as at the top level, so a deck of its own
+would need their gate load); the ring's second pass (its window at the other temperature, ~1 minute a run, is
+the other run's first pass); pfdcp's samples seeded from the nominal run's dt at each level.
