@@ -111,9 +111,10 @@ transistors) with the model, not the ring. Random jitter (rj) is an estimate fro
 (benches/noise.py); no noiseless transient gives a jitter figure.
 
 Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
-model, made by `make lock` on a fresh clone of commit 09694f2 with an empty HOME, 2026-12-22: 14 minutes,
+model, made by `make lock` on a fresh clone of commit 8351961 with an empty HOME, 2026-12-23: 8 minutes,
 row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
-from reset to its lock flag, typed-in tt 125 C band table); docs/plots/phase_noise_tt.png (phase noise by
+from reset to its lock flag, typed-in tt 125 C band table; drawn with the acquire slot T_ACQ 677, not
+redrawn at 692); docs/plots/phase_noise_tt.png (phase noise by
 source at tt, the worst corner: an estimate from simulated device noise, drawn by scripts/plot_phase_noise.py
 from bench model's result in the CI run of commit 849f2ce, schematic); docs/plots/tuning_tt.png (the ring's tuning curves at tt 27 C, schematic with
 estimated wire loads: the tt ring deck of the CI run of commit 849f2ce run again at 27 C with 7 points a band
@@ -143,8 +144,8 @@ picture), and `signoff`, the sign-off command. `signoff` judges every row
 of the specification; only its last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that
 failed is on the pending list, signoff/pending, which CI prints).
 
-The main job, the lock at the typical corner (bench `loop` at tt, the split described above, about 20
-minutes; writes docs/plots/lock_tt.png; it ends 0 exactly when signoff says row lock_tt is met, and prints
+The main job, the lock at the typical corner (bench `loop` at tt, the split described above, about 8
+minutes on an idle 8-core machine; writes docs/plots/lock_tt.png; it ends 0 exactly when signoff says row lock_tt is met, and prints
 signoff's line for the row and the bench's message otherwise):
 
     make lock
