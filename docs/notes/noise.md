@@ -12,7 +12,7 @@ same code standalone (its text gives the command). The module's text carries the
 
 | step | ngspice runs | gives |
 |---|---|---|
-| 1 | vco at the lock point (band, vctrl held through 1 kOhm onto C1), its top-level loads (C1 and C2 read from spice/pll.spice, 160 pF and 0.6 pF), 60 charge kicks of 1 fC (20 phases into each of stage 1's outp, outn and tail, one every 6 cycles) and the same deck without kicks | h(x), the delay a charge leaves on the edges (s/C): Hajimiri and Lee's impulse sensitivity function ("A General Theory of Phase Noise in Electrical Oscillators", Section III) in time units |
+| 1 | vco at the lock point (band, vctrl held through 1 kOhm onto C1), its top-level loads (C1 and C2 read from spice/pll.spice, 160 pF and 0.6 pF), 60 charge kicks of 1 fC (20 phases into each of stage 1's outp, outn and tail, one every 6 cycles; in three transients of 20 side by side since 2026-12-23) and the same deck without kicks | h(x), the delay a charge leaves on the edges (s/C): Hajimiri and Lee's impulse sensitivity function ("A General Theory of Phase Noise in Electrical Oscillators", Section III) in time units |
 | 2 | six steady runs with +-10 uA into each node; a base run, +-1 uA into iprop, vctrl +-5 mV | each node's cycle mean of h (exact for slow noise); dF/dvbn, dF/dvbp by central differences; dF/dvctrl to set beside the loop's K_V |
 | 3 | each delay_cell device in a fixture at 16 bias points of the cycle, .noise of its drain current | S_i(f) = A/f + B and gm at each point |
 | 4 | replica bias (vctrl held, its loads on vbn/vbp), .noise of -(dF/dvbn v_bn + dF/dvbp v_bp)/F; each pump with both legs on, .noise of its output current | the bias's and the pumps' noise, vbn and vbp correlated as the bias makes them |
