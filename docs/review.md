@@ -62,7 +62,7 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 | L-4 spe_corners measured where the loop never locks | benches/pfdcp.sp: levels over the lock range the search allows at each corner and both temperature ends (tt at 27 C over the union of its ends' ranges), each at the pump-code table's code there; lock_cover_mv shows the range covers every lock point of the recorded ring runs | spe_ps 8.6 / 18.0 / 13.0 ps at tt / slow / fast, lock_cover_mv 14.4 / 1.3 / 3.8 mV; 20 tt samples worst 49.2 ps (development runs; CI); row spe_corners met, off the pending list |
 | L-5 the bias amplifier's tail and the pump's sink cascode leave saturation at slow | the pump: xschem/cp.sch's cascode bias from MNBC on MNBS (a triode copy of the legs), pfdcp prints isrc_margin_mv and cascode_margin_mv over the levels; the bias amplifier's MA1: next step | the integral pump's current sources saturated over the slow lock range at both ends: worst +20.8 mV (MNS), MNC +25.5 mV (was -63.6 mV), pfdcp slow (development run); the cascode reference MNDC still in triode at 125 C (docs/notes/cp.md); MA1 open |
 | L-6 CI 84-104 minutes; the extracted vco in every bench would pass 120 | docs/notes/ci-time.md: the table before and after; the extracted vco's slowness traced to Magic's unmerged fingers (252 devices for 74) and merged (scripts/merge_parallel.py, tests/test_merge_parallel.py; signoff/vco.toml signs off on the merged netlist); the ring's points 4 periods after 4, the reset pulse 2.6 ns at 4 ps, drift's step from the ring's frequency; .ci/run prints its time and each run's minutes | clean-clone CI 44 min 53 s (commit 1560169), then 41 min 1 s (43676c3) with bench model's runs side by side: within 45, not yet the aim of 30 (docs/notes/ci-time.md, with the cuts still open); the merged extraction gives the same frequency to ten digits at 1.07x the schematic's CPU (a 30 ns ring run) and 1.08x for bench model at tt (development runs) |
-| L-7 eleven of forty-one mutations survive in bench code no test reaches | tests/test_rj_assembly.py, test_model_fit.py, test_loop_bench.py, test_lock_window.py, test_results_table_figures.py, test_model_bench.py (known answers, both orders, garbled inputs); each named mutation tried once on a scratch copy | all sixteen mutations tried (the eleven named and five more sites) fail a new test; none failed an old one; three old assertions that pytest's 1e-12 absolute floor made empty now compare with abs=0 (one expected 1e-16 where the formula gives 1e-14) |
+| L-7 eleven of forty-one mutations survive in bench code no test reaches | tests/test_rj_assembly.py, test_model_fit.py, test_loop_bench.py, test_lock_window.py, test_results_table_figures.py, test_model_bench.py (known answers, both orders, garbled inputs); each named mutation tried once on a scratch copy (docs/notes/mutations.md) | all sixteen mutations tried (the eleven named and five more sites) fail a new test; none failed an old one; three old assertions that pytest's 1e-12 absolute floor made empty now compare with abs=0 (one expected 1e-16 where the formula gives 1e-14) |
 | L-8 the loop is not the same at every corner; the slow mode spends the cold-start budget | bench model prints bw and peaking at every N = 12..20 and the worst over N; the rest (the spread of \|K_VP\| R_eff I2 cut in the blocks, zeta, the bandwidth centred, the slot from the slowest tau) is the next step | N = 18 is the worst N at tt (1.82 MHz, 0.66 dB; bench model tt, development run); cold start 24.0-24.1 us with T_ACQ 705 (bench model tt, slow, fast, development runs), 23.7-24.0 us in bench logic with 692 (CI: README) |
 | LR-1 keep the nearest rule and give the low end room | next step (with L-2) | open |
 | LR-2 the spread cut in the blocks, not by codes and C1 | next step (with L-8) | open |
