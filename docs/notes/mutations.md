@@ -1,7 +1,7 @@
 # Mutations of the bench code no test reached, and the tests that catch them
 
-Each mutation was applied once by hand to a scratch copy of the project (2026-12-23, the tree of commit 82ff428's
-parent with the new tests), and the whole pytest run there; no mutation is in the product. "Old tests" are the
+Each mutation was applied once by hand to a scratch copy of the project (2026-12-23, the working tree committed as 82ff428,
+with the new tests), and the whole pytest run there; no mutation is in the product. "Old tests" are the
 tests before the new ones. Line numbers are those of that copy.
 
 | # | mutation | file:line | new test that fails | old tests |
