@@ -33,10 +33,10 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 build/netlist/vco.spice: spice/vco.spice scripts/vco_netlist.sh build/netlist/bias.spice build/netlist/delay_cell.spice build/netlist/cap_bank.spice
 	scripts/vco_netlist.sh $@
 
-# The one layout: layout/vco.tcl (Magic, the kit's device generators) -> build/layout/vco.gds (never committed)
+# The one layout: layout/vco.tcl with its leaves layout/{delay_cell,cap_bank,bias}.tcl (Magic, the kit's device generators) -> build/layout/vco.gds (never committed)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/vco.gds
-build/layout/vco.gds: layout/vco.tcl layout/gds_fix.py
+build/layout/vco.gds: layout/vco.tcl layout/delay_cell.tcl layout/cap_bank.tcl layout/bias.tcl layout/gds_fix.py
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	mkdir -p build/layout
 	rm -f build/layout/vco.raw.gds
