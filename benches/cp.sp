@@ -28,7 +28,7 @@ vss vss 0 0
 ibn vddb vbnd 0.5m
 vhis vhi 0 {vdd-0.15}
 XTK vbnd vhi tln vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
-XTN tln vbnd vss vss sg13_lv_nmos w=24u l=0.26u ng=8 m=1
+XTN tln vbnd vss vss sg13_lv_nmos w=48u l=0.26u ng=16 m=1
 rbn vbnd vbn 1k
 ibp vbpd 0 0.5m
 XTP vbpd vbpd vddb vddb sg13_lv_pmos w=12u l=0.26u ng=4 m=2

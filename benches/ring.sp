@@ -119,7 +119,7 @@ Vhi phi 0 {vdd-0.15}
 Vpb vdd vpb 0
 Xpb phi vctrl vbn vbp pb_p pb_n vpb 0 delay_cell
 Etd ntd 0 xpb.tail 0 1
-XTS ntd vbn 0 0 sg13_lv_nmos w=24u l=0.26u ng=8 m=1 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XTS ntd vbn 0 0 sg13_lv_nmos w=48u l=0.26u ng=16 m=1 as=10.02p ad=9.12p ps=60.68u pd=54.08u
 * small-signal gain probe: a copy of the stage driven +-5 mV about the ring's own dc (balanced) level
 Egp gp 0 outp 0 1
 Vgp gpp gp 5m

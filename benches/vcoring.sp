@@ -12,7 +12,7 @@
 * biased by the drawn vco's own vbn and vbp (a measurement fixture, not IP; extraction adds capacitance only, so
 * the drawn stage's dc is the schematic's):
 *   - tail saturated: the probe's tail node at or above the tail device's vdss (a copy of the tail device, the
-*     kit nmos w 24u l 0.26u ng 8, gate vbn, drain following the probe's tail node);
+*     kit nmos w 48u l 0.26u ng 16, gate vbn, drain following the probe's tail node);
 *   - full swing: the probe's low output within 10 % of the swing (vdd - vctrl) of vctrl, and the stage's
 *     small-signal gain at the ring's balanced point >= 2.4 (a three-stage ring needs 2, kept with 20 %), and
 *     the probe's load pmos at the low output in strong inversion (vgt >= 0.1 V; below it the load's I-V is
@@ -57,7 +57,7 @@ Vhi phi 0 {vdd-0.15}
 Vpb vdd vpb 0
 Xpb phi vctrl vbn vbp pb_p pb_n vpb 0 delay_cell
 Etd ntd 0 xpb.tail 0 1
-XTS ntd vbn 0 0 sg13_lv_nmos w=24u l=0.26u ng=8 m=1 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XTS ntd vbn 0 0 sg13_lv_nmos w=48u l=0.26u ng=16 m=1 as=10.02p ad=9.12p ps=60.68u pd=54.08u
 * small-signal gain probe: a copy of the stage driven +-5 mV about the ring's own dc (balanced) level
 Egp gp 0 outp 0 1
 Vgp gpp gp 5m

@@ -8,7 +8,7 @@ T {d2s: differential-to-CMOS clock buffer. An NMOS pair with a PMOS mirror load 
 T {one single-ended slewing node (a); two inverters square it up and drive the load.} -640 -460 0 0 0.2 0.2 {}
 T {Ports: inp inn (in, ring output pair: each side swings from vdd down to vctrl), vbn (in, the replica} -640 -440 0 0 0.2 0.2 {}
 T {bias's tail gate voltage), clk (out, full CMOS, in phase with inp), vdd vss.} -640 -420 0 0 0.2 0.2 {}
-T {Tracking (R-7): the tail M5 is a copy of the ring stage's tail (24u/0.26u, 3 um fingers) on the same vbn, so it} -640 -400 0 0 0.2 0.2 {}
+T {Tracking (R-7): the tail M5 is a copy of the ring stage's tail (48u/0.26u, 3 um fingers) on the same vbn, so it} -640 -400 0 0 0.2 0.2 {}
 T {carries I_D and the slew of node a (I_D / C_a) follows the ring's own (I_D / C_node): the buffer's delay} -640 -380 0 0 0.2 0.2 {}
 T {and duty are a near-fixed share of the ring period over vctrl, band and corner, not a corner-set delay.} -640 -360 0 0 0.2 0.2 {}
 T {Sized at tt 1.2 V 27 C, band 0, vctrl over the window (0.47-0.64 V), 100 fF top-level load plus the tspc_div2} -640 -340 0 0 0.2 0.2 {}
@@ -65,9 +65,9 @@ N 20 240 120 240 {lab=tail}
 N 120 240 220 240 {lab=tail}
 N 120 240 120 270 {lab=tail}
 C {devices/lab_wire.sym} 70 240 0 0 {name=l10 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M5 l=0.26u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=4.56p ps=33.64u pd=27.04u}
-T {M5 W=24u L=0.26u ng=8: tail from vbn, the ring stage's tail copied 1:1 (same L, same 3 um fingers): carries I_D (R-7)} -300 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M5 l=0.26u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.02p ad=9.12p ps=60.68u pd=54.08u}
+T {M5 W=48u L=0.26u ng=16: tail from vbn, the ring stage's tail copied 1:1 (same L, same 3 um fingers): carries I_D (R-7)} -300 340 0 0 0.2 0.2 {}
 N -120 300 80 300 {lab=vbn}
 C {devices/lab_pin.sym} -120 300 0 0 {name=l11 sig_type=std_logic lab=vbn}
 N 120 330 120 380 {lab=vss}

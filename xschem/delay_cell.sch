@@ -10,7 +10,7 @@ control gate, = vctrl in DC), outp outn (out, differential output; outp in phase
 Sized for I_D ~ 0.5 mA a stage at tt with vbp ~ 0.5-0.6 V: each output swings from vdd down to vbp.
 Junctions: ng>1 areas from the kit's own formulas for even ng (sg13_lv_nmos subckt, z1 0.34u, z2 0.38u):
   W/ng = 3u, ng = 4: as 3.18p ad 2.28p ps 20.12u pd 13.52u (drain is the inner, shared strip)
-  W/ng = 3u, ng = 8: as 5.46p ad 4.56p ps 33.64u pd 27.04u
+  W/ng = 3u, ng = 16: as 10.02p ad 9.12p ps 60.68u pd 54.08u
 Wire loads between stages are in spice/vco.spice; none inside the cell (compact, abutted fingers).} -620 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -560 -260 0 0 {name=p2 lab=inn}
@@ -34,10 +34,12 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l8 lab=vss}
-T {M3 W=24u L=0.26u ng=8: tail, 2 Lmin for output resistance and flicker; copied by the
-bias replica and the pump legs at the same L; Vdsat ~ 0.2 V at 0.5 mA} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 250 0 0 {name=M3 l=0.26u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.46p ad=4.56p ps=33.64u pd=27.04u}
+T {M3 W=48u L=0.26u ng=16: tail, 2 Lmin for output resistance and flicker; copied by the
+bias replica, the pump reference and the d2s tail at the same L and 3 um fingers. 48u, not 24u: its Vdsat
+falls ~30 %, so the tail stays saturated to a lower vctrl and the window's low end moves down ~35 mV at
+slow, where the drawn ring needs its speed (band_hold; docs/notes/layout.md)} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 250 0 0 {name=M3 l=0.26u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.02p ad=9.12p ps=60.68u pd=54.08u}
 C {devices/lab_pin.sym} 60 220 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 60 280 0 0 {name=l11 lab=vss}
