@@ -35,7 +35,7 @@ build/netlist/vco.spice: spice/vco.spice scripts/vco_netlist.sh build/netlist/bi
 
 # The one layout: layout/vco.tcl with its leaves layout/{delay_cell,cap_bank,bias}.tcl (Magic, the kit's device generators) -> build/layout/vco.gds (never committed)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/vco.gds
+layout: build/layout/vco.gds build/layout/cap_bank.gds
 build/layout/vco.gds: layout/vco.tcl layout/delay_cell.tcl layout/cap_bank.tcl layout/bias.tcl layout/gds_fix.py
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	mkdir -p build/layout
@@ -43,6 +43,9 @@ build/layout/vco.gds: layout/vco.tcl layout/delay_cell.tcl layout/cap_bank.tcl l
 	(cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl </dev/null > magic.log 2>&1) || true
 	[ -s build/layout/vco.raw.gds ] || { echo "layout: Magic wrote no GDS (build/layout/magic.log)" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
 	python3 layout/gds_fix.py build/layout/vco.raw.gds $@
+# the band bank alone (its own bench, bank): the vco's cap_bank cell cut out of the vco's GDS
+build/layout/cap_bank.gds: build/layout/vco.gds layout/gds_cell.py
+	python3 layout/gds_cell.py $< cap_bank $@
 
 # The drawn vco's extracted netlist that signoff simulates (signoff/vco.toml, key extracted): Magic's extraction
 # by `signoff extract` (build/extracted/vco.spice), then each transistor's parallel fingers merged into one
@@ -57,12 +60,13 @@ build/extracted/vco.merged.spice: build/layout/vco.gds build/netlist/vco.spice s
 layout-plot: build/layout/vco.gds
 	python3 scripts/plot_layout.py build/layout/vco.gds docs/plots/vco_layout.png 900
 
-# The main job: the all-transistor loop locks at the typical corner; writes docs/plots/lock_tt.png
+# The main job: the all-transistor loop (the drawn vco extracted) locks at the typical corner; writes
+# docs/plots/lock_tt.png
 # It ends 0 exactly when signoff says row lock_tt is met; the bench's other rows (spur, power, model_agree)
 # are printed but do not decide this job (`make test` judges them all). Otherwise it prints signoff's line
 # for the row and the bench's own message.
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/tt
-lock: setup netlists
+lock: setup netlists layout extract
 	mkdir -p build
 	signoff sim signoff/pll.toml loop --corner tt 2>&1 | tee build/lock.log || true
 	if grep -q '^row lock_tt, met' build/lock.log; then
@@ -84,7 +88,7 @@ signoff:
 	for c in $(CONFIGS); do signoff run $$c; done
 
 # Tuning curves at tt (27 C, 5 points a band over the window) and the lock transient
-plots: setup netlists
+plots: setup netlists layout extract
 	signoff sim signoff/pll.toml ring --corner tt
 	scripts/tuning_run.sh
 	$(PY) scripts/plot_tuning.py build/plots/ring_tuning/ring_tuning.dat docs/plots/tuning_tt.png \
@@ -92,7 +96,7 @@ plots: setup netlists
 	$(MAKE) lock
 
 # Long sweep, recorded: the ring bench at every corner and both temperatures (results in docs/runs/)
-ring-corners: netlists
+ring-corners: netlists layout extract
 	mkdir -p docs/runs
 	for c in tt slow fast; do
 	  { echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $$c (schematic), $$(date -u +%F)"
@@ -109,7 +113,7 @@ crossings: $(CROSS_CORNERS:%=crossings-%)
 build/crossings/pll.toml: signoff/pll.toml signoff/pll.limits.toml scripts/crossings.py
 	mkdir -p build/crossings
 	python3 scripts/crossings.py $@ $(CROSS_BENCHES)
-crossings-%: netlists build/crossings/pll.toml
+crossings-%: netlists layout extract build/crossings/pll.toml
 	mkdir -p docs/runs
 	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (schematic), $$(date -u +%F)"
 	  for b in $(CROSS_BENCHES); do

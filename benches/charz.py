@@ -21,7 +21,8 @@ Runs, in order (schematic netlists; every block loaded by its next stage):
               the ring bench's probe rule, DR-4, R-3, RR-3): the widest run of vctrl where
                 - the replica bias holds vbp within 10 mV of vctrl (above ~vdd - |V_tp| it cannot),
                 - the probe stage's tail stays saturated (vds >= vdss),
-                - the probe's low output lies within 10 % of the swing vdd - vctrl of vctrl,
+                - the probe's low output lies within 10 % of the swing vdd - vctrl of vctrl, on either
+                  side of it (a tail that outpulls its loads pulls the output below vctrl),
                 - a stage's small-signal gain at the ring's balanced point is >= 2.4 (three stages need 2),
                 - the probe's vbp-gated load has an overdrive vgt >= 0.1 V at the low output (strong
                   inversion, the symmetric load's square law; the ring bench's test),
@@ -112,6 +113,34 @@ def subckt_ports(text, name):
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
             return [t for t in tok[2:] if "=" not in t]
     raise CharzError(f"no .subckt {name} in the netlists")
+
+
+def probe_ok(d, vdd):
+    """The window rule's probe tests at each vctrl point of a dc sweep d (arrays vctl, vbpv, vds, vdss, vlo,
+    gain, vgt): vbp tracks vctrl, the tail is saturated, the low output lies within SWING_TOL of the swing
+    of vctrl on either side, the stage's gain and the load's overdrive suffice."""
+    vc = d["vctl"]
+    return ((np.abs(d["vbpv"] - vc) <= TRACK_TOL) & (d["vds"] >= d["vdss"])
+            & (np.abs(d["vlo"] - vc) <= SWING_TOL * (vdd - vc)) & (d["gain"] >= GAIN_MIN)
+            & (d["vgt"] >= LOAD_VGT_MIN))
+
+
+def has_subckt(text, name):
+    """True when netlist text defines `.subckt name`."""
+    return any(len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name
+               for t in (ln.split() for ln in _joined_lines(text)))
+
+
+def vco_include(cells_text):
+    """The line that brings in the vco: none when signoff's netlist holds it (the drawn vco, extracted),
+    else the schematic level spice/vco.spice."""
+    return "" if has_subckt(cells_text, "vco") else f".include {ROOT}/spice/vco.spice\n"
+
+
+def tail_node(cells_text):
+    """Stage 1's tail node inside the vco instance xvco: x1.tail in the schematic's hierarchy, x1_tail in
+    the extracted (flat) vco."""
+    return "xvco.x1_tail" if has_subckt(cells_text, "vco") else "xvco.x1.tail"
 
 
 def subckt_body(text, name):
@@ -211,7 +240,7 @@ class Bench:
         self.pll_text = (ROOT / "spice/pll.spice").read_text()
         self.ports = {c: subckt_ports(self.cells, c)
                       for c in ("pfd", "cp", "bias", "delay_cell", "d2s", "tspc_div2", "vc_preset")}
-        self.ports["vco"] = subckt_ports(self.vco_text, "vco")
+        self.ports["vco"] = subckt_ports(self.cells if has_subckt(self.cells, "vco") else self.vco_text, "vco")
         self.cp_bits, self.cp_unit = code_bits(self.ports["cp"])
         self.caps = top_caps(self.pll_text)
         self.runs = 0
@@ -230,7 +259,7 @@ class Bench:
 
     def head(self, title):
         return (f"* {title}\n*** OPTIONS\n.include {self.header}\n.include {self.netlist}\n"
-                f".include {ROOT}/spice/vco.spice\n.option num_threads=1 method=trap\n")
+                f"{vco_include(self.cells)}.option num_threads=1 method=trap\n")
 
     def run(self, text, tag):
         """Run a deck; return the text of its log. A non-zero exit, a fatal or a too-small step raises."""
@@ -556,8 +585,7 @@ quit
     cur = {}
     for key, (code, _) in codes.items():
         cur[key] = {s: np.abs(d[f"i(v{key}{s})"]) for s in ("up", "dn")}
-    ok = (np.abs(d["vbpv"] - vc) <= TRACK_TOL) & (d["vds"] >= d["vdss"]) & ((d["vlo"] - vc) <= SWING_TOL * (b.vdd - vc)) & (d["gain"] >= GAIN_MIN)
-    ok &= d["vgt"] >= LOAD_VGT_MIN
+    ok = probe_ok(d, b.vdd)
     # each pump against its nominal code x I_D / unit: reported over the window, not a bound of it (see above)
     vs_nominal = {key: {s: cur[key][s] / (code * i_d / b.cp_unit) for s in ("up", "dn")}
                   for key, (code, _) in codes.items()}
@@ -750,8 +778,9 @@ def f_at(pts, v):
 
 
 def choose_band(table, f_target, v_preset):
-    """The band search's rule: the band whose ring runs nearest f_target at the preset level."""
-    return min(table, key=lambda bd: abs(f_at(table[bd], v_preset) / f_target - 1))
+    """The band search's rule: the band whose ring runs nearest f_target in ratio at the preset level,
+    |ln(f / f_target)| least (between two bands, the one on f_target's side of their geometric mean)."""
+    return min(table, key=lambda bd: abs(math.log(f_at(table[bd], v_preset) / f_target)))
 
 
 def lock_point(b, table, f_target, v_preset, tag, log=print):

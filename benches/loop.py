@@ -5,7 +5,8 @@ model_agree).
 
 Run by `signoff sim signoff/pll.toml loop --corner tt` (or `signoff run`), which sets SIGNOFF_HEADER
 (models, corner, temperature, {vdd}), SIGNOFF_NETLIST (every leaf cell's schematic netlist) and SIGNOFF_DIR
-(this run's folder). The levels above (spice/vco.spice, spice/pll.spice) are included from the project.
+(this run's folder). The levels above (spice/pll.spice, and spice/vco.spice when signoff's netlist has no vco:
+the drawn vco, extracted, comes in that netlist) are included from the project.
 
 Steps (every analog block and the divider as transistors; no logic acts during the run: band, pump codes
 and M are held at what the logic would set):
@@ -111,8 +112,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
 * ---- OPTIONS ----
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/vco.spice
-{top}
+{charz.vco_include(Path(netlist).read_text())}{top}
 .option method=trap
 * ---- PARAMETERS ----
 * preset control voltage {v0:.5f} V; div_rst_n released at {t_rel*1e9:.4f} ns; pfd_en at {t_en*1e9:.3f} ns;
@@ -589,8 +589,9 @@ def main():
     #    INLOCK_ERR after or before its reference edge): each cycle counts N ring cycles, and the loop corrects
     #    with the right sign (the error falls towards zero, vctrl moves the right way). Both runs side by side.
     ok_all, sp, p_w = inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode, workdir)
-    counts_dev = count_devices(Path(netlist).read_text() + (ROOT / "spice/vco.spice").read_text()
-                               + (ROOT / "spice/pll.spice").read_text(), "pll")
+    cells = Path(netlist).read_text()
+    vco_text = "" if charz.has_subckt(cells, "vco") else (ROOT / "spice/vco.spice").read_text()
+    counts_dev = count_devices(cells + vco_text + (ROOT / "spice/pll.spice").read_text(), "pll")
     print(f"device_count_mos = {counts_dev['mos']}")
     print(f"device_count_passive = {counts_dev['cap'] + counts_dev['res']}")
     if not ok_all:

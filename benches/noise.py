@@ -431,13 +431,15 @@ def read_columns(path, first):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def _head(header, netlist, tag, what):
+def _head(header, netlist, tag, what, vco=False):
+    """The deck's title and includes; with vco, the vco's level too (none when the netlist holds the drawn
+    vco)."""
+    inc = charz.vco_include(Path(netlist).read_text()) if vco else ""
     return f"""* bench noise ({tag}): {what}
 * ---- OPTIONS ----
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/vco.spice
-"""
+{inc}"""
 
 
 def ring_deck(header, netlist, vdd, band, vctrl, t_stop, step, kicks=None, tag="ring", i_prop=0.0,
@@ -446,7 +448,7 @@ def ring_deck(header, netlist, vdd, band, vctrl, t_stop, step, kicks=None, tag="
     free-running, optionally with kicks {node: [(t_centre, q)]} into stage 1."""
     nl = Path(netlist).read_text()
     bits = [(band >> k) & 1 for k in (2, 1, 0)]
-    lines = [_head(header, netlist, tag, f"vco band {band}, vctrl {vctrl:.4f} V, free-running"),
+    lines = [_head(header, netlist, tag, f"vco band {band}, vctrl {vctrl:.4f} V, free-running", vco=True),
              ".option method=trap",
              "* ---- SUPPLIES AND SOURCES ----",
              f"vdd vdd 0 {vdd}",
@@ -480,9 +482,10 @@ def ring_deck(header, netlist, vdd, band, vctrl, t_stop, step, kicks=None, tag="
     if i_node:
         lines += ["* a steady current into a node of stage 1 (its DC sensitivity; measurement stimulus)",
                   f"inode 0 {i_node[0]} dc {i_node[1]:.4e}"]
-    save = "v(xvco.n1p) v(xvco.n1n) v(outp) v(outn) v(xvco.x1.tail) v(vbn) v(vbp)"
+    tail = charz.tail_node(nl)
+    save = f"v(xvco.n1p) v(xvco.n1n) v(outp) v(outn) v({tail}) v(vbn) v(vbp)"
     if kicks:
-        target = {"outp": "xvco.n1p", "outn": "xvco.n1n", "tail": "xvco.x1.tail"}
+        target = {"outp": "xvco.n1p", "outn": "xvco.n1n", "tail": tail}
         lines.append("* charge kicks into stage 1: triangles of KICK_WIDTH, charge q each (measurement stimulus)")
         for node, ks in kicks.items():
             pts = ["0 0"]
@@ -623,11 +626,19 @@ def _ring_edges(data):
     return edges.crossings(t, data["v(xvco.n1p)"] - data["v(xvco.n1n)"], 0.0, "rise")
 
 
+def _tail_key(data):
+    """The saved vector of stage 1's tail: v(xvco.x1.tail) (schematic) or v(xvco.x1_tail) (extracted)."""
+    keys = [k for k in ("v(xvco.x1.tail)", "v(xvco.x1_tail)") if k in data]
+    if len(keys) != 1:
+        raise NoiseError(f"stage 1's tail: {len(keys)} of its two names in the data")
+    return keys[0]
+
+
 def _stage_nets(data, t):
     """Stage 1's terminal voltages at times t: {delay_cell port: V} (vss = 0, vdd given later)."""
     pick = lambda k: np.interp(t, data["time"], data[k])
     return {"inp": pick("v(outn)"), "inn": pick("v(outp)"), "outp": pick("v(xvco.n1p)"),
-            "outn": pick("v(xvco.n1n)"), "tail": pick("v(xvco.x1.tail)"), "vbn": pick("v(vbn)"),
+            "outn": pick("v(xvco.n1n)"), "tail": pick(_tail_key(data)), "vbn": pick("v(vbn)"),
             "vbp": pick("v(vbp)")}
 
 
@@ -748,7 +759,7 @@ def rj_estimate(header, netlist, workdir, band, vctrl, loop, f0=1.0e9, *, icode,
     t_run = time.time()
     steady = [("base", {}), ("ip_p", {"i_prop": I_PROBE}), ("ip_m", {"i_prop": -I_PROBE}),
               ("vc_p", {"vc": vctrl + DV_CTRL}), ("vc_m", {"vc": vctrl - DV_CTRL})]
-    target = {"outp": "xvco.n1p", "outn": "xvco.n1n", "tail": "xvco.x1.tail"}
+    target = {"outp": "xvco.n1p", "outn": "xvco.n1n", "tail": charz.tail_node(nl)}
     for node in NODES:
         for sign, tagc in ((1, "p"), (-1, "m")):
             steady.append((f"dc_{node}_{tagc}", {"i_node": (target[node], sign * I_DC)}))

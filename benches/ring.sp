@@ -9,7 +9,8 @@
 *   contiguous run of vctrl where all hold:
 *   - tail in saturation: in a probe stage steered at the ring's levels, the tail's drain stays at or above
 *     the tail device's saturation voltage (vdss of a copy at the same bias)
-*   - full swing: that probe's low output within 10 % of the swing (vdd - vctrl) of vctrl, and the stage's
+*   - full swing: that probe's low output within 10 % of the swing (vdd - vctrl) of vctrl, above or below it
+*     (a tail that outpulls its loads pulls the output below vctrl), and the stage's
 *     small-signal gain at the ring's balanced point >= 2.4 (a three-stage ring needs 2, kept with 20 %)
 *   - symmetric load in strong inversion: the probe's load PMOS at the low output (Vsg = vdd - vctrl) has
 *     an overdrive vgt >= 0.1 V; below it the load's I-V is exponential, not the symmetric square law that
@@ -336,7 +337,7 @@ while pass < $passes
   let okq = (abs(iqu / inq - 1) le 0.2) * (abs(iqd / inq - 1) le 0.2)
   let spe = abs(iqd / iqu - 1) * tres
   let okr = spe le 40e-12
-  let ok = (sat le 0) * (swg le 0.10) * (gain ge 2.4) * (vov ge 0.1) * okq * okp * okr
+  let ok = (sat le 0) * (abs(swg) le 0.10) * (gain ge 2.4) * (vov ge 0.1) * okq * okp * okr
   let n = length(ok)
   let k = 0
   let run = 0
@@ -358,7 +359,7 @@ while pass < $passes
     let a1 = tvals[pass]
     echo "ring: no usable window at $&a1 C (longest run $&best points)"
     let c1 = mean(sat le 0) * n
-    let c2 = mean(swg le 0.10) * n
+    let c2 = mean(abs(swg) le 0.10) * n
     let c3 = mean(gain ge 2.4) * n
     let c4 = mean(vov ge 0.1) * n
     let c5 = mean(okq) * n

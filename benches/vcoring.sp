@@ -13,7 +13,8 @@
 * the drawn stage's dc is the schematic's):
 *   - tail saturated: the probe's tail node at or above the tail device's vdss (a copy of the tail device, the
 *     kit nmos w 48u l 0.26u ng 16, gate vbn, drain following the probe's tail node);
-*   - full swing: the probe's low output within 10 % of the swing (vdd - vctrl) of vctrl, and the stage's
+*   - full swing: the probe's low output within 10 % of the swing (vdd - vctrl) of vctrl, above or below it,
+*     and the stage's
 *     small-signal gain at the ring's balanced point >= 2.4 (a three-stage ring needs 2, kept with 20 %), and
 *     the probe's load pmos at the low output in strong inversion (vgt >= 0.1 V; below it the load's I-V is
 *     exponential, not the symmetric law the replica bias relies on): the ring bench's own window tests.
@@ -137,7 +138,7 @@ while hf < 2
   destroy $ph
   let hf = hf + 1
 end
-let ok = (sat le 0) * (swg le 0.10) * (gain ge 2.4) * (vov ge 0.1)
+let ok = (sat le 0) * (abs(swg) le 0.10) * (gain ge 2.4) * (vov ge 0.1)
 let n = length(ok)
 let k = 0
 let run = 0

@@ -117,6 +117,11 @@ def test_interp_and_choice():
     assert charz.choose_band(two, 1.0e9, 0.7) == 6
     assert charz.choose_band(dict(reversed(list(two.items()))), 1.0e9, 0.7) == 6
     assert charz.choose_band(two, 1.0e9, 0.4) == 5
+    # nearest in ratio, not in difference: 0.8 and 1.24 GHz for 1.0 GHz (differences 0.20 and 0.24, ratios
+    # 1.25 and 1.24): the search keeps the faster band, since 0.8 x 1.24 > 1.0^2
+    near = {0: [(0.4, 1.24e9), (0.7, 1.24e9)], 1: [(0.4, 0.8e9), (0.7, 0.8e9)]}
+    assert charz.choose_band(near, 1.0e9, 0.5) == 0
+    assert charz.choose_band(dict(reversed(list(near.items()))), 1.0e9, 0.5) == 0
 
 
 def test_params_round_trip_and_garbled(tmp_path):
@@ -199,3 +204,21 @@ def test_mean_period():
         charz.mean_period(rises[:8], 8)
     with pytest.raises(charz.CharzError):
         charz.mean_period(rises[::-1], 8)
+
+
+def test_probe_swing_on_both_sides():
+    # five points at vctrl 0.5 V, vdd 1.2 V (swing 0.7 V, 10 % = 70 mV): the low output 60 mV above, 60 mV
+    # below, 80 mV above, 80 mV below vctrl, and on it with the tail out of saturation
+    vc = np.full(5, 0.5)
+    d = {"vctl": vc, "vbpv": vc + 0.002, "vds": np.array([0.3, 0.3, 0.3, 0.3, 0.1]),
+         "vdss": np.full(5, 0.2), "vlo": vc + np.array([0.06, -0.06, 0.08, -0.08, 0.0]),
+         "gain": np.full(5, 3.0), "vgt": np.full(5, 0.2)}
+    assert list(charz.probe_ok(d, 1.2)) == [True, True, False, False, False]
+    d["gain"] = np.array([3.0, 2.0, 3.0, 3.0, 3.0])     # the gain test alone
+    d["vbpv"] = vc + np.array([0.002, 0.002, 0.002, 0.002, 0.0])
+    assert list(charz.probe_ok(d, 1.2)) == [True, False, False, False, False]
+    d["vgt"] = np.array([0.05, 0.2, 0.2, 0.2, 0.2])      # the load's overdrive alone
+    assert list(charz.probe_ok(d, 1.2)) == [False, False, False, False, False]
+    d["vgt"] = np.full(5, 0.2)
+    d["vbpv"] = vc + np.array([0.02, 0.0, 0.0, 0.0, 0.0])  # vbp off vctrl by 20 mV
+    assert list(charz.probe_ok(d, 1.2)) == [False, False, False, False, False]
