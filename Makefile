@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists layout extract layout-plot lock test pytest signoff plots ring-corners crossings clean
+.PHONY: all setup netlists layout extract layout-plot lock test pytest signoff plots ring-corners ring-corners-schematic crossings clean
 
 all: netlists
 
@@ -95,13 +95,23 @@ plots: setup netlists layout extract
 	  "ring bench deck at tt 27 C, 5 points a band (make plots)"
 	$(MAKE) lock
 
-# Long sweep, recorded: the ring bench at every corner and both temperatures (results in docs/runs/)
-ring-corners: netlists layout extract
+# Long sweeps, recorded: the ring bench at every corner and both temperatures (results in docs/runs/), on the
+# drawn vco (extracted) and on its schematic with estimated wire loads (scripts/schematic_vco.py); each corner
+# in its own run folder, so `make -j3` runs three at once
+RING_CORNERS := tt slow fast
+ring-corners: $(RING_CORNERS:%=ring-corners-%)
+ring-corners-%: netlists layout extract
 	mkdir -p docs/runs
-	for c in tt slow fast; do
-	  { echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $$c (schematic), $$(date -u +%F)"
-	    signoff sim signoff/pll.toml ring --corner $$c 2>&1 || echo "# exit $$?"; } > docs/runs/ring_$$c.txt
-	done
+	{ echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $* (drawn vco, extracted), $$(date -u +%F)"
+	  signoff sim signoff/pll.toml ring --corner $* --out build/ring-corners/$* 2>&1 || echo "# exit $$?"; } > docs/runs/ring_$*.txt
+ring-corners-schematic: $(RING_CORNERS:%=ring-corners-schematic-%)
+build/schematic/pll.toml: signoff/pll.toml scripts/schematic_vco.py
+	mkdir -p build/schematic
+	python3 scripts/schematic_vco.py $@
+ring-corners-schematic-%: netlists build/schematic/pll.toml
+	mkdir -p docs/runs
+	{ echo "# make ring-corners-schematic: signoff sim build/schematic/pll.toml ring --corner $* (vco schematic with estimated wire loads), $$(date -u +%F)"
+	  signoff sim build/schematic/pll.toml ring --corner $* --out build/ring-corners-schematic/$* 2>&1 || echo "# exit $$?"; } > docs/runs/ring_schematic_$*.txt
 
 # Crossed corners, recorded (outside CI): each block's shortest bench once at ss 1.14 V -40 C, ff 1.14 V
 # 125 C, and with passives against transistors (ff with res/cap wcs, ss with bcs). The configuration is
@@ -115,7 +125,7 @@ build/crossings/pll.toml: signoff/pll.toml signoff/pll.limits.toml scripts/cross
 	python3 scripts/crossings.py $@ $(CROSS_BENCHES)
 crossings-%: netlists layout extract build/crossings/pll.toml
 	mkdir -p docs/runs
-	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (schematic), $$(date -u +%F)"
+	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (drawn vco, extracted; other blocks schematic), $$(date -u +%F)"
 	  for b in $(CROSS_BENCHES); do
 	    echo "## bench $$b"
 	    signoff sim build/crossings/pll.toml $$b --corner $* --out build/crossings/$*.$$b 2>&1 || echo "# exit $$?"

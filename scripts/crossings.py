@@ -9,8 +9,8 @@ crossings are the other ends of the box:
   ff_wcs   ff 1.26 V  -40 C, passives wcs   fast transistors against slow passives
   ss_bcs   ss 1.14 V  125 C, passives bcs   slow transistors against fast passives
 The configuration is generated under build/ (never signoff/, which CI runs whole) from the project's
-own files: kind, kit and [models] from the limits, [library], [spice] and the chosen [[bench]] entries
-from pll.toml, and every row whose figure comes from a chosen bench, each held at the corner's own
+own files: kind, kit and [models] from the limits, [library], every [[cell]] (the drawn vco), [spice] and the
+chosen [[bench]] entries from pll.toml, and every row whose figure comes from a chosen bench, each held at the corner's own
 temperature (the rows' `at` temperature lists and mismatch samples are dropped, so each run is once).
 Rows limited to named corners of pll.toml do not apply here and are left out.
 
@@ -65,6 +65,8 @@ def main(argv):
              f"name = \"pll-crossings\"", f"kind = {value(lim['kind'])}", f"kit = {value(lim['kit'])}", ""]
     lines += table("[models]", lim["models"])
     lines += table("[library]", cfg["library"])
+    for c in cfg.get("cell", []):
+        lines += table("[[cell]]", c)
     lines += table("[spice]", cfg["spice"])
     for c in CORNERS:
         lines += table("[[corner]]", c)
