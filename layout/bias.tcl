@@ -1,38 +1,37 @@
 # bias: the ring's replica bias (spice/bias via xschem/bias.sch), drawn as one Magic cell.
-# 46 x 45 um; left edge faces the block inputs (vctrl, iprop), right edge faces slice 1 (vbn, vbp).
+# 88 x 45 um; left edge faces the block inputs (vctrl, iprop), right edge faces slice 1 (vbn, vbp).
 #
-#   y 43.5..45  vdd rail (m1) over an ntap row; nwell y 35.9..45 holds every pmos
-#   y 38.6..42.6  P row: MR3 MR4 | MA4 MA5 MA6 |        | MP3 MP4   (sources up to vdd on m1)
-#   y 36.7      MS1 (start-up pmos, 0.15/10 um, under MA4..MA6 in the same nwell)
-#   y 14..33    XRH and XRS (rppd, vertical) between the amplifier and the half-replica
-#   y 7.4..11.4 N2 row: MR2 | MA2 MA3 | MP2                        (cascode / pair)
-#   y 5.9..6.2  vbn (m1) across the cell: every vbn gate, MA7's diode, MA6's drain
-#   y 2.4..5.4  N1 row: MR1 | MA7 MS2 MA1 MS3 | MP1                 (sources down to vss on m1)
-#   y 0..1.5    vss rail (m1) over a ptap row, the cell's only substrate tie
-#   over all    XCC, the 41 x 41 um MIM: bottom plate (Metal5) on vdd, top plate (TopMetal1) on ax,
-#               taken down through a TopMetal1 tab and a Metal5 island at the bottom edge
-#               (x 20.2..22.3, y 1..3.6) to the ax spine.
+#   y 43.5..45   vdd rail (m1) over an ntap row; n-well y 29.2..45 (x < 73; y 36.6..45 to the right)
+#   y 39.6..42.6 P row: MR3 MR4 | MA10 MA11 MA1 | MP3 MP4       (sources up to vdd on m1)
+#   y 30.5..31.4 MS1 (start-up pmos 0.15/3 um)
+#   y 21.4..25.4 pair MA2 | MA3 in their own n-well on ac (y 20.5..27.3), an ntap row on ac at y 26.1..26.7
+#   y 15.2..18.2 C row: MR2 (replica cascode) | MP2 (half-replica cascode); RZ at x 42.4, RS and RH at x 82.5..85.5
+#   y 8.9..12.9  B row: MA4 MA5 MA6 (mirror, second stage) | MS3 | MP1 (half-replica tail)
+#   y 6.8..8.0   vss rail B (m1) over a ptap row, joined to the bottom rail at both edges
+#   y 5.9..6.2   vbn (m1) across the A row: every A-row gate, MA7's diode, MP1's gate from above
+#   y 2.4..5.4   A row: MR1 (two 48-finger halves) | MA7 | MS2  (sources down to vss on m1)
+#   y 0..1.5     vss rail (m1) over a ptap row
+#   over x 44.8..87.0: XCC, the 41 x 41 um MIM: bottom plate (Metal5) on vss through stacks on rail B, top plate
+#               (TopMetal1, cz) taken out of its left edge through a TopMetal1 tab and a Metal5 island (x 42.7..44.2,
+#               y 19.7..20.3) to RZ; its right edge 2 um from the TopMetal1 of the vco's dummy bank units.
 #
-# Columns: replica x 0.8..12.3 | amplifier and start-up x 13.5..26.6 | resistors x 29..32 |
-# half-replica x 33.8..45.2 at the right edge, next to slice 1 whose stage it copies.
-# The replica and the half-replica use the ring stage's finger geometry where the sizes allow it
-# (3 um fingers, l 0.26 for tails and loads, l 0.13 for the pair), nmos tail under its cascode,
-# loads on top, like the stage. Devices are the kit's generators; gencell's w is per finger.
-# Finger strips are numbered 0..nf from the left; even strips are sources, odd strips drains
-# (the generator's D/S labels are not used, the wires below set the nets).
-# Layers: m1 device strips, gate bars, rails, vbn; m2 source/drain straps over the devices and short
-# links; m3 the four ports and a few horizontals; m4 long verticals ("spines"); m5/TopMetal1 the MIM.
+# The replica and the half-replica use the ring stage's finger geometry (3 um fingers, l 0.26 for tails and loads,
+# l 0.13 for the cascodes); the pair and the mirror 4 um fingers at l 1. Devices are the kit's generators;
+# gencell's w is per finger. Finger strips are numbered 0..nf from the left; even strips are sources, odd strips
+# drains (the generator's D/S labels are not used, the wires below set the nets).
+# Layers: m1 device strips, gate bars, rails, vbn; m2 source/drain straps over the devices and short links; m3 the
+# four ports and the horizontals (iprop, vctrl, ax, ay, sx, rt); m4 the verticals ("spines"); m5/TopMetal1 the MIM.
 # Estimated wire loads of the schematic (cparasitic XCW*) are not drawn: extraction replaces them.
 
 namespace eval bias {
     # the cell's size and the heights of the ports the top level lands on (centre y, metal3): vbn and vbp
     # at the right edge, vctrl and iprop at the left
-    variable W 46.0
+    variable W 88.0
     variable H 45.0
     variable YVBN 6.05
-    variable YVBP 14.85
-    variable YVCTRL 24.25
-    variable YIPROP 13.1
+    variable YVBP 15.4
+    variable YVCTRL 28.0
+    variable YIPROP 24.0
     # paint one rectangle (um)
     proc rect {layer x1 y1 x2 y2} {
         box $x1 $y1 $x2 $y2
@@ -95,6 +94,12 @@ namespace eval bias {
         label $name FreeSans 0.3 0 0 0 c $layer
         port make
     }
+
+    # m1 pad under (pmos) or over (nmos) a gate bar at x, from y1 to y2, and a via stack from m1 to metal hi
+    proc gpad {x y1 y2 hi} {
+        rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        stack $x [expr {($y1 + $y2) / 2}] 1 $hi
+    }
 }
 
 proc draw_bias {} {
@@ -104,249 +109,283 @@ proc draw_bias {} {
     set H $::bias::H
 
     # ------------------------------------------------------------------ rails, taps, wells
-    # vss rail over a ptap row: the only substrate tie of the cell (every nmos bulk is vss)
+    # vss rail over a ptap row at the bottom, rail B over a second ptap row; joined at both edges
     bias::rect metal1 0 0 $W 1.5
     bias::rect psubdiff 0.5 0.3 [expr {$W - 0.5}] 1.2
     bias::rect psubdiffcont 0.57 0.37 [expr {$W - 0.57}] 1.13
-    # vdd rail over an ntap row; one nwell for every pmos (P row and MS1)
+    bias::rect metal1 0 6.8 $W 8.0
+    bias::rect psubdiff 0.5 6.95 [expr {$W - 0.5}] 7.85
+    bias::rect psubdiffcont 0.57 7.02 [expr {$W - 0.57}] 7.78
+    bias::rect metal1 0 0 0.6 8.0
+    bias::rect metal2 87.0 0.5 87.6 7.7
+    bias::via 1 87.3 0.75
+    bias::via 1 87.3 7.4
+    # vdd rail over an ntap row; the n-well of every vdd pmos (P row, MS1), clear of RH at the right
     bias::rect metal1 0 [expr {$H - 1.5}] $W $H
-    bias::rect nwell 0.2 35.9 [expr {$W - 0.2}] $H
+    bias::rect nwell 0.2 29.2 73.0 $H
+    bias::rect nwell 73.0 36.6 [expr {$W - 0.2}] $H
     bias::rect nsubdiff 0.5 43.8 [expr {$W - 0.5}] 44.7
     bias::rect nsubdiffcont 0.57 43.87 [expr {$W - 0.57}] 44.63
+    # the pair's own n-well on ac, 1.9 um below the vdd well, with an ntap row that its sources run up to
+    bias::rect nwell 0.5 20.5 69.5 27.3
+    bias::rect nsubdiff 1.0 26.1 69.0 26.7
+    bias::rect nsubdiffcont 1.07 26.17 68.93 26.63
+    bias::rect metal1 1.0 26.1 69.0 26.7
 
-    # ------------------------------------------------------------------ N1 row (yd 2.4)
-    # MR1 replica tail, 16 x 3u/0.26u (= w 6u ng 2 m 8 of the schematic), the stage tail's fingers
-    bias::mos n MR1 0.8 2.4 3 0.26 16
-    # amplifier tail MA1 and the two vbn mirrors MA7 (diode), MS2 (start-up sink), 2 x 2u/0.26u
-    bias::mos n MA7 14.0 2.4 2 0.26 2
-    bias::mos n MS2 16.4 2.4 2 0.26 2
-    bias::mos n MA1 18.8 2.4 2 0.26 2
-    # MS3 start-up pull-down on ax, 0.5u/0.5u (strip 0 = ax, strip 1 = vss)
-    bias::mos n MS3 22.0 2.4 0.5 0.5 1
-    # MP1 half-replica tail, 8 x 2.2u/0.26u
-    bias::mos n MP1 36.75 2.4 2.2 0.26 8
-
-    # sources to the vss rail on m1 (MR1, MA7, MS2, MA1, MP1 even strips, MS3 strip 1)
-    foreach {xd l nf} {0.8 0.26 16  14.0 0.26 2  16.4 0.26 2  18.8 0.26 2  36.75 0.26 8} {
-        bias::ext [bias::strips $xd $l $nf 0] 1.2 2.5
+    # ------------------------------------------------------------------ A row (yd 2.4)
+    # MR1 replica tail, 96 x 3u/0.26u (= w 12u ng 4 m 24 of the schematic) in two halves; MA7 vbn diode,
+    # 8 x 3u; MS2 start-up sense, 4 x 3u
+    bias::mos n MR1a 0.8 2.4 3 0.26 48
+    bias::mos n MR1b 32.6 2.4 3 0.26 48
+    bias::mos n MA7 64.8 2.4 3 0.26 8
+    bias::mos n MS2 71.4 2.4 3 0.26 4
+    foreach {xd nf} {0.8 48  32.6 48  64.8 8  71.4 4} {
+        bias::ext [bias::strips $xd 0.26 $nf 0] 1.2 2.5
+        # gate bar widened up to the vbn line
+        bias::rect metal1 [bias::sx $xd 0.26 0] 5.54 [bias::sx $xd 0.26 $nf] 6.2
     }
-    bias::ext [list [bias::sx 22.0 0.5 1]] 1.2 2.5
+    bias::rect metal1 0.95 5.9 74.11 6.2
+    # rt: MR1 drains, one m2 band over both halves
+    bias::strap [concat [bias::strips 0.8 0.26 48 1] [bias::strips 32.6 0.26 48 1]] 5.08
+    # MA7 drains up to the vbn line (diode), by the m2 that also brings vbn up to MP1's gate
+    bias::strap [bias::strips 64.8 0.26 8 1] 5.08
+    bias::rect metal2 66.0 5.03 66.3 12.5
+    bias::rect via1 66.05 5.95 66.25 6.15
+    # MS2 drains: sx
+    bias::strap [bias::strips 71.4 0.26 4 1] 5.08
 
-    # vbn: one m1 line at y 5.9..6.2 joining the N1 gate bars (MR1 bar widened up to it)
-    bias::rect metal1 0.95 5.9 44.5 6.2
-    bias::rect metal1 0.95 5.54 11.19 6.2
-    foreach x {14.79 17.19 19.59} { bias::rect metal1 [expr {$x - 0.15}] 4.54 [expr {$x + 0.15}] 6.2 }
-    bias::rect metal1 39.31 4.74 39.61 6.2
+    # ------------------------------------------------------------------ B row (yd 8.9)
+    # mirror MA4 (diode) / MA5 and second stage MA6, 3 x 4u/1u each; MS3 start-up kick 4u/0.26u; MP1
+    # half-replica tail, 32 x 3u/0.26u
+    bias::mos n MA4 0.8 8.9 4 1 3
+    bias::mos n MA5 6.4 8.9 4 1 3
+    bias::mos n MA6 12.0 8.9 4 1 3
+    bias::mos n MS3 61.6 8.9 4 0.26 1
+    bias::mos n MP1 66.4 8.9 3 0.26 32
+    foreach {xd l nf} {0.8 1 3  6.4 1 3  12.0 1 3  66.4 0.26 32} {
+        bias::ext [bias::strips $xd $l $nf 0] 7.9 9.0
+    }
+    # MS3: strip 0 = ay, strip 1 = vss
+    bias::ext [list [bias::sx 61.6 0.26 1]] 7.9 9.0
+    # drain straps
+    bias::strap [bias::strips 0.8 1 3 1] 12.58     ;# am
+    bias::strap [bias::strips 6.4 1 3 1] 12.58     ;# ax
+    bias::strap [bias::strips 12.0 1 3 1] 12.58    ;# ay
+    bias::strap [bias::strips 66.4 0.26 32 1] 11.58 ;# pt
+    # MA4 + MA5 gate bars joined (am); MA4 diode: its pad to its drain strap
+    bias::rect metal1 5.0 13.04 6.7 13.2
+    bias::rect metal1 1.3 13.04 1.7 13.49
+    bias::rect via1 1.4 13.2 1.6 13.4
+    bias::rect metal2 1.35 12.53 2.3 13.5
+    # MP1 gate (vbn): its bar out to the m2 riser from the vbn line
+    bias::rect metal1 65.95 12.04 66.68 12.5
+    bias::rect via1 66.05 12.2 66.25 12.4
 
-    # MA7 diode: drain strip (14.79) up on m2 to the vbn line
-    bias::strap {14.79} 4.08
-    bias::rect metal2 14.64 4.03 14.94 6.3
-    bias::rect via1 14.69 5.95 14.89 6.15
+    # ------------------------------------------------------------------ C row (yd 15.2)
+    # MR2 replica cascode, 24 x 3u/0.13u (gate at vdd); MP2 half-replica cascode, 8 x 3u/0.13u
+    bias::mos n MR2 0.8 15.2 3 0.13 24
+    bias::mos n MP2 66.4 15.2 3 0.13 8
+    bias::strap [bias::strips 0.8 0.13 24 0] 15.32    ;# rt
+    bias::strap [bias::strips 0.8 0.13 24 1] 17.88    ;# vrep
+    bias::rect metal2 12.7 17.83 14.15 18.13
+    bias::strap [bias::strips 66.4 0.13 8 0] 15.32    ;# pt
+    bias::strap [bias::strips 66.4 0.13 8 1] 17.88    ;# vh
+    bias::rect metal2 70.1 17.83 77.15 18.13
+    # rt: MR1's band up to MR2's sources on m3
+    foreach x {4.5 7.0} {
+        bias::stack $x 5.18 2 3
+        bias::stack $x 15.42 2 3
+        bias::rect metal3 [expr {$x - 0.2}] 4.98 [expr {$x + 0.2}] 15.62
+    }
+    # pt: MP1's drains up to MP2's sources on m2
+    foreach x {67.6 69.6} { bias::rect metal2 [expr {$x - 0.15}] 11.53 [expr {$x + 0.15}] 15.57 }
+    # cascode gates to vdd: m4 spines from a pad over each gate bar up to the vdd rail
+    foreach x {1.5 67.0} {
+        bias::gpad $x 18.34 18.79 4
+        bias::rect metal4 [expr {$x - 0.15}] 18.56 [expr {$x + 0.15}] 44.25
+        bias::stack $x 44.25 1 4
+    }
 
-    # ------------------------------------------------------------------ N2 row (yd 7.4)
-    # MR2 replica cascode (the stage's pair device, gate at vdd), 8 x 3u/0.13u
-    bias::mos n MR2 3.9 7.4 3 0.13 8
-    # MA2 / MA3 amplifier pair, 4 x 4u/1u each, side by side and alike (MA2 gate vctrl, MA3 vrep)
-    bias::mos n MA2 13.5 7.4 4 1 4
-    bias::mos n MA3 19.92 7.4 4 1 4
-    # MP2 half-replica cascode (gate at vdd), 8 x 1u/0.13u
-    bias::mos n MP2 37.3 7.4 1 0.13 8
+    # ------------------------------------------------------------------ the pair (yd 21.4, n-well on ac)
+    # MA2 (gate vrep, drains am) and MA3 (gate vctrl, drains ax), 24 x 4u/1u each
+    bias::mos p MA2 1.0 21.4 4 1 24
+    bias::mos p MA3 35.4 21.4 4 1 24
+    # sources up to the ntap row (ac)
+    bias::ext [bias::strips 1.0 1 24 0] 25.3 26.2
+    bias::ext [bias::strips 35.4 1 24 0] 25.3 26.2
+    bias::strap [bias::strips 1.0 1 24 1] 21.52     ;# am
+    bias::strap [bias::strips 35.4 1 24 1] 21.52    ;# ax
 
-    # rt: MR1 drains (strap at the top of its fingers) up to MR2 sources (strap at their bottom)
-    bias::strap [bias::strips 0.8 0.26 16 1] 5.08
-    bias::strap [bias::strips 3.9 0.13 8 0] 7.52
-    foreach x {4.15 7.99} { bias::rect metal2 [expr {$x - 0.15}] 5.03 [expr {$x + 0.15}] 7.77 }
-    # ac: MA1 drain up to the common source strap of MA2 and MA3 (carries the pair's 2 x I)
-    bias::strap {19.59} 4.08
-    bias::strap [concat [bias::strips 13.5 1 4 0] [bias::strips 19.92 1 4 0]] 7.52
-    bias::rect metal2 19.44 4.03 19.74 7.77
-    # pt: MP1 drains up to MP2 sources
-    bias::strap [bias::strips 36.75 0.26 8 1] 4.28
-    bias::strap [bias::strips 37.3 0.13 8 0] 7.52
-    foreach x {38.82 40.1} { bias::rect metal2 [expr {$x - 0.15}] 4.23 [expr {$x + 0.15}] 7.77 }
+    # ------------------------------------------------------------------ P row (yd 39.6)
+    # MR3 (diode) / MR4 (gate vctrl) replica loads, 24 x 3u/0.26u each; MA10 (diode) 12 x, MA11 and MA1 24 x
+    # 3u/0.26u on ay; MP3 / MP4 half-replica loads (both diodes on vh), 8 x 3u/0.26u each
+    foreach {inst xd nf} {MR3 0.8 24  MR4 17.06 24  MA10 33.6 12  MA11 42.4 24  MA1 58.9 24  MP3 75.4 8  MP4 81.42 8} {
+        bias::mos p $inst $xd 39.6 3 0.26 $nf
+        bias::ext [bias::strips $xd 0.26 $nf 0] 42.5 43.6
+    }
+    bias::strap [concat [bias::strips 0.8 0.26 24 1] [bias::strips 17.06 0.26 24 1]] 39.72 ;# vrep
+    bias::strap [bias::strips 33.6 0.26 12 1] 39.72                                     ;# ay
+    bias::strap [bias::strips 42.4 0.26 24 1] 39.72                                     ;# vbn
+    bias::strap [bias::strips 58.9 0.26 24 1] 39.72                                     ;# ac
+    bias::strap [concat [bias::strips 75.4 0.26 8 1] [bias::strips 81.42 0.26 8 1]] 39.72 ;# vh
+    # gate bars joined: MA10 + MA11 + MA1 (ay), MP3 + MP4 (vh)
+    bias::rect metal1 41.3 39.3 42.7 39.46
+    bias::rect metal1 57.8 39.3 59.2 39.46
+    bias::rect metal1 80.6 39.3 81.7 39.46
+    # diodes: a pad under the bar, via1, m2 up to the drain strap
+    foreach x {3.5 38.0 78.0} {
+        bias::rect metal1 [expr {$x - 0.2}] 38.96 [expr {$x + 0.2}] 39.46
+        bias::rect via1 [expr {$x - 0.1}] 39.11 [expr {$x + 0.1}] 39.31
+        bias::rect metal2 [expr {$x - 0.15}] 39.01 [expr {$x + 0.15}] 39.97
+    }
 
-    # drain straps of the N2 row
-    bias::strap [bias::strips 3.9 0.13 8 1] 10.08   ;# vrep
-    bias::strap [bias::strips 13.5 1 4 1] 10.5      ;# am
-    bias::strap [bias::strips 19.92 1 4 1] 10.5     ;# ax
-    bias::strap [bias::strips 37.3 0.13 8 1] 8.08   ;# vh
-
-    # ------------------------------------------------------------------ P row (top at y 42.6)
-    # MR3 (diode) and MR4 (gate vctrl) replica loads, 8 x 3u/0.26u each, the stage's load fingers
-    bias::mos p MR3 0.8 39.6 3 0.26 8
-    bias::mos p MR4 6.82 39.6 3 0.26 8
-    # amplifier loads MA4 (diode) / MA5, 2 x 4u/1u each; output device MA6, 4 x 4u/1u
-    bias::mos p MA4 13.5 38.6 4 1 2
-    bias::mos p MA5 17.16 38.6 4 1 2
-    bias::mos p MA6 20.82 38.6 4 1 4
-    # MP3 / MP4 half-replica loads (both diodes on vh), 8 x 1u/0.26u each
-    bias::mos p MP3 33.76 41.6 1 0.26 8
-    bias::mos p MP4 39.78 41.6 1 0.26 8
-    # MS1 start-up pmos 0.15u/10u (gate vss): a weak always-on pull-up of sx. Its generated cell
-    # is 11.36 x 0.92 um (nwell), diffusion centre at the cell centre; placed with centre (19.0, 36.9)
-    box 13.32 36.34 13.32 36.34
-    magic::gencell sg13g2::sg13_lv_pmos MS1 w 0.15 l 10 nf 1 m 1 guard 0 \
+    # ------------------------------------------------------------------ MS1, start-up pull-up
+    # 0.15u/3u, horizontal: 4.36 x 0.92 um (n-well); left contact (sx) at x +0.46, right (vdd) at x +3.9, the
+    # gate's m1 along the top (vss)
+    box 62.8 30.5 62.8 30.5
+    magic::gencell sg13g2::sg13_lv_pmos MS1 w 0.15 l 3 nf 1 m 1 guard 0 \
         viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-
-    # sources up to the vdd rail on m1
-    foreach {xd l nf} {0.8 0.26 8  6.82 0.26 8  13.5 1 2  17.16 1 2  20.82 1 4  \
-                       33.76 0.26 8  39.78 0.26 8} {
-        bias::ext [bias::strips $xd $l $nf 0] 42.5 43.6
+    foreach x {63.26 66.7} {
+        bias::rect metal1 [expr {$x - 0.13}] 30.1 [expr {$x + 0.13}] 31.0
+        bias::rect via1 [expr {$x - 0.1}] 30.2 [expr {$x + 0.1}] 30.4
+        bias::rect metal2 [expr {$x - 0.2}] 30.15 [expr {$x + 0.2}] 30.45
     }
-    # drain straps at the bottom of the P fingers
-    bias::strap [concat [bias::strips 0.8 0.26 8 1] [bias::strips 6.82 0.26 8 1]] 39.72 ;# vrep
-    bias::strap [bias::strips 13.5 1 2 1] 38.72                                         ;# am
-    bias::strap [bias::strips 20.82 1 4 1] 38.72                                        ;# vbn
-    bias::strap [concat [bias::strips 33.76 0.26 8 1] [bias::strips 39.78 0.26 8 1]] 41.72 ;# vh
-    # MA5 drain (ax) strap, run east to the ax spine at x 21.45
-    bias::strap {18.69} 38.72
-    bias::rect metal2 18.54 38.67 21.65 38.97
-    # gate bars joined where the gates share a net: MA4+MA5 (am), MP3+MP4 (vh)
-    bias::rect metal1 16.41 38.3 17.31 38.46
-    bias::rect metal1 39.03 41.3 39.93 41.46
+    bias::rect metal2 66.5 30.15 67.2 30.45
+    bias::stack 67.0 30.3 2 4
+    bias::stack 63.26 30.3 2 4
+    bias::rect metal1 64.5 31.185 64.9 31.9
+    bias::stack 64.7 31.7 1 4
+    # its gate to rail B: a vss spine
+    bias::rect metal4 64.55 7.4 64.85 31.7
+    bias::stack 64.7 7.4 1 4
 
-    # ------------------------------------------------------------------ vrep
-    # diode MR3: gate bar pad (below the bar) to the drain strap on m2
-    bias::rect metal1 3.31 38.96 3.71 39.46
-    bias::via 1 3.51 39.21
-    bias::rect metal2 3.36 39.01 3.66 39.97
-    # MR2 drains up to the MR3/MR4 drains: m2 x 6.45..6.75, between the MR3 and MR4 gate bars
-    bias::rect metal2 6.45 10.03 6.75 39.97
-    # and across to MA3's gate: m2 at y 12.4..12.7, down onto a pad above MA3's bar
-    bias::rect metal2 6.45 12.4 23.65 12.7
-    bias::rect metal1 23.3 11.54 23.7 11.99
-    bias::via 1 23.5 11.79
-    bias::rect metal2 23.35 11.59 23.65 12.7
+    # ------------------------------------------------------------------ vbn
+    # MA11's drains down to the vbn line (m4 x 49.59); the port at the right edge
+    bias::stack 49.59 39.82 2 4
+    bias::rect metal4 49.44 6.05 49.74 39.82
+    bias::stack 49.59 6.05 1 4
+    bias::stack 73.8 6.05 1 3
+    bias::rect metal3 73.6 5.8 $W 6.3
+
+    # ------------------------------------------------------------------ vrep (m4 x 14.0)
+    bias::stack 14.0 17.98 2 4
+    bias::stack 14.0 39.82 2 4
+    bias::rect metal4 13.85 17.98 14.15 39.82
+    # MA2's gate
+    bias::gpad 14.0 20.76 21.26 4
+
+    # ------------------------------------------------------------------ am (m4 x 3.0)
+    bias::stack 3.0 21.62 2 4
+    bias::stack 3.0 12.68 2 4
+    bias::rect metal4 2.85 12.68 3.15 21.62
+
+    # ------------------------------------------------------------------ ax
+    # MA3's drains (m4 x 39.69) to an m3 run at y 19.5: west to MA5's drains and MA6's gate (m4 x 9.3), east
+    # to RZ (m4 x 41.7)
+    bias::stack 39.69 21.62 2 4
+    bias::rect metal4 39.54 19.3 39.84 21.62
+    bias::rect via3 39.59 19.4 39.79 19.6
+    bias::rect metal3 9.1 19.3 41.85 19.7
+    foreach x {9.3 41.7} { bias::rect via3 [expr {$x - 0.1}] 19.4 [expr {$x + 0.1}] 19.6 }
+    bias::rect metal4 9.15 12.68 9.45 19.7
+    bias::stack 9.3 12.68 2 4
+    bias::rect metal2 9.1 12.48 9.5 13.5
+    bias::rect metal2 9.1 13.1 12.65 13.5
+    bias::rect metal1 12.3 13.04 12.7 13.49
+    bias::rect via1 12.4 13.2 12.6 13.4
+    bias::rect metal4 41.55 15.29 41.85 19.7
+    bias::rect metal4 41.55 15.29 43.1 15.69
+
+    # ------------------------------------------------------------------ ay
+    # MA6's drains up to an m3 run at y 13.8 (x 15.4..61.95) that takes MS3's drain; m4 x 38.0 up to the
+    # MA10/MA11/MA1 gate bar
+    bias::stack 15.6 12.68 2 3
+    bias::rect metal3 15.4 12.48 15.8 14.0
+    bias::rect metal3 15.4 13.6 61.95 14.0
+    bias::stack 61.75 12.4 1 3
+    bias::rect metal3 61.55 12.2 61.95 14.0
+    bias::rect via3 37.9 13.7 38.1 13.9
+    bias::rect metal4 37.85 13.65 38.15 39.21
+    bias::gpad 38.0 38.96 39.46 4
+
+    # ------------------------------------------------------------------ sx (m4 x 63.26)
+    # MS2's drains, m3 west at y 5.18, up past MS3's gate to MS1's drain
+    bias::stack 72.8 5.18 2 3
+    bias::rect metal3 63.06 4.98 73.0 5.38
+    bias::rect via3 63.16 5.08 63.36 5.28
+    bias::rect metal4 63.11 5.03 63.41 30.3
+    bias::rect metal1 61.87 13.04 62.27 13.49
+    bias::rect via1 61.97 13.2 62.17 13.4
+    bias::rect metal2 61.87 13.1 63.46 13.5
+    bias::stack 63.26 13.3 2 4
+
+    # ------------------------------------------------------------------ ac (m4 x 66.09)
+    bias::stack 66.09 26.4 1 4
+    bias::stack 66.09 39.82 2 4
+    bias::rect metal4 65.94 26.4 66.24 39.82
 
     # ------------------------------------------------------------------ vctrl
-    # port at the left edge (m3 y 24..24.5) to an m4 spine at x 12.35 (y 11.74..39.21)
-    bias::rect metal3 0 24.0 12.55 24.5
-    bias::via 3 12.35 24.25
-    bias::rect metal4 12.2 11.54 12.5 39.41
-    # down: m3 to a stack on MA2's gate bar (pad above the bar)
-    bias::via 3 12.35 11.74
-    bias::rect metal3 12.15 11.54 16.61 11.94
-    bias::rect metal1 16.21 11.54 16.61 11.99
-    bias::stack 16.41 11.79 1 3
-    # up: m3 to a stack on MR4's gate bar (pad below the bar)
-    bias::via 3 12.35 39.21
-    bias::rect metal3 9.33 39.01 12.55 39.41
-    bias::rect metal1 9.33 38.96 9.73 39.46
-    bias::stack 9.53 39.21 1 3
+    # port at the left edge (m3 y 27.75..28.25) to an m4 spine at x 33.2 (y 20.8..39.41): MA3's gate below,
+    # MR4's gate above
+    bias::rect metal3 0 27.75 33.35 28.25
+    bias::rect via3 33.1 27.9 33.3 28.1
+    bias::rect metal4 33.05 20.8 33.35 39.41
+    bias::gpad 36.2 20.76 21.26 3
+    bias::rect metal3 33.05 20.8 36.4 21.2
+    bias::rect via3 33.1 20.9 33.3 21.1
+    bias::gpad 32.3 38.96 39.46 3
+    bias::rect metal3 32.1 39.01 33.35 39.41
+    bias::rect via3 33.1 39.11 33.3 39.31
 
-    # ------------------------------------------------------------------ vdd to the cascode gates
-    # MR2 gate: m4 spine x 4.3 from the vdd rail (where it also takes the MIM bottom plate)
-    bias::rect metal1 4.1 10.54 4.5 10.99
-    bias::stack 4.3 10.79 1 4
-    bias::rect metal4 4.15 10.79 4.45 44.25
-    bias::stack 4.3 44.25 1 5
-    # MP2 gate: m4 spine x 41.3 from the vdd rail
-    bias::rect metal1 41.1 8.54 41.5 8.99
-    bias::stack 41.3 8.79 1 4
-    bias::rect metal4 41.15 8.79 41.45 44.25
-    bias::stack 41.3 44.25 1 5
-    # more plate-to-rail stacks along the vdd rail (low-impedance bottom plate)
-    foreach x {12.0 22.0 32.0} { bias::stack $x 44.25 1 5 }
-
-    # ------------------------------------------------------------------ am (m4 spine x 15.03)
-    bias::stack 15.03 10.6 2 4
-    bias::stack 15.03 38.82 2 4
-    bias::rect metal4 14.88 10.6 15.18 38.82
-    # diode MA4: gate bar pad to its drain strap
-    bias::rect metal1 14.83 37.96 15.23 38.46
-    bias::via 1 15.03 38.21
-    bias::rect metal2 14.88 38.01 15.18 38.97
-
-    # ------------------------------------------------------------------ ax (m4 spine x 21.45)
-    bias::stack 21.45 10.6 2 4
-    bias::stack 21.45 38.82 2 4
-    bias::rect metal4 21.3 1.65 21.6 38.82
-    # MA6 gate bar (pad below) to the MA5 drain strap
-    bias::rect metal1 21.25 37.96 21.65 38.46
-    bias::via 1 21.45 38.21
-    bias::rect metal2 21.3 38.01 21.6 38.97
-    # MS3 drain (strip 0, x 22.15) on m2 to the spine
-    bias::rect via1 22.05 2.55 22.25 2.75
-    bias::rect metal2 21.25 2.5 22.3 2.8
-    bias::stack 21.45 2.65 2 4
-    # MIM top plate: TopMetal1 tab out of the plate's bottom edge, TopVia1 to a Metal5 island,
-    # Via4 down to the spine
-    bias::rect metal6 20.63 0.98 22.27 3.6
-    bias::rect metal5 20.2 1.49 21.76 2.11
-    bias::rect via5 21.14 1.49 21.76 2.11
-    bias::rect via4 20.3 1.7 20.5 1.9
-    bias::rect metal4 20.25 1.65 21.6 1.95
-
-    # ------------------------------------------------------------------ vbn from MA6 (m4 x 25.11)
-    bias::stack 25.11 38.82 2 4
-    bias::rect metal4 24.96 6.05 25.26 38.82
-    bias::stack 25.11 6.05 1 4
-    # port at the right edge: m3 y 5.8..6.3
-    bias::stack 44.3 6.05 1 3
-    bias::rect metal3 44.1 5.8 $W 6.3
-
-    # ------------------------------------------------------------------ sx (m4 spine x 17.19)
-    # MS2 drain (strip 1) via stack, m3 across to MS3's gate pad
-    bias::stack 17.19 3.35 1 4
-    bias::rect metal3 17.0 3.15 22.79 3.55
-    bias::rect metal1 22.39 3.04 22.79 3.49
-    bias::stack 22.59 3.29 1 3
-    bias::rect metal4 17.04 3.35 17.34 36.5
-    # MS1 drain (left contact, x 13.78): m1 down-pad, via1, m2 east to the spine
-    bias::rect metal1 13.65 36.3 13.91 36.88
-    bias::rect via1 13.68 36.4 13.88 36.6
-    bias::rect metal2 13.58 36.35 17.34 36.65
-    bias::stack 17.19 36.5 2 4
-
-    # ------------------------------------------------------------------ MS1 source and gate
-    # source (right contact, x 24.22) on m2 to MA6's source strip 26.49 (vdd)
-    bias::rect metal1 24.09 36.3 24.35 36.88
-    bias::rect via1 24.12 36.4 24.32 36.6
-    bias::rect metal2 24.02 36.35 26.64 36.65
-    bias::rect metal2 26.34 36.35 26.64 39.75
-    bias::rect via1 26.39 39.5 26.59 39.7
-    # gate (vss): m1 from the gate pad up and west to a vss spine (m4 x 13.2) from the vss rail
-    bias::rect metal1 14.02 37.025 14.42 37.7
-    bias::rect metal1 13.0 37.4 14.42 37.7
-    bias::stack 13.2 37.55 1 4
-    bias::rect metal4 13.05 0.75 13.35 37.55
-    bias::stack 13.2 0.75 1 4
+    # ------------------------------------------------------------------ vh (m4 x 77.0)
+    bias::stack 77.0 17.98 2 4
+    bias::stack 77.0 34.87 2 4
+    bias::stack 77.0 39.82 2 4
+    bias::rect metal4 76.85 17.98 77.15 39.82
 
     # ------------------------------------------------------------------ resistors (rppd, bar 0)
-    # XRH 1u x 17.2u: R2 (bottom) = vbp, R1 (top) = vh. Generated cell 1.0 x 18.06 um.
-    box 29.0 14.8 29.0 14.8
-    magic::gencell sg13g2::rppd XRH w 1 l 17.2 m 1 bar 0 guard 0
-    # XRS 1u x 1u: R1 (top) = vbp, R2 (bottom) = iprop. Generated cell 1.0 x 1.86 um.
-    box 31.0 13.0 31.0 13.0
+    # XRS 1u x 1u: R1 (top) = vbp, R2 (bottom) = iprop; XRH 1u x 18.8u: R2 (bottom) = vbp, R1 (top) = vh;
+    # XRZ 1u x 1u: R2 (bottom) = ax, R1 (top) = cz. The generator's contact heads carry m2 (via1 inside).
+    box 82.5 13.6 82.5 13.6
     magic::gencell sg13g2::rppd XRS w 1 l 1 m 1 bar 0 guard 0
-    # vbp: XRH bottom + XRS top on m2, m3 to the right edge (port y 14.6..15.1)
-    bias::rect metal2 29.07 14.59 31.93 15.18
-    bias::stack 31.5 14.85 2 3
-    bias::rect metal3 31.3 14.6 $W 15.1
-    # iprop: XRS bottom, m3 to the left edge (port y 12.85..13.35)
-    bias::stack 31.5 13.08 2 3
-    bias::rect metal3 0 12.85 31.7 13.35
-    # vh: XRH top on m2 east to the vh spine (m4 x 38.98) that joins MP2's and MP3/MP4's drains
-    bias::rect metal2 29.07 32.52 39.13 32.82
-    bias::stack 38.98 32.67 2 4
-    bias::stack 38.98 8.23 2 4
-    bias::stack 38.98 41.82 2 4
-    bias::rect metal4 38.83 8.23 39.13 41.82
-    # diodes MP3/MP4: joined gate bar (pad below) to the drain strap
-    bias::rect metal1 36.27 40.96 36.67 41.46
-    bias::via 1 36.47 41.21
-    bias::rect metal2 36.32 41.01 36.62 41.97
+    box 84.5 15.4 84.5 15.4
+    magic::gencell sg13g2::rppd XRH w 1 l 18.8 m 1 bar 0 guard 0
+    box 42.4 15.3 42.4 15.3
+    magic::gencell sg13g2::rppd XRZ w 1 l 1 m 1 bar 0 guard 0
+    # vbp: XRS top + XRH bottom on m2, m3 to the right edge (port y 15.15..15.65)
+    bias::rect metal2 82.57 15.05 85.43 15.8
+    bias::stack 85.0 15.4 2 3
+    bias::rect metal3 84.8 15.15 $W 15.65
+    # iprop: XRS bottom, m4 up to y 24.0, m3 to the left edge (port y 23.75..24.25)
+    bias::stack 83.0 13.79 2 4
+    bias::rect metal4 82.85 13.79 83.15 24.2
+    bias::rect via3 82.9 23.9 83.1 24.1
+    bias::rect metal3 0 23.75 83.2 24.25
+    # vh: XRH top on m2 west to the vh spine
+    bias::rect metal2 76.8 34.685 85.43 35.055
+    # ax: XRZ bottom
+    bias::stack 42.9 15.49 2 4
+    # cz: XRZ top up to the MIM's top plate
+    bias::stack 42.9 16.97 2 4
+    bias::rect metal4 42.75 16.77 43.25 20.15
 
     # ------------------------------------------------------------------ XCC, the 41 x 41 um MIM
-    # Metal5 bottom plate (42.2 um square) at x 1.9..44.1, y 2.6..44.8: over the vdd rail stacks
-    box 1.9 2.6 1.9 2.6
+    # Metal5 bottom plate (42.2 um square) at x 44.8..87.0, y 1.9..44.1, on vss by stacks on rail B
+    box 44.8 1.9 44.8 1.9
     magic::gencell sg13g2::cap_cmim XCC w 41 l 41 lmax 41 wmax 41
+    foreach x {46.5 57.0 78.0 86.5} { bias::stack $x 7.4 1 5 }
+    # top plate: a TopMetal1 tab out of its left edge, TopVia1 onto a Metal5 island, Via4 down to cz
+    bias::rect metal6 43.16 19.1 46.0 20.9
+    bias::rect metal5 42.7 19.69 44.2 20.31
+    bias::rect via5 43.58 19.69 44.2 20.31
+    bias::rect via4 42.8 19.9 43.0 20.1
+    bias::rect metal4 42.75 19.85 43.05 20.15
 
     # ------------------------------------------------------------------ ports
-    bias::port_label vctrl metal3 0 24.0 0.5 24.5
-    bias::port_label iprop metal3 0 12.85 0.5 13.35
+    bias::port_label vctrl metal3 0 27.75 0.5 28.25
+    bias::port_label iprop metal3 0 23.75 0.5 24.25
     bias::port_label vbn metal3 [expr {$W - 0.5}] 5.8 $W 6.3
-    bias::port_label vbp metal3 [expr {$W - 0.5}] 14.6 $W 15.1
+    bias::port_label vbp metal3 [expr {$W - 0.5}] 15.15 $W 15.65
     bias::port_label vdd metal1 0 [expr {$H - 1.5}] $W $H
     bias::port_label vss metal1 0 0 $W 1.5
 }

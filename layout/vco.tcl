@@ -3,12 +3,15 @@
 # vco.raw.gds there; layout/gds_fix.py then adds the rppd resistors' EXTBlock and writes build/layout/vco.gds.
 # Schematic: spice/vco.spice with its leaves (xschem/bias.sch, delay_cell.sch, cap_bank.sch).
 #
-# Floorplan (um), one row, 46 + 14 + 3 x 60 = 240 wide, 45 high:
-#   x 0..46     bias (replica, amplifier, half-replica at its right edge next to slice 1, 41 um MIM over all)
-#   x 46..60    routing gap: the crossover's risers and vbn/vbp from the bias onto the row's tracks
-#   x 60..240   three alike slices in the same orientation, each a cap_bank (y 0..14.4) under its
-#               delay_cell (y 14.4..44.4); stage k's outputs abut stage k+1's inputs on metal3
-#   x 240..254  the outputs' run to the block's edge, the vdd strap
+# Floorplan (um), one row, bias + 14 + 3 x 29 + 14 wide, 59 high (bias 46 x 45 today, top-aligned):
+#   x 0..WB          bias (replica, amplifier, half-replica at its right edge next to slice 1)
+#   gap, 14 um       the crossover's risers, vbn/vbp from the bias onto the row's tracks, the vss strap,
+#                    the left column of dummy bank units
+#   three slices     alike, same orientation, 29 um pitch: a cap_bank (y 0..29, a 4 x 4 array of units)
+#                    under its delay_cell (y 29..59); stage k's outputs abut stage k+1's inputs on metal3
+#   last 14 um       the outputs' run to the block's edge, the right column of dummy units, the vdd strap
+# Crossover: stage 3's outputs run back on metal5 over the delay cells, one each side of the vbp track,
+# 4.8 um apart (centres), and come down in the gap onto stage 1's inputs.
 # Each leaf is its own cell, drawn by its proc in its own file (layout/delay_cell.tcl, cap_bank.tcl, bias.tcl) at
 # explicit coordinates in its own frame; draw_vco places them and draws the top level's wires. No router, no generator library.
 
@@ -22,10 +25,11 @@ foreach leaf {delay_cell cap_bank bias} { source [file join $here $leaf.tcl] }
 # Leaf sizes and the ports the top level's wires land on (um, each leaf's own frame); vco_expect checks each
 # against the drawn leaf, so that a leaf that moves a port stops the build instead of leaving a wire open.
 namespace eval vco {
-    variable SW 60.0      ;# slice width (delay_cell and cap_bank)
-    variable HB 14.4      ;# cap_bank height: two rows of MIM units
+    variable SW 29.0      ;# slice width (delay_cell and cap_bank): the bank's own width, 4 units
+    variable HB 29.0      ;# cap_bank height: four rows of MIM units
     variable HD 30.0      ;# delay_cell height
-    variable G  14.0      ;# routing gap between the bias and slice 1: the crossover's and vbn/vbp's risers
+    variable G  14.0      ;# routing gap between the bias and slice 1
+    variable UP 7.25      ;# the bank's unit pitch (dummy columns)
     # the bias's size and port heights, from layout/bias.tcl
     variable WB $::bias::W
     variable HBIAS $::bias::H
@@ -60,6 +64,21 @@ namespace eval vco {
             error "vco.tcl: $cell port $name at $a $b $c $d, not within $x1 $y1 $x2 $y2"
         }
     }
+    # one column of four dummy bank units (the bank's generator call), plates at x, both plates joined
+    # (Metal5 across the row gaps, TopMetal1 down the column); the caller ties them to vss
+    proc dummy_column {side x} {
+        variable UP
+        foreach i {0 1 2 3} {
+            set y [expr {0.325 + $i * $UP}]
+            box $x $y $x $y
+            magic::gencell sg13g2::cap_cmim CD$side$i w 5.4 l 5.4
+        }
+        foreach i {0 1 2} {
+            set y [expr {0.325 + $i * $UP + 6.6}]
+            rect metal5 $x $y [expr {$x + 6.6}] [expr {$y + 0.65}]
+        }
+        rect metal6 [expr {$x + 2.48}] 3.625 [expr {$x + 4.12}] 25.375
+    }
 }
 
 proc draw_vco {} {
@@ -68,20 +87,24 @@ proc draw_vco {} {
     draw_cap_bank
     draw_bias
     # the ports the wires below land on
-    vco::expect delay_cell inp 0 12 60 13
-    vco::expect delay_cell inn 0 16 60 17
-    vco::expect delay_cell outp 0 12 60 13
-    vco::expect delay_cell vbn 0 3 60 4
-    vco::expect delay_cell vbp 0 25 60 26
-    vco::expect cap_bank b0 0 3 60 4
-    vco::expect cap_bank b1 0 5 60 6
-    vco::expect cap_bank b2 0 7 60 8
+    vco::expect delay_cell inp 0 12 29 13
+    vco::expect delay_cell inn 0 16 29 17
+    vco::expect delay_cell outp 0 12 29 13
+    vco::expect delay_cell vbn 0 3 29 4
+    vco::expect delay_cell vbp 0 26.5 29 27.5
+    vco::expect cap_bank b0 0 21.9 29 22.5
+    vco::expect cap_bank b1 0 13.9 29 14.5
+    vco::expect cap_bank b2 0 3.4 29 4.0
     set WB $::vco::WB; set HBI $::vco::HBIAS
-    set yvbn $::vco::YVBN; set yvbp $::vco::YVBP; set yvc $::vco::YVCTRL; set yip $::vco::YIPROP
-    vco::expect bias vbn [expr {$WB - 60}] [expr {$yvbn - 0.5}] $WB [expr {$yvbn + 0.5}]
-    vco::expect bias vbp [expr {$WB - 60}] [expr {$yvbp - 0.5}] $WB [expr {$yvbp + 0.5}]
-    vco::expect bias vctrl 0 [expr {$yvc - 0.5}] 60 [expr {$yvc + 0.5}]
-    vco::expect bias iprop 0 [expr {$yip - 0.5}] 60 [expr {$yip + 0.5}]
+    set yT [expr {$HB + $HD}]     ;# the row's top edge
+    # the bias top-aligned with the row (its vdd rail on the delay cells' top rail), or at y 0 if taller
+    set yb [expr {$HBI <= $yT ? $yT - $HBI : 0.0}]
+    set yvbn [expr {$yb + $::vco::YVBN}]; set yvbp [expr {$yb + $::vco::YVBP}]
+    set yvc [expr {$yb + $::vco::YVCTRL}]; set yip [expr {$yb + $::vco::YIPROP}]
+    vco::expect bias vbn [expr {$WB - 60}] [expr {$::vco::YVBN - 0.5}] $WB [expr {$::vco::YVBN + 0.5}]
+    vco::expect bias vbp [expr {$WB - 60}] [expr {$::vco::YVBP - 0.5}] $WB [expr {$::vco::YVBP + 0.5}]
+    vco::expect bias vctrl 0 [expr {$::vco::YVCTRL - 0.5}] 60 [expr {$::vco::YVCTRL + 0.5}]
+    vco::expect bias iprop 0 [expr {$::vco::YIPROP - 0.5}] 60 [expr {$::vco::YIPROP + 0.5}]
 
     load vco
     box 0 0 0 0
@@ -91,7 +114,7 @@ proc draw_vco {} {
     set yB $HB                    ;# the delay cells' bottom edge
     # ---------------------------------------------------------------- cells
     # bias at the row's left end; its half-replica (right edge) faces slice 1, the stage it copies
-    vco::place bias Xbias 0 0
+    vco::place bias Xbias 0 $yb
     # three alike slices, same orientation: bank under its stage, outputs on the straps between them
     foreach k {1 2 3} {
         set x [expr {$x0 + ($k - 1) * $SW}]
@@ -100,11 +123,12 @@ proc draw_vco {} {
     }
     # ---------------------------------------------------------------- the crossover (odd inversion)
     # stage 3's outp -> stage 1's inn, outn -> inp, on metal5 over the delay cells (no leaf uses metal5
-    # above the banks): two ~200 um returns, 2 um apart, risers at both ends on metal4
+    # above the banks): two ~100 um returns, one each side of the vbp track (delay cell y 26.5..27.5),
+    # 3.8 um apart (edges), over the loads' vdd plate and the vdd rail; risers at both ends on metal4
     set yp [expr {$yB + 12.5}]   ;# outp / inp track centre
     set yn [expr {$yB + 16.5}]   ;# outn / inn track centre
-    set rp [expr {$yB + 20.5}]   ;# outp return (metal5) centre
-    set rn [expr {$yB + 22.5}]   ;# outn return (metal5) centre
+    set rp [expr {$yB + 24.4}]   ;# outp return (metal5) centre
+    set rn [expr {$yB + 29.2}]   ;# outn return (metal5) centre
     # right end: the outputs run on 10 um past slice 3 to the block's edge (d2s attaches there)
     vco::pin outp metal3 [expr {$xR - 1}] [expr {$yp - 0.5}] [expr {$xR + 10}] [expr {$yp + 0.5}]
     vco::pin outn metal3 [expr {$xR - 1}] [expr {$yn - 0.5}] [expr {$xR + 10}] [expr {$yn + 0.5}]
@@ -128,7 +152,7 @@ proc draw_vco {} {
     # ---------------------------------------------------------------- vbn, vbp from the bias to the row
     # metal3 out of the bias, a metal4 riser in the gap, metal3 onto the slices' tracks
     set tn [expr {$yB + 3.5}]
-    set tp [expr {$yB + 25.5}]
+    set tp [expr {$yB + 27.0}]
     vco::rect metal3 $gx [expr {$yvbn - 0.5}] [expr {$gx + 10}] [expr {$yvbn + 0.5}]
     vco::rect metal4 [expr {$gx + 9}] [expr {min($yvbn, $tn) - 0.5}] [expr {$gx + 10}] [expr {max($yvbn, $tn) + 0.5}]
     vco::via via3 [expr {$gx + 9.5}] $yvbn
@@ -142,28 +166,28 @@ proc draw_vco {} {
     vco::pin vbn metal3 [expr {$xR - 1}] [expr {$tn - 0.5}] $xR [expr {$tn + 0.5}]
     vco::pin vbp metal3 [expr {$xR - 1}] [expr {$tp - 0.5}] $xR [expr {$tp + 0.5}]
     # ---------------------------------------------------------------- band code, control inputs
-    vco::pin b0 metal3 [expr {$xR - 1}] 3 $xR 4
-    vco::pin b1 metal3 [expr {$xR - 1}] 5 $xR 6
-    vco::pin b2 metal3 [expr {$xR - 1}] 7 $xR 8
+    vco::pin b0 metal3 [expr {$xR - 1}] 21.9 $xR 22.5
+    vco::pin b1 metal3 [expr {$xR - 1}] 13.9 $xR 14.5
+    vco::pin b2 metal3 [expr {$xR - 1}] 3.4 $xR 4.0
     vco::pin vctrl metal3 0 [expr {$yvc - 0.25}] 0.5 [expr {$yvc + 0.25}]
     vco::pin iprop metal3 0 [expr {$yip - 0.25}] 0.5 [expr {$yip + 0.25}]
     # ---------------------------------------------------------------- supplies
-    # vss: the bias's bottom rail across the gap (metal1), up a metal2 strap to the slices' middle rail
-    vco::rect metal1 [expr {$gx - 1}] 0 [expr {$gx + 2}] 1.5
-    vco::rect metal2 [expr {$gx + 0.5}] 0 [expr {$gx + 2}] [expr {$yB + 1.5}]
-    vco::via via1 [expr {$gx + 1.25}] 0.75
+    # vss: the bias's bottom rail across the gap (metal1), a metal2 strap to the slices' middle rail
+    vco::rect metal1 [expr {$gx - 1}] $yb [expr {$gx + 2}] [expr {$yb + 1.5}]
+    vco::rect metal2 [expr {$gx + 0.5}] [expr {min($yb, $yB)}] [expr {$gx + 2}] [expr {max($yb, $yB) + 1.5}]
+    vco::via via1 [expr {$gx + 1.25}] [expr {$yb + 0.75}]
     vco::via via1 [expr {$gx + 1.25}] $yB
     vco::pin vss metal1 [expr {$gx + 0.5}] [expr {$yB - 1.5}] [expr {$x0 + 1}] [expr {$yB + 1.5}]
     # vdd: the slices' top rail to the bias's top rail across the gap; the banks' bottom rail (keepers) up a
     # metal2 strap at the row's right end
-    set yT [expr {$yB + $HD}]
-    if {abs($HBI - $yT) <= 0.001} {
+    set ybt [expr {$yb + $HBI}]
+    if {abs($ybt - $yT) <= 0.001} {
         vco::rect metal1 [expr {$gx - 1}] [expr {$yT - 1.5}] [expr {$x0 + 1}] $yT
     } else {
         vco::rect metal1 [expr {$gx + 0.5}] [expr {$yT - 1.5}] [expr {$x0 + 1}] $yT
-        vco::rect metal1 [expr {$gx - 1}] [expr {$HBI - 1.5}] [expr {$gx + 2}] $HBI
-        vco::rect metal2 [expr {$gx + 0.5}] [expr {min($HBI, $yT) - 1.5}] [expr {$gx + 2}] [expr {max($HBI, $yT)}]
-        vco::via via1 [expr {$gx + 1.25}] [expr {$HBI - 0.75}]
+        vco::rect metal1 [expr {$gx - 1}] [expr {$ybt - 1.5}] [expr {$gx + 2}] $ybt
+        vco::rect metal2 [expr {$gx + 0.5}] [expr {min($ybt, $yT) - 1.5}] [expr {$gx + 2}] [expr {max($ybt, $yT)}]
+        vco::via via1 [expr {$gx + 1.25}] [expr {$ybt - 0.75}]
         vco::via via1 [expr {$gx + 1.25}] [expr {$yT - 0.75}]
     }
     vco::rect metal1 [expr {$xR - 1}] 0 [expr {$xR + 14}] 1.5
@@ -173,54 +197,41 @@ proc draw_vco {} {
     vco::via via1 [expr {$xR + 13}] [expr {$yT - 0.75}]
     vco::pin vdd metal1 [expr {$xR + 12}] [expr {$yT - 1.5}] [expr {$xR + 14}] $yT
     # ---------------------------------------------------------------- dummy band-bank units at the row's ends
-    # One column of two dummy units at each end of the banks' row, so that slice 1's leftmost and slice 3's
-    # rightmost units see what every unit next to a slice boundary sees: another unit's Metal5 plate 0.6 um
-    # away (7.2 um pitch) and its TopMetal1 bar 2.2 um away. Same generator call and cell as the bank's units;
-    # the left column stands where a slice 0's outn half would end (flipped, like the bank's outn units), the
-    # right column where a slice 4's outp half would begin. Both plates of each dummy go to vss, so the
-    # dummies hold no charge, load no net, and LVS drops them as shorted devices.
-    set ry {0.25 7.5}                      ;# the bank's two rows (Metal5 plate lower edges, 6.6 um plates)
-    set xl [expr {$x0 - 7.2 + 0.3}]        ;# left column, one pitch left of slice 1's first plate
-    set xr [expr {$xR + 0.3}]              ;# right column, one pitch right of slice 3's last plate
-    foreach y $ry i {0 1} {
-        box $xl $y $xl $y
-        magic::gencell sg13g2::cap_cmim CDL$i w 5.4 l 5.4
-        select cell CDL$i; sideways; select clear
-        box $xr $y $xr $y
-        magic::gencell sg13g2::cap_cmim CDR$i w 5.4 l 5.4
+    # One column of four dummy units at each end of the banks' row, one pitch beyond slice 1's first and
+    # slice 3's last column, so that the outer banks' outer units see what every unit next to a slice
+    # boundary sees: another unit's Metal5 plate 0.65 um away and its TopMetal1 pad 2.25 um away. Both
+    # plates of each dummy go to vss, so the dummies hold no charge, load no net, and LVS drops them as
+    # shorted devices.
+    set xl [expr {$x0 - $vco::UP + 0.325}]   ;# left column's plates
+    set xr [expr {$xR + 0.325}]             ;# right column's plates
+    vco::dummy_column L $xl
+    vco::dummy_column R $xr
+    # left tie, onto the gap's metal2 vss strap: TopMetal1 stub at row 2, TopVia1, a Metal5 pad joined to
+    # the plates by a tab, via4..via2 down to the strap (via4 clear of the TopVia1)
+    set yc 18.125
+    set sx [expr {$gx + 1.25}]
+    vco::rect metal6 [expr {$sx - 0.65}] [expr {$yc - 0.82}] [expr {$xl + 3.3}] [expr {$yc + 0.82}]
+    vco::rect metal5 [expr {$sx - 0.5}] [expr {$yc - 1.0}] $xl [expr {$yc + 0.5}]
+    vco::rect via5 [expr {$sx - 0.31}] [expr {$yc - 0.31}] [expr {$sx + 0.31}] [expr {$yc + 0.31}]
+    foreach n {2 3 4} {
+        vco::rect metal$n [expr {$sx - 0.2}] [expr {$yc - 0.95}] [expr {$sx + 0.2}] [expr {$yc - 0.55}]
+        vco::rect metal[expr {$n + 1}] [expr {$sx - 0.2}] [expr {$yc - 0.95}] [expr {$sx + 0.2}] [expr {$yc - 0.55}]
+        vco::rect via$n [expr {$sx - 0.1}] [expr {$yc - 0.85}] [expr {$sx + 0.1}] [expr {$yc - 0.65}]
     }
-    # the bank units' Metal5 tabs into the row gap, copied (no via4 under them), so the plates' outlines match
-    vco::rect metal5 [expr {$x0 - 2.5}] 6.8 [expr {$x0 - 1.8}] 7.26
-    vco::rect metal5 [expr {$x0 - 1.5}] 7.09 [expr {$x0 - 0.8}] 7.55
-    vco::rect metal5 [expr {$xR + 1.8}] 6.8 [expr {$xR + 2.5}] 7.26
-    vco::rect metal5 [expr {$xR + 0.8}] 7.09 [expr {$xR + 1.5}] 7.55
-    # top plates: TopMetal1 bars at the bank's bar heights, ending 2.2 um from the slices' bars as between
-    # slices, run out to a Metal5 vss spine beside each column (TopVia1 onto it)
-    set sl [expr {$gx + 0.5}]              ;# left spine x 46.5..48, over the gap's metal2 vss strap
-    set sr [expr {$xR + 8}]                ;# right spine x 248..249.5, 2.5 um left of the metal2 vdd strap
-    foreach {yb yt} {2.73 4.37 9.98 11.62} {
-        set yc [expr {($yb + $yt) / 2}]
-        vco::rect metal6 [expr {$sl - 0.1}] $yb [expr {$x0 - 1.1}] $yt
-        vco::rect metal6 [expr {$xR + 1.1}] $yb [expr {$sr + 1.6}] $yt
-        vco::rect via5 [expr {$sl + 0.44}] [expr {$yc - 0.31}] [expr {$sl + 1.06}] [expr {$yc + 0.31}]
-        vco::rect via5 [expr {$sr + 0.44}] [expr {$yc - 0.31}] [expr {$sr + 1.06}] [expr {$yc + 0.31}]
+    # right tie, onto the banks' vss rail run on past slice 3: TopMetal1 stub at row 3, TopVia1, a Metal5
+    # pad joined to the plates by a tab, via4..via1 down to a metal1 drop into the rail
+    set yc 25.375
+    set sx [expr {$xR + 9.0}]
+    vco::rect metal6 [expr {$xr + 3.3}] [expr {$yc - 0.82}] [expr {$sx + 0.65}] [expr {$yc + 0.82}]
+    vco::rect metal5 [expr {$xr + 6.6}] [expr {$yc - 0.5}] [expr {$sx + 0.5}] [expr {$yc + 1.9}]
+    vco::rect via5 [expr {$sx - 0.31}] [expr {$yc - 0.31}] [expr {$sx + 0.31}] [expr {$yc + 0.31}]
+    foreach n {1 2 3 4} {
+        vco::rect metal$n [expr {$sx - 0.2}] [expr {$yc + 1.2}] [expr {$sx + 0.2}] [expr {$yc + 1.6}]
+        vco::rect metal[expr {$n + 1}] [expr {$sx - 0.2}] [expr {$yc + 1.2}] [expr {$sx + 0.2}] [expr {$yc + 1.6}]
+        vco::rect via$n [expr {$sx - 0.1}] [expr {$yc + 1.3}] [expr {$sx + 0.1}] [expr {$yc + 1.5}]
     }
-    # bottom plates: Metal5 spines and a 1 um tab from each spine into each plate (at its left resp. right edge)
-    vco::rect metal5 $sl 0.25 [expr {$sl + 1.5}] 14.1
-    vco::rect metal5 $sr 0.25 [expr {$sr + 1.5}] 14.1
-    foreach y {5.2 12.45} {
-        vco::rect metal5 [expr {$sl + 1.5}] $y $xl [expr {$y + 1}]
-        vco::rect metal5 [expr {$xr + 6.6}] $y $sr [expr {$y + 1}]
-    }
-    # the spines down to vss: left by via4/via3/via2 onto the gap's metal2 vss strap at y 10 (clear of vbn's
-    # metal3 at y 5.55..6.55 and vbp's at 14.35..15.35); right by a stack down to metal1, on the banks' vss
-    # rail (y 12.9..14.4) run on 10 um past slice 3
-    vco::rect metal3 $sl 9.5 [expr {$sl + 1.5}] 10.5
-    vco::rect metal4 $sl 9.5 [expr {$sl + 1.5}] 10.5
-    foreach v {via2 via3 via4} { vco::via $v [expr {$sl + 0.75}] 10.0 }
-    vco::rect metal1 [expr {$xR - 1}] [expr {$yB - 1.5}] [expr {$sr + 1.5}] $yB
-    foreach m {metal2 metal3 metal4} { vco::rect $m $sr 13.05 [expr {$sr + 1.5}] 14.05 }
-    foreach v {via1 via2 via3 via4} { vco::via $v [expr {$sr + 0.75}] 13.55 }
+    vco::rect metal1 [expr {$sx - 0.4}] [expr {$yc + 1.2}] [expr {$sx + 0.4}] $HB
+    vco::rect metal1 [expr {$xR - 1}] [expr {$HB - 1.5}] [expr {$sx + 0.4}] $HB
     select clear
 }
 

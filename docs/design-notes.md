@@ -175,6 +175,12 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
    PM 69 deg tt, 75 deg ss, 64 deg ff at 0.51 V, >= 62 deg over 0.36-0.75 V at every corner;
    peak 0.5 dB tt, 2.9 dB ff. Run: loop-gain copy and benches/bias.sp (docs/notes/bias.md).
 
+9. The amplifier's tail left saturation at the bottom of the lock range. Seen: slow 0.40 V, MA1 vds - vdsat
+   -105 mV (-40 C), -120 mV (125 C); the range reaches 0.274 V. Cause: an NMOS pair needs vctrl > Vgs + MA1's
+   vdsat, and MA1's vdsat follows vbn. Fix: PMOS pair (96u/1u, n-well on its source), tail MA1 on ay with
+   MA10/MA11, NMOS mirror, RZ with CC. Run: benches/bias.sp, every corner at both temperature ends: worst
+   +11 mV (MA1, slow 125 C, 0.669 V).
+
 ## Charge pump
 
 1. Sink legs did not hold their current over the window.

@@ -129,3 +129,91 @@ First cut, for comparison (same bench, tt): R_eff 4.1 / 5.9 / 7.4 kOhm at 0.45 /
 - The bias draws ~2.9 I_D (0.96 mW at tt 0.55 V); the power row (14 mW at 1.0 GHz) had 2.39 mW in use.
 - Not run: the loop bench and the model bench with this cell, benches/noise.py at fast, mismatch, tt at
   -40 C and 125 C separately, the bias loop inside the closed PLL.
+
+## Rebuilt for the 48u ring tail (fourth attempt on row rj)
+
+The ring stage's tail went to 48u/0.26u ng=16; the replica and half-replica still copied the 24u tail, and the
+design review (docs/review.md, L-3 and L-5) found three more needs: the bias's share of rj down (13.9 of 15.9 ps at tt), the vctrl -> vbn response
+>= 25 MHz over the lock range, and the amplifier's tail MA1 saturated over the lock range (slow, vctrl 0.40 V: vds -
+vdsat -105 mV at -40 C, -120 mV at 125 C). Every figure here is schematic (xschem/bias.sch, build/netlist/bias.spice)
+unless it says drawn.
+
+### What changed, and why
+| device | was | now | reason |
+|---|---|---|---|
+| MR1..MR4 replica | m=8 copy of the 24u tail (2 I_D) | MR1 12u/0.26u ng=4, MR2 3u/0.13u, MR3/MR4 3u/0.26u, all m=24 (6 I_D) | the 48u tail at its 3u fingers; 3x the area and current for its flicker |
+| MP1..MP4 half-replica | 1u loads, MP1 2.2u, m=8 (8 I_D/11) | MP1 12u ng=4, MP2 3u/0.13u, MP3/MP4 3u/0.26u, m=8 (2 I_D) | the ring's own 3u fingers: no narrow-width trim; 2.75x area and current |
+| RH | 1u x 17.2u | 1u x 18.8u | R_h fell to ~0.22 kOhm; R_eff 5.11 kOhm at tt 0.51 V |
+| amplifier | NMOS pair 16u/1u on MA1 (vbn), PMOS mirror, MA6 into MA7 | PMOS pair MA2/MA3 96u/1u ng=24 in its own n-well on ac, NMOS mirror MA4/MA5 12u/1u, MA6 12u/1u into the diode MA10 36u/0.26u, MA11 72u/0.26u into MA7 24u/0.26u; tail MA1 72u/0.26u on ay | see below |
+| CC | 2.5 pF to vdd | 2.5 pF (41u) to vss through RZ (rppd 1u x 1u, ~330 Ohm) | a zero at ~190 MHz for the phase where the loop is fastest |
+| start-up | MS1 0.15u/10u, MS2 4u, MS3 0.5u/0.5u on ax | MS1 0.15u/3u, MS2 12u, MS3 4u/0.26u on ay | MS2 holds sx low down to vbn 0.23 V; the stronger kick took tt start-up from 561 to 227 ns |
+
+Why a PMOS pair: at the slow corner the lock range reaches vctrl 0.274 V (-40 C), and an NMOS pair there would put its
+common source at or below 0 V (Vgs 0.28 V at 0.1 uA/um, slow -40 C, L = 1u): MA1, whose vdsat follows vbn, cannot
+be saturated there at any width. A PMOS pair needs vdd - vctrl >= Vsg + the tail's vdsat; the tightest point is tt
+125 C at 0.769 V (0.43 V of room), met with the pair in weak inversion and its n-well on its own source (no body
+effect). MA1 hangs on ay with MA10/MA11, so the tail carries I_D/2 in step with vbn's own diode current and ax = am
+at balance at every vctrl (a tail mirrored from vbn by an NMOS at a larger vds than MA7's left ax 67 mV below am at tt
+125 C, 0.769 V, and MA5 21 mV out of saturation; scratch runs). The kit's PMOS model loses its current above ~16 um a
+finger (one 96u finger at L = 1u: Vth 0.55 V against 0.29 V for 10u, tt 125 C): every device is drawn and
+simulated in fingers of 3 or 4 um.
+
+### Figures (benches/bias.sp, 7 points over each lock range; loop gain on a scratch copy)
+Run: `ngspice -b benches/bias.sp` from a folder with the kit's .spiceinit and PDK=ihp-sg13g2, the CORNER lines
+swapped as its header lists; 4.4-5.3 s wall each, one thread. Loop gain: a copy of build/netlist/bias.spice with
+MA2's gate on a node closed to vrep through 1 GH and driven through 1 F (a dummy 96u/1u gate left on vrep), the
+bench's loads, 4 vctrl points per range.
+
+| corner | lock range, V | R_eff, kOhm (ends) | vbp - vctrl, mV | vrep - vctrl, mV | amplifier's worst vds - vdsat | MR1/MP1 (tail copies) | vctrl -> vbn -3 dB, min | peak | loop PM, min (UGF) | start-up | bias at 0.51 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow -40 C | 0.274-0.569 | 5.46 / 5.86 | +0.7 .. 0.0 | +1.2 .. 0.0 | +27 mV, MA1 at 0.569 | +27 mV at 0.274 | 75 MHz | 6.2 dB | 66 deg (26 MHz) | 346 ns | 1.41 mW |
+| slow 125 C | 0.314-0.669 | 5.66 / 6.34 | +0.7 .. -0.4 | +1.1 .. -0.8 | +11 mV, MA1 at 0.669 | +11 mV at 0.314 | 27.4 MHz | 0.8 dB | 58 deg (12 MHz) | 333 ns | 2.11 mW |
+| tt -40 C | 0.300-0.679 | 4.96 / 5.40 | +0.6 .. -0.1 | +1.0 .. -0.2 | +33 mV, MA1 at 0.679 | +22 mV at 0.300 | 68 MHz | 9.7 dB | 56 deg (25 MHz) | 233 ns | 3.72 mW |
+| tt 27 C | 0.320-0.715 | 5.02 / 5.58 | +0.5 .. -0.3 | +0.9 .. -0.5 | +23 mV, MA1 at 0.715 | +32 mV at 0.320 | 44 MHz | 3.9 dB | 52 deg (18 MHz) | 227 ns | 3.82 mW |
+| tt 125 C | 0.351-0.769 | 5.14 / 5.77 | +0.5 .. -0.6 | +0.8 .. -1.2 | +16 mV, MA5 at 0.769 | +19 mV at 0.351 | 29.4 MHz | 1.9 dB | 54 deg (13 MHz) | 199 ns | 4.37 mW |
+| fast -40 C | 0.325-0.779 | 4.46 / 4.88 | +0.5 .. -0.2 | +0.9 .. -0.4 | +41 mV, MA1 at 0.779 | +13 mV at 0.325 | 71 MHz | 12.9 dB | 48 deg (28 MHz) | 179 ns | 7.69 mW |
+| fast 125 C | 0.377-0.788 | 4.62 / 4.92 | +0.5 .. -0.6 | +0.8 .. -1.2 | +14 mV, MA3 at 0.377 | +6 mV at 0.377 | 65 MHz | 3.5 dB | 62 deg (24 MHz) | 124 ns | 7.95 mW |
+
+- The amplifier's devices checked: MA1 (tail), MA2/MA3 (pair), MA5 (mirror output), MA6, MA11 (vbn source); the
+  tail copies MR1 and MP1 sit where the ring's own tail sits, saturated by 6-32 mV at the bottom of each range.
+  Before (the m=8 cell, the design review's figures): MA1 -105 / -120 mV at slow 0.40 V.
+- R_eff at tt 27 C, 0.51 V: 5.11 kOhm (5.13 before). Over corners and temperatures it spans 4.46-6.34 kOhm.
+- The vctrl -> vbn response is read as v(vbn)/v(vctrl): the bench's 10 kOhm source and the pair's gate (~1 pF) make
+  a pole of their own at ~13 MHz that the PLL's vctrl (C1) doesn't have. Its lowest -3 dB is 27.4 MHz (slow 125 C,
+  0.669 V), >= 10x the PLL's 2.5 MHz crossover everywhere in the lock range. The peaks sit at 28-500 MHz, mostly
+  above the loop's unity gain (largest at fast -40 C, 0.40 V, 448 MHz, where the loop's PM is 100-120 deg): there
+  vrep's pole (the 96u/1u gate) takes the replica's feedback away before the forward path falls; near the unity
+  gain at the range's top they are 0.8-6.4 dB.
+- Loop gain at the bottom of each range: UGF 47-206 MHz, PM 113-121 deg (RZ's zero); DC loop gain 35-58 dB.
+- vbp pole without C2 at tt 0.51 V: 99 MHz, largest C2 for a 10.2 MHz pole 2.74 pF (2.44 slow -40 C, 3.13 fast -40
+  C). A held code-15 current (15 I_D/256, 20.4 uA) moves vbp -104.2 / +104.2 mV at tt.
+
+### Cost
+- Current: ~9.2 I_D (replica 6, half-replica 2, amplifier 1.25): 3.18 mA, 3.82 mW at tt 0.51 V, against ~1.3 mW
+  for the m=8 cell at 0.50 V: +2.5 mW. Not run: the loop bench, so the power row is not measured with this cell.
+- Area: drawn 88 x 45 um = 3960 um2 (was 46 x 45 = 2070 um2); gate area ~350 um2 in the replica, half-replica and
+  pair, the 41 um MIM over the right half.
+
+### Drawn (layout/bias.tcl)
+Rows from the bottom: MR1 (two 48-finger halves), MA7, MS2 over the vss rail; a second vss rail; MA4..MA6, MS3, MP1;
+MR2, MP2 with RZ, RS, RH; the pair in its own n-well (1.9 um below the vdd well) with an ntap row on ac; MS1; the
+P row MR3 MR4 | MA10 MA11 MA1 | MP3 MP4 under the vdd rail. Ports: vctrl (y 28.0) and iprop (y 24.0) on metal3 at
+the left edge, vbn (y 6.05) and vbp (y 15.4) at the right. Checks (the copy's build, signoff 1.6c):
+- the bias alone, scratch configuration (drc, lvs; schematic without its wire loads): DRC pass, LVS match.
+- the vco, `signoff run signoff/vco.toml --only drc,lvs`: DRC pass; LVS fails only on the three stages' M3
+  (schematic 48u, the copy's delay_cell drawing still 24u). With a scratch schematic holding the old 24u tail: DRC
+  pass, LVS match. A first cut had the MIM's TopMetal1 1.4 um from the vco's dummy bank units (TM1.b, 1.64 um);
+  the MIM moved 0.6 um left.
+- the same bias.tcl with the tree's other leaves as they stood at the time (new tail drawn): DRC pass, LVS match.
+Not run: extraction and any simulation of the drawn bias. Not checked: current density; rt carries 6 I_D (up to
+8.6 mA at fast -40 C, 0.325 V) on a 0.3 um Metal2 band and two 0.4 um Metal3 runs, the rails up to 13.6 mA.
+
+### Row rj, fourth attempt
+| attempt | bias cell | rj_ps at tt | split, ps | run |
+|---|---|---|---|---|
+| 4 | this cell (replica m=24, half-replica 2 I_D, PMOS-pair amplifier) | **11.22** | ring thermal 6.02, ring flicker 3.70, bias 8.59, integral pump 0.47, proportional pump 1.34, d2s 0.05 | `signoff sim signoff/pll.toml model --corner tt` on a copy of the tree with this cell, schematic netlists; lock point band 1, vctrl 0.5197 V, K_V -5.34 GHz/V, N 20 |
+
+An estimate from simulated device noise. The bias's share fell 13.9 -> 8.6 ps (x0.62; a scratch .noise of the bias
+alone, 1/f^2 and a 1.9 MHz high-pass weighted, gave x0.63), so row rj is met at tt with 0.8 ps to spare;
+rj_stretch (9 ps) is not (everything but the bias gives 7.2 ps). In the same run: bw_n20 2.51 MHz, peak_n20
+0.36 dB, cold start 23.8 us. Not run: the model at slow and fast.
