@@ -10,19 +10,28 @@
 *
 * Operating point (tt, 27 C, 1.2 V): I_D 0.51 mA a stage at vctrl 0.44 V, 0.41 mA at 0.47 V; each output
 * swings from vdd down towards vbp (= vctrl in DC). Frequency falls as vctrl rises (K_V < 0).
-* Band plan: binary cap_bank, unit 43.7 fF (cap_cmim 5.4u x 5.4u) on each stage output, against ~75 fF
-* of device and wire load a node: band 7 runs at ~0.21 of band 0 at the preset level (vc_preset), so that
+* Band plan: binary cap_bank, unit 43.7 fF (cap_cmim 5.4u x 5.4u) on each stage output, against the
+* device and wire load a node: band 7 runs at ~0.21 of band 0 at the preset level (vc_preset), so that
 * at the preset the bands bracket 0.6 and 1.0 GHz at every corner and both temperature ends (R-8). Each
 * off capacitor's bottom node is held at vdd by a keeper (R-1). Measured: docs/notes/ring.md and
 * docs/runs/ring_*.txt.
 *
-* Floorplan sketch (for the wire loads below, Metal2 at 0.169 fF/um):
-*   bias | stage1+bank | stage2+bank | stage3+bank, in one row at a 35 um pitch (a bank side is seven
-*   4.3 um units in a row, ~35 um); each bank sits under its stage, its tap ~10 um. A forward output
-*   line runs ~35 um to the next stage's gates plus the 10 um tap: 45 um -> 7.6 fF. The crossover
-*   returns from stage 3 over two pitches (70 um) and ~15 um into stage 1, plus the tap and a ~10 um
-*   stub to the d2s at the block edge: 105 um -> 17.7 fF. vbn and vbp run along the row from the
-*   bias past the three tails and loads: ~130 um -> 22 fF.
+* Floorplan (layout/vco.tcl) and the wire loads below, from the drawn vco's extraction (Magic, capacitance
+* only; docs/notes/layout.md), each lumped to vss:
+*   bias | 14 um gap | stage1+bank | stage2+bank | stage3+bank, one row at a 29 um pitch; each bank
+*   (4 x 4 units, 29 x 29 um) under its stage (29 x 30 um), its output drop 4 um into the bank.
+*   A forward output: the stage's own pair, load and strap wiring (~11 fF, most of it the finger strips
+*   beside the tail and vdd strips), its bank's top plates (~4 fF) and ~28 um of metal3 track to the next
+*   stage's gates: 20 fF extracted, plus 3 fF to the other output (antiphase, so counted twice) and the
+*   bank's own wiring at code 0 (31 fF drawn, 15 fF in the schematic's bank; the drawn switches share
+*   their drain strips, ~3.5 fF lighter than the schematic's separate ones): ~36 fF by the sum, 30 fF
+*   from the ring's band 0 (the schematic with these loads within 3.3 % of the drawn ring at slow and
+*   tt -40 C). Stage 3's outputs add the crossover: two ~100 um metal5 returns over the delay cells, one
+*   each side of the vbp track, 3.8 um apart, their risers and the 10 um stub to the d2s: 42 fF.
+*   vbn: the row's track (3 x 29 um and the gap's riser) and the three tails' gate wiring, 38 fF beyond
+*   the bias's own (106 fF on the net, 68 inside the drawn bias); vbp: the row's track, the loads' gates
+*   and the returns beside it, 26 fF.
+*   Not lumped here: the tail nodes' wiring (17 fF each, inside delay_cell; ~1 % of band 0).
 *
 .subckt vco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd vss
 * replica bias: sets vbn so that a half-replica swings to vctrl, and vbp = vctrl + R_eff * I_prop
@@ -35,13 +44,13 @@ X3 n2p n2n vbn vbp outp outn vdd vss delay_cell
 XB1 n1p n1n b2 b1 b0 vdd vss cap_bank
 XB2 n2p n2n b2 b1 b0 vdd vss cap_bank
 XB3 outp outn b2 b1 b0 vdd vss cap_bank
-* estimated wire loads (floorplan sketch above)
-XW1p n1p vss cparasitic C=7.6f
-XW1n n1n vss cparasitic C=7.6f
-XW2p n2p vss cparasitic C=7.6f
-XW2n n2n vss cparasitic C=7.6f
-XW3p outp vss cparasitic C=17.7f
-XW3n outn vss cparasitic C=17.7f
-XWbn vbn vss cparasitic C=22f
-XWbp vbp vss cparasitic C=22f
+* wire loads of the drawn block (floorplan above)
+XW1p n1p vss cparasitic C=30f
+XW1n n1n vss cparasitic C=30f
+XW2p n2p vss cparasitic C=30f
+XW2n n2n vss cparasitic C=30f
+XW3p outp vss cparasitic C=42f
+XW3n outn vss cparasitic C=42f
+XWbn vbn vss cparasitic C=38f
+XWbp vbp vss cparasitic C=26f
 .ends vco

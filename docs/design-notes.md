@@ -612,6 +612,11 @@ variables.
    Magic's extraction (no summary figures). Cause not isolated beyond this: on the netlist with the fingers
    merged (the same circuit, 74 devices for 252) the same point converges at once (0.7555 GHz). Fix: the
    merged netlist (item 5). Run: ring bench on both netlists, development configurations, 2026-12-23.
+7. The redrawn row (29 um slices) gained less than expected. Seen: band 0 x1.056 over the first drawing, slow
+   -40 C, against the review's x1.15-1.2. Cause: the bank's bottom nodes kept 15 / 10 / 7 fF (keepers' 14 and 22 um
+   drain risers to sp1, sp0; four separate switch drains on sp2); without them in the netlist, x1.25. Fix: b1's,
+   b0's keepers beside their switches, one switch device a bit: x1.13 (notes/layout.md; left: each unit's own
+   plate and pad, ~12 fF an output). Run: scratch point decks on the extracted vco, slow -40 C, 2026-12-23.
 
 ## Verification time (CI)
 1. CI passed 45 minutes (84-104 in the last three runs, 47.5 on a clean clone of an idle machine). Seen: the

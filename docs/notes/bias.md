@@ -217,3 +217,123 @@ An estimate from simulated device noise. The bias's share fell 13.9 -> 8.6 ps (x
 alone, 1/f^2 and a 1.9 MHz high-pass weighted, gave x0.63), so row rj is met at tt with 0.8 ps to spare;
 rj_stretch (9 ps) is not (everything but the bias gives 7.2 ps). In the same run: bw_n20 2.51 MHz, peak_n20
 0.36 dB, cold start 23.8 us. Not run: the model at slow and fast.
+
+## DC current of the drawn wires
+
+The cell carries 9.4 I_D: up to 13.6 mA at the fast corner, -40 C, at the bottom of its lock range. The first drawing
+had rt (8.7 mA) on a 0.3 um m2 band and two 0.4 um m3 runs, vrep (8.7 mA) on one 0.3 um m4 spine, and both rails on
+1.5 um of m1, several times over the kit's figures. layout/bias.tcl now routes every DC path on plates and bands
+sized for it. Devices, rows, ports (vctrl, iprop, vbn, vbp, vdd, vss) and the namespace variables (W, H, YVBN,
+YVBP, YVCTRL, YIPROP) are unchanged, and the MIM has not moved.
+
+**Currents.** Run: an operating point of build/netlist/bias.spice (schematic) with the load benches/bias.sp gives it
+(three stages, the d2s's tail, the pumps' reference legs; vctrl through 10 kOhm, iprop 0), each device's drain
+current read as `@n.xdut.x<dev>.n<type>[ids]` (m included; the P-side sum equals the supply current to 0.01 %).
+Scratch decks, one thread each.
+
+| run | I_D | MR1 (rt, vrep) | MP1 (pt, vh) | MA1 (ac) | MA11 = MA7 (vbn) | MA6 = MA10 (ay) | MA2 / MA3 | cell |
+|---|---|---|---|---|---|---|---|---|
+| mos_ff res_bcs cap_bcs, 1.26 V, -40 C, vctrl 0.325 V | 1.442 | 8.654 | 2.884 | 0.781 | 0.866 | 0.425 | 0.390 / 0.391 | **13.61 mA** |
+| mos_tt, 1.20 V, 27 C, vctrl 0.320 V | 0.889 | 5.334 | 1.778 | 0.477 | 0.532 | 0.262 | 0.238 / 0.239 | 8.38 mA |
+| mos_ff, 1.26 V, 125 C, vctrl 0.377 V | 1.107 | 6.643 | 2.214 | 0.574 | 0.630 | 0.302 | 0.287 / 0.287 | 10.36 mA |
+| mos_tt, 1.20 V, -40 C, vctrl 0.300 V | 1.026 | 6.159 | 2.053 | 0.565 | 0.632 | 0.316 | 0.282 / 0.283 | 9.73 mA |
+
+The fast corner at -40 C is the worst point, and every figure below is taken there. The start-up devices carry 3.2
+uA (MS1, MS2) and MS3 carries none. RZ, RS and RH carry no DC current: iprop is 0 in lock, and the proportional
+pump's code-15 current (0.085 mA) would load their single cuts to 21 % even if held.
+
+**Limits** (the kit's tech LEF, sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um of width; Metal2..Metal5
+2 mA/um; TopMetal1 15 mA/um; Via1..Via4 0.4 mA a cut; TopVia1 1.4 mA a cut; TopVia2 10. The LEF gives no figure
+for Cont. The target was 80 % of each limit. Where metals run in parallel, the share of the stack is its current
+over the sum of their limits. The m1 figure is the m1 part of that current by sheet conductance (LEF: m1 0.135,
+m2..m5 0.103 Ohm/sq), because m1's limit is lower for its conductance.
+
+| wire | net | worst, mA (fast -40 C, 0.325 V) | tt 27 C, 0.32 V | layer, width (um) | limit, mA | share |
+|---|---|---|---|---|---|---|
+| vdd rail at the right edge | vdd | 13.6 | 8.38 | m1 1.5 + m2 4.3 + m3 4.3 + m4 4.0 | 26.7 | 51 %; m1 1.13 mA, 76 %; m2..m4 49-50 % |
+| vss bottom rail at x 74.6 (MR1, MA7) | vss | 9.52 | 5.87 | m1 1.5 + m2 2.2 + m3 2.2 + m4 4.6 | 19.5 | 49 %; m1 1.07 mA, 72 %; m2..m4 47 % |
+| rail B at vbn's riser, x 66 (MA4..MA6) | vss | 1.21 | 0.74 | m1 1.2 + m3 1.2 | 3.6 | 34 %; m1 0.52 mA, 44 % |
+| rail B at x 74.6 (and MP1 west of it) | vss | 2.34 | 1.44 | m1 1.2 + m2 1.2 + m3 1.2 | 6.0 | 39 %; m1 0.65 mA, 54 % |
+| vss block x 74.6..88, out at the right edge | vss | 13.6 | 8.38 | m1 8 + m2 8 + m3 5.2 + m4 8 | 50 | 27 % |
+| rt plate over MR1, west at x 13.3 | rt | 6.85 | 4.22 | m2 2.73 + m3 2.73 | 10.9 | 63 % |
+| rt m3 column x 0.8..13.3 (narrowest, beside am's and ax's stacks) | rt | 8.65 | 5.33 | m3 9.7 | 19.4 | 45 % |
+| vrep m3 over MR2, at x 3.75 | vrep | 2.16 | 1.33 | m3 2.15 | 4.3 | 50 % |
+| vrep m4 band (narrowest, y 17..20) | vrep | 8.65 | 5.33 | m4 9.2 | 18.4 | 47 % |
+| P-row drain bands (vrep, vh), along x | vrep, vh | 0.36 | 0.22 | m2 0.71 + m3 0.71 | 2.84 | 13 % (one strip's current: their m4 is over them) |
+| pt plate over MP1, west at x 71 | pt | 2.34 | 1.44 | m2 2.63 | 5.26 | 45 % |
+| pt riser x 66.95..71 | pt | 2.88 | 1.78 | m2 4.05 | 8.1 | 36 % |
+| pt m3 under MP2 | pt | 2.88 | 1.78 | m3 4.7 | 9.4 | 31 % |
+| vh m3 over MP2, x 70.3..71 | vh | 2.88 | 1.78 | m3 2.45 | 4.9 | 59 % |
+| vh m3 + m2, x 71..75.6 | vh | 2.88 | 1.78 | m2 1.28 + m3 2.45 | 7.46 | 39 % |
+| vh m4 band | vh | 2.88 | 1.78 | m4 3.0 | 6.0 | 48 % |
+| MA11 drain band, east of the vbn drop | vbn | 0.43 | 0.27 | m2 0.71 | 1.42 | 30 % |
+| vbn m4 spine, m3 run (y 8.3..9.1), m2 riser over MA7 | vbn | 0.866 | 0.532 | m4 1.0; m3 0.8; m2 0.8 | 2.0; 1.6; 1.6 | 43 %; 54 %; 54 % |
+| MA1 drain band, east of the ac drop | ac | 0.39 | 0.24 | m2 0.71 | 1.42 | 28 % |
+| ac m4 spine | ac | 0.781 | 0.477 | m4 1.35 | 2.7 | 29 % |
+| the pair's ntap row at x 65 | ac | 0.73 | 0.45 | m1 0.6 + m2 0.6 | 1.8 | 41 %; m1 0.32 mA, 53 % |
+| MA2 drain band to x 3.0; am m4 spine | am | 0.39 | 0.24 | m2 0.3; m4 0.3 | 0.6 | 65 % |
+| MA3 drain band east of x 40; ax m4 spines; ax m3 run | ax | 0.33; 0.391; 0.391 | 0.20; 0.24; 0.24 | m2 0.3; m4 0.3; m3 0.4 | 0.6; 0.6; 0.8 | 54 %; 65 %; 49 % |
+| MA4 / MA5 / MA6 drain bands | am, ax, ay | 0.28 | 0.18 | m2 0.3 | 0.6 | 47 % |
+| ay m3 run (y 13.8); ay m4 spine and MA10's diode m2 | ay | 0.425 | 0.262 | m3 0.4; m4 0.3, m2 0.3 | 0.8; 0.6 | 53 %; 71 % |
+| start-up (sx, MS1, MS2) | sx | 0.003 | 0.002 | m1, m2, m4 0.3 | 0.3 | 1 % |
+
+| cuts | net | worst, mA | count | limit, mA | share |
+|---|---|---|---|---|---|
+| vdd rows along the rail (via1, via2, via3 each) | vdd | 13.6 | 426 | 170 | 8 % in all; <= 0.055 mA a cut where the loads' sources are densest (14 %) |
+| vss bottom rail rows (via1, via2, via3 each) | vss | 9.52 | 362 | 145 | 7 %; <= 0.03 mA a cut under MR1 (7 %) |
+| rail B rows east of the riser (via1, via2) | vss | 2.34 | 38 | 15.2 | 15 % |
+| vss block via2 / via3 (via1 436) | vss | 13.6 | 274 | 110 | 12 % |
+| rt: m2 to m3 plate west of x 13.3 | rt | 5.2 | 130 | 52 | 10 % |
+| vrep: MR2's m3 to the m4 band | vrep | 8.65 | 69 | 27.6 | 31 % |
+| vrep: P row via2 / via3 | vrep | 8.65 | 74 / 72 | 28.8 | 30 % |
+| pt: riser to m3 (via2) | pt | 2.88 | 18 | 7.2 | 40 % |
+| vh: to the m4 band (via3); m2 to m3 (via2, 54) | vh | 2.88 | 30 | 12 | 24 % |
+| vh: P row via2 / via3 | vh | 2.88 | 28 | 11.2 | 26 % |
+| vbn: the drop, the spine's foot, the riser (via2, via3) | vbn | 0.866 | 4 each | 1.6 | 54 % |
+| ac: the drop and the ntap-row stack (via1..via3) | ac | 0.781 | 6 each | 2.4 | 33 % |
+| am, ax, ay: every stack and run end (via2, via3) | am, ax, ay | 0.425 | 2 each | 0.8 | 53 % |
+
+Strips inside the devices: bias.tcl now paints m1 over the generator's 0.26 um m1 strips where they carry more,
+plus the cuts below. The figures at the strip where the current leaves the device:
+
+| devices | a shared strip, mA | m1 (um) | m1 share | cuts | a cut |
+|---|---|---|---|---|---|
+| MR1, MP1 (90 uA a finger) | 0.18 | 0.26 | 69 % (extensions too) | 1 via1 (drains) | 45 % |
+| MR2, MP2 (360 uA a finger, l 0.13) | 0.72 | 0.29, m2 0.29 over the whole strip | m1 <= 0.21 mA, 73 %; m2 <= 0.43 mA, 74 % | 5 via1, 3 via2 | <= 41 %, <= 64 % |
+| MR3, MR4, MP3, MP4 (180 uA a finger) | 0.36 | 0.42 (extensions too) | drains <= 0.28 mA above the top cut, 66 %; sources ~47 % | drains 2 via1; sources 4 via1 into the vdd m2 | 45 %; <= 23 % |
+| MA7 (108 uA a finger) | 0.216 | 0.42 (extensions too) | 51 % | 1 via1 | 54 % |
+| MA4..MA6 (l 1, 142 uA a finger) | 0.284 | 0.5 (extensions too) | 57 % | 1 via1 | 71 % |
+| MA1, MA2, MA3, MA10, MA11 | <= 0.072 | 0.26 | <= 28 % | 1 via1 | <= 18 % |
+
+MR2's and MP2's strips (l 0.13, a 0.51 um pitch) cannot be wide enough on m1 alone: 0.72 mA would need 0.9 um.
+Each strip is drawn twice, m1 with m2 over its length, joined by five via1 cuts from its far end. Three via2 cuts at
+the exit take the current up to an m3 plate: rt and pt under the lower halves, vrep and vh over the upper halves.
+The m1 figure is exact: it is the current collected below the first cut. The m2 and cut figures come from a
+resistive ladder of one strip (current entering uniformly; 2-20 Ohm a cut, where the LEF gives 20), a scratch
+calculation. The same figure for the loads' source strips is an estimate (their m1 way to the rail against their
+four cuts to the vdd m2): it reaches 86 % only if all of a strip's current stayed on m1.
+
+**Checks** (the copy's build, signoff 1.6c, the tree's other leaves as they stood): `make netlists layout extract`,
+then `signoff run signoff/vco.toml --only drc,lvs`: DRC pass, LVS match. Cut counts were read back from the GDS.
+Two DRC rules set distances in the first cut:
+- M4.f: 0.6 um beside metal over 5 um wide with a parallel run over 10 um. The vrep band keeps 0.6 um from the vdd
+  and vctrl spines and from the vdd m4.
+- M2.e: 0.24 um, between the vh m2 and MP2's last source column.
+
+The extracted wire capacitance grew (Magic, extraction of the vco, every coupling summed):
+- vrep 61 -> 127 fF and rt 52 -> 111 fF.
+- vh 19 -> 44 fF and pt 18 -> 30 fF.
+- vbn 106 -> 127 fF, ac 54 -> 66 fF, vctrl 36.5 -> 42.8 fF.
+These are small against the nodes' gate loads: MA2's 96u/1u gate on vrep, the ring's gates on vbn. Not run: any
+simulation of the extracted bias with this drawing.
+
+Not checked:
+- AC or RMS current: the cell's currents are DC, and the ring's kickback reaches it only as gate current on vbn
+  and vbp.
+- Self-heating.
+- Temperature: the LEF's figure carries no temperature, and it is applied here at -40 C as given. The same
+  currents at 125 C are 76 % of these.
+- Cont and the generators' own diffusion contacts: the LEF gives no figure.
+- Peak currents at start-up.
+- The vco's wires outside this cell (layout/vco.tcl). They take the cell's 13.6 mA out on 1.5 um of m1 at both
+  rails, and on a 1.5 um m2 strap through 0.9 um via1 fields on the vss side.

@@ -7,31 +7,47 @@ rppd resistors' EXTBlock layer, which Magic's generator leaves out and without w
 no resistor). `make layout-plot` draws docs/plots/vco_layout.png from that GDS (scripts/plot_layout.py).
 
 ## Floorplan (um)
-One row 254 x 45 (area 11,430 um2 by signoff's figure vco.area_um2):
-- x 0..46: bias, 46 x 45. The 41 um compensation MIM (XCC) covers it; under it the replica (MR1..MR4) at the
-  left, the amplifier and start-up, the two rppd resistors upright, and the half-replica (MP1..MP4) at the right
-  edge next to slice 1, the stage it copies. Ports vctrl, iprop on metal3 at the left edge.
-- x 46..60: routing gap: the crossover's two metal4 risers onto stage 1's inputs, vbn's and vbp's risers from the
-  bias's right edge onto the row's tracks, the vss strap from the bias's rail to the row's middle rail.
-- x 60..240: three alike slices in the same orientation, 60 um each: cap_bank (y 0..14.4) under its delay_cell
-  (y 14.4..44.4). Stage k's outputs leave its right edge on metal3 at the heights of stage k+1's inputs, so the
-  stages abut; each output also drops on a metal4 strap (x 26 and 33 in the slice) onto its bank. vbn, vbp and
-  the band bits b0..b2 run the row's length on metal3; vss is the rail between bank and stage, vdd the rails at
-  the top and bottom.
-- Crossover: stage 3's outp and outn run back over the delay cells on metal5 (two ~195 um returns 2 um apart) and
-  come down in the gap, outn onto stage 1's inp and outp onto its inn.
-- x 240..254: the outputs' run to the block edge (ports outp, outn; d2s attaches there) and the vdd strap that
-  joins the banks' bottom rail to the stages' top rail.
+One row 203 x 59 (area 11,977 um2 by signoff's figure vco.area_um2, with the replica bias of commit 4176aec),
+drawn since the redraw of the section "The redrawn row" at the end (the first drawing, 254 x 45, is the one the
+sections between describe). vco.tcl reads the bias's size and port heights from layout/bias.tcl and places the
+rest from its right edge; x below are for the 88 um bias:
+- x 0..88: bias, 88 x 45, top-aligned with the row (its vdd rail on the delay cells' top rail; below y 14 empty):
+  the replica, amplifier and start-up, the half-replica at its right edge next to slice 1, the stage it copies,
+  the 41 um compensation MIM over its right half (layout/bias.tcl, docs/notes/bias.md). Ports vctrl, iprop on
+  metal3 at the left edge.
+- x 88..102: routing gap: the crossover's two metal4 risers onto stage 1's inputs, vbn's and vbp's risers from the
+  bias's right edge onto the row's tracks, the metal2 vss strap from the bias's rail to the row's middle rail, and
+  below y 29 the left column of dummy bank units.
+- x 102..189: three alike slices in the same orientation, 29 um each (the bank's own width): cap_bank (y 0..29, a
+  4 x 4 array of unit slots at 7.25 um pitch) under its delay_cell (y 29..59). Stage k's outputs leave its right
+  edge on metal3 at the heights of stage k+1's inputs, so the stages abut (~28 um of track from one stage's
+  strap to the next stage's gates); each output drops on a metal4 strap (x 10.5 and 17.5 in the slice) 4 um into
+  its bank, onto the drop slot's Metal5 island and TopVia1. vbn, vbp and the band bits b0..b2 run the row's length
+  on metal3 (the bits each under its own units); vss is the rail between bank and stage, vdd the rails at the top
+  and bottom.
+- Bank, each half (outp left, outn its mirror image about the slice's centre line): two columns of four slots;
+  rows 0-1 the four b2 units (their plates joined on Metal5 across the gaps between them), row 2 the two b1 units
+  (joined likewise), row 3 the b0 unit and the drop. Each bit's bottom node is its plates, one via stack in a gap
+  between them (via4 0.83 um from every MIM edge) and its own switch right under it: one device a bit, a finger
+  per unit (b2 nf 4, b1 nf 2, b0 nf 1) sharing drain strips. b2's keeper sits in the bottom nwell row (4 um
+  riser); b1's and b0's beside their switches, in a small nwell shared with the other half's keeper on the
+  centre line, where an m2 spine brings vdd up from the bottom rail. Top plates join on TopMetal1 bars down each
+  column.
+- Crossover: stage 3's outp and outn run back over the delay cells on metal5, ~100 um each, one each side of the
+  vbp track (delay cell y 23.9..24.9 and 28.7..29.7, over the loads' vdd plate and the vdd rail, 3.8 um apart),
+  and come down in the gap, outn onto stage 1's inp and outp onto its inn.
+- x 189..203: the outputs' run to the block edge (ports outp, outn; d2s attaches there), the right column of dummy
+  units and the vdd strap that joins the banks' bottom rail to the stages' top rail.
 
 Matching: the three slices are one cell each (delay_cell, cap_bank) placed alike; inside a delay_cell everything
 on outp is the mirror image of what is on outn about the slice's centre line (pair, loads, straps); inside a
-bank the outn half mirrors the outp half and all 14 units are one generated cap in one orientation.
-Dummies at the row's ends: a column of two dummy MIM units (the bank's unit, same generator call) one pitch
-beyond slice 1's first and slice 3's last unit (plates x 53.1..59.7 and 240.3..246.9), with the Metal5 tabs of a
-unit, both plates on vss, so that the outer units of the outer banks see the same neighbour at the same spacing
-as the units between slices (MIM edges 1.8 um apart at both ends, as between slices). LVS drops them as shorted
-dummies. The delay cells' devices sit 20 um in from each slice's edges with their own wells and taps, so each
-stage's devices see alike surroundings at both ends of the row; no MOS dummies are drawn.
+bank the outn half mirrors the outp half and all 14 units are one generated cap in one orientation. The unit
+array runs on unbroken from slice to slice (0.65 um between plates everywhere); a column of four dummy units
+(the bank's unit, same generator call) one pitch beyond slice 1's first and slice 3's last column, both plates
+on vss (Metal5 joined across the row gaps, TopMetal1 down the column, tied through a TopVia1 and a via stack to
+the gap's vss strap and to the banks' vss rail), gives the outer units the neighbour every inner unit has. LVS
+drops them as shorted dummies. The delay cells' devices sit 5 um in from each slice's edges with their own wells
+and taps, so each stage's devices see alike surroundings at both ends of the row; no MOS dummies are drawn.
 
 ## Checks (signoff, this layout)
 - `signoff run signoff/vco.toml` whole on the first build (before the dummies), 2026-12-22: SIGNOFF PASS (lvs, drc,
@@ -177,3 +193,98 @@ low end (f at the preset within 2-4 %, the bracket kept); with the replica left 
 what the loads pass and the window shrinks instead (0.44-0.57 V at slow -40 C). The ~18 % band_hold needs comes
 from a 2.5x tail, or a 2x tail with the two crossover returns moved apart; that redraw and its ring bench are the
 next attempt.
+
+## The redrawn row: 29 um slices, the bank's switches under their units, the returns apart (2026-12-23)
+What changed (layout/delay_cell.tcl, cap_bank.tcl, vco.tcl; the floorplan section above): the slice pitch from
+60 to 29 um, the bank's own width (a 4 x 4 array of the same 5.4 x 5.4 um unit, the halves mirrored); each bit's
+units together, their plates joined on Metal5, one via stack into a gap between them and one switch device a bit
+(a finger a unit, drain strips shared) right under it; b1's and b0's keepers beside their switches; the ring
+stage's tail at 16 fingers (48u, the schematic's); the crossover returns ~100 um long, one each side of vbp, 3.8
+um apart (edges; 1 um on the first drawing). The row is 161 x 59 um with the first bias (9,499 um2, from 11,430),
+203 x 59 um (11,977 um2) with the 88 um bias of commit 4176aec.
+
+Checks: `signoff run signoff/vco.toml --only drc,lvs`: LVS match (106 devices, 44 nets, the first bias), DRC 0 (the
+kit's KLayout deck); again on the tree of 4176aec (the rebuilt bias): DRC 0, LVS match, the fault caught. `--only faults`: vco_crossover_swapped (regenerated for this vco.tcl) caught; on a scratch copy, the patch
+applied, `make layout` and `signoff run --only lvs` gave "devices wired differently" (stage 2's pair, X2/XM1 and
+X2/XM2, on stage 1's outputs). Magic's own full-style DRC (not signoff's) flags MIM.e (TopMetal1 within 0.6 um of
+a MIM, 87, the bank's bars beside their own units and the bias) and MIM.i / Slt.c in the bias alone, as it did on
+the first drawing (77, 10, 3).
+
+Extracted wiring, fF: the sum of Magic's capacitors on the net (to every other net and the substrate) in
+build/extracted/vco.merged.spice of each build; the first drawing rebuilt from its committed layout files and
+extracted against its own 24u-tail schematic. The bank at code 0: Magic's flat extraction of cap_bank alone
+(substrate on vss), an ac deck at tt 27 C, outp at 0.85 V with 1 V ac at 1 GHz, outn held at 0.85 V, C = Im(I)/w
+(this deck reads 38.3 fF on the first drawing's bank, where the table above has 35.0 from its own deck).
+| net | this drawing | first drawing | schematic's estimate (spice/vco.spice before this section) |
+|---|---|---|---|
+| stage 1 outputs n1p / n1n | 25.4 / 25.1 | 27.0 / 26.9 | 7.6 |
+| stage 2 outputs n2p / n2n | 25.4 / 25.1 | 27.0 / 26.9 | 7.6 |
+| stage 3 outputs outp / outn | 35.8 / 36.6 | 48.8 / 50.3 | 17.7 |
+| of stage 3's: outp to outn | 5.5 | 14.2 | - |
+| bank at code 0, each output (code 1 / code 7) | 31.3 (72.0 / 318.6) | 38.3 (80.1 / 317.7) | 14.9 (56.2 / 309.4), devices alone |
+| bank bottom nodes sp2 / sp1 / sp0 | 12.3 / 7.5 / 4.1 | 22.9 / 13.5 / 7.3 | - |
+| vbn (whole net, the first bias included; 106 with the bias of 4176aec) | 58.3 | 55.4 | 16.9 in the bias + 22 |
+| vbp (whole net) | 29.6 | 35.8 | 3.4 in the bias + 22 |
+| tail nodes x1..x3 | 16.6 | 11.4 | none |
+A stage output's 25 fF: ~11.5 inside the delay cell (4.3 to vdd and 2.6 to the tail, mostly the generator's drain
+strips beside the source strips), ~5 onto its own bank's bottom plates, ~4 the bank's top plates, the rest the
+~28 um of track and the straps. A unit extracted alone carries 1.0 fF from its Metal5 plate and 0.7 fF from its
+TopMetal1 pad to the substrate: ~12 fF an output at code 0 with this unit, whatever the drawing.
+
+Band 0 (scratch point deck, not kept: the extracted vco with vcoring's load, d2s, /2, 10 + 100 fF; vctrl and band
+bits static through 1 kOhm; 6 periods measured after 4 ns; ngspice, one thread; slow -40 C; the first bias, its
+replica on the 24u tail, in both):
+| vctrl (V) | 0.42 | 0.50 | 0.57 |
+|---|---|---|---|
+| this drawing (GHz) | 1.096 | 0.899 | 0.635 |
+| first drawing, its three tails' fingers doubled in its extracted netlist | 0.973 | 0.794 | 0.564 |
+| ratio | 1.126 | 1.133 | 1.126 |
+| schematic without wire loads | 1.752 | 1.440 | 1.026 |
+On the way (same deck, 0.42 V): the first cut of this row, with four switches a bit and every keeper in the
+bottom row (drain risers of 14 and 22 um to sp1 and sp0), 1.028 GHz (x1.056); keepers beside their switches
+1.053; one switch device a bit 1.096. What is left, by removing one class of extracted capacitors from the
+netlist (same deck, 0.42 V; 1.096 as drawn): the bank's bottom-node wiring 1.314 GHz, the ring nets' wiring to
+supplies and bias nets 1.267, the ring nets' coupling to each other 1.242, all wiring 1.930. The review expected
+x1.15-1.2 in band 0 from the wiring; this drawing gives x1.13 (design-notes, layout 7).
+
+The schematic's wire loads, re-estimated (spice/vco.spice, its comment block): 30 fF on each inner output, 42 fF
+on stage 3's, 38 fF on vbn, 26 fF on vbp (were 7.6, 17.7, 22, 22). By the sum of the table: an inner output's 20
+fF of direct wiring, 3 fF more for its antiphase coupling and the bank's 16 fF at code 0 less ~3.5 fF of switch
+drain junction the drawing saves against the schematic's separate devices, ~36 fF; the ring's band 0 sets 30
+(32 / 44 fitted within 2 % while the bias's replica still copied the 24u tail: slow -40 C 0.42 / 0.50 / 0.57 V
+-0.3 / -1.2 / -1.6 %, tt -40 C 0.47 / 0.57 / 0.67 V +1.6 / +0.8 / +1.8 %; with the rebuilt bias of 4176aec they
+read -4 to -6 % at slow -40 C, so 2 fF came off). vbn's 38 fF: the net's 106 fF less the 68 fF inside the drawn
+bias (Magic, the bias cell alone). Check, the same point deck on the schematic with these loads (spice/vco.spice
+and the leaves' own loads, as the PLL's benches include it) against the extracted vco, band 0, the bias of 4176aec:
+| corner, vctrl (V) | extracted (GHz) | schematic with wire loads (GHz) | difference |
+|---|---|---|---|
+| slow -40 C, 0.30 / 0.44 / 0.58 | 1.674 / 0.853 / 0.250 | 1.645 / 0.825 / 0.242 | -1.7 / -3.3 / -3.3 % |
+| tt -40 C, 0.32 / 0.50 / 0.68 | 2.489 / 1.221 / 0.296 | 2.514 / 1.223 / 0.299 | +1.0 / +0.2 / +1.2 % |
+Other bands (slow -40 C, the earlier bias, 32 / 44 fF): band 1 at 0.42 / 0.57 V -1.2 / -2.0 %, band 7 at 0.42 V
++2.4 %. The tail nodes' wiring has no lumped load (it sits inside delay_cell); removing it from the extracted
+netlist moves band 0 by 1 %.
+
+Bench vcoring on this drawing (`signoff sim signoff/vco.toml vcoring --corner C --at temp=T`, the extracted vco,
+the tree of commit 4176aec: this drawing with the rebuilt replica bias; f in GHz, at the window's low end unless
+named; CPU 84-107 s a run):
+| corner, temp | window (V) | band 0, low / high end | band 1, low / high end | band 7, low / high end |
+|---|---|---|---|---|
+| slow -40 C | 0.30-0.58 | 1.669 / 0.249 | 1.181 / 0.152 | 0.388 / 0.0447 |
+| slow 125 C | 0.34-0.67 | 1.582 / 0.265 | 1.159 / 0.173 | 0.384 / 0.0531 |
+| tt -40 C | 0.32-0.68 | 2.478 / 0.296 | 1.853 / - | - |
+Against the first drawing's own figures (24u tail, the first bias; the table in "The extracted ring"): band 0 at
+the window's low end 1.245 -> 1.669 GHz at slow -40 C (x1.34) and 1.193 -> 1.582 at slow 125 C (x1.33), the
+window's low end 0.33 -> 0.30 V and 0.38 -> 0.34 V; band 1 at slow -40 C reaches 1.181 GHz at the low end, over
+the ~0.96 GHz that band_hold needs (attempt 1: 0.839). That gain is the tail's and the bias's as well as the
+wiring's. The drawing's own share, like for like (a study on scratch copies before the bias landed, not
+delivered: MR1 and MP1 of the first bias 2x, in xschem/bias.sch, m 8 -> 16 each, and by doubling the same two
+devices' m in the extracted netlists; the first drawing with its three tails also doubled in its netlist;
+`-D extracted=` the edited netlist):
+| slow, temp | window (V) | band 0: this / first drawing | band 1: this / first | band 7: this / first | band 0 at the high end |
+|---|---|---|---|---|---|
+| -40 C | 0.30-0.57 | 1.615 / 1.431 (x1.13) | 1.140 / 1.027 (x1.11) | 0.375 / 0.367 | 0.265 / 0.230 |
+| 125 C | 0.34-0.66 | 1.559 / 1.387 (x1.12) | 1.139 / 1.026 (x1.11) | 0.377 / 0.369 | 0.284 / 0.249 |
+Before the bias landed, with the first bias as committed (its replica on the 24u tail, so the ring's tails sank
+more than the loads passed): window 0.42-0.57 V at slow -40 C (band 0 1.103, band 1 0.776 GHz) and 0.48-0.67 V at
+slow 125 C (1.322, 0.984). Not run: the fast corner, tt 125 C, the PLL's ring, model and loop benches on this
+drawing, noise.
