@@ -618,6 +618,12 @@ variables.
    b0's keepers beside their switches, one switch device a bit: x1.13 (notes/layout.md; left: each unit's own
    plate and pad, ~12 fF an output). Run: scratch point decks on the extracted vco, slow -40 C, 2026-12-23.
 
+8. The drawn bias's wires carried several times the metals' DC limit. Seen: rt and vrep (8.7 mA at fast -40 C,
+   vctrl 0.325 V) on 0.3 um bands and single cuts, the rails on 1.5 um Metal1 (13.6 mA). Cause: wires sized for
+   signals. Fix: plates and bands on Metal2..Metal4 with cut fields, sized at that point to <= 80 % of the tech
+   LEF's DCCURRENTDENSITY. Run: operating points of the bias at fast -40 C, cuts read from the GDS
+   (docs/notes/bias.md, DC current of the drawn wires).
+
 ## Verification time (CI)
 1. CI passed 45 minutes (84-104 in the last three runs, 47.5 on a clean clone of an idle machine). Seen: the
    ring bench's six runs 15-19 minutes each, ~104 of ~270 CPU-minutes; the drift bench and its fault ~45.
