@@ -452,10 +452,13 @@ proc draw_bias {} {
     bias::rect via3 33.1 39.11 33.3 39.31
 
     # ------------------------------------------------------------------ vh (2.9 mA), an m4 band x 75.6..78.6
-    # from MP2's drains to the P row, where it widens under MP3 and MP4's drain band; RH's top at y 34.87
+    # from MP2's drains to the P row, where it widens under MP3 and MP4's drain band; RH's top contact at
+    # y 15.4 + LRH + 0.67 (34.87 at 18.8 um)
+    set LRH 18.8
+    set yrh [expr {15.4 + $LRH + 0.67}]
     bias::rect metal4 75.6 16.98 78.6 40.38
     bias::rect metal4 75.25 38.6 87.0 40.38
-    bias::stack 77.0 34.87 2 4
+    bias::stack 77.0 $yrh 2 4
 
     # ------------------------------------------------------------------ resistors (rppd, bar 0)
     # XRS 1u x 1u: R1 (top) = vbp, R2 (bottom) = iprop; XRH 1u x 18.8u: R2 (bottom) = vbp, R1 (top) = vh;
@@ -463,7 +466,7 @@ proc draw_bias {} {
     box 82.5 13.6 82.5 13.6
     magic::gencell sg13g2::rppd XRS w 1 l 1 m 1 bar 0 guard 0
     box 84.5 15.4 84.5 15.4
-    magic::gencell sg13g2::rppd XRH w 1 l 18.8 m 1 bar 0 guard 0
+    magic::gencell sg13g2::rppd XRH w 1 l $LRH m 1 bar 0 guard 0
     box 42.4 15.3 42.4 15.3
     magic::gencell sg13g2::rppd XRZ w 1 l 1 m 1 bar 0 guard 0
     # vbp: XRS top + XRH bottom on m2, m3 to the right edge (port y 15.15..15.65)
@@ -476,7 +479,7 @@ proc draw_bias {} {
     bias::rect via3 82.9 23.9 83.1 24.1
     bias::rect metal3 0 23.75 83.2 24.25
     # vh: XRH top on m2 west to the vh spine
-    bias::rect metal2 76.8 34.685 85.43 35.055
+    bias::rect metal2 76.8 [expr {$yrh - 0.185}] 85.43 [expr {$yrh + 0.185}]
     # ax: XRZ bottom
     bias::stack 42.9 15.49 2 4
     # cz: XRZ top up to the MIM's top plate

@@ -37,10 +37,10 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l10 lab=vdd}
 T {Mrep W=24u L=0.26u ng=8: the two load devices of one stage side (2 x 12u/0.26u ng=4), same L and finger width (3u): Vsg tracks the load's;} 140 -220 0 0 0.2 0.2 {}
 T {~0.3 mA at tt (0.33 mW, only while preset_n is low); 1/gm ~ 0.5 kOhm} 140 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 120 -80 0 0 {name=Rset w=2u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -80 0 0 {name=Rset w=2u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 120 -110 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l12 lab=nbot}
-T {Rset rppd w=2u l=13u (~1.8 kOhm): sets I_pre = x / Rset; its length is the preset's one design variable: 13u puts band 0 >= 1.14 GHz (slow -40 C) and band 7 <= 0.50 GHz (fast 125 C) at the preset (docs/notes/ring.md)} 150 -90 0 0 0.2 0.2 {}
+T {Rset rppd w=2u l=10u (~1.4 kOhm): sets I_pre = x / Rset; its length is the preset's one design variable: on the drawn vco 10u puts band 0 at 1.063 GHz (slow -40 C) and band 7 at 0.564 GHz (fast 125 C) at the preset, 6 % inside both ends (13u: 0.90 GHz, 11u: 1.003 GHz at slow -40 C; docs/notes/ring.md)} 150 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=Mf l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {devices/lab_pin.sym} 120 10 0 0 {name=l13 lab=nbot}
