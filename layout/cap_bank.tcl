@@ -11,7 +11,7 @@
 #                 [b2]  [b2]
 # Every unit is the same generated cell; a bit's units sit together, so each bottom node is its
 # plates, one via stack down in a gap between them, and its own switches right under it:
-#   y 27.5..29    vss   metal1 rail + ptap row (abuts the delay_cell's vss rail)
+#   y 27.5..29    vss   metal1 + metal2 rail + ptap row (abuts the delay_cell's vss rail)
 #   y 21.9..25.5  b0 track (m3), its switch, sp0 bus (m3)          under [b0] [drop]
 #   y 13.9..19.0  b1 track, two switches, sp1 bus, vss line + ptap  under the b1 pair
 #   y  3.4.. 9.1  b2 track, four switches, sp2 bus, vss line + ptap under the b2 block
@@ -62,6 +62,8 @@ proc draw_cap_bank {} {
     box 0.5 0.4 28.5 1.1;    paint ntap
     box 0.6 0.55 28.4 0.95;  paint ntapc
     box 0 [expr {$Hb - 1.5}] $W $Hb; paint metal1   ;# vss rail: switch sources
+    box 0 [expr {$Hb - 1.5}] $W $Hb; paint metal2   ;# with the delay cell's m2 above it: the ring's vss
+    box 0.3 [expr {$Hb - 1.35}] 28.7 [expr {$Hb - 0.15}]; paint via1  ;# current, 4.3 mA at slice 1
     box 0.5 27.9 28.5 28.6;  paint ptap
     box 0.6 28.05 28.4 28.45; paint ptapc
     # bit tracks (m3, 0.6 um): each under its own units, beside its switches

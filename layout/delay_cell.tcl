@@ -2,12 +2,13 @@
 # 29 x 30 um, abutted three times in a row, each over its cap_bank (29 um wide: the slice pitch).
 #
 #   y 28.5..30  vdd rail (m1) over an ntap row      y 26.5..27.5  vbp (m3)
+#   y 25.98..27.62 vdd trunk (TopMetal1, the row's, between the crossover returns), a drop each half
 #   y 20..23    loads  M7 M6 | M5 M4  (pmos, nwell, gates at the bottom)
 #   y 16..17    inn (m3, x 0..9.5)  |  outn (m3, x 10.5..29)
 #   y 12..13    inp (m3, x 0..9.5)  |  outp (m3, x 10.5..29)
 #   y 7..10     pair   M2 | M1       (nmos, gates at the top)
 #   y 2..5      tail   M3            (nmos, 16 fingers, gates at the top)
-#   y 3..4      vbn (m3)             y 0..1.5  vss rail (m1) over a ptap row
+#   y 3..4      vbn (m3)             y 0..1.5  vss rail (m1, m2 to y 1.8) over a ptap row
 #
 # Everything that carries outp lies left of x = 14.5 and is the mirror image of what carries outn
 # (M2/M1, M6/M5, M7/M4, m4 straps x 10.5..11.5 / 17.5..18.5), so that the two outputs see the same
@@ -15,6 +16,11 @@
 # Devices are the kit's generators (gencell w is per finger: w 3 nf 4 = 12 um).
 # Finger order of every generated device: strips D0 S1 D2 S3 ... from left to right; the labels are
 # only the generator's, the nets are set by the wires below.
+# DC current (docs/notes/layout.md): every wire and cut at or below 80 % of the kit's average DC figures
+# (tech LEF) at the fast corner, -40 C, vctrl 0.325 V (I_D 1.44 mA a stage, 360 uA a finger fully
+# steered): the pair's tail strips on m1 + m2 (the middle ones m3 too) with cuts along them, the
+# loads' middle vdd strips 0.5 um, the vdd current from the TopMetal1 trunk through a drop over each
+# half, the vss rail on m1 + m2.
 
 namespace eval delay_cell {
     # paint one rectangle (um)
@@ -65,6 +71,8 @@ proc draw_delay_cell {} {
 
     # ---------------------------------------------------------------- supplies and wells
     delay_cell::rect metal1 0 0 29 1.5          ;# vss rail (interface), returns 2 I_D
+    delay_cell::rect metal2 0 0 29 1.8          ;# the row's vss current, 4.3 mA at slice 1: m1 + m2
+    delay_cell::rect via1 0.3 0.3 28.7 1.2
     delay_cell::rect metal1 0 28.5 29 30        ;# vdd rail (interface)
     # substrate taps to vss: a row under the rail and a column each side of the nmos
     delay_cell::rect ptap 5.3 0.3 23.7 1.2
@@ -103,23 +111,46 @@ proc draw_delay_cell {} {
         delay_cell::rect via1 [expr {$x + 0.1}] 4.35 [expr {$x + 0.3}] 4.55
         delay_cell::rect via2 [expr {$x + 0.1}] 3.4 [expr {$x + 0.3}] 3.6
     }
-    # tail node: 9.8 x 1.1 um of m1 and m2 joined by a via1 array, 1.5 um from M3 to the pair
+    # tail node: 9.8 x 1.1 um of m1, m2 and m3 joined by via1 and via2 arrays, 1.5 um from M3 to the pair
     delay_cell::rect metal2 9.6 5.7 19.4 6.8
     delay_cell::rect metal1 9.6 5.7 19.4 6.8
     delay_cell::rect via1 9.7 5.85 19.3 6.65
+    delay_cell::rect metal3 12.0 5.7 17.0 6.8
+    delay_cell::rect via2 12.1 5.85 16.9 6.65
     foreach x {11.68 12.7 13.72 15.28 16.3 17.32} {
         delay_cell::rect metal1 [expr {$x - 0.13}] 6.7 [expr {$x + 0.13}] 7.3
     }
 
     # ---------------------------------------------------------------- input pair M2 | M1
-    # output strips widened to 0.6 um m2, via2 to an m3 bus over each device, via3 to the strap
+    # output strips on the generator's 0.2 um m2, a via2 column along each to an m3 bus over each
+    # device, via3 to the strap
     foreach x {12.19 13.21 15.79 16.81} {
-        delay_cell::rect metal2 [expr {$x - 0.3}] 7.235 [expr {$x + 0.3}] 10.175
-        delay_cell::rect via2 [expr {$x - 0.15}] 7.55 [expr {$x + 0.15}] 9.85
+        delay_cell::rect via2 [expr {$x - 0.1}] 7.55 [expr {$x + 0.1}] 9.85
     }
-    delay_cell::rect metal3 10.5 7.45 13.55 9.95     ;# outp: M2 drains
+    # tail strips (360 uA a finger fully steered, the middle one 2 fingers): m1 with a 0.3 um m2 over
+    # the lower part, where the strip has gathered more than m1 alone carries (the end strips from
+    # y 8.75, the middle from 9.4), a via1 column along it, both down into the tail node's m1 and m2;
+    # no m2 higher up, beside the drains' m2. The middle strips a third layer over their lowest part
+    # (below y 8.2, where m1 + m2 would carry over 0.52 mA): 0.3 um of m3 between the drain buses'
+    # fingers, two via2 cuts, down into the tail node's m3
+    foreach {x yt} {11.68 8.75 12.7 9.4 13.72 8.75 15.28 8.75 16.3 9.4 17.32 8.75} {
+        delay_cell::rect metal2 [expr {$x - 0.15}] 6.7 [expr {$x + 0.15}] $yt
+        delay_cell::rect via1 [expr {$x - 0.1}] 7.38 [expr {$x + 0.1}] [expr {$yt - 0.1}]
+    }
+    foreach x {12.7 16.3} {
+        delay_cell::rect metal3 [expr {$x - 0.15}] 6.7 [expr {$x + 0.15}] 8.2
+        delay_cell::rect via2 [expr {$x - 0.1}] 7.3 [expr {$x + 0.1}] 8.1
+    }
+    # the m3 bus a comb: a finger over each drain strip, a band along the top, the strap's pad (little
+    # m3 over the tail strips)
+    foreach x {12.19 13.21 15.79 16.81} {
+        delay_cell::rect metal3 [expr {$x - 0.15}] 7.45 [expr {$x + 0.15}] 9.95
+    }
+    delay_cell::rect metal3 10.5 9.45 13.36 9.95     ;# outp: M2 drains
+    delay_cell::rect metal3 10.5 7.45 11.5 9.95
     delay_cell::rect via3 10.75 7.65 11.25 9.75
-    delay_cell::rect metal3 15.45 7.45 18.5 9.95     ;# outn: M1 drains
+    delay_cell::rect metal3 15.64 9.45 18.5 9.95     ;# outn: M1 drains
+    delay_cell::rect metal3 17.5 7.45 18.5 9.95
     delay_cell::rect via3 17.75 7.65 18.25 9.75
     # gate bars over the 4 poly pads of each device
     delay_cell::rect metal1 11.8 10.345 13.6 10.625  ;# M2 gate = inn
@@ -146,27 +177,52 @@ proc draw_delay_cell {} {
     delay_cell::rect metal2 14.3 19.7 14.7 27.4
     delay_cell::rect via1 14.4 19.815 14.6 20.015
     delay_cell::rect via2 14.4 26.8 14.6 27.2
-    # output strips widened to 0.5 um m2; on the diodes M7 and M4 they run on down onto the gate bar
+    # output strips on the generator's 0.2 um m2, a via2 column along each; on the diodes M7 and M4
+    # the m2 runs on down onto the gate bar
     foreach {x diode} {8.06 1 9.34 1 11.66 0 12.94 0 16.06 0 17.34 0 19.66 1 20.94 1} {
-        set yb [expr {$diode ? 19.7 : 20.225}]
-        delay_cell::rect metal2 [expr {$x - 0.25}] $yb [expr {$x + 0.25}] 23.165
-        delay_cell::rect via2 [expr {$x - 0.125}] 20.5 [expr {$x + 0.125}] 22.9
+        delay_cell::rect via2 [expr {$x - 0.1}] 20.5 [expr {$x + 0.1}] 22.9
         if {$diode} {
+            delay_cell::rect metal2 [expr {$x - 0.1}] 19.7 [expr {$x + 0.1}] 20.4
             delay_cell::rect via1 [expr {$x - 0.1}] 19.815 [expr {$x + 0.1}] 20.015
         }
     }
-    delay_cell::rect metal3 7.7 20.4 13.3 23.0       ;# outp: M7, M6 drains
+    # the m3 bus a comb as the pair's: fingers over the drain strips, a band along the top, the strap's pad
+    foreach x {8.06 9.34 11.66 12.94 16.06 17.34 19.66 20.94} {
+        delay_cell::rect metal3 [expr {$x - 0.15}] 20.4 [expr {$x + 0.15}] 23.0
+    }
+    delay_cell::rect metal3 7.91 22.5 13.09 23.0     ;# outp: M7, M6 drains
+    delay_cell::rect metal3 10.5 20.4 11.81 23.0
     delay_cell::rect via3 10.75 20.6 11.25 22.8
-    delay_cell::rect metal3 15.7 20.4 21.3 23.0      ;# outn: M5, M4 drains
+    delay_cell::rect metal3 15.91 22.5 21.09 23.0    ;# outn: M5, M4 drains
+    delay_cell::rect metal3 17.19 20.4 18.5 23.0
     delay_cell::rect via3 17.75 20.6 18.25 22.8
-    # vdd strips up into one m1 plate that joins the rail
+    # vdd strips up into one m1 plate that joins the rail; the middle strips (2 fingers, 360 uA) 0.5 um
+    # over the whole finger and their extension
     foreach c {8.7 12.3 16.7 20.3} {
         foreach d {-1.28 0 1.28} {
             set x [expr {$c + $d}]
-            delay_cell::rect metal1 [expr {$x - 0.13}] 23.0 [expr {$x + 0.13}] 23.5
+            set hw [expr {$d == 0 ? 0.25 : 0.13}]
+            set yb [expr {$d == 0 ? 20.325 : 23.0}]
+            delay_cell::rect metal1 [expr {$x - $hw}] $yb [expr {$x + $hw}] 23.5
         }
     }
     delay_cell::rect metal1 7.1 23.4 21.9 28.5
+    # vdd trunk (TopMetal1, abutted from slice to slice into the row's trunk) between the crossover
+    # returns (m5, y 23.9..24.9 and 28.7..29.7; 1.08 um from each), and a drop over each half, mirror
+    # images: TopVia1 (4 cuts), an m5 and m4 island between the returns, one row of via1..via3 onto
+    # the m1 plate clear of vbp's m3 (1.44 mA a drop fully steered)
+    delay_cell::rect metal6 0 25.98 29 27.62
+    foreach {x1 x2} {8.5 12.5 16.5 20.5} {
+        delay_cell::rect metal5 $x1 26.1 $x2 27.5
+        delay_cell::rect metal4 $x1 25.8 $x2 27.5
+        delay_cell::rect via5 [expr {$x1 + 0.12}] 26.3 [expr {$x2 - 0.12}] 27.3
+        delay_cell::rect via4 [expr {$x1 + 0.1}] 26.2 [expr {$x2 - 0.1}] 27.4
+        delay_cell::rect metal3 $x1 25.8 $x2 26.25
+        delay_cell::rect metal2 $x1 25.8 $x2 26.25
+        foreach n {1 2 3} {
+            delay_cell::rect via$n [expr {$x1 + 0.1}] 25.9 [expr {$x2 - 0.1}] 26.15
+        }
+    }
 
     # ---------------------------------------------------------------- outputs and interface tracks
     # m4 straps, mirror images: outp x 10.5..11.5, outn x 17.5..18.5, from the cap_bank (y 0) to the loads

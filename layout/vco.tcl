@@ -5,13 +5,20 @@
 #
 # Floorplan (um), one row, bias + 14 + 3 x 29 + 14 wide, 59 high (bias 46 x 45 today, top-aligned):
 #   x 0..WB          bias (replica, amplifier, half-replica at its right edge next to slice 1)
-#   gap, 14 um       the crossover's risers, vbn/vbp from the bias onto the row's tracks, the vss strap,
-#                    the left column of dummy bank units
+#   gap, 14 um       the vss block (the bias's and the ring's vss to the pin), the vdd drop (the trunk into
+#                    the bias's right edge), the crossover's risers, vbn/vbp from the bias onto the row's
+#                    tracks, the left column of dummy bank units
 #   three slices     alike, same orientation, 29 um pitch: a cap_bank (y 0..29, a 4 x 4 array of units)
 #                    under its delay_cell (y 29..59); stage k's outputs abut stage k+1's inputs on metal3
-#   last 14 um       the outputs' run to the block's edge, the right column of dummy units, the vdd strap
+#   last 14 um       the outputs' run to the block's edge, the right column of dummy units, the vdd pin's
+#                    block (the trunk's drop) and strap
 # Crossover: stage 3's outputs run back on metal5 over the delay cells, one each side of the vbp track,
 # 4.8 um apart (centres), and come down in the gap onto stage 1's inputs.
+# Supplies (DC current, docs/notes/layout.md): vdd enters at the pin's block at the right end and runs on a
+# TopMetal1 trunk (the delay cells', y 54.98..56.62, between the two returns) to a drop over each half of each
+# stage and to the drop in the gap onto the bias's m1..m4 at its right edge (13.6 mA at the fast corner,
+# -40 C). vss: the ring's rail (m1 + m2, 4.3 mA) and the bias's right-edge block (m1..m4, 13.6 mA) meet in
+# the gap's block at the pin. Each wire and cut at or below 80 % of the tech LEF's average DC figures.
 # Each leaf is its own cell, drawn by its proc in its own file (layout/delay_cell.tcl, cap_bank.tcl, bias.tcl) at
 # explicit coordinates in its own frame; draw_vco places them and draws the top level's wires. No router, no generator library.
 
@@ -122,9 +129,10 @@ proc draw_vco {} {
         vco::place delay_cell X$k $x $yB
     }
     # ---------------------------------------------------------------- the crossover (odd inversion)
-    # stage 3's outp -> stage 1's inn, outn -> inp, on metal5 over the delay cells (no leaf uses metal5
-    # above the banks): two ~100 um returns, one each side of the vbp track (delay cell y 26.5..27.5),
-    # 3.8 um apart (edges), over the loads' vdd plate and the vdd rail; risers at both ends on metal4
+    # stage 3's outp -> stage 1's inn, outn -> inp, on metal5 over the delay cells (the delay cells' only
+    # metal5 is their vdd drops' islands between the two): two ~100 um returns, one each side of the vbp
+    # track (delay cell y 26.5..27.5), 3.8 um apart (edges), over the loads' vdd plate and the vdd rail,
+    # each 1.08 um from the vdd trunk's TopMetal1 between them; risers at both ends on metal4
     set yp [expr {$yB + 12.5}]   ;# outp / inp track centre
     set yn [expr {$yB + 16.5}]   ;# outn / inn track centre
     set rp [expr {$yB + 24.4}]   ;# outp return (metal5) centre
@@ -138,17 +146,17 @@ proc draw_vco {} {
     vco::rect metal4 [expr {$xR + 5}] [expr {$yn - 0.5}] [expr {$xR + 6}] [expr {$rn + 0.5}]
     vco::via via3 [expr {$xR + 5.5}] $yn
     vco::via via4 [expr {$xR + 5.5}] $rn
-    vco::rect metal5 [expr {$gx + 6}] [expr {$rp - 0.5}] [expr {$xR + 3}] [expr {$rp + 0.5}]
-    vco::rect metal5 [expr {$gx + 3}] [expr {$rn - 0.5}] [expr {$xR + 6}] [expr {$rn + 0.5}]
-    # left end, in the gap: outn's return down to stage 1's inp, outp's to its inn
-    vco::rect metal3 [expr {$gx + 3}] [expr {$yp - 0.5}] [expr {$x0 + 1}] [expr {$yp + 0.5}]
-    vco::rect metal4 [expr {$gx + 3}] [expr {$yp - 0.5}] [expr {$gx + 4}] [expr {$rn + 0.5}]
-    vco::via via3 [expr {$gx + 3.5}] $yp
-    vco::via via4 [expr {$gx + 3.5}] $rn
-    vco::rect metal3 [expr {$gx + 6}] [expr {$yn - 0.5}] [expr {$x0 + 1}] [expr {$yn + 0.5}]
-    vco::rect metal4 [expr {$gx + 6}] [expr {$yn - 0.5}] [expr {$gx + 7}] [expr {$rp + 0.5}]
-    vco::via via3 [expr {$gx + 6.5}] $yn
-    vco::via via4 [expr {$gx + 6.5}] $rp
+    vco::rect metal5 [expr {$gx + 9.3}] [expr {$rp - 0.5}] [expr {$xR + 3}] [expr {$rp + 0.5}]
+    vco::rect metal5 [expr {$gx + 6.3}] [expr {$rn - 0.5}] [expr {$xR + 6}] [expr {$rn + 0.5}]
+    # left end, in the gap (right of the vdd drop): outn's return down to stage 1's inp, outp's to its inn
+    vco::rect metal3 [expr {$gx + 6.3}] [expr {$yp - 0.5}] [expr {$x0 + 1}] [expr {$yp + 0.5}]
+    vco::rect metal4 [expr {$gx + 6.3}] [expr {$yp - 0.5}] [expr {$gx + 7.3}] [expr {$rn + 0.5}]
+    vco::via via3 [expr {$gx + 6.8}] $yp
+    vco::via via4 [expr {$gx + 6.8}] $rn
+    vco::rect metal3 [expr {$gx + 9.3}] [expr {$yn - 0.5}] [expr {$x0 + 1}] [expr {$yn + 0.5}]
+    vco::rect metal4 [expr {$gx + 9.3}] [expr {$yn - 0.5}] [expr {$gx + 10.3}] [expr {$rp + 0.5}]
+    vco::via via3 [expr {$gx + 9.8}] $yn
+    vco::via via4 [expr {$gx + 9.8}] $rp
     # ---------------------------------------------------------------- vbn, vbp from the bias to the row
     # metal3 out of the bias, a metal4 riser in the gap, metal3 onto the slices' tracks
     set tn [expr {$yB + 3.5}]
@@ -172,30 +180,61 @@ proc draw_vco {} {
     vco::pin vctrl metal3 0 [expr {$yvc - 0.25}] 0.5 [expr {$yvc + 0.25}]
     vco::pin iprop metal3 0 [expr {$yip - 0.25}] 0.5 [expr {$yip + 0.25}]
     # ---------------------------------------------------------------- supplies
-    # vss: the bias's bottom rail across the gap (metal1), a metal2 strap to the slices' middle rail
-    vco::rect metal1 [expr {$gx - 1}] $yb [expr {$gx + 2}] [expr {$yb + 1.5}]
-    vco::rect metal2 [expr {$gx + 0.5}] [expr {min($yb, $yB)}] [expr {$gx + 2}] [expr {max($yb, $yB) + 1.5}]
-    vco::via via1 [expr {$gx + 1.25}] [expr {$yb + 0.75}]
-    vco::via via1 [expr {$gx + 1.25}] $yB
-    vco::pin vss metal1 [expr {$gx + 0.5}] [expr {$yB - 1.5}] [expr {$x0 + 1}] [expr {$yB + 1.5}]
-    # vdd: the slices' top rail to the bias's top rail across the gap; the banks' bottom rail (keepers) up a
-    # metal2 strap at the row's right end
-    set ybt [expr {$yb + $HBI}]
-    if {abs($ybt - $yT) <= 0.001} {
-        vco::rect metal1 [expr {$gx - 1}] [expr {$yT - 1.5}] [expr {$x0 + 1}] $yT
-    } else {
-        vco::rect metal1 [expr {$gx + 0.5}] [expr {$yT - 1.5}] [expr {$x0 + 1}] $yT
-        vco::rect metal1 [expr {$gx - 1}] [expr {$ybt - 1.5}] [expr {$gx + 2}] $ybt
-        vco::rect metal2 [expr {$gx + 0.5}] [expr {min($ybt, $yT) - 1.5}] [expr {$gx + 2}] [expr {max($ybt, $yT)}]
-        vco::via via1 [expr {$gx + 1.25}] [expr {$ybt - 0.75}]
-        vco::via via1 [expr {$gx + 1.25}] [expr {$yT - 0.75}]
+    # vss: the gap's block, x gx..gx+8, from the bias's bottom rail block (y yb..yb+8, m1..m4, 13.6 mA) up to
+    # the row's middle rail and the pin: m1, m2, m4 whole, m3 in two islands clear of vbn's and vbp's m3
+    # (y yvbn, yvbp); cut fields over all of it. The row's rail joins it on m1 + m2 (4.3 mA from the ring).
+    set yv1 [expr {$yvbn - 0.85}]
+    set yv2 [expr {$yvbn + 0.85}]
+    set yv3 [expr {$yvbp - 0.9}]
+    set yvt [expr {$yB + 1.8}]
+    vco::rect metal1 $gx $yb [expr {$gx + 8}] [expr {$yB + 1.5}]
+    foreach m {metal2 metal4} { vco::rect $m $gx $yb [expr {$gx + 8}] $yvt }
+    vco::rect metal3 $gx $yb [expr {$gx + 8}] $yv1
+    vco::rect metal3 $gx $yv2 [expr {$gx + 8}] $yv3
+    vco::rect via1 [expr {$gx + 0.15}] [expr {$yb + 0.15}] [expr {$gx + 7.85}] [expr {$yB + 1.35}]
+    foreach n {2 3} {
+        vco::rect via$n [expr {$gx + 0.15}] [expr {$yb + 0.15}] [expr {$gx + 7.85}] [expr {$yv1 - 0.15}]
+        vco::rect via$n [expr {$gx + 0.15}] [expr {$yv2 + 0.15}] [expr {$gx + 7.85}] [expr {$yv3 - 0.15}]
     }
-    vco::rect metal1 [expr {$xR - 1}] 0 [expr {$xR + 14}] 1.5
-    vco::rect metal1 [expr {$xR - 1}] [expr {$yT - 1.5}] [expr {$xR + 14}] $yT
-    vco::rect metal2 [expr {$xR + 12}] 0 [expr {$xR + 14}] $yT
+    vco::rect metal2 [expr {$gx + 8}] [expr {$yB - 1.5}] [expr {$x0 + 1}] $yvt
+    vco::rect via1 [expr {$gx + 8.15}] [expr {$yB - 1.35}] [expr {$x0 - 0.3}] [expr {$yB + 1.35}]
+    vco::pin vss metal1 [expr {$gx + 0.5}] [expr {$yB - 1.5}] [expr {$x0 + 1}] [expr {$yB + 1.5}]
+    # vdd: the bias's top rail (m1..m4 at its right edge, y yT-4.3..yT) fed from the TopMetal1 trunk through a
+    # drop at the gap's left end, x gx..gx+4.6, y yT-11..yT, clear of the bias's MIM (TopMetal1 1.8 um away)
+    # and of outn's return and riser (1.7 um); the trunk runs on from the drop to slice 1 (no m1 link: the
+    # slices' rail takes no share of the bias's current)
+    set ybt [expr {$yb + $HBI}]
+    if {abs($ybt - $yT) > 0.001} { error "vco.tcl: the bias's top rail is not on the row's top edge" }
+    set yd [expr {$yT - 11}]
+    set ty1 [expr {$yB + 25.98}]
+    set ty2 [expr {$yB + 27.62}]
+    vco::rect metal1 $gx [expr {$yT - 1.5}] [expr {$gx + 4.6}] $yT
+    foreach m {metal2 metal3 metal4} { vco::rect $m $gx $yd [expr {$gx + 4.6}] $yT }
+    vco::rect metal5 [expr {$gx + 0.3}] $yd [expr {$gx + 4.6}] $yT
+    vco::rect metal6 [expr {$gx + 0.8}] $yd [expr {$gx + 4.6}] $yT
+    vco::rect metal6 [expr {$gx + 0.8}] $ty1 [expr {$x0 + 1}] $ty2
+    vco::rect via1 [expr {$gx + 0.15}] [expr {$yT - 1.35}] [expr {$gx + 4.45}] [expr {$yT - 0.15}]
+    foreach n {2 3} {
+        vco::rect via$n [expr {$gx + 0.15}] [expr {$yd + 0.15}] [expr {$gx + 4.45}] [expr {$yT - 0.15}]
+    }
+    vco::rect via4 [expr {$gx + 0.45}] [expr {$yd + 0.15}] [expr {$gx + 4.45}] [expr {$yT - 0.15}]
+    vco::rect via5 [expr {$gx + 1.12}] [expr {$yd + 0.32}] [expr {$gx + 4.28}] [expr {$yT - 0.32}]
+    # the pin's block at the right end, x xR+8.5..xR+14, y yT-12..yT: the pin is its m1 plate (17.9 mA in), cut
+    # fields up through m2..m5 to TopMetal1, the trunk's end; no m1 link to slice 3's rail (the cells take their
+    # current from the trunk's drops); the banks' bottom rail (keepers) up the m2 strap
+    set yd [expr {$yT - 12}]
+    set xp [expr {$xR + 8.5}]
+    set xe [expr {$xR + 14}]
+    vco::rect metal1 [expr {$xR - 1}] 0 $xe 1.5
+    vco::rect metal2 [expr {$xR + 12}] 0 $xe $yT
     vco::via via1 [expr {$xR + 13}] 0.75
-    vco::via via1 [expr {$xR + 13}] [expr {$yT - 0.75}]
-    vco::pin vdd metal1 [expr {$xR + 12}] [expr {$yT - 1.5}] [expr {$xR + 14}] $yT
+    foreach m {metal1 metal2 metal3 metal4 metal5 metal6} { vco::rect $m $xp $yd $xe $yT }
+    vco::rect metal6 [expr {$xR - 1}] $ty1 $xp $ty2
+    foreach n {1 2 3 4} {
+        vco::rect via$n [expr {$xp + 0.15}] [expr {$yd + 0.15}] [expr {$xe - 0.15}] [expr {$yT - 0.15}]
+    }
+    vco::rect via5 [expr {$xp + 0.32}] [expr {$yd + 0.32}] [expr {$xe - 0.32}] [expr {$yT - 0.32}]
+    vco::pin vdd metal1 $xp $yd $xe $yT
     # ---------------------------------------------------------------- dummy band-bank units at the row's ends
     # One column of four dummy units at each end of the banks' row, one pitch beyond slice 1's first and
     # slice 3's last column, so that the outer banks' outer units see what every unit next to a slice
@@ -206,8 +245,8 @@ proc draw_vco {} {
     set xr [expr {$xR + 0.325}]             ;# right column's plates
     vco::dummy_column L $xl
     vco::dummy_column R $xr
-    # left tie, onto the gap's metal2 vss strap: TopMetal1 stub at row 2, TopVia1, a Metal5 pad joined to
-    # the plates by a tab, via4..via2 down to the strap (via4 clear of the TopVia1)
+    # left tie, onto the gap's vss block: TopMetal1 stub at row 2, TopVia1, a Metal5 pad joined to the
+    # plates by a tab, via4..via2 down to the block (via4 clear of the TopVia1)
     set yc 18.125
     set sx [expr {$gx + 1.25}]
     vco::rect metal6 [expr {$sx - 0.65}] [expr {$yc - 0.82}] [expr {$xl + 3.3}] [expr {$yc + 0.82}]

@@ -19,8 +19,11 @@ C {devices/ipin.sym} -560 -140 0 0 {name=p5 lab=b0}
 C {devices/iopin.sym} -560 -100 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -560 -60 0 0 {name=p7 lab=vss}
 T {C*: cap_cmim 5.4u x 5.4u, m = 1, 2, 4: unit sized so that at the preset level the slowest band is at or below 0.6 GHz at the fastest corner (fast 125 C: 0.50 GHz), while band 0 (all off) is set by the ring alone; 4.3u left 0.63 GHz there (R-8)} -300 -420 0 0 0.2 0.2 {}
-T {MS*: W=2u L=0.13u, m = 1, 2, 4 (one finger each copy): on-resistance ~ 0.3-0.5 kOhm a unit: RC ~ 10 ps
-with the unit (~17 ps at 43.7 fF), far below the 1 GHz period, so the cap is fully effective while the off drain junction (0.68 um2) adds ~1 fF in series with the unit} -300 -380 0 0 0.2 0.2 {}
+T {MS*: one device a bit, a 2u/0.13u finger a unit (b0 ng=1, b1 4u ng=2, b2 8u ng=4), as drawn: on-resistance ~ 0.3-0.5 kOhm
+a unit: RC ~ 10 ps with the unit (~17 ps at 43.7 fF), far below the 1 GHz period, so the cap is fully effective.
+The fingers share their drain strips: junctions from the kit's formulas (sg13_lv_nmos subckt, z1 0.34u, z2 0.38u; the drain
+the inner strips): ng=2 as 1.36p ad 0.76p ps 9.36u pd 4.76u; ng=4 as 2.12p ad 1.52p ps 14.12u pd 9.52u; ng=1 0.68p / 4.68u each.
+Off, a unit's bottom node carries 0.38-0.68 um2 of drain junction, ~1 fF in series with the unit} -300 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=Cp0 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -230 0 0 {name=lcp0a lab=outp}
 C {devices/lab_pin.sym} -200 -170 0 0 {name=lcp0b lab=sp0}
@@ -33,8 +36,8 @@ C {devices/lab_pin.sym} 20 -120 0 0 {name=lmp0b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=Cp1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=lcp1a lab=outp}
 C {devices/lab_pin.sym} -200 30 0 0 {name=lcp1b lab=sp1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MSp1 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MSp1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 20 50 0 0 {name=lmp1d lab=sp1}
 C {devices/lab_pin.sym} -20 80 0 0 {name=lmp1g lab=b1}
 C {devices/lab_pin.sym} 20 110 0 0 {name=lmp1s lab=vss}
@@ -42,8 +45,8 @@ C {devices/lab_pin.sym} 20 80 0 0 {name=lmp1b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=Cp2 model=cap_cmim w=5.4e-6 l=5.4e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -200 170 0 0 {name=lcp2a lab=outp}
 C {devices/lab_pin.sym} -200 230 0 0 {name=lcp2b lab=sp2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MSp2 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MSp2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {devices/lab_pin.sym} 20 250 0 0 {name=lmp2d lab=sp2}
 C {devices/lab_pin.sym} -20 280 0 0 {name=lmp2g lab=b2}
 C {devices/lab_pin.sym} 20 310 0 0 {name=lmp2s lab=vss}
@@ -60,8 +63,8 @@ C {devices/lab_pin.sym} 20 580 0 0 {name=lmn0b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 700 0 0 {name=Cn1 model=cap_cmim w=5.4e-6 l=5.4e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -200 670 0 0 {name=lcn1a lab=outn}
 C {devices/lab_pin.sym} -200 730 0 0 {name=lcn1b lab=sn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MSn1 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MSn1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 20 750 0 0 {name=lmn1d lab=sn1}
 C {devices/lab_pin.sym} -20 780 0 0 {name=lmn1g lab=b1}
 C {devices/lab_pin.sym} 20 810 0 0 {name=lmn1s lab=vss}
@@ -69,8 +72,8 @@ C {devices/lab_pin.sym} 20 780 0 0 {name=lmn1b lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 900 0 0 {name=Cn2 model=cap_cmim w=5.4e-6 l=5.4e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} -200 870 0 0 {name=lcn2a lab=outn}
 C {devices/lab_pin.sym} -200 930 0 0 {name=lcn2b lab=sn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=MSn2 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=MSn2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {devices/lab_pin.sym} 20 950 0 0 {name=lmn2d lab=sn2}
 C {devices/lab_pin.sym} -20 980 0 0 {name=lmn2g lab=b2}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=lmn2s lab=vss}

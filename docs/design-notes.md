@@ -623,6 +623,11 @@ variables.
    signals. Fix: plates and bands on Metal2..Metal4 with cut fields, sized at that point to <= 80 % of the tech
    LEF's DCCURRENTDENSITY. Run: operating points of the bias at fast -40 C, cuts read from the GDS
    (docs/notes/bias.md, DC current of the drawn wires).
+9. The drawn ring's and row's wires carried up to 12x the metals' DC limit. Seen: at fast -40 C, vctrl 0.325 V, the
+   bias's 13.6 mA and the ring's 4.3 mA on 1.5 um Metal1 rails (vdd up to 17.9 mA), 4 via1 cuts on the vss side, the
+   stage's strips on 0.26 um Metal1 (up to 0.72 mA). Cause: rails and strips drawn for signals. Fix: a TopMetal1 vdd
+   trunk between the returns with a drop a half stage, m1..m4 blocks in the gap, m1 + m2 vss rail, strips doubled on
+   m2 (m3); all <= 80 % of the tech LEF's figures. Run: signoff vcoring slow -40 C, band 0 -2.1 % (notes/layout.md).
 
 ## Verification time (CI)
 1. CI passed 45 minutes (84-104 in the last three runs, 47.5 on a clean clone of an idle machine). Seen: the

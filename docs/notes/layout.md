@@ -16,15 +16,17 @@ rest from its right edge; x below are for the 88 um bias:
   the 41 um compensation MIM over its right half (layout/bias.tcl, docs/notes/bias.md). Ports vctrl, iprop on
   metal3 at the left edge.
 - x 88..102: routing gap: the crossover's two metal4 risers onto stage 1's inputs, vbn's and vbp's risers from the
-  bias's right edge onto the row's tracks, the metal2 vss strap from the bias's rail to the row's middle rail, and
-  below y 29 the left column of dummy bank units.
+  bias's right edge onto the row's tracks, the vss block (m1..m4) from the bias's bottom rail block to the row's
+  middle rail and the vss pin, the vdd drop from the TopMetal1 trunk onto the bias's top rail, and below y 29 the
+  left column of dummy bank units (section "DC current of the drawn ring and row").
 - x 102..189: three alike slices in the same orientation, 29 um each (the bank's own width): cap_bank (y 0..29, a
   4 x 4 array of unit slots at 7.25 um pitch) under its delay_cell (y 29..59). Stage k's outputs leave its right
   edge on metal3 at the heights of stage k+1's inputs, so the stages abut (~28 um of track from one stage's
   strap to the next stage's gates); each output drops on a metal4 strap (x 10.5 and 17.5 in the slice) 4 um into
   its bank, onto the drop slot's Metal5 island and TopVia1. vbn, vbp and the band bits b0..b2 run the row's length
-  on metal3 (the bits each under its own units); vss is the rail between bank and stage, vdd the rails at the top
-  and bottom.
+  on metal3 (the bits each under its own units); vss is the rail between bank and stage (m1 + m2), vdd a
+  TopMetal1 trunk in the delay cells between the crossover's returns with a drop over each half stage, and the
+  banks' bottom rail (the keepers).
 - Bank, each half (outp left, outn its mirror image about the slice's centre line): two columns of four slots;
   rows 0-1 the four b2 units (their plates joined on Metal5 across the gaps between them), row 2 the two b1 units
   (joined likewise), row 3 the b0 unit and the drop. Each bit's bottom node is its plates, one via stack in a gap
@@ -37,7 +39,8 @@ rest from its right edge; x below are for the 88 um bias:
   vbp track (delay cell y 23.9..24.9 and 28.7..29.7, over the loads' vdd plate and the vdd rail, 3.8 um apart),
   and come down in the gap, outn onto stage 1's inp and outp onto its inn.
 - x 189..203: the outputs' run to the block edge (ports outp, outn; d2s attaches there), the right column of dummy
-  units and the vdd strap that joins the banks' bottom rail to the stages' top rail.
+  units, the vdd pin's block (m1 plate, the pin, stacked to the trunk's TopMetal1) and the m2 strap down to the
+  banks' bottom rail.
 
 Matching: the three slices are one cell each (delay_cell, cap_bank) placed alike; inside a delay_cell everything
 on outp is the mirror image of what is on outn about the slice's centre line (pair, loads, straps); inside a
@@ -45,7 +48,7 @@ bank the outn half mirrors the outp half and all 14 units are one generated cap 
 array runs on unbroken from slice to slice (0.65 um between plates everywhere); a column of four dummy units
 (the bank's unit, same generator call) one pitch beyond slice 1's first and slice 3's last column, both plates
 on vss (Metal5 joined across the row gaps, TopMetal1 down the column, tied through a TopVia1 and a via stack to
-the gap's vss strap and to the banks' vss rail), gives the outer units the neighbour every inner unit has. LVS
+the gap's vss block and to the banks' vss rail), gives the outer units the neighbour every inner unit has. LVS
 drops them as shorted dummies. The delay cells' devices sit 5 um in from each slice's edges with their own wells
 and taps, so each stage's devices see alike surroundings at both ends of the row; no MOS dummies are drawn.
 
@@ -288,3 +291,111 @@ Before the bias landed, with the first bias as committed (its replica on the 24u
 more than the loads passed): window 0.42-0.57 V at slow -40 C (band 0 1.103, band 1 0.776 GHz) and 0.48-0.67 V at
 slow 125 C (1.322, 0.984). Not run: the fast corner, tt 125 C, the PLL's ring, model and loop benches on this
 drawing, noise.
+
+## DC current of the drawn ring and row
+The first row took the bias's 13.6 mA and the ring's 4.3 mA on 1.5 um m1 rails (vdd up to 17.9 mA on the delay
+cells' rail to the pin at the right end, ~1200 % of the kit's figure; vss 13.6 mA on 1.5 um of m1 and 4 via1 cuts in
+the gap, ~900 %), and the stage's finger strips on 0.26 um of m1 (up to 277 %). What changed:
+- vdd: a TopMetal1 trunk, 1.64 um wide, in the delay cells (cell y 25.98..27.62, abutted into one trunk) between the
+  two crossover returns, 1.08 um from each; a drop over each half of each stage (TopVia1, an m5 and an m4 island
+  between the returns, a row of via1..via3 onto the loads' m1 plate clear of vbp's m3); the pin is now the m1 plate
+  of a 5.5 x 12 um block at the right end stacked to TopMetal1 (the trunk's end); a drop in the gap onto the bias's
+  m1..m4 at its right edge. No m1 joins the slices' rail to the pin or to the bias: the cells take their current
+  from the drops, the bias from its own.
+- vss: the gap's block, 8 um wide, m1, m2, m4 from the bias's bottom rail block to the pin, m3 in two islands clear of
+  vbn's and vbp's m3, cut fields over all of it; the row's middle rail on m1 + m2 (m2 in the delay cell to y 1.8 and in
+  the bank over its rail, layout/cap_bank.tcl), via1 rows along it.
+- Inside the stage: the pair's tail strips m1 with a 0.3 um m2 over their lower part (where the strip has gathered
+  more than m1 alone carries) and a via1 column along it, the middle strips with 0.3 um of m3 too over their lowest
+  1 um, into an m3 part of the tail node; the loads' middle vdd strips 0.5 um over the whole finger; the drain strips
+  on the generator's own 0.2 um m2 (no longer widened) with a via2 column along each, the m3 buses a comb (a finger
+  over each drain strip, a band along the top), so that little m3 lies over the tail strips.
+- The crossover's risers in the gap 3.3 um further right, clear of the vdd drop; the fault vco_crossover_swapped
+  regenerated for these lines.
+
+**Currents.** The operating point of docs/notes/bias.md (mos_ff res_bcs cap_bcs, 1.26 V, -40 C, vctrl 0.325 V; not
+re-run here): I_D 1.442 mA a stage, the bias 13.61 mA. Fully steered, one side's pair device carries I_D (360 uA a
+finger) and one side's two loads carry I_D (180 uA a finger); over a cycle each side averages half. Every figure
+below is the fully steered one, the strip's peak; its DC (cycle-average) current is half of it.
+**Limits:** the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): Metal1 1 mA/um of width, Metal2..Metal5
+2 mA/um, TopMetal1 15 mA/um, Via1..Via4 0.4 mA a cut, TopVia1 1.4 mA a cut. Target 80 % of each. Parallel layers share
+a current by sheet conductance (m1 0.135, m2..m5 0.103, TopMetal1 0.021 Ohm/sq, the LEF's): m1's share is the
+highest against its figure. A strip of m1 with m2 (and m3) over it and cuts along it is taken as the layers in
+parallel, a finger's current entering it evenly along the 3 um finger (a hand calculation, not a resistive ladder).
+Cut counts are read back from the built GDS (build/layout/vco.gds of the copy that was checked).
+
+| wire | net | worst, mA | layer, width (um) | limit, mA | share |
+|---|---|---|---|---|---|
+| TopMetal1 trunk, the pin block to slice 3 (its most loaded stretch) | vdd | 17.9 | TopMetal1 1.64 | 24.6 | 73 % |
+| TopMetal1 trunk in the gap, to the bias's drop | vdd | 13.6 | TopMetal1 1.64 | 24.6 | 55 % |
+| the bias's drop into its right edge (the bias's own split, docs/notes/bias.md) | vdd | 13.6 | m1 1.5; m2 4.3, m3 4.3, m4 4.0 | 1.5; 8.6, 8.6, 8 | m1 1.13 mA, 75 %; m2..m4 ~4.2 mA, 50 % |
+| a stage's drop: the loads' m1 plate, one half | vdd | 1.44 | m1 ~7 | 7 | 21 % |
+| the delay cells' m1 top rail (its share of the trunk's current between drops) | vdd | <= 0.2, estimate | m1 1.5 | 1.5 | <= 13 % |
+| the row's middle rail at slice 1's left edge, and across the gap (x 96..102) | vss | 4.33 | m1 3.0 + m2 3.3 | 9.6 | 45 %; m1 1.77 mA, 59 %; m2 2.56 mA, 39 % |
+| the gap's vss block, narrowest (across vbn's m3, y ~20) | vss | 13.6 | m1 8 + m2 8 + m4 8 | 40 | 34 %; m1 3.7 mA, 47 %; m2, m4 4.9 mA, 31 % |
+| the gap's vss block where the bias's block joins it (x 88) | vss | 13.6 | m1 8, m2 8, m3 5.2, m4 8 | 50 | 27 % (the bias's own split) |
+| loads' middle vdd strips (2 fingers) and their extensions | vdd | 0.36 | m1 0.5 | 0.5 | 72 % |
+| loads' end vdd strips (1 finger) | vdd | 0.18 | m1 0.26 | 0.26 | 69 % |
+| pair's end tail strips (1 finger), below y 8.75 | tail | 0.36 | m1 0.26 + m2 0.3 | 0.86 | m1 0.143 mA, 55 %; m2 0.217 mA, 36 % |
+| the same strips above the m2 (m1 alone) | tail | 0.175 | m1 0.26 | 0.26 | 67 % |
+| pair's middle tail strips (2 fingers), below y 8.2 | tail | 0.72 | m1 0.26 + m2 0.3 + m3 0.3 | 1.46 | m1 0.179 mA, 69 %; m2, m3 0.271 mA, 45 % |
+| the same strips, y 8.2..9.4 (m1 + m2) | tail | 0.48 | m1 0.26 + m2 0.3 | 0.86 | m1 0.191 mA, 74 %; m2 0.29 mA, 48 % |
+| the same strips above y 9.4 (m1 alone) | tail | 0.19 | m1 0.26 | 0.26 | 74 % |
+| tail M3's vss strips (2 fingers, unchanged) | vss | 0.18 | m1 0.26 | 0.26 | 69 % |
+The tail node's plate, the drain strips, the m3 buses and the m4 straps were within the figures before and carry
+the same currents.
+
+| cuts | net | worst, mA | count | limit, mA | share |
+|---|---|---|---|---|---|
+| pin block: via1, via2, via3, via4 each; TopVia1 | vdd | 17.9 | 264 each; 78 | 106; 109 | 17 %; 16 % |
+| the bias's drop: TopVia1; via4; via3; via2; via1 | vdd | 13.6; 13.6; 9.5; 5.4; 1.13 | 48; 176; 198; 198; 33 | 67; 70; 79; 79; 13 | 20 %; 19 %; 12 %; 7 %; 9 % |
+| a stage's drop, one half: TopVia1; via4; via3, via2, via1 each | vdd | 1.44 | 4; 27; 9 | 5.6; 10.8; 3.6 | 26 %; 13 %; 40 % |
+| the middle rail's via1 rows (a slice: delay cell 138, bank 207) | vss | <= 1.44 | 345 | 138 | ~1 % |
+| the gap's vss block: via1 (m1 to m2) | vss | <= 13.6 | 544 | 218 | 6 % |
+| the gap's vss block: via2, via3 in the lower / upper m3 island | vss | <= 6.6 (the bias's m3 and m4 shares) | 160 / 240 each | 64 / 96 | <= 10 % |
+| under the vss pin (m1 to m2) | vss | 17.9 leave | 162 | 65 | 28 % |
+| loads' drain strips: via1, via2 | outputs | 0.36 | 7, 6 | 2.8, 2.4 | 13 %, 15 % |
+| pair's drain strips: via1, via2 | outputs | 0.72 | 7, 6 | 2.8, 2.4 | 26 %, 30 % |
+| pair's end tail strips: via1 (m2's part) | tail | 0.22 | 3 | 1.2 | 18 % |
+| pair's middle tail strips: via1 (m2's and m3's part); via2 (m3's) | tail | 0.54; 0.27 | 5; 2 | 2.0; 0.8 | 27 %; 34 % |
+
+Extracted wiring (the sum of Magic's capacitors on the net, build/extracted/vco.spice; before: the tree of commit
+6987e55 built the same way), fF:
+| net | before | after | change |
+|---|---|---|---|
+| stage 1, 2 outputs n1p, n2p / n1n, n2n | 25.41 / 25.05 | 27.63 / 27.36 | +2.22 / +2.31 |
+| of an inner output: to its stage's tail node; to vdd | 2.59; 4.48 | 4.21; 5.49 | +1.62; +1.02 |
+| stage 3 outputs outp / outn | 35.79 / 36.73 | 40.67 / 41.86 | +4.88 / +5.13 |
+| of stage 3's: to vdd (the trunk and the drops' islands beside the returns) | 6.11 / 6.59 | 10.67 / 11.70 | +4.56 / +5.12 |
+| tail nodes x1..x3 | 16.58 | 20.87 | +4.29 |
+| vbp (whole net) | 27.99 | 37.87 | +9.88 |
+The tail strips' m2 and m3 beside the drain strips' m2 and m3 fingers add 1.6 fF an output, the loads' wider vdd
+strips and the drops ~1 fF; the returns' 4.6-5.1 fF more to vdd are the trunk between them and the drops' m5
+islands. On the way (same extraction): a 2.6 um trunk 0.6 um from the returns with 2.6 um islands, the drain strips'
+m2 0.6 / 0.5 um wide under solid m3 buses and a 0.38 um tail m2 over the whole strip gave 28.7 / 44.0 / 46.3 fF
+(inner, outp, outn); the comb buses and the tail m2 over the strips' lower part 27.3 / 40.8 / 42.1; the trunk at
+1.64 um 40.3 / 41.5; the middle strips' m3 over their lowest 1 um +0.36 (over 2.5 um: +0.83).
+
+Band 0 (`signoff sim signoff/vco.toml vcoring --corner slow --at temp=-40`, the extracted vco; before: the tree of
+commit 6987e55 built the same way; GHz):
+| slow -40 C, window 0.30-0.58 V (both) | band 0, low / high end | band 1, low / high end | band 7, low / high end |
+|---|---|---|---|
+| before | 1.6693 / 0.24877 | 1.1812 / 0.1521 | 0.38755 / 0.04469 |
+| after | 1.6335 / 0.24454 | 1.1633 / 0.1505 | 0.38562 / 0.04451 |
+| change | -2.1 % / -1.7 % | -1.5 % / -1.1 % | -0.5 % / -0.4 % |
+The schematic's wire loads in spice/vco.spice (30 fF an inner output, 42 fF stage 3's) were fitted to the drawing
+before this one and were not re-fitted here. Not run: other corners and temperatures, the PLL's benches.
+
+**Checks** (the copy's build, signoff 1.6c): `make netlists layout extract`, then `signoff run signoff/vco.toml
+--only drc,lvs,faults`: DRC pass, LVS match, the fault vco_crossover_swapped caught. Magic's own DRC not run.
+
+Not checked:
+- AC or RMS current in the output strips, buses and straps (the outputs' own switching current), and Joule heating.
+- Temperature: the LEF's figures carry none; applied at -40 C as given.
+- Cont and the generators' diffusion contacts: the LEF gives no figure.
+- Peak currents at start-up and at a band change.
+- The top level's landing on the vdd and vss pins (the 17.9 mA enters and leaves the block there).
+- Shares of parallel layers by a resistive network: the m1 top rail's share of the trunk's current is a hand
+  estimate from the LEF's sheet and cut resistances (a drop's cut rows ~8.4 Ohm against 0.22 Ohm of trunk between
+  two drops).
+- The bias (docs/notes/bias.md) and the bank's keepers (microamps).
