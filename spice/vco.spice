@@ -20,14 +20,15 @@
 * only; docs/notes/layout.md), each lumped to vss:
 *   bias | 14 um gap | stage1+bank | stage2+bank | stage3+bank, one row at a 29 um pitch; each bank
 *   (4 x 4 units, 29 x 29 um) under its stage (29 x 30 um), its output drop 4 um into the bank.
-*   A forward output: the stage's own pair, load and strap wiring (~11 fF, most of it the finger strips
-*   beside the tail and vdd strips), its bank's top plates (~4 fF) and ~28 um of metal3 track to the next
-*   stage's gates: 20 fF extracted, plus 3 fF to the other output (antiphase, so counted twice) and the
-*   bank's own wiring at code 0 (31 fF drawn, 15 fF in the schematic's bank; the drawn switches share
-*   their drain strips, ~3.5 fF lighter than the schematic's separate ones): ~36 fF by the sum, 30 fF
-*   from the ring's band 0 (the schematic with these loads within 3.3 % of the drawn ring at slow and
-*   tt -40 C). Stage 3's outputs add the crossover: two ~100 um metal5 returns over the delay cells, one
-*   each side of the vbp track, 3.8 um apart, their risers and the 10 um stub to the d2s: 42 fF.
+*   A forward output: the stage's own pair, load and strap wiring (~13 fF, most of it the finger strips
+*   beside the tail and vdd strips, widened for their DC current), its bank's top plates (~4 fF) and ~28 um
+*   of metal3 track to the next stage's gates: 22 fF extracted, plus 3 fF to the other output (antiphase,
+*   so counted twice) and the bank's own wiring at code 0 (31 fF drawn, 15 fF in the schematic's bank):
+*   ~38 fF by the sum, 35 fF from the ring's band 0. Stage 3's outputs add the crossover: two ~100 um
+*   metal5 returns over the delay cells, one each side of the vdd trunk (TopMetal1) and the vbp track,
+*   their risers and the 10 um stub to the d2s: 48 fF. With these loads the schematic runs band 0 within
+*   -2.4 / -4.3 / -4.4 % of the drawn ring at slow -40 C (vctrl 0.30 / 0.44 / 0.52 V) and +0.8 / -0.4 /
+*   -0.1 % at tt -40 C (0.32 / 0.50 / 0.60 V): scratch point decks (vcoring's load), 2026-12-23.
 *   vbn: the row's track (3 x 29 um and the gap's riser) and the three tails' gate wiring, 38 fF beyond
 *   the bias's own (106 fF on the net, 68 inside the drawn bias); vbp: the row's track, the loads' gates
 *   and the returns beside it, 26 fF.
@@ -45,12 +46,12 @@ XB1 n1p n1n b2 b1 b0 vdd vss cap_bank
 XB2 n2p n2n b2 b1 b0 vdd vss cap_bank
 XB3 outp outn b2 b1 b0 vdd vss cap_bank
 * wire loads of the drawn block (floorplan above)
-XW1p n1p vss cparasitic C=30f
-XW1n n1n vss cparasitic C=30f
-XW2p n2p vss cparasitic C=30f
-XW2n n2n vss cparasitic C=30f
-XW3p outp vss cparasitic C=42f
-XW3n outn vss cparasitic C=42f
+XW1p n1p vss cparasitic C=35f
+XW1n n1n vss cparasitic C=35f
+XW2p n2p vss cparasitic C=35f
+XW2n n2n vss cparasitic C=35f
+XW3p outp vss cparasitic C=48f
+XW3n outn vss cparasitic C=48f
 XWbn vbn vss cparasitic C=38f
 XWbp vbp vss cparasitic C=26f
 .ends vco
