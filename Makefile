@@ -103,7 +103,8 @@ ring-corners: $(RING_CORNERS:%=ring-corners-%)
 ring-corners-%: netlists layout extract
 	mkdir -p docs/runs
 	{ echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $* (drawn vco, extracted), $$(date -u +%F)"
-	  signoff sim signoff/pll.toml ring --corner $* --out build/ring-corners/$* 2>&1 || echo "# exit $$?"; } > docs/runs/ring_$*.txt
+	  signoff sim signoff/pll.toml ring --corner $* --out build/ring-corners/$* 2>&1 || echo "# exit $$?"
+	  for l in build/ring-corners/$*/spec/ring/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l; done; } > docs/runs/ring_$*.txt
 ring-corners-schematic: $(RING_CORNERS:%=ring-corners-schematic-%)
 build/schematic/pll.toml: signoff/pll.toml scripts/schematic_vco.py
 	mkdir -p build/schematic
@@ -111,7 +112,8 @@ build/schematic/pll.toml: signoff/pll.toml scripts/schematic_vco.py
 ring-corners-schematic-%: netlists build/schematic/pll.toml
 	mkdir -p docs/runs
 	{ echo "# make ring-corners-schematic: signoff sim build/schematic/pll.toml ring --corner $* (vco schematic with estimated wire loads), $$(date -u +%F)"
-	  signoff sim build/schematic/pll.toml ring --corner $* --out build/ring-corners-schematic/$* 2>&1 || echo "# exit $$?"; } > docs/runs/ring_schematic_$*.txt
+	  signoff sim build/schematic/pll.toml ring --corner $* --out build/ring-corners-schematic/$* 2>&1 || echo "# exit $$?"
+	  for l in build/ring-corners-schematic/$*/spec/ring/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l; done; } > docs/runs/ring_schematic_$*.txt
 
 # Crossed corners, recorded (outside CI): each block's shortest bench once at ss 1.14 V -40 C, ff 1.14 V
 # 125 C, and with passives against transistors (ff with res/cap wcs, ss with bcs). The configuration is
@@ -133,17 +135,18 @@ crossings-%: netlists layout extract build/crossings/pll.toml
 
 # The integral pump code table rtl/pump_code_table.svh (generated; its header repeats the command). Inputs:
 # band ratios f(b)/f(0) at a fixed vctrl, the geometric mean over the twelve window-end sets of
-# docs/runs/ring_{tt,slow,fast}.txt; icode 12 at N = 20 in band 2 and the proportional code 58 (bench model).
-# Then the acquire slot T_ACQ (rtl/pll_ctrl.sv) those codes need, printed from the band tables.
+# docs/runs/ring_{tt,slow,fast}.txt (the drawn vco; scripts/band_ratios.py); icode 12 at N = 20 in band 2 and
+# the proportional code 58 (bench model). Then the acquire slot T_ACQ (rtl/pll_ctrl.sv) those codes need, from
+# the drawn vco's band tables (tests/cases/band_table_drawn2_*.txt: its ring runs and bench model's fit).
 .PHONY: pump-code
-PUMP_RATIOS := 1 0.733 0.575 0.473 0.401 0.347 0.307 0.274
+PUMP_RATIOS := 1 0.715 0.545 0.439 0.369 0.315 0.275 0.244
 PUMP_ICODE_NOM := 12
 PUMP_BAND_NOM := 2
 PUMP_PCODE := 58
 pump-code:
 	python3 scripts/gen_pump_code.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM)
 	python3 scripts/acq_slot.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM) \
-	  --pcode $(PUMP_PCODE) tests/cases/band_table_*.txt | tail -2
+	  --pcode $(PUMP_PCODE) tests/cases/band_table_drawn2_*.txt | tail -2
 
 clean:
 	rm -rf build

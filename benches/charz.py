@@ -7,7 +7,8 @@ header ($SIGNOFF_HEADER), one ngspice thread a run, each run in its own files in
 fails, or a figure that can't be measured, raises CharzError. Ports of the cells are read from the netlists,
 so a cell that grows or loses a port is wired by name (a port this bench does not know raises).
 
-Runs, in order (schematic netlists; every block loaded by its next stage):
+Runs, in order (signoff's netlists: the drawn vco extracted, the other blocks schematic; every block loaded by
+its next stage):
   1. pfd      PFD with both pumps on its outputs, ref and fb through kit buffers (100 ps source edges):
               the reset pulse t_reset (both up and dn high at zero phase error, width at vdd/2, mean of
               the two) and the delay from the buffered reference edge to up (ref leading by 0.5 ns).
@@ -832,7 +833,8 @@ def lock_point(b, table, f_target, v_preset, tag, log=print):
 def write_params(path, corner, c1, c2, t_reset, kvp_ratio, v_preset, tau_preset, table, reff, iunit, window,
                  comments=()):
     """Write the model parameter file (format: the project's model parameter contract)."""
-    lines = [f"# model parameters, corner {corner}; from benches/charz.py (schematic netlists); SI units"]
+    lines = [f"# model parameters, corner {corner}; from benches/charz.py (signoff's netlists: the drawn vco extracted, "
+             "the other blocks schematic); SI units"]
     lines += [f"# {c}" for c in comments]
     lines += [f"corner {corner}", f"f_ref {F_REF:.6g}", f"c1 {c1:.6e}", f"c2 {c2:.6e}",
               f"t_reset {t_reset:.6e}", f"kvp_ratio {kvp_ratio:.5f}", f"v_preset {v_preset:.5f}",

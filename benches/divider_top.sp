@@ -46,9 +46,9 @@ Xbm0 m0 ms0 vdd 0 sg13g2_buf_1
 *** DUT and its LOAD
 .include $ROOT/spice/vco.spice
 Xvco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd 0 vco
-* integral pump sinking at full code on vctrl; C1 160 pF as at the top level
+* integral pump sinking at full code on vctrl; C1 48 pF as at the top level
 Xcpi lo hi hi lo hi hi hi hi hi hi vbn vbp hi vctrl vdd 0 cp
-Xc1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
+Xc1 vctrl 0 cap_cmim w=126.5u l=126.5u m=2
 * preset cell held open (preset_n high), as in the loop after the search
 Xpre hi vctrl vdd 0 vc_preset
 XWvc vctrl 0 cparasitic C=25f

@@ -36,7 +36,7 @@ Xvco vctrl iprop b2 b1 b0 outp outn vbn vbp vdd 0 vco
 Xd2s outp outn vbn clk vdd 0 d2s
 Xdiv clk rst_n q vdd 0 tspc_div2
 XWclk clk 0 cparasitic C=10f
-XC1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
+XC1 vctrl 0 cap_cmim w=126.5u l=126.5u m=2
 * start-up kick (bench stimulus, not IP): 100 uA for 200 ps into outp stands in for the noise that starts a ring
 Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
 *** MEASURES

@@ -5,7 +5,8 @@ cold_start; bandwidth and peaking printed at every N = 12..20 besides).
 Run by `signoff sim signoff/pll.toml model --corner tt` (or `signoff run`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
 
-  1. benches/charz.py characterises the blocks at this corner (schematic netlists): PFD reset pulse, preset
+  1. benches/charz.py characterises the blocks at this corner (signoff's netlists: the drawn vco extracted, the
+     other blocks schematic): PFD reset pulse, preset
      level and pull-in, C1, I_D and pump currents over vctrl, the usable window, R_eff and the vbp pole, the
      band table; and writes the model parameter file model_params.txt in the run folder.
   2. The lock points the band search would choose at N = 12 (0.6 GHz) and N = 20 (1.0 GHz): the band whose

@@ -64,8 +64,9 @@ xcpi dn dn_b up up_b ic5 ic4 ic3 ic2 ic1 ic0 vbn vbp pfd_en vcp vdd 0 cp
 xcpp dn dn_b up up_b pc5 pc4 pc3 0 pc1 0 vbn vbp pfd_en iprop vdd 0 cp
 * ammeter between the integral pump and C1 (measurement fixture): its current is the pump's output current
 vmeas vcp vctrl 0
-* C1 160 pF as at the top level (spice/pll.spice), started at vhold (.ic): over the run it moves by under 0.1 mV
-xc1 vctrl 0 cap_cmim w=163.5u l=163.5u m=4
+* C1 48 pF as at the top level (spice/pll.spice: two 126.5 um squares), started at vhold (.ic): over a run it
+* moves by at most 0.006 mV (signoff sim pfdcp at tt without mismatch, slow and fast, on this deck)
+xc1 vctrl 0 cap_cmim w=126.5u l=126.5u m=2
 .ic v(vctrl)={vhold}
 * the rest of the loop on vctrl: the replica bias's amplifier input and the released preset divider
 xbias vctrl iprop vbn vbp vdd 0 bias
@@ -94,9 +95,9 @@ xw_ref ref_i 0 cparasitic C=17f
 * each step: the operating point at t = 0 (vctrl_start_v, i_d_ua: I_D from xs1's supply, vgp_mv and vgn_mv:
 *   the integral pump's mirror gates, which differ between mismatch samples, vbn_v, temp_c); dt_ps;
 *   q_cycle2_fc and q_cycle1_fc, the net charge into C1 in the second and first cycles; vctrl_move_mv.
-* Two cycles: in a 60 ns version of this deck (sign-off run of 2026-12-22: tt, slow, fast and the 20 tt
-* samples), at each level's last step the second and third cycles' charges differed by at most 0.13 ps worth
-* at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 1 ps stop.
+* Two cycles: in a 60 ns version of this deck (C1 160 pF then; sign-off run of 2026-12-22: tt, slow, fast and
+* the 20 tt samples), at each level's last step the second and third cycles' charges differed by at most
+* 0.13 ps worth at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 1 ps stop.
 * each level: spe_signed_ps (the dt of zero net charge), dt_last_ps (the last run's dt), i_slope_ua (charge
 *   per dt near zero), i_nominal_ua (code x I_D/1024), slope_over_nominal, dt_left_ps (what the charge left
 *   at the last run is worth in time; the search stops under 1 ps), and the headroom vds - vdss of each
@@ -113,38 +114,6 @@ xw_ref ref_i 0 cparasitic C=17f
 .control
 set num_threads=1
 set fails = 0
-* ---- levels: where the loop can lock, and the code there ----
-* Source: the recorded ring runs docs/runs/ring_hold_{tt,slow,fast}.txt (schematic, signoff sim ring, both
-* temperature passes, 2026-12-22). For each target 0.6 .. 1.0 GHz (M = 6 .. 10) the band picked at the preset
-* (nearest in ratio) locks where ln f of that band, linear between its three points (window ends, preset),
-* meets the target: the run's own picks at T and, from the other end's run, its picks held at T (band_hold).
-* These reproduce the records' hold_<t>_mv within 0.3 mV. The range the search allows is wider: a pick locks
-* anywhere within half a band step (in ln f, at the preset) either side of its band's preset frequency; the
-* range is the union of those intervals, for the bands picked at T and for those picked at the other end
-* held at T (band 6's lower neighbour, band 7, is not in the records: its side lies inside the range from
-* the other bands). Lock points (V) and their codes (rtl/pump_code_table.svh, M and band):
-*   tt -40 C: 0.4509 (M9 b2, 13), 0.4516 (M7 b3, 14), 0.4763 (M8 b2, 15), 0.4844 (M6 b3, 16), 0.4986 (M10 b1,
-*     15), 0.5050 (M7 b2, 17), 0.5142 (M9 b1, 17); range 0.4240 .. 0.5248
-*   tt 125 C: 0.5147 (M9 b2, 13), 0.5168 (M7 b3, 14), 0.5407 (M8 b2, 15), 0.5475 (M6 b3, 16), 0.5554 (M10 b1,
-*     15), 0.5622 (M7 b2, 17), 0.5726 (M9 b1, 17); range 0.4786 .. 0.5870
-*   slow -40 C: 0.3619 (M10 b1, 15), 0.3647 (M7 b2, 17), 0.3816 (M9 b1, 17), 0.3931 (M6 b2, 20), 0.4036 (M8 b1,
-*     19), 0.4286 (M7 b1, 22), 0.4467 (M6 b1, 25), 0.4470 (M10 b0, 21), 0.4597 (M9 b0, 23);
-*     range 0.3542 .. 0.4612
-*   slow 125 C: 0.4157 (M10 b1, 15), 0.4209 (M7 b2, 17), 0.4407 (M9 b1, 17), 0.4568 (M6 b2, 20), 0.4652 (M8 b1,
-*     19), 0.4849 (M7 b1, 22), 0.5015 (M10 b0, 21), 0.5076 (M6 b1, 25), 0.5182 (M9 b0, 23);
-*     range 0.4061 .. 0.5202
-*   fast -40 C: 0.5208 (M10 b3, 10), 0.5214 (M7 b5, 10), 0.5247 (M6 b6, 11), 0.5289 (M8 b4, 10), 0.5467 (M9 b3,
-*     11), 0.5617 (M7 b4, 12), 0.5755 (M8 b3, 12), 0.5788 (M10 b2, 12), 0.5914 (M6 b4, 14), 0.5942 (M9 b2, 13);
-*     range 0.5106 .. 0.5979
-*   fast 125 C: 0.5876 (M10 b3, 10), 0.5887 (M7 b5, 10), 0.5929 (M6 b6, 11), 0.5971 (M8 b4, 10), 0.6156 (M9 b3,
-*     11), 0.6278 (M7 b4, 12), 0.6390 (M8 b3, 12), 0.6403 (M10 b2, 12), 0.6587 (M6 b4, 14), 0.6615 (M9 b2, 13);
-*     range 0.5752 .. 0.6673
-* Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C, where
-* the lock points lie between the two ends': the union of both ranges, in three levels); each level's code is
-* that of the nearest lock point. The corner's own temperature first (signoff: tt 27 C, slow 125 C, fast
-* -40 C), then the other end (option temp after every reset: a reset restores the netlist's temperature).
-* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal tt
-* run (the same .option seed line, only the model sections differ), so both run tt's three levels at 27 C.
 * one short run for the corner's temperature and supply
 tran 10p 20p
 let tk0 = v(tk)[0]
@@ -156,6 +125,50 @@ setplot new
 set keep = $curplot
 let tk0 = $tk0s
 let vd0 = $vd0s
+* ---- levels: where the loop can lock, and the code there ----
+* GENERATED by scripts/pfdcp_levels.py from the ring runs and the pump-code table; do not edit, rerun:
+*   python3 scripts/pfdcp_levels.py --deck benches/pfdcp.sp docs/runs/ring_tt.txt docs/runs/ring_slow.txt docs/runs/ring_fast.txt
+*   Sources: docs/runs/ring_tt.txt, docs/runs/ring_slow.txt, docs/runs/ring_fast.txt, rtl/pump_code_table.svh,
+*     signoff/pll.limits.toml (corners)
+*   Record header: signoff sim signoff/pll.toml ring --corner slow,tt,fast --out /tmp/me-ring3 (drawn vco,
+*     extracted; the tree of commit 641ae2e), 2026-12-23; this corner's lines and its runs' figures, in make
+*     ring-corners' form
+* For each target 0.6 .. 1.0 GHz (M = 6 .. 10) the band picked at the preset (nearest in ratio) locks
+* where ln f of that band, linear between its three points (window ends, preset), meets the target:
+* the run's own picks at T and, from the other end's run, its picks held at T (band_hold). The range
+* the search allows is wider: a pick locks anywhere within half a band step (in ln f, at the preset
+* where it was picked) either side of its band's preset frequency (band 0 above and band 7 below: the
+* step to the only neighbour, as band_search's end test); the range is the union of those intervals,
+* in vctrl at T, for the bands picked at T and those picked at the other end held at T.
+* Checked against the records: picks equal, moves within 0.0006 mV, the held lock points' margins
+* within 0.092 mV of the records' hold_<t>_mv.
+* Lock points (V) and their codes (rtl/pump_code_table.svh, M and band):
+*   tt -40 C: 0.4276 (M9 b2, 13), 0.4313 (M6 b4, 14), 0.4371 (M7 b3, 14), 0.4552 (M8 b2, 15),
+*     0.4678 (M10 b1, 16), 0.4726 (M6 b3, 16), 0.4808 (M7 b2, 17), 0.4842 (M9 b1, 17)
+*     range 0.4076 .. 0.4919 (from band 1 picked at 125 C, fast side, to band 1 picked at -40 C, slow side)
+*   tt 125 C: 0.4807 (M9 b2, 13), 0.4879 (M6 b4, 14), 0.4949 (M7 b3, 14), 0.5069 (M8 b2, 15),
+*     0.5132 (M10 b1, 16), 0.5209 (M6 b3, 16), 0.5294 (M7 b2, 17), 0.5312 (M9 b1, 17)
+*     range 0.4517 .. 0.5417 (from band 1 picked at 125 C, fast side, to band 1 picked at -40 C, slow side)
+*   slow -40 C: 0.3454 (M7 b2, 17), 0.3539 (M9 b1, 17), 0.3764 (M6 b2, 20), 0.3784 (M8 b1, 20),
+*     0.4050 (M7 b1, 22), 0.4086 (M10 b0, 22), 0.4214 (M9 b0, 24)
+*     range 0.3384 .. 0.4270 (from band 1 picked at 125 C, fast side, to band 0 picked at -40 C, slow side)
+*   slow 125 C: 0.3938 (M7 b2, 17), 0.4017 (M9 b1, 17), 0.4298 (M8 b1, 20), 0.4301 (M6 b2, 20),
+*     0.4487 (M10 b0, 22), 0.4506 (M7 b1, 22), 0.4660 (M9 b0, 24)
+*     range 0.3779 .. 0.4735 (from band 0 picked at 125 C, fast side, to band 0 picked at -40 C, slow side)
+*   fast -40 C: 0.5021 (M10 b3, 10), 0.5125 (M7 b5, 10), 0.5160 (M8 b4, 10), 0.5198 (M6 b6, 10),
+*     0.5300 (M9 b3, 11), 0.5501 (M7 b4, 12), 0.5510 (M6 b5, 12), 0.5515 (M10 b2, 12), 0.5549 (M8 b3, 12)
+*     range 0.4865 .. 0.5619 (from band 3 picked at 125 C, fast side, to band 2 picked at -40 C, slow side)
+*   fast 125 C: 0.5583 (M10 b3, 10), 0.5718 (M7 b5, 10), 0.5736 (M8 b4, 10), 0.5778 (M6 b6, 10),
+*     0.5841 (M9 b3, 11), 0.6010 (M10 b2, 12), 0.6016 (M7 b4, 12), 0.6039 (M6 b5, 12), 0.6088 (M8 b3, 12)
+*     range 0.5394 .. 0.6177 (from band 3 picked at 125 C, fast side, to band 2 picked at -40 C, slow side)
+* Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C,
+* where the lock points lie between the two ends': the union of both ranges, in three levels); each
+* level's code is that of the nearest lock point. The corner's own temperature first (signoff: tt 27 C,
+* slow 125 C, fast -40 C), then the other end (option temp after every reset: a reset restores the
+* netlist's temperature). The range ends are rounded outward to 0.1 mV.
+* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal
+* tt run (the same .option seed line, only the model sections differ), so both run tt's three levels at
+* 27 C.
 let lv = vector(6)
 let lt = vector(6)
 let lc = vector(6)
@@ -168,78 +181,94 @@ if (abs(tk0 - 27) < 0.5) & (abs(vd0 - 1.2) < 1e-3)
   let cid = 1
   set corner = tt
   set nlev = 3
-  let lv[0] = 0.424
+  * level 1: nearest lock point M9 band 2
+  let lv[0] = 0.4075
   let lt[0] = 27
   let lc[0] = 13
-  let lv[1] = 0.505
+  * level 2: nearest lock point M6 band 3
+  let lv[1] = 0.4746
   let lt[1] = 27
-  let lc[1] = 17
-  let lv[2] = 0.587
+  let lc[1] = 16
+  * level 3: nearest lock point M9 band 1
+  let lv[2] = 0.5418
   let lt[2] = 27
   let lc[2] = 17
-  let lplo[0] = 0.4509
-  let lphi[0] = 0.5726
-  let lplo[1] = 0.4509
-  let lphi[1] = 0.5726
+  let lplo[0] = 0.4276
+  let lphi[0] = 0.5312
+  let lplo[1] = 0.4276
+  let lphi[1] = 0.5312
 end
 if (abs(tk0 - 125) < 0.5) & (abs(vd0 - 1.14) < 1e-3)
   let cid = 2
   set corner = slow
   set nlev = 6
-  let lv[0] = 0.406
+  * level 1: nearest lock point M7 band 2
+  let lv[0] = 0.3778
   let lt[0] = 125
-  let lc[0] = 15
-  let lv[1] = 0.463
+  let lc[0] = 17
+  * level 2: nearest lock point M8 band 1
+  let lv[1] = 0.4257
   let lt[1] = 125
-  let lc[1] = 19
-  let lv[2] = 0.520
+  let lc[1] = 20
+  * level 3: nearest lock point M9 band 0
+  let lv[2] = 0.4736
   let lt[2] = 125
-  let lc[2] = 23
-  let lv[3] = 0.354
+  let lc[2] = 24
+  * level 4: nearest lock point M7 band 2
+  let lv[3] = 0.3384
   let lt[3] = -40
-  let lc[3] = 15
-  let lv[4] = 0.408
+  let lc[3] = 17
+  * level 5: nearest lock point M8 band 1
+  let lv[4] = 0.3827
   let lt[4] = -40
-  let lc[4] = 19
-  let lv[5] = 0.461
+  let lc[4] = 20
+  * level 6: nearest lock point M9 band 0
+  let lv[5] = 0.4270
   let lt[5] = -40
-  let lc[5] = 23
-  let lplo[0] = 0.4157
-  let lphi[0] = 0.5182
-  let lplo[1] = 0.3619
-  let lphi[1] = 0.4597
+  let lc[5] = 24
+  let lplo[0] = 0.3938
+  let lphi[0] = 0.4660
+  let lplo[1] = 0.3454
+  let lphi[1] = 0.4214
 end
 if (abs(tk0 + 40) < 0.5) & (abs(vd0 - 1.26) < 1e-3)
   let cid = 3
   set corner = fast
   set nlev = 6
-  let lv[0] = 0.511
+  * level 1: nearest lock point M10 band 3
+  let lv[0] = 0.4865
   let lt[0] = -40
   let lc[0] = 10
-  let lv[1] = 0.554
+  * level 2: nearest lock point M6 band 6
+  let lv[1] = 0.5242
   let lt[1] = -40
-  let lc[1] = 11
-  let lv[2] = 0.598
+  let lc[1] = 10
+  * level 3: nearest lock point M8 band 3
+  let lv[2] = 0.5619
   let lt[2] = -40
-  let lc[2] = 13
-  let lv[3] = 0.575
+  let lc[2] = 12
+  * level 4: nearest lock point M10 band 3
+  let lv[3] = 0.5393
   let lt[3] = 125
   let lc[3] = 10
-  let lv[4] = 0.621
+  * level 5: nearest lock point M6 band 6
+  let lv[4] = 0.5786
   let lt[4] = 125
-  let lc[4] = 11
-  let lv[5] = 0.667
+  let lc[4] = 10
+  * level 6: nearest lock point M8 band 3
+  let lv[5] = 0.6178
   let lt[5] = 125
-  let lc[5] = 13
-  let lplo[0] = 0.5208
-  let lphi[0] = 0.5942
-  let lplo[1] = 0.5876
-  let lphi[1] = 0.6615
+  let lc[5] = 12
+  let lplo[0] = 0.5021
+  let lphi[0] = 0.5549
+  let lplo[1] = 0.5583
+  let lphi[1] = 0.6088
 end
 if cid = 0
-  echo "ERROR: pfdcp: no lock range typed for $tk0s C at vdd $vd0s V (corners: tt 27 C 1.2 V, slow 125 C 1.14 V, fast -40 C 1.26 V)"
+  echo "ERROR: pfdcp: no lock range for $tk0s C at vdd $vd0s V (corners: tt 27 C 1.2 V, slow 125 C 1.14 V, fast -40 C 1.26 V)"
   quit 1
 end
+* ---- end of the levels ----
 echo "pfdcp: corner $corner at $tk0s C, $nlev levels"
 * coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV)
 let cover = 1e9

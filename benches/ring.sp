@@ -81,7 +81,7 @@ Rp1 ks p1 1k
 * bench's holding source (measurement fixture, not part of the IP); its current is the pump's
 Eip ipx 0 vbp 0 1
 Vip ipx iprop 0
-* preset: preset_n low through 1 kOhm; the cell's output node vpre carries C1 (160 pF, as in spice/pll.spice)
+* preset: preset_n low through 1 kOhm; the cell's output node vpre carries C1 (48 pF, as in spice/pll.spice)
 Vpn pns 0 0
 Rpn pns preset_n 1k
 * pfd inputs: one rising edge each at 1 ns (bench stimulus, 50 ps edges) through kit buf_2 drivers
@@ -103,9 +103,9 @@ Xcpi up up_b dn dn_b 0 0 k3 k2 k1 k0 vbn vbp en vctrl vdd 0 cp
 Xcpp up up_b dn dn_b p5 p4 p3 0 p1 0 vbn vbp en iprop vdd 0 cp
 * d2s output wire to the divider (~60 um Metal2, as at the top level)
 XWclk clk 0 cparasitic C=10f
-* preset cell and its load C1 (cap_cmim, four 163.5 um squares: 160 pF, as at the top level)
+* preset cell and its load C1 (cap_cmim, two 126.5 um squares: 48 pF, as at the top level)
 Xpre preset_n vpre vdd 0 vc_preset
-XC1 vpre 0 cap_cmim w=163.5u l=163.5u m=4
+XC1 vpre 0 cap_cmim w=126.5u l=126.5u m=2
 * pfd, outputs loaded with 20 fF (two pumps' inputs and their wires, as in benches/pfd.sp)
 Xpfd refd fbd rst_n pu pub pd pdb vdd 0 pfd
 XWpu pu 0 cparasitic C=20f

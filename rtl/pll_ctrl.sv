@@ -14,10 +14,10 @@ module pll_ctrl #(
   parameter int         T_PRESET    = 72,     // preset slot, reference cycles (1.44 us)
   parameter int         W_SEARCH    = 32,     // reference cycles a search count (DR-10)
   parameter int         SETTLE      = 25,     // reference cycles after a band change (0.5 us, the plan's budget)
-  parameter int         T_ACQ       = 692,    // acquire slot before the lock windows, reference cycles
-                                              // (13.84 us): the slow mode's settling from the preset to the
-                                              // lock point to 100 ps, worst over the band tables and
-                                              // M = 6..10, less two windows (make pump-code)
+  parameter int         T_ACQ       = 34,     // acquire slot before the lock windows, reference cycles
+                                              // (0.68 us): the slow mode's settling from the preset to the
+                                              // lock point to 100 ps, worst over the drawn vco's band
+                                              // tables and M = 6..10, less two windows (make pump-code)
   parameter int         W_ACQ       = 64,     // lock windows (lock_detect)
   parameter int         W_TRK       = 256,
   parameter int         ACQ_WINDOWS = 12,     // acquire time-out after the slot, in acquire windows (~16 us)

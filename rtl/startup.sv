@@ -21,7 +21,7 @@
 module startup #(
   parameter int T_PRESET     = 72,
   parameter int ALIGN_CYCLES = 2,
-  parameter int T_ACQ        = 692    // acquire slot, reference cycles (< 1024; set in pll_ctrl)
+  parameter int T_ACQ        = 34     // acquire slot, reference cycles (< 1024; set in pll_ctrl)
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -4,8 +4,10 @@
 set of the ring bench's runs: each run's first pass (its own temperature) gives two sets, at the window's low
 end (f_bB_lo_ghz) and at its high end (f_bB_hi_ghz); three corners at two temperatures give twelve.
 
-Usage: python3 scripts/band_ratios.py RUN.log [RUN.log ...]
-A log without all sixteen figures, or with a figure that is not a positive number, fails.
+Usage: python3 scripts/band_ratios.py RUN [RUN ...]
+RUN: a run log, or a record of make ring-corners (docs/runs/ring_CORNER.txt), whose sections, each begun by a
+line `## ...`, hold one run log's figure lines each. A run or section without all sixteen figures, or with a
+figure that is not a positive number, fails.
 """
 import math
 import re
@@ -34,6 +36,12 @@ def window_end_sets(text):
     return sets
 
 
+def sections(text):
+    """The run logs in a file: its `## ` sections if it has any, else the whole text."""
+    parts = re.split(r"(?m)^## .*$", text)
+    return [p for p in parts[1:]] if len(parts) > 1 else [text]
+
+
 def mean_ratios(sets):
     """Geometric mean over sets of f_b / f_0, b = 0..7."""
     if not sets:
@@ -48,11 +56,12 @@ def main(argv):
     for path in argv[1:]:
         try:
             with open(path) as f:
-                sets += window_end_sets(f.read())
+                for sec in sections(f.read()):
+                    sets += window_end_sets(sec)
         except (OSError, ValueError) as e:
             sys.exit(f"band_ratios: {path}: {e}")
     r = mean_ratios(sets)
-    print(f"# band_ratios: geometric mean over {len(sets)} window-end sets of {len(argv) - 1} runs")
+    print(f"# band_ratios: geometric mean over {len(sets)} window-end sets of {len(argv) - 1} files")
     print(" ".join(f"{x:.3f}" for x in r))
 
 

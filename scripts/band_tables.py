@@ -65,6 +65,23 @@ def constants(path):
     return keep
 
 
+def model_constants(path, schematic):
+    """The loop constants of a bench model run's parameter file (charz's fit at that corner), vdd from the
+    schematic table's lines (the parameter file has none)."""
+    if not os.path.isfile(path):
+        raise TableError(f"no model parameter file {path}")
+    keep = [c for c in schematic if c.split()[0] == "vdd"]
+    with open(path) as f:
+        for line in f:
+            t = line.split("#", 1)[0].split()
+            if t and t[0] in CONSTANTS and t[0] != "vdd":
+                keep.append(" ".join(t))
+    for k in CONSTANTS:
+        if not any(line.split()[0] == k for line in keep):
+            raise TableError(f"{path} has no {k}")
+    return keep
+
+
 def table(corner, temp, tdir, vals, pts, const, source, const_name):
     first = min(p[2] for v in pts.values() for p in v)
     last = max(p[2] for v in pts.values() for p in v)
@@ -76,8 +93,7 @@ def table(corner, temp, tdir, vals, pts, const, source, const_name):
         f"#   lines {ln['window_lo_v']}, {ln['window_hi_v']}, {ln['preset_v']}, {ln['t_reset_ps']}; the ring points at "
         f"lines {first}-{last} (each band at the window's",
         "#   low end, the preset and the high end; the frequency at d2s.clk; the model interpolates ln F).",
-        f"# vdd, f_ref, c1, c2, kvp_ratio, tau_preset, reff, iunit: as {const_name} (schematic constants, not",
-        "#   remeasured on the drawn vco).",
+        f"# vdd, f_ref, c1, c2, kvp_ratio, tau_preset, reff, iunit: {const_name}.",
     ]
     pick = lambda *names: [c for c in const if c.split()[0] in names]
     body = [f"corner {corner}"] + pick("vdd", "f_ref", "c1", "c2")
@@ -97,6 +113,10 @@ def main(argv=None):
     ap.add_argument("--cases", default=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                                     "tests", "cases"))
     ap.add_argument("--out", default=None)
+    ap.add_argument("--prefix", default="band_table_drawn", help="the written tables' names: PREFIX_CORNER_T.txt")
+    ap.add_argument("--constants-dir", default=None,
+                    help="bench model's spec folder (DIR/CORNER/model_params.txt): the loop constants from its fit "
+                         "at that corner, for both temperature ends, in place of the schematic tables'")
     a = ap.parse_args(argv)
     out = a.out or a.cases
     made = {}
@@ -108,10 +128,16 @@ def main(argv=None):
                     raise TableError(f"no run log {log}")
                 with open(log, errors="replace") as f:
                     vals, pts = read_run(f.read(), tdir)
-                const_name = f"band_table_{corner}_{temp_name}.txt"
-                const = constants(os.path.join(a.cases, const_name))
-                made[f"band_table_drawn_{corner}_{temp_name}.txt"] = table(corner, tdir, tdir, vals, pts, const,
-                                                                           a.source, const_name)
+                sch_name = f"band_table_{corner}_{temp_name}.txt"
+                const = constants(os.path.join(a.cases, sch_name))
+                const_name = f"as {sch_name} (schematic constants, not remeasured on the drawn vco)"
+                if a.constants_dir:
+                    mp = os.path.join(a.constants_dir, corner, "model_params.txt")
+                    const = model_constants(mp, const)
+                    const_name = (f"from bench model's fit at the {corner} corner ({mp}, its own temperature; "
+                                  f"vdd as {sch_name})")
+                made[f"{a.prefix}_{corner}_{temp_name}.txt"] = table(corner, tdir, tdir, vals, pts, const,
+                                                                     a.source, const_name)
     except TableError as e:
         print(f"band_tables: {e}", file=sys.stderr)
         return 1

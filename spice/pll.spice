@@ -26,7 +26,7 @@
 * (docs/notes/model.md). The integral code follows N and band (rtl/pump_code_table.svh, DR-3).
 *
 * Floorplan sketch (for the wire loads below): PFD and pumps in a 60 x 40 um strip beside the bias; C1
-* (cap_cmim, four 163.5 um squares, ~330 um square) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
+* (cap_cmim, two 126.5 um squares, ~255 x 130 um) and C2 beside the pumps; the vco (ring, bank, bias) 120 x 80 um; d2s, /2 and the
 * counter in a 80 x 30 um strip under the ring; clk_out leaves at the strip's edge.
 
 .subckt pll ref clk_out fb vdd vss band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4
@@ -57,13 +57,14 @@ xcnt q2 m3 m2 m1 m0 div_rst_n fb vdd vss counter
 * over the corner ends, 1 mV in <= 0.7 us on C1 (docs/notes/ring.md)
 xpre preset_n vctrl vdd vss vc_preset
 
-* C1: integrating capacitor on vctrl, 160 pF (cap_cmim 1.5 fF/um2, four 163.5 um squares, top plate on vctrl).
-*     Sized with I1 from the offset budget (R-2 as RR-2 corrects it: 0.2 fC a cycle costs <= 40 ps when
-*     I1 >= 5 uA; the pump-code table gives icode 15 at N = 20 in band 1, I1 ~ 5.5 uA at tt) so that zeta >= 1.2
-*     at the corner where it is lowest (fast: K_VP/K_V ~ 0.30), by model/loop.py from bench model's fitted K_V,
-*     K_VP, R_eff and pump unit at each corner (tt, slow, fast). 66 pF gave zeta 0.81-0.85 and 1.7-1.9 dB of
-*     peaking at fast with the proportional code 48 (docs/design-notes.md, loop).
-xc1 vctrl vss cap_cmim w=163.5u l=163.5u m=4
+* C1: integrating capacitor on vctrl, 48 pF (cap_cmim 1.5 fF/um2, two 126.5 um squares, top plate on vctrl).
+*     I1 from the offset budget (0.2 fC a cycle costs <= 40 ps when I1 >= 5 uA; the pump-code table gives
+*     icode 16 at N = 20 in band 1, I1 ~ 5.5 uA at tt). On the drawn vco with the rebuilt bias the corners'
+*     damping agrees within 1.2x (zeta 2.15-2.63 with 160 pF, bench model at every corner), so C1 is set for
+*     zeta ~1.2 where lowest: 48 pF gives zeta 1.16-1.44 and 0.78-1.12 dB of peaking over N = 12..20 and the
+*     three corners, and the slow mode (tau = kvp_ratio C1 R_eff pcode / icode) a third of 160 pF's
+*     (docs/notes/model.md).
+xc1 vctrl vss cap_cmim w=126.5u l=126.5u m=2
 * C2: ripple capacitor on vbp, 0.6 pF (20 um square); with the ~0.5 pF of load gates and wire on vbp the
 *     pole 1/(2 pi R_eff C) stays >= 10 x the crossover at every corner (bench model's fitted vbp pole and
 *     R_eff); 1.2 pF left it at ~6 x with the crossover raised by the proportional code 58

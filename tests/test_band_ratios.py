@@ -38,3 +38,14 @@ def test_missing_twice_or_garbled_fails():
         band_ratios.window_end_sets(text.replace("f_b2_lo_ghz = 0.8", "f_b2_lo_ghz = -0.8"))
     with pytest.raises(ValueError):
         band_ratios.mean_ratios([])
+
+
+def test_record_sections(tmp_path):
+    lo = [2.0 * 0.8 ** b for b in range(8)]
+    hi = [0.5 * 0.5 ** b for b in range(8)]
+    rec = tmp_path / "ring_tt.txt"
+    rec.write_text("# make ring-corners\nrow ring_low, met\n## temp -40\n" + log(lo, hi) + "## temp 125\n" + log(hi, lo))
+    parts = band_ratios.sections(rec.read_text())
+    assert len(parts) == 2
+    assert band_ratios.window_end_sets(parts[1]) == [hi, lo]
+    assert band_ratios.sections("f_b0_lo_ghz = 1\n") == ["f_b0_lo_ghz = 1\n"]

@@ -71,3 +71,27 @@ def test_missing_figure_fails():
         assert "preset_v" in str(e)
     else:
         raise AssertionError("a run without preset_v was read")
+
+
+def test_constants_from_model_runs(tmp_path):
+    runs = _runs(tmp_path)
+    out = tmp_path / "out"
+    out.mkdir()
+    mdir = tmp_path / "model"
+    for corner, c1 in (("tt", "4.8e-11"), ("slow", "4.9e-11"), ("fast", "4.7e-11")):
+        (mdir / corner).mkdir(parents=True)
+        (mdir / corner / "model_params.txt").write_text(
+            f"# fit\ncorner {corner}\nf_ref 5e+07\nc1 {c1}\nc2 1.0e-12\nt_reset 1.6e-10\nkvp_ratio 0.51\n"
+            "v_preset 0.47\ntau_preset 7e-08\nreff 0.33 5.0e+03\nreff 0.71 5.5e+03\niunit 0.33 7.1e-07 7.2e-07\n"
+            "ring 0 0.33 2.7e9\nwindow 0.33 0.71\n")
+    assert bt.main([str(runs), "a test run", "--cases", CASES, "--out", str(out), "--prefix", "band_table_x",
+                    "--constants-dir", str(mdir)]) == 0
+    assert sorted(os.listdir(out))[0] == "band_table_x_fast_125.txt"
+    body = [ln for ln in (out / "band_table_x_slow_m40.txt").read_text().splitlines() if not ln.startswith("#")]
+    assert "c1 4.9e-11" in body and "kvp_ratio 0.51" in body and "reff 0.71 5.5e+03" in body
+    assert any(ln.startswith("vdd ") for ln in body)
+    assert not any(ln.startswith("ring 0 0.33 2.7e9") for ln in body)     # the ring comes from the ring run
+    (mdir / "fast" / "model_params.txt").write_text("corner fast\nc1 4.7e-11\n")      # garbled: no c2 ...
+    assert bt.main([str(runs), "a test run", "--cases", CASES, "--out", str(tmp_path), "--prefix", "band_table_y",
+                    "--constants-dir", str(mdir)]) == 1
+    assert not any(n.startswith("band_table_y") for n in os.listdir(tmp_path))

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+# ---- pfdcp_levels: benches/pfdcp.sp's levels from the ring bench's runs and the pump-code table ----
+"""Print (or write into benches/pfdcp.sp) the deck's block of levels: for each corner, the levels of vctrl
+that span the lock range the band search allows at each temperature end, each at the pump-code table's
+integral code there.
+
+At each end T of a corner's ring runs (-40 and 125 C; T2 the other end), with each band's three ring points
+(window low end, preset, window high end; ln f linear between neighbours, the end lines extended):
+  - pick(f, T): the band nearest in ratio at T's preset, |ln(f_b(preset) / f)| least (benches/ring.sp,
+    rtl/band_search.sv);
+  - lock points at T: for M = 6..10 (target M x 100 MHz, N = 2 M at 50 MHz), the vctrl where ln f of band
+    pick(target, T) at T meets the target (the run's own picks) and where that of pick(target, T2) does (the
+    bands picked at the other end, held at T: band_hold);
+  - range at T: a band picked at end E locks within half a band step in ln f either side of its preset
+    frequency at E (the step to the neighbour on that side; at band 0 above and band 7 below, the step to
+    its only neighbour, as band_search's end test); mapped into vctrl through the band's points at T, the
+    union over the bands picked at T and those picked at T2;
+  - levels: at a corner whose own temperature is a ring end (slow 125 C, fast -40 C), each end's range
+    ends and middle, the own end first; otherwise (tt 27 C) the union of both ends' ranges, in three levels
+    at the corner's temperature; each level's code is that of the nearest lock point (M, band) in the
+    table, among the lock points of its end (tt: of both ends).
+The records are checked against what is recomputed: each end's picks and moves (pick_<t>_band,
+move_<t>_mv), the other run's window at T (window2_lo_v, window2_hi_v) and band_hold's margins of the held
+lock points (hold_<t>_mv, written by the run at T2).
+
+Usage: python3 scripts/pfdcp_levels.py [--table SVH] [--limits TOML] [--deck SP] RECORD [RECORD ...]
+RECORD: a ring record (docs/runs/ring_CORNER.txt): sections begun `## figures of spec/ring/CORNER_temp_T/...`,
+each one run log's figure lines `name = value`. A missing, repeated or garbled figure, a record without both
+ends, a corner missing, a table entry missing or a record that does not agree with itself fails.
+With --deck the block between its marker lines is replaced; else it is printed.
+"""
+import argparse
+import math
+import re
+import sys
+import tomllib
+
+BANDS = 8
+M_RANGE = range(6, 11)
+F_REF_GHZ = 0.05
+ENDS = (-40, 125)
+BEGIN = "* ---- levels: where the loop can lock, and the code there ----"
+END = "* ---- end of the levels ----"
+# agreement of the records with the recomputation
+TOL_MOVE_MV = 0.01
+TOL_WINDOW_MV = 0.1
+TOL_HOLD_MV = 0.3
+
+
+def tag(m):
+    """Figure-name tag of target M: 0p6 .. 1p0."""
+    return f"{m // 10}p{m % 10}"
+
+
+def needed(bands):
+    names = ["window_lo_v", "window_hi_v", "preset_v", "window2_lo_v", "window2_hi_v"]
+    for b in range(bands):
+        names += [f"f_b{b}_lo_ghz", f"f_b{b}_preset_ghz", f"f_b{b}_hi_ghz"]
+    for m in M_RANGE:
+        names += [f"pick_{tag(m)}_band", f"move_{tag(m)}_mv", f"hold_{tag(m)}_mv"]
+    return names
+
+
+def parse_record(text, bands=BANDS):
+    """(corner, {T: {name: value}}) from a ring record; ValueError if anything is missing or garbled."""
+    heads = list(re.finditer(r"(?m)^## figures of \S*?(\w+)_temp_(-?\d+)/\S*\s*$", text))
+    if not heads:
+        raise ValueError("no `## figures of .../CORNER_temp_T/...` section")
+    want = needed(bands)
+    corner, runs = None, {}
+    for i, h in enumerate(heads):
+        c, t = h.group(1), int(h.group(2))
+        if corner not in (None, c):
+            raise ValueError(f"sections of two corners, {corner} and {c}")
+        corner = c
+        if t in runs:
+            raise ValueError(f"{c} {t} C: two sections")
+        body = text[h.end():heads[i + 1].start() if i + 1 < len(heads) else len(text)]
+        fig = {}
+        for line in body.splitlines():
+            m = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
+            if not m or m.group(1) not in want:
+                continue
+            name, val = m.groups()
+            if name in fig:
+                raise ValueError(f"{c} {t} C: {name} found twice")
+            try:
+                x = float(val)
+            except ValueError:
+                raise ValueError(f"{c} {t} C: {name} = {val!r} is not a number") from None
+            if not math.isfinite(x):
+                raise ValueError(f"{c} {t} C: {name} = {val!r} is not a number")
+            if name.startswith("f_b") and not x > 0:
+                raise ValueError(f"{c} {t} C: {name} = {val} is not positive")
+            if name.startswith("pick_") and not (x == int(x) and 0 <= x < bands):
+                raise ValueError(f"{c} {t} C: {name} = {val} is not a band")
+            fig[name] = x
+        miss = [n for n in want if n not in fig]
+        if miss:
+            raise ValueError(f"{c} {t} C: {miss[0]} missing" + (f" (and {len(miss) - 1} more)" if len(miss) > 1 else ""))
+        runs[t] = fig
+    if sorted(runs) != sorted(ENDS):
+        raise ValueError(f"{corner}: ends {sorted(runs)}, not {list(ENDS)}")
+    return corner, runs
+
+
+def parse_table(text):
+    """{(M, band): code} from rtl/pump_code_table.svh's case lines; ValueError on none or a repeat."""
+    table = {}
+    for m, b, c in re.findall(r"\{4'd(\d+),\s*3'd(\d+)\}:\s*code\s*=\s*6'd(\d+);", text):
+        key = (int(m), int(b))
+        if key in table:
+            raise ValueError(f"table entry M={key[0]} band {key[1]} twice")
+        table[key] = int(c)
+    if not table:
+        raise ValueError("no table entry")
+    return table
+
+
+def code_of(table, m, b):
+    if (m, b) not in table:
+        raise ValueError(f"no table entry for M={m} band {b}")
+    return table[(m, b)]
+
+
+def points(run, b):
+    """Band b's three ring points (vctrl, f GHz) at a run's temperature."""
+    return [(run["window_lo_v"], run[f"f_b{b}_lo_ghz"]), (run["preset_v"], run[f"f_b{b}_preset_ghz"]),
+            (run["window_hi_v"], run[f"f_b{b}_hi_ghz"])]
+
+
+def lock_v(pts, f):
+    """vctrl where ln f of a band, linear between its three points sorted by vctrl, meets f (benches/ring.sp:
+    the first segment when f is at or above the middle point's, else the second; the end lines extended)."""
+    xv, yv = zip(*sorted((v, math.log(fx)) for v, fx in pts))
+    y = math.log(f)
+    s = 0 if y >= yv[1] else 1
+    if yv[s + 1] == yv[s]:
+        raise ValueError(f"a flat segment ({xv[s]} .. {xv[s + 1]} V) meets no frequency")
+    return xv[s] + (y - yv[s]) * (xv[s + 1] - xv[s]) / (yv[s + 1] - yv[s])
+
+
+def presets(run, bands):
+    return [run[f"f_b{b}_preset_ghz"] for b in range(bands)]
+
+
+def pick(fpre, f):
+    """The band nearest in ratio: |ln(f_b / f)| least (the first such band on a tie)."""
+    return min(range(len(fpre)), key=lambda b: (abs(math.log(fpre[b] / f)), b))
+
+
+def pick_interval(fpre, b):
+    """(f low, f high): band b's half band step either side of its preset frequency, in ln f."""
+    lnf = [math.log(x) for x in fpre]
+    dn = (lnf[b] - lnf[b + 1]) if b + 1 < len(lnf) else (lnf[b - 1] - lnf[b])
+    up = (lnf[b - 1] - lnf[b]) if b > 0 else (lnf[b] - lnf[b + 1])
+    return math.exp(lnf[b] - dn / 2), math.exp(lnf[b] + up / 2)
+
+
+def end_lock(runs, t, bands=BANDS):
+    """One end t of a corner: lock points {(M, band): (v, how)}, range (lo, hi, what sets each), checks."""
+    t2 = [x for x in runs if x != t][0]
+    run, oth = runs[t], runs[t2]
+    fp, fp2 = presets(run, bands), presets(oth, bands)
+    lp, picked, checks = {}, [], {"move": 0.0, "hold": 0.0}
+    for m in M_RANGE:
+        f = m * 2 * F_REF_GHZ
+        b = pick(fp, f)
+        if b != int(run[f"pick_{tag(m)}_band"]):
+            raise ValueError(f"{t} C, M={m}: band {b} nearest, the record picked {int(run[f'pick_{tag(m)}_band'])}")
+        v = lock_v(points(run, b), f)
+        d = abs(1000 * (v - run["preset_v"]) - run[f"move_{tag(m)}_mv"])
+        if d > TOL_MOVE_MV:
+            raise ValueError(f"{t} C, M={m}: move {1000 * (v - run['preset_v']):.4f} mV, the record "
+                             f"{run[f'move_{tag(m)}_mv']} mV")
+        checks["move"] = max(checks["move"], d)
+        lp[(m, b)] = v
+        picked.append((b, t))
+        b2 = pick(fp2, f)
+        v2 = lock_v(points(run, b2), f)
+        hold = 1000 * min(v2 - run["window_lo_v"], run["window_hi_v"] - v2)
+        d = abs(hold - oth[f"hold_{tag(m)}_mv"])
+        if d > TOL_HOLD_MV:
+            raise ValueError(f"{t} C, M={m} in band {b2} held from {t2} C: margin {hold:.3f} mV, the record "
+                             f"{oth[f'hold_{tag(m)}_mv']} mV")
+        checks["hold"] = max(checks["hold"], d)
+        lp[(m, b2)] = v2
+        picked.append((b2, t2))
+    for name in ("lo", "hi"):
+        d = 1000 * abs(oth[f"window2_{name}_v"] - run[f"window_{name}_v"])
+        if d > TOL_WINDOW_MV:
+            raise ValueError(f"{t} C: window_{name}_v {run[f'window_{name}_v']} V, the {t2} C run's "
+                             f"window2_{name}_v {oth[f'window2_{name}_v']} V")
+    lo, hi = (math.inf, ""), (-math.inf, "")
+    segs = []
+    for b, e in sorted(set(picked)):
+        flo, fhi = pick_interval(fp if e == t else fp2, b)
+        va, vb = lock_v(points(run, b), fhi), lock_v(points(run, b), flo)
+        segs.append((min(va, vb), max(va, vb)))
+        why = f"band {b} picked at {e} C"
+        for v, side in ((va, "fast side"), (vb, "slow side")):
+            if v < lo[0]:
+                lo = (v, f"{why}, {side}")
+            if v > hi[0]:
+                hi = (v, f"{why}, {side}")
+    segs.sort()
+    reach, gaps = segs[0][1], []
+    for a, z in segs[1:]:
+        if a > reach:
+            gaps.append((reach, a))
+        reach = max(reach, z)
+    return {"lock": lp, "lo": lo, "hi": hi, "gaps": gaps, "checks": checks}
+
+
+def nearest_code(table, lock, v):
+    """Code of the lock point nearest v (on a tie the larger code); lock: {(M, band): v}."""
+    best = min(lock.items(), key=lambda kv: (abs(kv[1] - v), -code_of(table, *kv[0])))
+    return code_of(table, *best[0]), best[0]
+
+
+def outward(lo, hi):
+    """A range's ends rounded outward to 0.1 mV (a value on the grid to 1 nV stays)."""
+    return math.floor(round(lo * 1e4, 5)) / 1e4, math.ceil(round(hi * 1e4, 5)) / 1e4
+
+
+def corner_levels(runs, table, temp, bands=BANDS):
+    """Levels [(v, temp, code)], lock-point ends [(lo, hi) own, other], per-end detail, for one corner."""
+    ends = {t: end_lock(runs, t, bands) for t in ENDS}
+    for e in ends.values():
+        for (m, b) in e["lock"]:
+            code_of(table, m, b)
+    levels = []
+    if temp in ENDS:
+        order = [temp] + [t for t in ENDS if t != temp]
+        for t in order:
+            e = ends[t]
+            lo, hi = outward(e["lo"][0], e["hi"][0])
+            for v in (lo, round((lo + hi) / 2, 4), hi):
+                levels.append((v, t, nearest_code(table, e["lock"], v)))
+        lp = [(min(ends[t]["lock"].values()), max(ends[t]["lock"].values())) for t in order]
+    else:
+        lo, hi = outward(min(ends[t]["lo"][0] for t in ENDS), max(ends[t]["hi"][0] for t in ENDS))
+        allp = [(v, k) for t in ENDS for k, v in ends[t]["lock"].items()]
+        for v in (lo, round((lo + hi) / 2, 4), hi):
+            best = min(allp, key=lambda p: (abs(p[0] - v), -code_of(table, *p[1])))
+            levels.append((v, temp, (code_of(table, *best[1]), best[1])))
+        span = (min(p[0] for p in allp), max(p[0] for p in allp))
+        lp = [span, span]
+    return levels, lp, ends
+
+
+def fmt(v):
+    return f"{v:.4f}"
+
+
+def wrap(head, items, width=110):
+    """Comment lines `*   head item, item, ...` wrapped at width (between words), continuations indented."""
+    out, line = [], f"*   {head}"
+    # a short item is kept on one line (its spaces held as NUL while the words are laid out)
+    words = " ".join((it if len(it) > 40 else it.replace(" ", "\0")) + ("," if i < len(items) - 1 else "")
+                     for i, it in enumerate(items)).split(" ")
+    for w in words:
+        if len(line) + 1 + len(w) > width:
+            out.append(line)
+            line = "*     " + w
+        else:
+            line += " " + w
+    out.append(line)
+    return [x.replace("\0", " ") for x in out]
+
+
+def render(corners, table, cmd, sources):
+    """The deck's block: corners = [(name, temp, vdd, runs)] in cid order; sources = ([file], [header])."""
+    res = [(name, temp, vdd, *corner_levels(runs, table, temp)) for name, temp, vdd, runs in corners]
+    nmax = max(len(r[3]) for r in res)
+    mv = max(e["checks"]["move"] for r in res for e in r[5].values())
+    hv = max(e["checks"]["hold"] for r in res for e in r[5].values())
+    L = [BEGIN,
+         "* GENERATED by scripts/pfdcp_levels.py from the ring runs and the pump-code table; do not edit, rerun:",
+         f"*   {cmd}"]
+    L += wrap("Sources:", sources[0])
+    for h in sources[1]:
+        L += wrap("Record header:", [h])
+    L += ["* For each target 0.6 .. 1.0 GHz (M = 6 .. 10) the band picked at the preset (nearest in ratio) locks",
+          "* where ln f of that band, linear between its three points (window ends, preset), meets the target:",
+          "* the run's own picks at T and, from the other end's run, its picks held at T (band_hold). The range",
+          "* the search allows is wider: a pick locks anywhere within half a band step (in ln f, at the preset",
+          "* where it was picked) either side of its band's preset frequency (band 0 above and band 7 below: the",
+          "* step to the only neighbour, as band_search's end test); the range is the union of those intervals,",
+          "* in vctrl at T, for the bands picked at T and those picked at the other end held at T.",
+          f"* Checked against the records: picks equal, moves within {mv:.4f} mV, the held lock points' margins",
+          f"* within {hv:.3f} mV of the records' hold_<t>_mv.",
+          "* Lock points (V) and their codes (rtl/pump_code_table.svh, M and band):"]
+    for name, temp, vdd, levels, lp, ends in res:
+        for t in ENDS:
+            e = ends[t]
+            items = [f"{fmt(v)} (M{m} b{b}, {code_of(table, m, b)})"
+                     for (m, b), v in sorted(e["lock"].items(), key=lambda kv: (kv[1], kv[0]))]
+            L += wrap(f"{name} {t} C:", items)
+            L += wrap("  range", [f"{fmt(e['lo'][0])} .. {fmt(e['hi'][0])} (from {e['lo'][1]}, to {e['hi'][1]})"])
+            for a, z in e["gaps"]:
+                L.append(f"*     (no band's interval covers {fmt(a)} .. {fmt(z)}; the levels span it)")
+    L += ["* Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C,",
+          "* where the lock points lie between the two ends': the union of both ranges, in three levels); each",
+          "* level's code is that of the nearest lock point. The corner's own temperature first (signoff: tt 27 C,",
+          "* slow 125 C, fast -40 C), then the other end (option temp after every reset: a reset restores the",
+          "* netlist's temperature). The range ends are rounded outward to 0.1 mV.",
+          "* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal",
+          "* tt run (the same .option seed line, only the model sections differ), so both run tt's three levels at",
+          "* 27 C.",
+          f"let lv = vector({nmax})",
+          f"let lt = vector({nmax})",
+          f"let lc = vector({nmax})",
+          "* lowest and highest lock point of each end (index 0: the run's own temperature, 1: the other end)",
+          "let lplo = vector(2)",
+          "let lphi = vector(2)",
+          "* cid: " + ", ".join(f"{i + 1} {r[0]}" for i, r in enumerate(res)),
+          "let cid = 0"]
+    for i, (name, temp, vdd, levels, lp, ends) in enumerate(res):
+        tcond = f"abs(tk0 - {temp:g})" if temp >= 0 else f"abs(tk0 + {-temp:g})"
+        L += [f"if ({tcond} < 0.5) & (abs(vd0 - {vdd:g}) < 1e-3)",
+              f"  let cid = {i + 1}",
+              f"  set corner = {name}",
+              f"  set nlev = {len(levels)}"]
+        for n, (v, t, (c, (m, b))) in enumerate(levels):
+            L += [f"  * level {n + 1}: nearest lock point M{m} band {b}",
+                  f"  let lv[{n}] = {fmt(v)}",
+                  f"  let lt[{n}] = {t:g}",
+                  f"  let lc[{n}] = {c}"]
+        for k, (a, z) in enumerate(lp):
+            L += [f"  let lplo[{k}] = {fmt(a)}", f"  let lphi[{k}] = {fmt(z)}"]
+        L.append("end")
+    names = ", ".join(f"{r[0]} {r[1]:g} C {r[2]:g} V" for r in res)
+    L += ["if cid = 0",
+          f"  echo \"ERROR: pfdcp: no lock range for $tk0s C at vdd $vd0s V (corners: {names})\"",
+          "  quit 1",
+          "end",
+          END]
+    return "\n".join(L) + "\n"
+
+
+def corners_of(limits_text):
+    """[(name, temp, vdd)] from the specification's [[corner]] tables."""
+    spec = tomllib.loads(limits_text)
+    out = []
+    for c in spec.get("corner", []):
+        try:
+            out.append((c["name"], float(c["temp"]), float(c["vdd"])))
+        except KeyError as e:
+            raise ValueError(f"corner {c.get('name', '?')}: no {e.args[0]}") from None
+    if not out:
+        raise ValueError("no [[corner]]")
+    return out
+
+
+def replace_block(deck, block):
+    a, z = deck.find(BEGIN), deck.find(END)
+    if a < 0 or z < a or deck.count(BEGIN) != 1 or deck.count(END) != 1:
+        raise ValueError("the deck has not one pair of the block's marker lines")
+    return deck[:a] + block + deck[z + len(END) + 1:]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("records", nargs="+")
+    ap.add_argument("--table", default="rtl/pump_code_table.svh")
+    ap.add_argument("--limits", default="signoff/pll.limits.toml")
+    ap.add_argument("--deck")
+    a = ap.parse_args(argv)
+    try:
+        with open(a.table) as f:
+            table = parse_table(f.read())
+        with open(a.limits) as f:
+            spec = corners_of(f.read())
+        recs, sources, heads = {}, [], []
+        for p in a.records:
+            with open(p) as f:
+                text = f.read()
+            name, runs = parse_record(text)
+            if name in recs:
+                raise ValueError(f"{p}: a second record of {name}")
+            recs[name] = runs
+            sources.append(p)
+            h = text.splitlines()[0].lstrip("# ")
+            if h not in heads:
+                heads.append(h)
+        sources += [a.table, f"{a.limits} (corners)"]
+        corners = []
+        for name, temp, vdd in spec:
+            if name not in recs:
+                raise ValueError(f"no ring record of corner {name}")
+            corners.append((name, temp, vdd, recs[name]))
+        cmd = "python3 scripts/pfdcp_levels.py" + (f" --deck {a.deck}" if a.deck else "") + \
+            ("" if a.table == "rtl/pump_code_table.svh" else f" --table {a.table}") + \
+            ("" if a.limits == "signoff/pll.limits.toml" else f" --limits {a.limits}") + " " + " ".join(a.records)
+        block = render(corners, table, cmd, (sources, heads))
+        if a.deck:
+            with open(a.deck) as f:
+                deck = f.read()
+            with open(a.deck, "w") as f:
+                f.write(replace_block(deck, block))
+        else:
+            sys.stdout.write(block)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as e:
+        sys.exit(f"pfdcp_levels: {e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

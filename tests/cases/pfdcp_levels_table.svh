@@ -1,0 +1,11 @@
+// made up for tests/test_pfdcp_levels.py: code = 10 x band + M, two bands, in pump_code_table.svh's case form
+    {4'd6, 3'd0}: code = 6'd6;
+    {4'd6, 3'd1}: code = 6'd16;
+    {4'd7, 3'd0}: code = 6'd7;
+    {4'd7, 3'd1}: code = 6'd17;
+    {4'd8, 3'd0}: code = 6'd8;
+    {4'd8, 3'd1}: code = 6'd18;
+    {4'd9, 3'd0}: code = 6'd9;
+    {4'd9, 3'd1}: code = 6'd19;
+    {4'd10, 3'd0}: code = 6'd10;
+    {4'd10, 3'd1}: code = 6'd20;

@@ -1,0 +1,198 @@
+"""scripts/pfdcp_levels.py: lock points, ranges, levels and codes on a made-up two-band record worked by hand
+(tests/cases/pfdcp_levels_two_band.txt, pfdcp_levels_table.svh); both orders where a band, a code or an end
+is picked; a missing, repeated or garbled figure, a missing end or table entry and a record that disagrees
+with itself fail; the deck's block is the generator's output."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import pfdcp_levels as P  # noqa: E402
+
+REC = (ROOT / "tests/cases/pfdcp_levels_two_band.txt").read_text()
+TAB = (ROOT / "tests/cases/pfdcp_levels_table.svh").read_text()
+
+
+def runs(text=REC):
+    corner, r = P.parse_record(text, bands=2)
+    assert corner == "slow"
+    return r
+
+
+def test_lock_points_by_hand():
+    # -40 C: own picks M6, M7 in band 1 (nearer 0.5 than 1.0 GHz in ratio), M8..M10 in band 0; band 0 above
+    # the preset quarters per 0.2 V, so M8 (0.8 GHz) sits at 0.5 + 0.1 log2(1 / 0.8), not 0.2 log2
+    e = P.end_lock(runs(), -40, bands=2)
+    want = {(6, 1): 0.5 + 0.2 * math.log2(0.5 / 0.6), (7, 1): 0.5 + 0.2 * math.log2(0.5 / 0.7),
+            (8, 0): 0.5 + 0.1 * math.log2(1 / 0.8), (9, 0): 0.5 + 0.1 * math.log2(1 / 0.9), (10, 0): 0.5,
+            # held from 125 C, where every target picks band 0
+            (6, 0): 0.5 + 0.1 * math.log2(1 / 0.6), (7, 0): 0.5 + 0.1 * math.log2(1 / 0.7)}
+    assert e["lock"].keys() == want.keys()
+    for k, v in want.items():
+        assert e["lock"][k] == pytest.approx(v, abs=1e-9)
+    assert e["lock"][(8, 0)] == pytest.approx(0.532193, abs=1e-6)
+    assert e["lock"][(6, 1)] == pytest.approx(0.447393, abs=1e-6)
+    # 125 C: band 0 halves per 0.2 V from 0.8 GHz at 0.55 V; held from -40 C: M6, M7 in band 1
+    e = P.end_lock(runs(), 125, bands=2)
+    assert e["lock"][(10, 0)] == pytest.approx(0.485614, abs=1e-6)
+    assert e["lock"][(7, 1)] == pytest.approx(0.388529, abs=1e-6)
+    assert len(e["lock"]) == 7
+
+
+def test_half_step_ranges_by_hand():
+    # -40 C: band 0's interval 0.707 .. 1.414 GHz (its one step, ln 2, mirrored above) -> 0.4 .. 0.55 V;
+    # band 1 (mirrored below) 0.354 .. 0.707 GHz -> 0.4 .. 0.6 V; band 0 picked at 125 C, 0.566 .. 1.131 GHz
+    # -> 0.4644 .. 0.5822 V: range 0.4 .. 0.6, both ends the run's own picks
+    e = P.end_lock(runs(), -40, bands=2)
+    assert e["lo"][0] == pytest.approx(0.4, abs=1e-9)
+    assert e["hi"][0] == pytest.approx(0.6, abs=1e-9)
+    assert "band 1 picked at -40 C, slow side" == e["hi"][1]
+    # 125 C: own band 0 0.566 .. 1.131 GHz -> 0.45 .. 0.65 V; held bands 0 and 1 from -40 C -> 0.3856 ..
+    # 0.5856 V: the low end from a held band, the high end from the own pick
+    e = P.end_lock(runs(), 125, bands=2)
+    assert e["lo"][0] == pytest.approx(0.55 - 0.2 * math.log2(2 ** 0.5 / 0.8), abs=1e-9)
+    assert e["lo"][1].endswith("picked at -40 C, fast side")
+    assert e["hi"] == (pytest.approx(0.65, abs=1e-9), "band 0 picked at 125 C, slow side")
+    assert e["gaps"] == []
+
+
+def test_pick_interval_and_pick_both_orders():
+    assert P.pick_interval([1.0, 0.5], 0) == pytest.approx((2 ** -0.5, 2 ** 0.5))
+    assert P.pick_interval([1.0, 0.5], 1) == pytest.approx((0.5 * 2 ** -0.5, 2 ** -0.5))
+    # the inner band's sides: its own neighbours' steps, not the same
+    lo, hi = P.pick_interval([2.0, 1.0, 0.25], 1)
+    assert (lo, hi) == pytest.approx((0.5, 2 ** 0.5))
+    # nearest in ratio, not in difference: 0.7 GHz between 1.0 and 0.5 is nearer 0.5 in ratio (0.707 splits)
+    assert P.pick([1.0, 0.5], 0.7) == 1
+    assert P.pick([1.0, 0.5], 0.72) == 0
+    assert P.pick([0.5, 1.0], 0.7) == 0
+    assert P.pick([0.5, 1.0], 0.72) == 1
+
+
+def test_levels_and_codes():
+    t = P.parse_table(TAB)
+    levels, lp, _ = P.corner_levels(runs(), t, 125, bands=2)
+    # own end (125 C) first: 0.3856 (outward from 0.38561) .. 0.65, then -40 C: 0.4 .. 0.6; code = 10 b + M
+    assert [(v, T) for v, T, _ in levels] == [(0.3856, 125), (0.5178, 125), (0.65, 125),
+                                              (0.4, -40), (0.5, -40), (0.6, -40)]
+    assert [c for _, _, (c, _) in levels] == [17, 9, 6, 17, 10, 6]
+    assert lp[0] == pytest.approx((0.388529, 0.633007), abs=1e-6)
+    assert lp[1] == pytest.approx((0.402915, 0.573697), abs=1e-6)
+    # the other end first when the corner's own temperature is -40 C
+    levels, lp2, _ = P.corner_levels(runs(), t, -40, bands=2)
+    assert [T for _, T, _ in levels] == [-40] * 3 + [125] * 3
+    assert lp2 == [lp[1], lp[0]]
+    # neither end (tt 27 C): the union in three levels, codes from both ends' lock points
+    levels, lp3, _ = P.corner_levels(runs(), t, 27, bands=2)
+    assert [(v, T, c) for v, T, (c, _) in levels] == [(0.3856, 27, 17), (0.5178, 27, 9), (0.65, 27, 6)]
+    assert lp3[0] == lp3[1] == pytest.approx((0.388529, 0.633007), abs=1e-6)
+
+
+def test_ends_swapped_swap_the_results():
+    # the same record with its ends' labels swapped: each end's lock points and range follow their section
+    sw = REC.replace("temp_-40/", "temp_X/").replace("temp_125/", "temp_-40/").replace("temp_X/", "temp_125/")
+    a, b = runs(), runs(sw)
+    for t, u in ((-40, 125), (125, -40)):
+        ea, eb = P.end_lock(a, t, 2), P.end_lock(b, u, 2)
+        assert ea["lock"] == pytest.approx(eb["lock"])
+        assert (ea["lo"][0], ea["hi"][0]) == pytest.approx((eb["lo"][0], eb["hi"][0]))
+    # tt's union takes its low end from 125 C in one and from "-40 C" in the other: the same span
+    t = P.parse_table(TAB)
+    assert P.corner_levels(a, t, 27, 2)[0] == P.corner_levels(b, t, 27, 2)[0]
+
+
+def test_nearest_code_both_orders_and_tie():
+    t = {(6, 0): 30, (7, 0): 20, (8, 0): 10}
+    assert P.nearest_code(t, {(6, 0): 0.40, (7, 0): 0.50}, 0.44) == (30, (6, 0))
+    assert P.nearest_code(t, {(7, 0): 0.50, (6, 0): 0.40}, 0.44) == (30, (6, 0))
+    assert P.nearest_code(t, {(6, 0): 0.40, (7, 0): 0.50}, 0.46) == (20, (7, 0))
+    assert P.nearest_code(t, {(7, 0): 0.50, (6, 0): 0.40}, 0.46) == (20, (7, 0))
+    # a tie takes the larger code, whichever comes first
+    assert P.nearest_code(t, {(8, 0): 0.40, (7, 0): 0.50}, 0.45)[0] == 20
+    assert P.nearest_code(t, {(7, 0): 0.50, (8, 0): 0.40}, 0.45)[0] == 20
+
+
+def test_lock_v_segments_and_sort():
+    pts = [(0.3, 2.0), (0.5, 1.0), (0.7, 0.25)]
+    assert P.lock_v(pts, 0.5) == pytest.approx(0.6)          # second segment: quarters per 0.2 V
+    assert P.lock_v(pts, 1.5) == pytest.approx(0.3 + 0.2 * math.log2(2 / 1.5))
+    assert P.lock_v(list(reversed(pts)), 0.5) == pytest.approx(0.6)
+    assert P.lock_v(pts, 4.0) == pytest.approx(0.1)          # end line extended
+    with pytest.raises(ValueError, match="flat"):
+        P.lock_v([(0.3, 1.0), (0.5, 1.0), (0.7, 0.5)], 1.2)
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (("f_b1_hi_ghz = 0.25\n", ""), "f_b1_hi_ghz missing"),
+    (("hold_0p9_mv = 166.015\n", ""), "hold_0p9_mv missing"),
+    (("preset_v = 0.5\n", "preset_v = 0.5\npreset_v = 0.5\n"), "preset_v found twice"),
+    (("window_hi_v = 0.7\n", "window_hi_v = 0.7x\n"), "not a number"),
+    (("window_hi_v = 0.7\n", "window_hi_v = nan\n"), "not a number"),
+    (("f_b0_lo_ghz = 2.0\n", "f_b0_lo_ghz = -2.0\n"), "not positive"),
+    (("pick_0p8_band = 0\n", "pick_0p8_band = 2\n"), "not a band"),
+    (("## figures of spec/ring/slow_temp_125/run.log", "## figures of spec/ring/slow_temp_27/run.log"),
+     r"ends \[-40, 27\]"),
+    (("## figures of spec/ring/slow_temp_125/run.log", "## figures of spec/ring/fast_temp_125/run.log"),
+     "two corners"),
+])
+def test_bad_record_fails(edit, msg):
+    bad = REC.replace(*edit, 1)
+    assert bad != REC
+    with pytest.raises(ValueError, match=msg):
+        P.parse_record(bad, bands=2)
+
+
+def test_no_section_fails():
+    with pytest.raises(ValueError, match="no `## figures"):
+        P.parse_record("window_lo_v = 0.3\n", bands=2)
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (("pick_0p7_band = 1\n", "pick_0p7_band = 0\n"), "the record picked 0"),
+    (("move_0p9_mv = 15.2003\n", "move_0p9_mv = 15.25\n"), "move"),
+    (("hold_0p7_mv = 38.529\n", "hold_0p7_mv = 39.0\n"), "held from -40 C"),
+    (("window2_lo_v = 0.35\n", "window2_lo_v = 0.351\n"), "window2_lo_v"),
+])
+def test_record_that_disagrees_fails(edit, msg):
+    bad = REC.replace(*edit, 1)
+    assert bad != REC
+    r = runs(bad)
+    with pytest.raises(ValueError, match=msg):
+        for t in P.ENDS:
+            P.end_lock(r, t, bands=2)
+
+
+def test_table_entry_missing_or_twice_fails():
+    t = P.parse_table(TAB)
+    assert t[(7, 1)] == 17 and len(t) == 10
+    short = P.parse_table(TAB.replace("    {4'd7, 3'd1}: code = 6'd17;\n", ""))
+    with pytest.raises(ValueError, match="no table entry for M=7 band 1"):
+        P.corner_levels(runs(), short, 125, bands=2)
+    with pytest.raises(ValueError, match="twice"):
+        P.parse_table(TAB + "    {4'd7, 3'd1}: code = 6'd17;\n")
+    with pytest.raises(ValueError, match="no table entry"):
+        P.parse_table("// empty\n")
+
+
+def test_deck_block_is_the_generators(tmp_path):
+    deck = (ROOT / "benches/pfdcp.sp").read_text()
+    cmd = [l for l in deck.splitlines() if l.startswith("*   python3 scripts/pfdcp_levels.py")]
+    assert len(cmd) == 1
+    args = cmd[0].split()[3:]
+    i = args.index("--deck")
+    copy = tmp_path / "pfdcp.sp"
+    copy.write_text(deck)
+    args[i + 1] = str(copy)
+    subprocess.run([sys.executable, str(ROOT / "scripts/pfdcp_levels.py")] + args, cwd=ROOT, check=True)
+    assert copy.read_text().replace(str(copy), "benches/pfdcp.sp") == deck
+
+
+def test_replace_block_needs_one_pair():
+    with pytest.raises(ValueError, match="marker"):
+        P.replace_block("no markers\n", "x\n")
+    d = f"a\n{P.BEGIN}\nold\n{P.END}\nb\n"
+    assert P.replace_block(d, f"{P.BEGIN}\nnew\n{P.END}\n") == f"a\n{P.BEGIN}\nnew\n{P.END}\nb\n"
