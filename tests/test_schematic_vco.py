@@ -49,6 +49,6 @@ def test_the_project_configuration(tmp_path):
     out = tmp_path / "pll.toml"
     schematic_vco.main(["x", str(out), str(ROOT / "signoff/pll.toml")])
     cfg = tomllib.loads(out.read_text())
-    assert "vco" not in [c["name"] for c in cfg.get("cell", [])]
+    assert cfg.get("cell", []) == []          # the drawn vco and its bank both gone
     with open(ROOT / "signoff/pll.toml", "rb") as f:
         assert "vco" in [c["name"] for c in tomllib.load(f)["cell"]]

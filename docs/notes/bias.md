@@ -218,6 +218,22 @@ alone, 1/f^2 and a 1.9 MHz high-pass weighted, gave x0.63), so row rj is met at 
 rj_stretch (9 ps) is not (everything but the bias gives 7.2 ps). In the same run: bw_n20 2.51 MHz, peak_n20
 0.36 dB, cold start 23.8 us. Not run: the model at slow and fast.
 
+### Row rj, fourth attempt on the drawn vco (every corner)
+The same cell drawn (with its wires sized for their DC current, below), in the drawn vco's merged extraction, in
+the loop bench model runs at every corner (`signoff sim signoff/pll.toml model --corner tt,slow,fast`,
+2026-12-23; the other blocks schematic); estimates from simulated device noise at the N = 20 lock point:
+| loop | tt | slow | fast |
+|---|---|---|---|
+| C1 160 pF, the old pump table | 9.17 | 12.84 | 7.40 |
+| C1 48 pF, the drawn ring's table (the loop in the tree) | 8.65 | 12.17 | 6.95 |
+Split at slow, 48 pF, kappa (s^0.5): bias 4.30e-8, ring thermal 3.07e-8, ring flicker 1.89e-8, proportional
+pump 0.72e-8 (160 pF run). The row is met at tt and fast and missed at slow by 0.17 ps: the slow corner locks
+1.0 GHz in band 0 at 265 uA a stage (tt: band 1, 398 uA), where the ring's and the bias's noise are largest
+and the proportional pump's current (a fixed code of I_D) smallest; bw_n20 there is the lowest of the three
+(2.65 MHz). Cost of this attempt: the bias draws ~9.2 I_D (3.8 mW at tt 0.51 V, +2.5 mW on the m=8 cell) in
+3,960 um2 drawn (was 2,070). Not tried: a fifth attempt (more bias current for slow alone, or a per-band
+proportional code); the row stays pending with every attempt.
+
 ## DC current of the drawn wires
 
 The cell carries 9.4 I_D: up to 13.6 mA at the fast corner, -40 C, at the bottom of its lock range. The first drawing

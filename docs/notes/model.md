@@ -180,6 +180,38 @@ transistors alone started in lock (fb 100 ps late and early).
 Devices of the whole transistor deck: 556 MOS and 86 kit passives. The sign-off figures of both benches at
 every corner are in the README's results table.
 
+## On the drawn vco: the re-fit (C1 48 pF, the drawn ring's pump table)
+Every PLL bench now runs the drawn vco's merged extraction (signoff/pll.toml lists it as a [[cell]]); the
+ring has the 48u tail, the replica bias is rebuilt (6 I_D replica, 2 I_D half-replica on the ring's own
+fingers, a PMOS-pair amplifier; docs/notes/bias.md), the preset's Rset is 10 um. Bench model at every corner
+(`signoff sim signoff/pll.toml model --corner tt,slow,fast`, 2026-12-23, the drawn vco extracted, the other
+blocks schematic), first with the old C1 and pump table, then with the re-fit:
+
+| corner | C1 160 pF, old table: zeta n12 / n20 (N = 14..18) | bw over N = 12..20 (MHz) | rj_ps | C1 48 pF, new table: zeta over N | bw over N (MHz) | peaking over N (dB) | rj_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 2.19 / 2.34 | 2.75-3.05 | 9.17 | 1.16-1.29 | 3.08-3.35 | 0.95-1.12 | 8.65 |
+| slow | 2.31 / 2.19 (2.41-2.63) | 2.36-2.99 | 12.84 | 1.17-1.44 | 2.65-3.24 | 0.78-1.09 | 12.17 |
+| fast | 2.15 / 2.16 (2.14-2.32) | 2.72-3.11 | 7.40 | 1.17-1.27 | 3.00-3.42 | 0.97-1.10 | 6.95 |
+(rj is an estimate from simulated device noise at the N = 20 lock point.)
+
+The spread of the loop over corners. With the schematic vco and the first bias, zeta ran 1.28 (fast, N = 12)
+to 2.59 (slow, N = 20), 2x, from K_VP / K_V 0.30 (fast) to 0.56 (slow) and R_eff 4.4 to 6.0 kOhm. On the
+drawn vco with the rebuilt bias, at the same C1 and codes, it runs 2.14-2.63 (1.23x): the proportional gain
+|K_VP| R_eff I2 at N = 20 is 270 kHz (fast: 2.14 GHz/V x 4.53 kOhm x 27.8 uA), 280 kHz (tt: 2.44 x 5.09 x 22.6)
+and 226 kHz (slow: 2.71 x 5.76 x 14.4), 1.24x over corners; K_VP / K_V is now 0.44 (fast) to 0.61 (slow) and
+the lower ratio's corner is the one with the larger I_D at lock (499 against 265 uA), which cancels most of
+it. What cut the spread is not isolated: the tail (2x), the bias (its half-replica's fingers and current)
+and the drawing changed in one step. With the spread at 1.23x, C1 is set for zeta ~1.2 where lowest: 48 pF
+(zeta ~ sqrt(C1)), which also takes the slow mode's time constant (kvp_ratio C1 R_eff pcode / icode) to a
+third and the acquire slot from 692 to 34 reference cycles (scripts/acq_slot.py on the drawn vco's band
+tables, tests/cases/band_table_drawn2_*.txt, with bench model's fitted constants): the logic bench's cold
+starts on those tables lock in 10.54-10.74 us at every N = 12..20 (bench logic, 2026-12-23).
+
+The bandwidth is not centred at 2.5 MHz at tt: it runs 3.1-3.35 MHz there with the proportional code 58.
+A code that centres it (~46, bw x0.8) would raise rj at slow from 12.2 to ~13.6 ps (rj ~ 1/sqrt(bw) on these
+runs) and take zeta under 1.0 unless C1 rose with it; the code stays at 58, the highest bandwidth against the
+rows' 3.5 MHz (worst 3.42 MHz, fast, N = 18, which no row reads; bw_n12 and bw_n20 at most 3.25 MHz).
+
 ## Open
 - The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
   nominal at slow (worst in the window, the code-1 leg, 39 %). The plan's window asks +-20 %. The cause is
