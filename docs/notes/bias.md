@@ -226,8 +226,8 @@ the loop bench model runs at every corner (`signoff sim signoff/pll.toml model -
 |---|---|---|---|
 | C1 160 pF, the old pump table | 9.17 | 12.84 | 7.40 |
 | C1 48 pF, the drawn ring's table (the loop in the tree) | 8.65 | 12.17 | 6.95 |
-Split at slow, 48 pF, kappa (s^0.5): bias 4.30e-8, ring thermal 3.07e-8, ring flicker 1.89e-8, proportional
-pump 0.72e-8 (160 pF run). The row is met at tt and fast and missed at slow by 0.17 ps: the slow corner locks
+Split at slow (the 160 pF run), kappa (s^0.5): bias 4.30e-8, ring thermal 3.07e-8, ring flicker 1.89e-8, proportional
+pump 0.72e-8. The row is met at tt and fast and missed at slow by 0.17 ps: the slow corner locks
 1.0 GHz in band 0 at 265 uA a stage (tt: band 1, 398 uA), where the ring's and the bias's noise are largest
 and the proportional pump's current (a fixed code of I_D) smallest; bw_n20 there is the lowest of the three
 (2.65 MHz). Cost of this attempt: the bias draws ~9.2 I_D (3.8 mW at tt 0.51 V, +2.5 mW on the m=8 cell) in
