@@ -11,15 +11,14 @@ hand-written SPICE.
 
 The vco (ring, band bank, replica bias) is the IP's one layout, drawn in Magic Tcl on the kit's device
 generators (layout/vco.tcl), DRC-clean and LVS-matched by signoff, with its own configuration
-(signoff/vco.toml) whose bench runs the extracted ring. The PLL's rows are still simulated on the vco's
-schematic: the extracted ring runs slower than the loop was fitted for, and the loop's re-fit on it comes
-first (pending: vco_in_loop). This landing makes the sign-off fit its time: the extracted vco's netlist has
-each transistor's parallel fingers merged into one device (the same frequency, a third of the run time), the
-ring, drift and vcoring benches run shorter with every row, corner and sample kept, and CI prints its time and
-each run's (docs/notes/ci-time.md). The static phase error is measured over the lock range the band search
-allows at each corner and both temperature ends, with the pump's sink cascode saturated there; the logic is
-checked on the drawn ring's band tables; bench model prints bandwidth and peaking at every N. The logic's
-flow and the datasheet are not built yet; what is open stands in signoff/pending, each item with its reason.
+(signoff/vco.toml) whose bench runs the extracted ring. Every PLL bench runs the drawn vco: signoff/pll.toml
+lists it with its layout, so each bench that instantiates the vco simulates its extraction (Magic's, with each
+transistor's parallel fingers merged; `make extract`), and the band bank's own bench runs the drawn bank. The
+leaves that benches use alone as fixtures (the replica bias in pfdcp, a delay cell as the ring bench's window
+probe) stay schematic. On the drawn vco the ring has a 48u tail, the replica bias draws ~9 I_D for noise, and
+the loop is re-fitted (C1 48 pF, the pump table from the drawn ring's band ratios, the acquire slot from its
+band tables). The logic's flow and the datasheet are not built yet; what is open stands in signoff/pending,
+each item with its reason.
 
 ## Block diagram
 
@@ -42,7 +41,8 @@ flow and the datasheet are not built yet; what is open stands in signoff/pending
 
 Every row of the specification and the project's own rows (limits: signoff/pll.limits.toml and
 signoff/pll.toml). Source says whether a figure comes from the model, the schematic or an extracted layout;
-signoff/pll.toml simulates no drawn block yet, so every transistor figure in this first table is schematic.
+in this first table "schematic" is signoff's word for a simulated (not sign-off model) figure: the vco in it is the
+extracted layout (the drawn vco, fingers merged), every other block its schematic.
 The tables are generated from signoff's report of the run they name by `scripts/results_table.py`; do not edit
 them by hand.
 
@@ -92,8 +92,25 @@ netgen against the vco with its leaves) and the planted layout fault are signoff
 | vco.area_um2 | 11430 um2 | reported, not bounded | drawn layout | CI run of commit 43676c3 on a clean clone (bash .ci/run, empty HOME), 2026-12-23, 41 minutes, SIGNOFF PASS: signoff's lvs check | reported |
 <!-- end of generated vco results table -->
 
-Ring rows of the PLL on the schematic and on the extracted vco side by side: not yet (pending vco_in_loop);
-the development runs of the extracted ring, before and after the first re-fit, are in docs/notes/layout.md.
+Ring rows of the PLL on the extracted vco and, in brackets, on its schematic with the wire loads re-estimated
+from the extraction (spice/vco.spice), each corner at both temperature ends, from the runs recorded in
+docs/runs/ring_{tt,slow,fast}.txt (`signoff sim signoff/pll.toml ring --corner slow,tt,fast`, the tree of commit
+641ae2e, 2026-12-23) and docs/runs/ring_schematic_{tt,slow,fast}.txt (`make ring-corners-schematic`,
+2026-12-23). The schematic predicts the drawn ring within ~4 % in band 0 (docs/notes/layout.md); at slow
+-40 C it leaves preset_bracket at -0.03 % where the drawn ring has 4.2 %.
+
+| corner, temp | f_highest (GHz) | f_lowest (GHz) | band_overlap (%) | preset_bracket (%) | band_hold (mV) |
+|---|---|---|---|---|---|
+| tt -40 C | 2.374 (2.387) | 0.0594 (0.0577) | 504 (496) | 36.5 (36.0) | 136.4 (134.2) |
+| tt 125 C | 2.172 (2.197) | 0.0744 (0.0723) | 416 (401) | 34.7 (36.7) | 98.8 (94.5) |
+| slow -40 C | 1.618 (1.580) | 0.0450 (0.0434) | 367 (373) | 4.2 (-0.0) | 86.1 (79.4) |
+| slow 125 C | 1.530 (1.500) | 0.0533 (0.0514) | 330 (326) | 14.7 (12.0) | 42.7 (43.3) |
+| fast -40 C | 3.345 (3.468) | 0.0717 (0.0701) | 732 (695) | 20.2 (22.4) | 179.0 (179.6) |
+| fast 125 C | 2.974 (3.101) | 0.1950 (0.1911) | 237 (225) | 6.7 (8.9) | 148.8 (145.8) |
+
+Area and power by block: the drawn vco 11,977 um2 (signoff's vco.area_um2; bias 88 x 45 um, three slices of
+29 x 59 um); the bias draws ~9.2 I_D (3.8 mW at tt, 0.51 V, benches/bias.sp, schematic), the ring 3 I_D, the
+d2s I_D; the whole PLL's power at 1.0 GHz is the power row above (bench loop). The other blocks are not drawn.
 
 How the lock rows are run (bench `loop`, benches/loop.py): the whole transistor run from the 1 ns step
 passes 30 minutes a corner with the lock verdict of this landing (edge error within 80 ps, moving under 1 ps
@@ -112,13 +129,14 @@ transistors) with the model, not the ring. Random jitter (rj) is an estimate fro
 
 Plots: docs/plots/lock_tt.png (the settling run at tt with the model's edge errors beside it, schematic and
 model, made by `make lock` on a fresh clone of commit 8351961 with an empty HOME, 2026-12-23: 8 minutes,
-row lock_tt met, exit 0); docs/plots/cold_start_tt_125.png (the logic closed around the model
-from reset to its lock flag, typed-in tt 125 C band table; drawn with the acquire slot T_ACQ 677, not
-redrawn at 692); docs/plots/phase_noise_tt.png (phase noise by
+row lock_tt met, exit 0; the vco then schematic, not redrawn on the drawn vco); docs/plots/cold_start_tt_125.png
+(the logic closed around the model from reset to its lock flag, typed-in tt 125 C band table; drawn with the
+acquire slot T_ACQ 677, not redrawn at 34); docs/plots/phase_noise_tt.png (phase noise by
 source at tt, the worst corner: an estimate from simulated device noise, drawn by scripts/plot_phase_noise.py
 from bench model's result in the CI run of commit 849f2ce, schematic); docs/plots/tuning_tt.png (the ring's tuning curves at tt 27 C, schematic with
 estimated wire loads: the tt ring deck of the CI run of commit 849f2ce run again at 27 C with 7 points a band
-by scripts/tuning_run.sh, 2026-12-22); docs/plots/vco_layout.png (the drawn vco from `make layout-plot`, the GDS of `make layout`).
+by scripts/tuning_run.sh, 2026-12-22; not redrawn on the drawn vco); docs/plots/vco_layout.png (the present drawing,
+`make layout-plot` on the GDS of `make layout`, 2026-12-23).
 
 ## Signals of `pll` (spice/pll.spice)
 
@@ -197,3 +215,4 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | draw the ring | the ring bench's second temperature pass in sign-off (row band_hold measured, C-2); the vco drawn in Magic Tcl (layout/vco.tcl), DRC clean and LVS matched; signoff/vco.toml with bench vcoring (row vco_high on the extracted vco) and a planted layout fault (crossover swapped, caught by LVS); the layout picture; the PLL still on the vco's schematic until its re-fit |
 | draw the ring (cont.) | the window probes' records checked by length in the ring and vcoring decks (a renamed probe device had passed unseen); the first re-fit of the loop on the drawn vco recorded as attempt 1 (every ring row met but band_hold at slow, the drawn ring too slow at the slow corner's window low end; the PLL stays on the vco's schematic); a what-if of the next step (a wider tail) |
 | CI time, pfdcp over the lock range | the drawn vco's extracted netlist with its parallel fingers merged (scripts/merge_parallel.py, `make extract`; signoff/vco.toml signs off on it: the same frequency, a third of the run time, and the slow corner's operating points converge); the ring and vcoring benches measure 4 periods after 4, the reset pulse and the drift step shortened, CI prints its time and each run's (scripts/run_times.py, docs/notes/ci-time.md); pfdcp over the lock range the band search allows at each corner and both temperature ends, at the table's codes, with the pump's sink cascode saturated there (row spe_corners met); the logic bench on the drawn ring's band tables (scripts/band_tables.py) at every N, band_search's end test in ln F, the acquire slot from its rule (T_ACQ 692); bench model's bandwidth and peaking at every N; charz's window with the ring bench's load test; known-answer tests of the bench code no test reached |
+| the drawn vco in the loop | every PLL bench on the drawn vco's extraction (signoff/pll.toml lists it; the band bank's bench on the drawn bank); the ring's tail doubled with its replica, pump reference and d2s tail; the replica bias rebuilt (6 I_D replica, 2 I_D half-replica on the ring's fingers, a PMOS-pair amplifier saturated over every lock range) and drawn, its wires and the row's sized for their DC current; the ring redrawn (29 um slices, banks' switches under their units, the crossover returns apart) and the schematic's wire loads re-estimated from the extraction; the preset's Rset 10 um; C1 48 pF, the pump table from the drawn ring, T_ACQ 34 (cold start ~10.7 us); pfdcp's levels by a generator; the planted circuit faults in both views; the window's swing test on both sides; rj's fourth attempt (met at tt and fast, 0.17 ps over at slow) |
