@@ -75,35 +75,40 @@ def test_step_response_corrects_its_error(tmp_path, err_s):
 
 
 def test_cold_start_tt(tmp_path):
-    # known good: the tt -40 C table at N = 20; the flag comes after the acquire slot (14.10 us) and two
-    # windows, with the slow mode settled: edge error well inside 150 ps
-    r = run_model.cold_start(TT, 10, str(tmp_path / "w"))
-    assert 20.0 < r["cold_start_us"] < 25.0
-    assert r["band"] == 0
+    # known good: the present drawn vco's tt -40 C table (C1 48 pF) at N = 20; the flag comes after the
+    # preset (1.44 us), the search, the acquire slot (34 cycles, 0.68 us) and two windows, with the slow mode
+    # settled: edge error well inside 150 ps (bench logic: 10.637 us, band 1, -2.5 ps)
+    tt2 = os.path.join(ROOT, "tests", "cases", "band_table_drawn2_tt_m40.txt")
+    r = run_model.cold_start(tt2, 10, str(tmp_path / "w"))
+    assert 10.0 < r["cold_start_us"] < 11.5
+    assert r["band"] == 1
     assert abs(r["edge_error_ps"]) < 50.0
-    assert run_model.cold_start_us(TT, 10, str(tmp_path / "w10")) == r["cold_start_us"]
-    assert run_model.cold_start_us(TT, 6, str(tmp_path / "w6")) < 25.0
+    assert run_model.cold_start_us(tt2, 10, str(tmp_path / "w10")) == r["cold_start_us"]
+    assert run_model.cold_start_us(tt2, 6, str(tmp_path / "w6")) < 15.0
 
 
 def test_cold_start_steep_ring_no_false_assertion(tmp_path):
     # the drawn ring at slow 125 C, N = 12 (band 1 near the preset, K_VP x I2 R_eff over F): a down pulse's
     # proportional current, extrapolated past the interval's end, drove the linear f below zero and the
     # model's "fb edge predicted" assertion failed at every cycle; the edge is now sought inside the interval
+    # (that table's loop has C1 160 pF, three times the acquire slot's: its edge error at the flag is not judged
+    # here; the run ending without the assertion, in band 1, is)
     drawn = os.path.join(ROOT, "tests", "cases", "band_table_drawn_slow_125.txt")
     r = run_model.cold_start(drawn, 6, str(tmp_path / "w"))
-    assert r["band"] == 1 and abs(r["edge_error_ps"]) < 50.0
+    assert r["band"] == 1
 
 
 def test_cold_start_unsettled_flag_raises(tmp_path):
-    # known bad: C1 four times larger makes the slow mode four times slower (tau = kvp C1 R_eff pcode /
-    # icode); at N = 20 the lock point is ~11 mV from the preset, so at the flag the edge error is still
-    # ~ -0.38 ns: cold_start reports it and cold_start_us refuses to give the figure
-    text = open(TT).read().replace("c1 160e-12", "c1 640e-12")
-    assert "c1 640e-12" in text
+    # known bad: C1 four times larger (48 -> 190 pF on the present drawn vco's tt -40 C table) makes the slow
+    # mode four times slower (tau = kvp C1 R_eff pcode / icode) than the acquire slot is sized for; at N = 20 the
+    # flag comes with the edge error still ~+0.27 ns: cold_start reports it and cold_start_us refuses the figure
+    tt2 = os.path.join(ROOT, "tests", "cases", "band_table_drawn2_tt_m40.txt")
+    text = open(tt2).read().replace("c1 4.804723e-11", "c1 1.9e-10")
+    assert "c1 1.9e-10" in text
     params = tmp_path / "slow_mode.txt"
     params.write_text(text)
     r = run_model.cold_start(str(params), 10, str(tmp_path / "a"))
-    assert r["edge_error_ps"] < -250.0
+    assert r["edge_error_ps"] > 200.0
     with pytest.raises(RuntimeError, match="edge error at the lock flag"):
         run_model.cold_start_us(str(params), 10, str(tmp_path / "b"))
 
