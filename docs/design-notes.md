@@ -658,6 +658,11 @@ variables.
    redirection. Fix: levels set by index (`let lt[0] = -40`), `lt` in let; each run's temperature is checked
    against its level's. Run: signoff sim pfdcp fast: levels 1-3 at -40 C, 4-6 at 125 C.
 
+16. MNC left saturation again at the drawn ring's slow low end. Seen: vds - vdss -7.9 mV at slow 125 C, 0.378 V
+    (pfdcp, levels from scripts/pfdcp_levels.py). Cause: the 48u tail moved the lock range's low end ~28 mV
+    down; MNBC at 5.3x MNC's density set the legs' ns too high. Fix: MNBC m=3 -> 4 (4x): worst +8.1 mV over
+    the slow range, MNC +14 mV. Run: pfdcp slow, fast on a scratch copy, 2026-12-23.
+
 ## Characterisation (benches/charz.py)
 1. Bench model stopped at tt after the pump's new sink cascode. Seen: "ring ring_b0_4: no steady clock at band 0,
    vctrl 0.8300 V after 4 tries"; charz's window 0.36-0.83 V against the ring bench's 0.36-0.68 V (tt -40 C).
