@@ -26,7 +26,9 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
   4. rj_ps: benches/noise.py's rj_estimate at the 1.0 GHz lock point, an estimate from simulated device
      noise, when that module is there; cold_start_us: model/run_model.py's cold_start_us, worst over
      M = 6..10, when that module is there. A missing module prints no figure and says so on stderr.
-Every figure printed as `name = value`; a failed simulation, measurement or fit exits non-zero.
+Every figure printed as `name = value`; a failed simulation, measurement or fit of the characterisation exits
+non-zero; a failed jitter estimate or cold start leaves its figure out (its row has no value and fails) and
+says why, on stdout and stderr, with the figures before it kept.
 """
 import importlib.util
 import math
@@ -316,8 +318,11 @@ def main():
         except Exception as e:
             failed.append(f"cold_start_us: {e}")
     out("bench_wall_s", time.time() - t_begin, ".1f")
-    if failed:
-        raise charz.CharzError("; ".join(failed))
+    # a figure that could not be made is left out (its row then has no value and fails) and said why; the
+    # figures made before it stand, so that one failed measurement does not take the others' rows with it
+    for f in failed:
+        print(f"model bench: no figure: {f}", file=sys.stderr)
+        print(f"model bench: no figure: {f.split(':', 1)[0]}")
 
 
 if __name__ == "__main__":
