@@ -28,7 +28,7 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
      M = 6..10, when that module is there. A missing module prints no figure and says so on stderr.
 Every figure printed as `name = value`; a failed simulation, measurement or fit of the characterisation exits
 non-zero; a failed jitter estimate or cold start leaves its figure out (its row has no value and fails) and
-says why, on stdout and stderr, with the figures before it kept.
+says why on stderr, with the figures before it kept.
 """
 import importlib.util
 import math
@@ -322,7 +322,6 @@ def main():
     # figures made before it stand, so that one failed measurement does not take the others' rows with it
     for f in failed:
         print(f"model bench: no figure: {f}", file=sys.stderr)
-        print(f"model bench: no figure: {f.split(':', 1)[0]}")
 
 
 if __name__ == "__main__":
