@@ -136,3 +136,15 @@ its fast runs do not start last (~3 minutes of tail); the ring bench's transient
 60 % of a time step (they are static there, but they load vbn and vbp as at the top level, so a deck of its own
 would need their gate load); the ring's second pass (its window at the other temperature, ~1 minute a run, is
 the other run's first pass); pfdcp's samples seeded from the nominal run's dt at each level.
+
+## The drawn vco in every PLL bench: clean-clone CI of commit 554275b
+`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-23: 33 min 55 s from `make clean` to the end, with
+every PLL bench on the drawn vco's merged extraction. pll's spec phase 1542 s (22 of 28 items, only the pending
+rows failing), its faults 458 s; the run ended SIGNOFF FAIL on pll's faults (bias_rh_decimal: bench model exited
+with its cold start's failure and so gave no bw_n20; the bench now keeps its other figures, next commit) and
+`make signoff` stopped before signoff/vco.toml. Wall minutes (scripts/run_times.py): ring 6 runs 72.2 (longest
+13.7), pfdcp 23 runs 40.8 (2.4), loop 3 runs 32.0 (12.4), model 3 runs 12.0 (4.1), divider 2.8; the fault
+bank_keeper_missing (drift at every corner) 7.5. signoff/vco.toml alone, the same tree (`signoff run
+signoff/vco.toml`, 2026-12-23): SIGNOFF PASS, its spec phase 303 s on a loaded machine. So the extracted vco
+fits the budget: ~34 minutes with it in every bench, against 39-41 with the schematic.
+
