@@ -148,3 +148,9 @@ bank_keeper_missing (drift at every corner) 7.5. signoff/vco.toml alone, the sam
 signoff/vco.toml`, 2026-12-23): SIGNOFF PASS, its spec phase 303 s on a loaded machine. So the extracted vco
 fits the budget: ~34 minutes with it in every bench, against 39-41 with the schematic.
 
+After the fix (bench model keeps its figures when the cold start fails), `signoff run signoff/pll.toml --only
+faults` on the tree of the commit after it, 2026-12-23: the planted bias_rh_decimal's model runs gave bw_n20
+1.47 (tt), 1.24, 1.41 MHz (the other two corners), each under the row's 1.5 MHz, with the cold start's figure
+left out and its reason printed (edge error at the lock flag, -173 to -453 ps); the run was still rerunning
+the clean ring bench when this was written, so signoff's verdict of that run is not recorded here, and no
+clean-clone CI of the fixed tree has run yet.
