@@ -75,13 +75,8 @@ _OLD_LOOP = ("{table}: the table's loop has C1 {c1:.0f} pF (superseded; the prod
 
 
 def table_c1(path):
-    """The c1 line of a model parameter file, F; ValueError if it has none."""
-    with open(path) as f:
-        for line in f:
-            t = line.split("#", 1)[0].split()
-            if len(t) == 2 and t[0] == "c1":
-                return float(t[1])
-    raise ValueError(f"{path} has no c1")
+    """The c1 line of a model parameter file, F; RuntimeError if it has none."""
+    return run_model.param_value(path, "c1")
 
 
 def old_loop_edge_only(out, c1):

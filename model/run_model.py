@@ -116,15 +116,21 @@ def edge_errors(ref, fb):
     return out
 
 
-def _read_f_ref(params_path):
+def param_value(params_path, key):
+    """The value of KEY's line (`key value  # comment`) in a model parameter file; RuntimeError when the
+    file or the line is missing."""
     if not os.path.isfile(params_path):
         raise RuntimeError(f"parameter file missing: {params_path}")
     with open(params_path) as f:
         for line in f:
             parts = line.split("#", 1)[0].split()
-            if len(parts) == 2 and parts[0] == "f_ref":
+            if len(parts) == 2 and parts[0] == key:
                 return float(parts[1])
-    raise RuntimeError(f"{params_path}: no f_ref line")
+    raise RuntimeError(f"{params_path}: no {key} line")
+
+
+def _read_f_ref(params_path):
+    return param_value(params_path, "f_ref")
 
 
 def _step_run(params_path, workdir, band, icode, pcode, m, vctrl0, phase_err_s, t_run_s, pfd_en):

@@ -29,7 +29,7 @@ def test_table_c1(tmp_path):
     p.write_text("# c1 9e-9 in a comment\ncorner tt\nc1 4.8e-11   # the integrating capacitor\n")
     assert logic.table_c1(p) == pytest.approx(48e-12)
     p.write_text("corner tt\nc2 1e-12\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(RuntimeError):
         logic.table_c1(p)
     p.write_text("c1 abc\n")
     with pytest.raises(ValueError):
