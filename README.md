@@ -28,7 +28,7 @@ each item with its reason.
               | pfd |          +---------+   |    |      3 x delay_cell + 3 x cap_bank  |--outp/outn--+
   fb  +------>|     |--------->| cp (I2) |---|--->| iprop (enters the Vbp half-replica) |             |
       |       +-----+  up/dn   +---------+   |    +-------------------------------------+             |
-      |        pfd_en         (pcode 58)    C1 160 pF  vbn, vbp to both pumps   C2 0.6 pF on vbp      |
+      |        pfd_en         (pcode 58)    C1 48 pF   vbn, vbp to both pumps   C2 0.6 pF on vbp      |
       |                                      |  vc_preset (preset_n)                                  |
       |                                                                                               v
       |   +---------------+    q2     +-------------------+                    +-----+
