@@ -270,43 +270,6 @@ if cid = 0
 end
 * ---- end of the levels ----
 echo "pfdcp: corner $corner at $tk0s C, $nlev levels"
-* coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV)
-let cover = 1e9
-let ie = 0
-while ie < 2
-  let vmin = 1e9
-  let vmax = -1e9
-  let n = 0
-  while n < $nlev
-    * a level counts for end 0 at the run's own temperature, for end 1 at the other (tt: both)
-    let own = abs(lt[n] - tk0) lt 0.5
-    let use = own * (1 - ie) + (1 - own) * ie
-    if cid = 1
-      let use = 1
-    end
-    if use > 0.5
-      if lv[n] < vmin
-        let vmin = lv[n]
-      end
-      if lv[n] > vmax
-        let vmax = lv[n]
-      end
-    end
-    let n = n + 1
-  end
-  let a1 = lplo[ie]
-  let a2 = lphi[ie]
-  let c1 = (a1 - vmin) * 1000
-  let c2 = (vmax - a2) * 1000
-  echo "pfdcp: end $&ie: levels $&vmin .. $&vmax V, lock points $&a1 .. $&a2 V: reach $&c1 mV below, $&c2 mV above"
-  if c1 < cover
-    let cover = c1
-  end
-  if c2 < cover
-    let cover = c2
-  end
-  let ie = ie + 1
-end
 * The net charge falls as dt rises, at a slope (fC/ps) of about ratio x code x I_D / 1024: the pump current
 * of the wider pulse's side times the PFD-and-switch gain near zero error (0.9 .. 1.6 over the levels of the
 * three corners, signoff sim runs of this deck, 2026-12-23). Each temperature end's first level starts from
@@ -317,7 +280,6 @@ let spe_all = vector(6)
 let left_all = vector(6)
 let marg_all = vector(6)
 let cmarg_all = vector(6)
-set spemax = 0
 let li = 0
 while li < $nlev
   let vhv = lv[li]
@@ -470,8 +432,9 @@ while li < $nlev
   end
   * headroom of the code's current sources at the last run's end (both pumps idle): vds - vdss (mV); a
   * record that can't be read is an ngspice error, which voids the run
-  let mg = 1e9
-  let mgc = 1e9
+  let mpsl = vector(6)
+  let mnsl = vector(6)
+  let mncl = vector(6)
   let k = 0
   while k < 6
     if bits[k] > 0.5
@@ -480,6 +443,23 @@ while li < $nlev
       let mns = (@n.xcpi.xmns{$kk}.nsg13_lv_nmos[vds] - @n.xcpi.xmns{$kk}.nsg13_lv_nmos[vdss]) * 1000
       let mnc = (@n.xcpi.xmnc{$kk}.nsg13_lv_nmos[vds] - @n.xcpi.xmnc{$kk}.nsg13_lv_nmos[vdss]) * 1000
       echo "pfdcp: level $lnum leg $kk vds - vdss mV: MPS $&mps MNS $&mns MNC $&mnc"
+      let mpsl[k] = mps
+      let mnsl[k] = mns
+      let mncl[k] = mnc
+    end
+    let k = k + 1
+  end
+  * the level's smallest margin over the legs on (mg: MPSk, MNSk and MNCk; mgc: MNCk alone); 1e9 with none on
+* pick level_margins: begin
+  let mg = 1e9
+  let mgc = 1e9
+  let k = 0
+  while k < 6
+    let bk = bits[k]
+    if bk > 0.5
+      let mps = mpsl[k]
+      let mns = mnsl[k]
+      let mnc = mncl[k]
       if mps < mg
         let mg = mps
       end
@@ -495,6 +475,7 @@ while li < $nlev
     end
     let k = k + 1
   end
+* pick level_margins: end
   if mg > 1e8
     echo "ERROR: pfdcp: level $lnum has no current source on (code $code)"
     set fails = 1
@@ -518,11 +499,6 @@ while li < $nlev
   let left_all[li] = $left
   let marg_all[li] = mg
   let cmarg_all[li] = mgc
-  let sm = $spemax
-  if abs(spe) > sm
-    let sa = abs(spe)
-    set spemax = "$&sa"
-  end
   let li = li + 1
 end
 if $fails = 1
@@ -530,8 +506,6 @@ if $fails = 1
   quit 1
 end
 echo "pfdcp_results_begin"
-let mgall = 1e9
-let mgcall = 1e9
 let n = 0
 while n < $nlev
   let lnum = n + 1
@@ -548,18 +522,93 @@ while n < $nlev
   echo "spe_{$lnum}_ps = $&a4"
   echo "dt_left_{$lnum}_ps = $&a5"
   echo "isrc_margin_{$lnum}_mv = $&a6"
-  if marg_all[n] < mgall
-    let mgall = marg_all[n]
-  end
-  if cmarg_all[n] < mgcall
-    let mgcall = cmarg_all[n]
+  let n = n + 1
+end
+* Picks: the code between '* pick NAME: begin' and '* pick NAME: end' reads only vectors and variables set
+* before it and prints its figure (level_margins, in the level loop, sets mg and mgc); tests/test_deck_picks.py
+* runs each block on planted values
+* pick spe_ps: begin
+let nl = $nlev
+let spm = 0
+let n = 0
+while n < nl
+  let sa = abs(spe_all[n])
+  if sa > spm
+    let spm = sa
   end
   let n = n + 1
 end
-echo "spe_ps = $spemax"
+echo "spe_ps = $&spm"
+* pick spe_ps: end
+* pick lock_cover_mv: begin
+* coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV)
+let nl = $nlev
+let cover = 1e9
+let ie = 0
+while ie < 2
+  let vmin = 1e9
+  let vmax = -1e9
+  let n = 0
+  while n < nl
+    * a level counts for end 0 at the run's own temperature, for end 1 at the other (tt: both)
+    let own = abs(lt[n] - tk0) lt 0.5
+    let use = own * (1 - ie) + (1 - own) * ie
+    let cidv = cid
+    if cidv = 1
+      let use = 1
+    end
+    let lvn = lv[n]
+    if use > 0.5
+      if lvn < vmin
+        let vmin = lvn
+      end
+      if lvn > vmax
+        let vmax = lvn
+      end
+    end
+    let n = n + 1
+  end
+  let a1 = lplo[ie]
+  let a2 = lphi[ie]
+  let c1 = (a1 - vmin) * 1000
+  let c2 = (vmax - a2) * 1000
+  echo "pfdcp: end $&ie: levels $&vmin .. $&vmax V, lock points $&a1 .. $&a2 V: reach $&c1 mV below, $&c2 mV above"
+  if c1 < cover
+    let cover = c1
+  end
+  if c2 < cover
+    let cover = c2
+  end
+  let ie = ie + 1
+end
 echo "lock_cover_mv = $&cover"
+* pick lock_cover_mv: end
+* pick isrc_margin_mv: begin
+let nl = $nlev
+let mgall = 1e9
+let n = 0
+while n < nl
+  let a6 = marg_all[n]
+  if a6 < mgall
+    let mgall = a6
+  end
+  let n = n + 1
+end
 echo "isrc_margin_mv = $&mgall"
+* pick isrc_margin_mv: end
+* pick cascode_margin_mv: begin
+let nl = $nlev
+let mgcall = 1e9
+let n = 0
+while n < nl
+  let a7 = cmarg_all[n]
+  if a7 < mgcall
+    let mgcall = a7
+  end
+  let n = n + 1
+end
 echo "cascode_margin_mv = $&mgcall"
+* pick cascode_margin_mv: end
 echo "pfdcp_results_end"
 quit 0
 .endc

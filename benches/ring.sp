@@ -143,6 +143,8 @@ Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
 * failed at slow -40 C). A reset drops the save list and puts the temperature back to the netlist's, so both
 * are set again after it. The transient runs change sources with alter and no reset, so that each op starts
 * from the last solution (an op from scratch at each point took most of a run's time).
+* Picks: the code between '* pick NAME: begin' and '* pick NAME: end' reads only vectors and variables set
+* before it and prints its figures (tests/test_deck_picks.py runs each block on planted values).
 .control
 set num_threads=1
 * extra evenly spaced points a band over the window at T, for the tuning plot only (0 for sign-off)
@@ -338,6 +340,7 @@ while pass < $passes
   let spe = abs(iqd / iqu - 1) * tres
   let okr = spe le 40e-12
   let ok = (sat le 0) * (abs(swg) le 0.10) * (gain ge 2.4) * (vov ge 0.1) * okq * okp * okr
+* pick window_run: begin
   let n = length(ok)
   let k = 0
   let run = 0
@@ -393,6 +396,7 @@ while pass < $passes
     echo "window2_hi_v = $&a2"
     echo "preset2_v = $&a3"
   end
+* pick window_run: end
 * what bounds each end (the first failing test just outside it)
   let kl = ilo - 1
   let kh = bend + 1
@@ -622,6 +626,7 @@ while pass < $passes
       echo "f_b{$bs}_preset_ghz = $&a3"
       let k = k + 1
     end
+* pick band_ends: begin
     let flo = fpt[7 * 3 + 2]
     if fpt[7 * 3] < flo
       let flo = fpt[7 * 3]
@@ -632,6 +637,8 @@ while pass < $passes
     end
     echo "f_lowest_ghz = $&flo"
     echo "f_highest_ghz = $&fhi"
+* pick band_ends: end
+* pick overlap_min_pct: begin
     let ovm = 1e9
     let k = 0
     while k < 7
@@ -643,6 +650,7 @@ while pass < $passes
       let k = k + 1
     end
     echo "overlap_min_pct = $&ovm"
+* pick overlap_min_pct: end
 *   band frequency ratios at the preset (for the pump-code table)
     let k = 1
     while k < 8
@@ -651,6 +659,7 @@ while pass < $passes
       let k = k + 1
     end
 *   ---- the preset's bracket of 0.6 and 1.0 GHz (R-8) ----
+* pick preset_bracket_pct: begin
     let fmaxp = fpt[1]
     let fminp = fpt[1]
     let k = 0
@@ -671,8 +680,10 @@ while pass < $passes
     end
     echo "ring: at the preset the fastest band makes $&fmaxp GHz, the slowest $&fminp GHz"
     echo "preset_bracket_pct = $&brk"
+* pick preset_bracket_pct: end
   end
 * ---- lock vctrl of each target in its band: ln f linear between the three points (sorted by vctrl) ----
+* pick lock_margins: begin
   let lmin = 1e9
   let j = 0
   while j < 5
@@ -734,8 +745,9 @@ while pass < $passes
     let yb = yv[sg + 1]
     let vl = xa + (yt - ya) * (xb - xa) / (yb - ya)
     let mg = 1000 * (vl - wlo[pass])
-    if 1000 * (whi[pass] - vl) < mg
-      let mg = 1000 * (whi[pass] - vl)
+    let mh = 1000 * (whi[pass] - vl)
+    if mh < mg
+      let mg = mh
     end
     if mg < lmin
       let lmin = mg
@@ -763,6 +775,7 @@ while pass < $passes
   else
     echo "band_hold_margin_mv = $&lmin"
   end
+* pick lock_margins: end
   let pass = pass + 1
 end
 quit
