@@ -87,12 +87,13 @@ signoff:
 	@echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending
 	for c in $(CONFIGS); do signoff run $$c; done
 
-# Tuning curves at tt (27 C, 5 points a band over the window) and the lock transient
+# Tuning curves at tt (27 C, 7 points a band over the window; the ring bench's -40 C deck run again at 27 C)
+# and the lock transient
 plots: setup netlists layout extract
-	signoff sim signoff/pll.toml ring --corner tt
+	signoff sim signoff/pll.toml ring --corner tt --at temp=-40
 	scripts/tuning_run.sh
 	$(PY) scripts/plot_tuning.py build/plots/ring_tuning/ring_tuning.dat docs/plots/tuning_tt.png \
-	  "ring bench deck at tt 27 C, 5 points a band (make plots)"
+	  "ring bench deck at tt 27 C, the drawn vco extracted (other cells schematic), 7 points a band (make plots)"
 	$(MAKE) lock
 
 # Long sweeps, recorded: the ring bench at every corner and both temperatures (results in docs/runs/), on the
@@ -147,6 +148,13 @@ pump-code:
 	python3 scripts/gen_pump_code.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM)
 	python3 scripts/acq_slot.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM) \
 	  --pcode $(PUMP_PCODE) tests/cases/band_table_drawn2_*.txt | tail -2
+
+# The logic's layout: pll_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2) and timed at the
+# slow and fast liberty corners, by hand into build/flow (flow/flow.py prints the figures; CI runs it as
+# signoff's bench flow only). The kit's `make lvs` is not used: it fails as installed, and no row needs it.
+.PHONY: flow
+flow:
+	python3 flow/flow.py
 
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ def main(argv):
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="lower left")
-    ax.set_title(f"ring tuning, schematic, tt 1.2 V 27 C\nrun: {run}", fontsize=8)
+    ax.set_title(f"ring tuning, tt 1.2 V 27 C\nrun: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(dst)
     print(f"plot_tuning: {dst} from {src}")

@@ -4,17 +4,19 @@
 # ends, the preset level and 4 between the ends), in build/plots/ring_tuning/.
 # Needs a finished `signoff sim signoff/pll.toml ring --corner tt` (make plots runs it first).
 set -euo pipefail
+# the -40 C run's folder: tt_temp_-40 from `--corner tt`, tt_temp_-40.0 from `--corner tt --at temp=-40`
 src=build/signoff/pll.sim.ring/spec/ring/tt_temp_-40
+[ -d "$src" ] || src=build/signoff/pll.sim.ring/spec/ring/tt_temp_-40.0
 init=build/signoff/pll.sim.ring/spice
 [ -f "$src/run.sp" ] && [ -f "$src/cells.spice" ] && [ -f "$init/.spiceinit" ] \
   || { echo "tuning_run: no tt ring run under build/signoff; run the ring bench at tt first" >&2; exit 1; }
 out=build/plots/ring_tuning
 rm -rf "$out"; mkdir -p "$out"
 cp "$src/cells.spice" "$out/"
-grep -q '^\.temp -40$' "$src/run.sp" && grep -q '^set nplot = 0$' "$src/run.sp" && grep -q '^set passes = 2$' "$src/run.sp" \
+grep -Eq '^\.temp -40(\.0)?$' "$src/run.sp" && grep -q '^set nplot = 0$' "$src/run.sp" && grep -q '^set passes = 2$' "$src/run.sp" \
   || { echo "tuning_run: $src/run.sp is not the ring deck this script knows" >&2; exit 1; }
 # one temperature pass: the plot needs the run's own temperature only
-sed -e 's/^\.temp -40$/.temp 27/' -e 's/^set nplot = 0$/set nplot = 4/' -e 's/^set passes = 2$/set passes = 1/' \
+sed -E -e 's/^\.temp -40(\.0)?$/.temp 27/' -e 's/^set nplot = 0$/set nplot = 4/' -e 's/^set passes = 2$/set passes = 1/' \
   "$src/run.sp" > "$out/run.sp"
 (cd "$out" && SPICE_USERINIT_DIR="$PWD/../../../$init" ngspice -b run.sp > run.log 2>&1) \
   || { echo "tuning_run: ngspice failed, see $out/run.log" >&2; exit 1; }
