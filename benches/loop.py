@@ -79,9 +79,12 @@ def env(name):
     return v
 
 
-def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge=T_EDGE, settle=None):
+def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge=T_EDGE, settle=None,
+         metered=None):
     """The whole transistor deck with its bench around it; with settle (the split's settling run), the level
-    above from settle_subckt() in place of pll: behavioural ring and dividers, every other block transistors."""
+    above from settle_subckt() in place of pll: behavioural ring and dividers, every other block transistors;
+    with metered (the lag run started in lock), metered_subckt()'s pll_metered in place of pll, each block's
+    supply pin fed from vdd through its own 0 V meter."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
     static = []
     for prefix, value, n in (("band", band, 3), ("icode", icode, 6), ("pcode", PCODE, 6), ("m", M, 4)):
@@ -89,11 +92,18 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
             static.append(f"r_{prefix}{k} {prefix}{k} {'vddb' if b else '0'} 1k")
     static = "\n".join(static)
     half = 0.5 / F_REF
+    meters = ""
     if settle is None:
         save = "v(ref) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vbp) i(vdd)"
         top = f".include {ROOT}/spice/pll.spice"
-        dut = ("xpll ref clk_out fb vdd 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
-               "+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n pll\n"
+        supply, name = "vdd", "pll"
+        if metered is not None:
+            save += "".join(f" i(vm_{b})" for b in POWER_BLOCKS.values())
+            top, supply, name = metered, " ".join(f"vdd_{b}" for b in POWER_BLOCKS.values()), "pll_metered"
+            meters = ("* power by block: 0 V ammeters in the supply only (bench instrumentation), + on the block's\n"
+                      "* side: the supply's sign, negative while the block draws\n" + meter_sources() + "\n")
+        dut = (f"xpll ref clk_out fb {supply} 0 band2 band1 band0 icode5 icode4 icode3 icode2 icode1 icode0 pcode5 pcode4 pcode3\n"
+               f"+ pcode2 pcode1 pcode0 m3 m2 m1 m0 preset_n pfd_en div_rst_n {name}\n"
                "* clk_out load: 100 fF of cap_cmim (8.2 um square), the clock tree's input\n"
                "xcload clk_out 0 cap_cmim w=8.2u l=8.2u")
         kick = ("* a 100 uA, 200 ps charge kick into the ring's output at 50 ps (bench stimulus, not IP) stands in for\n"
@@ -120,7 +130,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
 * ---- SUPPLIES AND SOURCES ----
 * vdd feeds the IP alone (its current is the power row); vddb feeds the bench's drivers.
 vdd vdd 0 {{vdd}}
-vddb vddb 0 {{vdd}}
+{meters}vddb vddb 0 {{vdd}}
 * reference: 100 ps edges into a kit buffer, which drives the PFD (real source impedance and edges)
 vrefs refs 0 pulse(0 {{vdd}} {t_edge % (2 * half):.9e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
 xrefbuf ref refs vddb 0 sg13g2_buf_2
@@ -219,6 +229,97 @@ def settle_subckt(pll_text, vdd, band, table, kvp_ratio, off0):
         "xw_fbs fbs vss cparasitic C=2f",
         ".ends pll_settle"]
     return "\n".join(body)
+
+
+# Power by block in the lag run started in lock: each top-level block's supply pin on a port of its own, fed
+# from the bench's vdd through a 0 V source used only as an ammeter. Chosen over ngspice's `.probe p(xpll.x..)`:
+# that sums v * i over every pin of an instance (a block's figure would hold the power it passes on through its
+# signal pins), and it is ignored for a nested instance, so the pll body would have to sit at the deck's top
+# level with every node the bench reads renamed. The meters read the supply current alone, the quantity of
+# power_mw, and add up to i(vdd) by KCL when every block on vdd is metered once: the sum check tests that.
+# The vco is one block: in this bench it is the drawn vco's extraction, flat, with one vdd net for its bias,
+# ring and bank, so no meter can split it without editing the extraction. With the vco's meter the run's t = 0
+# point is found by source stepping, not gmin stepping: the same point (docs/notes/power.md).
+POWER_BLOCKS = {"xpfd": "pfd", "xcpi": "cp_int", "xcpp": "cp_prop", "xvco": "vco", "xd2s": "d2s",
+                "xdiv2": "div2", "xcnt": "counter", "xpre": "preset"}
+POWER_SUM_TOL = 0.02   # the blocks' sum against power_mw (same run, same window)
+
+
+def metered_subckt(pll_text):
+    """spice/pll.spice's `pll` as `pll_metered`: the port vdd replaced by one port a block (vdd_pfd ..
+    vdd_preset, POWER_BLOCKS' order), each instance of POWER_BLOCKS with its vdd pin on its own port, every other
+    line as written. Raises BenchError when there is no pll, a block is missing, repeated or has no vdd pin,
+    or any other element sits on vdd (it would go unmetered)."""
+    groups = []                                 # [joined logical line, its physical lines]
+    for ln in pll_text.splitlines():
+        if ln.startswith("+") and groups:
+            groups[-1][0] += " " + ln[1:]
+            groups[-1][1].append(ln)
+        else:
+            groups.append([ln, [ln]])
+    body, seen, inside = [], set(), False
+    for joined, phys in groups:
+        tok = joined.split()
+        if not inside:
+            if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == "pll":
+                ports = tok[2:]
+                if [t.lower() for t in ports].count("vdd") != 1:
+                    raise BenchError("spice/pll.spice: subckt pll has no single port vdd")
+                ports = [" ".join(f"vdd_{b}" for b in POWER_BLOCKS.values()) if t.lower() == "vdd" else t
+                         for t in ports]
+                body.append(".subckt pll_metered " + " ".join(ports))
+                inside = True
+            continue
+        if tok and tok[0].lower() == ".ends":
+            body.append(".ends pll_metered")
+            break
+        if not tok or tok[0].startswith("*") or tok[0].startswith("."):
+            body += phys
+            continue
+        name = tok[0].lower()
+        nodes = [k for k, t in enumerate(tok) if k > 0 and "=" not in t]
+        if name in POWER_BLOCKS:
+            if name in seen:
+                raise BenchError(f"spice/pll.spice: instance {tok[0]} appears twice in pll")
+            pins = nodes[:-1]                   # the last is the subckt's name
+            if not any(tok[k].lower() == "vdd" for k in pins):
+                raise BenchError(f"spice/pll.spice: instance {tok[0]} has no vdd pin to meter")
+            for k in pins:
+                if tok[k].lower() == "vdd":
+                    tok[k] = f"vdd_{POWER_BLOCKS[name]}"
+            seen.add(name)
+            body.append(" ".join(tok))
+        elif any(tok[k].lower() == "vdd" for k in nodes):
+            raise BenchError(f"spice/pll.spice: {tok[0]} is on vdd but is not a metered block")
+        else:
+            body += phys
+    else:
+        raise BenchError("spice/pll.spice: no subckt pll (or no .ends) to meter")
+    missing = [k for k in POWER_BLOCKS if k not in seen]
+    if missing:
+        raise BenchError(f"spice/pll.spice: pll has no instance {', '.join(missing)} to meter")
+    return "\n".join(body)
+
+
+def meter_sources():
+    """The bench's 0 V meters, one a block of POWER_BLOCKS: vm_BLOCK from the block's port vdd_BLOCK to vdd."""
+    return "\n".join(f"vm_{b} vdd_{b} vdd 0" for b in POWER_BLOCKS.values())
+
+
+def block_power_figures(data, vdd, t0, t1, p_total):
+    """{block: mean supply power in W} over [t0, t1] from the meters' currents i(vm_BLOCK), every block of
+    POWER_BLOCKS, their sum checked against the supply's p_total within POWER_SUM_TOL (BenchError if not: the
+    split is wrong)."""
+    names = list(POWER_BLOCKS.values())
+    lost = [b for b in names if f"i(vm_{b})" not in data]
+    if lost:
+        raise BenchError(f"the lag run wrote no meter current for {', '.join(lost)}")
+    try:
+        p = power.block_powers_w(data["time"], {b: data[f"i(vm_{b})"] for b in names}, vdd, t0, t1)
+        power.split_sum_w(p_total, p, POWER_SUM_TOL)
+    except ValueError as e:
+        raise BenchError(f"power by block: {e}")
+    return p
 
 
 def run_ngspice(text, tag, workdir):
@@ -349,8 +450,11 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
     """The split's transistor part: two runs of INLOCK_CYCLES reference cycles on the whole transistor deck,
     started in lock at v0 with the first fb edge INLOCK_ERR after (lag) and before (lead) its reference edge.
     Prints each run's figures; returns (all counted N and corrected with the right sign, spur of the lag run
-    over its last INLOCK_SPUR_CYCLES, its supply power there in W)."""
+    over its last INLOCK_SPUR_CYCLES, its supply power there in W, {block: its supply power there in W}). The
+    lag run meters each block's supply (metered_subckt); the lead run is the plain deck."""
     inl, ierr = {}, []
+    metered = metered_subckt((ROOT / "spice/pll.spice").read_text())
+    (workdir / "pll_metered.spice").write_text(metered + "\n")
 
     def inlock(e0):
         tag = f"inlock_{'lag' if e0 > 0 else 'lead'}"
@@ -358,7 +462,7 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
         try:
             dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
                                           t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
-                                          t_ref0 - buf_delay), tag, workdir)
+                                          t_ref0 - buf_delay, metered=metered if e0 > 0 else None), tag, workdir)
             inl[e0] = (dd, st, wl, t_ref0)
         except Exception as e:          # reported below: the bench fails
             ierr.append(e)
@@ -369,7 +473,7 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
         x.join()
     if ierr:
         raise BenchError(f"a run started in lock failed: {ierr[0]}")
-    ok_all, sp, p_w = True, None, None
+    ok_all, sp, p_w, p_blk = True, None, None, None
     for e0 in (+INLOCK_ERR, -INLOCK_ERR):
         dd, st, wl, t_ref0 = inl[e0]
         side = "lag" if e0 > 0 else "lead"
@@ -398,7 +502,8 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
             per = lock.mean_period(c_up, t0w, t1w)
             sp = spur.spur_dbc(tt, dd["v(clk_out)"], 1 / per, F_REF, t0w, t1w)
             p_w = power.avg_power_w(tt, dd["i(vdd)"], vdd, t0w, t1w)
-    return ok_all, sp, p_w
+            p_blk = block_power_figures(dd, vdd, t0w, t1w, p_w)
+    return ok_all, sp, p_w, p_blk
 
 
 def main():
@@ -588,7 +693,7 @@ def main():
     # 6. ten reference cycles on transistors alone, started in lock (at the lock voltage v0, the first fb edge
     #    INLOCK_ERR after or before its reference edge): each cycle counts N ring cycles, and the loop corrects
     #    with the right sign (the error falls towards zero, vctrl moves the right way). Both runs side by side.
-    ok_all, sp, p_w = inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode, workdir)
+    ok_all, sp, p_w, p_blk = inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode, workdir)
     cells = Path(netlist).read_text()
     vco_text = "" if charz.has_subckt(cells, "vco") else (ROOT / "spice/vco.spice").read_text()
     counts_dev = count_devices(cells + vco_text + (ROOT / "spice/pll.spice").read_text(), "pll")
@@ -602,6 +707,9 @@ def main():
     print(f"spur_dbc = {sp.dbc:.2f}")
     print(f"spur_side_upper = {int(sp.side == 'upper')}")
     print(f"power_mw = {p_w*1e3:.4f}")
+    for b, pb in p_blk.items():
+        print(f"power_{b}_mw = {pb*1e3:.4f}")
+    print(f"power_blocks_sum_mw = {sum(p_blk.values())*1e3:.4f}")
     print(f"bench_wall_s = {time.time() - t_begin:.1f}")
     print(f"peak_mem_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss/1024:.1f}")
 
