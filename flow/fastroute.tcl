@@ -1,0 +1,4 @@
+# ==== global routing: layers and capacity ====
+# 0.3: a third of each layer's tracks held back for the detailed router
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -669,3 +669,9 @@ variables.
    Cause: charz's window top was set by the proportional pump's up/down match alone, which the cascode made hold
    to 0.83 V; it lacked the ring bench's load-overdrive test (the load PMOS below vgt 0.1 V). Fix: the same test
    in charz (window 0.36-0.71 V at tt 27 C). Run: signoff sim model at tt, 2026-12-23 (bw 1.82-2.05 MHz).
+
+## Flow (flow/, docs/notes/flow.md)
+1. rst_n's bound timed nothing. Seen: first routed run, check_setup "1 input port missing set_input_delay:
+   rst_n", no path from rst_n in any report. Cause: OpenSTA leaves a set_max_delay from an unclocked input
+   port untimed. Fix: rst_n gets an input delay of 0 on ref, the bound -ignore_clock_latency (5 ns, data
+   path) and no hold. Run: signoff sim signoff/pll.toml flow, 2026-12-23: clean; rst_n 0.19 ns of 4.75 (slow).

@@ -247,5 +247,5 @@ cold case on the tt -40 C table at N = 20 before the acquire slot, with SETTLE t
 (read_slang, synth) builds pll_ctrl with no latch and `check -assert` clean: 1541 generic cells, 212 flops
 (with the slot's 10-bit counter and done flag; run of 2026-12-21, T_ACQ 293; not rerun at 677).
 
-Not done: the flow (OpenROAD) on pll_ctrl; the model against the transistors (bench `loop`'s
-model_error_pct would use `model/run_model.py`'s step_response; not run here).
+The logic's layout: pll_ctrl through the kit's OpenROAD flow, bench `flow` (flow/flow.py, docs/notes/flow.md).
+The model against the transistors: bench `loop`'s row model_agree (README).
