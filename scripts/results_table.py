@@ -18,9 +18,10 @@ a NaN, a garbled figure, a missing area, or a row with no figure that is not on 
 the status then gives, beside "not measured") stops the table with an error. The table goes between the
 README's two marker lines for that configuration, replacing what stood there.
 
-The figures' source follows from the bench: ring, drift, divider, pfdcp, bank and loop run transistors on the
-schematic (pll.toml simulates no drawn block yet), vcoring the extracted layout of the drawn vco, model runs
-the fitted model, logic the RTL around the model.
+The figures' source follows from the bench: ring, drift, divider, pfdcp, bank and loop run transistors, which
+signoff calls "schematic" (in signoff/pll.toml the vco in them is the drawn vco's extraction and the bank bench's
+bank the drawn bank; the other blocks are schematics), vcoring the extracted layout of the drawn vco, model the
+fitted model, logic the RTL around the model, flow the logic's OpenROAD flow.
 """
 import csv
 import math
@@ -163,13 +164,14 @@ def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT 
     table = read_table(report_dir / "spec/table.md")
     values = read_values(report_dir / "spec/values.csv")
     pend = pending_keys(pending)
-    out = ["| row | worst figure (where) | limit | source | run | status |", "|---|---|---|---|---|---|"]
+    out = [f"Figures of {run_label}.", "",
+           "| row | worst figure (where) | limit | source | bench (runs) | status |", "|---|---|---|---|---|---|"]
     for name, figure, about, limit, stretch in rows:
         bench = figure.split(".")[0]
         source = SOURCE.get(bench, "schematic")
         t = table.get(about)
         corners = sorted({w for w, _, _ in values.get(name, [])})
-        run = f"{run_label}: bench {bench}" + (f" ({', '.join(corners)})" if corners else "")
+        run = f"{bench}" + (f" ({', '.join(corners)})" if corners else "")
         key = f"{name_cfg}:spec:{name}"
         if t is None or t.get("Worst", "") in ("", "-"):
             if key not in pend:
@@ -186,7 +188,7 @@ def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT 
         out.append(f"| {name} | {fig} | {limit} | {source} | {run} | {status} |")
     if name_cfg != "pll":
         area = read_area(report_dir, name_cfg)
-        out.append(f"| {name_cfg}.area_um2 | {area:g} um2 | reported, not bounded | drawn layout | {run_label}: "
+        out.append(f"| {name_cfg}.area_um2 | {area:g} um2 | reported, not bounded | drawn layout | "
                    f"signoff's lvs check | reported |")
     return "\n".join(out)
 

@@ -20,7 +20,7 @@ def build(tmp_path, pending_text="# none\n"):
 
 def test_rows_figures_and_sources(tmp_path):
     lines = build(tmp_path).splitlines()
-    assert len(lines) == 4
+    assert len(lines) == 6 and lines[0] == "Figures of test run."
     ring = [ln for ln in lines if ln.startswith("| ring_high")][0]
     assert "1.0981 GHz (slow temp=125)" in ring and ">= 1 GHz" in ring and "| schematic |" in ring
     assert "fast temp=-40, slow temp=125" in ring and "met on the schematic" in ring

@@ -17,8 +17,9 @@ transistor's parallel fingers merged; `make extract`), and the band bank's own b
 leaves that benches use alone as fixtures (the replica bias in pfdcp, a delay cell as the ring bench's window
 probe) stay schematic. On the drawn vco the ring has a 48u tail, the replica bias draws ~9 I_D for noise, and
 the loop is re-fitted (C1 48 pF, the pump table from the drawn ring's band ratios, the acquire slot from its
-band tables). The logic's flow and the datasheet are not built yet; what is open stands in signoff/pending,
-each item with its reason.
+band tables). The logic (rtl/pll_ctrl.sv) goes through the kit's stock OpenROAD flow (flow/, bench `flow`,
+timed at the slow and fast liberty corners with a 5 % derate). The datasheet is docs/datasheet.md. What is
+open stands in signoff/pending, each item with its reason.
 
 ## Block diagram
 
@@ -109,8 +110,10 @@ docs/runs/ring_{tt,slow,fast}.txt (`signoff sim signoff/pll.toml ring --corner s
 | fast 125 C | 2.974 (3.101) | 0.1950 (0.1911) | 237 (225) | 6.7 (8.9) | 148.8 (145.8) |
 
 Area and power by block: the drawn vco 11,977 um2 (signoff's vco.area_um2; bias 88 x 45 um, three slices of
-29 x 59 um); the bias draws ~9.2 I_D (3.8 mW at tt, 0.51 V, benches/bias.sp, schematic), the ring 3 I_D, the
-d2s I_D; the whole PLL's power at 1.0 GHz is the power row above (bench loop). The other blocks are not drawn.
+29 x 59 um); the logic 37,054 um2 of cells in a 101,960 um2 core (bench flow, docs/notes/flow.md); the other
+analog blocks are not drawn. The bias draws ~9.2 I_D (3.8 mW at tt, 0.51 V, benches/bias.sp, schematic), the
+ring 3 I_D, the d2s I_D; the whole PLL's power at 1.0 GHz is the power row above (bench loop), and by block in
+docs/datasheet.md and docs/notes/power.md (each block's supply current in the same run and window).
 
 How the lock rows are run (bench `loop`, benches/loop.py): the whole transistor run from the 1 ns step
 passes 30 minutes a corner with the lock verdict of this landing (edge error within 80 ps, moving under 1 ps
