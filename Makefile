@@ -137,17 +137,19 @@ crossings-%: netlists layout extract build/crossings/pll.toml
 # The integral pump code table rtl/pump_code_table.svh (generated; its header repeats the command). Inputs:
 # band ratios f(b)/f(0) at a fixed vctrl, the geometric mean over the twelve window-end sets of
 # docs/runs/ring_{tt,slow,fast}.txt (the drawn vco; scripts/band_ratios.py); icode 12 at N = 20 in band 2 and
-# the proportional code 58 (bench model). Then the acquire slot T_ACQ (rtl/pll_ctrl.sv) those codes need, from
-# the drawn vco's band tables (tests/cases/band_table_drawn2_*.txt: its ring runs and bench model's fit).
+# the proportional codes 58 in bands 1..7 and 63 in band 0 (bench model; pll_ctrl's PCODE and PCODE_B0). Then
+# the acquire slot T_ACQ (rtl/pll_ctrl.sv) those codes need, from the drawn vco's band tables
+# (tests/cases/band_table_drawn2_*.txt: its ring runs and bench model's fit).
 .PHONY: pump-code
 PUMP_RATIOS := 1 0.715 0.545 0.439 0.369 0.315 0.275 0.244
 PUMP_ICODE_NOM := 12
 PUMP_BAND_NOM := 2
 PUMP_PCODE := 58
+PUMP_PCODE_B0 := 63
 pump-code:
 	python3 scripts/gen_pump_code.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM)
 	python3 scripts/acq_slot.py --ratios $(PUMP_RATIOS) --icode-nom $(PUMP_ICODE_NOM) --band-nom $(PUMP_BAND_NOM) \
-	  --pcode $(PUMP_PCODE) tests/cases/band_table_drawn2_*.txt | tail -2
+	  --pcode $(PUMP_PCODE) --pcode-b0 $(PUMP_PCODE_B0) tests/cases/band_table_drawn2_*.txt | tail -2
 
 # The logic's layout: pll_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2) and timed at the
 # slow and fast liberty corners, by hand into build/flow (flow/flow.py prints the figures; CI runs it as

@@ -9,7 +9,8 @@ Runs, each a separate vvp run in the work folder ($SIGNOFF_DIR, else build/logic
     the ring bench on the first drawing's extracted vco (band_table_drawn_*.txt, scripts/band_tables.py), and
     the six of the present drawing with bench model's fitted constants (band_table_drawn2_*.txt); cold start at
     every N = 12..20 on each; an M write while locked, refused M values, fb stopped while locked, band and
-    codes from the registers (tt -40 C); a table where no band fits (error, then a restart by CTRL.start);
+    codes from the registers (tt -40 C in band 2; slow 125 C in band 0, whose own proportional code the
+    register overrides too); a table where no band fits (error, then a restart by CTRL.start);
     a table whose first trial runs at 0.70 GHz (the late count of C-1). The last two tables are made here
     from band_table_tt_m40.txt by scaling every ring frequency (by 1/4, and so that band 4 runs 0.70 GHz at
     the preset); they are written into the work folder, never into the project;
@@ -174,11 +175,15 @@ def main():
                          t, m))
     tt = os.path.join(CASES_DIR, "band_table_tt_m40.txt")
     tt2 = os.path.join(CASES_DIR, "band_table_drawn2_tt_m40.txt")
+    slow2 = os.path.join(CASES_DIR, "band_table_drawn2_slow_125.txt")
     runs += [
         ("mwrite drawn2_tt_m40 N=20->12", tb_logic, {"case": "mwrite", "params": tt2, "m": 10, "m2": 6}, None, None),
         ("mwrite drawn2_tt_m40 N=12->20", tb_logic, {"case": "mwrite", "params": tt2, "m": 6, "m2": 10}, None, None),
         ("override drawn2_tt_m40 N=12 band 2", tb_logic, {"case": "override", "params": tt2, "m": 6, "m2": 2}, None,
          None),
+        # band 0, whose own proportional code (pll_ctrl's PCODE_B0) the register must override too
+        ("override drawn2_slow_125 N=20 band 0", tb_logic, {"case": "override", "params": slow2, "m": 10, "m2": 0},
+         None, None),
         ("mrefuse drawn2_tt_m40 N=20", tb_logic, {"case": "mrefuse", "params": tt2, "m": 10}, None, None),
         ("fbstop drawn2_tt_m40 N=20", tb_logic, {"case": "fbstop", "params": tt2, "m": 10}, None, None),
         ("mwrite tt_m40 N=20->12", tb_logic, {"case": "mwrite", "params": tt, "m": 10, "m2": 6}, None, None),

@@ -13,7 +13,8 @@ and M are held at what the logic would set):
   1. preset band: benches/charz.py's preset run gives the preset level of vctrl at this corner; the band is
      the one whose ring runs nearest N f_ref there, as the band search chooses (ring runs of the vco with its
      d2s and /2 load, stepping one band at a time until N f_ref is bracketed). The integral code is the
-     logic's pump-code table entry for (M, band), the proportional code PCODE.
+     logic's pump-code table entry for (M, band), the proportional code the band's (pll_ctrl's PCODE_B0 in
+     band 0, PCODE in bands 1..7).
   2. characterisation for the model, in a second thread beside step 3: the PFD's reset pulse, the pump
      currents and window (dc), the band's tuning curve, R_eff and the vbp pole (ac), K_V and K_VP at the lock
      point; written as the model parameter file (benches/charz.py).
@@ -87,7 +88,8 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
     supply pin fed from vdd through its own 0 V meter."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
     static = []
-    for prefix, value, n in (("band", band, 3), ("icode", icode, 6), ("pcode", PCODE, 6), ("m", M, 4)):
+    pcode = pcode_of(band)
+    for prefix, value, n in (("band", band, 3), ("icode", icode, 6), ("pcode", pcode, 6), ("m", M, 4)):
         for k, b in zip(reversed(range(n)), bits(value, n)):
             static.append(f"r_{prefix}{k} {prefix}{k} {'vddb' if b else '0'} 1k")
     static = "\n".join(static)
@@ -118,7 +120,7 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
         kick = ("* the behavioural ring's phase starts at zero (x = sin 0, y = cos 0)\n"
                 ".ic v(xpll.osx)=0 v(xpll.osy)=1")
         step = "20p"   # at 50p the edges read +-3-5 ps a cycle of numerical noise (last 20 steps: 5.4 ps at tt), at 20p 0.7 ps
-    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {PCODE}
+    return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {pcode}
 * ---- OPTIONS ----
 .include {header}
 .include {netlist}
@@ -409,7 +411,13 @@ def _model_bench():
     return mod
 
 
-PCODE = _model_bench().PCODE     # proportional code in use: pll_ctrl's parameter PCODE (rtl/pll_ctrl.sv)
+_MODEL = _model_bench()
+PCODES = _MODEL.PCODES           # proportional codes in use: pll_ctrl's PCODE and PCODE_B0 (rtl/pll_ctrl.sv)
+
+
+def pcode_of(band):
+    """The proportional code the logic sets in band (bench model's rule: PCODE_B0 in band 0, else PCODE)."""
+    return _MODEL.pcode_of(band, PCODES)
 
 
 def load_pump_table():
@@ -423,7 +431,7 @@ def load_pump_table():
 
 def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_target, out):
     """Model parameter file for this band (charz: dc window and pumps, tuning curve, R_eff, K_V, K_VP)."""
-    dc = charz.dc_sweep(b, [icode], PCODE, t_reset)
+    dc = charz.dc_sweep(b, [icode], pcode_of(band), t_reset)
     w = dc["window"]
     vs = np.linspace(w[0], w[1], charz.RING_POINTS)
     pts, est = [], f_target
@@ -439,7 +447,7 @@ def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_
     fb, vbpb = charz.ring_run(b, band, v_preset, f_target, "mkvp_p", i_prop=+charz.I_KVP)
     lp = {"v_lock": v_preset, "kv": charz.gain_kv(fm, fp), "kvp": charz.gain_kvp((fa, vbpa), (fb, vbpb))}
     vpts = sorted({v for v, _ in pts} | {v_preset})
-    zb = charz.vbp_impedance(b, vpts, PCODE)
+    zb = charz.vbp_impedance(b, vpts, pcode_of(band))
     iunit = [(float(v), float(u), float(d)) for v, u, d in
              zip(dc["vctrl"], dc["pumps"]["lsb"]["up"], dc["pumps"]["lsb"]["dn"]) if w[0] <= v <= w[1]]
     out.update(dc=dc, window=w, pts=pts, lp=lp, zb=zb, iunit=iunit, c1=c1, t_reset=t_reset,
@@ -538,8 +546,9 @@ def main():
     band = min(f_pre, key=lambda bd: abs(f_pre[bd] / f_target - 1))
     icode = load_pump_table()[(M, band)]
     print(f"preset_band = {band}")
+    pcode = pcode_of(band)
     print(f"icode = {icode}")
-    print(f"pcode = {PCODE}")
+    print(f"pcode = {pcode}")
 
     # 2. the model's characterisation, beside step 3
     mchar, merr = {}, []
@@ -627,7 +636,7 @@ def main():
     print(f"window_lo_v = {mchar['window'][0]:.4f}")
     print(f"window_hi_v = {mchar['window'][1]:.4f}")
     print(f"model_kvp_ratio = {kvp_ratio:.4f}")
-    start = {"band": band, "icode": icode, "pcode": PCODE, "m": M, "vctrl0": v0, "phase_err_s": PHASE_ERR,
+    start = {"band": band, "icode": icode, "pcode": pcode, "m": M, "vctrl0": v0, "phase_err_s": PHASE_ERR,
              "t_run_s": T_MODEL}
     try:
         m_ref, m_err = run_model.step_response(params, start, workdir / "model_step")

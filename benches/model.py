@@ -13,7 +13,10 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
      ring runs nearest the target at the preset level, the vctrl in that band where it runs at the target;
      there K_V, K_VP (ring runs), R_eff and the vbp pole (ac), and the pump currents at the codes in use.
      Integral code: the logic's table rtl/pump_code_table.svh at (M, band) when it is there, else
-     ICODE_NOMINAL; proportional code PCODE (both in units of I_D/1024).
+     ICODE_NOMINAL; proportional code: the band's, as the logic sets it (pll_ctrl's PCODE_B0 in band 0,
+     PCODE in bands 1..7; both in units of I_D/1024). The dc sweep at the lock points and the ac run of
+     R_eff (the proportional pump's output loads vbp) are run at each proportional code a lock point of
+     N = 12..20 uses; the first dc sweep (the window) at PCODE.
   3. model/loop.py with those figures (C2 pole with the node's own load, PFD sampling delay T_ref/2):
      -3 dB bandwidth, peaking, crossover, zeta, zero, phase margin at each N; bw_ratio_pct = |bw20/bw12 - 1|.
      At N = 14, 16, 18 no ring is run: the lock point comes from the band table (the same band rule, vctrl
@@ -61,16 +64,32 @@ F_REF = charz.F_REF
 NS = (12, 20)                 # the rows' division ratios: lock points measured by ring runs
 NS_TABLE = (14, 16, 18)       # lock points read off the band table (no ring run)
 NS_ALL = (12, 14, 16, 18, 20)
+PCODE_NAMES = ("PCODE", "PCODE_B0")     # pll_ctrl's proportional codes: bands 1..7, band 0
+
+
 def rtl_pcode(path=None):
-    """The proportional code in use: pll_ctrl's parameter PCODE (rtl/pll_ctrl.sv), the one source of it."""
+    """The proportional codes in use, {"PCODE": bands 1..7, "PCODE_B0": band 0}: pll_ctrl's parameters
+    (rtl/pll_ctrl.sv), the one source of them. Raises ValueError when either is missing, given twice or
+    outside 1..63."""
     path = Path(path or ROOT / "rtl/pll_ctrl.sv")
-    m = re.findall(r"parameter\s+logic\s*\[5:0\]\s*PCODE\s*=\s*6'd(\d+)", path.read_text())
-    if len(m) != 1 or not 1 <= int(m[0]) <= 63:
-        raise ValueError(f"{path}: no single 6-bit parameter PCODE")
-    return int(m[0])
+    text = path.read_text()
+    codes = {}
+    for name in PCODE_NAMES:
+        m = re.findall(rf"parameter\s+logic\s*\[5:0\]\s*{name}\s*=\s*6'd(\d+)", text)
+        if len(m) != 1 or not 1 <= int(m[0]) <= 63:
+            raise ValueError(f"{path}: no single 6-bit parameter {name}")
+        codes[name] = int(m[0])
+    return codes
 
 
-PCODE = rtl_pcode()           # proportional code in use (I_D/1024 units; rtl/pll_ctrl.sv, spice/pll.spice)
+def pcode_of(band, codes):
+    """The proportional code the logic sets in band (rtl/pump_code.sv): PCODE_B0 in band 0, PCODE in 1..7."""
+    if band not in range(8):
+        raise ValueError(f"band {band!r} outside 0..7")
+    return codes["PCODE_B0"] if band == 0 else codes["PCODE"]
+
+
+PCODES = rtl_pcode()          # proportional codes in use (I_D/1024 units; rtl/pll_ctrl.sv)
 ICODE_NOMINAL = 8             # integral code when the logic's table is not in the tree (I_D/1024 units): the
                               # loop bench's code at N = 20 (old unit I_D/256 code 2)
 TABLE = ROOT / "rtl/pump_code_table.svh"
@@ -173,7 +192,7 @@ def main():
         codes_all = [ICODE_NOMINAL]
     else:
         codes_all = sorted({min(table.values()), max(table.values())})
-    dc = charz.dc_sweep(b, codes_all, PCODE, pfd["t_reset"])
+    dc = charz.dc_sweep(b, codes_all, PCODES["PCODE"], pfd["t_reset"])
     w = dc["window"]
     out("char_window_lo_v", w[0], ".4f")
     out("char_window_hi_v", w[1], ".4f")
@@ -189,18 +208,23 @@ def main():
     for n in NS:
         lp[n] = charz.lock_point(b, ring, n * F_REF, pre["v_preset"], f"n{n}", log=lambda s: print(s, flush=True))
         lp[n]["icode"] = ICODE_NOMINAL if table is None else table[(n // 2, lp[n]["band"])]
-    dc2 = charz.dc_sweep(b, sorted({lp[n]["icode"] for n in NS}), PCODE, pfd["t_reset"])
+    # the bands of N = 14, 16, 18 (the band rule on the table; no simulation) and each lock point's pcode
+    band_t = {n: charz.choose_band(ring, n * F_REF, pre["v_preset"]) for n in NS_TABLE}
+    pc = {n: pcode_of(lp[n]["band"], PCODES) for n in NS} | {n: pcode_of(band_t[n], PCODES) for n in NS_TABLE}
+    dc2s = {c: charz.dc_sweep(b, sorted({lp[n]["icode"] for n in NS}), c, pfd["t_reset"])
+            for c in sorted(set(pc.values()))}
     vpts = sorted({v for v, _ in ring[0]} | {lp[n]["v_lock"] for n in NS})
-    zb = charz.vbp_impedance(b, vpts, PCODE)
+    zbs = {c: charz.vbp_impedance(b, vpts, c) for c in sorted(set(pc.values()))}
 
     # 3. the fitted loop at each N
     res = {}
     for n in NS:
         q = lp[n]
         v = q["v_lock"]
-        r_eff, f_p, c2 = zb[v]
+        dc2 = dc2s[pc[n]]
+        r_eff, f_p, c2 = zbs[pc[n]][v]
         i1, i1u, i1d = pump_current(dc2, f"i{q['icode']}", v)
-        i2, _, _ = pump_current(dc2, f"p{PCODE}", v)
+        i2, _, _ = pump_current(dc2, f"p{pc[n]}", v)
         i_d = float(np.interp(v, dc2["vctrl"], dc2["i_d"]))
         p = dict(K_V=q["kv"], K_VP=q["kvp"], N=n, f_ref=F_REF, I1=i1, I2=i2, C1=pre["c1"], C2=c2, R_eff=r_eff,
                  T_d=loop.sampling_delay_s(F_REF))
@@ -217,7 +241,7 @@ def main():
         out(f"fit_n{n}_c2_total_pf", c2 * 1e12, ".4f")
         out(f"fit_n{n}_i_d_ua", i_d * 1e6, ".2f")
         out(f"fit_n{n}_icode", q["icode"], "d")
-        out(f"fit_n{n}_pcode", PCODE, "d")
+        out(f"fit_n{n}_pcode", pc[n], "d")
         out(f"fit_n{n}_i1_ua", i1 * 1e6, ".4f")
         out(f"fit_n{n}_i1_dn_over_up", i1d / i1u, ".4f")
         out(f"fit_n{n}_i2_ua", i2 * 1e6, ".4f")
@@ -228,7 +252,9 @@ def main():
         out(f"fit_n{n}_pole_to_crossover", s["pole_to_crossover"], ".3f")
         out(f"fit_n{n}_phase_margin_deg", s["phase_margin_deg"], ".2f")
 
-    # the model parameter file (its kvp_ratio and c2 are the 1.0 GHz lock point's)
+    # the model parameter file (its kvp_ratio and c2 are the 1.0 GHz lock point's, its R_eff with that lock
+    # point's proportional code loading vbp)
+    dc2, zb = dc2s[pc[20]], zbs[pc[20]]
     iunit = [(float(v), float(u), float(d)) for v, u, d in
              zip(dc2["vctrl"], dc2["pumps"]["lsb"]["up"], dc2["pumps"]["lsb"]["dn"]) if w[0] <= v <= w[1]]
     p20 = res[20][0]
@@ -236,13 +262,13 @@ def main():
                        lp[20]["kvp"] / lp[20]["kv"], pre["v_preset"], pre["tau_preset"], ring,
                        {v: zb[v][0] for v in vpts}, iunit, w,
                        comments=[f"kvp_ratio and c2 at the N = 20 lock point (band {lp[20]['band']}, "
-                                 f"vctrl {lp[20]['v_lock']:.4f} V)"])
+                                 f"vctrl {lp[20]['v_lock']:.4f} V); reff with its proportional code {pc[20]}"])
     charz.read_params(b.workdir / "model_params.txt")          # what was written reads back
 
     # 3b. the loop at N = 14, 16, 18 from the table and the figures already measured (no simulation)
-    zv = sorted(zb)
+    zv = sorted(vpts)
     pump_pts = {}                                         # {code: (dc sweep, key)}
-    for sweep in (dc, dc2):
+    for sweep in (dc, *dc2s.values()):
         for k, (c, _) in sweep["codes"].items():
             if not k.startswith("p"):
                 pump_pts.setdefault(c, (sweep, k))
@@ -251,7 +277,7 @@ def main():
         out(f"fit_n{n}_kv_table_over_run", 1 / kv_scale[n], ".4f")
     for n in NS_TABLE:
         f_t = n * F_REF
-        band = charz.choose_band(ring, f_t, pre["v_preset"])
+        band = band_t[n]
         v = charz.interp_band(ring[band], f_t)
         if v is None:
             raise charz.CharzError(f"n{n}: band {band} (nearest {f_t/1e9:.2f} GHz at the preset level) does not "
@@ -260,9 +286,9 @@ def main():
         kvp = kv * lin_n(n, lp[12]["kvp"] / lp[12]["kv"], lp[20]["kvp"] / lp[20]["kv"])
         icode = ICODE_NOMINAL if table is None else table[(n // 2, band)]
         i1 = code_current({c: pump_current(sw, k, v)[0] for c, (sw, k) in pump_pts.items()}, icode)
-        i2, _, _ = pump_current(dc2, f"p{PCODE}", v)
-        r_eff = float(np.interp(v, zv, [zb[x][0] for x in zv]))
-        f_p = float(np.interp(v, zv, [zb[x][1] for x in zv]))
+        i2, _, _ = pump_current(dc2s[pc[n]], f"p{pc[n]}", v)
+        r_eff = float(np.interp(v, zv, [zbs[pc[n]][x][0] for x in zv]))
+        f_p = float(np.interp(v, zv, [zbs[pc[n]][x][1] for x in zv]))
         p = dict(K_V=kv, K_VP=kvp, N=n, f_ref=F_REF, I1=i1, I2=i2, C1=pre["c1"], C2=1 / (2 * math.pi * r_eff * f_p),
                  R_eff=r_eff, T_d=loop.sampling_delay_s(F_REF))
         s = loop.summary(p)
@@ -273,6 +299,7 @@ def main():
         out(f"table_n{n}_kvp_ratio", kvp / kv, ".4f")
         out(f"table_n{n}_reff_kohm", r_eff / 1e3, ".4f")
         out(f"table_n{n}_icode", icode, "d")
+        out(f"table_n{n}_pcode", pc[n], "d")
         out(f"table_n{n}_i1_ua", i1 * 1e6, ".4f")
         out(f"table_n{n}_i2_ua", i2 * 1e6, ".4f")
         out(f"table_n{n}_zeta", s["zeta"], ".4f")
@@ -300,7 +327,7 @@ def main():
         try:
             q = lp[20]
             rj = noise.rj_estimate(b.header, b.netlist, b.workdir / "noise", q["band"], q["v_lock"], p20,
-                                   f0=20 * F_REF, icode=q["icode"], pcode=PCODE, t_reset=pfd["t_reset"],
+                                   f0=20 * F_REF, icode=q["icode"], pcode=pc[20], t_reset=pfd["t_reset"],
                                    vdd=b.vdd, log=lambda s: print(s, file=sys.stderr))
             for src, k in rj["kappa"].items():
                 print(f"rj_kappa_{re.sub(r'[^a-z0-9]+', '_', src.lower()).strip('_')} = {k:.4e}")

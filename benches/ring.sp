@@ -67,7 +67,7 @@ Ren ens en 1k
 Rrst ens rst_n 1k
 * pump codes, static high bits through 1 kOhm (register outputs): integral code 15 = 001111, the pump-code
 * table's code at N = 20 (M = 10) in band 1, the band the search picks for 1.0 GHz at tt (ring tt -40 C);
-* proportional code 58 = 111010, pll_ctrl's PCODE
+* proportional code 58 = 111010, pll_ctrl's PCODE (bands 1..7; band 1 here)
 Vk ks 0 {vdd}
 Rk3 ks k3 1k
 Rk2 ks k2 1k

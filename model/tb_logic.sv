@@ -202,8 +202,10 @@ module tb_logic;
           $sformatf("N = %0d: band %0d chosen, nearest at the preset %0d (tie margin %.3f)", 2 * m_start, band,
                     b_exp, margin));
     check(m == m_start[3:0], $sformatf("M at the divider is %0d", m));
-    check(icode == u_ctrl.u_codes.pump_icode_table(m, band) && pcode == u_ctrl.PCODE,
-          $sformatf("codes from the table: icode %0d, pcode %0d", icode, pcode));
+    // pcode by band: PCODE_B0 in band 0, PCODE in bands 1..7 (pll_ctrl's parameters)
+    check(icode == u_ctrl.u_codes.pump_icode_table(m, band) &&
+          pcode == ((band == 3'd0) ? u_ctrl.PCODE_B0 : u_ctrl.PCODE),
+          $sformatf("codes from the table: icode %0d, pcode %0d in band %0d", icode, pcode, band));
     // edge error at the lock flag: the next fb edge against its reference edge
     @(posedge fb_model);
     #(1e-3);

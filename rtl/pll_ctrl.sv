@@ -12,7 +12,7 @@
 // The register port is synchronous to ref_clk.
 module pll_ctrl #(
   parameter int         T_PRESET    = 72,     // preset slot, reference cycles (1.44 us)
-  parameter int         W_SEARCH    = 32,     // reference cycles a search count (DR-10)
+  parameter int         W_SEARCH    = 32,     // reference cycles a search count
   parameter int         SETTLE      = 25,     // reference cycles after a band change (0.5 us, the plan's budget)
   parameter int         T_ACQ       = 34,     // acquire slot before the lock windows, reference cycles
                                               // (0.68 us): the slow mode's settling from the preset to the
@@ -22,7 +22,11 @@ module pll_ctrl #(
   parameter int         W_TRK       = 256,
   parameter int         ACQ_WINDOWS = 12,     // acquire time-out after the slot, in acquire windows (~16 us)
   parameter int         T_OUT       = 48,     // fb count time-out after the window (fb_count)
-  parameter logic [5:0] PCODE       = 6'd58,  // proportional code in use (bench model: crossover over the corners)
+  parameter logic [5:0] PCODE       = 6'd58,  // proportional code, bands 1..7 (bench model: crossover over
+                                              // the corners, bw_n12 and bw_n20 within 3.5 MHz at tt and fast)
+  parameter logic [5:0] PCODE_B0    = 6'd63,  // proportional code, band 0: it locks only at the slow corner's
+                                              // top (N = 18, 20), at the lowest I_D, where code 58 leaves
+                                              // bw_n20 at 2.65 MHz and rj over 12 ps
   parameter logic [3:0] M_RESET     = 4'd10   // N = 20 after reset
 ) (
   input  logic       ref_clk,
@@ -97,7 +101,7 @@ module pll_ctrl #(
     .ref_clk(ref_clk), .rst_n(rst_ref_n), .rst_async_n(rst_n), .fb(fb), .abort(search_abort),
     .req(cnt_req), .len(cnt_len), .done(cnt_done), .count(cnt), .timed_out());  // a timed-out count reads zero
 
-  pump_code #(.PCODE(PCODE)) u_codes (
+  pump_code #(.PCODE(PCODE), .PCODE_B0(PCODE_B0)) u_codes (
     .clk(ref_clk), .rst_n(rst_ref_n), .m(m), .band(band),
     .icode_ovr_en(icode_ovr_en), .icode_ovr(icode_ovr), .pcode_ovr_en(pcode_ovr_en), .pcode_ovr(pcode_ovr),
     .icode(icode), .pcode(pcode));

@@ -15,7 +15,8 @@ integral pump walks vctrl from the preset to the lock point:
     settled to theta_max   t_settle = tau ln(theta0 / theta_max)
 
 tau is 1 / (2 pi f_z), the two-pump filter's zero (model/loop.py, zero_hz); I2 = pcode iunit and
-I1 = icode iunit, so the pump's unit current cancels in tau.
+I1 = icode iunit, so the pump's unit current cancels in tau. pcode is the band's, as pump_code.sv sets it:
+--pcode-b0 in band 0, --pcode in bands 1..7.
 
 How far vctrl moves is what rtl/band_search.sv lets the target sit from the chosen band's frequency at
 the preset. With x_b = F_b(v_preset) / (N f_ref), a count of band b reads floor or ceil of W x_b
@@ -45,7 +46,7 @@ slot, so
 
     T_ACQ = ceil(max t_settle f_ref) - 2 W_ACQ      (not below 0)
 
-Usage: python3 scripts/acq_slot.py TABLE... [--icode-nom 12 --band-nom 2 --pcode 58]
+Usage: python3 scripts/acq_slot.py TABLE... [--icode-nom 12 --band-nom 2 --pcode 58 --pcode-b0 63]
 (the pump code generator's inputs, as in the Makefile's pump-code target). Prints one line a table and M,
 and last `T_ACQ = N`. A missing or garbled table fails.
 """
@@ -216,10 +217,21 @@ def v_at(p, band, lnf):
     return v0 + (lnf - l0) * (v1 - v0) / (l1 - l0)
 
 
-def settle(p, m, icode_table, pcode):
-    """One table at N = 2 m: a list of rows (band, side, icode, dv_table, dv_bound, tau, theta0, t_settle),
-    one a band the search can pick and side of its move ('up': target above the band's preset frequency,
-    vctrl falls; 'down': below, vctrl rises); [] when every reading of the counts ends in error."""
+def band_pcode(band, pcode, pcode_b0=None):
+    """The proportional code in band: pcode_b0 in band 0 (pcode when it is None), pcode in bands 1..7."""
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} outside 0..7")
+    code = pcode_b0 if band == 0 and pcode_b0 is not None else pcode
+    if not 1 <= code <= 63:
+        raise ValueError(f"proportional code {code} outside 1..63")
+    return code
+
+
+def settle(p, m, icode_table, pcode, pcode_b0=None):
+    """One table at N = 2 m: a list of rows (band, side, icode, pcode, dv_table, dv_bound, tau, theta0,
+    t_settle), one a band the search can pick and side of its move ('up': target above the band's preset
+    frequency, vctrl falls; 'down': below, vctrl rises); [] when every reading of the counts ends in error.
+    pcode in bands 1..7, pcode_b0 in band 0 (pcode when None)."""
     vp, target = p["v_preset"], math.log(2 * m * p["f_ref"])
     lf = [ln_f(p, b, vp) for b in range(8)]
     bands = sorted({b for b, err in outcomes([math.exp(l - target) for l in lf]) if not err})
@@ -229,17 +241,18 @@ def settle(p, m, icode_table, pcode):
         above, below = move_limits(lf, band)
         v_lock = v_at(p, band, target)
         icode = icode_table[(m, band)]
+        pc = band_pcode(band, pcode, pcode_b0)
         for side, v_end in (("up", v_at(p, band, lf[band] + above)), ("down", v_at(p, band, lf[band] - below))):
             dv = abs(v_end - vp)
             worst = None
             for v in (vp, v_end):
                 reff, iunit = interp(p["reff"], v), interp(p["iunit"], v)
-                tau = p["kvp_ratio"] * p["c1"] * reff * pcode / icode
-                theta0 = dv * t_ref / (p["kvp_ratio"] * pcode * iunit * reff)
+                tau = p["kvp_ratio"] * p["c1"] * reff * pc / icode
+                theta0 = dv * t_ref / (p["kvp_ratio"] * pc * iunit * reff)
                 t = tau * math.log(max(theta0 / THETA_MAX_S, 1.0))
                 if worst is None or t > worst[-1]:
                     worst = (tau, theta0, t)
-            rows.append((band, side, icode, abs(v_lock - vp), dv) + worst)
+            rows.append((band, side, icode, pc, abs(v_lock - vp), dv) + worst)
     return rows
 
 
@@ -249,11 +262,12 @@ def main(argv=None):
     ap.add_argument("--icode-nom", type=int, default=12)
     ap.add_argument("--band-nom", type=int, default=2)
     ap.add_argument("--ratios", type=float, nargs=8, default=gen_pump_code.DEFAULT_RATIOS)
-    ap.add_argument("--pcode", type=int, default=58)
+    ap.add_argument("--pcode", type=int, default=58, help="proportional code, bands 1..7")
+    ap.add_argument("--pcode-b0", type=int, default=None, help="proportional code, band 0 (default: --pcode)")
     a = ap.parse_args(argv)
     icodes, _ = gen_pump_code.icode_table(a.ratios, a.icode_nom, a.band_nom)
     worst, f_ref = None, None
-    print("table  N  band  side  icode  dv_table_mv  dv_bound_mv  tau_us  theta0_ns  t_settle_us")
+    print("table  N  band  side  icode  pcode  dv_table_mv  dv_bound_mv  tau_us  theta0_ns  t_settle_us")
     for path in a.tables:
         p = read_table(path)
         if f_ref is not None and p["f_ref"] != f_ref:
@@ -261,11 +275,11 @@ def main(argv=None):
         f_ref = p["f_ref"]
         name = os.path.basename(path)
         for m in range(6, 11):
-            rows = settle(p, m, icodes, a.pcode)
+            rows = settle(p, m, icodes, a.pcode, a.pcode_b0)
             if not rows:
                 print(f"{name} {2 * m} no fit: every reading of the counts ends in error")
-            for band, side, icode, dv_t, dv_b, tau, theta0, t in rows:
-                print(f"{name} {2 * m} {band} {side} {icode} {dv_t * 1e3:.1f} {dv_b * 1e3:.1f} {tau * 1e6:.2f} "
+            for band, side, icode, pc, dv_t, dv_b, tau, theta0, t in rows:
+                print(f"{name} {2 * m} {band} {side} {icode} {pc} {dv_t * 1e3:.1f} {dv_b * 1e3:.1f} {tau * 1e6:.2f} "
                       f"{theta0 * 1e9:.2f} {t * 1e6:.2f}")
                 if worst is None or t > worst[0]:
                     worst = (t, f"{name} N = {2 * m} band {band} ({side})")

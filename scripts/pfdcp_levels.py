@@ -18,15 +18,17 @@ At each end T of a corner's ring runs (-40 and 125 C; T2 the other end), with ea
   - levels: at a corner whose own temperature is a ring end (slow 125 C, fast -40 C), each end's range
     ends and middle, the own end first; otherwise (tt 27 C) the union of both ends' ranges, in three levels
     at the corner's temperature; each level's code is that of the nearest lock point (M, band) in the
-    table, among the lock points of its end (tt: of both ends).
+    table, among the lock points of its end (tt: of both ends), and its proportional code that of the same
+    lock point's band, as the logic sets it (rtl/pll_ctrl.sv: PCODE_B0 in band 0, PCODE in bands 1..7).
 The records are checked against what is recomputed: each end's picks and moves (pick_<t>_band,
 move_<t>_mv), the other run's window at T (window2_lo_v, window2_hi_v) and band_hold's margins of the held
 lock points (hold_<t>_mv, written by the run at T2).
 
-Usage: python3 scripts/pfdcp_levels.py [--table SVH] [--limits TOML] [--deck SP] RECORD [RECORD ...]
+Usage: python3 scripts/pfdcp_levels.py [--table SVH] [--ctrl SV] [--limits TOML] [--deck SP] RECORD [RECORD ...]
 RECORD: a ring record (docs/runs/ring_CORNER.txt): sections begun `## figures of spec/ring/CORNER_temp_T/...`,
 each one run log's figure lines `name = value`. A missing, repeated or garbled figure, a record without both
-ends, a corner missing, a table entry missing or a record that does not agree with itself fails.
+ends, a corner missing, a table entry missing, a proportional code missing or a record that does not agree
+with itself fails.
 With --deck the block between its marker lines is replaced; else it is printed.
 """
 import argparse
@@ -115,6 +117,25 @@ def parse_table(text):
     if not table:
         raise ValueError("no table entry")
     return table
+
+
+def parse_pcodes(text):
+    """{"PCODE": bands 1..7, "PCODE_B0": band 0} from rtl/pll_ctrl.sv's parameters; ValueError when either
+    is missing, given twice or outside 1..63."""
+    codes = {}
+    for name in ("PCODE", "PCODE_B0"):
+        m = re.findall(rf"parameter\s+logic\s*\[5:0\]\s*{name}\s*=\s*6'd(\d+)", text)
+        if len(m) != 1 or not 1 <= int(m[0]) <= 63:
+            raise ValueError(f"no single 6-bit parameter {name}")
+        codes[name] = int(m[0])
+    return codes
+
+
+def pcode_of(pcodes, b):
+    """The proportional code the logic sets in band b: PCODE_B0 in band 0, PCODE in the others."""
+    if b not in range(BANDS):
+        raise ValueError(f"band {b!r} outside 0..{BANDS - 1}")
+    return pcodes["PCODE_B0"] if b == 0 else pcodes["PCODE"]
 
 
 def code_of(table, m, b):
@@ -269,8 +290,9 @@ def wrap(head, items, width=110):
     return [x.replace("\0", " ") for x in out]
 
 
-def render(corners, table, cmd, sources):
-    """The deck's block: corners = [(name, temp, vdd, runs)] in cid order; sources = ([file], [header])."""
+def render(corners, table, cmd, sources, pcodes):
+    """The deck's block: corners = [(name, temp, vdd, runs)] in cid order; sources = ([file], [header]);
+    pcodes = parse_pcodes' {"PCODE", "PCODE_B0"}."""
     res = [(name, temp, vdd, *corner_levels(runs, table, temp)) for name, temp, vdd, runs in corners]
     nmax = max(len(r[3]) for r in res)
     mv = max(e["checks"]["move"] for r in res for e in r[5].values())
@@ -302,15 +324,19 @@ def render(corners, table, cmd, sources):
                 L.append(f"*     (no band's interval covers {fmt(a)} .. {fmt(z)}; the levels span it)")
     L += ["* Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C,",
           "* where the lock points lie between the two ends': the union of both ranges, in three levels); each",
-          "* level's code is that of the nearest lock point. The corner's own temperature first (signoff: tt 27 C,",
-          "* slow 125 C, fast -40 C), then the other end (option temp after every reset: a reset restores the",
-          "* netlist's temperature). The range ends are rounded outward to 0.1 mV.",
+          "* level's code is that of the nearest lock point, its proportional code that of the same lock point's",
+          f"* band (rtl/pll_ctrl.sv: PCODE_B0 = {pcodes['PCODE_B0']} in band 0, PCODE = {pcodes['PCODE']} in bands"
+          " 1..7).",
+          "* The corner's own temperature first (signoff: tt 27 C, slow 125 C, fast -40 C), then the other end",
+          "* (option temp after every reset: a reset restores the netlist's temperature). The range ends are",
+          "* rounded outward to 0.1 mV.",
           "* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal",
           "* tt run (the same .option seed line, only the model sections differ), so both run tt's three levels at",
           "* 27 C.",
           f"let lv = vector({nmax})",
           f"let lt = vector({nmax})",
           f"let lc = vector({nmax})",
+          f"let lpc = vector({nmax})",
           "* lowest and highest lock point of each end (index 0: the run's own temperature, 1: the other end)",
           "let lplo = vector(2)",
           "let lphi = vector(2)",
@@ -326,7 +352,8 @@ def render(corners, table, cmd, sources):
             L += [f"  * level {n + 1}: nearest lock point M{m} band {b}",
                   f"  let lv[{n}] = {fmt(v)}",
                   f"  let lt[{n}] = {t:g}",
-                  f"  let lc[{n}] = {c}"]
+                  f"  let lc[{n}] = {c}",
+                  f"  let lpc[{n}] = {pcode_of(pcodes, b)}"]
         for k, (a, z) in enumerate(lp):
             L += [f"  let lplo[{k}] = {fmt(a)}", f"  let lphi[{k}] = {fmt(z)}"]
         L.append("end")
@@ -364,12 +391,18 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("records", nargs="+")
     ap.add_argument("--table", default="rtl/pump_code_table.svh")
+    ap.add_argument("--ctrl", default="rtl/pll_ctrl.sv")
     ap.add_argument("--limits", default="signoff/pll.limits.toml")
     ap.add_argument("--deck")
     a = ap.parse_args(argv)
     try:
         with open(a.table) as f:
             table = parse_table(f.read())
+        with open(a.ctrl) as f:
+            try:
+                pcodes = parse_pcodes(f.read())
+            except ValueError as e:
+                raise ValueError(f"{a.ctrl}: {e}") from None
         with open(a.limits) as f:
             spec = corners_of(f.read())
         recs, sources, heads = {}, [], []
@@ -384,7 +417,7 @@ def main(argv=None):
             h = text.splitlines()[0].lstrip("# ")
             if h not in heads:
                 heads.append(h)
-        sources += [a.table, f"{a.limits} (corners)"]
+        sources += [a.table, f"{a.ctrl} (PCODE, PCODE_B0)", f"{a.limits} (corners)"]
         corners = []
         for name, temp, vdd in spec:
             if name not in recs:
@@ -392,8 +425,9 @@ def main(argv=None):
             corners.append((name, temp, vdd, recs[name]))
         cmd = "python3 scripts/pfdcp_levels.py" + (f" --deck {a.deck}" if a.deck else "") + \
             ("" if a.table == "rtl/pump_code_table.svh" else f" --table {a.table}") + \
+            ("" if a.ctrl == "rtl/pll_ctrl.sv" else f" --ctrl {a.ctrl}") + \
             ("" if a.limits == "signoff/pll.limits.toml" else f" --limits {a.limits}") + " " + " ".join(a.records)
-        block = render(corners, table, cmd, (sources, heads))
+        block = render(corners, table, cmd, (sources, heads), pcodes)
         if a.deck:
             with open(a.deck) as f:
                 deck = f.read()

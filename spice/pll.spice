@@ -38,7 +38,8 @@ xpfd ref fb pfd_en up up_b dn dn_b vdd vss pfd
 * integral pump into C1: pfd.up -> cp.dn (sink: vctrl falls, ring speeds up), pfd.dn -> cp.up
 xcpi dn dn_b up up_b icode5 icode4 icode3 icode2 icode1 icode0 vbn vbp pfd_en vctrl vdd vss cp
 * proportional pump into the Vbp half-replica (iprop), code from the pcode port; in use 58 (111010, pll_ctrl's
-* PCODE): I2 = 58 I_D/1024 ~ 21 uA at tt.
+* PCODE) in bands 1..7, I2 = 58 I_D/1024 ~ 21 uA at tt, and 63 (111111, PCODE_B0) in band 0, where only the
+* slow corner locks (N = 18, 20) at the lowest I_D.
 * The crossover is |K_VP| I2 R_eff / N, with K_VP = dF/dVbp at fixed vbn, about 0.64 of the ring's K_V: at a
 * first lock point (band 3, vctrl 0.48 V, K_V -4.6 GHz/V) code 24 gave a crossover of ~1.1 MHz and a 230 ps
 * overshoot of the 1 ns step, as model/loop.py predicts with K_VP; code 48 doubles the crossover

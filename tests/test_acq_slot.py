@@ -77,11 +77,11 @@ def test_known_answer(tmp_path):
     p = acq_slot.read_table(table(tmp_path))
     icodes, _ = gen_pump_code.icode_table(gen_pump_code.DEFAULT_RATIOS, 8, 2)
     rows = acq_slot.settle(p, 10, icodes, 48)
-    assert [(r[0], r[1], r[2]) for r in rows] == [(4, "up", 6), (4, "down", 6)]
-    band, side, icode, dv_table, dv_bound, tau, theta0, t = rows[0]
+    assert [(r[0], r[1], r[2], r[3]) for r in rows] == [(4, "up", 6, 48), (4, "down", 6, 48)]
+    band, side, icode, pcode, dv_table, dv_bound, tau, theta0, t = rows[0]
     assert dv_table == pytest.approx(0.0, abs=1e-6)
     assert dv_bound == pytest.approx(24.61e-3, rel=1e-3)
-    assert rows[1][4] == pytest.approx(24.41e-3, rel=1e-3)
+    assert rows[1][5] == pytest.approx(24.41e-3, rel=1e-3)
     assert tau == pytest.approx(1.994e-6, rel=1e-3)
     assert theta0 == pytest.approx(9.052e-9, rel=2e-3)
     assert t == pytest.approx(8.984e-6, rel=2e-3)
@@ -101,8 +101,8 @@ def test_slot_worst_in_both_orders(tmp_path, capsys):
     out = capsys.readouterr().out.strip().splitlines()
     alone = int(out[-1].split("=")[1])
     row = [r.split() for r in out if r.startswith("a.txt 20 4 up ")]
-    assert len(row) == 1 and row[0][4] == "6"            # the known answer's row (N = 20)
-    assert [float(x) for x in row[0][6:]] == pytest.approx([24.6, 1.99, 9.05, 8.98], rel=3e-3)
+    assert len(row) == 1 and row[0][4:6] == ["6", "48"]  # the known answer's row (N = 20): icode, pcode
+    assert [float(x) for x in row[0][7:]] == pytest.approx([24.6, 1.99, 9.05, 8.98], rel=3e-3)
     assert alone >= 322                                   # the worst of M = 6..10, at least N = 20's
     assert slots[0] > 1.8 * alone                       # the slower table decides
 
@@ -137,3 +137,50 @@ def test_missing_or_garbled_fails(tmp_path):
     other.write_text(open(table(tmp_path)).read().replace("f_ref 50e6", "f_ref 25e6"))
     with pytest.raises(ValueError):
         acq_slot.main([table(tmp_path, "x.txt"), str(other)])
+
+
+def band0_table(tmp_path):
+    """The known answer's table with every ring 1.2^4 slower: band 0 runs 1.0 GHz at the preset, so at N = 20
+    every count is exact (band 0: 32, band 1: 26.7) and the search picks band 0."""
+    path = table(tmp_path, "b0.txt")
+    lines = [f"ring {t[1]} {t[2]} {float(t[3]) / 1.2 ** 4:.6g}" if t and t[0] == "ring" else " ".join(t)
+             for t in (l.split() for l in Path(path).read_text().splitlines())]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_band_pcode():
+    assert acq_slot.band_pcode(0, 58, 63) == 63
+    assert [acq_slot.band_pcode(b, 58, 63) for b in range(1, 8)] == [58] * 7
+    assert acq_slot.band_pcode(0, 63, 58) == 58 and acq_slot.band_pcode(3, 63, 58) == 63
+    assert acq_slot.band_pcode(0, 58) == 58                      # no band-0 code: the one code everywhere
+    for args in ((8, 58, 63), (-1, 58, 63), (0, 58, 0), (2, 64, 63)):
+        with pytest.raises(ValueError):
+            acq_slot.band_pcode(*args)
+
+
+def test_band0_code_known_answer(tmp_path, capsys):
+    icodes, _ = gen_pump_code.icode_table(gen_pump_code.DEFAULT_RATIOS, 8, 2)
+    # band 4 (the known answer): the band-0 code does not touch it, either way round
+    p4 = acq_slot.read_table(table(tmp_path))
+    base = acq_slot.settle(p4, 10, icodes, 24)
+    assert acq_slot.settle(p4, 10, icodes, 24, 48) == base
+    doubled = acq_slot.settle(p4, 10, icodes, 48, 24)
+    assert doubled[0][3] == 48 and doubled[0][6] == pytest.approx(2 * base[0][6], rel=1e-12)
+    # band 0: its rows take the band-0 code; tau ~ pcode, theta0 ~ 1 / pcode (twice the code: tau x2, theta0 / 2)
+    path0 = band0_table(tmp_path)
+    p0 = acq_slot.read_table(path0)
+    one = acq_slot.settle(p0, 10, icodes, 24)
+    assert [r[0] for r in one] == [0, 0] and all(r[3] == 24 for r in one)
+    two = acq_slot.settle(p0, 10, icodes, 24, 48)
+    assert all(r[3] == 48 for r in two)
+    for a, b in zip(one, two):
+        assert b[6] == pytest.approx(2 * a[6], rel=1e-12)
+        assert b[7] == pytest.approx(a[7] / 2, rel=1e-12)
+        assert b[8] == pytest.approx(2 * a[6] * math.log(a[7] / 2 / 100e-12), rel=1e-9)
+    assert acq_slot.settle(p0, 10, icodes, 48, 24) == one       # swapped: band 0 keeps its own code
+    # the command line: --pcode-b0 reaches the band-0 rows (N = 20 here), --pcode the others
+    assert acq_slot.main(["--icode-nom", "8", "--pcode", "24", "--pcode-b0", "48", path0]) == 0
+    rows = [r.split() for r in capsys.readouterr().out.splitlines() if r.startswith("b0.txt ")]
+    assert {(r[2], r[5]) for r in rows if r[1] == "20"} == {("0", "48")}
+    assert all(r[5] == ("48" if r[2] == "0" else "24") for r in rows if len(r) == 11)

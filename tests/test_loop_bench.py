@@ -108,3 +108,26 @@ def test_verdict_time_agrees_with_the_lock_verdict():
     assert r.locked and r.lock_time == approx(10 * t)
     assert lb.verdict_time_s(r.lock_time) == approx(ref[-1] - 1e-6, rel=1e-12)
     assert not judge(ref[:30], err[:30], t / 20, t / 20, n_last=lb.LOCK_CYCLES).locked
+
+
+# ---- the proportional code at the band the bench runs in ---------------------------------------------------
+
+def _pcode_bits(text):
+    """The deck's pcode from its static lines `r_pcodeK pcodeK vddb|0 1k`."""
+    bits = {int(l.split()[0][len("r_pcode"):]): l.split()[2] == "vddb" for l in text.splitlines()
+            if l.startswith("r_pcode")}
+    assert sorted(bits) == list(range(6))
+    return sum(1 << k for k, on in bits.items() if on)
+
+
+def test_deck_pcode_is_the_bands(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt vco a b\n.ends\n")
+    assert lb.PCODES == {"PCODE": 58, "PCODE_B0": 63}
+    for band, want in ((0, 63), (1, 58), (7, 58)):
+        text = lb.deck(str(tmp_path / "h.spice"), str(net), 1.2, 0.45, 1e-9, 2e-9, 10e-9, "t", band, 12)
+        assert _pcode_bits(text) == want, band
+        assert f"band {band}, icode 12, pcode {want}" in text.splitlines()[0]
+    assert [lb.pcode_of(b) for b in range(8)] == [63] + [58] * 7
+    with pytest.raises(ValueError):
+        lb.pcode_of(8)

@@ -53,3 +53,63 @@ def test_worst_over_n_both_orders():
 def test_worst_over_n_bad_input_fails(bw, pk):
     with pytest.raises(ValueError):
         mb.worst_over_n(bw, pk)
+
+
+# ---- the proportional codes, read from the RTL ------------------------------------------------------------
+
+CTRL = """module pll_ctrl #(
+  parameter int         T_ACQ       = 34,
+  parameter logic [5:0] PCODE       = 6'd{a},  // bands 1..7
+  parameter logic [5:0] PCODE_B0    = 6'd{b},  // band 0
+  parameter logic [3:0] M_RESET     = 4'd10
+) ();
+endmodule
+"""
+
+
+def test_rtl_pcode_reads_both_codes(tmp_path):
+    for a, b in ((58, 63), (63, 58)):                  # unequal values both ways: each name keeps its own
+        p = tmp_path / f"ctrl_{a}.sv"
+        p.write_text(CTRL.format(a=a, b=b))
+        assert mb.rtl_pcode(p) == {"PCODE": a, "PCODE_B0": b}
+    # the order of the declarations does not matter
+    lines = CTRL.format(a=58, b=63).splitlines()
+    lines[2], lines[3] = lines[3], lines[2]
+    p = tmp_path / "swapped.sv"
+    p.write_text("\n".join(lines))
+    assert mb.rtl_pcode(p) == {"PCODE": 58, "PCODE_B0": 63}
+    # the tree's own logic
+    assert mb.rtl_pcode() == {"PCODE": 58, "PCODE_B0": 63}
+    assert mb.PCODES == {"PCODE": 58, "PCODE_B0": 63}
+
+
+@pytest.mark.parametrize("text", [
+    CTRL.format(a=58, b=63).replace("  parameter logic [5:0] PCODE_B0    = 6'd63,  // band 0\n", ""),   # no B0
+    CTRL.format(a=58, b=63).replace("  parameter logic [5:0] PCODE       = 6'd58,  // bands 1..7\n", ""),  # no PCODE
+    CTRL.format(a=58, b=63) + CTRL.format(a=58, b=63),                                  # each given twice
+    CTRL.format(a=0, b=63),                                                              # outside 1..63
+    CTRL.format(a=58, b=64),
+    CTRL.format(a=58, b="x3"),                                                           # garbled
+    "",
+])
+def test_rtl_pcode_missing_or_garbled_fails(tmp_path, text):
+    p = tmp_path / "ctrl.sv"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        mb.rtl_pcode(p)
+
+
+def test_rtl_pcode_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        mb.rtl_pcode(tmp_path / "none.sv")
+
+
+def test_pcode_of_band():
+    codes = {"PCODE": 58, "PCODE_B0": 63}
+    assert mb.pcode_of(0, codes) == 63
+    assert [mb.pcode_of(b, codes) for b in range(1, 8)] == [58] * 7
+    swapped = {"PCODE": 63, "PCODE_B0": 58}
+    assert mb.pcode_of(0, swapped) == 58 and mb.pcode_of(1, swapped) == 63
+    for bad in (-1, 8, None):
+        with pytest.raises(ValueError):
+            mb.pcode_of(bad, codes)

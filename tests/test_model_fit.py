@@ -149,8 +149,8 @@ def run_model_bench(monkeypatch, tmp_path, capsys):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def expected(n, icode, f_t, **over):
-    p = dict(K_V=f_t * KV_FACTOR, K_VP=K_VP, N=n, f_ref=50e6, I1=icode * I_U, I2=model_bench.PCODE * I_U,
+def expected(n, icode, f_t, pcode, **over):
+    p = dict(K_V=f_t * KV_FACTOR, K_VP=K_VP, N=n, f_ref=50e6, I1=icode * I_U, I2=pcode * I_U,
              C1=160e-12, C2=1 / (2 * math.pi * R_IPROP * FP), R_eff=R_IPROP, T_d=10e-9)
     p.update(over)
     return loop.summary(p)
@@ -158,17 +158,30 @@ def expected(n, icode, f_t, **over):
 
 def test_model_bench_fit_kvp_and_sampling_delay(monkeypatch, tmp_path, capsys):
     got = run_model_bench(monkeypatch, tmp_path, capsys)
+    # the typed ring locks N = 20 in band 0 (the logic's PCODE_B0, 63) and N = 12 in band 2 (PCODE, 58)
+    for n, band, pcode in ((12, 2, 58), (20, 0, 63)):
+        assert (got[f"fit_n{n}_band"], got[f"fit_n{n}_pcode"]) == (band, pcode)
+        assert got[f"fit_n{n}_i2_ua"] == approx(pcode * I_U * 1e6, abs=6e-5)
     for n, f_t in ((12, 0.6e9), (20, 1.0e9)):
-        icode = int(got[f"fit_n{n}_icode"])
+        icode, pcode = int(got[f"fit_n{n}_icode"]), int(got[f"fit_n{n}_pcode"])
         assert got[f"fit_n{n}_kvp_ratio"] == approx(K_VP / (f_t * KV_FACTOR), abs=6e-5)
-        s = expected(n, icode, f_t)
+        s = expected(n, icode, f_t, pcode)
         assert got[f"fit_n{n}_zeta"] == approx(s["zeta"], abs=6e-5)
         assert got[f"fit_n{n}_crossover_mhz"] == approx(s["crossover_mhz"], abs=6e-5)
         assert got[f"fit_n{n}_phase_margin_deg"] == approx(s["phase_margin_deg"], abs=6e-3)
         # the figures above tell the fit's K_VP from K_V, and T_ref / 2 from no delay or a whole period
-        assert abs(expected(n, icode, f_t, K_VP=f_t * KV_FACTOR)["zeta"] - s["zeta"]) > 0.01
+        assert abs(expected(n, icode, f_t, pcode, K_VP=f_t * KV_FACTOR)["zeta"] - s["zeta"]) > 0.01
         for t_d in (0.0, 20e-9):
-            assert abs(expected(n, icode, f_t, T_d=t_d)["phase_margin_deg"] - s["phase_margin_deg"]) > 1.0
+            assert abs(expected(n, icode, f_t, pcode, T_d=t_d)["phase_margin_deg"] - s["phase_margin_deg"]) > 1.0
+        # and the band's code from the other band's (63 against 58)
+        other = 58 if pcode == 63 else 63
+        assert abs(expected(n, icode, f_t, other)["crossover_mhz"] - s["crossover_mhz"]) > 1e-3
+    # the table's lock points (bands 1 and 2 on the typed ring): each at its own band's code
+    for n in (14, 16, 18):
+        band = int(got[f"table_n{n}_band"])
+        pcode = 63 if band == 0 else 58
+        assert got[f"table_n{n}_pcode"] == pcode
+        assert got[f"table_n{n}_i2_ua"] == approx(pcode * I_U * 1e6, abs=6e-5)
     # the parameter file carries the 1 GHz lock point's kvp_ratio
     params = model_bench.charz.read_params(tmp_path / "model_params.txt")
     assert params["kvp_ratio"] == approx(K_VP / (1e9 * KV_FACTOR), abs=1e-5)

@@ -196,3 +196,50 @@ def test_replace_block_needs_one_pair():
         P.replace_block("no markers\n", "x\n")
     d = f"a\n{P.BEGIN}\nold\n{P.END}\nb\n"
     assert P.replace_block(d, f"{P.BEGIN}\nnew\n{P.END}\n") == f"a\n{P.BEGIN}\nnew\n{P.END}\nb\n"
+
+
+CTRL = ("  parameter logic [5:0] PCODE       = 6'd{a},  // bands 1..7\n"
+        "  parameter logic [5:0] PCODE_B0    = 6'd{b},  // band 0\n")
+
+
+def test_pcodes_from_the_logic_and_by_band():
+    assert P.parse_pcodes(CTRL.format(a=58, b=63)) == {"PCODE": 58, "PCODE_B0": 63}
+    assert P.parse_pcodes(CTRL.format(a=63, b=58)) == {"PCODE": 63, "PCODE_B0": 58}
+    assert P.parse_pcodes((ROOT / "rtl/pll_ctrl.sv").read_text()) == {"PCODE": 58, "PCODE_B0": 63}
+    pc = {"PCODE": 58, "PCODE_B0": 63}
+    assert [P.pcode_of(pc, b) for b in range(8)] == [63] + [58] * 7
+    assert [P.pcode_of({"PCODE": 63, "PCODE_B0": 58}, b) for b in (0, 1)] == [58, 63]
+    for b in (-1, 8):
+        with pytest.raises(ValueError):
+            P.pcode_of(pc, b)
+
+
+@pytest.mark.parametrize("text", [CTRL.format(a=58, b=63).splitlines()[0], CTRL.format(a=58, b=63).splitlines()[1],
+                                  CTRL.format(a=58, b=63) * 2, CTRL.format(a=0, b=63), CTRL.format(a=58, b=64),
+                                  CTRL.format(a="x", b=63), ""])
+def test_pcodes_missing_twice_or_garbled_fail(text):
+    with pytest.raises(ValueError):
+        P.parse_pcodes(text)
+
+
+def test_level_pcodes_follow_the_nearest_lock_points_band():
+    # the two-band record's slow levels: nearest lock points M7 b1, M9 b0, M6 b0, M7 b1, M10 b0, M6 b0
+    t = P.parse_table(TAB)
+    levels, _, _ = P.corner_levels(runs(), t, 125, bands=2)
+    bands = [b for _, _, (_, (_, b)) in levels]
+    assert bands == [1, 0, 0, 1, 0, 0]
+    assert [P.pcode_of({"PCODE": 58, "PCODE_B0": 63}, b) for b in bands] == [58, 63, 63, 58, 63, 63]
+    assert [P.pcode_of({"PCODE": 63, "PCODE_B0": 58}, b) for b in bands] == [63, 58, 58, 63, 58, 58]
+
+
+def test_deck_levels_carry_their_bands_pcode():
+    # every level in the deck: lpc is 63 where its nearest lock point is in band 0, else 58
+    lines = (ROOT / "benches/pfdcp.sp").read_text().splitlines()
+    seen = 0
+    for i, l in enumerate(lines):
+        if l.strip().startswith("* level ") and "nearest lock point" in l:
+            band = int(l.split("band")[1])
+            pc = [x for x in lines[i + 1:i + 5] if x.strip().startswith("let lpc[")]
+            assert len(pc) == 1 and int(pc[0].split("=")[1]) == (63 if band == 0 else 58), l
+            seen += 1
+    assert seen == 15                                         # tt 3, slow 6, fast 6

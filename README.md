@@ -29,7 +29,7 @@ open stands in signoff/pending, each item with its reason.
               | pfd |          +---------+   |    |      3 x delay_cell + 3 x cap_bank  |--outp/outn--+
   fb  +------>|     |--------->| cp (I2) |---|--->| iprop (enters the Vbp half-replica) |             |
       |       +-----+  up/dn   +---------+   |    +-------------------------------------+             |
-      |        pfd_en         (pcode 58)    C1 48 pF   vbn, vbp to both pumps   C2 0.6 pF on vbp      |
+      |        pfd_en      (pcode 58/63)   C1 48 pF   vbn, vbp to both pumps   C2 0.6 pF on vbp      |
       |                                      |  vc_preset (preset_n)                                  |
       |                                                                                               v
       |   +---------------+    q2     +-------------------+                    +-----+
@@ -150,7 +150,7 @@ by scripts/tuning_run.sh, 2026-12-22; not redrawn on the drawn vco); docs/plots/
 | fb | out | ref | divided clock at the PFD (observation) |
 | band2..band0 | in | static | ring band: 0 fastest .. 7 slowest |
 | icode5..icode0 | in | static | integral pump code, unit I_D/1024; the logic sets it from N and band (rtl/pump_code_table.svh) |
-| pcode5..pcode0 | in | static | proportional pump code, unit I_D/1024 (in use: 58, pll_ctrl's PCODE) |
+| pcode5..pcode0 | in | static | proportional pump code, unit I_D/1024 (in use: 58 in bands 1..7, pll_ctrl's PCODE; 63 in band 0, PCODE_B0) |
 | m3..m0 | in | static | counter ratio M = 6..10, N = 2 M |
 | preset_n | in | static | low: vctrl held at the preset level (a replica of the ring's load at a resistor-set current, 0.43-0.61 V over the corners); high: vctrl free |
 | pfd_en | in | ref | low: PFD held reset, both pumps steered to their dumps |

@@ -20,7 +20,8 @@ noiseless transient's jitter. Section "What was run and what was not" lists what
   ring's tail current I_D; the proportional pump drives the bias's Vbp half-replica, whose ~1/g_m is the
   loop filter's resistor, so the bandwidth and damping track the ring over corners.
 - Integral pump code from a table of (M, band) that holds the bandwidth over N and band; proportional code
-  58 (units of I_D/1024); both overridable from registers.
+  58 in bands 1..7 and 63 in band 0, where the ring locks at its lowest current (units of I_D/1024); both
+  overridable from registers.
 - Cold start from reset to the lock flag in ~10.7 us (model with the logic); loss-of-lock watch with restart.
 - Differential ring output buffered to CMOS (d2s), 100 fF load.
 
@@ -53,7 +54,7 @@ noiseless transient's jitter. Section "What was run and what was not" lists what
 |---|---|---|---|
 | band[2:0] | in | static while locked | ring band: 0 fastest .. 7 slowest |
 | icode[5:0] | in | static | integral pump code, unit I_D/1024 (rtl/pump_code_table.svh) |
-| pcode[5:0] | in | static | proportional pump code, unit I_D/1024 (58 in use) |
+| pcode[5:0] | in | static | proportional pump code, unit I_D/1024 (58 in bands 1..7, 63 in band 0) |
 | m[3:0] | in | static | counter ratio M = 6..10 |
 | preset_n | in | ref | low: vctrl held at the preset level (a replica of the ring's load at a set current) |
 | pfd_en | in | ref (falling edge) | low: PFD reset, both pumps to their dumps |

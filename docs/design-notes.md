@@ -181,6 +181,12 @@ entry says otherwise; no layout is drawn. Each block's measured figures stay in 
    MA10/MA11, NMOS mirror, RZ with CC. Run: benches/bias.sp, every corner at both temperature ends: worst
    +11 mV (MA1, slow 125 C, 0.669 V).
 
+10. rj at slow 12.19 ps, over 12 (estimate from simulated device noise). Seen: bench model on the drawn vco
+   extracted, bias 9.07 ps (RH's 4kT R on vbp 4.66), ring 7.9. Cause: slow locks 1.0 GHz in band 0 at the
+   lowest I_D: the proportional current and bw_n20 (2.65 MHz) are lowest; a global 63 broke bw at tt and fast.
+   Fix: the logic's pcode by band, 63 in band 0 (PCODE_B0), 58 elsewhere: 11.70 ps at slow, tt and fast
+   unchanged (docs/notes/bias.md). Run: bench model at every corner, 2026-12-23.
+
 ## Charge pump
 
 1. Sink legs did not hold their current over the window.

@@ -16,7 +16,7 @@ Icarus Verilog. Figures below are from that bench on the model (no transistor ru
 | fb_count.sv | counts fb edges over a window of ref cycles (ref-side FSM) |
 | fb_window_counter.sv | the fb domain of the counter, clocked by fb itself |
 | lock_detect.sv | lock after two good windows of 64, loss at 3 off in a window of 256 |
-| pump_code.sv, pump_code_table.svh | icode from (M, band) by the generated table; pcode fixed; both overridable |
+| pump_code.sv, pump_code_table.svh | icode from (M, band) by the generated table; pcode by band; both overridable |
 | regs.sv | the register port |
 | sync2.sv, reset_sync.sv, cdc_capture.sv | the synchronisers, one for each kind of crossing |
 
@@ -86,7 +86,16 @@ to the analog top `band[2:0] icode[5:0] pcode[5:0] m[3:0] preset_n pfd_en div_rs
   gives the command). Inputs now (`make pump-code`): icode_nom 12 at N = 20 in band 2, ratios
   1 0.715 0.545 0.439 0.369 0.315 0.275 0.244 (the drawn vco's ring runs, geometric mean over the twelve
   window-end sets of docs/runs/ring_{tt,slow,fast}.txt, scripts/band_ratios.py). The codes run 5..37.
-- `pcode` = 58 (parameter `PCODE`). Both codes take the register values when their override bit is set.
+- `pcode` by band: 63 in band 0 (parameter `PCODE_B0`), 58 in bands 1..7 (parameter `PCODE`), registered
+  with icode one reference cycle after the band. Band and N cancel in the crossover |K_VP| I2 R_eff / N, but
+  band 0 locks only at the slow corner's top of the range (N = 20 at slow 125 C, N = 18 and 20 on the slow
+  -40 C table), where the ring runs at the lowest I_D and the proportional current, a fixed code of I_D, is
+  smallest: code 58 left bw_n20 at 2.65 MHz and rj at 12.19 ps there, and 63 everywhere took bw_n20 at tt and
+  both bw rows at fast over 3.5 MHz (docs/notes/bias.md, row rj, fifth attempt). Both codes take the register
+  values when their override bit is set; pcode_ovr sets the code in every band. Readers of the codes: bench
+  model and bench loop (benches/model.py's `rtl_pcode` reads both parameters, `pcode_of` the band's code),
+  scripts/acq_slot.py (`--pcode 58 --pcode-b0 63`, the Makefile's pump-code target), scripts/pfdcp_levels.py
+  (each level at its nearest lock point's band's code).
 
 ## lock_detect
 Acquire: windows of 64; within +-1 of 64 is good; two good in a row is lock. Locked: windows of 256; 3 or
@@ -125,11 +134,12 @@ larger step plus 1/32); at the end bands the same half step from their one neigh
 edge (at a 1.2 step 0.168 in ln F at band 0 and 0.143 at band 7, tests/test_acq_slot.py). Each side's ln-F move is taken to vctrl along the band's own ln-F curve
 on that side of the preset (the model's interpolation), and the worse side is used. A table and M where
 every reading ends in error is printed `no fit` and left out. With the constants now in use (C1 48 pF in
-spice/pll.spice, pcode 58, the icode table above, the drawn vco's six band tables
+spice/pll.spice, pcode 58 in bands 1..7 and 63 in band 0, the icode table above, the drawn vco's six band tables
 tests/cases/band_table_drawn2_*.txt from its ring runs and bench model's fit) the worst over the six tables and
 M = 6..10 is the slow 125 C table at N = 18 (band 1, target above the preset side, "up"): t = 3.22 us, so
-T_ACQ = ceil(3.22 us x 50 MHz) - 128 = 34 cycles (`make pump-code`, rerun 2026-12-23; the earlier loop with
-C1 160 pF and the schematic tables needed 692 cycles, 14.1 us).
+T_ACQ = ceil(3.22 us x 50 MHz) - 128 = 34 cycles (`make pump-code`, rerun 2026-12-23 with the band-0 code: its
+rows, slow N = 18 and 20, take at most 2.84 us, slow 125 C N = 20 "up", so the slot stays 34; a global 63 asked
+45; the earlier loop with C1 160 pF and the schematic tables needed 692 cycles, 14.1 us).
 The formula was checked against the model's traces (tb_logic +trace, tt 125 C N = 20, with the earlier
 constants C1 66 pF, pcode 48, icode 8, no slot): the table's own 10.3 mV move gave 4.07 ns at the release
 and 100 ps 5.32 us after it, a fitted tau of 1.36 us (formula at the lock point 1.45 us). With C1 160 pF the slot
@@ -139,7 +149,8 @@ against the typed 0.64). `make pump-code` reprints it; rerun it when the band ta
 change, and set `T_ACQ` in rtl/pll_ctrl.sv to its answer. Tests: tests/test_acq_slot.py (the rule on set
 counts: the product test at 1040 / 1014 and 1023, a count of exactly W, both end tests at their edge; every
 reading of a near tie; the limits' known answers; the slot of a straight-line table, 24.61 mV, 8.984 us,
-322 cycles; the worst in both orders; a no-fit set fails; garbled, missing or mixed-f_ref input fails).
+322 cycles; the worst in both orders; a no-fit set fails; garbled, missing or mixed-f_ref input fails; the
+band-0 code: twice the code doubles tau and halves theta0 in band 0 and leaves band 4 alone, both ways round).
 
 ## Register port (regs.sv)
 Synchronous to `ref_clk`; the host writes from the third reference edge after `rst_n` rises (the
@@ -196,17 +207,22 @@ scripts/band_tables.py from the ring bench on the drawn vco's extraction with it
 tests/cases/README.md); the no-fit and late-count tables are made by the bench from
 band_table_tt_m40.txt in its work folder. Cold starts at every N = 12..20 on each.
 
-Run of 2026-12-23 with T_ACQ = 34, C1 48 pF, pcode 58 and the icode table of the drawn ring's ratios
-(`signoff sim signoff/pll.toml logic --out /tmp/me/logic`, commit 8c1fd6f; model with the logic; 1.9 minutes
-wall, 3.7 minutes CPU): `failures = 0` over 106 runs and 1167 checks, `x_outputs = 0` of 178 bits sampled,
-59 listed misses (below). The product's tables are the drawn vco's, band_table_drawn2_*.txt (its ring runs
-docs/runs/ring_{tt,slow,fast}.txt and bench model's fit at each corner; tests/cases/README.md):
+Run of 2026-12-23 with T_ACQ = 34, C1 48 pF, pcode 58 in bands 1..7 and 63 in band 0 and the icode table of
+the drawn ring's ratios (`signoff sim signoff/pll.toml logic --out RUN` on the tree at 50c6b08 with the band-0
+code; model with the logic; 1.9 minutes wall, 3.8 minutes CPU): `failures = 0` over 107 runs and 1176 checks,
+`x_outputs = 0` of 178 bits sampled, 60 listed misses (below). Against the same bench with code 58 in every
+band (106 runs, 1167 checks, 59 listed): the drawn vco's tables lock at the same times, in the same bands, with
+the slow -40 C table's largest edge error at the flag 4.3 ps (was 3.2); the added run is the register override
+in band 0 (slow 125 C, N = 20); the added listed miss is the first drawing's slow -40 C table (C1 160 pF) at
+N = 14 in band 0, its edge error at the flag -158.3 ps (was -147.3). The product's tables are the drawn vco's,
+band_table_drawn2_*.txt (its ring runs docs/runs/ring_{tt,slow,fast}.txt and bench model's fit at each corner;
+tests/cases/README.md):
 
 | table (drawn vco) | band chosen at N = 12 / 14 / 16 / 18 / 20 | lock from reset (us) | max \|edge error\| at the flag (ps) | lock vctrl (V) |
 |---|---|---|---|---|
 | tt -40 C | 3 / 2 / 2 / 1 / 1 | 10.58-10.64 | 3.2 | 0.455-0.484 |
 | tt 125 C | 4 / 3 / 2 / 2 / 1 | 10.58-10.62 | 4.2 | 0.481-0.513 |
-| slow -40 C | 2 / 1 / 1 / 0 / 0 | 10.66-10.74 | 3.2 | 0.376-0.421 |
+| slow -40 C | 2 / 1 / 1 / 0 / 0 | 10.66-10.74 | 4.3 | 0.376-0.421 |
 | slow 125 C | 2 / 2 / 1 / 1 / 0 | 10.64-10.70 | 11.9 | 0.394-0.449 |
 | fast -40 C | 5 / 4 / 3 / 3 / 2 | 10.58-10.64 | 2.6 | 0.530-0.555 |
 | fast 125 C | 6 / 5 / 4 / 3 / 3 | 10.54-10.62 | 3.4 | 0.558-0.584 |
@@ -229,10 +245,12 @@ docs/runs/ring_{tt,slow,fast}.txt and bench model's fit at each corner; tests/ca
   fb stopped, back, and stopping inside a window; every count in the closed-loop runs against the fb edges
   its window held; M writes 20 -> 12 and 12 -> 20 while locked; M = 5, 11, 15, 0 refused; fb stopped while
   locked (zero count, loss, restart, lock again); band and codes from the registers (no search, lock at
-  N = 12 in band 2); the no-fit table (error, parked, then CTRL.start clears it); the late count (22).
+  N = 12 in band 2, and at N = 20 in band 0 on the slow 125 C table, the register's pcode in place of
+  PCODE_B0); the no-fit table (error, parked, then CTRL.start clears it); the late count (22).
 - Planted fault `band_search_wrong_way` (tests/faults/): `patch -p1` applies (hunk at line 114, offset 7);
   on a scratch copy with it applied the bench reports `failures = 190` (`signoff sim signoff/pll.toml logic`
-  on a copy of commit 8c1fd6f with the patch, 2026-12-23; row logic_bench missed, reset_x met).
+  on a copy of commit 8c1fd6f with the patch, 2026-12-23; row logic_bench missed, reset_x met; again 190 on a
+  copy with the band-0 proportional code, 2026-12-23).
 - The model: on the drawn slow 125 C table (band 1 near the preset, |K_VP| I2 R_eff above F) the model's
   "fb edge predicted" assertion failed at every cycle of a down pulse at N = 12 and 16 (1572 and 106 times):
   its Newton search for the next fb edge extrapolated the pulse's proportional current past the interval's

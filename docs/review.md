@@ -39,7 +39,7 @@ run of this landing, whose figures the README's results table gives row by row; 
 | R-2 (RR-2) integral path too weak | integral current from the offset budget (I1 >= 5 uA at N = 20: table code 15 in band 1), C1 160 pF for zeta >= 1.2 at the lowest corner (fast, K_VP/K_V 0.30); bench model prints I1, zeta and the crossover per N | development runs of bench model: zeta 1.28-2.59 over the corners and N, bw 1.72-2.58 MHz, peaking <= 0.90 dB; I1 at N = 20 4.66-4.98 uA, 0.3-7 % under the 5 uA (the pump's unit lost its excess when it was made to track the ring's tail; the next table code would restore it; docs/notes/model.md); sign-off: README results (CI) |
 | R-3 (RR-3) window from the pumps' +-20 % and the up/down ratio x t_reset | benches/ring.sp window tests (t_reset from the pfd in the deck); the pump's unit made to track the ring's own tail current (cp: MNR at the tail's finger width, its drain held at the tail's level) | every code in use within -3.9..+13.3 % of code x I_D/1024 at every corner and both ends, up/down x t_reset <= 29 ps (scratch deck with the real vco and bias, docs/notes/cp.md); ring windows bounded by the ring's own tests (CI) |
 | R-4 (RR-4) the lock verdict called a drifting loop locked | pllmeas.lock.judge at 80 ps, under 1 ps a cycle, 100 ppm over the last 20 cycles (tests/test_lock.py at the new bounds, the old verdict's case refused); loop bench: run 1.3 x the model's own time to the verdict from the same start (model_verdict_us, run_us), preset from the whole deck's tuning curve within 0.2 mV (preset_residual_mv); the split where a corner passes 30 minutes | every corner takes the split (the whole transistor run passed 36 minutes at tt). Development runs: the settling run locks at tt, slow and fast (last 20 cycles: steps 0.68, 0.40, 0.40 ps; errors within 42, 32, 22 ps), its edge errors within 1.7-3.4 % of the model's; both runs started in lock count 20 ring cycles every reference cycle and correct with the right sign (docs/notes/model.md). Sign-off: README results (CI) |
-| R-5 (RR-1) one code for both pumps | two 6-bit codes, both top-level ports (icode, pcode; LSB I_D/1024); integral from the table (DR-3), proportional fixed at 58 (pll_ctrl's PCODE) | the integral code's step at 15 is 6.7 %, at 12 8.3 % (a finer LSB would need C1 in proportion); bench model bw at N = 12 and 20 (CI) |
+| R-5 (RR-1) one code for both pumps | two 6-bit codes, both top-level ports (icode, pcode; LSB I_D/1024); integral from the table (DR-3), proportional by band: 58 (PCODE) in bands 1..7, 63 (PCODE_B0) in band 0 | the integral code's step at 15 is 6.7 %, at 12 8.3 % (a finer LSB would need C1 in proportion); bench model bw at N = 12 and 20 (CI) |
 | R-6 divider not checked at the ring's top speed | bench `divider` (row divider_top, count_errors max 0): the vco in band 0 with vctrl pulled to its floor by the integral pump at code 63, d2s, /2 and counter at M = 6 and 10 | count_errors 0 at tt, slow, fast and the four crossed corners (ring top 2.6-5.2 GHz; counter rebuilt, 212 MOS; docs/notes/div.md) |
 | R-7 d2s and vc_preset do not track | d2s's tail a copy of the ring's tail on vbn; vc_preset a diode replica of a stage's load at a resistor-set current; pull-in measured | d2s duty 49-55 % over the corners, delay 0.13-0.41 ns; preset pull-in to 1 mV <= 0.70 us on 66 pF (about 1.7 us on 160 pF by scaling, not run), off leakage <= 31 pA (docs/notes/div.md, ring.md) |
 | R-8 the search cannot find a band at its preset at every corner | preset at a resistor-set load current (the spread of frequency at the preset over the corners 1.96x, against 2.7x for a fixed margin above tail saturation); bank unit 5.4 um; ring bench preset_bracket_pct (row preset_bracket, min 0 %), pick and move per target | development runs: bracket 52.1 % (tt -40 C), 42.1 % (tt 125 C), 14.3 % (slow -40 C), 30.4 % (slow 125 C); every corner: README results (CI). The preset follows the load current, not a margin above the window's low end: its margin is printed (preset_margin_mv) |

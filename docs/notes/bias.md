@@ -231,8 +231,103 @@ pump 0.72e-8. The row is met at tt and fast and missed at slow by 0.17 ps: the s
 1.0 GHz in band 0 at 265 uA a stage (tt: band 1, 398 uA), where the ring's and the bias's noise are largest
 and the proportional pump's current (a fixed code of I_D) smallest; bw_n20 there is the lowest of the three
 (2.65 MHz). Cost of this attempt: the bias draws ~9.2 I_D (3.8 mW at tt 0.51 V, +2.5 mW on the m=8 cell) in
-3,960 um2 drawn (was 2,070). Not tried: a fifth attempt (more bias current for slow alone, or a per-band
-proportional code); the row stays pending with every attempt.
+3,960 um2 drawn (was 2,070). Not tried then: more bias current for slow alone, or a per-band
+proportional code (the fifth attempt, below); the row stays pending with every attempt.
+
+### Row rj, fifth attempt (the slow corner): analysis, no change
+The row is missed at slow only, where 1.0 GHz locks in band 0 at the lowest I_D and so the lowest proportional
+current (14.4 uA at slow against 21.8 tt, 27.8 fast, code 58). Levers looked at: the loop's bandwidth (the
+proportional code, global or for band 0 alone; the integral current; C2) and the bias's current. Estimates from
+simulated device noise; the drawn vco extracted, the other blocks schematic.
+
+Method. Each source's free-running S_phi is the slow run's own (benches/noise.py's phase noise by source, saved
+beside the run), put through model/loop.py's |1 - H|^2 with I2 scaled by code / 58 (the proportional pump's
+density too) and integrated as noise.py step 5 does; at code 58 this gives the bench's 12.190 ps and bw_n20
+2.6461 MHz to the printed digits. Bandwidth and peaking at every N from each corner's fitted loops, I2 scaled;
+the printed figures come back within 0.2 %. The bias split by device: a scratch copy of the slow run's bias
+noise deck (the pumps taken out) with ngspice's per-device noise output, each device's density taken through
+the ring's gains and the N = 20 loop.
+
+Bias at slow, by device (ps of the bias's 9.07): RH 4.66, MA2/MA3 2.80 each, MP3/MP4 2.53, MR3/MR4 2.44,
+MP1 2.33, MR1 2.25, MA5 2.15, MA4 2.04, the rest under 0.7. By group (share of the bias's power): amplifier 31 %,
+RH 26 %, half-replica 22 %, replica 21 %. RH carries no DC current, so its share is its thermal 4kT RH on vbp
+below the vbp pole (25 MHz): more bias current does not touch it, and a smaller RH at the same loop needs more
+proportional current than the 6-bit code gives.
+
+Predicted (rj at slow, N = 20; bw in MHz at N = 12 / 20, row limit 3.5):
+| candidate | rj slow, ps | bw slow | bw tt | bw fast | peaking, worst (dB) | verdict |
+|---|---|---|---|---|---|---|
+| code 58 (the tree; measured) | 12.19 | 2.995 / 2.646 | 3.166 / 3.251 | 3.250 / 3.225 | 1.10 | rj missed |
+| code 60 | 11.98 | 3.105 / 2.736 | 3.279 / 3.371 | 3.364 / 3.339 | 1.04 | met by 0.02 ps |
+| code 61 | 11.88 | 3.161 / 2.782 | 3.337 / 3.432 | 3.423 / 3.397 | 1.02 | met by 0.12 ps |
+| code 62 | 11.79 | 3.217 / 2.828 | 3.396 / 3.494 | 3.482 / 3.456 | 0.99 | bw_n20 at tt 6 kHz under 3.5 |
+| code 63 | 11.69 | 3.275 / 2.875 | 3.455 / 3.557 | 3.543 / 3.516 | 0.96 | bw_n20 tt, bw_n12 and bw_n20 fast over |
+| code 63 in band 0 only, 58 elsewhere | 11.69 | 2.995 / 2.875 | as code 58 | as code 58 | 1.10 | met by 0.3 ps; a per-band code |
+| integral current x1.2 (code 58) | 12.11 | 3.071 / 2.722 | 3.252 / 3.335 | 3.341 / 3.315 | 1.29 | 0.08 ps for 0.2 dB |
+| C2 x2 (code 58; slow N = 20 only, RH's and MP's noise filtered by the lower vbp pole) | 12.48 | - / 2.909 | | | 1.14 | worse |
+| bias transistors x1.25 in current and area, RH kept (code 58) | 11.68 | as code 58 | as code 58 | as code 58 | 1.10 | rebuild |
+| bias transistors x1.5, RH kept (code 58) | 11.33 | as code 58 | as code 58 | as code 58 | 1.10 | rebuild |
+| bias transistors x1.5, RH kept, code 60 | 11.14 | as code 60 | as code 60 | as code 60 | 1.04 | rebuild |
+| RH's noise taken away (a bound) | 11.26 | | | | | |
+
+Code 63 in band 0 moves no other lock point of the three corners (N = 12..20 lock in bands 1..3 at tt and 2..5 at
+fast; band 0 only at slow N = 20), and would also bring same_ratio at slow from 11.7 % to 4.1 %; with code 63
+scripts/acq_slot.py asks T_ACQ 45 (34 now) on the drawn tables.
+
+Measured, code 63 everywhere (a scratch copy of the tree with PCODE 63), to check the method:
+| corner | rj_ps | bw_n12 / bw_n20 | peak_n12 / peak_n20 | bw over N = 12..20 | cold_start_us |
+|---|---|---|---|---|---|
+| slow | **11.702** (predicted 11.69) | 3.2728 / 2.8736 | 0.849 / 0.960 | 2.874-3.555 | 10.697 |
+| tt | 8.310 | 3.4536 / **3.5548** | 0.933 / 0.883 | 3.352-3.668 | 10.637 |
+| fast | 6.668 | **3.5410 / 3.5142** | 0.965 / 0.959 | 3.499-3.748 | 10.617 |
+I2 at slow's N = 20 lock point 15.66 uA (code 58: 14.42, x1.086 for 63 / 58 = 1.086).
+
+Runs, 2026-12-23: `signoff sim signoff/pll.toml model --corner C --out RUN` at slow, tt and fast with code 58 (the
+tree at e726ccd; 4.5 / 5.5 / 5.2 minutes wall, 7.9 / 8.8 / 8.1 CPU-minutes) and with code 63 (6.3 / 6.0 / 4.9
+wall, 8.9 / 8.8 / 8.3 CPU), each on a copy with three ngspice runs at once instead of four (PARALLEL in
+benches/charz.py and benches/noise.py; no figure depends on it: slow 12.190 ps as in CI); the drawn vco's merged
+extraction, the other blocks schematic. The bias device split: one ngspice .noise run, under a second.
+
+Decision: the tree keeps code 58. No global code meets rj at slow with margin while bw_n12 and bw_n20 stay
+within 3.5 MHz: 62 leaves 0.21 ps on rj and 6 kHz on bw_n20 at tt, 63 breaks bw at tt and fast (measured). What
+meets the row without touching the other corners is a proportional code for band 0 alone (0.3 ps to spare; the
+logic, the model and loop benches, scripts/acq_slot.py and the logic's tests carry one PCODE today), or the bias's
+transistors at ~1.5x current and area (0.67 ps to spare): +4.6 I_D, ~+2.2 mW at tt and ~+2.9 mW at fast (9.2 ->
+~12.1 mW against 14), ~1.5x the replica, half-replica and amplifier arrays in the 88 x 45 um drawing, a schematic
+and layout rebuild. Neither is done here; the row stays pending.
+
+### Row rj, fifth attempt: built (a proportional code for band 0)
+Built after the analysis above: the logic's proportional code depends on the band, 63 in band 0 (pll_ctrl's
+PCODE_B0) and 58 in bands 1..7 (PCODE), as the integral code depends on (M, band); pcode_ovr still sets one code
+in every band. Its readers follow it: bench model uses at each N = 12..20 the code of its lock point's band (the
+dc sweep and R_eff's ac run at each code in use), bench loop the code of the band it runs in, scripts/acq_slot.py
+`--pcode 58 --pcode-b0 63` (T_ACQ stays 34: the band-0 rows take at most 2.84 us, against 3.22 us in band 1 at
+slow 125 C, N = 18; a global 63 asked 45), scripts/pfdcp_levels.py each level at its nearest lock point's band's
+code (slow levels 3 and 6, in band 0, at 63).
+
+Bench model, 2026-12-23 (`signoff sim signoff/pll.toml model --corner C --out RUN`, one corner at a time, on a copy
+with three ngspice runs at once, as above); rj is an estimate from simulated device noise; the drawn vco's merged
+extraction, the other blocks schematic:
+| corner | band at N = 12 / 14 / 16 / 18 / 20 | rj_ps | bw at N = 12 / 14 / 16 / 18 / 20 (MHz) | peaking (dB) | cold_start_us | same_ratio % |
+|---|---|---|---|---|---|---|
+| slow | 2 / 2 / 1 / 1 / 0 | **11.702** (12.190) | 2.995 / 3.233 / 3.006 / 3.166 / **2.874** | 0.97 / 0.79 / 0.95 / 0.78 / 0.96 | 10.697 | 4.06 (11.65) |
+| tt | 3 / 2 / 2 / 1 / 1 | 8.657 | 3.166 / 3.115 / 3.348 / 3.078 / 3.251 | 1.06 / 1.12 / 0.95 / 1.11 / 1.01 | 10.637 | 2.71 |
+| fast | 5 / 4 / 3 / 3 / 2 | 6.954 | 3.250 / 3.267 / 3.212 / 3.425 / 3.225 | 1.10 / 1.09 / 1.10 / 0.97 / 1.09 | 10.617 | 0.75 |
+At tt and fast every figure the bench prints is that of the code-58 runs above; at slow only N = 20 moved (its
+code 63: I2 14.42 -> 15.66 uA, zeta 1.17 -> 1.27, peaking 1.09 -> 0.96 dB; in brackets the code-58 figures), and
+the cold start is unchanged. Row rj is met at every corner, slow by 0.30 ps (rj_stretch, 9 ps, at tt and fast
+only); bw 2.87-3.43 MHz and peaking at most 1.12 dB over N = 12..20 and the three corners. Wall / CPU minutes:
+slow 6.8 / 7.8, tt 4.9 / 8.2, fast 4.8 / 8.3.
+
+Bench pfdcp at slow without mismatch (`--samples 0`; schematic blocks): spe_corners 16.528 ps before and 16.528
+after (3.2 / 3.7 minutes wall); the band-0 levels moved by 0.0001 ps (125 C, -4.242) and 0.002 ps (-40 C, 2.392):
+the proportional pump drives iprop, not C1. Bench logic: failures 0 over 107 runs, x_outputs 0 (docs/logic.md).
+Bench loop at slow (`signoff sim signoff/pll.toml loop --corner slow`, the same copy; the bench's split: a
+settling run with its behavioural ring, then in-lock runs of the whole transistor deck; the drawn vco extracted,
+the other blocks schematic): preset band 0, icode 22, pcode 63; locked (lock_us 0.98 after the 1 ns start),
+power 4.65 mW, spur -61.3 dBc, model_error_pct 2.79, both in-lock runs correcting with the right sign (12.8
+minutes wall, 15.8 CPU). Not run with the band-0 code: bench loop at tt and fast (both lock in bands 1..7,
+code 58 as before) and pfdcp at tt (its three levels at 58).
 
 ## DC current of the drawn wires
 

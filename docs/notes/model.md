@@ -211,6 +211,12 @@ The bandwidth is not centred at 2.5 MHz at tt: it runs 3.1-3.35 MHz there with t
 A code that centres it (~46, bw x0.8) would raise rj at slow from 12.2 to ~13.6 ps (rj ~ 1/sqrt(bw) on these
 runs) and take zeta under 1.0 unless C1 rose with it; the code stays at 58, the highest bandwidth against the
 rows' 3.5 MHz (worst 3.42 MHz, fast, N = 18, which no row reads; bw_n12 and bw_n20 at most 3.25 MHz).
+Upwards there is no room either: code 63 (bench model at every corner, 2026-12-23) took rj at slow to 11.70 ps
+but bw_n20 at tt to 3.555 MHz and bw_n12 / bw_n20 at fast to 3.541 / 3.514 (docs/notes/bias.md, fifth attempt).
+In band 0 alone there is: the logic's proportional code is 63 in band 0 (pll_ctrl's PCODE_B0), which locks only
+at slow N = 20 in bench model (N = 18 and 20 on the slow -40 C table), and 58 in bands 1..7; bench model at every
+corner (2026-12-23): rj at slow 11.70 ps, bw_n20 at slow 2.874 MHz, peaking at most 1.12 dB, every tt and fast
+figure as with 58 (docs/notes/bias.md, fifth attempt, built).
 
 ## Open
 - The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
