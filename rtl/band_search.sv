@@ -1,4 +1,4 @@
-// band_search: binary search of the ring's band with vctrl held at the preset (DR-10, C-2).
+// band_search: binary search of the ring's band with vctrl held at the preset.
 //
 // Band 0 is the fastest, 7 the slowest. A count of fb over W reference cycles reads W when the ring runs
 // at N f_ref (fb = f_ref), whatever N is, so the target count is W itself.
@@ -8,7 +8,7 @@
 //   A fourth count at r itself (c_r) decides:
 //   - nearest: r + 1 when c_r * c_next > W^2 (the target is nearer r + 1 in log frequency), else r; the
 //     target then sits within half a band step of the chosen band's preset frequency, which keeps the
-//     lock point near the preset and away from the window's ends (C-2);
+//     lock point near the preset and away from the window's ends;
 //   - end bands: r = 0 with c_r < W (even the fastest band is slow) or r = 7 with c_r > W (even the
 //     slowest is fast): `error` when the target lies more than half the band's step to its neighbour
 //     beyond it in log frequency, the same nearest rule as between bands: W^2 c_next > c_r^3 at band 0,

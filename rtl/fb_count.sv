@@ -1,4 +1,4 @@
-// fb_count: counts fb edges over a window of `len` reference cycles (DR-2, C-1).
+// fb_count: counts fb edges over a window of `len` reference cycles.
 //
 // ref side (this module's FSM, clocked by ref_clk):
 //   IDLE -> (req) WAIT_IDLE: wait until the fb domain shows not busy (a window of a stopped fb must not
@@ -60,7 +60,7 @@ module fb_count #(
   cdc_capture #(.WIDTH(WIDTH)) u_cap (
     .clk(ref_clk), .rst_n(rst_n), .load(load), .clear(clear), .d(cnt_f), .q(count));
 
-  // The window flag launched on ref's falling edge, half a cycle after the request (DR-2).
+  // The window flag launched on ref's falling edge, half a cycle after the request.
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) win <= 1'b0;
     else        win <= win_req;

@@ -6,7 +6,7 @@
 //   edge j+1 : win_s = 0             -> cnt held; busy falls one fb edge after cnt's last change
 //
 // So cnt is still whenever busy is low (the qualifier that cdc_capture relies on). fb is never sampled
-// by ref: this block is clocked by fb (DR-2).
+// by ref: this block is clocked by fb.
 module fb_window_counter #(
   parameter int WIDTH = 11
 ) (

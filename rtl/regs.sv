@@ -5,7 +5,7 @@
 //                         [1] band_ovr  [2] icode_ovr  [3] pcode_ovr (use the values below)
 //   1     MDIV    rw      [3:0] M, the counter ratio, N = 2 M. A write of 6..10 is taken: lock clears,
 //                         the divider is held in reset while M changes, and the start-up runs again from
-//                         preset and band search (C-3). Any other value is refused: M, lock and the loop
+//                         preset and band search. Any other value is refused: M, lock and the loop
 //                         are untouched and STATUS.m_refused is set.
 //   2     BAND    rw      [2:0] band used when band_ovr is set (no search)
 //   3     ICODE   rw      [5:0] integral code used when icode_ovr is set

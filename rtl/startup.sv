@@ -7,10 +7,10 @@
 //
 // PRESET   T_PRESET cycles: vctrl pulled to the preset level (preset_n low), PFD and pumps off, divider
 //          held reset (div_rst_n low); M moves to the divider in its second cycle, while it is held.
-//          72 cycles = 1.44 us: the preset cell pulls in within 5 mV in 0.94-1.35 us (R-7).
+//          72 cycles = 1.44 us: the preset cell pulls in within 5 mV in 0.94-1.35 us.
 // SEARCH   divider running, vctrl still preset, band_search steps the band (skipped with band_ovr).
 // ALIGN    ALIGN_CYCLES with the divider reset at the chosen band, so that its release at a reference
-//          rising edge starts fb about one ring cycle after ref (DR-9).
+//          rising edge starts fb about one ring cycle after ref.
 // ACQUIRE  preset released, divider released, PFD enabled (pfd_en is retimed to ref's falling edge in
 //          pll_ctrl, half a cycle after the release, away from both clocks' edges). For the first T_ACQ
 //          cycles (the acquire slot) the loop settles and lock_detect is held off; then it runs. The slot
