@@ -9,8 +9,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the tree a recorded run was made from, for the headers of docs/runs/*.txt (-dirty: with uncommitted edits)
+TREE = $$(git describe --always --dirty 2>/dev/null || echo "not a git tree")
 
-.PHONY: all setup netlists layout extract layout-plot lock test pytest signoff plots ring-corners ring-corners-schematic crossings clean
+.PHONY: all setup netlists layout extract layout-plot lock test pytest signoff plots ring-corners ring-corners-schematic crossings model-sweep spe-samples clean
 
 all: netlists
 
@@ -128,11 +130,46 @@ build/crossings/pll.toml: signoff/pll.toml signoff/pll.limits.toml scripts/cross
 	python3 scripts/crossings.py $@ $(CROSS_BENCHES)
 crossings-%: netlists layout extract build/crossings/pll.toml
 	mkdir -p docs/runs
-	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (drawn vco, extracted; other blocks schematic), $$(date -u +%F)"
+	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (drawn vco, extracted; other blocks schematic), tree $(TREE), $$(date -u +%F)"
 	  for b in $(CROSS_BENCHES); do
 	    echo "## bench $$b"
 	    signoff sim build/crossings/pll.toml $$b --corner $* --out build/crossings/$*.$$b 2>&1 || echo "# exit $$?"
 	  done; } > docs/runs/crossings_$*.txt
+
+# The model's cold start at every N = 12..20 (M = 6..10), recorded at each corner (outside CI): bench model
+# characterises the blocks at the corner into its own run folder (its model_params.txt), then
+# scripts/model_sweep.py runs the model's cold start at each M from that file: one line an N (cold_start_us,
+# edge_error_ps, band, icode, lock), a failure as its reason. Results in docs/runs/model_sweep_*.txt; a
+# failed bench or N is recorded (`# exit N`) and the next corner goes on. Bench model runs up to four ngspice
+# at once: run one corner at a time.
+MODEL_CORNERS := tt slow fast
+model-sweep: $(MODEL_CORNERS:%=model-sweep-%)
+model-sweep-%: netlists layout extract
+	mkdir -p docs/runs
+	{ echo "# make model-sweep: signoff sim signoff/pll.toml model --corner $* (drawn vco, extracted; other blocks schematic), then python3 scripts/model_sweep.py on its model_params.txt; tree $(TREE), $$(date -u +%F)"
+	  echo "## bench model"
+	  signoff sim signoff/pll.toml model --corner $* --out build/model-sweep/$* 2>&1 || echo "# exit $$?"
+	  echo "## cold start at each N (scripts/model_sweep.py)"
+	  p=$$(ls build/model-sweep/$*/spec/model/*/model_params.txt 2>/dev/null | head -1 || true)
+	  python3 scripts/model_sweep.py "$${p:-build/model-sweep/$*/spec/model/model_params.txt}" 2>&1 || echo "# exit $$?"; } > docs/runs/model_sweep_$*.txt 2>&1
+
+# Row spe's 20 fixed-seed mismatch samples (bench pfdcp) at the slow and fast corners in place of tt (outside
+# CI): signoff sim --corner X --samples 20 draws the row's samples at corner X (seeds 1..20, the kit's
+# mismatch sections of X's models); row spe_corners runs once there without mismatch. Recorded: signoff's
+# lines (row spe: the worst of the 20), then each run's models, seed and spe_ps from its own folder.
+SPE_CORNERS := slow fast
+SPE_JOBS ?= 2
+spe-samples: $(SPE_CORNERS:%=spe-samples-%)
+spe-samples-%: netlists
+	mkdir -p docs/runs
+	{ echo "# make spe-samples: signoff sim signoff/pll.toml pfdcp --corner $* --samples 20 -j $(SPE_JOBS) (schematic blocks); tree $(TREE), $$(date -u +%F)"
+	  signoff sim signoff/pll.toml pfdcp --corner $* --samples 20 -j $(SPE_JOBS) --out build/spe-samples/$* 2>&1 || echo "# exit $$?"
+	  echo "## each run: its folder, transistor models, seed, spe_ps (from run.sp and run.log)"
+	  ds=$$(ls -d build/spe-samples/$*/spec/pfdcp/*/ 2>/dev/null | sort -V || true)
+	  [ -n "$$ds" ] || echo "# no run folder under build/spe-samples/$*/spec/pfdcp"
+	  for d in $$ds; do
+	    echo "$$(basename $$d): $$(grep -o 'cornerMOSlv.lib [a-z_]*' $$d/run.sp || echo 'no models line'), $$(grep -o 'seed=[0-9]*' $$d/run.sp || echo 'no seed'), $$(grep -E '^spe_ps = ' $$d/run.log || echo 'no spe_ps')"
+	  done; } > docs/runs/spe_samples_$*.txt 2>&1
 
 # The integral pump code table rtl/pump_code_table.svh (generated; its header repeats the command). Inputs:
 # band ratios f(b)/f(0) at a fixed vctrl, the geometric mean over the twelve window-end sets of

@@ -681,3 +681,22 @@ variables.
    rst_n", no path from rst_n in any report. Cause: OpenSTA leaves a set_max_delay from an unclocked input
    port untimed. Fix: rst_n gets an input delay of 0 on ref, the bound -ignore_clock_latency (5 ns, data
    path) and no hold. Run: signoff sim signoff/pll.toml flow, 2026-12-23: clean; rst_n 0.19 ns of 4.75 (slow).
+
+## Long sweeps (make crossings, spe-samples, model-sweep; records in docs/runs/)
+1. Bench ring: no figures at ss_bcs. Seen: at the -40 C end, band 1, vctrl 0.5793 V (that end's window top), the
+   transient's op failed ("trouble with node vctrl", every node NaN); the deck's rerun measured it, but ngspice's
+   error voids the run. Cause: the op's start: scratch decks cut from the run fail alike after a run at 0.3817 V
+   (also via a stop at 0.48 V) and converge at once after a reset; the device that misleads Newton not isolated.
+   Fix: not fixed (benches/ring.sp: a reset before such a point). Run: make crossings-ss_bcs, 2026-12-23.
+2. Bench divider: no figure at ss_cold. Seen: M = 10's start check, "only 7 rising edges in 3 ns" (bar 8). Cause:
+   the check counts the start kick (50 ps) as an edge when outp - outn starts at or below 0: M = 6 counted 8, the
+   kick and 7 ring edges, M = 10 the same 7 alone (scratch decks); at 2.38 GHz 3 ns holds 7. Fix: not fixed
+   (benches/divider_top.sp: count after the kick, or a longer first run). Run: make crossings-ss_cold, 2026-12-23.
+3. Bench pfdcp: no spe at ss_cold; the other crossed corners at a named corner's levels. Seen: "no lock range for
+   -40 C at vdd 1.14 V"; ff_hot and ss_bcs ran slow's levels, ff_wcs fast's. Cause: the deck picks its lock-range
+   levels by temperature and supply alone and holds them for tt, slow and fast only. Fix: not fixed (levels for a
+   crossed corner need its ring runs, scripts/pfdcp_levels.py). Run: make crossings, 2026-12-23.
+4. Static phase error with mismatch over 80 ps at slow and fast (row spe asks its 20 samples at tt only). Seen:
+   slow seed 4 90.7 ps (0.378 V, 125 C, code 17), fast seed 16 105.6 ps (0.562 V, -40 C, code 12); 19 of 20 within
+   at each. Cause not isolated: both samples' charge per dt at balance is low (3.54 uA against 6.84 nominal; 4.97
+   against 5.61). Fix: not fixed. Run: make spe-samples-slow, spe-samples-fast, 2026-12-23.
