@@ -179,10 +179,13 @@ Both set up what they need (a Python venv with numpy, matplotlib and pytest; the
 also builds the layout, build/layout/vco.gds, with `make layout`, and the drawn vco's extracted netlist that
 signoff/vco.toml signs off on, with `make extract`: signoff's Magic extraction with each transistor's parallel
 fingers merged into one device, scripts/merge_parallel.py); the
-logic's benches need Icarus Verilog (`.ci/run` installs it when it is missing). Long sweeps are make targets
-whose results are recorded: `make ring-corners` (the ring bench at every corner and both temperatures, into
-docs/runs/), `make crossings` (each block's shortest bench at four crossed corners, docs/runs/crossings_*.txt),
-`make pump-code` (regenerates the logic's pump-code table).
+logic's benches need Icarus Verilog (`.ci/run` installs it when it is missing), the flow the kit's stock
+OpenROAD flow in `$FLOW_HOME` (`make flow` runs bench flow's script by hand into build/flow). Long sweeps are
+make targets whose results are recorded in docs/runs/ (docs/runs/README.md lists each file, its run and what
+it shows, failures too): `make ring-corners` (the ring bench at every corner and both temperatures),
+`make crossings` (each block's shortest bench at four crossed corners), `make model-sweep` (the model's cold
+start and lock at every N = 12..20 at each corner), `make spe-samples` (row spe's 20 mismatch samples at slow
+and fast), `make pump-code` (regenerates the logic's pump-code table and prints the acquire slot).
 
 ## Files
 
@@ -197,6 +200,8 @@ docs/runs/), `make crossings` (each block's shortest bench at four crossed corne
 | benches/charz.py, benches/model.py, benches/noise.py | block characterisation at a corner; bench `model` (fitted loop, cold start); jitter estimate by source |
 | benches/loop.py | loop bench (command): lock (the split), spur, power, the model against the transistors |
 | benches/logic.py | logic bench (command): the self-checking bench around the model and the Icarus reset test |
+| flow/ | the logic's OpenROAD flow (bench flow): flow.py (the one script), config.mk, constraint.sdc, tracks and route settings, one-corner timing (timing.tcl), figures (figures.py) |
+| docs/datasheet.md | the datasheet: pins, conditions, modes and registers, every figure at each corner with its source and run, power and area by block, plots, what was run and what was not |
 | benches/{bias,cp,pfd,vc_preset,divider}.sp | block development decks (run by hand, figures in docs/notes/) |
 | rtl/ | the logic, pll_ctrl (SystemVerilog): startup, fb_count, band_search, pump_code, lock_detect, regs |
 | model/pll_model.sv, model/tb_*.sv, model/run_model.py | the single behavioural model and its benches |

@@ -10,7 +10,7 @@ circuit, bench or model file changed. Views: the drawn vco is Magic's extraction
 | file | written by | tree, date | what it shows |
 |---|---|---|---|
 | model_sweep_tt.txt | `make model-sweep-tt` | e726ccd-dirty, 2026-12-23 | bench model at tt (every row met: bw 3.17 / 3.25 MHz, peaking 1.06 / 1.01 dB at N = 12 / 20, rj 8.66 ps, an estimate from device noise), then the model's cold start at each N = 12..20: all 5 lock, worst 10.637 us (N = 16), worst edge error at the flag 3.4 ps (N = 18) |
-| model_sweep_slow.txt | `make model-sweep-slow` | e726ccd-dirty, 2026-12-23 | bench model at slow: rj 12.19 ps and same_ratio 11.65 % missed (as in CI), the rest met; cold start: all 5 lock, worst 10.697 us (N = 18), worst edge error 13.2 ps (N = 14); N = 20 locks in band 0 |
+| model_sweep_slow.txt | `make model-sweep-slow` | 23f41e6-dirty (uncommitted: docs and signoff/pending only), 2026-12-23 | bench model at slow with the proportional code 63 in band 0: every row met (rj 11.70 ps, an estimate from device noise; same_ratio 4.06 %), rj_stretch missed (stretch); cold start: all 5 lock, worst 10.697 us (N = 18), worst edge error 13.2 ps (N = 14); N = 20 locks in band 0. The earlier record at e726ccd (code 58 in every band) had rj 12.19 ps |
 | model_sweep_fast.txt | `make model-sweep-fast` | e726ccd-dirty, 2026-12-23 | bench model at fast, every row met (rj 6.95 ps); cold start: all 5 lock, worst 10.617 us (N = 14), worst edge error 2.6 ps (N = 16) |
 | spe_samples_slow.txt | `make spe-samples-slow` | e726ccd-dirty, 2026-12-23 | row spe's 20 fixed-seed mismatch samples at slow in place of tt: worst 90.7 ps (seed 4), 1 of 20 over 80 ps, the others 11.8-66.3 ps; without mismatch 16.5 ps (design-notes, long sweeps 4) |
 | spe_samples_fast.txt | `make spe-samples-fast` (SPE_JOBS=4) | e726ccd-dirty, 2026-12-23 | the same at fast: worst 105.6 ps (seed 16), 1 of 20 over 80 ps, the others 7.4-64.9 ps; without mismatch 6.3 ps |
@@ -21,6 +21,10 @@ circuit, bench or model file changed. Views: the drawn vco is Magic's extraction
 | ring_tt.txt, ring_slow.txt, ring_fast.txt | `signoff sim signoff/pll.toml ring --corner slow,tt,fast` in `make ring-corners`' form | 641ae2e, 2026-12-23 | the ring bench on the drawn vco at each corner and both temperature ends; no row line (three corners in one run), figures per run: worst ring_low 0.195 GHz (fast 125 C), ring_high 1.530 GHz (slow 125 C), overlap 236.8 % (fast 125 C), preset_bracket 4.25 % (slow -40 C), band_hold 42.7 mV (slow 125 C), all within their limits |
 | ring_schematic_tt.txt, ring_schematic_slow.txt, ring_schematic_fast.txt | `make ring-corners-schematic` | not named in the header (committed in e67d1ff), 2026-12-23 | the ring bench on the vco's schematic with estimated wire loads: every row met except preset_bracket at slow -40 C, -0.03 % (missed) |
 | ring_hold_tt.txt, ring_hold_slow.txt, ring_hold_fast.txt | `signoff sim signoff/pll.toml ring --corner X` (schematic vco, both temperature passes) | d4bc6c5, 2026-12-22 | the band-hold check's first record: every row met, band_hold 91.0 mV (tt), 28.0 mV (slow), 126.2 mV (fast) |
+
+The spe records (e726ccd) predate the proportional code of band 0 (63 since 54d83e6): slow's levels 3 and 6
+sit in band 0 and ran at 58; bench pfdcp at slow without mismatch moved those levels by 0.0001 and 0.002 ps with
+63 (docs/notes/bias.md); the samples were not rerun. The tt and fast records are unaffected (no band-0 level).
 
 How the spe samples ran at slow and fast: `signoff sim --corner X` puts corner X in place of each row's corners,
 so row spe's `samples = 20` draws its 20 samples (seeds 1..20) at X. Each record lists every run's folder with
