@@ -47,7 +47,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import loop  # noqa: E402
+from model import loop, pcodes  # noqa: E402
 
 
 def _load(path, name):
@@ -64,29 +64,22 @@ F_REF = charz.F_REF
 NS = (12, 20)                 # the rows' division ratios: lock points measured by ring runs
 NS_TABLE = (14, 16, 18)       # lock points read off the band table (no ring run)
 NS_ALL = (12, 14, 16, 18, 20)
-PCODE_NAMES = ("PCODE", "PCODE_B0")     # pll_ctrl's proportional codes: bands 1..7, band 0
 
 
 def rtl_pcode(path=None):
     """The proportional codes in use, {"PCODE": bands 1..7, "PCODE_B0": band 0}: pll_ctrl's parameters
-    (rtl/pll_ctrl.sv), the one source of them. Raises ValueError when either is missing, given twice or
-    outside 1..63."""
+    (rtl/pll_ctrl.sv), the one source of them (model/pcodes.py reads them). Raises ValueError when either is
+    missing, given twice or outside 1..63."""
     path = Path(path or ROOT / "rtl/pll_ctrl.sv")
-    text = path.read_text()
-    codes = {}
-    for name in PCODE_NAMES:
-        m = re.findall(rf"parameter\s+logic\s*\[5:0\]\s*{name}\s*=\s*6'd(\d+)", text)
-        if len(m) != 1 or not 1 <= int(m[0]) <= 63:
-            raise ValueError(f"{path}: no single 6-bit parameter {name}")
-        codes[name] = int(m[0])
-    return codes
+    try:
+        return pcodes.parse(path.read_text())
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
 
 
 def pcode_of(band, codes):
     """The proportional code the logic sets in band (rtl/pump_code.sv): PCODE_B0 in band 0, PCODE in 1..7."""
-    if band not in range(8):
-        raise ValueError(f"band {band!r} outside 0..7")
-    return codes["PCODE_B0"] if band == 0 else codes["PCODE"]
+    return pcodes.of_band(band, codes)
 
 
 PCODES = rtl_pcode()          # proportional codes in use (I_D/1024 units; rtl/pll_ctrl.sv)

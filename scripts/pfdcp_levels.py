@@ -36,6 +36,10 @@ import math
 import re
 import sys
 import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import pcodes  # noqa: E402
 
 BANDS = 8
 M_RANGE = range(6, 11)
@@ -120,22 +124,14 @@ def parse_table(text):
 
 
 def parse_pcodes(text):
-    """{"PCODE": bands 1..7, "PCODE_B0": band 0} from rtl/pll_ctrl.sv's parameters; ValueError when either
-    is missing, given twice or outside 1..63."""
-    codes = {}
-    for name in ("PCODE", "PCODE_B0"):
-        m = re.findall(rf"parameter\s+logic\s*\[5:0\]\s*{name}\s*=\s*6'd(\d+)", text)
-        if len(m) != 1 or not 1 <= int(m[0]) <= 63:
-            raise ValueError(f"no single 6-bit parameter {name}")
-        codes[name] = int(m[0])
-    return codes
+    """{"PCODE": bands 1..7, "PCODE_B0": band 0} from rtl/pll_ctrl.sv's parameters (model/pcodes.py);
+    ValueError when either is missing, given twice or outside 1..63."""
+    return pcodes.parse(text)
 
 
-def pcode_of(pcodes, b):
+def pcode_of(codes, b):
     """The proportional code the logic sets in band b: PCODE_B0 in band 0, PCODE in the others."""
-    if b not in range(BANDS):
-        raise ValueError(f"band {b!r} outside 0..{BANDS - 1}")
-    return pcodes["PCODE_B0"] if b == 0 else pcodes["PCODE"]
+    return pcodes.of_band(b, codes)
 
 
 def code_of(table, m, b):

@@ -126,4 +126,35 @@ POWER_AREA
 
 ## What was run and what was not
 
-RUN_NOT_RUN
+Run, in CI on every landing (`bash .ci/run` on a clean clone: build from source, pytest, then `signoff run` on
+signoff/pll.toml and signoff/vco.toml):
+- the ring bench (window, coverage, band overlap, preset bracket, band hold) at tt, slow and fast, each at -40
+  and 125 C; drift at fixed vctrl at the same six points; the divider at the ring's top speed; the band bank's
+  steps; the detector and pump's static phase error over the lock range at every corner and with 20 mismatch
+  samples at tt; the loop (a settling run with a behavioural ring and dividers fitted at that corner, every other
+  block on transistors, and two runs of ten reference cycles on transistors alone started in lock) at every
+  corner, with spur, power (total and by block) and the model's agreement; bench model (the fitted loop:
+  bandwidth and peaking at N = 12..20, random jitter as an estimate from simulated device noise, cold start
+  with the logic); the logic's self-checking bench and reset test; the logic's OpenROAD flow; the drawn vco's
+  DRC, LVS and extracted ring (signoff/vco.toml);
+- five planted faults, each caught by its row: the band search stepping the wrong way (logic), the bank's
+  4-unit capacitor short and its keepers missing (circuit and drawing), the bias's RH a tenth long (circuit
+  and drawing; moves the model's bw_n20), the vco's crossover swapped (layout, caught by LVS).
+
+Run outside CI, recorded in docs/runs/ (docs/runs/README.md): the ring bench at every corner on the drawn and
+the schematic vco; the four crossed corners (ss -40 C, ff 125 C, ff with passives wcs, ss with bcs); the model's
+cold start at every N and corner; spe's 20 mismatch samples at slow and fast.
+
+Not met or open (signoff/pending):
+- spe with mismatch at slow and fast: the long sweep's worst samples are 90.7 ps (slow) and 105.6 ps (fast),
+  one of 20 each over 80 ps; row spe judges its samples at tt only (its worst in the table). Cause not isolated.
+- three benches give no figure at crossed corners (ring at ss with bcs passives, divider and pfdcp at ss -40 C):
+  bench-side causes, recorded in docs/design-notes.md (Long sweeps), not fixed.
+- rj_stretch (9 ps) is missed at slow, 11.70 ps (a stretch row; it gates nothing).
+
+Not run: a transistor-level closed loop from reset (cold start and band search run on the model with the logic;
+the spec allows this); phase noise or jitter from a transient (ngspice's devices are silent in transient: rj is
+an estimate from .noise); drawn layouts of the pfd, pumps, divider, d2s, preset, C1 and C2 (only the vco is
+drawn; their wire loads are estimates); extraction of the logic's layout beyond the flow's own RC; the kit's
+DRC and LVS of the logic's GDS; a gate-level simulation of the routed logic; mismatch at slow and fast in CI;
+supply noise and an on-chip regulator (a later part of the IP).

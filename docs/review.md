@@ -58,7 +58,7 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 |---|---|---|
 | L-1 the drawn vco is slow because of its wiring; the schematic's wire loads ~5x low | layout/delay_cell.tcl, cap_bank.tcl, vco.tcl redrawn: 29 um slices (the bank's own width), each bank's switches under its units and its keepers beside them, the crossover returns one each side of the vdd trunk 3.8 um apart; the schematic's wire loads (spice/vco.spice) re-fitted from the extraction, net by net (docs/notes/layout.md); scratch point decks, schematic with loads against extracted, band 0 | band 0 x1.13 over the first drawing like for like (slow -40 C); with the 48u tail band 0 at the window's low end 1.63 GHz at slow -40 C (was 1.23); the schematic with its loads within -2.4..-4.4 % (slow -40 C) and +0.8..-0.4 % (tt -40 C) of the drawn ring in band 0 (development runs); the ring rows on the extracted vco at every corner (CI: README) |
 | L-2 the slow corner's window low end leaves the search no room | the ring's tail 2x (xschem/delay_cell.sch, with the replica, the pump reference and the d2s tail), the drawing's lighter wiring, the preset's Rset 13 -> 10 um; band_hold at slow on the extracted vco; the logic bench on the present drawing's band tables (tests/cases/band_table_drawn2_*.txt, bench model's constants) | window low end 0.303 V at slow -40 C (was 0.334), band_hold 42.7 mV worst (slow 125 C), preset_bracket 4.2 % worst (slow -40 C) (ring bench every corner, development run; CI: README); logic_bench 0 failures on eighteen tables, every cold start on the present tables locks |
-| L-3 rj 16 ps is a trade not made | xschem/bias.sch rebuilt: replica 6 I_D and half-replica 2 I_D on the ring's own fingers, a PMOS-pair amplifier; ~+2.5 mW, 3,960 um2 drawn (docs/notes/bias.md: the fourth attempt) | rj 8.65 / 12.17 / 6.95 ps at tt / slow / fast (bench model on the drawn vco, development runs; an estimate from simulated device noise); met at tt and fast, 0.17 ps over at slow: pending with its four attempts |
+| L-3 rj 16 ps is a trade not made | xschem/bias.sch rebuilt: replica 6 I_D and half-replica 2 I_D on the ring's own fingers, a PMOS-pair amplifier; ~+2.5 mW, 3,960 um2 drawn (docs/notes/bias.md: the fourth attempt) | rj 8.65 / 12.17 / 6.95 ps at tt / slow / fast (bench model on the drawn vco, development runs; an estimate from simulated device noise); met at tt and fast, 0.17 ps over at slow after the fourth attempt; fifth attempt: the proportional code 63 in band 0 (the slow corner's 1.0 GHz lock point, lowest I_D), 58 elsewhere: rj 11.70 ps at slow, tt and fast unchanged (bench model, development runs 2026-12-23; docs/notes/bias.md); sign-off: docs/datasheet.md (CI) |
 | L-4 spe_corners measured where the loop never locks | benches/pfdcp.sp: levels over the lock range the search allows at each corner and both temperature ends (tt at 27 C over the union of its ends' ranges), each at the pump-code table's code there; lock_cover_mv shows the range covers every lock point of the recorded ring runs | spe_ps 8.6 / 18.0 / 13.0 ps at tt / slow / fast, lock_cover_mv 14.4 / 1.3 / 3.8 mV; 20 tt samples worst 49.2 ps (development runs; CI of 43676c3); on the drawn vco's lock range (levels by scripts/pfdcp_levels.py, 0.41-0.54 V at tt) spe_corners 16.5 ps (slow) and the 20 samples' worst 75.1 ps against 80 (CI of 554275b: the margin is thin, not yet looked into); row spe_corners met, off the pending list |
 | L-5 the bias amplifier's tail and the pump's sink cascode leave saturation at slow | the bias: a PMOS input pair (its tail MA1 on the pair's own bias), benches/bias.sp prints the worst vds - vdsat of the bias's current sources over each corner's lock range at both ends; the pump: MNBC m=3 -> 4, pfdcp's levels over the drawn ring's lock range (scripts/pfdcp_levels.py) | bias: worst +11 mV (MA1, slow 125 C, 0.669 V; schematic, benches/bias.sp); pump: every current source saturated over the slow lock range, worst +8.1 mV, MNC +14 mV (pfdcp slow, development run; with m=3 MNC was -7.9 mV at the new range's low end, 0.378 V) |
 | L-6 CI 84-104 minutes; the extracted vco in every bench would pass 120 | docs/notes/ci-time.md: the table before and after; the extracted vco's slowness traced to Magic's unmerged fingers (252 devices for 74) and merged (scripts/merge_parallel.py, tests/test_merge_parallel.py; signoff/vco.toml signs off on the merged netlist); the ring's points 4 periods after 4, the reset pulse 2.6 ns at 4 ps, drift's step from the ring's frequency; .ci/run prints its time and each run's minutes | clean-clone CI 44 min 53 s (commit 1560169), then 41 min 1 s (43676c3) with bench model's runs side by side: within 45, not yet the aim of 30 (docs/notes/ci-time.md, with the cuts still open); the merged extraction gives the same frequency to ten digits at 1.07x the schematic's CPU (a 30 ns ring run) and 1.08x for bench model at tt (development runs) |
