@@ -254,10 +254,11 @@ def build_corners(report_dir, run_label, config=ROOT / "signoff/pll.toml", pendi
     rows = load_rows(config)
     bounds = limits(config)
     values = read_values(report_dir / "spec/values.csv")
+    table = read_table(report_dir / "spec/table.md")
     pend = pending_keys(pending)
     out = [f"Figures of {run_label}.", "",
            "| row | limit | tt | slow | fast | source | status |", "|---|---|---|---|---|---|---|"]
-    for name, figure, _about, limit, stretch in rows:
+    for name, figure, about, limit, stretch in rows:
         bench = figure.split(".")[0]
         by_corner = {}
         for where, v, _unit in values.get(name, []):
@@ -271,7 +272,12 @@ def build_corners(report_dir, run_label, config=ROOT / "signoff/pll.toml", pendi
             raise TableError(f"row {name}: no figure in the report, and not on the pending list")
         lo, hi = bounds[name]
         cells = [corner_cell(by_corner[c], lo, hi) if c in by_corner else "-" for c in CORNERS]
-        status = f"pending: {pend[key].split(';')[0]}" if key in pend else ("stretch" if stretch else "judged")
+        t = table.get(about)
+        status = t["Status"] if t else "not in the report"
+        if key in pend:
+            status = f"pending: {pend[key].split(';')[0]}"
+        if stretch:
+            status = f"stretch, gates nothing; {status}"
         out.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {SOURCE.get(bench, 'schematic')} | {status} |")
     return "\n".join(out)
 

@@ -38,6 +38,8 @@ def report(tmp_path, rows):
     (rep / "spec").mkdir(parents=True)
     (rep / "spec/values.csv").write_text("row,where,value,unit,netlist\n" +
                                          "".join(f"{r},{w},{v},u,schematic\n" for r, w, v in rows))
+    (rep / "spec/table.md").write_text("| Row | Worst | Unit | Where | Status |\n|---|---|---|---|---|\n"
+                                       "| spe | 1 | ps | tt | met |\n| hold | 2 | mV | tt | missed |\n")
     cfg = tmp_path / "config.toml"
     cfg.write_text(CONFIG)
     pend = tmp_path / "pending"
@@ -60,6 +62,9 @@ def test_samples_worst_in_both_orders(tmp_path, order):
     # a min row: both temperature ends, the cold one first; tt and fast have none
     assert "| - | 9 (-40 C); 42.7 (125 C) | - |" in line(text, "hold")
     assert "| 3.1 | 2.65 | 3.4 | model" in line(text, "bw")
+    # signoff's own status, and a row absent from its table says so
+    assert line(text, "spe").endswith("| met |") and line(text, "hold").endswith("| missed |")
+    assert line(text, "bw").endswith("| not in the report |")
 
 
 def test_min_row_samples_pick_the_smallest(tmp_path):

@@ -61,7 +61,7 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 | L-3 rj 16 ps is a trade not made | xschem/bias.sch rebuilt: replica 6 I_D and half-replica 2 I_D on the ring's own fingers, a PMOS-pair amplifier; ~+2.5 mW, 3,960 um2 drawn (docs/notes/bias.md: the fourth attempt) | rj 8.65 / 12.17 / 6.95 ps at tt / slow / fast (bench model on the drawn vco, development runs; an estimate from simulated device noise); met at tt and fast, 0.17 ps over at slow after the fourth attempt; fifth attempt: the proportional code 63 in band 0 (the slow corner's 1.0 GHz lock point, lowest I_D), 58 elsewhere: rj 11.70 ps at slow, tt and fast unchanged (bench model, development runs 2026-12-23; docs/notes/bias.md); sign-off: docs/datasheet.md (CI) |
 | L-4 spe_corners measured where the loop never locks | benches/pfdcp.sp: levels over the lock range the search allows at each corner and both temperature ends (tt at 27 C over the union of its ends' ranges), each at the pump-code table's code there; lock_cover_mv shows the range covers every lock point of the recorded ring runs | spe_ps 8.6 / 18.0 / 13.0 ps at tt / slow / fast, lock_cover_mv 14.4 / 1.3 / 3.8 mV; 20 tt samples worst 49.2 ps (development runs; CI of 43676c3); on the drawn vco's lock range (levels by scripts/pfdcp_levels.py, 0.41-0.54 V at tt) spe_corners 16.5 ps (slow) and the 20 samples' worst 75.1 ps against 80 (CI of 554275b: the margin is thin, not yet looked into); row spe_corners met, off the pending list |
 | L-5 the bias amplifier's tail and the pump's sink cascode leave saturation at slow | the bias: a PMOS input pair (its tail MA1 on the pair's own bias), benches/bias.sp prints the worst vds - vdsat of the bias's current sources over each corner's lock range at both ends; the pump: MNBC m=3 -> 4, pfdcp's levels over the drawn ring's lock range (scripts/pfdcp_levels.py) | bias: worst +11 mV (MA1, slow 125 C, 0.669 V; schematic, benches/bias.sp); pump: every current source saturated over the slow lock range, worst +8.1 mV, MNC +14 mV (pfdcp slow, development run; with m=3 MNC was -7.9 mV at the new range's low end, 0.378 V) |
-| L-6 CI 84-104 minutes; the extracted vco in every bench would pass 120 | docs/notes/ci-time.md: the table before and after; the extracted vco's slowness traced to Magic's unmerged fingers (252 devices for 74) and merged (scripts/merge_parallel.py, tests/test_merge_parallel.py; signoff/vco.toml signs off on the merged netlist); the ring's points 4 periods after 4, the reset pulse 2.6 ns at 4 ps, drift's step from the ring's frequency; .ci/run prints its time and each run's minutes | clean-clone CI 44 min 53 s (commit 1560169), then 41 min 1 s (43676c3) with bench model's runs side by side: within 45, not yet the aim of 30 (docs/notes/ci-time.md, with the cuts still open); the merged extraction gives the same frequency to ten digits at 1.07x the schematic's CPU (a 30 ns ring run) and 1.08x for bench model at tt (development runs) |
+| L-6 CI 84-104 minutes; the extracted vco in every bench would pass 120 | docs/notes/ci-time.md: the table before and after; the extracted vco's slowness traced to Magic's unmerged fingers (252 devices for 74) and merged (scripts/merge_parallel.py, tests/test_merge_parallel.py; signoff/vco.toml signs off on the merged netlist); the ring's points 4 periods after 4, the reset pulse 2.6 ns at 4 ps, drift's step from the ring's frequency; .ci/run prints its time and each run's minutes | clean-clone CI 44 min 53 s (commit 1560169), then 41 min 1 s (43676c3) with bench model's runs side by side: within 45, not yet the aim of 30 (docs/notes/ci-time.md, with the cuts still open); the merged extraction gives the same frequency to ten digits at 1.07x the schematic's CPU (a 30 ns ring run) and 1.08x for bench model at tt (development runs); clean-clone CI of a675708 (the flow bench added): 51 min 0 s, over 45: on signoff/pending (ci_time), docs/notes/ci-time.md |
 | L-7 eleven of forty-one mutations survive in bench code no test reaches | tests/test_rj_assembly.py, test_model_fit.py, test_loop_bench.py, test_lock_window.py, test_results_table_figures.py, test_model_bench.py (known answers, both orders, garbled inputs); each named mutation tried once on a scratch copy (docs/notes/mutations.md) | all sixteen mutations tried (the eleven named and five more sites) fail a new test; none failed an old one; three old assertions that pytest's 1e-12 absolute floor made empty now compare with abs=0 (one expected 1e-16 where the formula gives 1e-14) |
 | L-8 the loop is not the same at every corner; the slow mode spends the cold-start budget | bench model at every corner on the drawn vco (docs/notes/model.md: the spread of \|K_VP\| R_eff I2 over corners, 226-280 kHz); C1 160 -> 48 pF for zeta ~1.2 where lowest; the slot from the slowest tau on the present tables (T_ACQ 692 -> 34) | zeta 1.16-1.44 over N = 12..20 and the corners (was 1.28-2.59), peaking <= 1.12 dB, bw 2.65-3.42 MHz; the bandwidth at tt 3.1-3.35 MHz, above 2.5 MHz, kept for rj at slow (docs/notes/model.md) (bench model, development runs; CI: README); cold start in bench logic 10.54-10.74 us on the present tables |
 | LR-1 keep the nearest rule and give the low end room | as L-2: the nearest rule kept (charz now picks by ln ratio too), the low end given room by the tail and the wiring | band_hold met at slow at both ends (as L-2) |

@@ -154,3 +154,30 @@ faults` on the tree of the commit after it, 2026-12-23: the planted bias_rh_deci
 left out and its reason printed (edge error at the lock flag, -173 to -453 ps); the run was still rerunning
 the clean ring bench when this was written, so signoff's verdict of that run is not recorded here, and no
 clean-clone CI of the fixed tree has run yet.
+
+## Clean-clone CI of commit a675708 (the flow, the band-0 code, the metered loop)
+`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-23, the machine otherwise idle: green, pll SIGNOFF
+PASS (every row met, every planted fault caught), vco SIGNOFF PASS, **51 min 0 s** from `make clean` to the end:
+over the 45 minutes allowed (30 the aim). Wall minutes (scripts/run_times.py, printed by CI):
+| bench | runs | run-minutes | longest | CI of 554275b |
+|---|---|---|---|---|
+| ring | 6 | 100.1 | 18.9 | 72.2 (13.7) |
+| pfdcp | 23 | 56.2 | 5.3 | 40.8 (2.4) |
+| loop | 3 | 45.2 | 15.7 | 32.0 (12.4) |
+| drift | 6 | 25.3 | 5.6 | |
+| model | 3 | 17.5 | 6.3 | 12.0 (4.1) |
+| flow (new; two threads) | 1 | 12.0 | 12.0 | - |
+| divider | 3 | 8.8 | 3.1 | 2.8 |
+| logic | 1 | 2.8 | 2.8 | |
+| fault bank_keeper_missing (drift) | 6 | 18.5 | 4.2 | 7.5 |
+| fault bias_rh_decimal (model) | 3 | 12.9 | 4.6 | |
+| fault band_search_wrong_way (logic) | 1 | 2.6 | 2.6 | |
+| the faults' builds | 21 | 21.1 | 9.8 | |
+| vcoring (vco.toml) | 6 | 11.4 | 2.5 | |
+Every bench's runs took 1.3-1.4x their time in the CI of 554275b, the decks unchanged but for the pfdcp picks'
+restructuring (its tt run 76 -> 82 s alone) and the loop's supply meters (no measurable CPU in a side-by-side
+run). New work: bench flow, 12 minutes with two OpenROAD threads, started after the long benches by its place in
+signoff/pll.toml, so it ran beside eight ngspice runs and into the tail. The cause of the general slow-down is
+not isolated (the flow's threads on eight cores, or the host's speed that day). Cuts not made: bench flow first
+in signoff/pll.toml and on one core; drift before divider and bank; the ring bench's second pass. The item stays
+on signoff/pending (ci_time).

@@ -60,7 +60,11 @@ Two flops run on ref's falling edge (pfd_en and fb_count's window flag `win`): t
 and to rising-edge flops are timed as such (10 ns).
 
 ## Figures
-Run: `signoff sim signoff/pll.toml flow --out /tmp/me/flow` (bench flow, no_corners, reported at tt),
+In CI (clean clone of commit a675708, `bash .ci/run`, 2026-12-23, with the band-0 proportional code in the
+logic): route 0, setup 0.2534 / 1.6397 ns and hold 0.2350 / 0.0711 ns (slow / fast), 2887 cells, 37,652 um2 of
+cells in a 104,564 um2 core, flow_minutes 11.98 (beside the other benches' eight ngspice runs).
+
+Development run: `signoff sim signoff/pll.toml flow --out /tmp/me/flow` (bench flow, no_corners, reported at tt),
 2026-12-23, the tree of commit 308f748 plus this SDC with fb at 2.70 ns; the routed design with OpenRCX
 parasitics. 6.21 minutes of flow on 2 cores with the machine loaded ~11.
 
