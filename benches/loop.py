@@ -459,7 +459,7 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
     started in lock at v0 with the first fb edge INLOCK_ERR after (lag) and before (lead) its reference edge.
     Prints each run's figures; returns (all counted N and corrected with the right sign, spur of the lag run
     over its last INLOCK_SPUR_CYCLES, its supply power there in W, {block: its supply power there in W}). The
-    lag run meters each block's supply (metered_subckt); the lead run is the plain deck."""
+    lag run meters each block's supply (metered_subckt); the run with fb early is the plain deck."""
     inl, ierr = {}, []
     metered = metered_subckt((ROOT / "spice/pll.spice").read_text())
     (workdir / "pll_metered.spice").write_text(metered + "\n")

@@ -157,13 +157,15 @@ def pending_keys(path):
     return keys
 
 
-def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pending"):
+def read_report(report_dir, config, pending):
+    """(configuration name, its rows, signoff's table, its values, the pending list) of one report."""
     report_dir = Path(report_dir)
-    name_cfg = config_name(config)
-    rows = load_rows(config)
-    table = read_table(report_dir / "spec/table.md")
-    values = read_values(report_dir / "spec/values.csv")
-    pend = pending_keys(pending)
+    return (config_name(config), load_rows(config), read_table(report_dir / "spec/table.md"),
+            read_values(report_dir / "spec/values.csv"), pending_keys(pending))
+
+
+def build(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pending"):
+    name_cfg, rows, table, values, pend = read_report(report_dir, config, pending)
     out = [f"Figures of {run_label}.", "",
            "| row | worst figure (where) | limit | source | bench (runs) | status |", "|---|---|---|---|---|---|"]
     for name, figure, about, limit, stretch in rows:
@@ -249,13 +251,8 @@ def limits(config):
 
 def build_corners(report_dir, run_label, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pending"):
     """The datasheet's table: every row's figures at tt, slow and fast, its limit and source."""
-    report_dir = Path(report_dir)
-    name_cfg = config_name(config)
-    rows = load_rows(config)
+    name_cfg, rows, table, values, pend = read_report(report_dir, config, pending)
     bounds = limits(config)
-    values = read_values(report_dir / "spec/values.csv")
-    table = read_table(report_dir / "spec/table.md")
-    pend = pending_keys(pending)
     out = [f"Figures of {run_label}.", "",
            "| row | limit | tt | slow | fast | source | status |", "|---|---|---|---|---|---|---|"]
     for name, figure, about, limit, stretch in rows:

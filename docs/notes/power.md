@@ -47,7 +47,7 @@ machine whose load moved the unchanged settling run from 341 to 414 s. The same 
 fast headers, with tt's cells and start (a 200 ps scratch deck), also converged by source stepping.
 
 ## Not run
-Slow and fast: they come with CI's loop runs. The lead run is not metered. The vco's internal split (above).
+Slow and fast at development time (they came with CI's loop runs, below). The run with fb early is not metered. The vco's internal split (above).
 
 At every corner: the CI run of commit a675708 (clean clone, 2026-12-23) gave the table in docs/datasheet.md
 (Power and area by block): total 7.093 / 4.649 / 9.208 mW at tt / slow / fast, the vco 6.063 / 3.870 / 7.914 mW,
