@@ -179,7 +179,8 @@ restructuring (its tt run 76 -> 82 s alone) and the loop's supply meters (no mea
 run). New work: bench flow, 12 minutes with two OpenROAD threads, started after the long benches by its place in
 signoff/pll.toml, so it ran beside eight ngspice runs and into the tail. The cause of the general slow-down is
 not isolated (the flow's threads on eight cores, or the host's speed that day). Tried: bench flow first in
-signoff/pll.toml (commit 5399f8e, reverted after): in its clean-clone CI the ring and loop runs still started
+signoff/pll.toml (commit 5399f8e, reverted after): its clean-clone CI (2026-12-23) was green, pll and vco SIGNOFF PASS, in 49
+min 10 s; in it the ring and loop runs still started
 first and the flow after them, so signoff orders the runs by the limits' rows, not by the benches' order in the
 configuration, and that cut does nothing. Cuts not made: the flow on one core or its runs started early by
 other means; drift's runs earlier; the ring bench's second pass. The item stays on signoff/pending (ci_time).
