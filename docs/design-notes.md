@@ -2,7 +2,8 @@
 
 One entry per design failure: what was seen (figure, corner), its cause, its fix, and the run that shows the
 fix. All figures are schematic (xschem leaf cells with junction areas and estimated wire loads) unless an
-entry says otherwise; no layout is drawn. Each block's measured figures stay in docs/notes/BLOCK.md.
+entry says otherwise; entries from the landing that put the drawn vco in the PLL's benches on run its
+extraction (the other blocks schematic), as they say. Each block's measured figures stay in docs/notes/BLOCK.md.
 
 ## Ring: delay_cell, cap_bank, vco and the ring bench
 1. Band span short of DR-6. Seen: slow-to-fast ratio 2.8 at fixed vctrl asks for a 6.1x span with 1.0 GHz

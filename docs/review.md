@@ -3,7 +3,8 @@
 One line per finding of the design review of the plan (DR-1..DR-11), per case of the second reading of the
 plan (C-1..C-3), per finding of the review of the first loop (R-1..R-8) and per correction of that review
 (RR-1..RR-5): the test or run that shows its fix, and its result now. Runs are named by their bench and
-corner; every figure is schematic (no layout is drawn) or model, as each line says. "CI" means the sign-off
+corner; every figure is model, schematic, or (since the drawn vco entered the PLL's benches) schematic
+blocks around the drawn vco's extraction, as each line says. "CI" means the sign-off
 run of this landing, whose figures the README's results table gives row by row; "development run" means a
 `signoff sim` of one bench at one corner while the change was made.
 

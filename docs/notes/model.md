@@ -4,8 +4,8 @@ Bench `model` (`python3 benches/model.py`, run by `signoff sim signoff/pll.toml 
 characterises the blocks at its corner through signoff's header and the leaf cells' schematic netlists
 (benches/charz.py), fits the linear loop of model/loop.py at the lock points the band search would choose
 at N = 12 and N = 20, and prints the rows bw_n12_mhz, bw_n20_mhz, peak_n12_db, peak_n20_db, bw_ratio_pct,
-rj_ps and cold_start_us. Every figure below is from the schematic netlists (no layout is drawn) and names
-its run. The loop bench is to import benches/charz.py for the same characterisation.
+rj_ps and cold_start_us. Figures below from before the drawn vco entered the PLL's benches are from the schematic netlists;
+later ones run the drawn vco's extraction with the other blocks schematic; each names its run. The loop bench is to import benches/charz.py for the same characterisation.
 
 ## What the characterisation runs (benches/charz.py)
 

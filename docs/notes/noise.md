@@ -2,8 +2,9 @@
 
 Every jitter and phase-noise figure on this page is an **estimate from simulated device noise**: ngspice has
 no periodic noise analysis and its devices are silent in transient, so the estimate joins simulated timing
-sensitivities with simulated device noise densities. All runs are on the schematic netlists (xschem leaf
-cells with junction areas and estimated wire loads); no layout is drawn. Each figure names its run.
+sensitivities with simulated device noise densities. Runs from before the drawn vco entered the PLL's benches are
+on the schematic netlists (xschem leaf cells with junction areas and estimated wire loads); later runs use the
+drawn vco's extraction with the other blocks schematic. Each figure names its run.
 
 ## Method
 `rj_estimate(header, netlist, workdir, band, vctrl, loop, f0, icode=, pcode=, t_reset=)`, called by bench
