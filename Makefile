@@ -118,23 +118,28 @@ ring-corners-schematic-%: netlists build/schematic/pll.toml
 	  signoff sim build/schematic/pll.toml ring --corner $* --out build/ring-corners-schematic/$* 2>&1 || echo "# exit $$?"
 	  for l in build/ring-corners-schematic/$*/spec/ring/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l; done; } > docs/runs/ring_schematic_$*.txt
 
-# Crossed corners, recorded (outside CI): each block's shortest bench once at ss 1.14 V -40 C, ff 1.14 V
-# 125 C, and with passives against transistors (ff with res/cap wcs, ss with bcs). The configuration is
-# generated under build/ from signoff/pll.toml (scripts/crossings.py); results in docs/runs/crossings_*.txt.
-# Each corner has its own run folders, so corners may run side by side (make -j2 crossings: two at once).
-CROSS_BENCHES := ring pfdcp divider
+# Crossed corners, recorded (outside CI): a bench once at each of the four crossed corners of
+# scripts/crossings.py (ss 1.14 V -40 C; ff 1.14 V 125 C; ff 1.26 V -40 C with res/cap/hbt wcs; ss 1.14 V
+# 125 C with bcs). `make crossing-BENCH-CORNER` takes any corner-bearing [[bench]] of signoff/pll.toml (the
+# script refuses others): it generates that bench's configuration, the bench and its rows at the four
+# corners, beside its own run folder build/crossings/CORNER.BENCH, runs it, and writes
+# docs/runs/crossings_CORNER_BENCH.txt: the command, tree and date; signoff's lines; every figure line of
+# each run's log; a failed run as `# exit N`. `make crossings` runs CROSS_BENCHES at every corner one after
+# another (add a bench's name to extend it); bench model runs up to four ngspice at once, so never with -j.
+CROSS_BENCHES := ring pfdcp divider model
 CROSS_CORNERS := ss_cold ff_hot ff_wcs ss_bcs
-crossings: $(CROSS_CORNERS:%=crossings-%)
-build/crossings/pll.toml: signoff/pll.toml signoff/pll.limits.toml scripts/crossings.py
-	mkdir -p build/crossings
-	python3 scripts/crossings.py $@ $(CROSS_BENCHES)
-crossings-%: netlists layout extract build/crossings/pll.toml
-	mkdir -p docs/runs
-	{ echo "# make crossings: signoff sim build/crossings/pll.toml BENCH --corner $* (drawn vco, extracted; other blocks schematic), tree $(TREE), $$(date -u +%F)"
-	  for b in $(CROSS_BENCHES); do
-	    echo "## bench $$b"
-	    signoff sim build/crossings/pll.toml $$b --corner $* --out build/crossings/$*.$$b 2>&1 || echo "# exit $$?"
-	  done; } > docs/runs/crossings_$*.txt
+.PHONY: $(CROSS_CORNERS:%=crossings-%)
+crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=crossing-%-$(c)))
+$(foreach c,$(CROSS_CORNERS),$(eval crossings-$(c): $(CROSS_BENCHES:%=crossing-%-$(c))))
+crossing-%: netlists layout extract
+	$(if $(filter 2,$(words $(subst -, ,$*))),,$(error crossing-$*: name a bench and a corner, crossing-BENCH-CORNER))
+	$(if $(filter $(lastword $(subst -, ,$*)),$(CROSS_CORNERS)),,$(error crossing-$*: corner not one of $(CROSS_CORNERS)))
+	b=$(firstword $(subst -, ,$*)); c=$(lastword $(subst -, ,$*)); run=build/crossings/$$c.$$b
+	mkdir -p build/crossings docs/runs
+	python3 scripts/crossings.py $$run.toml $$b
+	{ echo "# make crossing-$*: signoff sim $$run.toml $$b --corner $$c --out $$run (drawn vco, extracted; other blocks schematic), tree $(TREE), $$(date -u '+%F %H:%M UTC')"
+	  signoff sim $$run.toml $$b --corner $$c --out $$run 2>&1 || echo "# exit $$?"
+	  for l in $$run/spec/$$b/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l || echo "# no figure line"; done; } > docs/runs/crossings_$${c}_$$b.txt
 
 # The model's cold start at every N = 12..20 (M = 6..10), recorded at each corner (outside CI): bench model
 # characterises the blocks at the corner into its own run folder (its model_params.txt), then
