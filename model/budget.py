@@ -14,10 +14,11 @@ from typing import NamedTuple
 import numpy as np
 
 # Plausible ranges, to catch an input given in the wrong unit or in the wrong argument slot.
-KAPPA_RANGE = (1e-12, 1e-5)      # sqrt(s): rings span ~1e-9 .. 1e-7
-F_LOOP_RANGE = (1.0, 1e10)       # Hz
+KAPPA_RANGE = (1e-10, 1e-6)      # sqrt(s): rings span ~1e-9 .. 1e-7; 1e-8 units or 100x fall outside
+F_LOOP_RANGE = (1e4, 1e8)        # Hz: loop bandwidths; 330 kHz in MHz (0.33) or in kHz (330) falls outside
 F0_RANGE = (1e3, 1e12)           # Hz
 F_TOP = 1e12                     # Hz: top of a numerical integral to infinity
+RJ_BAND = (10e3, 25e6)           # Hz: the rj row's integration band (specification: 10 kHz to 25 MHz)
 
 ESTIMATE = "estimate from simulated device noise"
 
@@ -106,7 +107,7 @@ class JitterEstimate(NamedTuple):
     label: str = ESTIMATE
 
 
-def rj_ps(kappas, f0, H, f1=10e3, f2=25e6):
+def rj_ps(kappas, f0, H, f1=RJ_BAND[0], f2=RJ_BAND[1]):
     """rj = sqrt(sum_i sigma_i^2), sigma_i = sigma_through_loop(kappa_i) over f1..f2, in ps
     (an estimate from simulated device noise). `kappas`: {source name: kappa in sqrt(s)}."""
     if not isinstance(kappas, dict) or not kappas:
