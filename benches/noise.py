@@ -96,7 +96,7 @@ N_STEER = 16              # bias points a cycle for the devices' noise densities
 F_FLICKER = 1e4           # Hz: density point where flicker dominates
 F_WHITE = 1e9             # Hz: density point where channel noise dominates
 F_CHECK = 1e6             # Hz: mid point that checks the A/f + B fit
-F_BAND = (10e3, 25e6)     # Hz: integration band of the rj row
+F_BAND = budget.RJ_BAND   # Hz: integration band of the rj row, 10 kHz to 25 MHz
 T_RESET_RANGE = (10e-12, 2e-9)
 I_PROBE = 1e-6            # A, +- into iprop for dF/dvbp: F is curved in vbp (at slow, 0.518 V, +-5 uA moved it
                           # +33 and +201 MHz), so the probe stays small and the difference central
@@ -619,6 +619,44 @@ def d2s_phase_noise(f, f0, fz, onoise, inoise, slew):
     return (2 * math.pi * f0) ** 2 * (s_in + 2 * v_rms2 / f0) / slew ** 2, math.sqrt(v_rms2) / slew
 
 
+def band_grid(band=None, points=600):
+    """The integration grid of the rj row: `points` log-spaced frequencies over band (F_BAND), ends included."""
+    f1, f2 = F_BAND if band is None else band
+    if not (0 < f1 < f2 and math.isfinite(f2)):
+        raise ValueError(f"integration band {f1!r}..{f2!r} is not increasing and finite")
+    return np.logspace(math.log10(f1), math.log10(f2), points)
+
+
+def closed_loop_by_source(workdir, f0, loop, t_reset, kappa2_ring, F_ring, slew):
+    """Step 5: each source's free-running S_phi over the rj band (band_grid) from the ring's kappa^2 and
+    flicker F and the .noise outputs in workdir (nz_bias.txt, nz_cpi.txt, nz_cpp.txt: onoise_spectrum, read
+    log-log onto the grid and squared; nz_d2s.txt with inoise_spectrum too), through the loop's error
+    transfer 1 - H = 1 / (1 + G) (model/loop.py) and integrated:
+      sigma_source = sqrt( int_{10 kHz}^{25 MHz} S_phi |1 - H|^2 df ) / (2 pi f0),  rj = rss of them.
+    Returns {f, one_minus_h, s_phi, sigma, rj, sigma_edge_d2s} (seconds, rad^2/Hz)."""
+    workdir = Path(workdir)
+    nb = read_columns(workdir / "nz_bias.txt", "frequency")
+    ni = read_columns(workdir / "nz_cpi.txt", "frequency")
+    npp = read_columns(workdir / "nz_cpp.txt", "frequency")
+    nd = read_columns(workdir / "nz_d2s.txt", "frequency")
+    for name, c in (("nz_bias", nb), ("nz_cpi", ni), ("nz_cpp", npp), ("nz_d2s", nd)):
+        fz, on = c["frequency"], c.get("onoise_spectrum")
+        if on is None or fz.size < 2 or (np.diff(fz) <= 0).any() or (on <= 0).any():
+            raise NoiseError(f"{name}: no positive onoise_spectrum on an increasing frequency column")
+        if fz[0] > F_BAND[0] or fz[-1] < F_BAND[1]:
+            raise NoiseError(f"{name}: {fz[0]:g}..{fz[-1]:g} Hz does not cover the rj band {F_BAND}")
+    f = band_grid()
+    omh = loopmod.error_transfer(f, loop)
+    dens = lambda c: 10 ** (2 * np.interp(np.log10(f), np.log10(c["frequency"]), np.log10(c["onoise_spectrum"])))
+    if "inoise_spectrum" not in nd:
+        raise NoiseError("nz_d2s: no inoise_spectrum")
+    s_d2s, sigma_edge_d2s = d2s_phase_noise(f, f0, nd["frequency"], nd["onoise_spectrum"], nd["inoise_spectrum"],
+                                            slew)
+    s_phi = phase_noise_by_source(f, f0, loop, t_reset, kappa2_ring, F_ring, dens(nb), dens(ni), dens(npp), s_d2s)
+    sigma, rj = rj_by_source(f, s_phi, omh, f0)
+    return {"f": f, "one_minus_h": omh, "s_phi": s_phi, "sigma": sigma, "rj": rj, "sigma_edge_d2s": sigma_edge_d2s}
+
+
 # ---- the estimate ---------------------------------------------------------------------------------------
 
 def _ring_edges(data):
@@ -850,24 +888,14 @@ def rj_estimate(header, netlist, workdir, band, vctrl, loop, f0=1.0e9, *, icode,
                 f"(through h: {flick_dev[dv[0]]:.3e}; {ESTIMATE})")
 
     # 5. phase noise by source and the closed loop
-    nb = read_columns(workdir / "nz_bias.txt", "frequency")
-    ni = read_columns(workdir / "nz_cpi.txt", "frequency")
-    npp = read_columns(workdir / "nz_cpp.txt", "frequency")
-    f1, f2 = F_BAND
-    f = np.logspace(math.log10(f1), math.log10(f2), 600)
-    omh = loopmod.error_transfer(f, loop)
     kappa2_th = sum(kappa2_dev.values())
     F_fl = sum(flick_gain.values())
     F_fl_isf = sum(flick_dev.values())
-    logi = lambda c: np.interp(np.log10(f), np.log10(c["frequency"]), np.log10(c["onoise_spectrum"]))
-    nd = read_columns(workdir / "nz_d2s.txt", "frequency")
-    s_d2s, sigma_edge_d2s = d2s_phase_noise(f, f0, nd["frequency"], nd["onoise_spectrum"], nd["inoise_spectrum"],
-                                            slew)
+    cl = closed_loop_by_source(workdir, f0, loop, t_reset, kappa2_th, F_fl, slew)
+    f, omh, s_phi, sigma, rj = cl["f"], cl["one_minus_h"], cl["s_phi"], cl["sigma"], cl["rj"]
+    sigma_edge_d2s = cl["sigma_edge_d2s"]
     log(f"noise: d2s at the crossing ({v_cm:.3f} V, ring slew {slew/1e9:.2f} V/ns): "
         f"{sigma_edge_d2s*1e15:.1f} fs rms an edge ({ESTIMATE})")
-    s_phi = phase_noise_by_source(f, f0, loop, t_reset, kappa2_th, F_fl, 10 ** (2 * logi(nb)),
-                                  10 ** (2 * logi(ni)), 10 ** (2 * logi(npp)), s_d2s)
-    sigma, rj = rj_by_source(f, s_phi, omh, f0)
     kappa = {k: kappa_equivalent(sg, f, omh, f0) for k, sg in sigma.items()}
     kappa["ring thermal (white)"] = math.sqrt(kappa2_th)
     res = {
