@@ -7,10 +7,12 @@
 * Below ~0.2 V the bias amplifier's vbn stops rising and the ring's frequency is flat, so the floor's
 * exact value does not move the top speed. The proportional pump is idle (iprop open: no current). The clk
 * node carries the top level's 100 fF and wire; fb drives the PFD's input gate and wire.
-* Each run: M = 6 then M = 10; div_rst_n released after the ring has started; every rising ring edge
-* (outp crossing outn upwards, the d2s input) is counted between consecutive rising fb edges over 3 fb
-* periods after the first (nper); each period that is not 2 M ring edges, and each fb edge that never came,
-* is a count error.
+* Each run: M = 6 then M = 10. First, the ring's top period: a run of 3 ns, lengthened to 6 and 12 ns until
+* the last five periods of the ring (outp crossing outn upwards, the d2s input) agree within 1 %, the run's
+* first crossing (the start kick's, or the ring's first swing) never counted; none steady in 12 ns fails the
+* run. Then a run to 3 ns plus 2 M (nper + 2) + 4 ring periods: from div_rst_n's release (seen on rst_n),
+* every rising ring edge is counted between consecutive rising fb edges over the first 3 full fb periods
+* (nper); each period that is not 2 M ring edges, and each fb edge that never came, is a count error.
 * Printed: vctrl_top_v, f_ring_top_ghz, count_m6, count_m10 (ring edges in the last fb period),
 * count_errors (both M together; the row's figure), fb_periods (periods judged, both M together).
 *
@@ -67,6 +69,8 @@ Ikick 0 outp pulse(0 100u 50p 20p 20p 200p 1)
 *** MEASURES
 * ring edges: rising crossings of v(outp) - v(outn); fb edges: v(fb) rising through vdd/2
 *** CONTROL
+* Picks: the code between '* pick NAME: begin' and '* pick NAME: end' reads only vectors and variables set
+* before it (tests/test_divider_deck.py runs each block on planted values).
 .control
 set num_threads=1
 * results travel in shell variables: vectors die with their plot (destroy all)
@@ -81,35 +85,69 @@ set count_m10 = -1
 foreach mm 6 10
   alterparam mcode = $mm
   reset
-  * a first short run gives the ring's top frequency, which sets the step and the stop time
-  tran 5p 3n
-  let vt = v(vctrl)[length(v(vctrl)) - 1]
-  set vtop = "$&vt"
-  let d = v(outp) - v(outn)
-  let n = length(d)
-  let up = (d[1,n-1] gt 0) * (d[0,n-2] le 0)
-  let tt = time[1,n-1]
-  let nre = mean(up) * (n - 1)
-  if nre < 8
-    echo "divider: the ring did not start (only $&nre rising edges in 3 ns)"
+  * first runs: the ring's top period, from a run lengthened (3, 6, 12 ns) until it is in steady state
+  set tfirst = 3n
+  set steady = 0
+  foreach ntry 1 2 3
+    if $steady = 0
+      destroy all
+      tran 5p $tfirst
+      let vt = v(vctrl)[length(v(vctrl)) - 1]
+      set vtop = "$&vt"
+      let d = v(outp) - v(outn)
+      let tm = time
+* pick ring_start: begin
+*     rising crossings of d (ring output, outp - outn) at interpolated times, the last seven kept; the first
+*     crossing of the run (the start kick's, or the ring's first swing) never counts: steady when there
+*     are six ring edges after it and their five periods agree within 1 %; tp: their mean period
+      let chk = d + tm
+      let nd = length(d)
+      if length(tm) <> nd
+        echo "divider: ring_start: d and tm differ in length"
+        quit 1
+      end
+      let tx = vector(7) * 0
+      let nx = 0
+      let k = 0
+      while k < nd - 1
+        if d[k] le 0
+          if d[k + 1] gt 0
+            let j = 0
+            while j < 6
+              let tx[j] = tx[j + 1]
+              let j = j + 1
+            end
+            let tx[6] = tm[k] - d[k] * (tm[k + 1] - tm[k]) / (d[k + 1] - d[k])
+            let nx = nx + 1
+          end
+        end
+        let k = k + 1
+      end
+      let tp = 0
+      let spread_pct = 100
+      let ok = 0
+      if nx >= 7
+        let per = tx[2,6] - tx[1,5]
+        let tp = mean(per)
+        let spread_pct = 100 * (vecmax(per) - vecmin(per)) / tp
+        if spread_pct <= 1
+          let ok = 1
+        end
+      end
+* pick ring_start: end
+      echo "divider: M = $mm, run to $tfirst s: $&nx rising ring crossings, last five periods spread $&spread_pct %"
+      if ok > 0.5
+        set steady = 1
+      else
+        let tnext = 2 * $tfirst
+        set tfirst = "$&tnext"
+      end
+    end
+  end
+  if $steady = 0
+    echo "divider: the ring reached no steady state (five ring periods within 1 % after its first crossing) in 12 ns"
     quit 1
   end
-  * the last six edges give the period
-  let k = n - 2
-  let seen = 0
-  let tlast = 0
-  let tfirst = 0
-  while seen < 6
-    if up[k] > 0.5
-      if seen = 0
-        let tlast = tt[k]
-      end
-      let tfirst = tt[k]
-      let seen = seen + 1
-    end
-    let k = k - 1
-  end
-  let tp = (tlast - tfirst) / 5
   let ft = 1 / tp
   set ftop = "$&ft"
   let nn = 2 * $mm
@@ -126,40 +164,58 @@ foreach mm 6 10
   let rup = (d[1,n-1] gt 0) * (d[0,n-2] le 0)
   let f = v(fb)
   let fup = (f[1,n-1] gt vth) * (f[0,n-2] le vth)
-  let tt = time[1,n-1]
-  * walk the samples once: count ring edges since the last fb edge, close a period at each fb edge
-  let i = 0
-  let nfb = 0
-  let cnt = 0
-  let last = -1
-  let nerrs = 0
-  let npers = 0
-  while i < n - 1
-    if tt[i] > 3n
-      if rup[i] > 0.5
-        let cnt = cnt + 1
+  let rsn = v(rst_n)[1,n-1]
+* pick fb_count: begin
+*     walk the samples once from div_rst_n's release (rsn over vth): count ring edges (rup) since the last
+*     fb edge (fup), close a period at each fb edge; the first fb edge opens the first full period, and the
+*     first nper periods are judged: each that is not nn ring edges, and each fb edge that never came, is
+*     an error
+      let chk = rup + fup + rsn + nn + vth + $nper
+      let m = length(rup)
+      if length(fup) <> m
+        echo "divider: fb_count: rup and fup differ in length"
+        quit 1
       end
-      if fup[i] > 0.5
-        let nfb = nfb + 1
-        if nfb > 1
-          if nfb <= $nper + 1
-            let npers = npers + 1
-            if cnt <> nn
-              let nerrs = nerrs + 1
-            end
-          end
-          let last = cnt
+      if length(rsn) <> m
+        echo "divider: fb_count: rup and rsn differ in length"
+        quit 1
+      end
+      let i = 0
+      let armed = 0
+      let nfb = 0
+      let cnt = 0
+      let last = -1
+      let nerrs = 0
+      let npers = 0
+      while i < m
+        if rsn[i] > vth
+          let armed = 1
         end
-        let cnt = 0
+        if armed > 0.5
+          if rup[i] > 0.5
+            let cnt = cnt + 1
+          end
+          if fup[i] > 0.5
+            let nfb = nfb + 1
+            if nfb > 1
+              if nfb <= $nper + 1
+                let npers = npers + 1
+                if cnt <> nn
+                  let nerrs = nerrs + 1
+                end
+              end
+              let last = cnt
+            end
+            let cnt = 0
+          end
+        end
+        let i = i + 1
       end
-    end
-    let i = i + 1
-  end
-  * fb edges that never came within the run are errors too
-  if nfb < $nper + 1
-    let nerrs = nerrs + $nper + 1 - nfb
-    let npers = npers + $nper + 1 - nfb
-  end
+      if nfb < $nper + 1
+        let nerrs = nerrs + $nper + 1 - nfb
+        let npers = npers + $nper + 1 - nfb
+      end
+* pick fb_count: end
   let nerrs = nerrs + $nerr
   let npers = npers + $nper_all
   set nerr = "$&nerrs"
