@@ -176,6 +176,16 @@ spe-samples-%: netlists
 	    echo "$$(basename $$d): $$(grep -o 'cornerMOSlv.lib [a-z_]*' $$d/run.sp || echo 'no models line'), $$(grep -o 'seed=[0-9]*' $$d/run.sp || echo 'no seed'), $$(grep -E '^spe_ps = ' $$d/run.log || echo 'no spe_ps')"
 	  done; } > docs/runs/spe_samples_$*.txt 2>&1
 
+# Row spe's settled spread block by block (outside CI): benches/spe_split.sp at one of tt's levels (dt = 0,
+# pfd_en released after the first ref edge, six cycles) for seeds 1..20 with the kit's mismatch on every
+# MOS, then on each block's alone (scripts/spe_split.py); recorded in docs/runs/spe_split_tt.txt
+SPLIT_LEVEL ?= tt3
+.PHONY: spe-split
+spe-split: netlists
+	mkdir -p docs/runs
+	{ echo "# make spe-split: python3 scripts/spe_split.py --level $(SPLIT_LEVEL) -j $(SPE_JOBS) --out build/spe-split/$(SPLIT_LEVEL) (schematic blocks); tree $(TREE), $$(date -u +%F)"
+	  python3 scripts/spe_split.py --level $(SPLIT_LEVEL) -j $(SPE_JOBS) --out build/spe-split/$(SPLIT_LEVEL) 2>&1 || echo "# exit $$?"; } > docs/runs/spe_split_tt.txt
+
 # The integral pump code table rtl/pump_code_table.svh (generated; its header repeats the command). Inputs:
 # band ratios f(b)/f(0) at a fixed vctrl, the geometric mean over the twelve window-end sets of
 # docs/runs/ring_{tt,slow,fast}.txt (the drawn vco; scripts/band_ratios.py); icode 12 at N = 20 in band 2 and

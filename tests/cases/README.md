@@ -51,3 +51,6 @@
 - `model_params_base.txt`: the scalar part of a model parameter file (corner, f_ref, C1, C2, t_reset, kvp_ratio,
   preset, window, one R_eff and one pump-unit point), written for tests/test_run_model.py and
   tests/test_acq_slot.py, which add ring tables of their own; typed, not taken from a run.
+- `spe_split_cells.spice`: made up for tests/test_spe_split.py, not a design: the five subcircuits that
+  scripts/spe_split.py reads (pfd, cp, bias, vc_preset, delay_cell), each with a few devices named as in
+  the real cells, and two kit standard cells copied from the kit's library.
