@@ -23,9 +23,14 @@ and M are held at what the logic would set):
      of them also gives the delay from div_rst_n's release to the first fb edge, so that the long run's
      first fb edge lands 1 ns after its reference edge. Its points join the model's band table.
   4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own time to
-     the lock verdict (pllmeas.lock.judge) sets the transistor run, RUN_MARGIN (1.3) times as long (R-4).
-  5. lock: the closed transistor loop from that start; edges, lock, spur and power by pllmeas; the model's
-     edge errors against the transistors' over the settling give model_error_pct.
+     the lock verdict (pllmeas.lock.judge) bounds the settling run: at most RUN_MARGIN (1.3) times as long
+     (R-4), and at least as long, so that the comparison holds the model's settling.
+  5. lock: the closed loop from that start (the split's settling run), paused every SETTLE_CHUNK_CYCLES
+     reference cycles from the model's verdict time on and ended at the first pause where its own lock
+     verdict holds (PausedRun, settle_until_verdict); edges and lock by pllmeas; the model's edge errors
+     against the run's over the cycles both hold (the whole settling run) give model_error_pct.
+  6. beside 4 and 5: the two runs of ten reference cycles on transistors alone, started in lock: count and
+     correction sign; spur and power (by block too) from the lag run by pllmeas.
 A simulation that fails, a figure that can't be measured or a run that does not reach lock ends the bench with
 a clear message and a non-zero exit, and prints no figure for it.
 """
@@ -58,7 +63,8 @@ BAND_START = 2         # first band tried at the preset level (0 fastest .. 7 sl
 PHASE_ERR = 1e-9       # first fb edge this long after its reference edge (fb lags: the loop must speed up)
 T_EDGE = 100e-9        # nominal reference edge that starts the phase error (moved onto the first fb edge)
 T_MODEL = 8e-6         # the model's run from the start, long enough to reach its own verdict
-RUN_MARGIN = 1.3       # the transistor run lasts this many times the model's time to its verdict (R-4)
+RUN_MARGIN = 1.3       # the settling run may last this many times the model's time to its verdict (R-4)
+SETTLE_CHUNK_CYCLES = 2  # the settling run pauses for the lock verdict every this many reference cycles
 V_STEP = 0.01          # second characterisation point, towards the target, V
 T_CHAR = 50e-9         # length of a characterisation run of the whole deck
 PRESET_TOL_V = 0.2e-3  # the preset voltage is set from the tuning curve within this (R-4)
@@ -81,11 +87,12 @@ def env(name):
 
 
 def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge=T_EDGE, settle=None,
-         metered=None):
+         metered=None, paused=False):
     """The whole transistor deck with its bench around it; with settle (the split's settling run), the level
     above from settle_subckt() in place of pll: behavioural ring and dividers, every other block transistors;
     with metered (the lag run started in lock), metered_subckt()'s pll_metered in place of pll, each block's
-    supply pin fed from vdd through its own 0 V meter."""
+    supply pin fed from vdd through its own 0 V meter. With paused, the control block sets up and saves only:
+    the transient to t_stop is driven through ngspice's pipe by PausedRun."""
     bits = lambda value, n: [(value >> k) & 1 for k in reversed(range(n))]
     static = []
     pcode = pcode_of(band)
@@ -120,6 +127,10 @@ def deck(header, netlist, vdd, v0, t_rel, t_en, t_stop, tag, band, icode, t_edge
         kick = ("* the behavioural ring's phase starts at zero (x = sin 0, y = cos 0)\n"
                 ".ic v(xpll.osx)=0 v(xpll.osy)=1")
         step = "20p"   # at 50p the edges read +-3-5 ps a cycle of numerical noise (last 20 steps: 5.4 ps at tt), at 20p 0.7 ps
+    if paused:
+        run = (f"* tran {step} {t_stop:.6e}, paused and resumed through ngspice's pipe (benches/loop.py, PausedRun)")
+    else:
+        run = f"tran {step} {t_stop:.6e}\nwrdata {tag}.txt {save}\nprint length(time)\nquit"
     return f"""* bench loop ({tag}): all-transistor PLL, N = {N}, band {band}, icode {icode}, pcode {pcode}
 * ---- OPTIONS ----
 .include {header}
@@ -158,10 +169,7 @@ set wr_vecnames
 * enough digits that the sub-femtosecond steps ngspice takes at a breakpoint print as distinct times
 set numdgt=16
 save {save}
-tran {step} {t_stop:.6e}
-wrdata {tag}.txt {save}
-print length(time)
-quit
+{run}
 .endc
 .end
 """
@@ -351,6 +359,192 @@ def run_ngspice(text, tag, workdir):
     return data, steps, wall
 
 
+class PausedRun:
+    """One ngspice transient driven through its pipe (`ngspice -p`): the deck's control block sets up and saves,
+    then `tran` runs to t_stop and pauses at each time asked for (`stop when time > t`, which also puts a time
+    point at t), writes the record so far (chunk_vectors) and resumes. finish() writes final_vectors and
+    returns the record, its time steps and the wall seconds. Every line ngspice prints goes to TAG.log. A run
+    that dies, prints an error, passes TIMEOUT_S, or writes a record that does not reach the pause or that
+    shrinks raises BenchError."""
+
+    def __init__(self, text, tag, workdir, t_step, t_stop, chunk_vectors, final_vectors):
+        self.tag, self.workdir, self.t_step, self.t_stop = tag, Path(workdir), t_step, t_stop
+        self.chunk_vectors, self.final_vectors = chunk_vectors, final_vectors
+        path = self.workdir / f"{tag}.sp"
+        path.write_text(text)
+        self.log_path = self.workdir / f"{tag}.log"
+        self.log = open(self.log_path, "w")
+        self.t0 = time.time()
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.workdir, stdin=subprocess.PIPE,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise BenchError("ngspice is not installed")
+        self.timer = threading.Timer(TIMEOUT_S, self.proc.kill)
+        self.timer.start()
+        self.started, self.stop_no, self.n_points, self.chunks, self.marks = False, None, 0, 0, 0
+        self.cpu_s = None
+
+    def _fail(self, why):
+        self.close()
+        raise BenchError(f"ngspice run {self.tag} {why}; see {self.log_path}")
+
+    def _do(self, *cmds):
+        """Send the commands and an echo of a fresh mark; the lines ngspice printed up to the mark."""
+        self.marks += 1
+        mark = f"@@{self.tag}_{self.marks}"
+        try:
+            self.proc.stdin.write("\n".join(cmds + (f"echo {mark}",)) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self._fail("ended before its commands were sent")
+        lines = []
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                self._fail(f"ended (exit {self.proc.poll()}, or passed {TIMEOUT_S} s) before {mark}")
+            self.log.write(ln)
+            if ln.strip() == mark:
+                break
+            lines.append(ln)
+        low = "".join(lines).lower()
+        for bad in ("fatal", "timestep too small", "simulation(s) aborted", "error"):
+            if bad in low:
+                self._fail(f"printed '{bad}'")
+        return lines
+
+    def advance(self, t_pause):
+        """Run on to the first time step past t_pause (to t_stop when t_pause >= t_stop); the chunk's record
+        (chunk_vectors) as read_chunk gives it."""
+        last = t_pause >= self.t_stop
+        cmds = [] if last else [f"stop when time > {t_pause:.12e}"]
+        if self.started:
+            cmds = [f"delete {self.stop_no}"] + cmds + ["resume"]
+        else:
+            cmds = cmds + [f"tran {self.t_step} {self.t_stop:.12e}"]
+            self.started = True
+        self.chunks += 1
+        out = f"{self.tag}_chunk.txt"
+        lines = self._do(*cmds, f"wrdata {out} {self.chunk_vectors}")
+        if not last:
+            met = [ln.split(":")[0].strip() for ln in lines if "condition met" in ln]
+            if len(met) != 1 or not met[0].isdigit():
+                self._fail(f"did not pause at {t_pause:.6e} s")
+            self.stop_no = int(met[0])
+        data = read_chunk(self.workdir / out, min(t_pause, self.t_stop), self.n_points)
+        self.n_points = data["time"].size
+        return data
+
+    def finish(self):
+        """The whole record (final_vectors), its time steps, the wall seconds; ngspice quits."""
+        lines = self._do(f"wrdata {self.tag}.txt {self.final_vectors}", "print length(time)")
+        steps = [ln for ln in lines if ln.strip().startswith("length(time)")]
+        if len(steps) != 1:
+            self._fail("printed no step count")
+        steps = int(float(steps[0].split("=")[1]))
+        self.cpu_s = cpu_seconds(self.proc.pid)
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass
+        rest = self.proc.communicate(timeout=60)[0]
+        self.log.write(rest or "")
+        self.close()
+        data = read_chunk(self.workdir / f"{self.tag}.txt", 0.0, self.n_points)
+        if data["time"].size != self.n_points:
+            raise BenchError(f"ngspice run {self.tag}: the whole record has {data['time'].size} points, its "
+                             f"last chunk {self.n_points}")
+        return data, steps, time.time() - self.t0
+
+    def close(self):
+        self.timer.cancel()
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.log.close()
+
+
+def cpu_seconds(pid):
+    """CPU seconds (user + system) a live process has used so far, from /proc (None where it can't be read)."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
+
+
+def read_chunk(path, t_pause, n_before):
+    """A paused run's record so far (wrdata columns): it must read (pllmeas.wave), reach t_pause and hold at
+    least the n_before points of the record before it; BenchError otherwise."""
+    try:
+        data = wave.read_wrdata(path)
+    except wave.WaveError as e:
+        raise BenchError(f"a chunk of the settling run does not read: {e}")
+    t = data["time"]
+    if t[-1] < t_pause:
+        raise BenchError(f"{path}: the record ends at {t[-1]:.6e} s, before the pause at {t_pause:.6e} s")
+    if t.size < n_before:
+        raise BenchError(f"{path}: {t.size} points, fewer than the {n_before} of the chunk before")
+    return data
+
+
+def pause_times(t_src_fall, t_from, t_cap, every=SETTLE_CHUNK_CYCLES, f_ref=F_REF):
+    """Where the settling run pauses for the lock verdict: the reference source's falling edges (t_src_fall +
+    k / f_ref, half a cycle from the rising edges the verdict pairs), every `every` reference cycles from the
+    first at or after t_from, before t_cap; then t_cap, the run's end."""
+    ok = all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (t_src_fall, t_from, t_cap))
+    if not (ok and t_cap > t_from and int(every) == every >= 1 and f_ref > 0):
+        raise ValueError(f"pauses from {t_from!r} to {t_cap!r} s every {every!r} cycles")
+    k = math.ceil((t_from - t_src_fall) * f_ref - 1e-9)
+    out = []
+    while True:
+        tp = t_src_fall + k / f_ref
+        if tp >= t_cap:
+            break
+        out.append(tp)
+        k += int(every)
+    return out + [t_cap]
+
+
+def settle_verdict(data, vdd, t_ref0):
+    """The lock verdict of the settling run's record so far: (pllmeas.lock.judge's result, ref edge times, edge
+    errors), the record from the reference edge t_ref0 of the step; None while the record holds fewer than
+    LOCK_CYCLES paired cycles."""
+    t = data["time"]
+    ref_up = edges.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb_up = edges.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    ref_up, fb_up = ref_up[ref_up > t_ref0 - 1e-9], fb_up[fb_up > t_ref0 - 5e-9]
+    if ref_up.size < LOCK_CYCLES + 1 or fb_up.size < 2:
+        return None
+    t_r, err = lock.edge_errors(ref_up, fb_up)
+    if t_r.size < LOCK_CYCLES + 1:
+        return None
+    return lock.judge(t_r, err, fb_up, 1 / F_REF, n_last=LOCK_CYCLES, t_start=t_ref0), t_r, err
+
+
+def settle_until_verdict(run, pauses, vdd, t_ref0, t_min, log=print):
+    """Drive a PausedRun through pauses (pause_times) and end it at the first pause at or after t_min where
+    the record's verdict (settle_verdict) is locked, or at the last pause (the run's end). Returns (the whole
+    record, time steps, wall seconds, pauses run)."""
+    if not pauses or any(b <= a for a, b in zip(pauses, pauses[1:])):
+        raise ValueError(f"pauses must be a rising list, not {pauses!r}")
+    try:
+        for k, tp in enumerate(pauses):
+            data = run.advance(tp)
+            v = settle_verdict(data, vdd, t_ref0)
+            log(f"settle_pause_{k}_us = {(tp - t_ref0)*1e6:.4f}")
+            log(f"settle_pause_{k}_locked = {int(v is not None and v[0].locked)}")
+            if v is not None and v[0].locked and tp >= t_min:
+                break
+    except BaseException:
+        run.close()
+        raise
+    data, steps, wall = run.finish()
+    return data, steps, wall, k + 1
+
+
 def ring_freq(data, vdd, t0, t1):
     """Mean frequency of clk_out over [t0, t1] from its rising mid-supply crossings."""
     t = data["time"]
@@ -454,12 +648,12 @@ def model_characterisation(b, band, t_reset, icode, v_preset, tau_preset, c1, f_
                v_preset=v_preset, tau_preset=tau_preset)
 
 
-def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icode, workdir):
+def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icode, workdir, log=print):
     """The split's transistor part: two runs of INLOCK_CYCLES reference cycles on the whole transistor deck,
     started in lock at v0 with the first fb edge INLOCK_ERR after (lag) and before (lead) its reference edge.
-    Prints each run's figures; returns (all counted N and corrected with the right sign, spur of the lag run
-    over its last INLOCK_SPUR_CYCLES, its supply power there in W, {block: its supply power there in W}). The
-    lag run meters each block's supply (metered_subckt); the run with fb early is the plain deck."""
+    Prints each run's figures through log; returns (all counted N and corrected with the right sign, spur of
+    the lag run over its last INLOCK_SPUR_CYCLES, its supply power there in W, {block: its supply power there
+    in W}). The lag run meters each block's supply (metered_subckt); the run with fb early is the plain deck."""
     inl, ierr = {}, []
     metered = metered_subckt((ROOT / "spice/pll.spice").read_text())
     (workdir / "pll_metered.spice").write_text(metered + "\n")
@@ -495,14 +689,14 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
         v_ct = np.interp([tr[0], tr[-1]], tt, dd["v(xpll.vctrl)"])
         sign_ok = correction_right_sign(e0, er, v_ct)
         count_ok = len(counts) >= INLOCK_CYCLES - 1 and all(c == N for c in counts)
-        print(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
-        print(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
-        print(f"inlock_{side}_vctrl_move_uv = {(v_ct[1] - v_ct[0])*1e6:.2f}")
-        print(f"inlock_{side}_count_min = {min(counts) if counts else 0}")
-        print(f"inlock_{side}_count_max = {max(counts) if counts else 0}")
-        print(f"inlock_{side}_right_sign = {int(sign_ok)}")
-        print(f"inlock_{side}_time_steps = {st}")
-        print(f"inlock_{side}_wall_s = {wl:.1f}")
+        log(f"inlock_{side}_start_error_ps = {er[0]*1e12:.2f}")
+        log(f"inlock_{side}_end_error_ps = {er[-1]*1e12:.2f}")
+        log(f"inlock_{side}_vctrl_move_uv = {(v_ct[1] - v_ct[0])*1e6:.2f}")
+        log(f"inlock_{side}_count_min = {min(counts) if counts else 0}")
+        log(f"inlock_{side}_count_max = {max(counts) if counts else 0}")
+        log(f"inlock_{side}_right_sign = {int(sign_ok)}")
+        log(f"inlock_{side}_time_steps = {st}")
+        log(f"inlock_{side}_wall_s = {wl:.1f}")
         ok_all = ok_all and sign_ok and count_ok
         if e0 > 0:
             t1w = tr[-1]
@@ -512,6 +706,106 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
             p_w = power.avg_power_w(tt, dd["i(vdd)"], vdd, t0w, t1w)
             p_blk = block_power_figures(dd, vdd, t0w, t1w, p_w)
     return ok_all, sp, p_w, p_blk
+
+
+def settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, v0, off, pts, f_pre, mchar,
+                     buf_delay):
+    """Steps 4 and 5 of the bench: the model's run from the lock start, the settling run (split) to its
+    verdict, model_agree's figure; prints their figures and returns the settling run's lock time in s."""
+    # the band's tuning curve for the model and the split's behavioural ring: the whole deck's open-loop
+    # points around the lock point, and the ring-only points (vco + d2s + /2) outside them, scaled by the
+    # ratio of the two decks measured at the preset level (the whole deck loads the ring with the pumps, the
+    # preset and the divider too)
+    scale = pts[0][1] / f_pre[band]
+    print(f"deck_to_ring_ratio = {scale:.5f}")
+    lo, hi = min(v for v, _ in pts) - 5e-3, max(v for v, _ in pts) + 5e-3
+    curve = sorted(pts + [(v, f * scale) for v, f in mchar["pts"] if not lo <= v <= hi])
+    lp = mchar["lp"]
+    kvp_ratio = lp["kvp"] / lp["kv"]
+    params = workdir / "model_params.txt"
+    charz.write_params(params, corner, mchar["c1"], mchar["zb"][lp["v_lock"]][2], mchar["t_reset"],
+                       kvp_ratio, mchar["v_preset"], mchar["tau_preset"], {band: curve},
+                       {v: z[0] for v, z in mchar["zb"].items()}, mchar["iunit"], mchar["window"],
+                       comments=[f"bench loop: band {band} only, its tuning curve with the whole deck's "
+                                 f"open-loop points; kvp_ratio and c2 at the preset level {lp['v_lock']:.4f} V"])
+    charz.read_params(params)
+    print(f"window_lo_v = {mchar['window'][0]:.4f}")
+    print(f"window_hi_v = {mchar['window'][1]:.4f}")
+    print(f"model_kvp_ratio = {kvp_ratio:.4f}")
+    start = {"band": band, "icode": icode, "pcode": pcode, "m": M, "vctrl0": v0, "phase_err_s": PHASE_ERR,
+             "t_run_s": T_MODEL}
+    try:
+        m_ref, m_err = run_model.step_response(params, start, workdir / "model_step")
+    except RuntimeError as e:
+        raise BenchError(f"the model's run failed: {e}")
+    m_ref, m_err = np.asarray(m_ref, float), np.asarray(m_err, float)
+    m_t0 = float(m_ref[0])          # the model's first reference edge is the step's (run_model's contract)
+    m_res = lock.judge(m_ref, m_err, 1 / (N * F_REF), 1 / (N * F_REF), n_last=LOCK_CYCLES, t_start=m_t0)
+    if not m_res.locked:
+        raise BenchError(f"the model does not reach the lock verdict in {T_MODEL*1e6:.1f} us from this start: "
+                         f"last 20 cycles max |error| {m_res.err_max*1e12:.1f} ps, step {m_res.step_max*1e12:.2f} ps")
+    t_verdict = verdict_time_s(m_res.lock_time)
+    t_run = RUN_MARGIN * t_verdict
+    print(f"model_verdict_us = {t_verdict*1e6:.4f}")
+    print(f"run_cap_us = {t_run*1e6:.4f}")
+
+    # 5. the settling run (split): behavioural ring and dividers, every other block transistors
+    vbp_dc = float(np.interp(v0, mchar["dc"]["vctrl"], mchar["dc"]["vbp"]))
+    print(f"vbp_offset_mv = {(vbp_dc - v0)*1e3:.3f}")
+    settle = settle_subckt((ROOT / "spice/pll.spice").read_text(), vdd, band, curve, kvp_ratio, vbp_dc - v0)
+    (workdir / "pll_settle.spice").write_text(settle + "\n")
+    # (the reference a quarter period off the behavioural divider's edges: with both ideal edges at 10 ns the
+    # step control collapsed, docs/design-notes.md)
+    d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, off, off, T_EDGE + 25e-9, "settle_phase", band, icode,
+                               T_EDGE + 5e-9, settle=settle), "settle_phase", workdir)
+    s_fb = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
+    s_fb = s_fb[s_fb > T_EDGE - 5e-9]
+    if len(s_fb) == 0:
+        raise BenchError("the settling run's behavioural divider gave no fb edge")
+    s_ref0 = s_fb[0] - PHASE_ERR
+    s_edge, s_en = s_ref0 - buf_delay, s_ref0 - 0.5 / F_REF
+    # The run pauses every SETTLE_CHUNK_CYCLES reference cycles from the model's own verdict time on and ends at
+    # the first pause where its record's lock verdict holds (the same judge as below): it covers the model's
+    # settling and its own, for model_agree's comparison. Not locked by RUN_MARGIN times the model's verdict
+    # time: the bench fails, as before.
+    s_fall = s_edge + 0.5 / F_REF             # the reference source's falling edge: half a cycle off its rises
+    pauses = pause_times(s_fall, s_ref0 + max(t_verdict, (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
+    text = deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode, s_edge, settle=settle,
+                paused=True)
+    run = PausedRun(text, "settle", workdir, "20p", s_ref0 + t_run, "v(ref) v(fb)",
+                    "v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd)")
+    d, steps, wall, n_pause = settle_until_verdict(run, pauses, vdd, s_ref0, s_ref0 + t_verdict)
+    t = d["time"]
+    print(f"settle_pauses = {n_pause}")
+    print(f"run_us = {(t[-1] - s_ref0)*1e6:.4f}")
+    verdict = settle_verdict(d, vdd, s_ref0)
+    if verdict is None:
+        raise BenchError(f"the settling run paired fewer than {LOCK_CYCLES} reference cycles")
+    res, t_r, err = verdict
+    print(f"settle_initial_phase_error_ns = {err[0]*1e9:.4f}")
+    vct = np.interp(t_r, t, d["v(xpll.vctrl)"])
+    n_cmp = min(len(err), len(m_err))
+    e_m = m_err[:n_cmp]
+    with open(workdir / "lock_trace.csv", "w") as fh:
+        fh.write(f"# bench loop, corner {corner}: settling run of the split (behavioural ring and dividers, "
+                 "every other block schematic transistors); t_ref_s, edge_error_s, vctrl_v, model_edge_error_s\n")
+        for k, (a, e, c) in enumerate(zip(t_r, err, vct)):
+            fh.write(f"{a:.6e},{e:.6e},{c:.6e},{e_m[k] if k < n_cmp else float('nan'):.6e}\n")
+    print(f"settle_last_err_max_ps = {res.err_max*1e12:.3f}")
+    print(f"settle_last_err_step_max_ps = {res.step_max*1e12:.3f}")
+    print(f"settle_fb_period_error_ppm = {res.period_rel_err*1e6:.2f}")
+    print(f"settle_time_steps = {steps}")
+    print(f"settle_run_wall_s = {wall:.1f}")
+    if run.cpu_s is not None:
+        print(f"settle_run_cpu_s = {run.cpu_s:.1f}")
+    model_error = model_error_pct(e_m, err[:n_cmp])
+    print(f"model_cycles_compared = {n_cmp}")
+    print(f"model_error_pct = {model_error:.3f}")
+    if not res.locked:
+        raise BenchError(f"the settling run did not reach lock in {t_run*1e6:.2f} us at {corner}: last 20 cycles "
+                         f"max |error| {res.err_max*1e12:.1f} ps, max step {res.step_max*1e12:.2f} ps, "
+                         f"fb period error {res.period_rel_err*1e6:.1f} ppm")
+    return res.lock_time
 
 
 def main():
@@ -616,93 +910,32 @@ def main():
     th.join()
     if merr:
         raise BenchError(f"characterisation for the model failed: {merr[0]}")
-    # the band's tuning curve for the model and the split's behavioural ring: the whole deck's open-loop
-    # points around the lock point, and the ring-only points (vco + d2s + /2) outside them, scaled by the
-    # ratio of the two decks measured at the preset level (the whole deck loads the ring with the pumps, the
-    # preset and the divider too)
-    scale = pts[0][1] / f_pre[band]
-    print(f"deck_to_ring_ratio = {scale:.5f}")
-    lo, hi = min(v for v, _ in pts) - 5e-3, max(v for v, _ in pts) + 5e-3
-    curve = sorted(pts + [(v, f * scale) for v, f in mchar["pts"] if not lo <= v <= hi])
-    lp = mchar["lp"]
-    kvp_ratio = lp["kvp"] / lp["kv"]
-    params = workdir / "model_params.txt"
-    charz.write_params(params, corner, mchar["c1"], mchar["zb"][lp["v_lock"]][2], mchar["t_reset"],
-                       kvp_ratio, mchar["v_preset"], mchar["tau_preset"], {band: curve},
-                       {v: z[0] for v, z in mchar["zb"].items()}, mchar["iunit"], mchar["window"],
-                       comments=[f"bench loop: band {band} only, its tuning curve with the whole deck's "
-                                 f"open-loop points; kvp_ratio and c2 at the preset level {lp['v_lock']:.4f} V"])
-    charz.read_params(params)
-    print(f"window_lo_v = {mchar['window'][0]:.4f}")
-    print(f"window_hi_v = {mchar['window'][1]:.4f}")
-    print(f"model_kvp_ratio = {kvp_ratio:.4f}")
-    start = {"band": band, "icode": icode, "pcode": pcode, "m": M, "vctrl0": v0, "phase_err_s": PHASE_ERR,
-             "t_run_s": T_MODEL}
-    try:
-        m_ref, m_err = run_model.step_response(params, start, workdir / "model_step")
-    except RuntimeError as e:
-        raise BenchError(f"the model's run failed: {e}")
-    m_ref, m_err = np.asarray(m_ref, float), np.asarray(m_err, float)
-    m_t0 = float(m_ref[0])          # the model's first reference edge is the step's (run_model's contract)
-    m_res = lock.judge(m_ref, m_err, 1 / (N * F_REF), 1 / (N * F_REF), n_last=LOCK_CYCLES, t_start=m_t0)
-    if not m_res.locked:
-        raise BenchError(f"the model does not reach the lock verdict in {T_MODEL*1e6:.1f} us from this start: "
-                         f"last 20 cycles max |error| {m_res.err_max*1e12:.1f} ps, step {m_res.step_max*1e12:.2f} ps")
-    t_verdict = verdict_time_s(m_res.lock_time)
-    t_run = RUN_MARGIN * t_verdict
-    print(f"model_verdict_us = {t_verdict*1e6:.4f}")
-    print(f"run_us = {t_run*1e6:.4f}")
-
-    # 5. the settling run (split): behavioural ring and dividers, every other block transistors
-    vbp_dc = float(np.interp(v0, mchar["dc"]["vctrl"], mchar["dc"]["vbp"]))
-    print(f"vbp_offset_mv = {(vbp_dc - v0)*1e3:.3f}")
-    settle = settle_subckt((ROOT / "spice/pll.spice").read_text(), vdd, band, curve, kvp_ratio, vbp_dc - v0)
-    (workdir / "pll_settle.spice").write_text(settle + "\n")
     buf_delay = t_ref_old - t_src_old
-    # (the reference a quarter period off the behavioural divider's edges: with both ideal edges at 10 ns the
-    # step control collapsed, docs/design-notes.md)
-    d, _, _ = run_ngspice(deck(header, netlist, vdd, v0, off, off, T_EDGE + 25e-9, "settle_phase", band, icode,
-                               T_EDGE + 5e-9, settle=settle), "settle_phase", workdir)
-    s_fb = edges.crossings(d["time"], d["v(fb)"], vdd / 2, "rise")
-    s_fb = s_fb[s_fb > T_EDGE - 5e-9]
-    if len(s_fb) == 0:
-        raise BenchError("the settling run's behavioural divider gave no fb edge")
-    s_ref0 = s_fb[0] - PHASE_ERR
-    s_edge, s_en = s_ref0 - buf_delay, s_ref0 - 0.5 / F_REF
-    d, steps, wall = run_ngspice(deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode,
-                                      s_edge, settle=settle), "settle", workdir)
-    t = d["time"]
-    ref_up = edges.crossings(t, d["v(ref)"], vdd / 2, "rise")
-    fb_up = edges.crossings(t, d["v(fb)"], vdd / 2, "rise")
-    t_r, err = lock.edge_errors(ref_up[ref_up > s_ref0 - 1e-9], fb_up[fb_up > s_ref0 - 5e-9])
-    print(f"settle_initial_phase_error_ns = {err[0]*1e9:.4f}")
-    res = lock.judge(t_r, err, fb_up, 1 / F_REF, n_last=LOCK_CYCLES, t_start=s_ref0)
-    vct = np.interp(t_r, t, d["v(xpll.vctrl)"])
-    n_cmp = min(len(err), len(m_err))
-    e_m = m_err[:n_cmp]
-    with open(workdir / "lock_trace.csv", "w") as fh:
-        fh.write(f"# bench loop, corner {corner}: settling run of the split (behavioural ring and dividers, "
-                 "every other block schematic transistors); t_ref_s, edge_error_s, vctrl_v, model_edge_error_s\n")
-        for k, (a, e, c) in enumerate(zip(t_r, err, vct)):
-            fh.write(f"{a:.6e},{e:.6e},{c:.6e},{e_m[k] if k < n_cmp else float('nan'):.6e}\n")
-    print(f"settle_last_err_max_ps = {res.err_max*1e12:.3f}")
-    print(f"settle_last_err_step_max_ps = {res.step_max*1e12:.3f}")
-    print(f"settle_fb_period_error_ppm = {res.period_rel_err*1e6:.2f}")
-    print(f"settle_time_steps = {steps}")
-    print(f"settle_run_wall_s = {wall:.1f}")
-    model_error = model_error_pct(e_m, err[:n_cmp])
-    print(f"model_cycles_compared = {n_cmp}")
-    print(f"model_error_pct = {model_error:.3f}")
-    if not res.locked:
-        raise BenchError(f"the settling run did not reach lock in {t_run*1e6:.2f} us at {corner}: last 20 cycles "
-                         f"max |error| {res.err_max*1e12:.1f} ps, max step {res.step_max*1e12:.2f} ps, "
-                         f"fb period error {res.period_rel_err*1e6:.1f} ppm")
-    lock_us = res.lock_time
 
-    # 6. ten reference cycles on transistors alone, started in lock (at the lock voltage v0, the first fb edge
-    #    INLOCK_ERR after or before its reference edge): each cycle counts N ring cycles, and the loop corrects
-    #    with the right sign (the error falls towards zero, vctrl moves the right way). Both runs side by side.
-    ok_all, sp, p_w, p_blk = inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode, workdir)
+    # 6. (beside 4 and 5, which do not feed it) ten reference cycles on transistors alone, started in lock (at
+    #    the lock voltage v0, the first fb edge INLOCK_ERR after or before its reference edge): each cycle
+    #    counts N ring cycles, and the loop corrects with the right sign (the error falls towards zero, vctrl
+    #    moves the right way). Both runs side by side; their lines printed after the settling run's.
+    inl_out, inl_lines, inl_err = [], [], []
+
+    def inlock_thread():
+        try:
+            inl_out.extend(inlock_runs(header, netlist, vdd, v0, t_rel, fb_first_phase, buf_delay, band, icode,
+                                       workdir, log=inl_lines.append))
+        except Exception as e:          # reported after the settling run: the bench fails
+            inl_err.append(e)
+    th_inl = threading.Thread(target=inlock_thread)
+    th_inl.start()
+    try:
+        lock_us = settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, v0, off, pts,
+                                   f_pre, mchar, buf_delay)
+    finally:
+        th_inl.join()
+    for ln in inl_lines:
+        print(ln)
+    if inl_err:
+        raise inl_err[0]
+    ok_all, sp, p_w, p_blk = inl_out
     cells = Path(netlist).read_text()
     vco_text = "" if charz.has_subckt(cells, "vco") else (ROOT / "spice/vco.spice").read_text()
     counts_dev = count_devices(cells + vco_text + (ROOT / "spice/pll.spice").read_text(), "pll")

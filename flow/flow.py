@@ -17,7 +17,7 @@ import figures  # noqa: E402
 
 DESIGN = "pll_ctrl"
 PLATFORM = "ihp-sg13g2"
-CORES = "2"
+CORES = "1"            # one OpenROAD thread: the flow runs beside eight one-thread ngspice runs in CI
 LIBS = {  # the harsher side of the specification's 1.14 V and 1.26 V corners
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -85,6 +85,7 @@ def main():
         ("check_setup_warnings", warnings),
         ("antenna_nets", figures.count(route_json, "detailedroute__antenna__violating__nets")),
         ("flow_minutes", round(minutes, 2)),
+        ("flow_threads", int(CORES)),
         ("core_area_um2", figures.metric(final_json, "finish__design__core__area")),
         ("design_area_um2", figures.metric(final_json, "finish__design__instance__area__stdcell")),
         ("cell_count", figures.count(final_json, "finish__design__instance__count__stdcell")),
