@@ -5,8 +5,14 @@
 * for slow and fast (tt: 27 C only), each at the integral code the pump-code table gives there and the
 * proportional code of that lock point's band (pll_ctrl's PCODE_B0 in band 0, PCODE elsewhere). At each level
 * a secant search on the ref-to-fb offset dt finds where the integral pump's net charge in one reference
-* cycle, in periodic steady state (the second 20 ns cycle), is zero; spe_ps is the largest magnitude over all
-* levels, and the signed values are printed too.
+* cycle, in periodic steady state, is zero; spe_ps is the largest magnitude over all levels, and the signed
+* values are printed too.
+* Steady state: each run starts from the operating point with pfd_en low (PFD reset, both pumps in their dumps)
+* and releases it just after ref's first (falling) edge, as the logic does; the PFD then sees whole cycles.
+* Each run lasts 3 reference cycles; its figure is the net charge of the last, and the run counts only when
+* the last two cycles' charges agree within 1 ps worth at the level's slope (settle_ps). A run that has not
+* settled is run again over 8 cycles (the last two compared); one that has not settled then voids the run
+* (an ERROR line and exit 1): no figure is taken from a cycle that is not in steady state.
 * The corner (models, .temp, .param vdd) and, for row spe, the mismatch sample come from signoff's header.
 * Sign: dt > 0 when fb's edge comes after ref's (ref leads). In lock the loop sits at the dt where the net
 * charge is zero; that dt is the static phase error.
@@ -17,10 +23,11 @@
 .option noinit
 
 *** PARAMETERS ***
-* dt: ref-to-fb offset (s); vhold: vctrl held on C1 (V); t0: first ref edge; tref: 50 MHz reference;
+* dt: ref-to-fb offset (s); vhold: vctrl held on C1 (V); t0: first (falling) edge of ref and fb; tref: 50 MHz reference;
 * c5..c0: the integral code's bits, p5..p0 the proportional code's (both set per level in CONTROL)
 .param dt=0 vhold=0.45
-.param t0=2n tref=20n
+* ten: pfd_en's edge after ref's falling edge (the logic's flop on ref's falling edge, clock to output)
+.param t0=2n tref=20n ten=300p
 .param c5=0 c4=0 c3=1 c2=1 c1=1 c0=1
 .param p5=1 p4=1 p3=1 p2=0 p1=1 p0=0
 
@@ -29,15 +36,19 @@ vdd vdd 0 {vdd}
 * the drivers' own supply, so that the DUT's supply is the IP's
 vddd vddd 0 {vdd}
 * ref and fb: 100 ps pulse edges, then a kit buf_2 each (real edges and source impedance), as in the loop,
-* where ref comes from a pad buffer and fb from the counter's flop
-vref rsrc 0 pulse(0 {vdd} {t0} 100p 100p {tref/2-100p} {tref})
-vfb fsrc 0 pulse(0 {vdd} {t0+dt} 100p 100p {tref/2-100p} {tref})
+* where ref comes from a pad buffer and fb from the counter's flop. Both start high, as running clocks: their
+* first edge is a falling one (at t0, the later of the two moved by |dt|), their rising edges (the counted
+* ones) half a cycle later
+vref rsrc 0 pulse({vdd} 0 {t0+max(0,-dt)} 100p 100p {tref/2-100p} {tref})
+vfb fsrc 0 pulse({vdd} 0 {t0+max(0,dt)} 100p 100p {tref/2-100p} {tref})
 xbr ref_i rsrc vddd 0 sg13g2_buf_2
 xbf fb_i fsrc vddd 0 sg13g2_buf_2
-* static controls through 1 kOhm (register outputs): PFD and pumps enabled, preset released, the codes
-ven ens 0 {vdd}
+* controls through 1 kOhm (register outputs): pfd_en released ten after ref's first (falling) edge with a
+* 100 ps edge, as pll_ctrl's flop on ref's falling edge releases it; preset released; the codes
+ven ens 0 pulse(0 {vdd} {t0+max(0,-dt)+ten} 100p 100p 1 2)
 ren ens pfd_en 1k
-rpre ens preset_n 1k
+vpre pres 0 {vdd}
+rpre pres preset_n 1k
 vi5 is5 0 {c5*vdd}
 vi4 is4 0 {c4*vdd}
 vi3 is3 0 {c3*vdd}
@@ -65,6 +76,39 @@ rp0 ps0 pc0 1k
 * temperature read-out (each level's temperature is checked against the one it asks for)
 btk tk 0 V=temper
 rtk tk 0 1meg
+
+* timestep fixture (measurement fixture, connected to nothing of the DUT): a breakpoint every 10 ps over
+* 1.5 ns from 0.2 ns before each ref and each fb rising edge, every cycle, so that each edge, the PFD's reset
+* pulse and the pumps' switching are solved in 10 ps steps while the quiet rest of a cycle runs at the
+* transient's 100 ps largest step. Scratch runs of this deck's circuit, 3-4 cycles at dt = 0, 2026-12-23:
+* tt seed 9 0.4075 V, the charge of cycle 3: 100 ps everywhere -0.0061 fC, 10 ps everywhere -0.0117,
+* 5 ps everywhere -0.0079, this fixture -0.0087 (1.4 ns and 2 ns alike) at 0.85x the 10 ps run's iterations
+* a cycle (a 20 ps breakpoint spacing read -0.0149); slow seed 4 and fast seed 16 the same within 2e-6 fC
+* over 1.5 and 1.8 ns.
+vbkr bkr 0 pwl(0p 0 10p 1 20p 0 30p 1 40p 0 50p 1 60p 0 70p 1 80p 0 90p 1 100p 0 110p 1 120p 0 130p 1 140p 0 150p 1
++ 160p 0 170p 1 180p 0 190p 1 200p 0 210p 1 220p 0 230p 1 240p 0 250p 1 260p 0 270p 1 280p 0 290p 1 300p 0
++ 310p 1 320p 0 330p 1 340p 0 350p 1 360p 0 370p 1 380p 0 390p 1 400p 0 410p 1 420p 0 430p 1 440p 0 450p 1
++ 460p 0 470p 1 480p 0 490p 1 500p 0 510p 1 520p 0 530p 1 540p 0 550p 1 560p 0 570p 1 580p 0 590p 1 600p 0
++ 610p 1 620p 0 630p 1 640p 0 650p 1 660p 0 670p 1 680p 0 690p 1 700p 0 710p 1 720p 0 730p 1 740p 0 750p 1
++ 760p 0 770p 1 780p 0 790p 1 800p 0 810p 1 820p 0 830p 1 840p 0 850p 1 860p 0 870p 1 880p 0 890p 1 900p 0
++ 910p 1 920p 0 930p 1 940p 0 950p 1 960p 0 970p 1 980p 0 990p 1 1000p 0 1010p 1 1020p 0 1030p 1 1040p 0
++ 1050p 1 1060p 0 1070p 1 1080p 0 1090p 1 1100p 0 1110p 1 1120p 0 1130p 1 1140p 0 1150p 1 1160p 0 1170p 1
++ 1180p 0 1190p 1 1200p 0 1210p 1 1220p 0 1230p 1 1240p 0 1250p 1 1260p 0 1270p 1 1280p 0 1290p 1 1300p 0
++ 1310p 1 1320p 0 1330p 1 1340p 0 1350p 1 1360p 0 1370p 1 1380p 0 1390p 1 1400p 0 1410p 1 1420p 0 1430p 1
++ 1440p 0 1450p 1 1460p 0 1470p 1 1480p 0 1490p 1 1500p 0 20n 0) r=0 td={t0+max(0,-dt)+tref/2-0.2n}
+rbkr bkr 0 1meg
+vbkf bkf 0 pwl(0p 0 10p 1 20p 0 30p 1 40p 0 50p 1 60p 0 70p 1 80p 0 90p 1 100p 0 110p 1 120p 0 130p 1 140p 0 150p 1
++ 160p 0 170p 1 180p 0 190p 1 200p 0 210p 1 220p 0 230p 1 240p 0 250p 1 260p 0 270p 1 280p 0 290p 1 300p 0
++ 310p 1 320p 0 330p 1 340p 0 350p 1 360p 0 370p 1 380p 0 390p 1 400p 0 410p 1 420p 0 430p 1 440p 0 450p 1
++ 460p 0 470p 1 480p 0 490p 1 500p 0 510p 1 520p 0 530p 1 540p 0 550p 1 560p 0 570p 1 580p 0 590p 1 600p 0
++ 610p 1 620p 0 630p 1 640p 0 650p 1 660p 0 670p 1 680p 0 690p 1 700p 0 710p 1 720p 0 730p 1 740p 0 750p 1
++ 760p 0 770p 1 780p 0 790p 1 800p 0 810p 1 820p 0 830p 1 840p 0 850p 1 860p 0 870p 1 880p 0 890p 1 900p 0
++ 910p 1 920p 0 930p 1 940p 0 950p 1 960p 0 970p 1 980p 0 990p 1 1000p 0 1010p 1 1020p 0 1030p 1 1040p 0
++ 1050p 1 1060p 0 1070p 1 1080p 0 1090p 1 1100p 0 1110p 1 1120p 0 1130p 1 1140p 0 1150p 1 1160p 0 1170p 1
++ 1180p 0 1190p 1 1200p 0 1210p 1 1220p 0 1230p 1 1240p 0 1250p 1 1260p 0 1270p 1 1280p 0 1290p 1 1300p 0
++ 1310p 1 1320p 0 1330p 1 1340p 0 1350p 1 1360p 0 1370p 1 1380p 0 1390p 1 1400p 0 1410p 1 1420p 0 1430p 1
++ 1440p 0 1450p 1 1460p 0 1470p 1 1480p 0 1490p 1 1500p 0 20n 0) r=0 td={t0+max(0,dt)+tref/2-0.2n}
+rbkf bkf 0 1meg
 
 *** DUT and its LOAD ***
 * as in spice/pll.spice: pfd.up (ref leads) -> cp.dn (sink), pfd.dn -> cp.up
@@ -102,11 +146,17 @@ xw_ref ref_i 0 cparasitic C=17f
 
 *** MEASURES ***
 * each step: the operating point at t = 0 (vctrl_start_v, i_d_ua: I_D from xs1's supply, vgp_mv and vgn_mv:
-*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v, temp_c); dt_ps;
-*   q_cycle2_fc and q_cycle1_fc, the net charge into C1 in the second and first cycles; vctrl_move_mv.
-* Two cycles: in a 60 ns version of this deck (C1 160 pF then; sign-off run of 2026-12-22: tt, slow, fast and
-* the 20 tt samples), at each level's last step the second and third cycles' charges differed by at most
-* 0.13 ps worth at the level's slope (slow, 0.64 V; 0.06 ps elsewhere), against the search's 1 ps stop.
+*   the integral pump's mirror gates, which differ between mismatch samples, vbn_v, temp_c; pfd_en still
+*   low); dt_ps; q_cycles_fc, the net charge into C1 in each cycle of the run (window k from ref's falling
+*   edge k to k + 1; the first holds pfd_en's release); q_last_fc and q_before_fc, the last two cycles'
+*   charges; settle_ps, their difference as time at the level's slope (the expected slope at step 0, then
+*   the one measured from the step before); dump_off_mv, the integral pump's dump node less vctrl at the run's
+*   end; vctrl_move_mv.
+* Why 3 cycles: started with pfd_en high at t = 0 (this deck before 2026-12-24), some mismatch samples began
+*   with dn asserted, carried 14-22 fC in cycle 1 and took 5-8 cycles to recover, while the second cycle was
+*   judged. With the release after ref's falling edge, tt seed 9 at 0.4075 V read -0.0082, -0.0118, -0.0117,
+*   -0.0116 fC in cycles 1-4 and within 0.0002 fC to cycle 10 (scratch run of this deck, 10 ps steps): the
+*   first cycle (no pulse before it) differs, the second on agree.
 * each level: spe_signed_ps (the dt of zero net charge), dt_last_ps (the last run's dt), i_slope_ua (charge
 *   per dt near zero), i_nominal_ua (code x I_D/1024), slope_over_nominal, dt_left_ps (what the charge left
 *   at the last run is worth in time; the search stops under 1 ps), and the headroom vds - vdss of each
@@ -114,8 +164,9 @@ xw_ref ref_i 0 cparasitic C=17f
 *   cascode MNCk), read at the end of the level's last run (both pumps idle, their currents in the dump at
 *   ~vctrl).
 * Figures (between pfdcp_results_begin and pfdcp_results_end): per level n = 1..: level_n_v, level_n_temp_c,
-*   level_n_code, level_n_pcode, spe_n_ps (signed), dt_left_n_ps, isrc_margin_n_mv; then spe_ps (the largest
-*   magnitude over all levels), lock_cover_mv (how far the levels reach past the lowest and highest lock point
+*   level_n_code, level_n_pcode, spe_n_ps (signed), dt_left_n_ps, isrc_margin_n_mv, settle_n_ps and
+*   dump_off_n_mv (of the level's last run); then spe_ps (the largest magnitude over all levels), settle_ps
+*   (the largest settle_n_ps), lock_cover_mv (how far the levels reach past the lowest and highest lock point
 *   of each temperature end, the smaller; negative when a lock point lies outside), isrc_margin_mv (the smallest
 *   vds - vdss over the levels and the code's current sources) and cascode_margin_mv (the same over MNCk only).
 
@@ -123,17 +174,22 @@ xw_ref ref_i 0 cparasitic C=17f
 .control
 set num_threads=1
 set fails = 0
-* one short run for the corner's temperature and supply
+* one short run for the corner's temperature and supply, and I_D (xs1's supply) at vctrl 0.45 V (.ic at the
+* default vhold), which tells ss transistors from ff where two corners share temperature and supply
 tran 10p 20p
 let tk0 = v(tk)[0]
 let vd0 = v(vdd)[0]
+let id0 = i(vmid)[0]*1e6
 set tk0s = "$&tk0"
 set vd0s = "$&vd0"
+set id0s = "$&id0"
 destroy all
 setplot new
 set keep = $curplot
 let tk0 = $tk0s
 let vd0 = $vd0s
+let idp = $id0s
+echo "pfdcp: I_D at vctrl 0.45 V before the levels: $id0s uA"
 * ---- levels: where the loop can lock, and the code there ----
 * GENERATED by scripts/pfdcp_levels.py from the ring runs and the pump-code table; do not edit, rerun:
 *   python3 scripts/pfdcp_levels.py --deck benches/pfdcp.sp docs/runs/ring_tt.txt docs/runs/ring_slow.txt docs/runs/ring_fast.txt
@@ -170,6 +226,14 @@ let vd0 = $vd0s
 *   fast 125 C: 0.5583 (M10 b3, 10), 0.5718 (M7 b5, 10), 0.5736 (M8 b4, 10), 0.5778 (M6 b6, 10),
 *     0.5841 (M9 b3, 11), 0.6010 (M10 b2, 12), 0.6016 (M7 b4, 12), 0.6039 (M6 b5, 12), 0.6088 (M8 b3, 12)
 *     range 0.5394 .. 0.6177 (from band 3 picked at 125 C, fast side, to band 2 picked at -40 C, slow side)
+*   ss_cold: levels from slow's ring record, its -40 C end
+*   ss_cold -40 C: 0.3454 (M7 b2, 17), 0.3539 (M9 b1, 17), 0.3764 (M6 b2, 20), 0.3784 (M8 b1, 20),
+*     0.4050 (M7 b1, 22), 0.4086 (M10 b0, 22), 0.4214 (M9 b0, 24)
+*     range 0.3384 .. 0.4270 (from band 1 picked at 125 C, fast side, to band 0 picked at -40 C, slow side)
+*   ff_hot: levels from fast's ring record, its 125 C end
+*   ff_hot 125 C: 0.5583 (M10 b3, 10), 0.5718 (M7 b5, 10), 0.5736 (M8 b4, 10), 0.5778 (M6 b6, 10),
+*     0.5841 (M9 b3, 11), 0.6010 (M10 b2, 12), 0.6016 (M7 b4, 12), 0.6039 (M6 b5, 12), 0.6088 (M8 b3, 12)
+*     range 0.5394 .. 0.6177 (from band 3 picked at 125 C, fast side, to band 2 picked at -40 C, slow side)
 * Levels: each end's range ends and middle (tt: tt's runs are at -40 and 125 C and signoff's tt at 27 C,
 * where the lock points lie between the two ends': the union of both ranges, in three levels); each
 * level's code is that of the nearest lock point, its proportional code that of the same lock point's
@@ -180,6 +244,19 @@ let vd0 = $vd0s
 * A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal
 * tt run (the same .option seed line, only the model sections differ), so both run tt's three levels at
 * 27 C.
+* Crossed corners (scripts/crossings.py): no ring record is at any of them; each takes the levels of
+* the nearest recorded ring run, the named corner of the same process at the crossing's
+* temperature end (the same transistor models; the supply and passives as said):
+*   - ss_cold (ss 1.14 V -40 C, passives wcs): slow's -40 C end (ss 1.14 V, passives wcs); that end's three
+*     levels
+*   - ff_hot (ff 1.14 V 125 C, passives bcs): fast's 125 C end (ff 1.26 V, passives bcs); that end's three
+*     levels, told from slow (same temperature and supply) by I_D at the first operating point
+*   - ff_wcs (ff 1.26 V -40 C, passives wcs): fast's -40 C end (ff 1.26 V, passives bcs); the deck tells
+*     corners apart by temperature, supply and process, not by passives, so ff_wcs runs fast's levels, both
+*     ends
+*   - ss_bcs (ss 1.14 V 125 C, passives bcs): slow's 125 C end (ss 1.14 V, passives wcs); the deck tells
+*     corners apart by temperature, supply and process, not by passives, so ss_bcs runs slow's levels, both
+*     ends
 let lv = vector(6)
 let lt = vector(6)
 let lc = vector(6)
@@ -187,12 +264,16 @@ let lpc = vector(6)
 * lowest and highest lock point of each end (index 0: the run's own temperature, 1: the other end)
 let lplo = vector(2)
 let lphi = vector(2)
-* cid: 1 tt, 2 slow, 3 fast
+* cid: 1 tt, 2 slow, 3 fast, 4 ss_cold, 5 ff_hot
 let cid = 0
+* the process where two corners share temperature and supply: ss when I_D at the first operating
+* point (idp, uA) is under 400 uA
+let pss = idp lt 400
 if (abs(tk0 - 27) < 0.5) & (abs(vd0 - 1.2) < 1e-3)
   let cid = 1
   set corner = tt
   set nlev = 3
+  let nend = 2
   * level 1: nearest lock point M9 band 2
   let lv[0] = 0.4075
   let lt[0] = 27
@@ -213,10 +294,11 @@ if (abs(tk0 - 27) < 0.5) & (abs(vd0 - 1.2) < 1e-3)
   let lplo[1] = 0.4276
   let lphi[1] = 0.5312
 end
-if (abs(tk0 - 125) < 0.5) & (abs(vd0 - 1.14) < 1e-3)
+if (abs(tk0 - 125) < 0.5) & (abs(vd0 - 1.14) < 1e-3) & (pss > 0.5)
   let cid = 2
   set corner = slow
   set nlev = 6
+  let nend = 2
   * level 1: nearest lock point M7 band 2
   let lv[0] = 0.3778
   let lt[0] = 125
@@ -256,6 +338,7 @@ if (abs(tk0 + 40) < 0.5) & (abs(vd0 - 1.26) < 1e-3)
   let cid = 3
   set corner = fast
   set nlev = 6
+  let nend = 2
   * level 1: nearest lock point M10 band 3
   let lv[0] = 0.4865
   let lt[0] = -40
@@ -291,8 +374,54 @@ if (abs(tk0 + 40) < 0.5) & (abs(vd0 - 1.26) < 1e-3)
   let lplo[1] = 0.5583
   let lphi[1] = 0.6088
 end
+if (abs(tk0 + 40) < 0.5) & (abs(vd0 - 1.14) < 1e-3)
+  let cid = 4
+  set corner = ss_cold
+  set nlev = 3
+  let nend = 1
+  * level 1: nearest lock point M7 band 2
+  let lv[0] = 0.3384
+  let lt[0] = -40
+  let lc[0] = 17
+  let lpc[0] = 58
+  * level 2: nearest lock point M8 band 1
+  let lv[1] = 0.3827
+  let lt[1] = -40
+  let lc[1] = 20
+  let lpc[1] = 58
+  * level 3: nearest lock point M9 band 0
+  let lv[2] = 0.4270
+  let lt[2] = -40
+  let lc[2] = 24
+  let lpc[2] = 63
+  let lplo[0] = 0.3454
+  let lphi[0] = 0.4214
+end
+if (abs(tk0 - 125) < 0.5) & (abs(vd0 - 1.14) < 1e-3) & (pss < 0.5)
+  let cid = 5
+  set corner = ff_hot
+  set nlev = 3
+  let nend = 1
+  * level 1: nearest lock point M10 band 3
+  let lv[0] = 0.5393
+  let lt[0] = 125
+  let lc[0] = 10
+  let lpc[0] = 58
+  * level 2: nearest lock point M6 band 6
+  let lv[1] = 0.5786
+  let lt[1] = 125
+  let lc[1] = 10
+  let lpc[1] = 58
+  * level 3: nearest lock point M8 band 3
+  let lv[2] = 0.6178
+  let lt[2] = 125
+  let lc[2] = 12
+  let lpc[2] = 58
+  let lplo[0] = 0.5583
+  let lphi[0] = 0.6088
+end
 if cid = 0
-  echo "ERROR: pfdcp: no lock range for $tk0s C at vdd $vd0s V (corners: tt 27 C 1.2 V, slow 125 C 1.14 V, fast -40 C 1.26 V)"
+  echo "ERROR: pfdcp: no lock range for $tk0s C at vdd $vd0s V (corners: tt 27 C 1.2 V, slow 125 C 1.14 V, fast -40 C 1.26 V, ss_cold -40 C 1.14 V, ff_hot 125 C 1.14 V)"
   quit 1
 end
 * ---- end of the levels ----
@@ -307,6 +436,8 @@ let spe_all = vector(6)
 let left_all = vector(6)
 let marg_all = vector(6)
 let cmarg_all = vector(6)
+let settle_all = vector(6)
+let doff_all = vector(6)
 let li = 0
 while li < $nlev
   let vhv = lv[li]
@@ -404,62 +535,137 @@ while li < $nlev
       set fails = 1
       break
     end
-    alterparam dt = $dtx
-    reset
-    option temp=$tl
-    tran 2p 40n 0 10p
-    set tp = $curplot
-    * the operating point at t = 0 (before the first edge): the same at every step of a level when the
-    * sample's mismatch is kept across reset; different between samples
-    let vgp = v(xcpi.gp)[0]*1e3
-    let vgn = v(xcpi.gn)[0]*1e3
-    let vbnv = v(vbn)[0]
-    let vc0 = v(vctrl)[0]
-    let idua = i(vmid)[0]*1e6
-    let tkv = v(tk)[0]
-    echo "pfdcp: level $lnum step $step vhold_v = $vh temp_c = $&tkv code = $code pcode = $pcode vctrl_start_v = $&vc0 i_d_ua = $&idua vgp_mv = $&vgp vgn_mv = $&vgn vbn_v = $&vbnv"
-    if abs(tkv - ($tl)) > 0.01
-      echo "ERROR: pfdcp: level $lnum ran at $&tkv C, not at the asked $tl C"
-      set fails = 1
-      break
+    * the cycle windows start at ref's first (falling) edge, which comes |dt| later when fb leads
+    let dneg = 0
+    if $dtx < 0
+      let dneg = -($dtx)
     end
-    if abs(vc0 - $vh) > 1e-3
-      echo "ERROR: pfdcp: vctrl started at $&vc0 V, not at the held $vh V"
-      set fails = 1
+    set dnegs = "$&dneg"
+    * a run of 3 cycles; 8 when the 3 have not settled
+    set ncyc = 3
+    set again = 1
+    while $again = 1
+      set again = 0
+      alterparam dt = $dtx
+      reset
+      option temp=$tl
+      * 0.2 ns past the last window, so that its end is inside the run
+      let tstop = 2e-9 + $dnegs + $ncyc*20e-9 + 0.2e-9
+      set tstops = "$&tstop"
+      tran 2p $tstops 0 100p
+      set tp = $curplot
+      * the operating point at t = 0 (pfd_en low): the same at every step of a level when the sample's
+      * mismatch is kept across reset; different between samples
+      let vgp = v(xcpi.gp)[0]*1e3
+      let vgn = v(xcpi.gn)[0]*1e3
+      let vbnv = v(vbn)[0]
+      let vc0 = v(vctrl)[0]
+      let idua = i(vmid)[0]*1e6
+      let tkv = v(tk)[0]
+      echo "pfdcp: level $lnum step $step vhold_v = $vh temp_c = $&tkv code = $code pcode = $pcode vctrl_start_v = $&vc0 i_d_ua = $&idua vgp_mv = $&vgp vgn_mv = $&vgn vbn_v = $&vbnv"
+      if abs(tkv - ($tl)) > 0.01
+        echo "ERROR: pfdcp: level $lnum ran at $&tkv C, not at the asked $tl C"
+        set fails = 1
+        break
+      end
+      if abs(vc0 - $vh) > 1e-3
+        echo "ERROR: pfdcp: vctrl started at $&vc0 V, not at the held $vh V"
+        set fails = 1
+        break
+      end
+      if $step = 0
+        set idua = "$&idua"
+      end
+      * net charge into C1 in each cycle (fC), window k from ref's falling edge k to k + 1
+      let q = integ(i(vmeas))
+      let ncyc = $ncyc
+      let qcyc = vector(ncyc)
+      let k = 0
+      while k < ncyc
+        let ta = 2e-9 + $dnegs + k*20e-9
+        let tb = ta + 20e-9
+        let qta = 1e30
+        let qtb = 1e30
+        meas tran qta find q at=$&ta
+        meas tran qtb find q at=$&tb
+        if (qta > 1e29) | (qtb > 1e29)
+          echo "ERROR: pfdcp measure failed: level $lnum step $step dt $dtx cycle $&k"
+          set fails = 1
+          break
+        end
+        let qcyc[k] = (qtb - qta)*1e15
+        let k = k + 1
+      end
+      if $fails = 1
+        break
+      end
+      let qc = qcyc[ncyc - 1]
+      let qp = qcyc[ncyc - 2]
+      * the dump node's offset from vctrl at the run's end (mV)
+      let dumpoff = (v(xcpi.dump)[length(v(vctrl))-1] - v(vctrl)[length(v(vctrl))-1])*1e3
+      let dtp = $dtx*1e12
+      let vce = (v(vctrl)[length(v(vctrl))-1] - v(vctrl)[0])*1e3
+      * the slope that weighs the cycles' disagreement: the one expected at step 0, then the one measured
+      * from the previous step to this run
+      if $step = 0
+        let slset = $ratio*$code*$idua/1024*1e-3
+      else
+        let slset = (($qa) - qc)/((($dtx) - ($dta))*1e12)
+      end
+* pick cycle_settle: begin
+      * settle_ps: the last two cycles' charges apart, as time at the slope slset (fC/ps); settled when
+      * under 1 ps. Needs two cycles or more.
+      let nq = ncyc
+      let settle_ps = 1e9
+      let settled = 0
+      if nq < 2
+        echo "ERROR: pfdcp: $&nq cycle(s): nothing to compare"
+        set fails = 1
+      else
+        let qz = qcyc[nq - 1]
+        let qy = qcyc[nq - 2]
+        let settle_ps = abs(qz - qy) / abs(slset)
+        let settled = settle_ps lt 1
+      end
+* pick cycle_settle: end
+      echo "pfdcp: level $lnum step $step dt_ps = $&dtp cycles = $ncyc q_cycles_fc = $&qcyc"
+      echo "pfdcp: level $lnum step $step dt_ps = $&dtp q_last_fc = $&qc q_before_fc = $&qp settle_ps = $&settle_ps dump_off_mv = $&dumpoff vctrl_move_mv = $&vce"
+      set settle = "$&settle_ps"
+      set dumpoff = "$&dumpoff"
+      set qcs = "$&qc"
+      if $fails = 1
+        break
+      end
+      if settled < 0.5
+        if $ncyc = 3
+          echo "pfdcp: level $lnum step $step not settled in 3 cycles: run again over 8"
+          set ncyc = 8
+          set again = 1
+          setplot $keep
+          destroy $tp
+        else
+          echo "ERROR: pfdcp: level $lnum step $step has not settled in $ncyc cycles (last two $&qp and $&qc fC, $&settle_ps ps apart)"
+          set fails = 1
+        end
+      end
+    end
+    if $fails = 1
       break
     end
     if $step = 0
-      set idua = "$&idua"
-    end
-    let q = integ(i(vmeas))
-    let q2 = 1e30
-    let q3 = 1e30
-    meas tran q2 find q at=20n
-    meas tran q3 find q at=40n
-    if (q2 > 1e29) | (q3 > 1e29)
-      echo "ERROR: pfdcp measure failed: level $lnum step $step dt $dtx"
-      set fails = 1
-      break
-    end
-    let qc = (q3 - q2)*1e15
-    let qc1 = q2*1e15
-    let dtp = $dtx*1e12
-    let vce = (v(vctrl)[length(v(vctrl))-1] - v(vctrl)[0])*1e3
-    echo "pfdcp: level $lnum step $step dt_ps = $&dtp q_cycle2_fc = $&qc q_cycle1_fc = $&qc1 vctrl_move_mv = $&vce"
-    if $step = 0
-      set qa = "$&qc"
+      set qa = $qcs
       let sl = $ratio*$code*$idua/1024*1e-3
-      let dn = $&qc/sl*1e-12
+      let dn = $qcs/sl*1e-12
       * at least 1 ps from dt = 0, so that the measured slope is not lost in the charge's noise
       if abs(dn) < 1e-12
         let dn = 1e-12
-        if $&qc < 0
+        if $qcs < 0
           let dn = -1e-12
         end
       end
       set dtb = "$&dn"
     else
-      set qb = "$&qc"
+      set qb = $qcs
       * slope of the last two points, and the time the charge left is worth
       let sl = (($qa) - ($qb))/((($dtb) - ($dta))*1e12)
       let left = abs($qb/sl)
@@ -546,11 +752,13 @@ while li < $nlev
       set ratio_oth = "$&rnom"
     end
   end
-  echo "pfdcp: level $lnum vhold_v = $vh temp_c = $tl code = $code pcode = $pcode spe_signed_ps = $&spe dt_last_ps = $&dtl i_slope_ua = $&isl i_nominal_ua = $&inom slope_over_nominal = $&rnom dt_left_ps = $left isrc_margin_mv = $&mg cascode_margin_mv = $&mgc"
+  echo "pfdcp: level $lnum vhold_v = $vh temp_c = $tl code = $code pcode = $pcode spe_signed_ps = $&spe dt_last_ps = $&dtl i_slope_ua = $&isl i_nominal_ua = $&inom slope_over_nominal = $&rnom dt_left_ps = $left settle_ps = $settle dump_off_mv = $dumpoff isrc_margin_mv = $&mg cascode_margin_mv = $&mgc"
   let spe_all[li] = spe
   let left_all[li] = $left
   let marg_all[li] = mg
   let cmarg_all[li] = mgc
+  let settle_all[li] = $settle
+  let doff_all[li] = $dumpoff
   let li = li + 1
 end
 if $fails = 1
@@ -569,6 +777,8 @@ while n < $nlev
   let a4 = spe_all[n]
   let a5 = left_all[n]
   let a6 = marg_all[n]
+  let a9 = settle_all[n]
+  let a10 = doff_all[n]
   echo "level_{$lnum}_v = $&a1"
   echo "level_{$lnum}_temp_c = $&a2"
   echo "level_{$lnum}_code = $&a3"
@@ -576,6 +786,8 @@ while n < $nlev
   echo "spe_{$lnum}_ps = $&a4"
   echo "dt_left_{$lnum}_ps = $&a5"
   echo "isrc_margin_{$lnum}_mv = $&a6"
+  echo "settle_{$lnum}_ps = $&a9"
+  echo "dump_off_{$lnum}_mv = $&a10"
   let n = n + 1
 end
 * Picks: the code between '* pick NAME: begin' and '* pick NAME: end' reads only vectors and variables set
@@ -594,12 +806,28 @@ while n < nl
 end
 echo "spe_ps = $&spm"
 * pick spe_ps: end
+* pick settle_ps: begin
+* the largest disagreement of the last two cycles at the levels' last runs (ps at each level's slope)
+let nl = $nlev
+let stm = 0
+let n = 0
+while n < nl
+  let sa = settle_all[n]
+  if sa > stm
+    let stm = sa
+  end
+  let n = n + 1
+end
+echo "settle_ps = $&stm"
+* pick settle_ps: end
 * pick lock_cover_mv: begin
-* coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV)
+* coverage: at each end, the levels' reach below its lowest and above its highest lock point (mV); nend ends
+* (a crossed corner runs its own end alone)
 let nl = $nlev
 let cover = 1e9
+let nen = nend
 let ie = 0
-while ie < 2
+while ie < nen
   let vmin = 1e9
   let vmax = -1e9
   let n = 0

@@ -40,6 +40,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import pcodes  # noqa: E402
+from scripts import crossings  # noqa: E402
 
 BANDS = 8
 M_RANGE = range(6, 11)
@@ -51,6 +52,11 @@ END = "* ---- end of the levels ----"
 TOL_MOVE_MV = 0.01
 TOL_WINDOW_MV = 0.1
 TOL_HOLD_MV = 0.3
+# I_D (uA, the deck's xs1 supply) at its first operating point, vctrl 0.45 V, that tells ss transistors (under)
+# from ff (over) at 125 C 1.14 V, where slow, ss_bcs and ff_hot share temperature and supply: 296 uA at ss
+# (wcs and bcs passives alike), 530 uA at ff (bcs); 400 is near their geometric mean, ~±30 % from each, where
+# the tt samples' I_D spreads ±6 % (scratch op runs of benches/pfdcp.sp's circuit, nominal, 2026-12-23)
+ISPLIT_UA = 400
 
 
 def tag(m):
@@ -240,15 +246,18 @@ def outward(lo, hi):
     return math.floor(round(lo * 1e4, 5)) / 1e4, math.ceil(round(hi * 1e4, 5)) / 1e4
 
 
-def corner_levels(runs, table, temp, bands=BANDS):
-    """Levels [(v, temp, code)], lock-point ends [(lo, hi) own, other], per-end detail, for one corner."""
+def corner_levels(runs, table, temp, bands=BANDS, use=ENDS):
+    """Levels [(v, temp, code)], lock-point ends [(lo, hi) own, other], per-end detail, for one corner.
+    use: the ring ends whose levels the corner runs (a crossed corner: its own temperature's end alone)."""
     ends = {t: end_lock(runs, t, bands) for t in ENDS}
     for e in ends.values():
         for (m, b) in e["lock"]:
             code_of(table, m, b)
     levels = []
     if temp in ENDS:
-        order = [temp] + [t for t in ENDS if t != temp]
+        if temp not in use:
+            raise ValueError(f"levels at {temp:g} C without that end")
+        order = [temp] + [t for t in ENDS if t != temp and t in use]
         for t in order:
             e = ends[t]
             lo, hi = outward(e["lo"][0], e["hi"][0])
@@ -286,10 +295,15 @@ def wrap(head, items, width=110):
     return [x.replace("\0", " ") for x in out]
 
 
-def render(corners, table, cmd, sources, pcodes):
-    """The deck's block: corners = [(name, temp, vdd, runs)] in cid order; sources = ([file], [header]);
-    pcodes = parse_pcodes' {"PCODE", "PCODE_B0"}."""
-    res = [(name, temp, vdd, *corner_levels(runs, table, temp)) for name, temp, vdd, runs in corners]
+def render(corners, table, cmd, sources, pcodes, crossings=(), isplit=None):
+    """The deck's block: corners = [(name, temp, vdd, runs)] in cid order, each optionally followed by
+    (use, process, note): the ring ends it runs, its process when another corner has its temperature and
+    supply (the deck tells them apart by I_D at its first operating point, under or over isplit uA), and a
+    line saying where its levels come from; sources = ([file], [header]); pcodes = parse_pcodes'
+    {"PCODE", "PCODE_B0"}; crossings: comment lines on the crossed corners."""
+    full = [c if len(c) == 7 else (*c, ENDS, None, None) for c in corners]
+    res = [(name, temp, vdd, *corner_levels(runs, table, temp, use=use))
+           for name, temp, vdd, runs, use, proc, note in full]
     nmax = max(len(r[3]) for r in res)
     mv = max(e["checks"]["move"] for r in res for e in r[5].values())
     hv = max(e["checks"]["hold"] for r in res for e in r[5].values())
@@ -309,8 +323,10 @@ def render(corners, table, cmd, sources, pcodes):
           f"* Checked against the records: picks equal, moves within {mv:.4f} mV, the held lock points' margins",
           f"* within {hv:.3f} mV of the records' hold_<t>_mv.",
           "* Lock points (V) and their codes (rtl/pump_code_table.svh, M and band):"]
-    for name, temp, vdd, levels, lp, ends in res:
-        for t in ENDS:
+    for (name, temp, vdd, levels, lp, ends), c in zip(res, full):
+        if c[6]:
+            L += wrap(f"{name}:", [c[6]])
+        for t in [t for t in ENDS if t in c[4]]:
             e = ends[t]
             items = [f"{fmt(v)} (M{m} b{b}, {code_of(table, m, b)})"
                      for (m, b), v in sorted(e["lock"].items(), key=lambda kv: (kv[1], kv[0]))]
@@ -329,6 +345,7 @@ def render(corners, table, cmd, sources, pcodes):
           "* A mismatch sample (row spe) is one run of this deck at tt; the header does not tell it from the nominal",
           "* tt run (the same .option seed line, only the model sections differ), so both run tt's three levels at",
           "* 27 C.",
+          *crossings,
           f"let lv = vector({nmax})",
           f"let lt = vector({nmax})",
           f"let lc = vector({nmax})",
@@ -338,12 +355,20 @@ def render(corners, table, cmd, sources, pcodes):
           "let lphi = vector(2)",
           "* cid: " + ", ".join(f"{i + 1} {r[0]}" for i, r in enumerate(res)),
           "let cid = 0"]
-    for i, (name, temp, vdd, levels, lp, ends) in enumerate(res):
+    if any(c[5] for c in full):
+        if isplit is None:
+            raise ValueError("corners told apart by process need the I_D split")
+        L += [f"* the process where two corners share temperature and supply: ss when I_D at the first operating",
+              f"* point (idp, uA) is under {isplit:g} uA",
+              f"let pss = idp lt {isplit:g}"]
+    for i, ((name, temp, vdd, levels, lp, ends), c) in enumerate(zip(res, full)):
         tcond = f"abs(tk0 - {temp:g})" if temp >= 0 else f"abs(tk0 + {-temp:g})"
-        L += [f"if ({tcond} < 0.5) & (abs(vd0 - {vdd:g}) < 1e-3)",
+        pcond = {None: "", "ss": " & (pss > 0.5)", "ff": " & (pss < 0.5)"}[c[5]]
+        L += [f"if ({tcond} < 0.5) & (abs(vd0 - {vdd:g}) < 1e-3){pcond}",
               f"  let cid = {i + 1}",
               f"  set corner = {name}",
-              f"  set nlev = {len(levels)}"]
+              f"  set nlev = {len(levels)}",
+              f"  let nend = {len(lp)}"]
         for n, (v, t, (c, (m, b))) in enumerate(levels):
             L += [f"  * level {n + 1}: nearest lock point M{m} band {b}",
                   f"  let lv[{n}] = {fmt(v)}",
@@ -362,17 +387,43 @@ def render(corners, table, cmd, sources, pcodes):
     return "\n".join(L) + "\n"
 
 
-def corners_of(limits_text):
-    """[(name, temp, vdd)] from the specification's [[corner]] tables."""
+def corners_of(limits_text, with_process=False):
+    """[(name, temp, vdd)] (with_process: (name, temp, vdd, process, res)) from the [[corner]] tables."""
     spec = tomllib.loads(limits_text)
     out = []
     for c in spec.get("corner", []):
         try:
-            out.append((c["name"], float(c["temp"]), float(c["vdd"])))
+            row = (c["name"], float(c["temp"]), float(c["vdd"]))
+            if with_process:
+                row += (c["process"], c.get("res", "typ"))
         except KeyError as e:
             raise ValueError(f"corner {c.get('name', '?')}: no {e.args[0]}") from None
+        out.append(row)
     if not out:
         raise ValueError("no [[corner]]")
+    return out
+
+
+def crossing_plan(named, crossings):
+    """For each crossed corner (dicts with name, process, vdd, temp, res), the named corner whose ring record
+    stands in for it: the one of the same process (ss: slow, ff: fast), whose run at the crossing's
+    temperature end is the nearest recorded. named: [(name, temp, vdd, process, res)].
+    Returns [(crossing, record corner, same)], same = True when the crossing has the named corner's
+    temperature, supply and process (it differs in passives alone, which the deck can't tell apart)."""
+    out = []
+    for x in crossings:
+        try:
+            name, proc, vdd, temp = x["name"], x["process"], float(x["vdd"]), float(x["temp"])
+        except KeyError as e:
+            raise ValueError(f"crossing {x.get('name', '?')}: no {e.args[0]}") from None
+        if temp not in ENDS:
+            raise ValueError(f"crossing {name}: {temp:g} C is not a ring end {list(ENDS)}")
+        src = [c for c in named if c[3] == proc and c[0] != "tt"]
+        if len(src) != 1:
+            raise ValueError(f"crossing {name}: {len(src)} named corners of process {proc}")
+        c = src[0]
+        same = (c[1] == temp and abs(c[2] - vdd) < 1e-9)
+        out.append((name, c[0], same))
     return out
 
 
@@ -390,6 +441,7 @@ def main(argv=None):
     ap.add_argument("--ctrl", default="rtl/pll_ctrl.sv")
     ap.add_argument("--limits", default="signoff/pll.limits.toml")
     ap.add_argument("--deck")
+    ap.add_argument("--no-crossings", action="store_true", help="the named corners' levels alone")
     a = ap.parse_args(argv)
     try:
         with open(a.table) as f:
@@ -400,7 +452,9 @@ def main(argv=None):
             except ValueError as e:
                 raise ValueError(f"{a.ctrl}: {e}") from None
         with open(a.limits) as f:
-            spec = corners_of(f.read())
+            ltext = f.read()
+        spec = corners_of(ltext)
+        named = corners_of(ltext, with_process=True)
         recs, sources, heads = {}, [], []
         for p in a.records:
             with open(p) as f:
@@ -419,11 +473,37 @@ def main(argv=None):
             if name not in recs:
                 raise ValueError(f"no ring record of corner {name}")
             corners.append((name, temp, vdd, recs[name]))
+        xlines = []
+        if not a.no_crossings:
+            xs = crossings.CORNERS
+            by = {c[0]: c for c in named}
+            xlines = ["* Crossed corners (scripts/crossings.py): no ring record is at any of them; each takes the levels of",
+                      "* the nearest recorded ring run, the named corner of the same process at the crossing's",
+                      "* temperature end (the same transistor models; the supply and passives as said):"]
+            for (xname, src, same), x in zip(crossing_plan(named, xs), xs):
+                c = by[src]
+                xt, xv = float(x["temp"]), float(x["vdd"])
+                what = (f"{xname} ({x['process']} {xv:g} V {xt:g} C, passives {x['res']}): {src}'s {xt:g} C end "
+                        f"({c[3]} {c[2]:g} V, passives {c[4]})")
+                if same:
+                    xlines += wrap("-", [what + f"; the deck tells corners apart by temperature, supply and "
+                                         f"process, not by passives, so {xname} runs {src}'s levels, both ends"])
+                    continue
+                twin = [o for o in named if abs(o[1] - xt) < 1e-9 and abs(o[2] - xv) < 1e-9]
+                xlines += wrap("-", [what + "; that end's three levels" +
+                                     (f", told from {twin[0][0]} (same temperature and supply) by I_D at the "
+                                      f"first operating point" if twin else "")])
+                corners.append((xname, xt, xv, recs[src], (xt,), x["process"] if twin else None,
+                                f"levels from {src}'s ring record, its {xt:g} C end"))
+                for o in twin:
+                    i = [k for k, cc in enumerate(corners) if cc[0] == o[0]][0]
+                    corners[i] = (*corners[i][:4], ENDS, o[3], None)
         cmd = "python3 scripts/pfdcp_levels.py" + (f" --deck {a.deck}" if a.deck else "") + \
+            (" --no-crossings" if a.no_crossings else "") + \
             ("" if a.table == "rtl/pump_code_table.svh" else f" --table {a.table}") + \
             ("" if a.ctrl == "rtl/pll_ctrl.sv" else f" --ctrl {a.ctrl}") + \
             ("" if a.limits == "signoff/pll.limits.toml" else f" --limits {a.limits}") + " " + " ".join(a.records)
-        block = render(corners, table, cmd, (sources, heads), pcodes)
+        block = render(corners, table, cmd, (sources, heads), pcodes, xlines, ISPLIT_UA)
         if a.deck:
             with open(a.deck) as f:
                 deck = f.read()

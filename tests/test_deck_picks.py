@@ -7,8 +7,8 @@ then the block), runs `ngspice -b` with num_threads=1 in a folder of its own, an
 "name = number". A run fails (DeckFailed) when ngspice exits non-zero, prints an error (as in a sign-off run,
 an ngspice error voids the run) or reads past a vector's end, or prints no figure of the asked name or one that
 is not a number. A test that plants a missing or garbled input expects that failure. No ngspice on the path
-fails every test here, never skips. The picks covered: pfdcp's spe_ps, lock_cover_mv, isrc_margin_mv,
-cascode_margin_mv and each level's margins over the legs on; ring's widest window run (window_lo_v ..
+fails every test here, never skips. The picks covered: pfdcp's spe_ps, settle_ps, lock_cover_mv, isrc_margin_mv,
+cascode_margin_mv, each level's margins over the legs on and each run's settled test (cycle_settle); ring's widest window run (window_lo_v ..
 window_hi_v, and the other end's), f_lowest_ghz and f_highest_ghz, overlap_min_pct, preset_bracket_pct, and
 lock_margin_mv and band_hold_margin_mv with the band pick and the lock points behind them.
 Blocks that print no figure of their own (pfdcp's level_margins, inside the level loop) are read through the
@@ -146,10 +146,90 @@ def test_spe_ps_missing_input_fails(tmp_path, missing):
         run(tmp_path, PFDCP, "spe_ps", drop(spe_plants([1.0, -2.0, 3.0]), missing))["spe_ps"]
 
 
-def cover_plants(lv, lt, lplo, lphi, tk0, cid):
+def settle_plants(q, ncyc=None, slope=0.0085, spare=100.0, length=8):
+    """Cycle charges q (fC) in a vector of LENGTH, entries past the run's cycles planted with SPARE."""
+    n = len(q) if ncyc is None else ncyc
+    return [f"let ncyc = {n}", f"let slset = {slope}"] + vec("qcyc", list(q) + [spare] * (length - len(q)))
+
+
+@pytest.mark.parametrize("q, slope, want, settled", [
+    # fast seed 16 at 0.5619 V started with dn asserted: -0.674, -0.074, -0.116 fC; 0.042 fC at 8.5 fC/ns
+    ([-0.674, -0.074, -0.116], 0.0085, 0.042 / 0.0085, 0),
+    # the same cycles, the jump first: the last two agree
+    ([-0.116, -0.674, -0.674], 0.0085, 0.0, 1),
+    ([-0.674, -0.131, -0.131], 0.0085, 0.0, 1),
+    # the jump last: not settled, whichever sign
+    ([-0.131, -0.131, -0.674], 0.0085, 0.543 / 0.0085, 0),
+    ([-0.131, -0.674, -0.131], 0.0085, 0.543 / 0.0085, 0),
+    # slope given with its sign (the charge falls as dt rises): the same
+    ([-0.674, -0.074, -0.116], -0.0085, 0.042 / 0.0085, 0),
+    # tt seed 9 over 8 cycles: earlier cycles far apart, the last two within 0.0002 fC at 7.7 fC/ns
+    ([-0.008, -0.567, -0.3, -0.1, -0.05, -0.02, -0.0118, -0.0116], 0.0077, 0.0002 / 0.0077, 1),
+    # either side of the 1 ps bar: 0.9 and 1.1 ps worth at 5 fC/ns
+    ([0.2, 0.1, 0.1045], 0.005, 0.9, 1),
+    ([0.2, 0.1, 0.1055], 0.005, 1.1, 0),
+    # half the slope reads twice the time
+    ([0.2, 0.1, 0.1045], 0.0025, 1.8, 0),
+])
+def test_cycle_settle_last_two_cycles(tmp_path, q, slope, want, settled):
+    f = run(tmp_path, PFDCP, "cycle_settle", settle_plants(q, slope=slope), reads=("settle_ps", "settled"))
+    assert f["settle_ps"] == pytest.approx(want, rel=1e-4, abs=1e-9)
+    assert f["settled"] == settled
+
+
+def test_cycle_settle_only_the_run_cycles(tmp_path):
+    # 3 cycles run in a vector of 8; entries 3..7 hold 100 fC, which would read unsettled if used
+    f = run(tmp_path, PFDCP, "cycle_settle", settle_plants([0.3, 0.2, 0.2001]), reads=("settle_ps", "settled"))
+    assert f["settle_ps"] == pytest.approx(0.0001 / 0.0085, rel=1e-4)
+    assert f["settled"] == 1
+
+
+@pytest.mark.parametrize("missing", ["qcyc", "ncyc", "slset"])
+def test_cycle_settle_missing_input_fails(tmp_path, missing):
+    with pytest.raises(DeckFailed):
+        run(tmp_path, PFDCP, "cycle_settle", drop(settle_plants([0.3, 0.2, 0.2]), missing),
+            reads=("settle_ps", "settled"))["settled"]
+
+
+def test_cycle_settle_one_cycle_fails(tmp_path):
+    with pytest.raises(DeckFailed):
+        run(tmp_path, PFDCP, "cycle_settle", settle_plants([0.3], ncyc=1), reads=("settle_ps", "settled"))["settled"]
+
+
+def test_cycle_settle_garbled_charge_fails(tmp_path):
+    plants = settle_plants([0.3, 0.2, 0.2])
+    plants = [p.replace("let qcyc[2] = 0.2", "let qcyc[2] = q_two") for p in plants]
+    with pytest.raises(DeckFailed):
+        run(tmp_path, PFDCP, "cycle_settle", plants, reads=("settle_ps", "settled"))["settled"]
+
+
+def settle_all_plants(st, spare=0.0):
+    return [f"set nlev = {len(st)}"] + vec("settle_all", list(st) + [spare] * (6 - len(st)))
+
+
+@pytest.mark.parametrize("st, want", [
+    ([0.75, 0.03, 0.2], 0.75), ([0.03, 0.2, 0.75], 0.75), ([0.2, 0.75, 0.03], 0.75),
+    ([0.01, 0.02, 0.03, 0.04, 0.05, 0.6], 0.6), ([0.6, 0.05, 0.04, 0.03, 0.02, 0.01], 0.6),
+])
+def test_settle_ps_largest_over_levels(tmp_path, st, want):
+    assert run(tmp_path, PFDCP, "settle_ps", settle_all_plants(st))["settle_ps"] == near(want)
+
+
+def test_settle_ps_only_the_run_levels(tmp_path):
+    assert run(tmp_path, PFDCP, "settle_ps", settle_all_plants([0.1, 0.2, 0.3], spare=50.0))["settle_ps"] == near(0.3)
+
+
+@pytest.mark.parametrize("missing", ["settle_all", "nlev"])
+def test_settle_ps_missing_input_fails(tmp_path, missing):
+    with pytest.raises(DeckFailed):
+        run(tmp_path, PFDCP, "settle_ps", drop(settle_all_plants([0.1, 0.2, 0.3]), missing))["settle_ps"]
+
+
+def cover_plants(lv, lt, lplo, lphi, tk0, cid, nend=2):
     vals = list(lv) + [0.0] * (6 - len(lv))
     temps = list(lt) + [0.0] * (6 - len(lt))
-    return ([f"set nlev = {len(lv)}", f"let tk0 = {tk0}", f"let cid = {cid}"] + vec("lv", vals) + vec("lt", temps)
+    return ([f"set nlev = {len(lv)}", f"let tk0 = {tk0}", f"let cid = {cid}", f"let nend = {nend}"]
+            + vec("lv", vals) + vec("lt", temps)
             + vec("lplo", lplo) + vec("lphi", lphi))
 
 
@@ -213,7 +293,19 @@ def test_lock_cover_negative_when_a_lock_point_lies_outside(tmp_path, lplo, lphi
     assert f["lock_cover_mv"] == near(want, rel=1e-5)
 
 
-@pytest.mark.parametrize("missing", ["lv", "lt", "lplo", "lphi", "tk0", "cid", "nlev"])
+def test_lock_cover_one_end(tmp_path):
+    # a crossed corner at -40 C runs its own end alone: levels 0.30 .. 0.40, lock points 0.32 .. 0.37 -> 20
+    # below, 30 above. Read as two ends, end 1 would have no level and reach about -1e9 mV.
+    f = run(tmp_path, PFDCP, "lock_cover_mv",
+            cover_plants([0.30, 0.35, 0.40], [-40] * 3, [0.32, 0.0], [0.37, 0.0], -40, 4, nend=1))
+    assert f["lock_cover_mv"] == near(20, rel=1e-5)
+    # the same with the lock points' reaches swapped: 30 below, 20 above
+    f = run(tmp_path, PFDCP, "lock_cover_mv",
+            cover_plants([0.30, 0.35, 0.40], [-40] * 3, [0.33, 0.0], [0.38, 0.0], -40, 4, nend=1))
+    assert f["lock_cover_mv"] == near(20, rel=1e-5)
+
+
+@pytest.mark.parametrize("missing", ["lv", "lt", "lplo", "lphi", "tk0", "cid", "nlev", "nend"])
 def test_lock_cover_missing_input_fails(tmp_path, missing):
     plants = cover_plants([0.45, 0.40, 0.55], [27] * 3, [0.42, 0.43], [0.52, 0.50], 27, 1)
     with pytest.raises(DeckFailed):
@@ -682,7 +774,8 @@ def test_no_ngspice_fails_not_skips(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("deck, names", [
-    (PFDCP, ["spe_ps", "lock_cover_mv", "isrc_margin_mv", "cascode_margin_mv", "level_margins"]),
+    (PFDCP, ["spe_ps", "settle_ps", "lock_cover_mv", "isrc_margin_mv", "cascode_margin_mv", "level_margins",
+             "cycle_settle"]),
     (RING, ["window_run", "band_ends", "overlap_min_pct", "preset_bracket_pct", "lock_margins"]),
 ])
 def test_every_pick_is_marked_once(deck, names):

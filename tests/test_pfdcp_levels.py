@@ -3,6 +3,7 @@
 is picked; a missing, repeated or garbled figure, a missing end or table entry and a record that disagrees
 with itself fail; the deck's block is the generator's output."""
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -242,4 +243,72 @@ def test_deck_levels_carry_their_bands_pcode():
             pc = [x for x in lines[i + 1:i + 5] if x.strip().startswith("let lpc[")]
             assert len(pc) == 1 and int(pc[0].split("=")[1]) == (63 if band == 0 else 58), l
             seen += 1
-    assert seen == 15                                         # tt 3, slow 6, fast 6
+    assert seen == 21                                         # tt 3, slow 6, fast 6, ss_cold 3, ff_hot 3
+
+
+NAMED = [("tt", 27.0, 1.2, "tt", "typ"), ("slow", 125.0, 1.14, "ss", "wcs"), ("fast", -40.0, 1.26, "ff", "bcs")]
+CROSS = [{"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs"},
+         {"name": "ff_hot", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs"},
+         {"name": "ff_wcs", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs"},
+         {"name": "ss_bcs", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs"}]
+
+
+def test_crossing_plan_nearest_record_by_process():
+    want = [("ss_cold", "slow", False), ("ff_hot", "fast", False), ("ff_wcs", "fast", True),
+            ("ss_bcs", "slow", True)]
+    assert P.crossing_plan(NAMED, CROSS) == want
+    # the named corners in another order: the same
+    assert P.crossing_plan(list(reversed(NAMED)), CROSS) == want
+    # the crossings in another order: each keeps its own
+    assert P.crossing_plan(NAMED, list(reversed(CROSS))) == list(reversed(want))
+    # the project's own crossings (scripts/crossings.py) and limits
+    named = P.corners_of((ROOT / "signoff/pll.limits.toml").read_text(), with_process=True)
+    from scripts import crossings
+    assert P.crossing_plan(named, crossings.CORNERS) == want
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (lambda n, x: (n, [dict(x[0], temp=27)]), "not a ring end"),
+    (lambda n, x: (n + [("slow2", 125.0, 1.2, "ss", "wcs")], x), "2 named corners of process ss"),
+    (lambda n, x: ([c for c in n if c[0] != "fast"], x), "0 named corners of process ff"),
+    (lambda n, x: (n, [{k: v for k, v in x[0].items() if k != "process"}]), "no process"),
+])
+def test_crossing_plan_bad_input_fails(edit, msg):
+    n, x = edit(NAMED, CROSS)
+    with pytest.raises(ValueError, match=msg):
+        P.crossing_plan(n, x)
+
+
+def test_corners_of_with_process():
+    named = P.corners_of((ROOT / "signoff/pll.limits.toml").read_text(), with_process=True)
+    assert named == NAMED
+
+
+def test_one_end_levels():
+    # a crossed corner at -40 C runs that end's three levels alone, the same as the named corner's -40 C end
+    t = P.parse_table(TAB)
+    both, lp2, _ = P.corner_levels(runs(), t, 125, bands=2)
+    one, lp1, _ = P.corner_levels(runs(), t, -40, bands=2, use=(-40,))
+    assert one == both[3:] and lp1 == [lp2[1]]
+    one, lp1, _ = P.corner_levels(runs(), t, 125, bands=2, use=(125,))
+    assert one == both[:3] and lp1 == [lp2[0]]
+    with pytest.raises(ValueError, match="without that end"):
+        P.corner_levels(runs(), t, 125, bands=2, use=(-40,))
+
+
+def test_deck_tells_crossings_apart():
+    # slow and ff_hot share 125 C and 1.14 V: each asks the process; ss_cold (its own temperature and supply)
+    # and the named tt and fast do not; ss_cold and ff_hot run one end (nend 1)
+    d = (ROOT / "benches/pfdcp.sp").read_text()
+    conds = {}
+    for blk in d.split("\nif (")[1:]:
+        head, body = blk.split("\n", 1)
+        m = re.search(r"set corner = (\w+)", body.split("\nend\n")[0])
+        if m:
+            conds[m.group(1)] = (head, re.search(r"let nend = (\d)", body).group(1))
+    assert set(conds) == {"tt", "slow", "fast", "ss_cold", "ff_hot"}
+    assert conds["slow"][0].endswith("& (pss > 0.5)") and conds["ff_hot"][0].endswith("& (pss < 0.5)")
+    for c in ("tt", "fast", "ss_cold"):
+        assert "pss" not in conds[c][0]
+    assert [conds[c][1] for c in ("tt", "slow", "fast", "ss_cold", "ff_hot")] == ["2", "2", "2", "1", "1"]
+    assert f"let pss = idp lt {P.ISPLIT_UA:g}" in d
