@@ -158,11 +158,12 @@ model-sweep-%: netlists layout extract
 	  p=$$(ls build/model-sweep/$*/spec/model/*/model_params.txt 2>/dev/null | head -1 || true)
 	  python3 scripts/model_sweep.py "$${p:-build/model-sweep/$*/spec/model/model_params.txt}" 2>&1 || echo "# exit $$?"; } > docs/runs/model_sweep_$*.txt 2>&1
 
-# Row spe's 20 fixed-seed mismatch samples (bench pfdcp) at the slow and fast corners in place of tt (outside
-# CI): signoff sim --corner X --samples 20 draws the row's samples at corner X (seeds 1..20, the kit's
-# mismatch sections of X's models); row spe_corners runs once there without mismatch. Recorded: signoff's
-# lines (row spe: the worst of the 20), then each run's models, seed and spe_ps from its own folder.
-SPE_CORNERS := slow fast
+# Row spe's 20 fixed-seed mismatch samples (bench pfdcp) at tt (the row's own, as CI runs them) and at the
+# slow and fast corners in place of tt (outside CI): signoff sim --corner X --samples 20 draws the row's
+# samples at corner X (seeds 1..20, the kit's mismatch sections of X's models); row spe_corners runs once
+# there without mismatch. Recorded: signoff's lines (row spe: the worst of the 20), then each run's models,
+# seed and spe_ps from its own folder. `make spe-samples-tt` writes docs/runs/spe_samples_tt.txt.
+SPE_CORNERS := tt slow fast
 SPE_JOBS ?= 2
 spe-samples: $(SPE_CORNERS:%=spe-samples-%)
 spe-samples-%: netlists
