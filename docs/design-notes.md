@@ -548,6 +548,11 @@ variables.
   end test was linear in counts (2 |c_r - W| > |c_neighbour - c_r|), tighter than half the step in ln F at
   band 0. Fix: the end test in ln F, W^2 c_1 > c_0^3 (band 0) and W^2 c_6 < c_7^3 (band 7), the nearest
   rule's own form; acq_slot follows it (T_ACQ 705 -> 692). Run: bench logic, 0 failures, 69 runs.
+- Lock quality judged on 6 of 18 tables. Seen: bench logic listed every locked run on the twelve C1 160 pF
+  tables (schematic ring, first drawing) whose only failure was the edge error at the flag (up to 2.2 ns).
+  Cause: those tables' loop is superseded (C1 48 pF now; its slot is 0.68 us). Fix: the bench runs the present
+  loop's six tables only, every check counted, and refuses a table above 100 pF; end-band tables made from
+  them keep the end tests in closed loop. Run: signoff sim logic, 2026-12-23, 0 failures, 44 runs, 0 listed.
 
 ## Noise estimate (benches/noise.py; every jitter figure an estimate from simulated device noise)
 
@@ -691,8 +696,11 @@ variables.
    Fix: not fixed (benches/ring.sp: a reset before such a point). Run: make crossings-ss_bcs, 2026-12-23.
 2. Bench divider: no figure at ss_cold. Seen: M = 10's start check, "only 7 rising edges in 3 ns" (bar 8). Cause:
    the check counts the start kick (50 ps) as an edge when outp - outn starts at or below 0: M = 6 counted 8, the
-   kick and 7 ring edges, M = 10 the same 7 alone (scratch decks); at 2.38 GHz 3 ns holds 7. Fix: not fixed
-   (benches/divider_top.sp: count after the kick, or a longer first run). Run: make crossings-ss_cold, 2026-12-23.
+   kick and 7 ring edges, M = 10 the same 7 alone (scratch decks); at 2.38 GHz 3 ns holds 7. Fix: the first
+   run's first crossing never counts, and the ring is taken as started when five periods after it agree within
+   1 % (3 ns lengthened to 6 and 12 ns until then; at ss_cold 3 ns gave 2.49 %, 6 ns 0.16 %); the fb count opens
+   at rst_n's release. Run: make crossings-ss_cold, 2026-12-23; after the fix make crossing-divider-ss_cold
+   (71db696-dirty, 2026-12-23): 0 errors, ring 2.35 GHz.
 3. Bench pfdcp: no spe at ss_cold; the other crossed corners at a named corner's levels. Seen: "no lock range for
    -40 C at vdd 1.14 V"; ff_hot and ss_bcs ran slow's levels, ff_wcs fast's. Cause: the deck picks its lock-range
    levels by temperature and supply alone and holds them for tt, slow and fast only. Fix: not fixed (levels for a

@@ -29,24 +29,34 @@ figures below are schematic figures (junction areas and estimated wire loads, no
 The vco in band 0 with the integral pump at its full code (63) holding its sink on, against C1, the bias
 amplifier's gate and the preset cell held open: vctrl settles at the pump's floor (a few uV) and the ring
 runs at its top speed; below ~0.2 V the bias amplifier's vbn stops rising (0.75 V) and the frequency is
-flat (tt: 3.97/4.00/4.00 GHz at 0.20/0.10/0.02 V, -40 C, first d2s). The real d2s (100 fF + wire), /2
-and counter count ring edges between fb edges, 3 fb periods each at M = 6 and M = 10. Schematic figures.
+flat (tt: 3.97/4.00/4.00 GHz at 0.20/0.10/0.02 V, -40 C, first d2s, schematic vco). The real d2s (100 fF +
+wire), /2 and counter count ring edges between fb edges, 3 full fb periods each at M = 6 and M = 10, from
+div_rst_n's release.
 
-| corner | f_ring_top_ghz | vctrl_top_v | count_m6 / count_m10 | count_errors | run |
-|---|---|---|---|---|---|
-| tt 1.2 V 27 C | 3.69 | 5.4e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner tt |
-| slow ss 1.14 V 125 C | 2.62 | 1.4e-5 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner slow |
-| fast ff 1.26 V -40 C | 5.18 | 6.9e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner fast |
-| tt 1.2 V -40 C | 3.86 | 2.3e-6 | 12 / 20 | 0 | signoff sim signoff/pll.toml divider --corner tt --at temp=-40 |
+Start-up: the deck first measures the ring's top period from a run of 3 ns, lengthened to 6 and 12 ns until
+five ring periods agree within 1 %; the run's first crossing of outp - outn (the start kick's, or the ring's
+first swing) never counts. The first deck counted every crossing in 3 ns against a bar of 8, so the kick
+passed for a ring edge and ss_cold, where 3 ns holds 7 ring edges, failed (docs/design-notes.md, long sweeps
+2). Its blocks (ring_start, fb_count) are tested on planted values in tests/test_divider_deck.py. The 3 ns
+run is not steady at slow (2.95 %) and ss_cold (2.49 %); 6 ns is (0.05 %, 0.16 %). tt's 3 ns run is (0.20 %).
 
-Crossed corners (`make -j2 crossings`, docs/runs/crossings_*.txt, same bench and cells):
+Runs of the present deck (71db696 and later; the drawn vco extracted, every other block schematic; the
+run's log prints each first run's spread, and the tree and date of each stand beside it):
 
-| corner | f_ring_top_ghz | count_m6 / count_m10 | count_errors |
-|---|---|---|---|
-| ss_cold: ss 1.14 V -40 C, res/cap wcs | 2.81 | 12 / 20 | 0 |
-| ff_hot: ff 1.14 V 125 C, res/cap bcs | 3.91 | 12 / 20 | 0 |
-| ss_bcs: ss 1.14 V 125 C, res/cap bcs | 2.69 | 12 / 20 | 0 |
-| ff_wcs: ff 1.26 V -40 C, res/cap wcs | 5.05 | 12 / 20 | 0 |
+| corner | f_ring_top_ghz | vctrl_top_v | count_m6 / count_m10 | fb_periods | count_errors | run |
+|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | 3.06 | 1.6e-5 | 12 / 20 | 6 | 0 | signoff sim signoff/pll.toml divider --corner tt, 18a21ff-dirty, 2026-12-23 |
+| slow ss 1.14 V 125 C, wcs | 2.14 | 2.0e-5 | 12 / 20 | 6 | 0 | the same, --corner slow, 18a21ff-dirty, 2026-12-23 |
+| fast ff 1.26 V -40 C, bcs | 4.36 | 1.2e-5 | 12 / 20 | 6 | 0 | the same, --corner fast, 18a21ff-dirty, 2026-12-23 |
+| ss_cold: ss 1.14 V -40 C, wcs | 2.35 | 3.7e-6 | 12 / 20 | 6 | 0 | make crossing-divider-ss_cold, 71db696-dirty, 2026-12-23 |
+| ff_hot: ff 1.14 V 125 C, bcs | 3.23 | 3.8e-4 | 12 / 20 | 6 | 0 | make crossing-divider-ff_hot, 71db696-dirty, 2026-12-23 |
+| ff_wcs: ff 1.26 V -40 C, wcs | 4.35 | 2.0e-5 | 12 / 20 | 6 | 0 | make crossing-divider-ff_wcs, 196f50d-dirty, 2026-12-23 |
+| ss_bcs: ss 1.14 V 125 C, bcs | 2.15 | 2.0e-5 | 12 / 20 | 6 | 0 | make crossing-divider-ss_bcs, 196f50d-dirty, 2026-12-23 |
+
+The crossings' records are docs/runs/crossings_CORNER_divider.txt. Trees marked -dirty carried other
+files' uncommitted edits of the shared tree (none in the divider's cells or bench). The first deck's crossed
+runs (e726ccd-dirty, 2026-12-23, records since replaced) gave the same counts at ff_hot (3.23 GHz),
+ff_wcs (4.35 GHz) and ss_bcs (2.17 GHz) and no figure at ss_cold.
 
 Before the rework (same bench, first d2s and counter): at tt one fb edge in the whole run at M = 6 (20 ns)
 and at M = 10 (31 ns), ring at 3.69 GHz; at fast one fb edge at M = 6 (ring 5.2 GHz);
@@ -135,9 +145,10 @@ d2s clk duty 54.7 %, input crossing to clk 147 ps, input edge to fb 0.65 ns; pow
 0.48 mW, tspc 0.029 mW, counter 0.105-0.113 mW (0.62 mW total); d2s input 8.4 fF a side (4.2 fF first).
 
 ## Open
-- No clamp on vctrl: the chain counts at the ring's top speed at tt, slow and fast (table above), so R-6
-  is met by speed. Not run: the divider bench at tt -40 C and slow -40 C inside CI (only at each corner's
-  own temperature; the crossings target runs ss at -40 C), and the top speed with the other bands (slower).
+- No clamp on vctrl: the chain counts at the ring's top speed at tt, slow, fast and the four crossed
+  corners (table above), so R-6 is met by speed. Not run: the divider bench at tt -40 C inside CI (only at
+  each corner's own temperature; make crossing-divider-ss_cold runs ss at -40 C), and the top speed with the
+  other bands (slower).
 - tspc_div2's lowest frequency: its dynamic nodes were checked down to 0.2 GHz (first version); the band
   search can run band 7 at the window's slow end at 0.034 GHz (slow, -40 C, ring bench): not run.
 - Release-phase sweep and benches/divider.sp's full lists not rerun with the Johnson counter and the new
