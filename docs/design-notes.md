@@ -674,6 +674,33 @@ variables.
     (pfdcp, levels from scripts/pfdcp_levels.py). Cause: the 48u tail moved the lock range's low end ~28 mV
     down; MNBC at 5.3x MNC's density set the legs' ns too high. Fix: MNBC m=3 -> 4 (4x): worst +8.1 mV over
     the slow range, MNC +14 mV. Run: pfdcp slow, fast on a scratch copy, 2026-12-23.
+17. pfdcp's figure was not the static phase error in some samples. Seen: fast seed 16 level 3 recorded -105.6
+    ps, slow seed 4 level 1 90.7 ps, tt seed 9 level 1 -75.1 ps (row spe's worst). Cause: pfd_en high from
+    t = 0; in those samples the PFD's operating point started with dn asserted, cycle 1 carried 14-22 fC and
+    the dump node took 5-8 cycles to recover, while the deck judged cycle 2. Fix: pfd_en released 0.3 ns after
+    ref's first (falling) edge, as pll_ctrl's flop does; three cycles a run, the last judged only when it and
+    the one before agree within 1 ps worth (else eight cycles, else the run fails). Run: scratch decks of the
+    fixed bench, slow seed 4 level 1 +51.6 ps; signoff sim pfdcp --corner tt --samples 20 (notes/cp.md).
+18. Three cycles a run cost 1.5x the old two. Seen: a 100 ps largest step read the charge a cycle ~1 ps off
+    (tt seed 9, -0.0061 against -0.0079 fC at 5 ps); trtol=1 with 20-100 ps steps was off too and slower;
+    10 ps steps everywhere (the old deck's) are 2000 points a cycle. Cause: the error is in the ~1 ns of
+    edges, reset pulse and switching; the other 19 ns are quiet. Fix: a breakpoint fixture (two PWL sources
+    into 1 MOhm, connected to nothing) every 10 ps over 1.5 ns at each ref and fb edge, 100 ps elsewhere:
+    -0.0087 fC, 0.85x the 10 ps run's iterations a cycle; a step of three cycles is ~0.83x the old two-cycle
+    step (7526 against 8891 iterations, tt level 1). Run: scratch decks of benches/pfdcp.sp, 2026-12-23.
+19. A run with fb leading failed its last measure. Seen: "pfdcp measure failed: level 3 step 1 dt -5.1E-12
+    cycle 2" (signoff sim pfdcp tt). Cause: the last window ended at the run's stop time, computed the same
+    way, and the measure's point fell past the last time point by rounding. Fix: each run goes 0.2 ns past
+    its last window. Also: `let ne = ...` is a syntax error (ne is ngspice's not-equal); renamed.
+20. Wider dn switches bought headroom at the cost of charge offset (not kept). Seen: MNO/MNU 0.5u -> 2u and MNBC
+    1u x 4 -> 1.4u x 2 raised the smallest current-source margin over slow's lock range from +9 to +22 mV
+    (MNS 25 mV at -40 C 0.338 V, MNC 23 mV at 125 C 0.378 V) but the integral pump's net charge a cycle at
+    slow 0.378 V, dt = 0, went from 0.132 to 0.331 fC (1u: 0.312 fC), spe there from ~18 to 38 ps; at tt
+    0.4075 V it fell from 0.072 to 0.056 fC. Cause: the dn switch's channel charge (~1.3 fC at 2u) is not
+    split alike at its two edges; at slow's ~1.4 uA code-17 current that is the offset. At 125 C 0.378 V MNS's
+    and MNC's vdss (164 + 148 mV) leave ~67 mV of y's 380 mV even with no switch drop, so 50 mV on both is
+    out of reach with these legs. Fix: not fixed (cell as before). Run: scratch op and transient decks of
+    benches/pfdcp.sp's circuit at slow, nominal, 2026-12-23.
 
 ## Characterisation (benches/charz.py)
 1. Bench model stopped at tt after the pump's new sink cascode. Seen: "ring ring_b0_4: no steady clock at band 0,
