@@ -9,7 +9,8 @@ fall with the band); W^2 = 1024. Hand-worked outcomes:
     c0 = 32 exactly is no miss.
   search ends at band 7: c6 c7 = 36 x 30 = 1080 > 1024 takes band 7 from r = 6, 34 x 30 = 1020 keeps band 6.
   slow end (band 7 too fast, c7 > 32): error when W^2 c6 < c7^3: c7 40: 64000, c6 62 (63488) errs, 63 (64512)
-    fits; c7 48, c6 108: 110592 = 110592 fits, 107 errs; c7 = 32 exactly is no miss.
+    fits; c7 33: 35937, c6 35 (35840) errs, 36 (36864) fits; c7 48, c6 108: 110592 = 110592 fits, 107 errs;
+    c7 = 32 exactly is no miss.
 """
 import re
 
@@ -53,6 +54,8 @@ CASES = [
     ("band 6 kept: 34 x 30", slow_end(34, 30), 6, 0),
     ("slow end 62 / 40 no fit", slow_end(62, 40), 7, 1),
     ("slow end 63 / 40 fits", slow_end(63, 40), 7, 0),
+    ("slow end 35 / 33 no fit", slow_end(35, 33), 7, 1),
+    ("slow end 36 / 33 fits", slow_end(36, 33), 7, 0),
     ("slow end cube equal fits", slow_end(108, 48), 7, 0),
     ("slow end 107 / 48 no fit", slow_end(107, 48), 7, 1),
     ("slow end c7 = W no miss", slow_end(33, 32), 7, 0),
