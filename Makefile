@@ -124,8 +124,9 @@ ring-corners-schematic-%: netlists build/schematic/pll.toml
 # script refuses others): it generates that bench's configuration, the bench and its rows at the four
 # corners, beside its own run folder build/crossings/CORNER.BENCH, runs it, and writes
 # docs/runs/crossings_CORNER_BENCH.txt: the command, tree and date; signoff's lines; every figure line of
-# each run's log; a failed run as `# exit N`. `make crossings` runs CROSS_BENCHES at every corner one after
-# another (add a bench's name to extend it); bench model runs up to four ngspice at once, so never with -j.
+# each run's log (a deck's run.log, a command's command.log); a failed run as `# exit N`. `make crossings`
+# runs CROSS_BENCHES at every corner one after another (add a bench's name to extend it); bench model runs
+# up to four ngspice at once, so never with -j.
 CROSS_BENCHES := ring pfdcp divider model
 CROSS_CORNERS := ss_cold ff_hot ff_wcs ss_bcs
 .PHONY: $(CROSS_CORNERS:%=crossings-%)
@@ -139,7 +140,9 @@ crossing-%: netlists layout extract
 	python3 scripts/crossings.py $$run.toml $$b
 	{ echo "# make crossing-$*: signoff sim $$run.toml $$b --corner $$c --out $$run (drawn vco, extracted; other blocks schematic), tree $(TREE), $$(date -u '+%F %H:%M UTC')"
 	  signoff sim $$run.toml $$b --corner $$c --out $$run 2>&1 || echo "# exit $$?"
-	  for l in $$run/spec/$$b/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l || echo "# no figure line"; done; } > docs/runs/crossings_$${c}_$$b.txt
+	  n=0; for l in $$run/spec/$$b/*/run.log $$run/spec/$$b/*/command.log; do
+	    [ -e "$$l" ] || continue; n=1; echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l || echo "# no figure line"
+	  done; [ $$n = 1 ] || echo "# no run log under $$run/spec/$$b"; } > docs/runs/crossings_$${c}_$$b.txt
 
 # The model's cold start at every N = 12..20 (M = 6..10), recorded at each corner (outside CI): bench model
 # characterises the blocks at the corner into its own run folder (its model_params.txt), then
