@@ -382,6 +382,7 @@ class PausedRun:
             self.log.close()
             raise BenchError("ngspice is not installed")
         self.timer = threading.Timer(TIMEOUT_S, self.proc.kill)
+        self.timer.daemon = True
         self.timer.start()
         self.started, self.stop_no, self.n_points, self.chunks, self.marks = False, None, 0, 0, 0
         self.cpu_s = None
@@ -490,17 +491,18 @@ def read_chunk(path, t_pause, n_before):
     return data
 
 
-def pause_times(t_src_fall, t_from, t_cap, every=SETTLE_CHUNK_CYCLES, f_ref=F_REF):
-    """Where the settling run pauses for the lock verdict: the reference source's falling edges (t_src_fall +
-    k / f_ref, half a cycle from the rising edges the verdict pairs), every `every` reference cycles from the
-    first at or after t_from, before t_cap; then t_cap, the run's end."""
-    ok = all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (t_src_fall, t_from, t_cap))
+def pause_times(t_src_rise, t_from, t_cap, every=SETTLE_CHUNK_CYCLES, f_ref=F_REF):
+    """Where the settling run pauses for the lock verdict: the reference source's falling edges (t_src_rise +
+    (k + 1/2) / f_ref, half a cycle from the rising edges the verdict pairs), every `every` reference cycles
+    from the first at or after t_from, before t_cap; then t_cap, the run's end."""
+    ok = all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (t_src_rise, t_from, t_cap))
     if not (ok and t_cap > t_from and int(every) == every >= 1 and f_ref > 0):
         raise ValueError(f"pauses from {t_from!r} to {t_cap!r} s every {every!r} cycles")
-    k = math.ceil((t_from - t_src_fall) * f_ref - 1e-9)
+    t_fall = t_src_rise + 0.5 / f_ref
+    k = math.ceil((t_from - t_fall) * f_ref - 1e-9)
     out = []
     while True:
-        tp = t_src_fall + k / f_ref
+        tp = t_fall + k / f_ref
         if tp >= t_cap:
             break
         out.append(tp)
@@ -768,8 +770,7 @@ def settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, 
     # the first pause where its record's lock verdict holds (the same judge as below): it covers the model's
     # settling and its own, for model_agree's comparison. Not locked by RUN_MARGIN times the model's verdict
     # time: the bench fails, as before.
-    s_fall = s_edge + 0.5 / F_REF             # the reference source's falling edge: half a cycle off its rises
-    pauses = pause_times(s_fall, s_ref0 + max(t_verdict, (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
+    pauses = pause_times(s_edge, s_ref0 + max(t_verdict, (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
     text = deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode, s_edge, settle=settle,
                 paused=True)
     run = PausedRun(text, "settle", workdir, "20p", s_ref0 + t_run, "v(ref) v(fb)",

@@ -95,28 +95,29 @@ class FakeRun:
 # ---- where the run pauses ----------------------------------------------------------------------------------
 
 def test_pause_times_on_the_reference_falls():
-    """From the first fall at or after t_from, every 2 cycles, then the run's end."""
-    p = lb.pause_times(T_FALL, T_REF0 + 5 * T, T_REF0 + 12 * T, every=2)
+    """From the first fall (half a cycle after a rise of the source) at or after t_from, every 2 cycles, then
+    the run's end."""
+    p = lb.pause_times(T_REF0, T_REF0 + 5 * T, T_REF0 + 12 * T, every=2)
     assert np.allclose(p, [T_FALL + 5 * T, T_FALL + 7 * T, T_FALL + 9 * T, T_FALL + 11 * T, T_REF0 + 12 * T],
                        rtol=0, atol=1e-18)
     # t_from a hair past a fall: the next one
-    p = lb.pause_times(T_FALL, T_FALL + 5 * T + 1 * PS, T_REF0 + 12 * T, every=3)
+    p = lb.pause_times(T_REF0, T_FALL + 5 * T + 1 * PS, T_REF0 + 12 * T, every=3)
     assert np.allclose(p, [T_FALL + 6 * T, T_FALL + 9 * T, T_REF0 + 12 * T], rtol=0, atol=1e-18)
     # t_from on a fall: that one
-    assert lb.pause_times(T_FALL, T_FALL + 10 * T, T_REF0 + 12 * T)[0] == pytest.approx(T_FALL + 10 * T)
+    assert lb.pause_times(T_REF0, T_FALL + 10 * T, T_REF0 + 12 * T)[0] == pytest.approx(T_FALL + 10 * T)
     # no fall before the end: the end alone
-    assert lb.pause_times(T_FALL, T_REF0 + 11.6 * T, T_REF0 + 12 * T) == [T_REF0 + 12 * T]
+    assert lb.pause_times(T_REF0, T_REF0 + 11.6 * T, T_REF0 + 12 * T) == [T_REF0 + 12 * T]
 
 
 @pytest.mark.parametrize("args", [
-    (T_FALL, 2e-6, 1e-6), (T_FALL, 1e-6, 1e-6), (float("nan"), 1e-6, 2e-6), (T_FALL, 1e-6, float("inf")),
+    (T_REF0, 2e-6, 1e-6), (T_REF0, 1e-6, 1e-6), (float("nan"), 1e-6, 2e-6), (T_REF0, 1e-6, float("inf")),
     (None, 1e-6, 2e-6),
 ])
 def test_pause_times_garbled_fails(args):
     with pytest.raises(ValueError):
         lb.pause_times(*args)
     with pytest.raises(ValueError):
-        lb.pause_times(T_FALL, 1e-6, 2e-6, every=0)
+        lb.pause_times(T_REF0, 1e-6, 2e-6, every=0)
 
 
 # ---- the verdict of the record so far ------------------------------------------------------------------------
@@ -140,7 +141,7 @@ def test_verdict_waits_for_the_window():
 
 def run_planted(tmp_path, err, t_from, t_min, t_cap, every=2, damage=None):
     data = record(err, t_cap + T)
-    pauses = lb.pause_times(T_FALL, t_from, t_cap, every=every)
+    pauses = lb.pause_times(T_REF0, t_from, t_cap, every=every)
     run = FakeRun(data, tmp_path, damage)
     log = []
     out = lb.settle_until_verdict(run, pauses, VDD, T_REF0, t_min, log=log.append)
@@ -289,7 +290,7 @@ def test_paused_ngspice_run_ends_at_the_verdict(tmp_path):
     err = late_lock_errors()
     cap = T_REF0 + 125 * T
     run = lb.PausedRun(toy_deck(err, cap + T), "toy", tmp_path, "1n", cap, "v(ref) v(fb)", "v(ref) v(fb)")
-    pauses = lb.pause_times(T_FALL, T_REF0 + 22 * T, cap, every=2)
+    pauses = lb.pause_times(T_REF0, T_REF0 + 22 * T, cap, every=2)
     d, steps, wall, n = lb.settle_until_verdict(run, pauses, VDD, T_REF0, 0.0, log=lambda s: None)
     assert n == 35
     assert d["time"][-1] > T_FALL + 90 * T and d["time"][-1] < T_FALL + 91 * T
@@ -306,7 +307,7 @@ def test_paused_ngspice_run_to_its_end(tmp_path):
     err = late_lock_errors()
     cap = T_REF0 + 80 * T + 3 * NS
     run = lb.PausedRun(toy_deck(err, cap + T), "toy", tmp_path, "1n", cap, "v(ref) v(fb)", "v(ref) v(fb)")
-    pauses = lb.pause_times(T_FALL, T_REF0 + 70 * T, cap, every=4)
+    pauses = lb.pause_times(T_REF0, T_REF0 + 70 * T, cap, every=4)
     d, _, _, n = lb.settle_until_verdict(run, pauses, VDD, T_REF0, 0.0, log=lambda s: None)
     assert n == len(pauses) == 4
     assert d["time"][-1] == pytest.approx(cap, rel=1e-12, abs=0)
@@ -320,8 +321,21 @@ def test_paused_ngspice_error_fails(tmp_path):
     cap = T_REF0 + 125 * T
     run = lb.PausedRun(toy_deck(err, cap + T), "toy", tmp_path, "1n", cap, "v(ref) v(nonode)", "v(ref) v(fb)")
     with pytest.raises(lb.BenchError):
-        lb.settle_until_verdict(run, lb.pause_times(T_FALL, T_REF0 + 22 * T, cap), VDD, T_REF0, 0.0,
+        lb.settle_until_verdict(run, lb.pause_times(T_REF0, T_REF0 + 22 * T, cap), VDD, T_REF0, 0.0,
                                 log=lambda s: None)
+    assert run.proc.poll() is not None
+
+
+@pytest.mark.parametrize("cmd", ["wrdata x.txt v(nonode)", "echo fatal: planted", "echo Timestep too small"])
+def test_paused_ngspice_error_line_fails(tmp_path, cmd):
+    """An error line between two pauses, with the record itself intact, ends the run with BenchError."""
+    need_ngspice()
+    err = late_lock_errors()
+    cap = T_REF0 + 125 * T
+    run = lb.PausedRun(toy_deck(err, cap + T), "toy", tmp_path, "1n", cap, "v(ref) v(fb)", "v(ref) v(fb)")
+    run.advance(T_REF0 + 30.5 * T)
+    with pytest.raises(lb.BenchError):
+        run._do(cmd)
     assert run.proc.poll() is not None
 
 
