@@ -44,3 +44,46 @@ mutations (each pick's comparison swapped, and the others named in its row) were
 script to a scratch copy (2026-12-23, the tree of e726ccd with the blocks marked and the new tests, not
 committed), and the whole pytest run each time: every one failed a new test and passed all the old ones. Line
 numbers are those of that copy.
+
+## Code that sets gating figures (rj's integration, the pump table, budget's units, band_search, bench logic)
+
+Each mutation was applied once to a scratch worktree of the project (`git worktree add`, 2026-12-23: rows 28-47
+on the tree of 0bd5620 with the new tests, 741 tests; row 37 and row 46's second try on 77c4fa3, 838 tests), the
+whole pytest run there, and the file restored; none is in the product. The bench logic figures of rows 41 and 43
+are `signoff sim signoff/pll.toml logic` on the worktree at 77c4fa3 with the mutation. "New tests" are tests/test_rj_integration.py,
+test_budget_units.py, test_pump_code_table.py, test_band_search.py (with model/tb_band_search.sv); "old" are the
+rest. Before these, rj's band and error transfer were written inline in rj_estimate, out of every test's
+reach; benches/noise.py now has them in closed_loop_by_source, with the band from budget.RJ_BAND.
+
+| # | mutation | file | new test that fails | old tests |
+|---|---|---|---|---|
+| 28 | rj band's top 25 -> 2.5 MHz | model/budget.py (RJ_BAND) | test_rj_integration: hand-worked answer, the band, through the loop model; test_budget_units::test_rj_band_is_the_rows | test_budget::test_rj_integrates_10khz_to_25mhz (budget's default band) |
+| 29 | rj band's bottom 10 -> 100 kHz | model/budget.py (RJ_BAND) | the same four | the same one |
+| 30 | noise.py's own band (10 kHz, 2.5 MHz) | benches/noise.py (F_BAND) | test_rj_integration: the three | pass (miss) |
+| 31 | H in place of 1 - H (loop.closed_loop for loop.error_transfer) | benches/noise.py (closed_loop_by_source) | test_rj_integration: hand-worked answer, through the loop model | pass (miss) |
+| 32 | error_transfer returns G / (1 + G) | model/loop.py | test_rj_integration::test_through_the_loop_model_against_budgets_own_integral | pass (miss) |
+| 33 | a factor 2 in the integral (trapezoid without its 0.5) | benches/noise.py (closed_loop_jitter) | test_rj_integration: the two | test_noise: two closed-loop tests; test_rj_assembly::test_rj_is_root_sum_square_of_sources |
+| 34 | S_phi = f0^2 kappa^2 / f^2 (a factor 2 dropped) | model/budget.py (s_phi) | test_rj_integration: hand-worked answer | test_budget: four; test_noise: three; test_rj_assembly: one |
+| 35 | \|1 - H\| for \|1 - H\|^2 | benches/noise.py (closed_loop_jitter) | test_rj_integration: the two | test_noise: two closed-loop tests |
+| 36 | one entry hand-edited, M 8 band 3: 12 -> 13 | rtl/pump_code_table.svh | test_pump_code_table::test_table_is_the_generators_output_byte_for_byte | test_pfdcp_levels::test_deck_block_is_the_generators (that entry is a pfdcp lock point's) |
+| 37 | one entry hand-edited, M 6 band 7: 9 -> 10 | rtl/pump_code_table.svh | the same | pass (miss) |
+| 38 | kappa range back to 1e-12..1e-5 (100x, 1e-8 units, 1.01e-6 taken) | model/budget.py (KAPPA_RANGE) | test_budget_units::test_kappa_in_a_wrong_unit_raises (3 cases) | pass (miss) |
+| 39 | f_L range back to 1..1e10 Hz (MHz, kHz, 330 MHz taken) | model/budget.py (F_LOOP_RANGE) | test_budget_units::test_loop_bandwidth_in_a_wrong_unit_raises (4 cases) | pass (miss) |
+| 40 | h_first_order takes f_L as rad/s (f_L / (j 2 pi f + f_L)) | model/budget.py | test_rj_integration: hand-worked answer | test_budget: three; test_noise: two |
+| 41 | band_search's fast-end cube test reversed (W^2 c_1 < c_0^3) | rtl/band_search.sv | test_band_search: 6 end cases and the wrong-expectation test | pass (miss); bench logic (new) failures = 12, both fast-end cases among them |
+| 42 | fast end at the equality (>=) | rtl/band_search.sv | test_band_search: fast end cube equal fits | pass (miss) |
+| 43 | fast end one count short (c_0 < W - 1) | rtl/band_search.sv | test_band_search: fast end 31 / 30 no fit | pass (miss); bench logic (new) failures = 0 (miss: no table reads c_0 = 31) |
+| 44 | fast end on band 1 (result == 1) | rtl/band_search.sv | test_band_search: 4 end cases and the wrong-expectation test | pass (miss) |
+| 45 | slow end at the equality (<=) | rtl/band_search.sv | test_band_search: slow end cube equal fits | pass (miss) |
+| 46 | slow end one count short (c_7 > W + 1) | rtl/band_search.sv | first try: none (miss); with the cases c_7 33, c_6 35 / 36 added: slow end 35 / 33 no fit | pass (miss) |
+| 47 | the nearest-band product at the equality (>=) | rtl/band_search.sv | test_band_search: product exactly W^2 keeps band 0 | pass (miss) |
+
+f_L given in rad/s (2 pi 330 kHz = 2.07e6) lies inside 1e4..1e8 Hz and is not refused: a range can't tell it from
+a 2.07 MHz loop. test_budget_units::test_loop_bandwidth_in_rad_per_s_is_off_by_root_2pi records what such a caller
+gets (5.35 ps for the 13.4 ps acceptance case); the acceptance tests with their known answers are what catch it.
+Equivalent mutants left out: band_search's `c_r <= W` for `c_r < W` at band 0 (with c_r = W the cube test can't
+pass, since c_1 < W), and its `c_next >= c_r` and `!c_next_valid` terms (implied by the cube test at band 0).
+
+The planted fault tests/faults/band_search_wrong_way.patch on the same worktree (0bd5620): bench logic
+(`signoff sim signoff/pll.toml logic`, 44 runs on the present loop's tables) `failures = 70`, row logic_bench
+missed; test_band_search: 23 of its 24 tests fail.
