@@ -534,7 +534,8 @@ variables.
   23.44-23.60 us (limit 25 us).
 - No band at the preset (R-8 reproduced). Seen: bench logic, slow -40 C (N = 12, 20; band 0 ~0.42 GHz at
   0.52 V) and fast 125 C (N = 12; band 7 ~0.79 GHz at 0.58 V): the search raises error. Cause: the preset
-  level follows vdd, not the window (R-7, R-8). Fix: open, in vc_preset; listed misses in bench logic.
+  level follows vdd, not the window (R-7, R-8). Fix: open, in vc_preset; listed misses in bench logic then. Later: the preset follows the window (R-8's fix);
+  the tables of that loop are no longer run by bench logic (its six drawn-vco tables only).
 - Model assertion 'fb edge predicted' at every down pulse. Seen: bench logic, drawn slow 125 C table, N = 12
   and 16: 1572 and 106 failures. Cause: time_to_gain's Newton extrapolated the pulse's proportional current
   past the interval's end (|K_VP| I2 R_eff 0.64 GHz > F 0.62 GHz). Fix: the edge is sought inside the interval

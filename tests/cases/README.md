@@ -6,6 +6,11 @@
 - `report_small/`: a two-row sign-off report (spec/table.md, spec/values.csv in signoff's column layout),
   its configuration and an empty pending list, written for tests/test_results_table.py; the figures are
   made up for the test, not taken from a run.
+- `noise_closed_loop/`: made-up flat noise densities in ngspice's `wrdata` layout, written by its own
+  `make_cases.py` (not taken from a run), for tests/test_rj_integration.py (a hand-worked rj answer).
+- Band tables and bench logic: bench logic runs only `band_table_drawn2_*.txt` (the present loop, C1 48 pF);
+  the twelve older tables below remain as inputs of tests/test_run_model.py, scripts/band_tables.py and
+  tests/test_band_tables.py, and a table above 100 pF of C1 stops bench logic.
 - The six schematic band tables `band_table_{tt,slow,fast}_{m40,125}.txt`: typed in, not generated. Each is a
   model parameter file (the items model/pll_model.sv reads) for one corner and temperature end; its header
   names the record of each item. The ring points (two a band, the control window's ends) are copied from the
