@@ -18,8 +18,8 @@ and M are held at what the logic would set):
   2. characterisation for the model, in a second thread beside step 3: the PFD's reset pulse, the pump
      currents and window (dc), the band's tuning curve, R_eff and the vbp pole (ac), K_V and K_VP at the lock
      point; written as the model parameter file (benches/charz.py).
-  3. preset voltage: open-loop runs of the whole transistor deck (pfd_en low) find the vctrl at which the ring
-     runs at N f_ref, by the secant, until the estimate moves less than PRESET_TOL_V (0.2 mV, R-4); the last
+  3. preset voltage: open-loop runs of the whole transistor deck (pfd_en low; the first two side by side) find
+     the vctrl at which the ring runs at N f_ref, by the secant, until the estimate moves less than PRESET_TOL_V (0.2 mV, R-4); the last
      of them also gives the delay from div_rst_n's release to the first fb edge, so that the long run's
      first fb edge lands 1 ns after its reference edge. Its points join the model's band table.
   4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own time to
@@ -860,18 +860,38 @@ def main():
     # 3. the preset control voltage from the whole transistor deck, open loop, by the secant
     pts = []
 
-    def open_run(v, t_rel, t_stop, tag):
-        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, t_rel, off, t_stop, tag, band, icode), tag, workdir)
+    def open_point(d, v, t_rel, t_stop, tag):
         f = ring_freq(d, vdd, min(25e-9, 0.5 * t_stop), t_rel if t_rel < t_stop else t_stop)
         pts.append((v, f))
         print(f"open_{tag}_v = {v:.5f}")
         print(f"open_{tag}_f_ghz = {f/1e9:.6f}")
         return d, f
 
+    def open_run(v, t_rel, t_stop, tag):
+        d, _, _ = run_ngspice(deck(header, netlist, vdd, v, t_rel, off, t_stop, tag, band, icode), tag, workdir)
+        return open_point(d, v, t_rel, t_stop, tag)
+
+    # the two first points side by side: the second V_STEP towards the target as the band's ring-only run at
+    # the preset level places it (the whole deck runs within ~0.01 % of that run: deck_to_ring_ratio)
     v_a = v_pre
-    _, f_a = open_run(v_a, off, T_CHAR, "char0")
-    v_b = v_a - V_STEP if f_a < f_target else v_a + V_STEP    # frequency rises as vctrl falls
-    _, f_b = open_run(v_b, off, T_CHAR, "char1")
+    v_b = v_a - V_STEP if f_pre[band] < f_target else v_a + V_STEP    # frequency rises as vctrl falls
+    cres, cerr = {}, []
+
+    def char_run(v, tag):
+        try:
+            cres[tag] = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, tag, band, icode), tag,
+                                    workdir)[0]
+        except Exception as e:          # reported below: the bench fails
+            cerr.append(e)
+    ths = [threading.Thread(target=char_run, args=a) for a in ((v_a, "char0"), (v_b, "char1"))]
+    for x in ths:
+        x.start()
+    for x in ths:
+        x.join()
+    if cerr:
+        raise BenchError(f"an open-loop run of the whole deck failed: {cerr[0]}")
+    open_point(cres["char0"], v_a, off, T_CHAR, "char0")
+    open_point(cres["char1"], v_b, off, T_CHAR, "char1")
     t_rel = T_EDGE - 40e-9
     for it in range(6):
         (v_a, f_a), (v_b, f_b) = sorted(pts, key=lambda q: abs(q[1] - f_target))[:2]
