@@ -19,9 +19,10 @@ and M are held at what the logic would set):
      currents and window (dc), the band's tuning curve, R_eff and the vbp pole (ac), K_V and K_VP at the lock
      point; written as the model parameter file (benches/charz.py).
   3. preset voltage: open-loop runs of the whole transistor deck (pfd_en low; the first two side by side) find
-     the vctrl at which the ring runs at N f_ref, by the secant, until the estimate moves less than PRESET_TOL_V (0.2 mV, R-4); the last
-     of them also gives the delay from div_rst_n's release to the first fb edge, so that the long run's
-     first fb edge lands 1 ns after its reference edge. Its points join the model's band table.
+     the vctrl at which the ring runs at N f_ref, by the secant, until the estimate moves less than
+     PRESET_TOL_V (0.2 mV, R-4); the last of them also gives the delay from div_rst_n's release to the first
+     fb edge, so that the long run's first fb edge lands 1 ns after its reference edge. Its points join the
+     model's band table.
   4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own time to
      the lock verdict (pllmeas.lock.judge) bounds the settling run: at most RUN_MARGIN (1.3) times as long
      (R-4), and at least as long, so that the comparison holds the model's settling.
