@@ -23,13 +23,13 @@ and M are held at what the logic would set):
      PRESET_TOL_V (0.2 mV, R-4); the last of them also gives the delay from div_rst_n's release to the first
      fb edge, so that the long run's first fb edge lands 1 ns after its reference edge. Its points join the
      model's band table.
-  4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own time to
-     the lock verdict (pllmeas.lock.judge) bounds the settling run: at most RUN_MARGIN (1.3) times as long
-     (R-4), and at least as long, so that the comparison holds the model's settling.
+  4. the model's run from the same start (model/pll_model.sv in Icarus, model/run_model.py): its own lock
+     verdict (pllmeas.lock.judge) bounds the settling run: at most RUN_MARGIN (1.3) times its time to that
+     verdict (R-4), and at least to its lock time, so that the comparison holds the model's whole settling.
   5. lock: the closed loop from that start (the split's settling run), paused every SETTLE_CHUNK_CYCLES
-     reference cycles from the model's verdict time on and ended at the first pause where its own lock
-     verdict holds (PausedRun, settle_until_verdict); edges and lock by pllmeas; the model's edge errors
-     against the run's over the cycles both hold (the whole settling run) give model_error_pct.
+     reference cycles from the model's lock time on and ended at the first pause where its own lock verdict
+     holds (PausedRun, settle_until_verdict); edges and lock by pllmeas; the model's edge errors against the
+     run's over the cycles both hold (the whole settling run) give model_error_pct.
   6. beside 4 and 5: the two runs of ten reference cycles on transistors alone, started in lock: count and
      correction sign; spur and power (by block too) from the lag run by pllmeas.
 A simulation that fails, a figure that can't be measured or a run that does not reach lock ends the bench with
@@ -749,6 +749,7 @@ def settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, 
                          f"last 20 cycles max |error| {m_res.err_max*1e12:.1f} ps, step {m_res.step_max*1e12:.2f} ps")
     t_verdict = verdict_time_s(m_res.lock_time)
     t_run = RUN_MARGIN * t_verdict
+    print(f"model_lock_us = {m_res.lock_time*1e6:.4f}")
     print(f"model_verdict_us = {t_verdict*1e6:.4f}")
     print(f"run_cap_us = {t_run*1e6:.4f}")
 
@@ -767,16 +768,17 @@ def settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, 
         raise BenchError("the settling run's behavioural divider gave no fb edge")
     s_ref0 = s_fb[0] - PHASE_ERR
     s_edge, s_en = s_ref0 - buf_delay, s_ref0 - 0.5 / F_REF
-    # The run pauses every SETTLE_CHUNK_CYCLES reference cycles from the model's own verdict time on and ends at
-    # the first pause where its record's lock verdict holds (the same judge as below): it covers the model's
-    # settling and its own, for model_agree's comparison. Not locked by RUN_MARGIN times the model's verdict
-    # time: the bench fails, as before.
-    pauses = pause_times(s_edge, s_ref0 + max(t_verdict, (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
+    # The run pauses every SETTLE_CHUNK_CYCLES reference cycles from the model's lock time on (the first edge of
+    # its locked tail) and ends at the first pause where its record's lock verdict holds (the same judge as
+    # below): model_agree's comparison then holds the model's whole settling and the run's, through the run's
+    # verdict. Not locked by RUN_MARGIN times the model's verdict time: the bench fails, as before.
+    t_min = s_ref0 + m_res.lock_time
+    pauses = pause_times(s_edge, max(t_min, s_ref0 + (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
     text = deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode, s_edge, settle=settle,
                 paused=True)
     run = PausedRun(text, "settle", workdir, "20p", s_ref0 + t_run, "v(ref) v(fb)",
                     "v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd)")
-    d, steps, wall, n_pause = settle_until_verdict(run, pauses, vdd, s_ref0, s_ref0 + t_verdict)
+    d, steps, wall, n_pause = settle_until_verdict(run, pauses, vdd, s_ref0, t_min)
     t = d["time"]
     print(f"settle_pauses = {n_pause}")
     print(f"run_us = {(t[-1] - s_ref0)*1e6:.4f}")

@@ -172,8 +172,8 @@ def test_every_pause_judges_the_whole_record(tmp_path):
 
 
 def test_not_before_t_min(tmp_path):
-    """A record locked from the start still runs to the first pause at or after t_min (the model's verdict
-    time: the comparison must hold the model's settling)."""
+    """A record locked from the start still runs to the first pause at or after t_min (the model's lock
+    time: the comparison must hold the model's whole settling)."""
     err = np.full(131, 5 * PS)
     t_min = T_REF0 + 60.3 * T
     _, run, _, _ = run_planted(tmp_path, err, T_REF0 + 22 * T, t_min, T_REF0 + 125 * T)
