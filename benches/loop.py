@@ -66,6 +66,7 @@ T_EDGE = 100e-9        # nominal reference edge that starts the phase error (mov
 T_MODEL = 8e-6         # the model's run from the start, long enough to reach its own verdict
 RUN_MARGIN = 1.3       # the settling run may last this many times the model's time to its verdict (R-4)
 SETTLE_CHUNK_CYCLES = 2  # the settling run pauses for the lock verdict every this many reference cycles
+PAUSE_TOL_S = 1e-15    # a paused record reaches its pause within this (ngspice's time point at the pause itself)
 V_STEP = 0.01          # second characterisation point, towards the target, V
 T_CHAR = 50e-9         # length of a characterisation run of the whole deck
 PRESET_TOL_V = 0.2e-3  # the preset voltage is set from the tuning curve within this (R-4)
@@ -420,11 +421,11 @@ class PausedRun:
         """Run on to the first time step past t_pause (to t_stop when t_pause >= t_stop); the chunk's record
         (chunk_vectors) as read_chunk gives it."""
         last = t_pause >= self.t_stop
-        cmds = [] if last else [f"stop when time > {t_pause:.12e}"]
+        cmds = [] if last else [f"stop when time > {t_pause:.16e}"]
         if self.started:
             cmds = [f"delete {self.stop_no}"] + cmds + ["resume"]
         else:
-            cmds = cmds + [f"tran {self.t_step} {self.t_stop:.12e}"]
+            cmds = cmds + [f"tran {self.t_step} {self.t_stop:.16e}"]
             self.started = True
         self.chunks += 1
         out = f"{self.tag}_chunk.txt"
@@ -478,14 +479,15 @@ def cpu_seconds(pid):
 
 
 def read_chunk(path, t_pause, n_before):
-    """A paused run's record so far (wrdata columns): it must read (pllmeas.wave), reach t_pause and hold at
-    least the n_before points of the record before it; BenchError otherwise."""
+    """A paused run's record so far (wrdata columns): it must read (pllmeas.wave), reach t_pause (within
+    PAUSE_TOL_S: the pause time as ngspice parsed it) and hold at least the n_before points of the record
+    before it; BenchError otherwise."""
     try:
         data = wave.read_wrdata(path)
     except wave.WaveError as e:
         raise BenchError(f"a chunk of the settling run does not read: {e}")
     t = data["time"]
-    if t[-1] < t_pause:
+    if t[-1] < t_pause - PAUSE_TOL_S:
         raise BenchError(f"{path}: the record ends at {t[-1]:.6e} s, before the pause at {t_pause:.6e} s")
     if t.size < n_before:
         raise BenchError(f"{path}: {t.size} points, fewer than the {n_before} of the chunk before")

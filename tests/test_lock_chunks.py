@@ -350,3 +350,16 @@ def test_cpu_seconds_of_a_live_process_and_of_none():
     b = lb.cpu_seconds(os.getpid())
     assert a is not None and b - a == pytest.approx(0.5, abs=0.05)
     assert lb.cpu_seconds(2 ** 22 + 12345) is None
+
+
+def test_read_chunk_at_the_pause_itself(tmp_path):
+    """A record whose last point is the pause as ngspice parsed it (a few 1e-22 s under the float asked for)
+    reads; one 1 ps short of its pause fails."""
+    tp = 1.50901361068432e-06
+    d = {"time": np.array([0.0, 1e-6, 1.5090136106843199e-06]), "v(ref)": np.zeros(3), "v(fb)": np.zeros(3)}
+    write_wrdata(tmp_path / "a.txt", d)
+    assert lb.read_chunk(tmp_path / "a.txt", tp, 3)["time"][-1] == d["time"][-1]
+    d["time"][-1] = tp - 1 * PS
+    write_wrdata(tmp_path / "b.txt", d)
+    with pytest.raises(lb.BenchError):
+        lb.read_chunk(tmp_path / "b.txt", tp, 3)
