@@ -98,25 +98,34 @@ plots: setup netlists layout extract
 	  "ring bench deck at tt 27 C, the drawn vco extracted (other cells schematic), 7 points a band (make plots)"
 	$(MAKE) lock
 
-# Long sweeps, recorded: the ring bench at every corner and both temperatures (results in docs/runs/), on the
-# drawn vco (extracted) and on its schematic with estimated wire loads (scripts/schematic_vco.py); each corner
-# in its own run folder, so `make -j3` runs three at once
+# Long sweeps, recorded: the ring benches (ring and ring_hold) at every corner and both temperatures (results
+# in docs/runs/), on the drawn vco (extracted) and on its schematic with estimated wire loads
+# (scripts/schematic_vco.py). One record a corner: a section a temperature (`## figures of` the ring run's log),
+# holding every figure of both benches' runs at that temperature (scripts/band_ratios.py and
+# scripts/pfdcp_levels.py read it). Each corner in its own run folders, the two benches one after the other
+# (two ngspice at once).
+# RING_RECORDS: the records' folder (another one for a trial run, make ring-corners-tt RING_RECORDS=build/x).
 RING_CORNERS := tt slow fast
+, := ,
+RING_RECORDS ?= docs/runs
+define ring_record
+	mkdir -p $(RING_RECORDS)
+	{ echo "# make $(1)-$*: signoff sim $(2) ring and ring_hold --corner $* ($(4)), tree $(TREE), $$(date -u +%F)"
+	  signoff sim $(2) ring --corner $* --out $(3).ring 2>&1 || echo "# exit $$?"
+	  signoff sim $(2) ring_hold --corner $* --out $(3).ring_hold 2>&1 || echo "# exit $$?"
+	  for l in $(3).ring/spec/ring/*/run.log; do h=$(3).ring_hold/spec/ring_hold/$$(basename $$(dirname $$l))/run.log
+	    echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l
+	    echo "# and of $$h"; grep -E '^[a-z0-9_]+ = ' $$h || echo "# no figure line"; done; } > $(RING_RECORDS)/$(5)
+endef
 ring-corners: $(RING_CORNERS:%=ring-corners-%)
 ring-corners-%: netlists layout extract
-	mkdir -p docs/runs
-	{ echo "# make ring-corners: signoff sim signoff/pll.toml ring --corner $* (drawn vco, extracted), $$(date -u +%F)"
-	  signoff sim signoff/pll.toml ring --corner $* --out build/ring-corners/$* 2>&1 || echo "# exit $$?"
-	  for l in build/ring-corners/$*/spec/ring/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l; done; } > docs/runs/ring_$*.txt
+	$(call ring_record,ring-corners,signoff/pll.toml,build/ring-corners/$*,drawn vco$(,) extracted,ring_$*.txt)
 ring-corners-schematic: $(RING_CORNERS:%=ring-corners-schematic-%)
 build/schematic/pll.toml: signoff/pll.toml scripts/schematic_vco.py
 	mkdir -p build/schematic
 	python3 scripts/schematic_vco.py $@
 ring-corners-schematic-%: netlists build/schematic/pll.toml
-	mkdir -p docs/runs
-	{ echo "# make ring-corners-schematic: signoff sim build/schematic/pll.toml ring --corner $* (vco schematic with estimated wire loads), $$(date -u +%F)"
-	  signoff sim build/schematic/pll.toml ring --corner $* --out build/ring-corners-schematic/$* 2>&1 || echo "# exit $$?"
-	  for l in build/ring-corners-schematic/$*/spec/ring/*/run.log; do echo "## figures of $$l"; grep -E '^[a-z0-9_]+ = ' $$l; done; } > docs/runs/ring_schematic_$*.txt
+	$(call ring_record,ring-corners-schematic,build/schematic/pll.toml,build/ring-corners-schematic/$*,vco schematic with estimated wire loads,ring_schematic_$*.txt)
 
 # Crossed corners, recorded (outside CI): a bench once at each of the four crossed corners of
 # scripts/crossings.py (ss 1.14 V -40 C; ff 1.14 V 125 C; ff 1.26 V -40 C with res/cap/hbt wcs; ss 1.14 V

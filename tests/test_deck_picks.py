@@ -1,16 +1,18 @@
 """The worst-picks written in ngspice control language inside the sign-off decks, run on planted values.
 
 How: each pick's code stands in its deck between '* pick NAME: begin' and '* pick NAME: end'. run() cuts that
-block out of the real deck file (benches/pfdcp.sp, benches/ring.sp: the deck's own code, not a copy), wraps it
+block out of the real deck file (benches/pfdcp.sp, benches/ring.sp, benches/ring_hold.sp and their shared
+benches/ring_window.inc: the deck's own code, not a copy; several blocks run one after the other), wraps it
 in a small deck (a title, one resistor, and a .control part that plants the block's inputs with let and set,
 then the block), runs `ngspice -b` with num_threads=1 in a folder of its own, and reads each figure printed as
 "name = number". A run fails (DeckFailed) when ngspice exits non-zero, prints an error (as in a sign-off run,
 an ngspice error voids the run) or reads past a vector's end, or prints no figure of the asked name or one that
 is not a number. A test that plants a missing or garbled input expects that failure. No ngspice on the path
 fails every test here, never skips. The picks covered: pfdcp's spe_ps, settle_ps, lock_cover_mv, isrc_margin_mv,
-cascode_margin_mv, each level's margins over the legs on and each run's settled test (cycle_settle); ring's widest window run (window_lo_v ..
-window_hi_v, and the other end's), f_lowest_ghz and f_highest_ghz, overlap_min_pct, preset_bracket_pct, and
-lock_margin_mv and band_hold_margin_mv with the band pick and the lock points behind them.
+cascode_margin_mv, each level's margins over the legs on and each run's settled test (cycle_settle); the ring window's widest run (window_lo_v ..
+window_hi_v, and the other end's), ring's f_lowest_ghz and f_highest_ghz, overlap_min_pct, ring_hold's
+preset_bracket_pct, and the band pick (band_picks, in both ring decks) with lock_margin_mv (ring) and
+band_hold_margin_mv (ring_hold) on the lock points behind them.
 Blocks that print no figure of their own (pfdcp's level_margins, inside the level loop) are read through the
 vectors they set, which the wrapper echoes after the block.
 
@@ -29,6 +31,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PFDCP = ROOT / "benches/pfdcp.sp"
 RING = ROOT / "benches/ring.sp"
+RING_HOLD = ROOT / "benches/ring_hold.sp"
+RING_WINDOW = ROOT / "benches/ring_window.inc"
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ERROR = re.compile(r"error", re.IGNORECASE)
@@ -55,14 +59,22 @@ def vec(name, values):
     return out
 
 
-def run(tmp_path, deck, name, plants, reads=()):
-    """Figures printed by the block NAME of DECK on the planted lines (a dict); DeckFailed as said above."""
+def run(tmp_path, deck, name, plants, reads=(), netlist=("r1 a 0 1k",)):
+    """Figures printed by the block NAME of DECK (or the blocks of a tuple of names, in order) on the planted
+    lines (a dict), in a deck of NETLIST's lines; DeckFailed as said above."""
     exe = shutil.which("ngspice")
     if exe is None:
         pytest.fail("ngspice is not on the path: the deck picks can't be run")
-    code = block(deck, name)
-    text = "\n".join(["* deck pick " + name, "r1 a 0 1k", ".control", "set num_threads=1", *plants, code,
-                      *[f'echo "{r} = $&{r}"' for r in reads], "quit 0", ".endc", ".end", ""])
+    names = name if isinstance(name, tuple) else (name,)
+    code = "\n".join(block(deck, n) for n in names)
+    name = "_".join(names)
+    # a read NAME:EXPR echoes the vector expression EXPR as NAME (an entry of a vector, pick[2])
+    echoes = []
+    for r in reads:
+        nm, ex = r.split(":") if ":" in r else (r, r)
+        echoes += [f"let {nm}_read = {ex}", f'echo "{nm} = $&{nm}_read"']
+    text = "\n".join(["* deck pick " + name, *netlist, ".control", "set num_threads=1", *plants, code,
+                      *echoes, "quit 0", ".endc", ".end", ""])
     work = tmp_path / name
     work.mkdir(exist_ok=True)
     (work / "pick.sp").write_text(text)
@@ -395,7 +407,7 @@ def test_level_margins_missing_input_fails(tmp_path, missing):
         run(tmp_path, PFDCP, "level_margins", drop(plants, missing), reads=("mg", "mgc"))["mg"]
 
 
-# benches/ring.sp
+# benches/ring_window.inc (the window part of both ring decks), benches/ring.sp, benches/ring_hold.sp
 
 N_SW = 20                       # sweep points planted (the deck's 81), vctrl 1.0 V down in 10 mV steps
 
@@ -433,7 +445,7 @@ def runs(*spans, n=N_SW):
     (((2, 6), (10, 14)), 2, 6),                    # equal runs: the first (higher) is kept
 ])
 def test_window_widest_run(tmp_path, spans, hi_k, lo_k):
-    f = run(tmp_path, RING, "window_run", window_plants(runs(*spans)))
+    f = run(tmp_path, RING_WINDOW, "window_run", window_plants(runs(*spans)))
     assert f["window_hi_v"] == near(vc(hi_k))
     assert f["window_lo_v"] == near(vc(lo_k))
     assert f["t_reset_ps"] == near(160.0)
@@ -444,13 +456,13 @@ def test_window_widest_run(tmp_path, spans, hi_k, lo_k):
 
 def test_window_preset_below_the_window_is_negative(tmp_path):
     # run 0.95 .. 0.88 V; the preset at 0.85 V lies 30 mV under the low end
-    f = run(tmp_path, RING, "window_run", window_plants(runs((5, 12)), vpre=(0.85, 0.5)))
+    f = run(tmp_path, RING_WINDOW, "window_run", window_plants(runs((5, 12)), vpre=(0.85, 0.5)))
     assert f["window_lo_v"] == near(0.88)
     assert f["preset_margin_mv"] == near(-30.0, rel=1e-5)
 
 
 def test_window_second_pass_prints_the_other_ends_figures(tmp_path):
-    f = run(tmp_path, RING, "window_run", window_plants(runs((0, 2), (4, 9)), pass_=1, vpre=(0.5, 0.62)))
+    f = run(tmp_path, RING_WINDOW, "window_run", window_plants(runs((0, 2), (4, 9)), pass_=1, vpre=(0.5, 0.62)))
     assert f["window2_hi_v"] == near(vc(4))
     assert f["window2_lo_v"] == near(vc(9))
     assert f["preset2_v"] == near(0.62)
@@ -462,14 +474,14 @@ def test_window_second_pass_prints_the_other_ends_figures(tmp_path):
 def test_window_none_usable_stops(tmp_path, ok):
     # no run of two points: the deck stops with no figure
     with pytest.raises(DeckFailed) as e:
-        run(tmp_path, RING, "window_run", window_plants(ok))["window_lo_v"]
+        run(tmp_path, RING_WINDOW, "window_run", window_plants(ok))["window_lo_v"]
     assert "no usable window" in str(e.value)
 
 
 @pytest.mark.parametrize("missing", ["ok", "vcn", "pass", "vpre", "tres", "wlo"])
 def test_window_missing_input_fails(tmp_path, missing):
     with pytest.raises(DeckFailed):
-        run(tmp_path, RING, "window_run", drop(window_plants(runs((5, 12))), missing))["window_lo_v"]
+        run(tmp_path, RING_WINDOW, "window_run", drop(window_plants(runs((5, 12))), missing))["window_lo_v"]
 
 
 def fpt_of(lo, pre, hi):
@@ -551,13 +563,13 @@ def test_overlap_missing_input_fails(tmp_path):
 ])
 def test_preset_bracket(tmp_path, pre, want):
     # the window ends planted far outside: 3.0 and 0.1 GHz would win if read
-    f = run(tmp_path, RING, "preset_bracket_pct", vec("fpt", fpt_of([3.0] * 8, pre, [0.1] * 8)))
+    f = run(tmp_path, RING_HOLD, "preset_bracket_pct", vec("fpt", fpt_of([3.0] * 8, pre, [0.1] * 8)))
     assert f["preset_bracket_pct"] == near(want, rel=1e-5)
 
 
 def test_preset_bracket_missing_input_fails(tmp_path):
     with pytest.raises(DeckFailed):
-        run(tmp_path, RING, "preset_bracket_pct", [])["preset_bracket_pct"]
+        run(tmp_path, RING_HOLD, "preset_bracket_pct", [])["preset_bracket_pct"]
 
 
 # Lock points. Band b runs f = F_b 2^(-(v - 0.5) / 0.1): its frequency halves per 100 mV up from F_b at
@@ -587,7 +599,7 @@ def lock_plants(pass_, F, window, window2=(0.0, 0.0), pick=None, fpt2=None, vpt2
     out = [f"let pass = {pass_}", 'set t0s = "27"', 'set t1s = "125"'] + vec("tgt", TGT)
     out += vec("fpt", fpt) + vec("vpt", vpt) + vec("wlo", [window[0], window2[0]])
     out += vec("whi", [window[1], window2[1]]) + vec("vpre", [0.5, 0.52])
-    out += vec("pick", pick or [0] * 5) + vec("vlock", [0] * 5)
+    out += vec("pick", pick or [0] * 5)
     out += vec("fpt2", fpt2 or [0.0] * 24) + vec("vpt2", vpt2 or [0.0] * 24)
     return out
 
@@ -609,7 +621,7 @@ def bands_for(d):
     (1.0, -0.5, 2.0, 1.5, 0.5),                    # middle, the high end nearer
 ])
 def test_lock_margin_worst_distance(tmp_path, d):
-    f = run(tmp_path, RING, "lock_margins", lock_plants(0, bands_for(d), (0.40, 0.60)))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), lock_plants(0, bands_for(d), (0.40, 0.60)))
     for name, b in zip(NAMES, (4, 3, 2, 1, 0)):
         assert f[f"pick_{name}_band"] == b
     for name, dt in zip(NAMES, d):
@@ -627,7 +639,7 @@ def test_lock_margin_worst_distance(tmp_path, d):
     ((2.0, -2.0, 0.0, 0.0, 0.0), (0.499, 0.60), -1.0),
 ])
 def test_lock_margin_nearer_end_and_sign(tmp_path, d, window, want):
-    f = run(tmp_path, RING, "lock_margins", lock_plants(0, bands_for(d), window))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), lock_plants(0, bands_for(d), window))
     assert f["lock_margin_mv"] == near(want, rel=1e-4)
 
 
@@ -636,11 +648,11 @@ def test_lock_band_pick_nearest_in_ratio_both_orders(tmp_path):
     # against ln 1.125 = 0.118); fast bands first, then the bands' order reversed (0.8 before 1.0, where a
     # pick by difference would keep the first of the two)
     F = [1.0, 0.8, 0.75, 0.7, 0.6, 0.5, 0.42, 0.36]
-    f = run(tmp_path, RING, "lock_margins", lock_plants(0, F, (0.3, 0.7)))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), lock_plants(0, F, (0.3, 0.7)))
     assert [f[f"pick_{n}_band"] for n in NAMES] == [4, 3, 1, 0, 0]
     # 0.9 GHz in band 0: 0.5 + 0.1 log2(1.0 / 0.9) V
     assert f["move_0p9_mv"] == near(100 * math.log2(1 / 0.9), rel=1e-5)
-    f = run(tmp_path, RING, "lock_margins", lock_plants(0, F[::-1], (0.3, 0.7)))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), lock_plants(0, F[::-1], (0.3, 0.7)))
     assert [f[f"pick_{n}_band"] for n in NAMES] == [3, 4, 6, 7, 7]
     assert f["move_0p9_mv"] == near(100 * math.log2(1 / 0.9), rel=1e-5)
 
@@ -658,7 +670,7 @@ def test_lock_segments_and_unsorted_points(tmp_path):
     fpt[6:9], vpt[6:9] = [1.00, 0.78, 0.84], [0.45, 0.62, 0.55]
     fpt[0:3], vpt[0:3] = [1.20, 0.97, 0.90], [0.40, 0.50, 0.60]
     plants = [s for s in lock_plants(0, F, (0.3, 0.7)) if not s.startswith(("let fpt", "let vpt"))]
-    f = run(tmp_path, RING, "lock_margins", plants + vec("fpt", fpt) + vec("vpt", vpt))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), plants + vec("fpt", fpt) + vec("vpt", vpt))
     assert [f[f"pick_{n}_band"] for n in NAMES] == [4, 3, 2, 1, 0]
     v8 = 0.55 + 0.07 * math.log(0.84 / 0.8) / math.log(0.84 / 0.78)
     v10 = 0.40 + 0.1 * math.log(1.2 / 1.0) / math.log(1.2 / 0.97)
@@ -674,7 +686,7 @@ def test_lock_outside_the_points_extends_the_end_segment(tmp_path):
     # one line here, so the law holds there too)
     F = bands_for((0.0,) * 5)
     F[0] = 0.95
-    f = run(tmp_path, RING, "lock_margins", lock_plants(0, F, (0.3, 0.7), pts=(0.495, 0.5, 0.505)))
+    f = run(tmp_path, RING, ("band_picks", "lock_margins"), lock_plants(0, F, (0.3, 0.7), pts=(0.495, 0.5, 0.505)))
     assert f["pick_1p0_band"] == 0
     assert f["move_1p0_mv"] == near(100 * math.log2(0.95), rel=1e-5)
 
@@ -695,7 +707,7 @@ def test_band_hold_uses_the_picks_and_the_other_ends_points(tmp_path):
     fpt2, vpt2 = hold_points(G)
     F = bands_for((30.0, -30.0, 20.0, -20.0, 10.0))
     plants = lock_plants(1, F, (0.40, 0.60), window2=(0.45, 0.58), pick=[4, 3, 3, 1, 0], fpt2=fpt2, vpt2=vpt2)
-    f = run(tmp_path, RING, "lock_margins", plants)
+    f = run(tmp_path, RING_HOLD, "lock_margins", plants)
     l7 = 0.5 + 0.1 * math.log2(0.8 / 0.7)
     l10 = 0.5 + 0.1 * math.log2(1.1)
     want = [60.0, 1000 * (0.58 - l7), 50.0, 55.0, 1000 * (l10 - 0.45)]
@@ -718,7 +730,7 @@ def test_band_hold_worst_first_middle_last_negative(tmp_path, pick, want):
     fpt2, vpt2 = hold_points(G)
     plants = lock_plants(1, bands_for((0,) * 5), (0.40, 0.60), window2=(0.49, 0.555), pick=pick, fpt2=fpt2,
                          vpt2=vpt2)
-    f = run(tmp_path, RING, "lock_margins", plants)
+    f = run(tmp_path, RING_HOLD, "lock_margins", plants)
     locks = [0.5 + 0.1 * math.log2(G[b] / t) for b, t in zip(pick, TGT)]
     margins = [1000 * min(v - 0.49, 0.555 - v) for v in locks]
     for name, m in zip(NAMES, margins):
@@ -733,7 +745,7 @@ def test_band_hold_worst_first_middle_last_negative(tmp_path, pick, want):
 def test_lock_margins_missing_input_fails(tmp_path, missing):
     plants = lock_plants(0, bands_for((2.0, -1.0, 0.5, -1.5, 1.0)), (0.40, 0.60))
     with pytest.raises(DeckFailed):
-        run(tmp_path, RING, "lock_margins", drop(plants, missing))["lock_margin_mv"]
+        run(tmp_path, RING, ("band_picks", "lock_margins"), drop(plants, missing))["lock_margin_mv"]
 
 
 @pytest.mark.parametrize("missing", ["fpt2", "vpt2", "pick", "wlo", "whi"])
@@ -742,7 +754,7 @@ def test_band_hold_missing_input_fails(tmp_path, missing):
     plants = lock_plants(1, bands_for((0,) * 5), (0.40, 0.60), window2=(0.45, 0.55), pick=[4, 3, 2, 1, 0],
                          fpt2=fpt2, vpt2=vpt2)
     with pytest.raises(DeckFailed):
-        run(tmp_path, RING, "lock_margins", drop(plants, missing))["band_hold_margin_mv"]
+        run(tmp_path, RING_HOLD, "lock_margins", drop(plants, missing))["band_hold_margin_mv"]
 
 
 # garbled inputs and the harness itself
@@ -776,7 +788,9 @@ def test_no_ngspice_fails_not_skips(tmp_path, monkeypatch):
 @pytest.mark.parametrize("deck, names", [
     (PFDCP, ["spe_ps", "settle_ps", "lock_cover_mv", "isrc_margin_mv", "cascode_margin_mv", "level_margins",
              "cycle_settle"]),
-    (RING, ["window_run", "band_ends", "overlap_min_pct", "preset_bracket_pct", "lock_margins"]),
+    (RING_WINDOW, ["window_run"]),
+    (RING, ["start_edges", "band_ends", "overlap_min_pct", "band_picks", "lock_margins"]),
+    (RING_HOLD, ["preset_bracket_pct", "band_picks", "lock_margins"]),
 ])
 def test_every_pick_is_marked_once(deck, names):
     text = deck.read_text()
@@ -792,3 +806,78 @@ def test_a_garbled_figure_fails(tmp_path):
         f["x"]
     with pytest.raises(DeckFailed):
         Figures({}, "")["x"]
+
+
+# the ring decks' shared picks
+
+@pytest.mark.parametrize("name", ["band_picks", "lock_margins"])
+def test_ring_decks_share_the_pick_code(name):
+    # ring picks and locks at its own temperature, ring_hold picks there and holds at the other end: one code
+    assert block(RING, name) == block(RING_HOLD, name)
+
+
+@pytest.mark.parametrize("deck", [RING, RING_HOLD])
+def test_band_picks_read_the_presets_only(tmp_path, deck):
+    # presets 1.10 .. 0.55 GHz (PRE): 0.6 -> band 6 (0.60), 0.7 -> 4 (0.72: ln 1.029 against 0.66's ln 1.061),
+    # 0.8 -> 3 (0.80), 0.9 -> 2 (0.88), 1.0 -> 1 (0.98). The window ends planted at each target's value in the bands that would lose at the
+    # preset (ring_hold runs no window end at T: zero there would be ln 0); either would win if read.
+    lo = [1.0, 0.9, 0.8, 0.7, 0.6, 0.6, 0.9, 0.7]
+    hi = [0.6, 0.7, 0.6, 1.0, 0.9, 0.8, 1.0, 0.8]
+    plants = vec("tgt", TGT) + vec("pick", [0] * 5) + vec("fpt", fpt_of(lo, PRE, hi))
+    f = run(tmp_path, deck, "band_picks", plants, reads=[f"p{j}:pick[{j}]" for j in range(5)])
+    assert [f[f"p{j}"] for j in range(5)] == [6, 4, 3, 2, 1]
+
+
+@pytest.mark.parametrize("missing", ["fpt", "tgt", "pick"])
+def test_band_picks_missing_input_fails(tmp_path, missing):
+    plants = vec("tgt", TGT) + vec("pick", [0] * 5) + vec("fpt", fpt_of(LO, PRE, HI))
+    with pytest.raises(DeckFailed):
+        run(tmp_path, RING_HOLD, "band_picks", drop(plants, missing), reads=("p0:pick[0]",))["p0"]
+
+
+# The start edges of a ring point (benches/ring.sp's start_edges, the same code twice in ring_hold.sp): a clock
+# from a kit-free pulse source (a test fixture), rising through 0.5 V at 0.31 ns + k x 1 ns and falling at
+# 0.81 ns + k x 1 ns, 12 ns at 100 ps steps. ta and tb: the first rising crossing after the start-up's end
+# tset and the fifth (four periods on).
+CLOCK = ("vclk clk 0 pulse(0 1 0.3n 20p 20p 0.48n 1n)", "rclk clk 0 1meg")
+
+
+def edge_plants(tset):
+    return ["tran 100p 12n 0 100p", "let vh = 0.5", f'set tsetv = "{tset}"', "let ta = -1", "let tb = -1"]
+
+
+@pytest.mark.parametrize("tset, k", [
+    (4.29e-9, 4),       # tset 20 ps before a rising crossing, inside the step before it
+    (4.309e-9, 4),      # inside that edge's ramp, 1 ps before its crossing: a meas with td= skipped it (5.31 ns)
+    (4.32e-9, 5),       # 10 ps after it: that edge is start-up
+    (4.8e-9, 5),        # between the edges, just before a falling one
+    (2e-9, 2),
+])
+def test_start_edges_first_rise_after_tset(tmp_path, tset, k):
+    f = run(tmp_path, RING, "start_edges", edge_plants(tset), reads=("ta", "tb", "nrise"), netlist=CLOCK)
+    assert f["ta"] == pytest.approx((k + 0.31) * 1e-9, abs=1e-13)
+    assert f["tb"] == pytest.approx((k + 4.31) * 1e-9, abs=1e-13)
+    # rises after tset up to 12 ns
+    assert f["nrise"] == 12 - k
+
+
+def test_start_edges_too_few_edges_measures_nothing(tmp_path):
+    # after 7 ns only 5 rises (7.31 .. 11.31 ns): no meas asked, ta and tb stay -1
+    f = run(tmp_path, RING, "start_edges", edge_plants(7e-9), reads=("ta", "tb", "nrise"), netlist=CLOCK)
+    assert (f["ta"], f["tb"], f["nrise"]) == (-1, -1, 5)
+
+
+@pytest.mark.parametrize("missing", ["vh", "tsetv"])
+def test_start_edges_missing_input_fails(tmp_path, missing):
+    with pytest.raises(DeckFailed):
+        run(tmp_path, RING, "start_edges", drop(edge_plants(4.8e-9), missing), reads=("ta",), netlist=CLOCK)["ta"]
+
+
+def test_ring_hold_measures_edges_with_the_same_code(tmp_path):
+    # ring_hold.sp runs the same lines (indented deeper, comments aside) in both of its transient loops
+    code = [s.strip() for s in block(RING, "start_edges").splitlines() if not s.startswith("*")]
+    hold = [s.strip() for s in RING_HOLD.read_text().splitlines() if not s.startswith("*")]
+    starts = [i for i, s in enumerate(hold) if s == code[0]]
+    assert len(starts) == 2
+    for i in starts:
+        assert hold[i:i + len(code)] == code
