@@ -737,3 +737,14 @@ variables.
    slow seed 4 90.7 ps (0.378 V, 125 C, code 17), fast seed 16 105.6 ps (0.562 V, -40 C, code 12); 19 of 20 within
    at each. Cause not isolated: both samples' charge per dt at balance is low (3.54 uA against 6.84 nominal; 4.97
    against 5.61). Fix: not fixed. Run: make spe-samples-slow, spe-samples-fast, 2026-12-23.
+5. Bench model: no figure at ss_cold. Seen: the characterisation's dc run (vctrl 1.0 -> 0.2 V) fails at its first
+   point ("trouble with node vctrl"; gmin and source stepping fail); from 0.9 V alike. Cause: the op at high vctrl
+   at ss -40 C; a scratch copy swept upwards (0.2 -> 1.0 V) converges at every point (window to 0.58 V). Fix: not
+   fixed (benches/charz.py sweeps from the top, where slow converges). Run: make crossing-model-ss_cold, 2026-12-23.
+6. Bench model: no figure at ff_hot. Seen: "n20: band 2 does not reach 1.00 GHz inside the window": window
+   0.370-0.470 V, preset 0.4835 V above it. Cause: the window's top is the proportional pump's up/down match
+   (5.1 % at 0.48 V, 15 % at 0.69 V), and the band search picks at the preset. Fix: not fixed (the pump's source
+   side, or the preset). Run: make crossing-model-ff_hot, 2026-12-23.
+7. Bench model at ff_wcs: bw_n12 3.6238 MHz, bw_n20 3.6339 MHz (max 3.5; 3.62-4.18 MHz over N). Cause: R_eff, the
+   bias's poly resistor RH with wcs passives, 5.51 kOhm against 4.53 at fast, with fast transistors' K_VP. Fix:
+   not fixed. Run: make crossing-model-ff_wcs, 2026-12-23 (docs/notes/model.md, crossed corners).

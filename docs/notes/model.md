@@ -218,6 +218,35 @@ at slow N = 20 in bench model (N = 18 and 20 on the slow -40 C table), and 58 in
 corner (2026-12-23): rj at slow 11.70 ps, bw_n20 at slow 2.874 MHz, peaking at most 1.12 dB, every tt and fast
 figure as with 58 (docs/notes/bias.md, fifth attempt, built).
 
+## Crossed corners (make crossing-model-CORNER; records docs/runs/crossings_CORNER_model.txt)
+Bench model at the four crossed corners of scripts/crossings.py, each `make crossing-model-CORNER` (signoff sim
+of a configuration generated from signoff/pll.toml, the drawn vco extracted, every other block schematic),
+one at a time, 2026-12-23. The shared tree carried other files' edits while these ran (the pump's switches
+changed at 23:37 and back at 23:41 UTC); each record's first line names its tree.
+
+| corner | tree | rows | figures |
+|---|---|---|---|
+| ss_cold: ss 1.14 V -40 C, wcs | 4300be6-dirty (first run 21d5ed2-dirty, the same failure) | no row measured | the characterisation's dc run fails at its first point: the op at vctrl 1.0 V ("trouble with node vctrl"; gmin and source stepping fail); figures before it: t_reset 240.1 ps, preset 0.4035 V, C1 52.8 pF |
+| ff_hot: ff 1.14 V 125 C, bcs | 77c4fa3-dirty | no row measured | "n20: band 2 (nearest 1.00 GHz at the preset level) does not reach it inside the window": window 0.370-0.470 V, preset 0.4835 V above it; band 2 runs 1.080 GHz at 0.470 V; pumps up to 23.4 % over nominal (printed, not a bound) |
+| ff_wcs: ff 1.26 V -40 C, wcs | b0dba80-dirty | bw_n12 3.6238 MHz and bw_n20 3.6339 MHz missed (max 3.5); every other row met | peak 0.976 / 0.941 dB, rj 7.696 ps (estimate from device noise), cold_start 10.657 us, same_ratio 0.277 %; bw over N = 12..20 3.62-4.18 MHz (N = 18 highest), peak at most 0.976 dB |
+| ss_bcs: ss 1.14 V 125 C, bcs | 6fe34f0-dirty | every row met; rj_stretch missed (stretch, gates nothing) | bw_n12 2.588, bw_n20 2.719 MHz, peak 1.190 / 1.074 dB (1.240 at N = 14), rj 10.243 ps, cold_start 10.637 us, same_ratio 5.045 %; bw over N 2.57-2.72 MHz |
+
+- ff_wcs: fast transistors with slow (high) passives. R_eff, the bias's poly resistor RH behind the Vbp
+  half-replica's 1/g_m, is 5.51 kOhm at both lock points against 4.53 kOhm at fast (bcs; N = 12); the
+  crossover |K_VP| I2 R_eff / N rises with it, and C1 (52.8 pF against 43.2) does not pull it back. At fast
+  the same rows read 3.25 / 3.23 MHz (make model-sweep-fast).
+- ff_hot: the window's top is the proportional pump's up/down match (5 %, the ring bench's rule): 4.9 % at
+  0.470 V, 5.1 % at 0.480 V, rising to 15 % at 0.69 V (read from the run's dc.txt with charz's tests); the
+  integral pumps' match passes to about 0.58 V. The preset (0.4835 V) sits 13.5 mV above the window, so the band
+  the search picks for 1.0 GHz (band 2) locks above it; band 3 holds 1.0 GHz inside it (0.986 GHz at
+  0.445 V, 1.078 at 0.420 V). No loop figure at this corner until the pump's source side holds its match to
+  the preset or the preset moves.
+- ss_cold: a scratch copy of the dc run swept upwards (0.2 -> 1.0 V, same netlists) converges at every point
+  and gives a window to 0.58 V (the probe load's overdrive above it, as in the ring bench's 0.579 V); from
+  0.9 V downwards it fails as from 1.0 V. benches/charz.py sweeps from the top because the slow corner
+  converges from there; a sweep that starts from the bottom where the top's op fails would serve both (not
+  made here).
+
 ## Open
 - The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
   nominal at slow (worst in the window, the code-1 leg, 39 %). The plan's window asks +-20 %. The cause is
