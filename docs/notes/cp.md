@@ -377,15 +377,83 @@ With the levels over the lock range (section 'Over the lock range') no level is 
 lock range ends at 0.520 V (125 C) and 0.461 V (-40 C), and the row reads 18.0 ps at slow (-40 C, 0.354 V,
 code 15), 8.6 ps at tt and 13.0 ps at fast.
 
+## Steady state (benches/pfdcp.sp with pfd_en released after ref's first edge; 2026-12-23)
+The deck before this judged the second 20 ns cycle of a run whose pfd_en was high from t = 0. In some mismatch
+samples the PFD's operating point then started with dn asserted: cycle 1 carried 14-22 fC, the dump node swung
+~+25 mV and took 5-8 cycles to recover, so the recorded figure was that recovery (tt seed 9 -75.1 ps, row spe's
+worst; slow seed 4 90.7 ps; fast seed 16 -105.6 ps). Now each run starts from the operating point with pfd_en
+low and releases it 0.3 ns after ref's first (falling) edge through the same 1 kOhm, as pll_ctrl's flop on
+ref's falling edge does; the run lasts 3 cycles (window k from ref's falling edge k to k + 1) and its figure,
+the last cycle's net charge, counts only when the last two cycles agree within 1 ps worth at the level's slope
+(settle_ps; else the step runs again over 8 cycles, and a step not settled then fails the run). Each step
+prints every cycle's charge, settle_ps and the dump node less vctrl at the run's end (dump_off_mv).
+A 10 ps breakpoint fixture over 1.5 ns at each edge with a 100 ps largest step elsewhere keeps a run of three
+cycles at ~0.83x the iterations of the old two-cycle run (design-notes, pfdcp 18).
+
+Settling seen: tt seed 9 at 0.4075 V, dt = 0, cycles 1-4 -0.0082 / -0.0118 / -0.0117 / -0.0116 fC and within
+0.0002 fC to cycle 10; slow seed 4 at 0.3778 V 0.3910 / 0.3887 / 0.3891 / 0.3888 fC; fast seed 16 at 0.5619 V
+-0.1301 / -0.1285 / -0.1278 / -0.1285 fC (scratch runs of the deck's circuit, 2026-12-23). In the runs below no
+step needed the 8-cycle rerun; settle_ps at each level's last run is <= 0.057 ps (tt samples), <= 0.069 ps
+(slow), <= 0.016 ps (fast).
+
+Runs (schematic; benches/pfdcp.sp and xschem/cp.sch of commit 6efe720, tree 6fe34f0-dirty, 2026-12-23/24):
+tt: `signoff sim signoff/pll.toml pfdcp --corner tt --samples 20 -j 3 --out build/h1a/tt20` (record
+docs/runs/spe_samples_tt.txt); slow, fast: `signoff sim signoff/pll.toml pfdcp --corner slow|fast --samples 0
+-j 1`; ss_cold: `make crossing-pfdcp-ss_cold` (docs/runs/crossings_ss_cold_pfdcp.txt).
+
+| corner | level (V, C, code) | spe (ps) | dump - vctrl (mV) | vds - vdss, smallest (mV) |
+|---|---|---|---|---|
+| tt | 0.4075, 27, 13 / 0.4746, 27, 16 / 0.5418, 27, 17 | 7.8 / 0.1 / -4.5 | 7.4 / 4.2 / 1.3 | 20.6 / 20.5 / 20.2 |
+| slow 125 C | 0.3778, 17 / 0.4257, 20 / 0.4736, 24 | 16.8 / 2.9 / -4.1 | 11.6 / 7.6 / 5.1 | 14.1 (MNC) / 18.1 / 17.7 |
+| slow -40 C | 0.3384, 17 / 0.3827, 20 / 0.4270, 24 | 17.2 / 7.9 / 2.8 | 8.4 / 5.6 / 3.4 | 9.1 / 8.8 / 8.2 (MNS) |
+| fast -40 C | 0.4865, 10 / 0.5242, 10 / 0.5619, 12 | -0.7 / -2.7 / -5.6 | 3.8 / 2.3 / 0.8 | 23.5 / 22.9 / 22.0 |
+| fast 125 C | 0.5393, 10 / 0.5786, 10 / 0.6178, 12 | 2.9 / 1.3 / -2.6 | 6.8 / 4.6 / 2.3 | 24.0 / 22.2 / 19.5 |
+| ss_cold (-40 C, slow's levels) | as slow -40 C | 17.2 / 7.9 / 2.8 | 8.4 / 5.6 / 3.4 | 9.1 / 8.8 / 8.2 |
+
+Rows: spe_corners 7.8 / 17.2 / 5.6 ps at tt / slow / fast (slow 16.5 ps with the old deck, CI of a675708).
+Row spe, tt, 20 samples: worst 52.1 ps (seed 11, level 1, 0.4075 V, code 13, +52.1 ps; its dump node 17.3 mV
+above vctrl there against 7.4 nominal), then seed 10 -41.9 ps (level 3, 0.5418 V: the review's -42 ps, real),
+seed 13 30.2, seed 1 30.6; 20 values 6.4 .. 52.1 ps, sd of the level figures 15-17 ps. The review's cases:
+tt seed 9 level 1 -0.8 ps (was -75.1; worst level now -14.5 ps at 0.5418 V). The samples' smallest
+current-source margin at tt: 2.0 mV (seed 12), 2.1 (seed 11).
+Slow and fast with mismatch: see 'Open' (not all rerun in this pass).
+
+Run time: 21 runs at tt 59.8 run-minutes (1.3-4.4 each, longest 4.4), slow 3.8, fast 3.0: 66.6 for the CI's 23
+runs, measured with other designers' runs on the machine (load ~12-15 on 8 cores; scripts/run_times.py on the
+run folders). On the same load a step of the new deck is 7526 Newton iterations against the old 8891 (tt level
+1, nominal) and a run takes 7.38 steps against 7.55, so ~0.83x the old deck: ~46 run-minutes where the old deck
+took 55.5 in the CI of 08a2bb6 (estimate, not a CI run).
+
+## Sink headroom at slow's low ends (MNO, MNU, MNBC; tried, not kept)
+Nominal vds - vdss at the low ends, scratch op runs of the deck's circuit (both pumps idle, the legs' current
+through MNU into the dump), code 17:
+
+| cell | slow -40 C 0.3384 V: MNS / MNC / MNU drop | slow 125 C 0.3778 V: MNS / MNC / MNU drop |
+|---|---|---|
+| in the tree (MNO, MNU 0.5u; MNBC 1u x 4) | 9.1 / 95.5 / 45.0 mV | 17.8 / 14.1 / 44.0 mV |
+| MNO, MNU 2u | 10.5 / 130.0 / 9.4 | 20.0 / 46.9 / 9.4 |
+| MNO, MNU 2u; MNBC 1.25u x 2 | 33.4 / 107.1 / 9.4 | 53.9 / 12.9 / 9.4 |
+| MNO, MNU 2u; MNBC 1.5u x 2 | 19.9 / 120.6 / 9.4 | 37.2 / 29.7 / 9.4 |
+| MNO, MNU 2u; MNBC 1.4u x 2 | 24.9 / 115.6 / 9.4 | 43.5 / 23.3 / 9.4 |
+
+At 125 C 0.378 V MNS's and MNC's vdss are 164 and 148 mV (4.8 and 4.3 Ut, weak inversion) against y at ~380
+mV with no switch drop: ~67 mV for both margins, so >= 50 mV on each is out of reach with these legs; MNBC and
+MNBS set ns by terms that scale with Ut, as the legs' vdss does, so they move MNS's margin at -40 C by ~0.7x
+what they take from MNC at 125 C. The best split (1.4u x 2) gives +22 mV nominal at worst (-40 C 0.427 V, MNS).
+Not kept: the 2u switches raised the integral pump's net charge a cycle at slow 0.3778 V, dt = 0, from 0.132
+to 0.331 fC (1u: 0.312 fC), i.e. spe there from ~17 to 38 ps (signoff sim pfdcp --corner slow --samples 0 with that cell, level 1:
+38.1 ps, the run stopped after it); at tt 0.4075 V it fell from 0.072 to 0.056 fC. The dn switch's channel charge (~1.3 fC at 2u, 0.13u)
+is not split alike at its two edges. Scratch runs of benches/pfdcp.sp's circuit, 2026-12-23.
+
 ## Open
 - Row spe_corners at the old deck's 0.64 V (slow: 94.6 ps, 219 ps with the cell before this one's cascode
   bias) is outside every lock range; the row now reads 18.0 ps at slow. The levels are typed from the
   recorded ring runs: a ring or band-table change moves the lock range, and the deck's levels must follow.
-- Row spe (mismatch, tt): 49.2 ps worst of 20 over tt's three levels (was 80.6 ps at the old 0.64 V level,
-  outside the lock range); the spread (sd ~15-17 ps a level) is the samples' net charge at a 6-9 uA integral
-  current; which devices' mismatch makes it is not isolated (the dump buffer's input pairs first).
-- A sample run takes ~2.4 CPU-minutes (7.55 runs of 40 ns; the large offsets of some samples need a third
-  secant run at a level), over the 2 minutes aimed at.
+- Row spe (mismatch, tt), settled: 52.1 ps worst of 20 (seed 11, 0.4075 V; section 'Steady state'); the
+  spread (sd ~15-17 ps a level) is the samples' net charge at a 6-9 uA integral current; which devices'
+  mismatch makes it is not isolated (seed 11's dump node sits 17 mV above vctrl, 10 mV more than nominal).
+- The current sources' headroom at slow's low ends: +9.1 mV nominal at -40 C 0.338 V (MNS), +14.1 mV at
+  125 C 0.378 V (MNC); the tt samples reach +2.0 mV. >= 50 mV needs other legs (section 'Sink headroom').
 - MNDC (the NMOS reference's cascode) is in triode at 125 C (vds - vdss about -100 mV over slow's lock range,
   -146 mV before; scratch DC deck): in weak inversion gn = Vgs(MND) is too low to hold MND and MNDC both
   saturated. MND keeps +11 mV there (+36 before), so the reference's drain sits at the legs' level.
