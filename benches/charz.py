@@ -14,7 +14,8 @@ its next stage):
               the two) and the delay from the buffered reference edge to up (ref leading by 0.5 ns).
   2. preset   vc_preset pulling C1 (a copy of the top level's) from 0 V with preset_n low: the level
               v_preset and the pull-in time constant tau_preset (time to 1 - 1/e of the step); C1 by .ac.
-  3. dc       vctrl swept 1.0 -> 0.2 V (from the top: the slow corner converges from there) with the vco,
+  3. dc       vctrl swept 0.2 -> 1.0 V in 10 mV steps (from the bottom: the op converges there at every
+              corner; at ss -40 C it does not at 1.0 V) with the vco,
               its d2s and /2 load, a probe stage steered as the ring's (I_D from its supply, its tail's
               vds against vdss) and pump copies at code 1 and at the codes in use, each output held at
               its node's voltage (integral: vctrl; proportional: vbp), up alone and down alone:
@@ -85,6 +86,7 @@ MATCH_INT = 0.10             # integral pump's up/down match, |I_up - I_dn| / me
 MATCH_PROP = 0.05            # proportional pump's up/down match (ring bench's probe rule)
 GAIN_MIN = 2.4               # stage gain at the balanced point: a three-stage ring needs 2, kept with 20 %
 LOAD_VGT_MIN = 0.1           # the probe's vbp-gated load in strong inversion at the low output (ring bench's rule)
+DC_LO, DC_HI, DC_STEP = 0.2, 1.0, 0.01   # the dc run's vctrl sweep, V: upward from its op at the bottom
 TIMEOUT_S = 15 * 60          # one ngspice run may not pass this
 CMIM_PER_UM2 = 1.5e-15       # cap_cmim, for the comment lines only (C1 itself is measured)
 
@@ -518,6 +520,27 @@ def mismatch(a, b):
     return np.abs(a - b) / (0.5 * (a + b) + 1e-15)
 
 
+def dc_grid():
+    """The dc run's vctrl points, V, ascending: DC_LO to DC_HI in steps of DC_STEP, both ends included."""
+    return DC_LO + DC_STEP * np.arange(round((DC_HI - DC_LO) / DC_STEP) + 1)
+
+
+def read_dc(path):
+    """The dc run's wrdata table sorted by ascending vctrl, in either written order; CharzError unless it
+    holds every point of dc_grid() (a sweep that stopped part-way leaves a short table)."""
+    d = read_table(path, "v-sweep")
+    for col in ("vctl", "vgt"):
+        if col not in d:
+            raise CharzError(f"{path}: no {col} column")
+    order = np.argsort(d["vctl"])
+    d = {k: v[order] for k, v in d.items()}
+    grid = dc_grid()
+    if len(d["v-sweep"]) != len(grid) or np.abs(d["v-sweep"] - grid).max() > 1e-6:
+        raise CharzError(f"{path}: {len(d['v-sweep'])} points from {d['v-sweep'][0]:.4f} to "
+                         f"{d['v-sweep'][-1]:.4f} V, not the sweep's {len(grid)} from {DC_LO} to {DC_HI} V")
+    return d
+
+
 def dc_sweep(b, icodes, pcode, t_reset):
     """I_D, pump currents (code 1 and in use) and the window over vctrl; sorted by ascending vctrl."""
     tail, tail_d = tail_device(b.cells)
@@ -562,7 +585,7 @@ vgn gp gpn 5m
 set wr_singlescale
 set wr_vecnames
 save all {dev}[vds] {dev}[vdss] {load}[vgt]
-dc vc 1.0 0.2 -0.01
+dc vc {DC_LO} {DC_HI} {DC_STEP}
 let vgt = {load}[vgt]
 let id = abs(i(vpb))
 let vds = {dev}[vds]
@@ -577,11 +600,7 @@ quit
 .end
 """
     b.run(deck, "dc")
-    d = read_table(b.workdir / "dc.txt", "v-sweep")
-    if "vgt" not in d:
-        raise CharzError("dc: the probe load's vgt was not recorded (dc.txt has no vgt column)")
-    order = np.argsort(d["vctl"])
-    d = {k: v[order] for k, v in d.items()}
+    d = read_dc(b.workdir / "dc.txt")
     vc, i_d = d["vctl"], d["id"]
     cur = {}
     for key, (code, _) in codes.items():

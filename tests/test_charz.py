@@ -222,3 +222,30 @@ def test_probe_swing_on_both_sides():
     d["vgt"] = np.full(5, 0.2)
     d["vbpv"] = vc + np.array([0.02, 0.0, 0.0, 0.0, 0.0])  # vbp off vctrl by 20 mV
     assert list(charz.probe_ok(d, 1.2)) == [False, False, False, False, False]
+
+
+def dc_text(vs, id_of=lambda v: 1e-3 * v):
+    """A dc.txt as the dc run writes it (v-sweep, vctl a hair below it, id, vgt), rows in the order of vs."""
+    rows = [" v-sweep vctl id vgt"] + [f" {v:.10e} {v - 1e-5:.10e} {id_of(v):.10e} 0.2" for v in vs]
+    return "\n".join(rows) + "\n"
+
+
+def test_read_dc_either_order_every_point(tmp_path):
+    grid = charz.dc_grid()
+    assert len(grid) == 81 and grid[0] == pytest.approx(0.2) and grid[-1] == pytest.approx(1.0)
+    assert np.diff(grid) == pytest.approx(np.full(80, 0.01))
+    p = tmp_path / "dc.txt"
+    up_d, down_d = {}, {}
+    for vs, out in ((grid, up_d), (grid[::-1], down_d)):      # the sweep upward and the old one downward
+        p.write_text(dc_text(vs))
+        out.update(charz.read_dc(p))
+    for d in (up_d, down_d):
+        assert d["vctl"][0] == pytest.approx(0.2 - 1e-5) and d["id"][-1] == pytest.approx(1e-3)
+        assert np.all(np.diff(d["vctl"]) > 0)
+    assert np.array_equal(up_d["id"], down_d["id"])
+    # a sweep that stopped part-way, a missing point, a shifted grid, a missing column: each fails
+    for bad in (dc_text(grid[:41]), dc_text(grid[::-1][:41]), dc_text(np.delete(grid, 30)),
+                dc_text(grid + 0.005), dc_text(grid).replace(" vgt", " vgx")):
+        p.write_text(bad)
+        with pytest.raises(charz.CharzError):
+            charz.read_dc(p)
