@@ -748,3 +748,15 @@ variables.
 7. Bench model at ff_wcs: bw_n12 3.6238 MHz, bw_n20 3.6339 MHz (max 3.5; 3.62-4.18 MHz over N). Cause: R_eff, the
    bias's poly resistor RH with wcs passives, 5.51 kOhm against 4.53 at fast, with fast transistors' K_VP. Fix:
    not fixed. Run: make crossing-model-ff_wcs, 2026-12-23 (docs/notes/model.md, crossed corners).
+8. Bench pfdcp at the crossed corners. Seen: ss_cold had no levels ("no lock range for -40 C at vdd 1.14 V");
+   ff_hot ran slow's levels (same 125 C and 1.14 V). Cause: the deck told corners by temperature and supply
+   alone. Fix: scripts/pfdcp_levels.py gives each crossing the levels of the nearest ring record (the named
+   corner of its process, at its temperature's end: ss_cold slow's -40 C end, ff_hot fast's 125 C end, both at
+   1.14 V), and the deck tells ss from ff by I_D at its first operating point (296 uA ss, 530 ff; split 400);
+   ff_wcs and ss_bcs differ from fast and slow in passives alone and run their levels. Run: make
+   crossing-pfdcp-CORNER, 2026-12-24: spe 17.2 / 110.5 / 6.0 / 17.1 ps at ss_cold / ff_hot / ff_wcs / ss_bcs.
+9. pfdcp at ff_hot: 110.5 ps at its top level (0.6178 V, 125 C, code 12; open). Seen: the net-charge slope 0.57x
+   nominal there, the dump node 12.2 mV below vctrl, smallest current-source margin +1.4 mV. Cause not
+   isolated: the level is fast's 125 C top at 1.26 V; at 1.14 V the ring needs a lower vctrl for the same
+   frequency, so the level may lie above ff_hot's own lock range (no ring record at ff_hot yet). Fix: not fixed;
+   levels from a ring record at ff_hot first. Run: make crossing-pfdcp-ff_hot, 2026-12-24.
