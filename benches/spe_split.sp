@@ -2,9 +2,9 @@
 * DUT: pfd, the integral cp (dump buffer inside) on C1, the replica bias making vbn and vbp from the held
 * vctrl, the proportional cp on the bias's iprop; the same circuit as benches/pfdcp.sp at one level.
 * pfd_en is low through the first reference edge and rises 1 ns after it, as the logic's register
-* releases it on a reference edge; the pumps' en is the same net. Then NCYC cycles of 20 ns at dt = 0
+* releases it on a reference edge; the pumps' en is the same net. Then ncyc cycles of 20 ns at dt = 0
 * (or the dt asked), each cycle's net charge into C1 printed, and the settled charge: the mean of the
-* last two cycles, judged settled when they agree within QTOL.
+* last two cycles, judged settled when they agree within qtol.
 * The corner, temperature, supply and mismatch sample come from a header put above this deck
 * (scripts/spe_split.py writes signoff's form of it); the level comes from the marked .param line.
 * Sign: dt > 0 when fb's edge comes after ref's; a positive charge raises vctrl. spe ~ -q / slope.
@@ -95,14 +95,16 @@ xw_ref ref_i 0 cparasitic C=17f
 *** MEASURES ***
 * i_d_ua, vgp_mv, vgn_mv: operating point at t = 0 (I_D from xs1's supply; the integral pump's mirror gates,
 *   which differ between mismatch samples); q_cycle_K_fc: net charge into C1 in cycle K (K-1..K x 20 ns),
-*   K = 2..NCYC+1 (cycle 1 holds the release); q_settled_fc: mean of the last two; q_agree_fc: their
-*   difference; settled = 1 when it is under QTOL (fC); vctrl_move_mv over the run.
+*   K = 2..ncyc+1 (cycle 1 holds the release); q_settled_fc: mean of the last two; q_agree_fc: their
+*   difference; settled = 1 when it is under qtol (fC); vctrl_move_mv over the run.
 
 *** CONTROL ***
 .control
 set num_threads=1
-* cycles after the release, and the agreement that counts as settled (fC; 0.01 fC ~ 1.7 ps at 5.8 uA)
-let ncyc = 6
+* cycles after the release, and the agreement that counts as settled (fC; 0.01 fC ~ 1.7 ps at 5.8 uA).
+* Three: in 40 runs of six cycles (tt 0.5418 V, seeds 1..20, mismatch on every MOS and on the PFD's alone,
+* 2026-12-23) cycles 3 and 4 differed by <= 0.0011 fC and cycle 4 from cycle 7 by <= 0.0005 fC
+let ncyc = 3
 let qtol = 0.01
 let tstop = (ncyc + 1) * 20e-9
 set tstops = "$&tstop"

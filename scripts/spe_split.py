@@ -162,10 +162,11 @@ def variant(name, newname, head, body, keep_of, cell_map):
 
 def cells(config, netlists, stdcells):
     """cells.spice text for config ('all', a block of BLOCKS alone, 'not_' and a block: all but that
-    block, or 'none'): pfd, cp_int (the integral
+    block, 'none', or 'dev:' and cp device names joined by '+': those of the integral pump alone): pfd, cp_int (the integral
     pump), cp_prop (the proportional pump), bias, vc_preset, delay_cell, and the standard cells that a
     block without mismatch uses, as *_mmoff copies."""
-    if config not in CONFIGS + ("none",) + tuple("not_" + b for b in BLOCKS):
+    devs = set(config[4:].split("+")) if config.startswith("dev:") else set()
+    if not devs and config not in CONFIGS + ("none",) + tuple("not_" + b for b in BLOCKS):
         raise ValueError(f"unknown configuration {config!r}")
 
     def on(block):
@@ -199,7 +200,13 @@ def cells(config, netlists, stdcells):
     h, b = netlists["pfd"]
     out.append(variant("pfd", "pfd", h, b, lambda d: on("pfd"), pfd_map))
     h, b = netlists["cp"]
-    out.append(variant("cp", "cp_int", h, b, lambda d: on(cp_block(d)), {}))
+    if devs:
+        unknown = devs - {ln.split()[0][1:] for ln in b if mos_index(ln) is not None}
+        if unknown:
+            raise ValueError(f"no cp device {sorted(unknown)}")
+        out.append(variant("cp", "cp_int", h, b, lambda d: d in devs, {}))
+    else:
+        out.append(variant("cp", "cp_int", h, b, lambda d: on(cp_block(d)), {}))
     out.append(variant("cp", "cp_prop", h, b, lambda d: on("rest"), {}))
     for n in ("bias", "delay_cell"):
         h, b = netlists[n]
@@ -278,7 +285,8 @@ def corr(a, b):
 
 def table(q, slope_fc_per_ps, seeds):
     """rows (config, mean ps, sigma ps, worst ps signed, worst seed, correlation with 'all') from
-    q[config][seed] = settled charge (fC); spe = -q / slope."""
+    q[config][seed] = settled charge (fC) at dt = 0. The charge falls as dt rises at slope (fC/ps, > 0),
+    so it is zero at spe = q / slope: a positive charge puts the zero at a later fb (dt > 0)."""
     if slope_fc_per_ps <= 0:
         raise ValueError("slope must be positive (charge falls as dt rises)")
     if "all" not in q:
@@ -288,7 +296,7 @@ def table(q, slope_fc_per_ps, seeds):
         miss = [s for s in seeds if s not in q[c]]
         if miss:
             raise ValueError(f"{c}: seeds {miss} have no figure")
-        ps[c] = [-q[c][s] / slope_fc_per_ps for s in seeds]
+        ps[c] = [q[c][s] / slope_fc_per_ps for s in seeds]
     rows = []
     for c in [x for x in CONFIGS + ("none",) if x in q]:
         mu, sd = stats(ps[c])
@@ -324,6 +332,8 @@ def main(argv=None):
     ap.add_argument("--seeds", default="1-20")
     ap.add_argument("--slope-dt-ps", type=float, default=10.0)
     ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--no-run", action="store_true", help="read the run.log files already in --out")
+    ap.add_argument("--resume", action="store_true", help="keep each run whose run.log in --out reads")
     a = ap.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "ihp-sg13g2").is_dir():
@@ -353,7 +363,22 @@ def main(argv=None):
     res = {}
     fails = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
-        futs = {ex.submit(run_one, f, h, ct, dk, pdk): key for key, f, h, ct, dk in jobs}
+        def done(f):
+            try:
+                return parse_log((f / "run.log").read_text())
+            except (OSError, ValueError):
+                return None
+        if a.resume:
+            for key, f, h, ct, dk in jobs:
+                r = done(f)
+                if r is not None:
+                    res[key] = r
+            jobs = [j for j in jobs if j[0] not in res]
+        if a.no_run:
+            futs = {ex.submit(lambda f: parse_log((f / "run.log").read_text()), f): key
+                    for key, f, h, ct, dk in jobs}
+        else:
+            futs = {ex.submit(run_one, f, h, ct, dk, pdk): key for key, f, h, ct, dk in jobs}
         for fu in concurrent.futures.as_completed(futs):
             key = futs[fu]
             try:
@@ -371,7 +396,7 @@ def main(argv=None):
     v, code, pcode = lev
     print(f"# level {a.level}: vctrl {v} V, integral code {code}, proportional code {pcode}, {a.corner}; "
           f"seeds {seeds[0]}..{seeds[-1]}")
-    print(f"nominal: q_settled {q0:+.4f} fC (spe {-q0 / slope:+.2f} ps), slope {slope * 1e3:.3f} uA "
+    print(f"nominal: q_settled {q0:+.4f} fC (spe {q0 / slope:+.2f} ps), slope {slope * 1e3:.3f} uA "
           f"(charge per ps of dt, dt 0 and {a.slope_dt_ps:g} ps)")
     unsettled = [(k, r["q_agree_fc"]) for k, r in res.items() if r["settled"] < 0.5]
     print(f"runs {len(res)}; not settled (last two cycles differ by >= 0.01 fC): "

@@ -62,7 +62,7 @@ def test_cp_block_unknown_device_fails():
         ss.cp_block("MZZ1")
 
 
-@pytest.mark.parametrize("config", ss.CONFIGS + ("none", "not_pfd", "not_rest"))
+@pytest.mark.parametrize("config", ss.CONFIGS + ("none", "not_pfd", "not_rest", "dev:MNO+MBO"))
 def test_every_device_keeps_its_draws(nets, config):
     # each subcircuit takes the same draws in the same order as with mismatch everywhere
     ref = ss.cells("all", nets, nets)
@@ -92,6 +92,14 @@ def test_one_block_alone(nets):
     assert "xinv preset preset_n vdd vss sg13g2_inv_1_mmoff" in p["vc_preset"][1]
     assert not any("mm_ok=0" in x for x in p["pfd"][1])
     assert "XCD dump vss cap_cmim w=4e-6 l=4e-6 m=1" in p["cp_int"][1]
+
+
+def test_named_devices_alone(nets):
+    c = ss.subckts(ss.cells("dev:MNO", nets, nets))
+    on = [x.split()[0] for x in c["cp_int"][1] if ss.mos_index(x) is not None and "mm_ok=0" not in x]
+    assert on == ["XMNR_mmd", "XMPS0_mmd", "XMNO", "XMBO_mmd"]
+    with pytest.raises(ValueError):
+        ss.cells("dev:MNO+MZZ", nets, nets)
 
 
 def test_cells_missing_subckt_or_config_fails(nets):
@@ -157,18 +165,20 @@ def test_table_known_answer_both_orders():
          "buffer": {1: -0.1, 2: 0.3, 3: -0.2}, "rest": {1: 0.0, 2: 0.05, 3: -0.05}}
     rows, ps = ss.table(q, 0.01, seeds)
     r = {x[0]: x for x in rows}
-    assert ps["all"] == pytest.approx([-10.0, 30.0, -20.0])
-    assert r["all"][3] == pytest.approx(30.0) and r["all"][4] == 2
-    assert r["all"][2] == pytest.approx(math.sqrt(((-10 - 0) ** 2 + 30 ** 2 + (-20) ** 2) / 2))
+    # the charge falls as dt rises: +0.1 fC at dt = 0 is zero at dt = +10 ps (fb 10 ps late)
+    assert ps["all"] == pytest.approx([10.0, -30.0, 20.0])
+    assert r["all"][3] == pytest.approx(-30.0) and r["all"][4] == 2
+    assert r["all"][1] == pytest.approx(0.0)
+    assert r["all"][2] == pytest.approx(math.sqrt((10 ** 2 + 30 ** 2 + 20 ** 2) / 2))
     assert r["pfd"][5] == pytest.approx(1.0) and r["buffer"][5] == pytest.approx(-1.0)
-    assert r["buffer"][3] == pytest.approx(-30.0)
+    assert r["buffer"][3] == pytest.approx(30.0)
     # the worst is the largest magnitude whichever sign and place it has
     q2 = {"all": {1: -0.3, 2: 0.1, 3: 0.29}}
     rows2, _ = ss.table(q2, 0.01, seeds)
-    assert rows2[0][3] == pytest.approx(30.0) and rows2[0][4] == 1
+    assert rows2[0][3] == pytest.approx(-30.0) and rows2[0][4] == 1
     q3 = {"all": {1: 0.29, 2: 0.1, 3: -0.3}}
     rows3, _ = ss.table(q3, 0.01, seeds)
-    assert rows3[0][3] == pytest.approx(30.0) and rows3[0][4] == 3
+    assert rows3[0][3] == pytest.approx(-30.0) and rows3[0][4] == 3
 
 
 def test_table_missing_or_wrong_inputs_fail():
