@@ -826,12 +826,24 @@ def main():
     f_target = N * F_REF
     off = 20e-6    # div_rst_n and pfd_en of the open-loop runs: released after every run has ended
 
-    # 1. the preset band: the band search's choice at the preset level of this corner
-    pfd = charz.pfd_timing(b)
-    pre = charz.preset(b)
+    # 1. the preset band: the band search's choice at the preset level of this corner (the PFD's reset pulse,
+    #    which only the model's characterisation reads, beside it)
+    pfd, pfd_err = {}, []
+
+    def pfd_thread():
+        try:
+            pfd.update(charz.pfd_timing(b))
+        except Exception as e:          # reported by the characterisation: the bench fails
+            pfd_err.append(e)
+    th_pfd = threading.Thread(target=pfd_thread)
+    th_pfd.start()
+    try:
+        pre = charz.preset(b)
+    except BaseException:
+        th_pfd.join()
+        raise
     v_pre = pre["v_preset"]
     print(f"v_preset_level_v = {v_pre:.5f}")
-    print(f"t_reset_ps = {pfd['t_reset']*1e12:.2f}")
     f_pre = {}
     band = BAND_START
     f_pre[band], _ = charz.ring_run(b, band, v_pre, f_target, f"pre_b{band}")
@@ -855,6 +867,9 @@ def main():
 
     def char_thread():
         try:
+            th_pfd.join()
+            if pfd_err:
+                raise pfd_err[0]
             model_characterisation(b, band, pfd["t_reset"], icode, v_pre, pre["tau_preset"], pre["c1"],
                                    f_target, mchar)
         except Exception as e:          # reported below: the bench fails
@@ -936,6 +951,7 @@ def main():
     th.join()
     if merr:
         raise BenchError(f"characterisation for the model failed: {merr[0]}")
+    print(f"t_reset_ps = {pfd['t_reset']*1e12:.2f}")
     buf_delay = t_ref_old - t_src_old
 
     # 6. (beside 4 and 5, which do not feed it) ten reference cycles on transistors alone, started in lock (at
