@@ -105,6 +105,21 @@ extraction (the other blocks schematic), as they say. Each block's measured figu
    moved +0.08 to +0.2 % from the CI run's (finer steps); rows ring_low, ring_high, band_overlap and
    preset_bracket met (14.3 % at -40 C, 30.4 % at 125 C); 19.7 minutes for the two runs side by side.
 
+17. Bench: a point's frequency 3.3 % low. Seen: ring tt -40 C, band 3 at the window's top (0.679163 V) 0.106454
+   GHz, 0.109057 in the record of 641ae2e, 0.110105 from ring_hold's fresh op; the transient itself ran 0.1100-
+   0.1102 GHz in every 4-period window after the first (scratch deck cut from the run). Cause: `meas ... rise=1
+   td=tset` returned 47.30 ns for a tset of 48.51 ns, whose next rising crossing came 31 ps later (48.54 ns);
+   on a clean pulse it skipped an edge when tset fell inside its ramp. Fix: the rises before tset are counted
+   from the waveform and the meas asks rise = that + 1 and + 5, no td (benches/ring.sp and ring_hold.sp, pick
+   start_edges, tested); the same point then 0.110105 GHz. Run: scratch decks, tt -40 C, 2026-12-24.
+18. Bench: the window's dc sweep at slow -40 C failed once the deck's devices were reordered. Seen: the sweep
+   with the pumps sourcing, from 0.55 V up, "Timestep too small; vc = 0.63: trouble with node vctrl"; the
+   deck's second start measured the window, but the error voids the run. Cause: the Newton path of that
+   sweep turns on the matrix's order (ring 14: the point needs itl2 1000 at all); the first split of the deck
+   put the sources and pumps in another order. Fix: with act = 1 benches/ring_window.inc keeps the old deck's
+   device order; the run then converged at the first start. Open: the deck's three starts cannot save a run
+   under signoff. Run: signoff sim signoff/pll.toml ring --corner slow, 2026-12-23.
+
 ## Replica bias
 
 1. A single-stage amplifier cannot drive vbn over the window.
@@ -654,6 +669,11 @@ variables.
    cores), 7 minutes each. Cause: bench model ran its 59 characterisation runs one after another and its two
    60-kick transients (~2.5 minutes) beside each other only. Fix: independent charz runs side by side (a
    band's five points, the K_V and K_VP pairs), the kicks split over three runs (PARALLEL 4). Run: second CI.
+5. The ring bench the critical path at 48 min 49 s. Seen: 6 runs, 117.6 run-minutes, 17.6-22.5 each (CI of
+   5399f8e). Cause: every transient carried both pumps, the pfd and vc_preset (~60 % of a step), and every run
+   a second temperature pass. Fix: benches ring and ring_hold by row family, the pumps only in the window's dc
+   part, their load on vbn in the transients; 12 runs of 2.1-3.1 minutes (docs/notes/ci-time.md). Run: signoff
+   sim of both benches at tt, slow, fast, 2026-12-24 (tree d380e2d); not yet a clean-clone CI.
 
 ## Charge pump and pfdcp: lock-range levels, sink cascode headroom
 13. pfdcp judged the pump where the loop does not run. Seen: levels 0.50 / 0.57 / 0.64 V at code 40 (above the
@@ -721,7 +741,10 @@ variables.
    transient's op failed ("trouble with node vctrl", every node NaN); the deck's rerun measured it, but ngspice's
    error voids the run. Cause: the op's start: scratch decks cut from the run fail alike after a run at 0.3817 V
    (also via a stop at 0.48 V) and converge at once after a reset; the device that misleads Newton not isolated.
-   Fix: not fixed (benches/ring.sp: a reset before such a point). Run: make crossings-ss_bcs, 2026-12-23.
+   Fix: the other end's points moved to bench ring_hold, each from a reset and an op at its own band and vctrl
+   (alterparam); the signed-off corners' figures within 0.11 mV of before. Run: make crossings-ss_bcs,
+   2026-12-23; after the fix make crossing-ring_hold-ss_bcs and crossing-ring-ss_bcs (2026-12-24): every point
+   measured, band_hold 36.4 mV, preset_bracket 27.4 %, ring's rows met.
 2. Bench divider: no figure at ss_cold. Seen: M = 10's start check, "only 7 rising edges in 3 ns" (bar 8). Cause:
    the check counts the start kick (50 ps) as an edge when outp - outn starts at or below 0: M = 6 counted 8, the
    kick and 7 ring edges, M = 10 the same 7 alone (scratch decks); at 2.38 GHz 3 ns holds 7. Fix: the first

@@ -184,3 +184,27 @@ min 10 s; in it the ring and loop runs still started
 first and the flow after them, so signoff orders the runs by the limits' rows, not by the benches' order in the
 configuration, and that cut does nothing. Cuts not made: the flow on one core or its runs started early by
 other means; drift's runs earlier; the ring bench's second pass. The item stays on signoff/pending (ci_time).
+
+## The ring bench split by row family (benches/ring.sp, benches/ring_hold.sp, benches/ring_window.inc)
+Before: bench ring, 6 runs (tt, slow, fast x -40 / 125 C), 117.6 run-minutes and 17.6-22.5 a run in the
+clean-clone CI of 5399f8e (48 min 49 s; spec phase 2231 s), the spec phase's critical path. A run at tt -40 C
+was 53 transients of 43,104 time points in ~19 minutes (~26 ms a point), each with both pumps, the pfd and
+vc_preset in the deck (~60 % of a step, "The bench" in docs/notes/ring.md) though only their load on vbn
+reaches the ring, and every run did a second temperature pass (band_hold).
+What moved where (docs/notes/ring.md, "The ring benches split by row family"):
+| bench | rows | a run does |
+|---|---|---|
+| ring | ring_low, ring_high, band_overlap (figures unchanged) | window at T (dc with the pumps), 24 transients at T with the pumps' load on vbn in their place |
+| ring_hold (new) | preset_bracket, band_hold (ring_hold.preset_bracket_pct, ring_hold.band_hold_margin_mv) | window at T2 (dc with the pumps), preset at T (op), 8 transients at T (the bands at the preset), 6-9 at T2 (the picked bands, each from a fresh op) |
+Both run at every corner and both temperatures: 12 runs in place of 6; no run does a second window and 24
+more transients, and no transient carries the pumps, pfd and preset.
+Runs: signoff sim of each bench at tt, slow, fast, one bench and corner at a time (two runs at once), tree
+d380e2d, 2026-12-24, the machine loaded 10-14 on 8 cores by other work; wall minutes by scripts/run_times.py:
+| bench | runs | run-minutes | a run | CI of 5399f8e |
+|---|---|---|---|---|
+| ring | 6 | 15.7 | 2.28-3.08 | 117.6 (17.6-22.5) |
+| ring_hold | 6 | 14.9 | 2.11-2.73 | (in ring's runs) |
+Not yet run in a clean-clone CI (eight runs on eight cores). The figures of both benches equal the committed
+records within numerical noise but for two window-top points (docs/notes/ring.md). scripts/tuning_run.sh
+(make plots) still checks for the ring deck's `set passes = 2` line, gone with the split, and stops there
+until its checks change.

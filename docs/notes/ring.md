@@ -285,6 +285,83 @@ The sections above were measured with the first band unit (3.8 um, 21.7 fF) and 
 record how the band plan was reached. The first signed-off runs (before the sweep direction, the codes and
 the unit changed) found no window at most corners: see docs/design-notes.md.
 
+## The ring benches split by row family (benches/ring.sp, ring_hold.sp, ring_window.inc)
+Two benches in place of the one ring bench with two temperature passes:
+- `ring` (benches/ring.sp; rows ring_low, ring_high, band_overlap, figures ring.f_lowest_ghz, f_highest_ghz,
+  overlap_min_pct): the window at the run's temperature T, then every band at the window's low end, the preset
+  and the high end (24 transients), the band picks and lock points at T (pick_<t>_band, move_<t>_mv,
+  lock_margin_mv). As the old deck's first pass, with the same point order, estimates and step rule.
+- `ring_hold` (benches/ring_hold.sp; rows preset_bracket and band_hold, figures
+  ring_hold.preset_bracket_pct, ring_hold.band_hold_margin_mv): the window at the other end T2 (window2_*,
+  preset2_v), the preset level at T (one op), every band at the preset at T (8 transients: the bracket and
+  the picks), then each picked band at T2's window ends and preset (2-3 bands, 6-9 transients): hold_<t>_mv
+  and band_hold_margin_mv. It shares no result with `ring`: its picks and T2's window are its own.
+- benches/ring_window.inc: the circuit of both and the window part (dc sweeps with both pumps, t_reset from
+  the pfd, the window pick). A parameter act chooses the circuit: 1 (the window) with the pumps, pfd and
+  vc_preset in the old deck's device order (design-notes, ring 18); 0 (the transients) with each pump's load
+  on vbn in their place: the pump's mirror input XMNR (6u/0.26u, ng 2) on its own branch (cascode XMNK, diode
+  XMPD m = 128), kit devices with the cell's sizes and junctions. vbp is a pin of cp that no device uses; the
+  pfd and vc_preset load neither node. The window probes stay in both (fixtures on vbn, vbp and vctrl).
+- ring_hold's transients at T2 start each from a reset and an op at their own band and vctrl (alterparam):
+  at the crossing ss_bcs an op started from the same band's low-end run failed (design-notes, long sweeps 1).
+- A point's start edges are counted from the waveform (pick start_edges): `meas ... td=` could return a time
+  before td (design-notes, ring 17).
+- The picks are one code in both decks (band_picks, lock_margins, start_edges; tests/test_deck_picks.py
+  holds them equal and runs them on planted values).
+
+The pumps' load against the pumps (scratch decks cut from the ring deck's run.sp at tt -40 C, band 3 at the
+window's top, 0.679163 V, a 500 ns transient from a fresh op, 4-period windows after the first at 40 ns):
+0.110074-0.110169 GHz with the load (act 0), 0.110074-0.110168 GHz with both pumps, the pfd and vc_preset
+(act 1).
+
+Runs: `signoff sim signoff/pll.toml ring --corner C --out build/h2/ring_C` and the same for ring_hold, C = tt,
+slow, fast one after another (two runs at once), tree d380e2d (drawn vco extracted, other cells schematic),
+2026-12-24, the machine loaded 10-14 on 8 cores by other work. In brackets the committed records
+docs/runs/ring_{tt,slow,fast}.txt (the old deck, tree 641ae2e; since then the pump's MNBC m 3 -> 4, which
+moves the window's low end by up to 59 uV):
+| corner, temp | window (V) | f_lowest (GHz) | f_highest (GHz) | overlap_min (%) | preset_bracket (%) | band_hold (mV) | lock_margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.3287-0.6792 | 0.05943 (0.05943) | 2.3740 (2.3740) | 504.2 (504.2) | 36.51 (36.48) | 136.44 (136.41) | 126.47 (126.47) |
+| tt 125 C | 0.3704-0.7691 | 0.07437 (0.07437) | 2.1715 (2.1716) | 415.6 (415.7) | 34.63 (34.66) | 98.92 (98.83) | 110.30 (110.31) |
+| slow -40 C | 0.3027-0.5793 | 0.04497 (0.04497) | 1.6180 (1.6181) | 366.6 (366.5) | 4.27 (4.25) | 86.17 (86.14) | 73.76 (73.75) |
+| slow 125 C | 0.3436-0.6693 | 0.05327 (0.05327) | 1.5300 (1.5300) | 330.3 (330.3) | 14.72 (14.71) | 42.75 (42.70) | 50.20 (50.20) |
+| fast -40 C | 0.3534-0.7892 | 0.07173 (0.07173) | 3.3446 (3.3446) | 726.3 (731.5) | 20.17 (20.20) | 178.98 (179.05) | 176.63 (176.63) |
+| fast 125 C | 0.3961-0.7878 | 0.19505 (0.19496) | 2.9739 (2.9742) | 236.8 (236.8) | 6.63 (6.66) | 148.69 (148.76) | 162.17 (162.26) |
+Every pick equals the record's (5 targets x 6 runs); moves within 0.041 mV, lock_margin within 0.09 mV,
+hold_<t>_mv within 0.11 mV; window ends within 59 uV, preset levels equal to the printed digit; the
+frequencies within 1e-3 but two: f_b3_hi_ghz tt -40 C 0.110105 GHz against 0.109057 (+0.96 %; the point runs
+0.1101 in steady state, the scratch decks above, and the record's reading came from the meas td= form of
+design-notes ring 17), and f_b0_hi_ghz fast -40 C 0.319992 against 0.317978 (+0.63 %; overlap_min there 726.3
+against 731.5 %; a scratch deck of that point, 250 ns at 100 ps steps from a fresh op, read 0.3188-0.3202 GHz
+in its 4-period windows after the first). Records
+made of these runs in make ring-corners' form (build/h2/rec/): scripts/pfdcp_levels.py gives the committed
+block's levels, picks equal and lock points within 0.0001 V; scripts/band_ratios.py 1.000 0.714 0.545 0.439
+0.369 0.314 0.275 0.243 against the records' 1.000 0.715 0.545 0.439 0.369 0.315 0.275 0.244 (the Makefile's
+PUMP_RATIOS). docs/runs/ring_*.txt stay the records of 641ae2e (benches/pfdcp.sp's levels and the band
+tables name them).
+
+Wall minutes a run (scripts/run_times.py on the run folders above):
+| corner | ring -40 C | ring 125 C | ring_hold -40 C | ring_hold 125 C |
+|---|---|---|---|---|
+| tt | 2.49 | 2.28 | 2.11 | 2.40 |
+| slow | 3.08 | 3.00 | 2.54 | 2.35 |
+| fast | 2.49 | 2.31 | 2.72 | 2.73 |
+12 runs, 30.6 run-minutes (ring 15.7, ring_hold 14.9), the longest 3.1; the old deck's 6 runs took 117.6
+run-minutes in the CI of 5399f8e (17.6-22.5 each, eight runs on eight cores).
+
+### The ring benches at the crossed corners (make crossing-ring-CORNER, crossing-ring_hold-CORNER)
+Each run at the corner's own temperature (T), ring_hold's other end the other of -40/125 C; records
+docs/runs/crossings_CORNER_ring.txt and crossings_CORNER_ring_hold.txt (drawn vco extracted, other cells
+schematic; trees d380e2d and later as each header says, 2026-12-24). Every point measured, every row met.
+| corner | window at T (V) | f_lowest (GHz) | f_highest (GHz) | overlap_min (%) | preset_bracket (%) | window at T2 (V) | band_hold (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.3027-0.5793 | 0.0450 | 1.618 | 366.6 | 4.27 | 0.3436-0.6693 | 86.2 |
+| ff_hot | 0.3699-0.6678 | 0.1941 | 2.354 | 164.5 | 17.85 | 0.3182-0.6692 | 88.4 |
+| ff_wcs | 0.3534-0.7892 | 0.0610 | 3.328 | 692.5 | 40.35 | 0.3961-0.7878 | 136.8 |
+| ss_bcs | 0.3436-0.6693 | 0.0626 | 1.537 | 350.5 | 27.38 | 0.3027-0.5793 | 36.4 |
+ss_bcs's other end (-40 C) is the one whose op failed before (design-notes, long sweeps 1). Wall minutes
+(scripts/run_times.py): ring 1.92-3.39, ring_hold 1.80-2.60, two runs at once.
+
 ## Design failures (seen, cause, fix, run that shows it)
 
 Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the ring bench").
@@ -294,8 +371,8 @@ Moved to docs/design-notes.md (section "Ring: delay_cell, cap_bank, vco and the 
   ends) are the ring's own, the pumps inside +-20 %; fast not rerun (its 125 C end had no window before).
 - The integral pump is checked at code 15 only (the table's 6..35 are not; needs Xcpi's code ties as
   parameters the deck can step).
-- Run time: over 10 min a run with pass 2 (design-notes ring 15); the band estimates that set each point's
-  step and length are the lever (a rerun costs ~2x a point).
+- Run time: 2.1-3.1 minutes a run since the split (above); the band estimates that set each point's step
+  and length are the lever left (a rerun costs ~2x a point).
 - Not rerun with this landing's cells and deck: `make ring-corners` (docs/runs/ring_*.txt are the first
   landing's), the tuning plot (docs/plots/tuning_tt.png is the first bank's), the fault bank_4x_cap_short
   through the ring bench (shown on a development deck only, above; signoff's faults check runs it on the
