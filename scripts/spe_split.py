@@ -328,6 +328,7 @@ def main(argv=None):
     ap.add_argument("--out", default="build/spe-split")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--level", default="tt3", choices=sorted(LEVELS))
+    ap.add_argument("--code", type=int, help="the integral code in place of the level's")
     ap.add_argument("--configs", default=",".join(CONFIGS))
     ap.add_argument("--seeds", default="1-20")
     ap.add_argument("--slope-dt-ps", type=float, default=10.0)
@@ -349,6 +350,10 @@ def main(argv=None):
     std = subckts(Path(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text())
     dtext = Path(a.deck).read_text()
     lev = LEVELS[a.level]
+    if a.code is not None:
+        if not 1 <= a.code <= 63:
+            sys.exit("spe_split: --code is 1..63")
+        lev = (lev[0], a.code, lev[2])
     out = Path(a.out)
     jobs = []
     # the slope: nominal models at dt = 0 and dt = slope_dt
