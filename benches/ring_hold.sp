@@ -84,11 +84,10 @@ echo "ring_hold: preset at $t0s C: $xrs V"
 alterparam act = 0
 reset
 setplot $keep
-let pass = 0
 let vcp = vpre[0]
 alter vc dc = $&vcp
-* a band's frequency at the preset against the band before's (geometric means over the drawn vco's
-* recorded runs, the Makefile's PUMP_RATIOS), for the first estimate only
+* a band's frequency at the preset against the band before's (from the Makefile's PUMP_RATIOS, geometric
+* means over the drawn vco's recorded runs), for the first estimate only
 let rho = vector(8)
 let rho[0] = 1
 let rho[1] = 0.715
@@ -109,7 +108,6 @@ while bd < 8
   alter vb2 dc = $&q2
   alter vb1 dc = $&q1
   alter vb0 dc = $&q0
-  let p = 1
 * frequency estimate (speed only; each run is checked below): band 0 at the preset runs 0.7-1.9 GHz over
 * the corner ends; each next band from the one before and the usual ratio, 3 % low
   let fest = 1.2e9
