@@ -338,7 +338,9 @@ made of these runs in make ring-corners' form (build/h2/rec/): scripts/pfdcp_lev
 block's levels, picks equal and lock points within 0.0001 V; scripts/band_ratios.py 1.000 0.714 0.545 0.439
 0.369 0.314 0.275 0.243 against the records' 1.000 0.715 0.545 0.439 0.369 0.315 0.275 0.244 (the Makefile's
 PUMP_RATIOS). docs/runs/ring_*.txt stay the records of 641ae2e (benches/pfdcp.sp's levels and the band
-tables name them).
+tables name them). The target itself: `make ring-corners-tt RING_RECORDS=build/h2/mk` (tree 422ef63,
+2026-12-24) wrote a record of that form (a section a temperature, both benches' figures in it), which both
+scripts read, with figures equal to the runs above.
 
 Wall minutes a run (scripts/run_times.py on the run folders above):
 | corner | ring -40 C | ring 125 C | ring_hold -40 C | ring_hold 125 C |
