@@ -136,7 +136,7 @@ ring-corners-schematic-%: netlists build/schematic/pll.toml
 # each run's log (a deck's run.log, a command's command.log); a failed run as `# exit N`. `make crossings`
 # runs CROSS_BENCHES at every corner one after another (add a bench's name to extend it); bench model runs
 # up to four ngspice at once, so never with -j.
-CROSS_BENCHES := ring pfdcp divider model
+CROSS_BENCHES := ring ring_hold pfdcp divider model
 CROSS_CORNERS := ss_cold ff_hot ff_wcs ss_bcs
 .PHONY: $(CROSS_CORNERS:%=crossings-%)
 crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=crossing-%-$(c)))
