@@ -226,7 +226,7 @@ changed at 23:37 and back at 23:41 UTC); each record's first line names its tree
 
 | corner | tree | rows | figures |
 |---|---|---|---|
-| ss_cold: ss 1.14 V -40 C, wcs | 4300be6-dirty (first run 21d5ed2-dirty, the same failure) | no row measured | the characterisation's dc run fails at its first point: the op at vctrl 1.0 V ("trouble with node vctrl"; gmin and source stepping fail); figures before it: t_reset 240.1 ps, preset 0.4035 V, C1 52.8 pF |
+| ss_cold: ss 1.14 V -40 C, wcs | eb37bec-dirty, 2026-12-24 (benches/charz.py as 295849b; before it 4300be6-dirty and 21d5ed2-dirty, no row measured: the dc run's op at vctrl 1.0 V failed) | bw_n12 5.0792 MHz and bw_n20 5.0903 MHz missed (max 3.5); every other row met | peak 0.682 / 0.639 dB, rj 8.534 ps (estimate from device noise; rj_stretch met), cold_start 10.757 us, same_ratio 0.218 %; window 0.300-0.580 V, t_reset 240.1 ps, preset 0.4035 V, C1 52.8 pF; bw over N = 12..20 4.72-5.19 MHz (N = 16 highest), peak at most 0.757 dB (N = 14) |
 | ff_hot: ff 1.14 V 125 C, bcs | 77c4fa3-dirty | no row measured | "n20: band 2 (nearest 1.00 GHz at the preset level) does not reach it inside the window": window 0.370-0.470 V, preset 0.4835 V above it; band 2 runs 1.080 GHz at 0.470 V; pumps up to 23.4 % over nominal (printed, not a bound) |
 | ff_wcs: ff 1.26 V -40 C, wcs | b0dba80-dirty | bw_n12 3.6238 MHz and bw_n20 3.6339 MHz missed (max 3.5); every other row met | peak 0.976 / 0.941 dB, rj 7.696 ps (estimate from device noise), cold_start 10.657 us, same_ratio 0.277 %; bw over N = 12..20 3.62-4.18 MHz (N = 18 highest), peak at most 0.976 dB |
 | ss_bcs: ss 1.14 V 125 C, bcs | 6fe34f0-dirty | every row met; rj_stretch missed (stretch, gates nothing) | bw_n12 2.588, bw_n20 2.719 MHz, peak 1.190 / 1.074 dB (1.240 at N = 14), rj 10.243 ps, cold_start 10.637 us, same_ratio 5.045 %; bw over N 2.57-2.72 MHz |
@@ -241,11 +241,22 @@ changed at 23:37 and back at 23:41 UTC); each record's first line names its tree
   the search picks for 1.0 GHz (band 2) locks above it; band 3 holds 1.0 GHz inside it (0.986 GHz at
   0.445 V, 1.078 at 0.420 V). No loop figure at this corner until the pump's source side holds its match to
   the preset or the preset moves.
-- ss_cold: a scratch copy of the dc run swept upwards (0.2 -> 1.0 V, same netlists) converges at every point
-  and gives a window to 0.58 V (the probe load's overdrive above it, as in the ring bench's 0.579 V); from
-  0.9 V downwards it fails as from 1.0 V. benches/charz.py sweeps from the top because the slow corner
-  converges from there; a sweep that starts from the bottom where the top's op fails would serve both (not
-  made here).
+- ss_cold: the dc run (vctrl 1.0 -> 0.2 V) failed at its first point, the op at 1.0 V ("trouble with node
+  vctrl"), and from 0.9 V alike. benches/charz.py now sweeps upward, 0.2 -> 1.0 V on the same 81 points of
+  10 mV, and refuses a table that lacks any of them. Both directions, run as scratch decks on one netlist
+  (the dc deck of this run, tree 4300be6-dirty) at tt, slow, fast, ff_hot, ff_wcs and ss_bcs, give the same
+  window at each and agree within 4e-7 (relative) at every point inside it (up to 2.0e-3 above it, vgt at
+  0.78 V, slow); downward at ss_cold fails as before. Bench model at tt after the change (`signoff sim
+  signoff/pll.toml model --corner tt --out build/h6/tt`, tree 1bd1499-dirty with charz.py as 295849b,
+  2026-12-24) prints every row's figure as docs/runs/model_sweep_tt.txt (e726ccd-dirty): bw_n12 3.1656,
+  bw_n20 3.2514 MHz, peak 1.0627 / 1.0065 dB, rj 8.657 ps, cold_start 10.637 us, same_ratio 2.712 %, window
+  0.33-0.71 V; the schematics are those of the CI run a675708 (the pump's switches changed at 23:37 UTC and
+  back at 23:41), and that run's dc deck swept downward agrees within 1.7e-7 inside the window.
+- ss_cold's bandwidth: the lock points sit low in the window (N = 12 band 2 at 0.380 V, N = 20 band 0 at
+  0.411 V; preset 0.4035 V), where K_VP is -2.13 / -4.00 GHz/V against tt's -1.47 / -2.44 (K_VP / K_V 0.64 /
+  0.69 against 0.49 / 0.51) and R_eff 5.52 / 5.54 kOhm (wcs RH) against 5.10; the crossover |K_VP| I2 R_eff / N
+  is 3.07 / 3.08 MHz against 2.15 / 2.21 at tt, with zeta 1.60 / 1.66 (tt 1.20 / 1.24). Not fixed; the cause
+  beyond these figures not isolated (slow, the same process and supply at 125 C, reads 2.995 / 2.874 MHz).
 
 ## Open
 - The pumps deliver more than code x I_D / 1024: LSB ~I_D/890 at tt; the codes in use 16-24 % above
