@@ -762,8 +762,11 @@ variables.
    against 5.61). Fix: not fixed. Run: make spe-samples-slow, spe-samples-fast, 2026-12-23.
 5. Bench model: no figure at ss_cold. Seen: the characterisation's dc run (vctrl 1.0 -> 0.2 V) fails at its first
    point ("trouble with node vctrl"; gmin and source stepping fail); from 0.9 V alike. Cause: the op at high vctrl
-   at ss -40 C; a scratch copy swept upwards (0.2 -> 1.0 V) converges at every point (window to 0.58 V). Fix: not
-   fixed (benches/charz.py sweeps from the top, where slow converges). Run: make crossing-model-ss_cold, 2026-12-23.
+   at ss -40 C; a scratch copy swept upwards (0.2 -> 1.0 V) converges at every point (window to 0.58 V). Fix:
+   benches/charz.py sweeps upward on the same 81 points and refuses a table missing any (295849b); both
+   directions agree within 4e-7 inside the window at the six other corners, bench model at tt prints the same
+   figures (docs/notes/model.md). Run: make crossing-model-ss_cold, 2026-12-23; after the fix (eb37bec-dirty,
+   2026-12-24) every row measured: bw_n12 5.0792, bw_n20 5.0903 MHz missed (entry below), the others met.
 6. Bench model: no figure at ff_hot. Seen: "n20: band 2 does not reach 1.00 GHz inside the window": window
    0.370-0.470 V, preset 0.4835 V above it. Cause: the window's top is the proportional pump's up/down match
    (5.1 % at 0.48 V, 15 % at 0.69 V), and the band search picks at the preset. Fix: not fixed (the pump's source
@@ -783,3 +786,7 @@ variables.
    isolated: the level is fast's 125 C top at 1.26 V; at 1.14 V the ring needs a lower vctrl for the same
    frequency, so the level may lie above ff_hot's own lock range (no ring record at ff_hot yet). Fix: not fixed;
    levels from a ring record at ff_hot first. Run: make crossing-pfdcp-ff_hot, 2026-12-24.
+10. Bench model at ss_cold: bw_n12 5.0792 MHz, bw_n20 5.0903 MHz (max 3.5; 4.72-5.19 MHz over N). Seen: lock points
+   low in the window (0.380 / 0.411 V, N = 20 in band 0), K_VP -2.13 / -4.00 GHz/V (tt -1.47 / -2.44), R_eff
+   5.52 kOhm (wcs RH), crossover 3.07 MHz (tt 2.15), zeta 1.60-1.66. Cause not isolated beyond these figures.
+   Fix: not fixed. Run: make crossing-model-ss_cold, eb37bec-dirty, 2026-12-24 (docs/notes/model.md).
