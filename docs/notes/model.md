@@ -13,7 +13,7 @@ later ones run the drawn vco's extraction with the other blocks schematic; each 
 |---|---|---|
 | pfd | PFD with both pumps on its outputs (the top level's wiring), ref and fb through kit buffers, 100 ps source edges; three events 5 ns apart: zero error, ref leading 0.5 ns, fb leading 0.5 ns | t_reset (mean width of up and dn at vdd/2 at zero error), delay from the buffered ref edge to up, small-signal gain (width difference / 0.5 ns, must be 0.5-1.5) |
 | preset | vc_preset pulling a copy of the top level's C1 from 0 V, preset_n low through a kit buffer, the bias's and the integral pump's loads on vctrl; C1 from .ac at 1 MHz | v_preset (settled, < 1 mV move over the last 10 % of 4 us), time to 1 - 1/e of the step, C1 |
-| dc | vctrl 1.0 -> 0.2 V in 10 mV steps: vco, d2s and /2 load, a probe stage steered as the ring's, a gain probe, pump copies at code 1, at the integral codes in use and at the proportional code, each held at its node (vctrl or vbp), up alone and down alone | I_D, pump currents, window |
+| dc | vctrl 0.2 -> 1.0 V in 10 mV steps (upward: the op at 1.0 V fails at ss -40 C): vco, d2s and /2 load, a probe stage steered as the ring's, a gain probe, pump copies at code 1, at the integral codes in use and at the proportional code, each held at its node (vctrl or vbp), up alone and down alone | I_D, pump currents, window |
 | ac | 1 A ac into iprop with C2, its wire and the idle proportional pump in place, at the ring points and the lock points | R_eff = \|Z(vbp)\| at 1 kHz; the vbp pole f_p (\|Z\| = R_eff / sqrt 2); c2 = 1 / (2 pi R_eff f_p), C2 with the node's own load |
 | ring | vco + d2s + /2 + C2 and its wire, each band at 5 vctrl over the window; frequency of d2s.clk over 8 periods after 4 periods (>= 4 ns) of start-up, >= 50 steps a period (the step from an estimate made of the points already run, as the ring deck does; rerun finer or longer when it falls short) | the band table |
 | lock point | band: the one whose ring runs nearest N f_ref at the preset level (the band search's rule); vctrl by interpolation of log f, then secant steps, each checked by a run, to within 0.3 %; K_V from runs at -+10 mV; K_VP from runs with -+3 uA DC into iprop (vbp moves -+R_eff x 3 uA with vbn held), dF / d(mean vbp) | band, v_lock, K_V, K_VP |
