@@ -669,6 +669,14 @@ variables.
    cores), 7 minutes each. Cause: bench model ran its 59 characterisation runs one after another and its two
    60-kick transients (~2.5 minutes) beside each other only. Fix: independent charz runs side by side (a
    band's five points, the K_V and K_VP pairs), the kicks split over three runs (PARALLEL 4). Run: second CI.
+3. Bench loop's runs passed 10 minutes (15.5-19.9 in CI). Seen: the settling run ran 1.3 x the model's time to
+   its verdict (tt: to 1.846 us, 98,430 steps; its own verdict held from 1.24 us), the runs started in lock
+   after it. Cause: the run's length was fixed before it started. Fix: the run paused every 2 reference
+   cycles through ngspice's pipe from the model's lock time, ended at its own verdict; the runs in lock beside
+   it. Run: docs/notes/loop-time.md (tt 12.4 -> 8.7 run-minutes, every figure the same).
+4. The paused settling run failed at fast: "the record ends at 1.509014e-06 s, before the pause at
+   1.509014e-06 s". Cause: the pause went to ngspice with 13 digits; its last point lay past that number but
+   under the float compared with. Fix: 17 digits, the pause reached within 1 fs. Run: loop-time.md (fast2).
 5. The ring bench the critical path at 48 min 49 s. Seen: 6 runs, 117.6 run-minutes, 17.6-22.5 each (CI of
    5399f8e). Cause: every transient carried both pumps, the pfd and vc_preset (~60 % of a step), and every run
    a second temperature pass. Fix: benches ring and ring_hold by row family, the pumps only in the window's dc
