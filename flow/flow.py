@@ -17,7 +17,7 @@ import figures  # noqa: E402
 
 DESIGN = "pll_ctrl"
 PLATFORM = "ihp-sg13g2"
-CORES = "1"            # one OpenROAD thread: the flow runs beside eight one-thread ngspice runs in CI
+CORES = "1"            # OpenROAD threads: one core, as each ngspice run beside it in CI
 LIBS = {  # the harsher side of the specification's 1.14 V and 1.26 V corners
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
