@@ -58,6 +58,7 @@ least (the first rule, replaced in 6fe34f0 by the model's lock time).
 | slow (slow2) | 1bd1499-dirty; 0b53ac3 | 10.9 | 1.410 (own verdict, 9 pauses) | 76,391 | 411 / 275 | 13,777 / 13,787; 342 / 333 |
 | fast (fast2) | eb56367-dirty; 0b53ac3 | 6.6 | 1.290 (own verdict, 8 pauses) | 70,314 | 278 / 214 | 13,878 / 13,887; 217 / 199 |
 | tt (tt3) | e621b4e-dirty; 3317fff | 5.2 (load 5-7) | 1.270 (own verdict, 7 pauses) | 69,300 | 216 / 213 | 13,754 / 13,764; 139 / 141 |
+| slow (slow3) | 8931099-dirty; 3317fff | 8.3 (load 6-7) | 1.410 (own verdict, 9 pauses) | 76,391 | 289 / 286 | 13,777 / 13,787; 161 / 156 |
 
 Figures (rows: locked lock_tt/lock_corners, spur_dbc, power_mw at tt, model_error_pct; lock_us):
 | run | locked | lock_us | spur_dbc | power_mw | model_error_pct | model cycles compared |
@@ -65,7 +66,7 @@ Figures (rows: locked lock_tt/lock_corners, spur_dbc, power_mw at tt, model_erro
 | tt before | 1 | 0.8400 | -60.95 | 7.0935 | 2.696 | 93 |
 | tt (tt2, tt3) | 1 | 0.8400 | -60.95 | 7.0935 | 2.696 | 64 |
 | slow (slow, model verdict) | 1 | 0.9800 | -61.27 | 4.6492 | 2.787 | 75 |
-| slow (slow2) | 1 | 0.9800 | -61.27 | 4.6492 | 2.787 | 71 |
+| slow (slow2, slow3) | 1 | 0.9800 | -61.27 | 4.6492 | 2.787 | 71 |
 | fast (fast2) | 1 | 0.8600 | -61.34 | 9.2084 | 2.868 | 65 |
 The largest model-to-transistor difference lies in the first cycles after the step (edge 5 at tt, 6 at slow:
 27-28 ps of the 1 ns peak), so the shorter record leaves model_error_pct as it was. lock_us is the first edge
@@ -82,8 +83,9 @@ Where a run's wall time goes (tt3, the final bench on a lightly loaded machine):
 the preset and the band runs (9 s); the two open-loop points 29 s side by side (88 + 42 s one after the other
 in the tt run at load ~10); the phase run 40 s; the model and settle_phase 21 s; the settling run 216 s (213 s
 of CPU), the runs in lock beside it (140 s each). The settling run is the critical path: 69,300 steps at the
-20 ps step cap, ~3.1 ms of CPU a step. The same bench took 8.7 minutes at load ~10 (tt2) and 10.9 at slow
-(slow2, two phase runs, load 9-11): on a loaded machine a run is still near 10 minutes. The next cut is the
+20 ps step cap, ~3.1 ms of CPU a step. The same bench took 8.7 minutes at load ~10 (tt2); slow, with two phase runs and
+3.7 ms of CPU a settling step, 8.3 minutes at load 6-7 (slow3) and 10.9 at load 9-11 (slow2): on a loaded
+machine a run is still near 10 minutes. The next cut is the
 settling run's step: the cap (20 ps, set where 50 ps gave 3-5 ps a cycle of edge noise) binds almost
 everywhere, ~1000 steps a reference cycle for a behavioural ring at 50 MHz; not tried here.
 
