@@ -7,7 +7,7 @@ runs `python3 flow/flow.py` once (no_corners); `make flow` runs it by hand into 
 
 ## What runs
 1. ORFS (OpenROAD 26Q2, Yosys 0.69, `$FLOW_HOME=/opt/orfs/flow`, platform ihp-sg13g2), from the project's
-   root: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> NUM_CORES=2`. The
+   root: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> NUM_CORES=1` (one thread, so that the flow takes one core beside the sign-off runs). The
    run folder is `$SIGNOFF_DIR` under signoff, build/flow by hand; the flow's own log goes to flow.log
    there, never to stdout. Steps: synthesis (Yosys with the slang front end on the eleven files of
    model/run_model.py's RTL_FILES, ABC at the SDC's first period, 20 ns), floorplan, placement, clock tree,
