@@ -28,7 +28,7 @@ and M are held at what the logic would set):
      verdict (R-4), and at least to its lock time, so that the comparison holds the model's whole settling.
   5. lock: the closed loop from that start (the split's settling run), paused every SETTLE_CHUNK_CYCLES
      reference cycles from the model's lock time on and ended at the first pause where its own lock verdict
-     holds (PausedRun, settle_until_verdict); edges and lock by pllmeas; the model's edge errors against the
+     holds and held at the pause before (PausedRun, settle_until_verdict); edges and lock by pllmeas; the model's edge errors against the
      run's over the cycles both hold (the whole settling run) give model_error_pct.
   6. beside 4 and 5: the two runs of ten reference cycles on transistors alone, started in lock: count and
      correction sign; spur and power (by block too) from the lag run by pllmeas.
@@ -66,6 +66,7 @@ T_EDGE = 100e-9        # nominal reference edge that starts the phase error (mov
 T_MODEL = 8e-6         # the model's run from the start, long enough to reach its own verdict
 RUN_MARGIN = 1.3       # the settling run may last this many times the model's time to its verdict (R-4)
 SETTLE_CHUNK_CYCLES = 2  # the settling run pauses for the lock verdict every this many reference cycles
+SETTLE_HOLD_PAUSES = 2   # the verdict must hold at this many successive pauses (reached, and held two cycles on)
 PAUSE_TOL_S = 1e-15    # a paused record reaches its pause within this (ngspice's time point at the pause itself)
 V_STEP = 0.01          # second characterisation point, towards the target, V
 T_CHAR = 50e-9         # length of a characterisation run of the whole deck
@@ -529,19 +530,25 @@ def settle_verdict(data, vdd, t_ref0):
     return lock.judge(t_r, err, fb_up, 1 / F_REF, n_last=LOCK_CYCLES, t_start=t_ref0), t_r, err
 
 
-def settle_until_verdict(run, pauses, vdd, t_ref0, t_min, log=print):
+def settle_until_verdict(run, pauses, vdd, t_ref0, t_min, log=print, hold=SETTLE_HOLD_PAUSES):
     """Drive a PausedRun through pauses (pause_times) and end it at the first pause at or after t_min where
-    the record's verdict (settle_verdict) is locked, or at the last pause (the run's end). Returns (the whole
-    record, time steps, wall seconds, pauses run)."""
+    the record's verdict (settle_verdict) is locked and was locked at the hold - 1 pauses before it too (the
+    loop reaches lock and holds it), or at the last pause (the run's end). Returns (the whole record, time
+    steps, wall seconds, pauses run)."""
     if not pauses or any(b <= a for a, b in zip(pauses, pauses[1:])):
         raise ValueError(f"pauses must be a rising list, not {pauses!r}")
+    if int(hold) != hold or hold < 1:
+        raise ValueError(f"hold must be a whole number of pauses >= 1, not {hold!r}")
+    held = 0
     try:
         for k, tp in enumerate(pauses):
             data = run.advance(tp)
             v = settle_verdict(data, vdd, t_ref0)
+            locked = v is not None and v[0].locked
+            held = held + 1 if locked else 0
             log(f"settle_pause_{k}_us = {(tp - t_ref0)*1e6:.4f}")
-            log(f"settle_pause_{k}_locked = {int(v is not None and v[0].locked)}")
-            if v is not None and v[0].locked and tp >= t_min:
+            log(f"settle_pause_{k}_locked = {int(locked)}")
+            if held >= hold and tp >= t_min:
                 break
     except BaseException:
         run.close()
@@ -771,9 +778,9 @@ def settle_and_model(header, netlist, vdd, corner, workdir, band, icode, pcode, 
     s_ref0 = s_fb[0] - PHASE_ERR
     s_edge, s_en = s_ref0 - buf_delay, s_ref0 - 0.5 / F_REF
     # The run pauses every SETTLE_CHUNK_CYCLES reference cycles from the model's lock time on (the first edge of
-    # its locked tail) and ends at the first pause where its record's lock verdict holds (the same judge as
-    # below): model_agree's comparison then holds the model's whole settling and the run's, through the run's
-    # verdict. Not locked by RUN_MARGIN times the model's verdict time: the bench fails, as before.
+    # its locked tail) and ends at the first pause where its record's lock verdict holds, and held at the pause
+    # before (SETTLE_HOLD_PAUSES; the same judge as below): model_agree's comparison then holds the model's
+    # whole settling and the run's, through the run's verdict. Not locked by RUN_MARGIN times the model's verdict time: the bench fails, as before.
     t_min = s_ref0 + m_res.lock_time
     pauses = pause_times(s_edge, max(t_min, s_ref0 + (LOCK_CYCLES + 1) / F_REF), s_ref0 + t_run)
     text = deck(header, netlist, vdd, v0, off, s_en, s_ref0 + t_run, "settle", band, icode, s_edge, settle=settle,

@@ -150,24 +150,25 @@ def run_planted(tmp_path, err, t_from, t_min, t_cap, every=2, damage=None):
 
 def test_late_lock_is_not_declared_early(tmp_path):
     """Pauses every 2 cycles from cycle 22: the verdict first holds with edge 90 in the record (the glitch at
-    edge 70 plus 20 cycles), so the run ends at the fall after edge 90 and at no earlier pause."""
+    edge 70 plus 20 cycles) and holds again at the next pause (edge 92), so the run ends at the fall after edge
+    92 and at no earlier pause."""
     err = late_lock_errors()
     (d, steps, wall, n), run, pauses, log = run_planted(tmp_path, err, T_REF0 + 22 * T, 0.0, T_REF0 + 125 * T)
-    assert run.asked[-1] == pytest.approx(T_FALL + 90 * T, rel=0, abs=1e-15)
-    assert n == len(run.asked) == 35            # falls after edges 22, 24, ..., 90
+    assert run.asked[-1] == pytest.approx(T_FALL + 92 * T, rel=0, abs=1e-15)
+    assert n == len(run.asked) == 36            # falls after edges 22, 24, ..., 92
     flags = [ln for ln in log if "_locked" in ln]
-    assert flags[-1].endswith("= 1") and all(f.endswith("= 0") for f in flags[:-1])
+    assert flags[-1].endswith("= 1") and flags[-2].endswith("= 1") and all(f.endswith("= 0") for f in flags[:-2])
     res = lb.settle_verdict(d, VDD, T_REF0)[0]
     assert res.locked and res.lock_time == pytest.approx(70 * T, rel=1e-9, abs=0)
     assert not run.closed and steps == 12345
 
 
 def test_every_pause_judges_the_whole_record(tmp_path):
-    """Pauses every 4 cycles: edge 90 falls between pauses, so the run ends at the first pause after it
-    (edge 92), with the same lock time as the whole record."""
+    """Pauses every 4 cycles: edge 90 falls between pauses, so the verdict first holds at the pause after it
+    (edge 92) and the run ends at the next (edge 96), with the same lock time as the whole record."""
     err = late_lock_errors()
     (d, _, _, _), run, _, _ = run_planted(tmp_path, err, T_REF0 + 20 * T, 0.0, T_REF0 + 125 * T, every=4)
-    assert run.asked[-1] == pytest.approx(T_FALL + 92 * T, rel=0, abs=1e-15)
+    assert run.asked[-1] == pytest.approx(T_FALL + 96 * T, rel=0, abs=1e-15)
     assert lb.settle_verdict(d, VDD, T_REF0)[0].lock_time == pytest.approx(70 * T, rel=1e-9, abs=0)
 
 
@@ -192,19 +193,20 @@ def test_never_locked_runs_to_the_cap(tmp_path):
 
 
 def test_without_the_glitch_it_ends_earlier(tmp_path):
-    """The same ring-down with no glitch: the verdict holds with edge 74 in the record, and the run ends there
-    (so the late end above is the glitch's, not the pauses')."""
+    """The same ring-down with no glitch: the verdict holds with edge 74 in the record and again at edge 76, and
+    the run ends there (so the late end above is the glitch's, not the pauses')."""
     err = late_lock_errors(step=0.0)
     (d, _, _, _), run, _, _ = run_planted(tmp_path, err, T_REF0 + 22 * T, 0.0, T_REF0 + 125 * T)
-    assert run.asked[-1] == pytest.approx(T_FALL + 74 * T, rel=0, abs=1e-15)
+    assert run.asked[-1] == pytest.approx(T_FALL + 76 * T, rel=0, abs=1e-15)
     assert lb.settle_verdict(d, VDD, T_REF0)[0].lock_time == pytest.approx(54 * T, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("step", [+2 * PS, -2 * PS, +1.5 * PS, -1.5 * PS])
 def test_glitch_either_way(tmp_path, step):
-    """A step up or down at edge 70, half as much again as the bound or twice it: the same late end."""
+    """A step up or down at edge 70, half as much again as the bound or twice it: the same late end (the
+    verdict from edge 90, held at edge 92)."""
     _, run, _, _ = run_planted(tmp_path, late_lock_errors(step=step), T_REF0 + 22 * T, 0.0, T_REF0 + 125 * T)
-    assert run.asked[-1] == pytest.approx(T_FALL + 90 * T, rel=0, abs=1e-15)
+    assert run.asked[-1] == pytest.approx(T_FALL + 92 * T, rel=0, abs=1e-15)
 
 
 def _truncate(k_bad):
@@ -285,18 +287,19 @@ def need_ngspice():
 
 def test_paused_ngspice_run_ends_at_the_verdict(tmp_path):
     """The planted late lock as PWL sources in ngspice, paused every 2 cycles from cycle 22: the run ends at
-    the fall after edge 90 with the planted errors read back and the lock from edge 70."""
+    the fall after edge 92 (the verdict held at two pauses) with the planted errors read back and the lock
+    from edge 70."""
     need_ngspice()
     err = late_lock_errors()
     cap = T_REF0 + 125 * T
     run = lb.PausedRun(toy_deck(err, cap + T), "toy", tmp_path, "1n", cap, "v(ref) v(fb)", "v(ref) v(fb)")
     pauses = lb.pause_times(T_REF0, T_REF0 + 22 * T, cap, every=2)
     d, steps, wall, n = lb.settle_until_verdict(run, pauses, VDD, T_REF0, 0.0, log=lambda s: None)
-    assert n == 35
-    assert d["time"][-1] > T_FALL + 90 * T and d["time"][-1] < T_FALL + 91 * T
+    assert n == 36
+    assert d["time"][-1] > T_FALL + 92 * T and d["time"][-1] < T_FALL + 93 * T
     assert steps == d["time"].size and wall > 0
     res, t_r, e = lb.settle_verdict(d, VDD, T_REF0)
-    assert np.allclose(e, err[:91], rtol=0, atol=1e-3 * PS)
+    assert np.allclose(e, err[:93], rtol=0, atol=1e-3 * PS)
     assert res.locked and res.lock_time == pytest.approx(70 * T, rel=1e-9, abs=0)
     assert run.proc.poll() == 0
 
@@ -363,3 +366,24 @@ def test_read_chunk_at_the_pause_itself(tmp_path):
     write_wrdata(tmp_path / "b.txt", d)
     with pytest.raises(lb.BenchError):
         lb.read_chunk(tmp_path / "b.txt", tp, 3)
+
+
+def test_one_locked_pause_is_not_enough(tmp_path):
+    """A record locked at a single pause only (a 2 ps step just after it breaks the verdict again) does not
+    end the run there: the verdict must hold at two successive pauses. With hold=1 the same record ends at
+    that single pause, so the rule, not the record, makes the difference."""
+    err = late_lock_errors(step=0.0)
+    err[75] += 2 * PS                      # edge 74 locked (pause after 74), edge 75's step breaks 76..94
+    (d, _, _, _), run, _, log = run_planted(tmp_path, err, T_REF0 + 22 * T, 0.0, T_REF0 + 125 * T)
+    assert run.asked[-1] > T_FALL + 76 * T
+    run1 = FakeRun(record(err, T_REF0 + 126 * T), tmp_path)
+    lb.settle_until_verdict(run1, lb.pause_times(T_REF0, T_REF0 + 22 * T, T_REF0 + 125 * T, every=2), VDD,
+                            T_REF0, 0.0, log=lambda s: None, hold=1)
+    assert run1.asked[-1] == pytest.approx(T_FALL + 74 * T, rel=0, abs=1e-15)
+
+
+@pytest.mark.parametrize("hold", [0, -1, 1.5])
+def test_hold_garbled_fails(tmp_path, hold):
+    run = FakeRun(record(np.zeros(40), T_REF0 + 41 * T), tmp_path)
+    with pytest.raises(ValueError):
+        lb.settle_until_verdict(run, [T_REF0 + 30 * T], VDD, T_REF0, 0.0, log=lambda s: None, hold=hold)

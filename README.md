@@ -121,12 +121,13 @@ docs/datasheet.md and docs/notes/power.md (each block's supply current in the sa
 
 How the lock rows are run (bench `loop`, benches/loop.py): the whole transistor run from the 1 ns step
 passes 30 minutes a corner with the lock verdict of this landing (edge error within 80 ps, moving under 1 ps
-a cycle, output period within 100 ppm over the last 20 reference cycles, run 1.3 x the model's own time to
-that verdict), so each corner takes the split the specification allows: a settling run with a behavioural
+a cycle, output period within 100 ppm over the last 20 reference cycles), so each corner takes the split the specification allows: a settling run with a behavioural
 ring and dividers fitted at that corner (every other block transistors: PFD, both pumps, replica bias,
 preset, C1, C2), plus two runs of ten reference cycles on transistors alone started in lock (fb 100 ps late,
 then early), which show N ring cycles a reference cycle and a correction of the right sign; spur and power
-come from the first of these. lock_us and model_agree are figures of the settling run. model_agree compares
+come from the first of these. The settling run pauses every 2 reference cycles from the model's lock time
+and ends at the first pause where that verdict holds and held at the pause before; a run not locked by 1.3 x
+the model's own time to its verdict fails the bench. lock_us and model_agree are figures of the settling run. model_agree compares
 the model's settling from the same 1 ns step with the settling run's, edge by edge over the cycles both hold
 (the largest difference of the ref-to-fb edge error, as a share of the transistors' largest error); the
 settling run's ring and dividers are behavioural, fitted from the same ring curve and kvp_ratio that the
