@@ -453,13 +453,91 @@ to 0.331 fC (1u: 0.312 fC), i.e. spe there from ~17 to 38 ps (signoff sim pfdcp 
 38.1 ps, the run stopped after it); at tt 0.4075 V it fell from 0.072 to 0.056 fC. The dn switch's channel charge (~1.3 fC at 2u, 0.13u)
 is not split alike at its two edges. Scratch runs of benches/pfdcp.sp's circuit, 2026-12-23.
 
+## What sets the settled spread (row spe, tt; mismatch on one block at a time)
+Method: benches/spe_split.sp, the pfdcp circuit at one level (dt = 0, pfd_en released 1 ns after ref's first
+rising edge, each cycle's net charge, settled = mean of the last two of three, which agreed within 0.0011 fC
+of a six-cycle run); scripts/spe_split.py writes signoff's header (the corner's *_mismatch sections,
+`.option seed=N`) and cells in which only one block's MOS keep their mismatch (`make spe-split`, record
+docs/runs/spe_split_tt.txt). The kit's instance parameter mm_ok=0 turns a device's mismatch off, but its
+agauss then draws nothing: on a three-device deck, with the first device at mm_ok=0 the second took the
+first's draw and the third the second's. So each device without mismatch has a grounded copy of itself
+beside it that keeps mismatch and takes its draws; with that, the all-block netlist reproduces signoff's
+sample (seed 1 at 0.4075 V: I_D 615.574 uA, vgp 802.535 mV, vgn 296.288 mV, as signoff's run.log) and with
+the PFD's mismatch off the pump's mirror gates are the same to the digit. Resistors and MIM capacitors keep
+their mismatch in every run. spe = q_settled / slope, the slope from the nominal run at dt = 0 and 10 ps (a
+linear estimate: at the extremes it differs from pfdcp's secant zero by up to 10 ps, seed 11 at 0.4075 V
+42.0 against 52.1 ps; the ranking is what this is for). Blocks: pfd (its kit cells and two MOS); sources
+(MNR, MNK, MPD, MPC, MNDC, MND, MPB, MNBC, MNBS, the legs MPS/MPW/MNS/MNW/MNC and the code inverters);
+switches (MPO, MPU, MNO, MNU and their gate logic); buffer (the dump buffer's 12 MOS); rest (replica bias,
+ring stages, preset, the proportional pump, the bench's ref/fb buffers). Each 'alone' column includes the
+nominal offset. Schematic, cp.sch as committed in 08a2bb6 (MNO/MNU 0.5u, MNBC 1u x 4), 2026-12-24.
+
+| mismatch on | 0.5418 V, code 17 (I_D 282 uA): sigma / worst, ps | correlation with all | 0.4075 V, code 13 (I_D 609 uA): sigma / worst | correlation |
+|---|---|---|---|---|
+| all | 15.7 / -44.6 (seed 10) | 1 | 15.8 / +42.0 (seed 11) | 1 |
+| switches | 12.8 / -32.9 (10) | 0.81 | 11.0 / +25.5 (13) | 0.72 |
+| dump buffer | 6.2 / +10.1 (11) | 0.28 | 8.8 / +29.1 (11) | 0.59 |
+| pfd | 6.2 / -20.2 (7) | 0.27 | not run | |
+| rest | 2.9 / -9.8 (11) | 0.12 | not run | |
+| sources | 2.0 / -10.2 (5) | 0.39 | not run | |
+
+Nominal: -4.4 ps at 0.5418 V, +7.2 ps at 0.4075 V; slope 6.22 / 9.44 uA (1.33 / 1.21 x code x I_D/1024).
+The variances add up (0.5418 V: 12.8^2 + 6.2^2 + 6.2^2 + 2.9^2 + 2.0^2 = 246 against 15.7^2 = 246).
+Within the switch block (seeds 1..10, 0.5418 V): MNO+MNU alone 10.7 ps sigma, MPO+MPU alone 10.1; their two
+departures from nominal add to the block's figure within 2.5 ps in every seed, so the gate logic adds little.
+The current sources (I_dn/I_up mismatch over the ~164 ps reset overlap) give the 2-4 ps expected.
+
+Why the switches: each side steers its legs' current between out and the dump through two Lmin switches whose
+gates are driven from one input, the out switch leading by one inverter. While both conduct, the current
+divides by their conductances; at 0.54 V the NMOS switches have ~0.2 V of overdrive (y near vctrl, gate at
+1.2 V) and the PMOS ones less at 0.41 V, so a switch pair's sigma(Vt) (15 mV at 0.5u x 0.13u NMOS, 6 mV at
+1u x 0.13u PMOS) moves the crossover by ps where the gate edges are slow. Tried (scratch netlist, not kept):
+all four switches at 4x area, W/L kept (MNO/MNU 1u/0.26u, MPO/MPU 2u/0.26u), same gate drivers: 16.3 ps sigma,
+worst +30.9 ps, nominal -11.9 ps at 0.5418 V (run: --netlists build/h1b/net_swA --out build/h1b/swA_tt3): the
+larger gates slow the edges as much as their Vt spread falls. What would take the switches' share down
+(not done here; the switches are not this pass's devices): gates driven so that the two switches of a side
+cross near mid-swing on fast edges (complementary drive of both gates from one node, or a reduced-swing
+drive that keeps both in saturation), or larger switches with their drivers scaled with them.
+
+Why the dump buffer at 0.4075 V: the dump node's offset from vctrl is worth ~2 ps a mV there (nominal spe
++7.2 ps with the buffer's systematic +7.3 mV, -4.7 ps with 2.0 mV; 1.7 ps a mV at 0.5418 V), and the
+systematic part follows I_D (+7.3 mV at 609 uA, +1.3 mV at 282 uA; scratch op/AC deck of the same circuit,
+pumps idle, vctrl from a source): the random offset (~3-4 mV sigma) adds to it, seed 11 +29 ps of its +42.
+Its first stage's NMOS pair (1u/4u, 2.8 mV sigma for the pair) and NMOS mirror (1u/2u) carry most of the
+random part by the kit's A_VT. Tried (scratch netlists, not kept), closed-loop dump/vctrl peaking and -3 dB
+at 0.4075 / 0.5418 V against today's 0.21 / 0.16 dB, 21.6 / 16.4 MHz:
+
+| buffer variant | systematic offset, mV (0.4075 / 0.5418 V) | peaking, dB | spe at 0.4075 V: sigma / worst | at 0.5418 V |
+|---|---|---|---|---|
+| today (MBN1/2 1u/4u, MBN3/4 1u/2u, CC 14u) | +7.3 / +1.3 | 0.21 / 0.16 | 15.8 / +42.0 (11) | 15.7 / -44.6 (10) |
+| B: MBN1/2 2u/8u, MBN3/4 0.5u/4u | +2.0 / -1.8 | 2.47 / 2.22 | 13.6 / -33.6 (10) | 15.9 / -50.9 (10) |
+| B with CC 20u | +2.0 / -1.8 | 1.60 / 1.89 | not run | not run |
+| MBN1/2 2u/8u alone | +7.3 / +1.7 | 1.82 / 1.60 | not run | not run |
+
+Runs: `python3 scripts/spe_split.py --level tt1|tt3 -j 2 --netlists build/h1b/net_bufB --out
+build/h1b/bufB_tt1|tt3 --configs all` (all 20 seeds, 2026-12-24). B moves the whole distribution with its
+systematic offset (better at 0.4075 V, worse at 0.5418 V) and the larger pair's gate capacitance on dump
+costs phase margin: a buffer whose offset is both small and flat over I_D needs its compensation redone with
+it, which this pass did not do.
+
+Aim (worst of 20 <= 40 ps at tt, slow, fast, settled): not reached in this pass; cp.sch is unchanged. The
+sign-off figure at tt is 52.1 ps (seed 11, 0.4075 V; section 'Steady state'); at slow 66.8 ps (seed 11 again,
+0.3384 V -40 C, docs/runs/spe_samples_slow.txt), its dump node 14 mV further above vctrl than nominal, the
+buffer's part as at tt's 0.4075 V; slow and fast were not split here. What reaches it, by the split: the switches' share and the buffer's each halved give sigma
+~10-11 ps a level against 15.7-15.8 (root sum of the rows), with the buffer's systematic offset flat over the
+lock range (it moves the levels' means by ~12 ps today). Raising I1 and C1 together (the integral gain I1/C1
+unchanged) divides an offset that is a fixed charge by the ratio, but not one that is a share of the pump's
+current (the steering): which of the two the switches' part is was not measured (a run at code 34 was
+queued, not run). At 2x: C1 96 pF (+32,000 um2 of MIM, the size of today's C1) and I1 +6 to +12 uA at tt.
+
 ## Open
 - Row spe_corners at the old deck's 0.64 V (slow: 94.6 ps, 219 ps with the cell before this one's cascode
   bias) is outside every lock range; the row now reads 18.0 ps at slow. The levels are typed from the
   recorded ring runs: a ring or band-table change moves the lock range, and the deck's levels must follow.
 - Row spe (mismatch, tt), settled: 52.1 ps worst of 20 (seed 11, 0.4075 V; section 'Steady state'); the
-  spread (sd ~15-17 ps a level) is the samples' net charge at a 6-9 uA integral current; which devices'
-  mismatch makes it is not isolated (seed 11's dump node sits 17 mV above vctrl, 10 mV more than nominal).
+  spread (sd ~15-17 ps a level) is the samples' net charge at a 6-9 uA integral current, set by the
+  switches' mismatch (MNO/MNU and MPO/MPU alike) and at 0.4075 V also the dump buffer's offset (section
+  'What sets the settled spread'); neither is sized down yet.
 - The current sources' headroom at slow's low ends: +9.1 mV nominal at -40 C 0.338 V (MNS), +14.1 mV at
   125 C 0.378 V (MNC); the tt samples reach +2.0 mV. >= 50 mV needs other legs (section 'Sink headroom').
 - MNDC (the NMOS reference's cascode) is in triode at 125 C (vds - vdss about -100 mV over slow's lock range,
