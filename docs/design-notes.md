@@ -730,6 +730,25 @@ variables.
     and MNC's vdss (164 + 148 mV) leave ~67 mV of y's 380 mV even with no switch drop, so 50 mV on both is
     out of reach with these legs. Fix: not fixed (cell as before). Run: scratch op and transient decks of
     benches/pfdcp.sp's circuit at slow, nominal, 2026-12-23.
+21. Turning a block's mismatch off with mm_ok=0 moved every other device's draw. Seen: on a three-device
+    deck, mm_ok=0 on the first gave the second the first's draw and the third the second's. Cause: the kit's
+    agauss with sigma 0 draws nothing, and draws go in netlist order. Fix: scripts/spe_split.py puts a
+    grounded copy (mismatch on) beside each such device; the all-block netlist then reproduces signoff's seed 1
+    to the digit (I_D 615.574 uA). Run: scratch decks and spe_split tt1 seed 1, 2026-12-24.
+22. spe_split's first table had spe's sign reversed. Seen: seed 10 read +44.6 ps where pfdcp reads -41.9 ps.
+    Cause: spe taken as -q / slope with the slope positive; the charge falls as dt rises, so the zero is at
+    +q / slope. Fix: the sign, and a test with a known answer for it. Run: tests/test_spe_split.py.
+23. Larger charge-pump switches did not narrow spe's spread. Seen: MNO/MNU 1u/0.26u and MPO/MPU 2u/0.26u (4x
+    area, W/L kept, same drivers): sigma 16.3 against 15.7 ps, nominal -11.9 against -4.4 ps (tt 0.5418 V, 20
+    seeds). Cause: the steering's crossover error is ~sigma(Vt) over the gate's slew; 4x gate capacitance on
+    the same drivers slows the edges as much as sigma(Vt) falls. Fix: not fixed (notes/cp.md 'What sets the
+    settled spread'). Run: spe_split --netlists build/h1b/net_swA --out build/h1b/swA_tt3.
+24. A 4x-area dump-buffer input pair cost phase margin and moved the offset. Seen: MBN1/2 2u/8u with MBN3/4
+    0.5u/4u: systematic offset +7.3 -> +2.0 mV at 0.4075 V and +1.3 -> -1.8 mV at 0.5418 V, spread 15.8 -> 13.6
+    ps at 0.4075 V (worst 42.0 -> 33.6) but 44.6 -> 50.9 ps worst at 0.5418 V; closed-loop peaking 0.21 -> 2.47
+    dB (1.6 dB with CC 20u; the pair alone 1.8 dB). Cause: the pair's gate capacitance on dump; the offset's
+    systematic part follows I_D. Fix: not kept; the buffer needs its offset and compensation redone together.
+    Run: spe_split --netlists build/h1b/net_bufB (tt1, tt3) and scratch op/AC decks, 2026-12-24.
 
 ## Characterisation (benches/charz.py)
 1. Bench model stopped at tt after the pump's new sink cascode. Seen: "ring ring_b0_4: no steady clock at band 0,
