@@ -527,8 +527,10 @@ buffer's part as at tt's 0.4075 V; slow and fast were not split here. What reach
 ~10-11 ps a level against 15.7-15.8 (root sum of the rows), with the buffer's systematic offset flat over the
 lock range (it moves the levels' means by ~12 ps today). Raising I1 and C1 together (the integral gain I1/C1
 unchanged) divides an offset that is a fixed charge by the ratio, but not one that is a share of the pump's
-current (the steering): which of the two the switches' part is was not measured (a run at code 34 was
-queued, not run). At 2x: C1 96 pF (+32,000 um2 of MIM, the size of today's C1) and I1 +6 to +12 uA at tt.
+current: at 0.5418 V with code 34 in place of 17 (2x I1) seeds 1..10 read sigma 15.7 against 17.3 ps and
+seed 10 -44.0 against -44.6 ps (`spe_split.py --level tt3 --code 34 --seeds 1-10 --configs all`), so the
+spread is timing, and 2x I1 with 2x C1 (C1 96 pF, +32,000 um2 of MIM, the size of today's C1; I1 +6 to +12
+uA at tt) would not reach the aim: the switches' steering and the buffer's offset have to be designed down.
 
 ## Open
 - Row spe_corners at the old deck's 0.64 V (slow: 94.6 ps, 219 ps with the cell before this one's cascode
