@@ -190,7 +190,7 @@ spe-samples-%: netlists
 	  done; } > docs/runs/spe_samples_$*.txt 2>&1
 
 # Row spe's settled spread block by block (outside CI): benches/spe_split.sp at one of tt's levels (dt = 0,
-# pfd_en released after the first ref edge, six cycles) for seeds 1..20 with the kit's mismatch on every
+# pfd_en released after the first ref edge, three cycles) for seeds 1..20 with the kit's mismatch on every
 # MOS, then on each block's alone (scripts/spe_split.py); recorded in docs/runs/spe_split_tt.txt
 SPLIT_LEVEL ?= tt3
 .PHONY: spe-split
