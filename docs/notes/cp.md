@@ -424,7 +424,20 @@ above vctrl there against 7.4 nominal), then seed 10 -41.9 ps (level 3, 0.5418 V
 seed 13 30.2, seed 1 30.6; 20 values 6.4 .. 52.1 ps, sd of the level figures 15-17 ps. The review's cases:
 tt seed 9 level 1 -0.8 ps (was -75.1; worst level now -14.5 ps at 0.5418 V). The samples' smallest
 current-source margin at tt: 2.0 mV (seed 12), 2.1 (seed 11).
-Slow and fast with mismatch: see 'Open' (not all rerun in this pass).
+Slow with mismatch, 20 samples (`make spe-samples-slow SPE_JOBS=2`, record docs/runs/spe_samples_slow.txt, tree
+af60cff-dirty, 2026-12-24): worst 66.8 ps (seed 11, level 4, 0.3384 V -40 C, code 17, +66.8 ps; its dump node
+22.3 mV above vctrl against 8.4 nominal), then seed 10 58.6, seed 4 56.7 (was 90.7, unsettled), seed 14 54.3,
+seed 13 53.3; 20 values 11.4 .. 66.8 ps; every sample within 80 ps; settle_ps <= 0.105 ps, no 8-cycle rerun.
+The smallest current-source margin over the 20: -8.3 mV (seed 11, 0.3384 V -40 C); 5 samples below 0.
+Fast with mismatch: 20 samples by scratch runs of this deck (commit 6efe720's benches/pfdcp.sp
+and cells, signoff's header form: mos_ff_mismatch, res/cap/hbt bcs_mismatch, seeds 1..20, one ngspice each,
+build/h1a/scr, 2026-12-24; not make spe-samples-fast, whose record docs/runs/spe_samples_fast.txt is still of
+the deck before): worst 36.7 ps (seed 11, level 4, 0.5393 V 125 C, code 10; dump node 15.6 mV above vctrl
+against 6.8 nominal), then seed 10 24.7, seed 17 21.2, seed 2 18.9; seed 16 15.6 ps (was 105.6, unsettled);
+20 values 7.1 .. 36.7 ps; settle_ps <= 0.038 ps; smallest current-source margin +7.6 mV.
+Seed 11 is the worst at tt and at slow, and its dump node sits 10-14 mV further above vctrl than nominal at
+both: the dump buffer's offset is the first suspect for the spread (bench spe_split measures it block by
+block).
 
 Run time: 21 runs at tt 59.8 run-minutes (1.3-4.4 each, longest 4.4), slow 3.8, fast 3.0: 66.6 for the CI's 23
 runs, measured with other designers' runs on the machine (load ~12-15 on 8 cores; scripts/run_times.py on the
@@ -541,7 +554,10 @@ uA at tt) would not reach the aim: the switches' steering and the buffer's offse
   switches' mismatch (MNO/MNU and MPO/MPU alike) and at 0.4075 V also the dump buffer's offset (section
   'What sets the settled spread'); neither is sized down yet.
 - The current sources' headroom at slow's low ends: +9.1 mV nominal at -40 C 0.338 V (MNS), +14.1 mV at
-  125 C 0.378 V (MNC); the tt samples reach +2.0 mV. >= 50 mV needs other legs (section 'Sink headroom').
+  125 C 0.378 V (MNC); the tt samples reach +2.0 mV, the slow samples -8.3 mV (5 of 20 below 0). >= 50 mV
+  needs other legs (section 'Sink headroom'); wider dn switches cost charge offset.
+- pfdcp at ff_hot: 110.5 ps at fast's 125 C top level, likely above ff_hot's own lock range (section 'Steady
+  state'); needs a ring record at ff_hot for its levels.
 - MNDC (the NMOS reference's cascode) is in triode at 125 C (vds - vdss about -100 mV over slow's lock range,
   -146 mV before; scratch DC deck): in weak inversion gn = Vgs(MND) is too low to hold MND and MNDC both
   saturated. MND keeps +11 mV there (+36 before), so the reference's drain sits at the legs' level.
