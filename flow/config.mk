@@ -26,6 +26,10 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(DESIGN_DIR)/fastroute.tcl
 
+# pins: top and bottom edges only. The Metal1 rails end on the left and right ring, 1.26 um from the die's
+# edge, on a via stack with a pad on each of Metal2-5: a side pin beside a rail's stack had no room to jog
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
+
 # clock tree: liberty's fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100

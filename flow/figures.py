@@ -46,6 +46,33 @@ def route_violations(path):
     return count(path, "detailedroute__route__drc_errors")
 
 
+_ITER = re.compile(r"^detailedroute__route__drc_errors__iter:(.*)$")
+
+
+def route_iterations(path):
+    """Detailed-router iterations up to its last: the highest N of detailedroute__route__drc_errors__iter:N
+    plus one (iterations the router skipped are inside the count)."""
+    text = _read(path)
+    try:
+        data = json.loads(text)
+    except ValueError as e:
+        raise FigureError(f"{path}: not json ({e})") from None
+    if not isinstance(data, dict):
+        raise FigureError(f"{path}: not a metrics object")
+    last = None
+    for key in data:
+        m = _ITER.match(key)
+        if not m:
+            continue
+        if not m.group(1).isdigit():
+            raise FigureError(f"{path}: garbled iteration key {key!r}")
+        count(path, key)
+        last = max(last if last is not None else -1, int(m.group(1)))
+    if last is None:
+        raise FigureError(f"{path}: no detailedroute__route__drc_errors__iter:N")
+    return last + 1
+
+
 # OpenSTA report_checks: a path ends with "   -0.1234   slack (VIOLATED)" or "0.5678   slack (MET)"
 _SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 

@@ -78,6 +78,7 @@ def main():
     final_json = os.path.join(logs, "6_report.json")
     out = [
         ("route_violations", figures.route_violations(route_json)),
+        ("route_iterations", figures.route_iterations(route_json)),
         ("setup_slack_slow_ns", slack["setup", "slow"]),
         ("hold_slack_slow_ns", slack["hold", "slow"]),
         ("setup_slack_fast_ns", slack["setup", "fast"]),

@@ -34,6 +34,28 @@ def test_antenna_nets_count():
     assert figures.count(case("route_3.json"), "detailedroute__antenna__violating__nets") == 1
 
 
+# router iterations: the highest index plus one, not the first or last key nor the number of keys
+def test_route_iterations_highest_index():
+    assert figures.route_iterations(case("route_iter_19.json")) == 20
+    assert figures.route_iterations(case("route_3.json")) == 4
+
+
+@pytest.mark.parametrize("name", ["route_iter_garbled.json", "route_iter_not_count.json",
+                                  "final_report.json", "route_truncated.json", "no_such_route.json"])
+def test_route_iterations_unreadable_raises(name):
+    with pytest.raises(figures.FigureError):
+        figures.route_iterations(case(name))
+
+
+# pins: off the left and right edges, where the Metal1 rails' via stacks meet the ring
+def test_pins_kept_off_the_rails_edges():
+    text = open(os.path.join(ROOT, "flow", "config.mk")).read()
+    m = re.search(r"^export PLACE_PINS_ARGS\s*=\s*(.*)$", text, re.M)
+    assert m, "PLACE_PINS_ARGS not set in flow/config.mk"
+    args = m.group(1).split()
+    assert "left:*" in args and "right:*" in args
+
+
 @pytest.mark.parametrize("name", ["route_no_count.json", "route_garbled.json", "route_fraction.json",
                                   "route_truncated.json", "no_such_route.json"])
 def test_route_violations_unreadable_raises(name):
