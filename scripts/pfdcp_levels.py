@@ -73,6 +73,34 @@ def needed(bands):
     return names
 
 
+def figures(body, want, where, bands=BANDS):
+    """{name: value} of the wanted figure lines `name = value` in body; ValueError (prefixed with where) on a
+    repeated, non-numeric or missing figure, a frequency not positive or a pick that is not a band."""
+    fig = {}
+    for line in body.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
+        if not m or m.group(1) not in want:
+            continue
+        name, val = m.groups()
+        if name in fig:
+            raise ValueError(f"{where}: {name} found twice")
+        try:
+            x = float(val)
+        except ValueError:
+            raise ValueError(f"{where}: {name} = {val!r} is not a number") from None
+        if not math.isfinite(x):
+            raise ValueError(f"{where}: {name} = {val!r} is not a number")
+        if name.startswith("f_b") and not x > 0:
+            raise ValueError(f"{where}: {name} = {val} is not positive")
+        if name.startswith("pick_") and not (x == int(x) and 0 <= x < bands):
+            raise ValueError(f"{where}: {name} = {val} is not a band")
+        fig[name] = x
+    miss = [n for n in want if n not in fig]
+    if miss:
+        raise ValueError(f"{where}: {miss[0]} missing" + (f" (and {len(miss) - 1} more)" if len(miss) > 1 else ""))
+    return fig
+
+
 def parse_record(text, bands=BANDS):
     """(corner, {T: {name: value}}) from a ring record; ValueError if anything is missing or garbled."""
     heads = list(re.finditer(r"(?m)^## figures of \S*?(\w+)_temp_(-?\d+)/\S*\s*$", text))
@@ -88,32 +116,46 @@ def parse_record(text, bands=BANDS):
         if t in runs:
             raise ValueError(f"{c} {t} C: two sections")
         body = text[h.end():heads[i + 1].start() if i + 1 < len(heads) else len(text)]
-        fig = {}
-        for line in body.splitlines():
-            m = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-            if not m or m.group(1) not in want:
-                continue
-            name, val = m.groups()
-            if name in fig:
-                raise ValueError(f"{c} {t} C: {name} found twice")
-            try:
-                x = float(val)
-            except ValueError:
-                raise ValueError(f"{c} {t} C: {name} = {val!r} is not a number") from None
-            if not math.isfinite(x):
-                raise ValueError(f"{c} {t} C: {name} = {val!r} is not a number")
-            if name.startswith("f_b") and not x > 0:
-                raise ValueError(f"{c} {t} C: {name} = {val} is not positive")
-            if name.startswith("pick_") and not (x == int(x) and 0 <= x < bands):
-                raise ValueError(f"{c} {t} C: {name} = {val} is not a band")
-            fig[name] = x
-        miss = [n for n in want if n not in fig]
-        if miss:
-            raise ValueError(f"{c} {t} C: {miss[0]} missing" + (f" (and {len(miss) - 1} more)" if len(miss) > 1 else ""))
-        runs[t] = fig
+        runs[t] = figures(body, want, f"{c} {t} C", bands)
     if sorted(runs) != sorted(ENDS):
         raise ValueError(f"{corner}: ends {sorted(runs)}, not {list(ENDS)}")
     return corner, runs
+
+
+def needed_crossing(bench, bands=BANDS):
+    """The figures read from a crossing's record of bench ring (the run's temperature T) or ring_hold (the
+    other end T2's window, the picks at T held there)."""
+    if bench == "ring":
+        names = ["window_lo_v", "window_hi_v", "preset_v"]
+        for b in range(bands):
+            names += [f"f_b{b}_lo_ghz", f"f_b{b}_preset_ghz", f"f_b{b}_hi_ghz"]
+        return names + [n for m in M_RANGE for n in (f"pick_{tag(m)}_band", f"move_{tag(m)}_mv")]
+    if bench == "ring_hold":
+        return (["window2_lo_v", "window2_hi_v", "preset2_v", "band_hold_margin_mv"] +
+                [f"hold_{tag(m)}_mv" for m in M_RANGE])
+    raise ValueError(f"no crossing record of bench {bench}")
+
+
+def parse_crossing(text, bench, bands=BANDS):
+    """(corner, {name: value}) from a crossing's record of one bench at the corner's own temperature
+    (docs/runs/crossings_CORNER_BENCH.txt, make crossing-BENCH-CORNER): a header `# make crossing-BENCH-CORNER:
+    ...` and one section `## figures of .../spec/BENCH/CORNER/run.log`. A failed run (`# exit N`), a run log
+    missing, a section of another bench or corner, a second section or a missing or garbled figure fails."""
+    head = re.match(r"# make crossing-(\w+)-(\w+):", text)
+    if not head:
+        raise ValueError("no `# make crossing-BENCH-CORNER:` header")
+    if head.group(1) != bench:
+        raise ValueError(f"a record of bench {head.group(1)}, not {bench}")
+    corner = head.group(2)
+    bad = re.search(r"(?m)^# (exit \d+|no run log.*|no figure line)\s*$", text)
+    if bad:
+        raise ValueError(f"{corner} {bench}: the run failed (`# {bad.group(1)}`)")
+    secs = list(re.finditer(r"(?m)^## figures of \S*/spec/(\w+)/(\w+)/run\.log\s*$", text))
+    if len(secs) != 1:
+        raise ValueError(f"{corner} {bench}: {len(secs)} `## figures of .../spec/{bench}/{corner}/run.log` sections")
+    if secs[0].groups() != (bench, corner):
+        raise ValueError(f"{corner} {bench}: a section of {secs[0].group(1)} at {secs[0].group(2)}")
+    return corner, figures(text[secs[0].end():], needed_crossing(bench, bands), f"{corner} {bench}", bands)
 
 
 def parse_table(text):
@@ -214,10 +256,17 @@ def end_lock(runs, t, bands=BANDS):
         if d > TOL_WINDOW_MV:
             raise ValueError(f"{t} C: window_{name}_v {run[f'window_{name}_v']} V, the {t2} C run's "
                              f"window2_{name}_v {oth[f'window2_{name}_v']} V")
+    return {"lock": lp, **pick_range(run, picked, {t: fp, t2: fp2}, bands), "checks": checks}
+
+
+def pick_range(run, picked, fpre, bands=BANDS):
+    """The range at a run's temperature of the picks [(band, end picked at)]: the union of each pick's half
+    step either side of its preset frequency at that end (fpre: {end: presets}), in vctrl through the band's
+    points in run. {"lo": (v, what), "hi": (v, what), "gaps": [(a, z)]}."""
     lo, hi = (math.inf, ""), (-math.inf, "")
     segs = []
     for b, e in sorted(set(picked)):
-        flo, fhi = pick_interval(fp if e == t else fp2, b)
+        flo, fhi = pick_interval(fpre[e], b)
         va, vb = lock_v(points(run, b), fhi), lock_v(points(run, b), flo)
         segs.append((min(va, vb), max(va, vb)))
         why = f"band {b} picked at {e} C"
@@ -232,7 +281,7 @@ def end_lock(runs, t, bands=BANDS):
         if a > reach:
             gaps.append((reach, a))
         reach = max(reach, z)
-    return {"lock": lp, "lo": lo, "hi": hi, "gaps": gaps, "checks": checks}
+    return {"lo": lo, "hi": hi, "gaps": gaps}
 
 
 def nearest_code(table, lock, v):
@@ -275,6 +324,58 @@ def corner_levels(runs, table, temp, bands=BANDS, use=ENDS):
     return levels, lp, ends
 
 
+class Crossed:
+    """A crossed corner's own ring records (parse_crossing): ring at its temperature, ring_hold there."""
+
+    def __init__(self, ring, hold, temp):
+        self.ring, self.hold, self.temp = ring, hold, temp
+
+
+def own_lock(run, t, bands=BANDS):
+    """A run at one temperature t alone (a crossing's ring record): lock points {(M, band): v} of its own
+    picks, checked against its picks and moves, and the range those picks allow at t (no run at the other
+    end, so no band picked there and held at t)."""
+    fp, lp, picked, mv = presets(run, bands), {}, [], 0.0
+    for m in M_RANGE:
+        f = m * 2 * F_REF_GHZ
+        b = pick(fp, f)
+        if b != int(run[f"pick_{tag(m)}_band"]):
+            raise ValueError(f"{t} C, M={m}: band {b} nearest, the record picked {int(run[f'pick_{tag(m)}_band'])}")
+        v = lock_v(points(run, b), f)
+        d = abs(1000 * (v - run["preset_v"]) - run[f"move_{tag(m)}_mv"])
+        if d > TOL_MOVE_MV:
+            raise ValueError(f"{t} C, M={m}: move {1000 * (v - run['preset_v']):.4f} mV, the record "
+                             f"{run[f'move_{tag(m)}_mv']} mV")
+        mv = max(mv, d)
+        lp[(m, b)] = v
+        picked.append((b, t))
+    return {"lock": lp, **pick_range(run, picked, {t: fp}, bands), "checks": {"move": mv, "hold": 0.0}}
+
+
+def check_hold(hold):
+    """A crossing's ring_hold figures: the other end's window around its preset, band_hold_margin_mv the
+    least hold_<t>_mv (within TOL_HOLD_MV); ValueError else."""
+    if not hold["window2_lo_v"] < hold["preset2_v"] < hold["window2_hi_v"]:
+        raise ValueError(f"ring_hold: preset2_v {hold['preset2_v']} V outside window2 "
+                         f"{hold['window2_lo_v']} .. {hold['window2_hi_v']} V")
+    least = min(hold[f"hold_{tag(m)}_mv"] for m in M_RANGE)
+    if abs(least - hold["band_hold_margin_mv"]) > TOL_HOLD_MV:
+        raise ValueError(f"ring_hold: band_hold_margin_mv {hold['band_hold_margin_mv']}, the least hold_<t>_mv "
+                         f"{least}")
+
+
+def crossing_levels(x, table, bands=BANDS):
+    """Levels [(v, temp, code)], lock-point ends [(lo, hi)], {temp: detail} of a crossed corner from its own
+    ring records (Crossed): the ends and middle of the range its own picks allow at its temperature."""
+    e = own_lock(x.ring, x.temp, bands)
+    check_hold(x.hold)
+    for (m, b) in e["lock"]:
+        code_of(table, m, b)
+    lo, hi = outward(e["lo"][0], e["hi"][0])
+    levels = [(v, x.temp, nearest_code(table, e["lock"], v)) for v in (lo, round((lo + hi) / 2, 4), hi)]
+    return levels, [(min(e["lock"].values()), max(e["lock"].values()))], {x.temp: e}
+
+
 def fmt(v):
     return f"{v:.4f}"
 
@@ -302,7 +403,8 @@ def render(corners, table, cmd, sources, pcodes, crossings=(), isplit=None):
     line saying where its levels come from; sources = ([file], [header]); pcodes = parse_pcodes'
     {"PCODE", "PCODE_B0"}; crossings: comment lines on the crossed corners."""
     full = [c if len(c) == 7 else (*c, ENDS, None, None) for c in corners]
-    res = [(name, temp, vdd, *corner_levels(runs, table, temp, use=use))
+    res = [(name, temp, vdd, *(crossing_levels(runs, table) if isinstance(runs, Crossed) else
+                               corner_levels(runs, table, temp, use=use)))
            for name, temp, vdd, runs, use, proc, note in full]
     nmax = max(len(r[3]) for r in res)
     mv = max(e["checks"]["move"] for r in res for e in r[5].values())
@@ -442,6 +544,8 @@ def main(argv=None):
     ap.add_argument("--limits", default="signoff/pll.limits.toml")
     ap.add_argument("--deck")
     ap.add_argument("--no-crossings", action="store_true", help="the named corners' levels alone")
+    ap.add_argument("--crossing", nargs=3, action="append", default=[], metavar=("CORNER", "RING", "RING_HOLD"),
+                    help="a crossed corner's own ring records (docs/runs/crossings_CORNER_ring.txt, _ring_hold.txt)")
     a = ap.parse_args(argv)
     try:
         with open(a.table) as f:
@@ -473,16 +577,69 @@ def main(argv=None):
             if name not in recs:
                 raise ValueError(f"no ring record of corner {name}")
             corners.append((name, temp, vdd, recs[name]))
-        xlines = []
+        xlines, own = [], {}
+        xs = crossings.CORNERS
+        for xname, rp, hp in a.crossing:
+            x = [c for c in xs if c["name"] == xname]
+            if not x:
+                raise ValueError(f"--crossing {xname}: not a crossed corner of scripts/crossings.py")
+            if xname in own:
+                raise ValueError(f"--crossing {xname} given twice")
+            recs_x = []
+            for path, bench in ((rp, "ring"), (hp, "ring_hold")):
+                with open(path) as f:
+                    text = f.read()
+                try:
+                    cn, fig = parse_crossing(text, bench)
+                except ValueError as e:
+                    raise ValueError(f"{path}: {e}") from None
+                if cn != xname:
+                    raise ValueError(f"{path}: a record of {cn}, not {xname}")
+                recs_x.append(fig)
+                sources.insert(len(a.records) + 2 * len(own) + len(recs_x) - 1, path)
+                h = text.splitlines()[0].lstrip("# ")
+                if h not in heads:
+                    heads.append(h)
+            own[xname] = (Crossed(recs_x[0], recs_x[1], int(x[0]["temp"])), rp, hp)
+        if a.crossing and a.no_crossings:
+            raise ValueError("--crossing with --no-crossings")
         if not a.no_crossings:
-            xs = crossings.CORNERS
             by = {c[0]: c for c in named}
-            xlines = ["* Crossed corners (scripts/crossings.py): no ring record is at any of them; each takes the levels of",
-                      "* the nearest recorded ring run, the named corner of the same process at the crossing's",
-                      "* temperature end (the same transistor models; the supply and passives as said):"]
+            if own:
+                xlines = ["* Crossed corners (scripts/crossings.py): " + ", ".join(own) + " from its own ring records (the",
+                          "* ring and ring_hold benches at its temperature); each other takes the levels of the nearest",
+                          "* recorded ring run, the named corner of the same process at the crossing's temperature end",
+                          "* (the same transistor models; the supply and passives as said):"]
+            else:
+                xlines = ["* Crossed corners (scripts/crossings.py): no ring record is at any of them; each takes the levels of",
+                          "* the nearest recorded ring run, the named corner of the same process at the crossing's",
+                          "* temperature end (the same transistor models; the supply and passives as said):"]
             for (xname, src, same), x in zip(crossing_plan(named, xs), xs):
                 c = by[src]
                 xt, xv = float(x["temp"]), float(x["vdd"])
+                if xname in own:
+                    xr, rp, hp = own[xname]
+                    twin = [o for o in named if abs(o[1] - xt) < 1e-9 and abs(o[2] - xv) < 1e-9]
+                    t2 = [t for t in ENDS if t != xt][0]
+                    hd = xr.hold
+                    xlines += wrap("-", [f"{xname} ({x['process']} {xv:g} V {xt:g} C, passives {x['res']}): its own "
+                                         f"ring run at {xt:g} C ({rp}): the range its own picks allow there, three "
+                                         f"levels" + (f", told from {twin[0][0]} ({twin[0][3]}, same temperature and "
+                                                      f"supply) by I_D at the first operating point, which the "
+                                                      f"levels do not move" if twin else "") +
+                                         f"; no ring run of {x['process']} {xv:g} V at {t2:g} C, so no band "
+                                         f"picked there: no range at {t2:g} C and no pick of it held at {xt:g} C"])
+                    xlines += wrap("  at", [f"{t2:g} C, from ring_hold ({hp}): window {fmt(hd['window2_lo_v'])} .. "
+                                          f"{fmt(hd['window2_hi_v'])} V, preset {fmt(hd['preset2_v'])} V; the "
+                                          f"{xt:g} C picks held there, margins " +
+                                          " / ".join(f"{hd[f'hold_{tag(m)}_mv']:.1f}" for m in M_RANGE) +
+                                          f" mV (M = {M_RANGE[0]} .. {M_RANGE[-1]})"])
+                    corners.append((xname, xt, xv, xr, (xt,), x["process"] if twin else None,
+                                    f"levels from its own ring record at {xt:g} C"))
+                    for o in twin:
+                        i = [k for k, cc in enumerate(corners) if cc[0] == o[0]][0]
+                        corners[i] = (*corners[i][:4], ENDS, o[3], None)
+                    continue
                 what = (f"{xname} ({x['process']} {xv:g} V {xt:g} C, passives {x['res']}): {src}'s {xt:g} C end "
                         f"({c[3]} {c[2]:g} V, passives {c[4]})")
                 if same:
@@ -502,7 +659,8 @@ def main(argv=None):
             (" --no-crossings" if a.no_crossings else "") + \
             ("" if a.table == "rtl/pump_code_table.svh" else f" --table {a.table}") + \
             ("" if a.ctrl == "rtl/pll_ctrl.sv" else f" --ctrl {a.ctrl}") + \
-            ("" if a.limits == "signoff/pll.limits.toml" else f" --limits {a.limits}") + " " + " ".join(a.records)
+            ("" if a.limits == "signoff/pll.limits.toml" else f" --limits {a.limits}") + \
+            "".join(f" --crossing {' '.join(c)}" for c in a.crossing) + " " + " ".join(a.records)
         block = render(corners, table, cmd, (sources, heads), pcodes, xlines, ISPLIT_UA)
         if a.deck:
             with open(a.deck) as f:

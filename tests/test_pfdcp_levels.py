@@ -312,3 +312,129 @@ def test_deck_tells_crossings_apart():
         assert "pss" not in conds[c][0]
     assert [conds[c][1] for c in ("tt", "slow", "fast", "ss_cold", "ff_hot")] == ["2", "2", "2", "1", "1"]
     assert f"let pss = idp lt {P.ISPLIT_UA:g}" in d
+
+
+XRING = (ROOT / "tests/cases/pfdcp_levels_cross_ring.txt").read_text()
+XHOLD = (ROOT / "tests/cases/pfdcp_levels_cross_ring_hold.txt").read_text()
+
+
+def crossed(ring=XRING, hold=XHOLD):
+    (c1, r), (c2, h) = P.parse_crossing(ring, "ring", bands=2), P.parse_crossing(hold, "ring_hold", bands=2)
+    assert c1 == c2 == "ff_hot"
+    return P.Crossed(r, h, 125)
+
+
+def test_crossing_levels_by_hand():
+    # 125 C alone: M6 picks band 1 (0.6 GHz nearer 0.5 than 0.8 in ratio), quartering per 0.2 V: 0.55 + 0.1
+    # log2(0.5 / 0.6); M7..M10 band 0, halving per 0.2 V: 0.55 + 0.2 log2(0.8 / f)
+    x = crossed()
+    e = P.own_lock(x.ring, 125, bands=2)
+    want = {(6, 1): 0.55 + 0.1 * math.log2(0.5 / 0.6), (7, 0): 0.55 + 0.2 * math.log2(0.8 / 0.7),
+            (8, 0): 0.55, (9, 0): 0.55 + 0.2 * math.log2(0.8 / 0.9), (10, 0): 0.55 + 0.2 * math.log2(0.8 / 1.0)}
+    assert e["lock"].keys() == want.keys()
+    for k, v in want.items():
+        assert e["lock"][k] == pytest.approx(v, abs=1e-9)
+    # band 0's half step (ln 1.6 to band 1, mirrored above) -> 0.55 -+ 0.1 log2 1.6 = 0.4822 .. 0.6178 V;
+    # band 1's (quartering) 0.5161 .. 0.5839 V lies inside
+    assert e["lo"] == (pytest.approx(0.55 - 0.1 * math.log2(1.6), abs=1e-9), "band 0 picked at 125 C, fast side")
+    assert e["hi"] == (pytest.approx(0.55 + 0.1 * math.log2(1.6), abs=1e-9), "band 0 picked at 125 C, slow side")
+    levels, lp, ends = P.crossing_levels(x, P.parse_table(TAB), bands=2)
+    # outward to 0.1 mV: 0.4821, 0.6179, the middle 0.55; nearest lock points M10 b0, M8 b0, M7 b0 (code 10 b + M)
+    assert levels == [(0.4821, 125, (10, (10, 0))), (0.55, 125, (8, (8, 0))), (0.6179, 125, (7, (7, 0)))]
+    assert lp == [pytest.approx((0.485614, 0.588529), abs=1e-6)]
+    assert list(ends) == [125]
+
+
+def test_crossing_levels_follow_the_bands_points():
+    # band 0 twice as steep (quartering per 0.2 V): its half step narrows to 0.55 -+ 0.05 log2 1.6, the
+    # range ends move in by half; M10's lock point to 0.55 + 0.1 log2 0.8
+    ring = (XRING.replace("f_b0_lo_ghz = 1.6", "f_b0_lo_ghz = 3.2").replace("f_b0_hi_ghz = 0.4", "f_b0_hi_ghz = 0.2")
+            .replace("move_0p7_mv = 38.5290", "move_0p7_mv = 19.2645").replace("move_0p9_mv = -33.9850", "move_0p9_mv = -16.9925")
+            .replace("move_1p0_mv = -64.3856", "move_1p0_mv = -32.1928"))
+    e = P.own_lock(crossed(ring).ring, 125, bands=2)
+    assert e["lock"][(10, 0)] == pytest.approx(0.55 + 0.1 * math.log2(0.8), abs=1e-9)
+    assert (e["lo"][0], e["hi"][0]) == pytest.approx((0.55 - 0.05 * math.log2(1.6), 0.55 + 0.05 * math.log2(1.6)))
+
+
+@pytest.mark.parametrize("which, edit, msg", [
+    ("ring", ("f_b1_hi_ghz = 0.125\n", ""), "ff_hot ring: f_b1_hi_ghz missing"),
+    ("ring", ("move_0p8_mv = 0\n", "move_0p8_mv = 0\nmove_0p8_mv = 0\n"), "found twice"),
+    ("ring", ("preset_v = 0.55\n", "preset_v = 0.55V\n"), "not a number"),
+    ("ring", ("lock_margin_mv = 85.614\n", "lock_margin_mv = 85.614\n# exit 1\n"), "run failed"),
+    ("ring", ("## figures of build/crossings/ff_hot.ring/spec/ring/ff_hot/run.log\n", "# no run log under x\n"),
+     "run failed"),
+    ("ring", ("ring/ff_hot/run.log", "ring/ff_wcs/run.log"), "a section of ring at ff_wcs"),
+    ("ring", ("# make crossing-ring-ff_hot:", "# make crossing-ring_hold-ff_hot:"), "bench ring_hold, not ring"),
+    ("ring", ("# make crossing-ring-ff_hot:", "# made by hand:"), "no `# make crossing"),
+    ("hold", ("hold_0p9_mv = 70\n", ""), "ff_hot ring_hold: hold_0p9_mv missing"),
+    ("hold", ("window2_hi_v = 0.7\n", "window2_hi_v = inf\n"), "not a number"),
+    ("hold", ("band_hold_margin_mv = 60\n", "band_hold_margin_mv = 60\n## figures of build/crossings/ff_hot."
+                                            "ring_hold/spec/ring_hold/ff_hot/run.log\n"), "2 `## figures"),
+])
+def test_bad_crossing_record_fails(which, edit, msg):
+    text = XRING if which == "ring" else XHOLD
+    bad = text.replace(*edit, 1)
+    assert bad != text
+    with pytest.raises(ValueError, match=msg):
+        P.parse_crossing(bad, "ring" if which == "ring" else "ring_hold", bands=2)
+
+
+@pytest.mark.parametrize("which, edit, msg", [
+    ("ring", ("pick_0p6_band = 1\n", "pick_0p6_band = 0\n"), "the record picked 0"),
+    ("ring", ("move_0p9_mv = -33.9850\n", "move_0p9_mv = -34.05\n"), "move"),
+    ("hold", ("band_hold_margin_mv = 60\n", "band_hold_margin_mv = 70\n"), "band_hold_margin_mv"),
+    ("hold", ("preset2_v = 0.5\n", "preset2_v = 0.71\n"), "outside window2"),
+])
+def test_crossing_record_that_disagrees_fails(which, edit, msg):
+    text = XRING if which == "ring" else XHOLD
+    bad = text.replace(*edit, 1)
+    assert bad != text
+    x = crossed(bad, XHOLD) if which == "ring" else crossed(XRING, bad)
+    with pytest.raises(ValueError, match=msg):
+        P.crossing_levels(x, P.parse_table(TAB), bands=2)
+
+
+def generate(*extra):
+    r = subprocess.run([sys.executable, str(ROOT / "scripts/pfdcp_levels.py"), *extra, "docs/runs/ring_tt.txt",
+                        "docs/runs/ring_slow.txt", "docs/runs/ring_fast.txt"], cwd=ROOT, capture_output=True, text=True)
+    return r
+
+
+def corner_blocks(block):
+    """{corner: its `if ... end` lines} of a generated block."""
+    out = {}
+    for blk in block.split("\nif (")[1:]:
+        body = blk.split("\nend\n")[0]
+        m = re.search(r"set corner = (\w+)", body)
+        if m:
+            out[m.group(1)] = body
+    return out
+
+
+def test_own_crossing_records_change_ff_hot_alone():
+    cross = ["--crossing", "ff_hot", "docs/runs/crossings_ff_hot_ring.txt", "docs/runs/crossings_ff_hot_ring_hold.txt"]
+    a, b = generate(), generate(*cross)
+    assert a.returncode == 0 and b.returncode == 0, a.stderr + b.stderr
+    ca, cb = corner_blocks(a.stdout), corner_blocks(b.stdout)
+    assert set(ca) == set(cb) == {"tt", "slow", "fast", "ss_cold", "ff_hot"}
+    for c in ("tt", "slow", "fast", "ss_cold"):
+        assert ca[c] == cb[c], c
+    # ff_hot at 1.14 V from its own record sits lower than fast's 125 C end at 1.26 V
+    lv = [float(x) for x in re.findall(r"let lv\[\d\] = (\S+)", cb["ff_hot"])]
+    assert lv == [0.4498, 0.476, 0.5023]
+    assert "& (pss < 0.5)" in b.stdout.split("set corner = ff_hot")[0].rsplit("\nif (", 1)[1]
+
+
+@pytest.mark.parametrize("args, msg", [
+    (["--crossing", "ff_hot", "docs/runs/crossings_ff_wcs_ring.txt", "docs/runs/crossings_ff_hot_ring_hold.txt"],
+     "a record of ff_wcs, not ff_hot"),
+    (["--crossing", "ff_hot", "docs/runs/crossings_ff_hot_ring_hold.txt", "docs/runs/crossings_ff_hot_ring.txt"],
+     "bench ring_hold, not ring"),
+    (["--crossing", "ff_hot", "tests/cases/no_such_record.txt", "docs/runs/crossings_ff_hot_ring_hold.txt"],
+     "No such file"),
+    (["--crossing", "tt", "docs/runs/crossings_ff_hot_ring.txt", "docs/runs/crossings_ff_hot_ring_hold.txt"],
+     "not a crossed corner"),
+])
+def test_crossing_option_bad_input_fails(args, msg):
+    r = generate(*args)
+    assert r.returncode != 0 and msg in r.stderr, r.stderr
