@@ -817,3 +817,9 @@ variables.
    low in the window (0.380 / 0.411 V, N = 20 in band 0), K_VP -2.13 / -4.00 GHz/V (tt -1.47 / -2.44), R_eff
    5.52 kOhm (wcs RH), crossover 3.07 MHz (tt 2.15), zeta 1.60-1.66. Cause not isolated beyond these figures.
    Fix: not fixed. Run: make crossing-model-ss_cold, eb37bec-dirty, 2026-12-24 (docs/notes/model.md).
+11. pfdcp at ff_hot on another corner's levels (entry 9). Seen: 110.5 ps at 0.6178 V, fast's 125 C top at 1.26 V.
+   Cause: at 1.14 V the ring locks ~0.1 V lower; ff_hot's own picks allow 0.4499 .. 0.5022 V (its ring record).
+   Fix: scripts/pfdcp_levels.py --crossing reads a crossing's own ring and ring_hold records (one bench a file,
+   the corner's temperature; a failed run or missing figure fails); ff_hot's three 125 C levels come from them,
+   the other corners' blocks unchanged. Run: make crossing-pfdcp-ff_hot (af9efb4-dirty, block of 4ff55eb,
+   2026-12-24): levels 0.4498 / 0.4760 / 0.5023 V, spe_ps 3.4 ps, margin >= 13.4 mV; entry 9 closed.

@@ -417,6 +417,16 @@ bcs): 17.1 ps, margin >= 8.2 mV. At ff_hot the top level is fast's 125 C top at 
 needs ~0.12 V less vctrl for the same frequency, so 0.6178 V likely lies above ff_hot's own lock range, where
 I_D is small (slope 0.57x nominal, dump 12 mV low), as at the old slow 0.64 V level; levels from a ring record
 at ff_hot would settle it (none yet).
+ff_hot's own levels (scripts/pfdcp_levels.py --crossing ff_hot with docs/runs/crossings_ff_hot_ring.txt and
+_ring_hold.txt): the range its own 125 C picks allow (bands 2-5), 0.4499 .. 0.5022 V, lock points 0.4679 ..
+0.4961 V; no ring run of ff 1.14 V at -40 C, so no -40 C range and no -40 C pick held at 125 C in it (ring_hold
+gives that end's window 0.3182 .. 0.6692 V and the 125 C picks' hold margins, >= 88.4 mV, only). Told from slow
+by I_D at vctrl 0.45 V, before any level: 530.0 uA (ss 296; split 400). `make crossing-pfdcp-ff_hot` (schematic
+cells, drawn vco extracted; tree af9efb4-dirty with the block of 4ff55eb, 2026-12-24 01:19 UTC; record
+docs/runs/crossings_ff_hot_pfdcp.txt): levels 0.4498 / 0.4760 / 0.5023 V at 125 C, codes 11 / 11 / 12, spe
++3.4 / +0.9 / -2.0 ps (spe_ps 3.4, rows spe and spe_corners met), smallest current-source margin 16.0 / 15.0 /
+13.4 mV, dump - vctrl 8.3 / 6.4 / 4.8 mV, settle_ps <= 0.018, lock_cover 6.2 mV. The 110.5 ps was the level
+0.6178 V, above this range.
 
 Rows: spe_corners 7.8 / 17.2 / 5.6 ps at tt / slow / fast (slow 16.5 ps with the old deck, CI of a675708).
 Row spe, tt, 20 samples: worst 52.1 ps (seed 11, level 1, 0.4075 V, code 13, +52.1 ps; its dump node 17.3 mV
