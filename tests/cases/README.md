@@ -6,6 +6,8 @@
 - `report_small/`: a two-row sign-off report (spec/table.md, spec/values.csv in signoff's column layout),
   its configuration and an empty pending list, written for tests/test_results_table.py; the figures are
   made up for the test, not taken from a run.
+- `pfdcp_levels_cross_ring.txt`, `pfdcp_levels_cross_ring_hold.txt`: made-up crossed-corner ring records (two
+  bands) in make crossing-BENCH-CORNER's form, for tests/test_pfdcp_levels.py (a hand-worked set of levels).
 - `noise_closed_loop/`: made-up flat noise densities in ngspice's `wrdata` layout, written by its own
   `make_cases.py` (not taken from a run), for tests/test_rj_integration.py (a hand-worked rj answer).
 - Band tables and bench logic: bench logic runs only `band_table_drawn2_*.txt` (the present loop, C1 48 pF);
