@@ -409,7 +409,7 @@ docs/runs/spe_samples_tt.txt); slow, fast: `signoff sim signoff/pll.toml pfdcp -
 | fast -40 C | 0.4865, 10 / 0.5242, 10 / 0.5619, 12 | -0.7 / -2.7 / -5.6 | 3.8 / 2.3 / 0.8 | 23.5 / 22.9 / 22.0 |
 | fast 125 C | 0.5393, 10 / 0.5786, 10 / 0.6178, 12 | 2.9 / 1.3 / -2.6 | 6.8 / 4.6 / 2.3 | 24.0 / 22.2 / 19.5 |
 | ss_cold (-40 C, slow's levels) | as slow -40 C | 17.2 / 7.9 / 2.8 | 8.4 / 5.6 / 3.4 | 9.1 / 8.8 / 8.2 |
-| ff_hot (ff 1.14 V 125 C; fast's 125 C levels) | 0.5393, 10 / 0.5786, 10 / 0.6178, 12 | -2.4 / -10.1 / **-110.5** | 2.7 / -0.3 / -12.2 | 10.9 / 7.0 / 1.4 |
+| ff_hot (ff 1.14 V 125 C; fast's 125 C levels, superseded: its own levels give 3.4 ps, below) | 0.5393, 10 / 0.5786, 10 / 0.6178, 12 | -2.4 / -10.1 / **-110.5** | 2.7 / -0.3 / -12.2 | 10.9 / 7.0 / 1.4 |
 
 The other crossed corners (make crossing-pfdcp-CORNER, 2026-12-24; records docs/runs/crossings_*_pfdcp.txt):
 ff_wcs runs fast's six levels (passives wcs): spe_ps 6.0 ps, margin >= 19.5 mV; ss_bcs slow's six (passives
