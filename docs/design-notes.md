@@ -762,6 +762,12 @@ variables.
    rst_n", no path from rst_n in any report. Cause: OpenSTA leaves a set_max_delay from an unclocked input
    port untimed. Fix: rst_n gets an input delay of 0 on ref, the bound -ignore_clock_latency (5 ns, data
    path) and no hold. Run: signoff sim signoff/pll.toml flow, 2026-12-23: clean; rst_n 0.19 ns of 4.75 (slow).
+2. The detailed router spent iterations 4-19 on one violation. Seen: bench flow on one thread, 12.7 minutes;
+   16 of the router's 20 iterations (1.9 minutes of CPU) on a Metal3 spacing violation between VDD and the
+   ref_clk pin at the die's left edge; side pins on Metal5 moved it to Metal5. Cause: the ring sits 1.26 um
+   from the die's edge and each Metal1 rail meets it on the left and right through a Metal2-5 via stack; the
+   IO placer put ref_clk 0.01 um below VDD's stack, with no room to jog. Fix: PLACE_PINS_ARGS keeps the pins
+   off the left and right edges. Run: build/h7/run1, 2026-12-24: route 0 after 4 iterations, 9.13 minutes.
 
 ## Long sweeps (make crossings, spe-samples, model-sweep; records in docs/runs/)
 1. Bench ring: no figures at ss_bcs. Seen: at the -40 C end, band 1, vctrl 0.5793 V (that end's window top), the

@@ -19,7 +19,8 @@ runs `python3 flow/flow.py` once (no_corners); `make flow` runs it by hand into 
    propagated, `set_timing_derate -early 0.95` and `-late 1.05`; `report_checks` max and min, ten paths a
    path group (setup/recovery and hold/removal), `check_setup -verbose`, slew/cap/fanout violators.
 3. Figures (`flow/figures.py`): route_violations = detailedroute__route__drc_errors of the route log's
-   json; each slack = the smallest slack of its report; antenna_nets beside it; core and cell area and
+   json; route_iterations = the detailed router's iterations up to its last (the highest N of its
+   drc_errors__iter:N keys, plus one); each slack = the smallest slack of its report; antenna_nets beside it; core and cell area and
    cell count from the final report's json; flow_minutes = the make's wall time. A missing file, key or
    path, or a number that does not read, stops the script with exit 1 and no figure.
 
@@ -34,10 +35,24 @@ The liberty corners are the harsher side of the specification's slow (1.14 V 125
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | after the tree: the SDC read again with `::clock_tree_built` set (clocks propagated), repair, detailed placement; ORFS unsets SDC_FILE by then, so the path comes as PLL_CTRL_SDC |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | liberty's fanout limit of 8 binds the tree's leaves; the root needs a buffer distance |
 | MAKE_TRACKS | flow/make_tracks.tcl | Metal1-5 at 0.48 um in x (the site) and 0.42 um in y (a ninth of the 3.78 um row); the platform's own tracks miss the cells' grid. The core's corner snaps to (17.76, 18.90) um, on both pitches |
+| PLACE_PINS_ARGS | -exclude left:* -exclude right:* | the 48 pins on the top and bottom edges (744 slots), off the edges where the Metal1 rails end on a via stack (below) |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2-5, in place of the platform's 0.05 (with the tracks, a third of the route time in an earlier trial on this machine; not compared here) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.60 | 36.9k um2 of cells in a 102k um2 core; 28 % and 0.50 routed no faster (below) |
 | FILL_CELLS | fill_1 fill_2 | no decap cells |
 | SYNTH_HDL_FRONTEND | slang | the SystemVerilog (typedef enums, always_ff, an included function) |
+
+## Pins and the power ring
+The platform's grid (platforms/ihp-sg13g2/pdn.tcl) puts the ring on TopMetal1/TopMetal2, 5 um wide, 2 um
+apart, 4.5 um off the core: with the core's corner at 17.76 um, the outer ring runs 1.26-6.26 um from the
+die's edge and the inner one 8.26-13.26 um. The Metal1 rails extend to their ring and meet it through a via
+stack with a pad on each of Metal2-5 (Metal5's 1.36-6.16 um by 0.62 um on VDD's rail at y 317.3 um), on the
+left and right edges only: the rails run in x, and on the top and bottom edges only TopMetal1 meets
+TopMetal2. With pins on all four edges the IO placer put ref_clk on Metal3 at x 0-0.72 um, y 317.00-317.20
+um, 0.01 um below VDD's stack: the wire leaving the pin had neither a straight way (the pad) nor room to
+jog before it, and the detailed router's iterations 4-19 (16 of 20, 1.9 minutes of CPU) worked on that one
+Metal3 spacing violation (x 1.06-1.36 um); with the side pins on Metal5 it moved to Metal5's pad. Kept off
+the left and right edges (PLACE_PINS_ARGS), no pin is within reach of a stack, and the router ends at
+iteration 3 with none left.
 
 ## The SDC's budget (flow/constraint.sdc)
 | item | constraint | why |
@@ -60,6 +75,21 @@ Two flops run on ref's falling edge (pfd_en and fb_count's window flag `win`): t
 and to rising-edge flops are timed as such (10 ns).
 
 ## Figures
+Pins on the top and bottom edges, one OpenROAD thread: `SIGNOFF_DIR=build/h7/run1 FLOW_HOME=/opt/orfs/flow
+/usr/bin/time -v python3 flow/flow.py`, 2026-12-24, the tree of commit 9d27133 with flow/config.mk as in
+af9efb4 (route_iterations read afterwards from the run's route json by flow/figures.py as in af9efb4); the
+routed design with OpenRCX parasitics, machine load 4-8 on 8 cores. route 0 after 4 iterations (998, 433,
+332, 0 violations), setup 0.2862 / 1.6502 ns and hold 0.2352 / 0.0712 ns (slow / fast; worst setup
+fb_count's cnt[3] -> cnt[7], worst hold u_rst_fb stage -> rst_out_n), check_setup_warnings 0, antenna_nets 0,
+2899 cells, 37,558 um2 of cells in a 104,564 um2 core. flow_minutes 9.13; the whole script 9:10 wall, 533 s
+user + 13 s system CPU. Detailed routing 7.1 minutes wall (router CPU 6 min 21 s: iterations 0-3 2:07,
+1:59, 1:33, 0:42, with pin access 36 s before them), global routing 47 s (38 s of it pin access), the rest
+~40 s. Before (all four edges; `signoff sim signoff/pll.toml flow --out build/h3/flow`, tree 77d6359-dirty,
+2026-12-23, load 9-19, docs/notes/loop-time.md): 20 iterations, router CPU 7 min 40 s, flow_minutes 12.68,
+about 9 CPU-minutes in all; setup 0.2534 / 1.6397, hold 0.2350 / 0.0711 ns, 2887 cells. The iterations
+0-2 each route the whole block (about 2 minutes of CPU each on one thread) and are now most of the flow;
+their time moves by 30 s from one placement to the next (run2 below), so the flow's CPU is 9-10.5 minutes.
+
 In CI (clean clone of commit a675708, `bash .ci/run`, 2026-12-23, with the band-0 proportional code in the
 logic): route 0, setup 0.2534 / 1.6397 ns and hold 0.2350 / 0.0711 ns (slow / fast), 2887 cells, 37,652 um2 of
 cells in a 104,564 um2 core, flow_minutes 11.98 (beside the other benches' eight ngspice runs).
@@ -115,9 +145,11 @@ band_search, 158 in startup, 125 in fb_count, 111 in pump_code. No row asks for 
 |---|---|---|---|---|
 | rst_n bounded by set_max_delay alone (first run) | 0 | 0.613 / 0.235, 2.299 / 0.071 | 6.5 | no: rst_n was not timed (docs/design-notes.md, Flow 1) |
 | CORE_UTILIZATION 28, PLACE_DENSITY 0.50 | 0 | 0.560 / 0.182, 2.277 / 0.065 | 6.55 (load ~11) | no: 25 % more core, routed no faster |
+| left and right pins on Metal5 (IO_PLACER_H; build/h3/flow_m5) | 0 after 20 iterations | 0.2562 / 0.235, 1.6408 / 0.071 | 17 (heavier load) | no: the violation moved to the stack's Metal5 pad |
+| pins on top and bottom, HOLD_SLACK_MARGIN 0.10 (build/h7/run2, a scratch copy of flow/, 2026-12-24, load 2.5-4) | 0 after 5 iterations | 0.2809 / 0.2953, 1.6481 / 0.1066 | 10.46 (617 + 18 s CPU, router 7 min 14 s) | not yet: hold at fast +35 ps for 5 hold buffers (2904 cells), but its one run took 10.5 minutes; whether the buffers or the placement's spread cost the router's extra 53 s is not known from one run each |
 
 ## Not run
 The kit's LVS (`make lvs` fails as installed) and KLayout DRC of the GDS; metal density fill (USE_FILL off);
 a gate-level simulation of the routed netlist; the typical liberty corner; IR drop (the flow analyses it,
 nothing reads it). The antenna figure is the detailed router's own check. No layout plot of the logic is
-committed yet.
+committed yet. No clean-clone CI run with the pins on the top and bottom edges; no run of the flow on an idle machine.
