@@ -500,9 +500,9 @@ nominal offset. Schematic, cp.sch as committed in 08a2bb6 (MNO/MNU 0.5u, MNBC 1u
 | all | 15.7 / -44.6 (seed 10) | 1 | 15.8 / +42.0 (seed 11) | 1 |
 | switches | 12.8 / -32.9 (10) | 0.81 | 11.0 / +25.5 (13) | 0.72 |
 | dump buffer | 6.2 / +10.1 (11) | 0.28 | 8.8 / +29.1 (11) | 0.59 |
-| pfd | 6.2 / -20.2 (7) | 0.27 | not run | |
+| pfd | 6.2 / -20.2 (7) | 0.27 | 6.6 / +21.6 (11) | 0.34 |
 | rest | 2.9 / -9.8 (11) | 0.12 | not run | |
-| sources | 2.0 / -10.2 (5) | 0.39 | not run | |
+| sources | 2.0 / -10.2 (5) | 0.39 | 1.6 / +10.7 (17) | 0.12 |
 
 Nominal: -4.4 ps at 0.5418 V, +7.2 ps at 0.4075 V; slope 6.22 / 9.44 uA (1.33 / 1.21 x code x I_D/1024).
 The variances add up (0.5418 V: 12.8^2 + 6.2^2 + 6.2^2 + 2.9^2 + 2.0^2 = 246 against 15.7^2 = 246).
