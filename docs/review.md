@@ -76,7 +76,10 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 |---|---|---|
 | M-1 row spe judged on a start-up transient, not in steady state | benches/pfdcp.sp: pfd_en released 0.3 ns after ref's first edge through its 1 kOhm, as the logic does; each step's last two cycles must agree within 1 ps worth at the level's slope (settle_ps), else the step reruns over 8 cycles, else the run fails; each cycle's charge and the dump node's offset printed; the picks tested on planted sequences (tests/test_deck_picks.py: cycle_settle, settle_ps) | settled worst of 20 samples: tt 52.1 ps (seed 11, 0.4075 V; docs/runs/spe_samples_tt.txt), slow 66.8 ps (seed 11, 0.3384 V -40 C; docs/runs/spe_samples_slow.txt), fast: docs/runs/spe_samples_fast.txt; the review's cases settled: tt seed 9 -0.8 ps (was -75.1), slow seed 4 56.7 (was 90.7), fast seed 16 -15.6 (was -105.6, scratch runs); no step needed the 8-cycle rerun, settle_ps <= 0.105 ps; spe_corners 7.8 / 17.2 / 5.6 ps (schematic blocks around the drawn vco's extraction, development runs 2026-12-23/24) |
 | M-2 what sets the settled spread | bench spe_split and scripts/spe_split.py (`make spe-split`, tests/test_spe_split.py): mismatch on one block's MOS at a time, every other device keeping its draw through a grounded copy (an instance with mm_ok=0 does not consume its draws: checked on a three-device deck); 20 tt seeds at two levels (docs/runs/spe_split_tt.txt) | the integral pump's steering switches set the spread (sigma 12.8 of 15.7 ps at 0.5418 V, 11.0 of 15.8 at 0.4075 V; MNO/MNU 10.7, MPO/MPU 10.1), the dump buffer next at high I_D (8.8 ps at 0.4075 V), PFD ~6, sources ~2; switches at 4x area (16.3 ps sigma, the offset without mismatch -4.4 -> -11.9 ps) and the buffer's pair at 4x (level 3 worse, its response peaking 2.47 dB) tried, not kept; doubling I1 leaves the spread in ps (15.7 -> 17.3), so I1 and C1 together would not buy it; the aim of 40 ps is not met: row spe's margin 28 ps at tt (35 %), 13.2 ps at slow (16 %); the next lever is the switches' drive (the two switches of a side crossing at mid-swing) and a dump buffer whose offset stays flat over I_D (pending spe_settled_spread) |
+| M-3 the loop's resistor is a poly resistor; the bandwidth follows rppd | bench model at the crossing ff_wcs (`make crossing-model-ff_wcs`, docs/runs/crossings_ff_wcs_model.txt) reproduces the case; no fix in this landing | open: bw_n12 / bw_n20 3.62 / 3.63 MHz at ff_wcs, R_eff 5.51 kOhm (4.53 at fast); pending crossing_bandwidth |
+| M-4 rj met by 0.3 ps with the proportional code at full scale | no change in this landing | open: rj 11.70 ps at slow (CI of a675708; an estimate from simulated device noise), rj 8.53 ps at ss_cold and 10.24 at ss_bcs (crossing records) |
 | M-5 the integral pump's sink stack has no headroom at slow's low lock points | MNO/MNU 0.5u -> 2u with MNBC 1.4u x 2 (the cascode bias), tried on the sign-off deck at slow (docs/notes/cp.md, 'Sink headroom at slow's low ends') | not kept: it raised the nominal margin to +22 mV but the net charge a cycle at slow 0.3778 V from 0.132 to 0.331 fC (spe ~17 -> 38 ps); at slow 125 C 0.378 V the sink's and cascode's vdss (164 + 148 mV, weak inversion) leave ~67 mV for both margins, so >= 50 mV on each needs other legs; the cell is unchanged: +9.1 mV nominal (-40 C 0.338 V, MNS), +14.1 mV (125 C 0.378 V, MNC), -8.3 mV in the worst slow sample (pending pump_sink_headroom) |
+| M-6 the bandwidth rows rest on the model's PFD sampling delay | not run in this landing | open: no run measures the loop's transfer from the settling run's own edge errors |
 | M-7 code that sets gating figures untested | tests/test_rj_integration.py (noise.py's closed_loop_by_source on canned .noise outputs, hand-worked 14.231 ps; the band from budget.RJ_BAND), test_pump_code_table.py (the table regenerated from the Makefile's inputs, byte for byte), test_budget_units.py (f_L 1e4..1e8 Hz, kappa 1e-10..1e-6 sqrt(s)), test_band_search.py with model/tb_band_search.sv (both end tests at their edges in Icarus); bench logic on the present loop's six tables only, every check counted, end-band tables made from them; each mutation tried once on a scratch copy (docs/notes/mutations.md, rows 28-47) | bench logic 0 failures, 44 runs, 30 of 30 cold starts locked, 0 listed misses (development run, tree b090fb4); the planted band_search_wrong_way 70 failures; every named mutation caught by a new test except f_L given in rad/s (2.07e6 lies inside the range: not refusable by a range, recorded in a test); band_search's fast end one count short escapes bench logic but fails test_band_search |
 | M-8 crossed-corner benches without figures; stale docs | `make crossing-BENCH-CORNER` (scripts/crossings.py, tests/test_crossings.py): one bench at one crossing, its own run folder, record docs/runs/crossings_CORNER_BENCH.txt, bench model among them; the divider's start check counts ring edges after the run's first crossing and asks five periods within 1 % (tests/test_divider_deck.py); pfdcp's levels at ss_cold from slow's -40 C end and at ff_hot from that crossing's own ring records (scripts/pfdcp_levels.py --crossing); the ring's other-end points each from a fresh op (bench ring_hold); charz's dc sweep upward (its op at 1.0 V fails at ss -40 C); the stale lines made true (this file's 'Open' below, 'no layout is drawn') | every bench measured at all four crossings (records of 2026-12-23/24, each naming its tree): ring and ring_hold every row met; divider 0 errors; pfdcp 17.2 / 3.4 / 6.0 / 17.1 ps at ss_cold / ff_hot / ff_wcs / ss_bcs; bench model: ss_bcs every row met; ff_wcs bw_n12 / bw_n20 3.62 / 3.63 MHz and ss_cold 5.08 / 5.09 MHz missed (max 3.5; pending crossing_bandwidth); ff_hot no figure: charz's window ends at 0.470 V, below the preset 0.4835 V, where the ring bench's window reaches 0.668 V (pending crossing_model_ff_hot) |
 | M-9 CI over 45 minutes | bench ring split by row family into ring (the locked rows) and ring_hold (preset_bracket, band_hold) on one include, the pumps only in the window's dc part, their load on vbn in the transients (docs/notes/ring.md); bench loop's settling run paused every 2 reference cycles through ngspice's pipe and ended where its unchanged verdict holds at two successive pauses (tests/test_lock_chunks.py), the runs in lock beside it; pfdcp's three-cycle runs with a breakpoint fixture; bench flow on one thread | development runs on a shared machine: ring 12 runs 30.6 run-minutes (was 6 runs, 117.6), every pick equal to the records; loop tt 12.4 -> 5.7 minutes (settle 98,430 -> 71,324 steps), figures unchanged; pfdcp ~0.83x the old deck's iterations a run; the clean-clone CI: docs/notes/ci-time.md |
