@@ -185,9 +185,10 @@ logic's benches need Icarus Verilog (`.ci/run` installs it when it is missing), 
 OpenROAD flow in `$FLOW_HOME` (`make flow` runs bench flow's script by hand into build/flow). Long sweeps are
 make targets whose results are recorded in docs/runs/ (docs/runs/README.md lists each file, its run and what
 it shows, failures too): `make ring-corners` (the ring bench at every corner and both temperatures),
-`make crossings` (each block's shortest bench at four crossed corners), `make model-sweep` (the model's cold
-start and lock at every N = 12..20 at each corner), `make spe-samples` (row spe's 20 mismatch samples at slow
-and fast), `make pump-code` (regenerates the logic's pump-code table and prints the acquire slot).
+`make crossings` (the benches ring, ring_hold, pfdcp, divider and model at four crossed corners, one bench
+at a time: `make crossing-BENCH-CORNER`), `make model-sweep` (the model's cold
+start and lock at every N = 12..20 at each corner), `make spe-samples` (row spe's 20 mismatch samples at tt, slow
+and fast), `make spe-split` (their settled spread with mismatch on one block at a time), `make pump-code` (regenerates the logic's pump-code table and prints the acquire slot).
 
 ## Files
 
@@ -197,14 +198,14 @@ and fast), `make pump-code` (regenerates the logic's pump-code table and prints 
 | spice/vco.spice, spice/pll.spice | the levels above, hand-written SPICE |
 | layout/vco.tcl, layout/gds_fix.py | the drawn vco (Magic Tcl: leaves delay_cell, cap_bank, bias and the row); the GDS fix adding the rppd resistors' EXTBlock |
 | benches/vcoring.sp | the drawn vco's bench (deck, signoff/vco.toml): the ring's own range, every band at its ends, f_highest |
-| benches/ring.sp | ring bench (deck): window, band coverage and overlap, preset bracket, band hold over temperature |
+| benches/ring.sp, benches/ring_hold.sp, benches/ring_window.inc | ring benches (decks on one include: the circuit and the window's dc part): ring (window, band coverage and overlap), ring_hold (preset bracket, band hold over temperature) |
 | benches/drift.sp, benches/divider_top.sp, benches/pfdcp.sp, benches/bank.sp | drift at fixed vctrl (R-1); the divider at the ring's top speed (R-6); static phase error; the band bank's steps (ac) |
 | benches/charz.py, benches/model.py, benches/noise.py | block characterisation at a corner; bench `model` (fitted loop, cold start); jitter estimate by source |
 | benches/loop.py | loop bench (command): lock (the split), spur, power, the model against the transistors |
 | benches/logic.py | logic bench (command): the self-checking bench around the model and the Icarus reset test |
 | flow/ | the logic's OpenROAD flow (bench flow): flow.py (the one script), config.mk, constraint.sdc, tracks and route settings, one-corner timing (timing.tcl), figures (figures.py) |
 | docs/datasheet.md | the datasheet: pins, conditions, modes and registers, every figure at each corner with its source and run, power and area by block, plots, what was run and what was not |
-| benches/{bias,cp,pfd,vc_preset,divider}.sp | block development decks (run by hand, figures in docs/notes/) |
+| benches/{bias,cp,pfd,vc_preset,divider}.sp, benches/spe_split.sp | block development decks (run by hand or by a make target, figures in docs/notes/ and docs/runs/) |
 | rtl/ | the logic, pll_ctrl (SystemVerilog): startup, fb_count, band_search, pump_code, lock_detect, regs |
 | model/pll_model.sv, model/tb_*.sv, model/run_model.py | the single behavioural model and its benches |
 | pllmeas/ | measurement code of the loop bench (edges, lock, spur, power, device count), with tests |
