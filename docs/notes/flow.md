@@ -147,6 +147,7 @@ band_search, 158 in startup, 125 in fb_count, 111 in pump_code. No row asks for 
 | CORE_UTILIZATION 28, PLACE_DENSITY 0.50 | 0 | 0.560 / 0.182, 2.277 / 0.065 | 6.55 (load ~11) | no: 25 % more core, routed no faster |
 | left and right pins on Metal5 (IO_PLACER_H; build/h3/flow_m5) | 0 after 20 iterations | 0.2562 / 0.235, 1.6408 / 0.071 | 17 (heavier load) | no: the violation moved to the stack's Metal5 pad |
 | pins on top and bottom, HOLD_SLACK_MARGIN 0.10 (build/h7/run2, a scratch copy of flow/, 2026-12-24, load 2.5-4) | 0 after 5 iterations | 0.2809 / 0.2953, 1.6481 / 0.1066 | 10.46 (617 + 18 s CPU, router 7 min 14 s) | not yet: hold at fast +35 ps for 5 hold buffers (2904 cells), but its one run took 10.5 minutes; whether the buffers or the placement's spread cost the router's extra 53 s is not known from one run each |
+| pins on top and bottom, CORE_UTILIZATION 45, PLACE_DENSITY 0.70 (build/h7/run3, scratch copy, 2026-12-24, load 4.5-6) | 0 after 5 iterations | 0.2253 / 0.2236, 1.6307 / 0.0656 | 9.93 (router 6 min 54 s; iteration 0 2 min 38 s) | no: 22 % less core, no faster, every slack smaller |
 
 ## Not run
 The kit's LVS (`make lvs` fails as installed) and KLayout DRC of the GDS; metal density fill (USE_FILL off);
