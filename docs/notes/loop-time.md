@@ -108,7 +108,15 @@ spacing violation between VDD and the ref_clk pin at the die's left edge (x 1.06
 A trial with the left and right pins on Metal5 (IO_PLACER_H, a scratch copy of flow/, not kept) moved the
 same violation to Metal5 and took as many iterations (setup slack 0.2562 / 1.6408 ns, hold unchanged; 17
 minutes under a heavier load). So the flow on one thread is about 9 minutes of CPU; on two threads it took
-8.4 minutes of wall in CI.
+8.4 minutes of wall in CI. With the pins off the left and right edges (PLACE_PINS_ARGS -exclude left:* -exclude
+right:*, flow/config.mk, commit af9efb4) the router ends at iteration 3 with 0 violations: flow_minutes 9.13
+(build/h7/run1, 2026-12-24, load 4-8; docs/notes/flow.md).
+
+The settling run's stop, later: it ends where the verdict holds at two successive pauses (SETTLE_HOLD_PAUSES),
+not at the first that passes, so that the verdict's window is shown to hold: at tt 8 pauses, run 1.3099 us, the
+last window's largest step 0.741 ps against the 1 ps bound (0.84 at the first passing pause), 71,324 steps, 5.7
+run-minutes (`signoff sim signoff/pll.toml loop --corner tt --out build/me/loop_tt`, tree 0f91bb2-dirty,
+2026-12-24, load ~3-6); figures unchanged (power 7.0935 mW, model_agree 2.696 %).
 
 ## Not run
 A clean-clone CI with these changes; the loop at slow and fast before the change (CI's figures stand for it);
