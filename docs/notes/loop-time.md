@@ -115,7 +115,7 @@ right:*, flow/config.mk, commit af9efb4) the router ends at iteration 3 with 0 v
 The settling run's stop, later: it ends where the verdict holds at two successive pauses (SETTLE_HOLD_PAUSES),
 not at the first that passes, so that the verdict's window is shown to hold: at tt 8 pauses, run 1.3099 us, the
 last window's largest step 0.741 ps against the 1 ps bound (0.84 at the first passing pause), 71,324 steps, 5.7
-run-minutes (`signoff sim signoff/pll.toml loop --corner tt --out build/me/loop_tt`, tree 0f91bb2-dirty,
+run-minutes (`signoff sim signoff/pll.toml loop --corner tt --out build/me/loop_tt`, tree 2876b3f-dirty (benches/loop.py and its test as committed in 917c1cb),
 2026-12-24, load ~3-6); figures unchanged (power 7.0935 mW, model_agree 2.696 %).
 
 ## Not run
