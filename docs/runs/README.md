@@ -14,7 +14,7 @@ circuit, bench or model file changed. Views: the drawn vco is Magic's extraction
 | model_sweep_fast.txt | `make model-sweep-fast` | e726ccd-dirty, 2026-12-23 | bench model at fast, every row met (rj 6.95 ps); cold start: all 5 lock, worst 10.617 us (N = 14), worst edge error 2.6 ps (N = 16) |
 | spe_samples_tt.txt | `signoff sim signoff/pll.toml pfdcp --corner tt --samples 20 -j 3` (make spe-samples-tt's form) | 6fe34f0-dirty (pfdcp.sp and cp.sch of 6efe720), 2026-12-23 | row spe's 20 samples on the steady-state deck: worst 52.1 ps (seed 11, 0.4075 V), every sample within 80 ps; without mismatch 7.8 ps |
 | spe_samples_slow.txt | `make spe-samples-slow` (SPE_JOBS=2) | af60cff-dirty, 2026-12-24 | the same at slow in place of tt: worst 66.8 ps (seed 11, 0.3384 V -40 C), every sample within 80 ps (the earlier record's 90.7 ps, seed 4, was an unsettled start: 56.7 ps settled); without mismatch 17.2 ps |
-| spe_samples_fast.txt | `make spe-samples-fast` (SPE_JOBS=5) | FASTTREE | FASTLINE |
+| spe_samples_fast.txt | `make spe-samples-fast` (SPE_JOBS=5) | 7bbe716-dirty, 2026-12-24 | the same at fast: worst 36.7 ps (seed 11, level 4, 125 C end), every sample within 80 ps (the earlier record's 105.6 ps, seed 16, was an unsettled start); without mismatch 5.6 ps; 21 runs 64.1 run-minutes, longest 4.4 (five at once) |
 | spe_split_tt.txt | `python3 scripts/spe_split.py` (make spe-split's command) | 196f50d, 2026-12-24 | row spe's settled spread block by block at tt, 20 seeds, levels 0.5418 and 0.4075 V: the integral pump's switches 12.8 / 11.0 ps sigma of 15.7 / 15.8, the dump buffer 6.2 / 8.8, PFD 6.2 / 6.6, sources 2.0 / 1.6 |
 | crossings_CORNER_BENCH.txt (20 files) | `make crossing-BENCH-CORNER` for BENCH ring, ring_hold, pfdcp, divider, model and CORNER ss_cold (ss 1.14 V -40 C), ff_hot (ff 1.14 V 125 C), ff_wcs (ff 1.26 V -40 C, passives wcs), ss_bcs (ss 1.14 V 125 C, passives bcs) | each file's header, 2026-12-23/24 | ring and ring_hold: every row met at every crossing (worst preset_bracket 4.27 % at ss_cold, band_hold 36.4 mV at ss_bcs); divider 0 errors (ring top 2.15-4.35 GHz); pfdcp 17.2 / 3.4 / 6.0 / 17.1 ps (ff_hot on its own lock range); model: ss_bcs every row met (rj_stretch missed, stretch), ff_wcs bw_n12 / bw_n20 3.62 / 3.63 MHz and ss_cold 5.08 / 5.09 MHz missed, ff_hot no figure (window below the preset) |
 | ring_tt.txt, ring_slow.txt, ring_fast.txt | `signoff sim signoff/pll.toml ring --corner slow,tt,fast` in `make ring-corners`' form | 641ae2e, 2026-12-23 | the ring bench on the drawn vco at each corner and both temperature ends; no row line (three corners in one run), figures per run: worst ring_low 0.195 GHz (fast 125 C), ring_high 1.530 GHz (slow 125 C), overlap 236.8 % (fast 125 C), preset_bracket 4.25 % (slow -40 C), band_hold 42.7 mV (slow 125 C), all within their limits |
