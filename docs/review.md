@@ -74,7 +74,7 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 ## Review after sign-off passed (M-1..M-9: margins, crossings, what the benches judge)
 | finding | test or run that shows the fix | result now |
 |---|---|---|
-| M-1 row spe judged on a start-up transient, not in steady state | benches/pfdcp.sp: pfd_en released 0.3 ns after ref's first edge through its 1 kOhm, as the logic does; each step's last two cycles must agree within 1 ps worth at the level's slope (settle_ps), else the step reruns over 8 cycles, else the run fails; each cycle's charge and the dump node's offset printed; the picks tested on planted sequences (tests/test_deck_picks.py: cycle_settle, settle_ps) | settled worst of 20 samples: tt 52.1 ps (seed 11, 0.4075 V; docs/runs/spe_samples_tt.txt), slow 66.8 ps (seed 11, 0.3384 V -40 C; docs/runs/spe_samples_slow.txt), fast: docs/runs/spe_samples_fast.txt; the review's cases settled: tt seed 9 -0.8 ps (was -75.1), slow seed 4 56.7 (was 90.7), fast seed 16 -15.6 (was -105.6, scratch runs); no step needed the 8-cycle rerun, settle_ps <= 0.105 ps; spe_corners 7.8 / 17.2 / 5.6 ps (schematic blocks around the drawn vco's extraction, development runs 2026-12-23/24) |
+| M-1 row spe judged on a start-up transient, not in steady state | benches/pfdcp.sp: pfd_en released 0.3 ns after ref's first edge through its 1 kOhm, as the logic does; each step's last two cycles must agree within 1 ps worth at the level's slope (settle_ps), else the step reruns over 8 cycles, else the run fails; each cycle's charge and the dump node's offset printed; the picks tested on planted sequences (tests/test_deck_picks.py: cycle_settle, settle_ps) | settled worst of 20 samples: tt 52.1 ps (seed 11, 0.4075 V; docs/runs/spe_samples_tt.txt), slow 66.8 ps (seed 11, 0.3384 V -40 C; docs/runs/spe_samples_slow.txt), fast 36.7 ps (seed 11; docs/runs/spe_samples_fast.txt, make spe-samples-fast); the review's cases settled: tt seed 9 -0.8 ps (was -75.1), slow seed 4 56.7 (was 90.7), fast seed 16 -15.6 (was -105.6, scratch runs); no step needed the 8-cycle rerun, settle_ps <= 0.105 ps; spe_corners 7.8 / 17.2 / 5.6 ps (schematic blocks around the drawn vco's extraction, development runs 2026-12-23/24) |
 | M-2 what sets the settled spread | bench spe_split and scripts/spe_split.py (`make spe-split`, tests/test_spe_split.py): mismatch on one block's MOS at a time, every other device keeping its draw through a grounded copy (an instance with mm_ok=0 does not consume its draws: checked on a three-device deck); 20 tt seeds at two levels (docs/runs/spe_split_tt.txt) | the integral pump's steering switches set the spread (sigma 12.8 of 15.7 ps at 0.5418 V, 11.0 of 15.8 at 0.4075 V; MNO/MNU 10.7, MPO/MPU 10.1), the dump buffer next at high I_D (8.8 ps at 0.4075 V), PFD ~6, sources ~2; switches at 4x area (16.3 ps sigma, the offset without mismatch -4.4 -> -11.9 ps) and the buffer's pair at 4x (level 3 worse, its response peaking 2.47 dB) tried, not kept; doubling I1 leaves the spread in ps (15.7 -> 17.3), so I1 and C1 together would not buy it; the aim of 40 ps is not met: row spe's margin 28 ps at tt (35 %), 13.2 ps at slow (16 %); the next lever is the switches' drive (the two switches of a side crossing at mid-swing) and a dump buffer whose offset stays flat over I_D (pending spe_settled_spread) |
 | M-3 the loop's resistor is a poly resistor; the bandwidth follows rppd | bench model at the crossing ff_wcs (`make crossing-model-ff_wcs`, docs/runs/crossings_ff_wcs_model.txt) reproduces the case; no fix in this landing | open: bw_n12 / bw_n20 3.62 / 3.63 MHz at ff_wcs, R_eff 5.51 kOhm (4.53 at fast); pending crossing_bandwidth |
 | M-4 rj met by 0.3 ps with the proportional code at full scale | no change in this landing | open: rj 11.70 ps at slow (CI of a675708; an estimate from simulated device noise), rj 8.53 ps at ss_cold and 10.24 at ss_bcs (crossing records) |

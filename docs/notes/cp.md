@@ -441,10 +441,11 @@ seed 13 53.3; 20 values 11.4 .. 66.8 ps; every sample within 80 ps; settle_ps <=
 The smallest current-source margin over the 20: -8.3 mV (seed 11, 0.3384 V -40 C); 5 samples below 0.
 Fast with mismatch: 20 samples by scratch runs of this deck (commit 6efe720's benches/pfdcp.sp
 and cells, signoff's header form: mos_ff_mismatch, res/cap/hbt bcs_mismatch, seeds 1..20, one ngspice each,
-build/h1a/scr, 2026-12-24; not make spe-samples-fast, whose record docs/runs/spe_samples_fast.txt is still of
-the deck before): worst 36.7 ps (seed 11, level 4, 0.5393 V 125 C, code 10; dump node 15.6 mV above vctrl
+build/h1a/scr, 2026-12-24): worst 36.7 ps (seed 11, level 4, 0.5393 V 125 C, code 10; dump node 15.6 mV above vctrl
 against 6.8 nominal), then seed 10 24.7, seed 17 21.2, seed 2 18.9; seed 16 15.6 ps (was 105.6, unsettled);
 20 values 7.1 .. 36.7 ps; settle_ps <= 0.038 ps; smallest current-source margin +7.6 mV.
+`make spe-samples-fast SPE_JOBS=5` on the same deck (record docs/runs/spe_samples_fast.txt, tree 7bbe716-dirty,
+2026-12-24) gives the same: worst 36.67 ps (seed 11), 20 values 7.10 .. 36.67 ps.
 Seed 11 is the worst at tt and at slow, and its dump node sits 10-14 mV further above vctrl than nominal at
 both: the dump buffer's offset is the first suspect for the spread (bench spe_split measures it block by
 block).
