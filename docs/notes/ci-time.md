@@ -208,3 +208,32 @@ Not yet run in a clean-clone CI (eight runs on eight cores). The figures of both
 records within numerical noise but for two window-top points (docs/notes/ring.md). scripts/tuning_run.sh
 (make plots) still checks for the ring deck's `set passes = 2` line, gone with the split, and stops there
 until its checks change.
+
+## Clean-clone CI of commit 0564598 (ring split, loop to its verdict, steady-state pfdcp, flow on one thread)
+`bash .ci/run` in a fresh clone with an empty HOME (/work/ci1, HOME a new empty folder), 2026-12-24, the machine
+otherwise idle: green, pll SIGNOFF PASS (28 of 28 spec items, 4 of 4 faults), vco SIGNOFF PASS, **38 min 6 s**
+from `make clean` to the end (45 allowed, 30 the aim). pll's spec phase 1545 s (was 2231 in the CI of 08a2bb6),
+its faults 532 s (was 497). Wall minutes (scripts/run_times.py, printed by the run):
+| bench | runs | run-minutes | longest | CI of 08a2bb6 |
+|---|---|---|---|---|
+| ring | 6 | 16.8 | 3.4 | 117.6 (17.6-22.5 each; ring and ring_hold together then) |
+| ring_hold | 6 | 13.6 | 2.5 | - |
+| pfdcp | 23 | 64.0 | 4.5 | 55.5 |
+| loop | 3 | 31.2 | 11.1 (slow; tt 10.1, fast 10.0) | 54.5 (15.5-19.9) |
+| drift | 6 | 18.4 | 4.6 | 19.8 |
+| model | 3 | 15.9 | 6.2 | 16.5 |
+| flow (one thread) | 1 | 10.8 | 10.8 | 8.4 (two threads) |
+| divider | 3 | 5.8 | 2.1 | 6.6 |
+| logic, bank | 4 | 0.9 | 0.9 | |
+| spec phase in all | 55 | 177.4 | | ~281 |
+| fault bank_keeper_missing (drift) | 6 | 16.9 | 3.7 | |
+| fault bias_rh_decimal (model) | 3 | 12.3 | 4.5 | |
+| vcoring (vco.toml) | 6 | 10.1 | 2.3 | |
+The spec phase is under its ~180 run-minute budget. Over the 10-minute bound in this run: bench loop at slow
+(11.1) and tt (10.1; fast 9.96) and bench flow (10.8). Bench loop runs its settling run and the two runs in lock
+side by side in one slot: in CI each is stretched by the load (settling run at tt 411.8 s of wall for 254.5 s of
+CPU; the runs in lock 317-353 s), and its characterisation before them takes ~3.5 minutes. Bench flow on one
+thread ran 10.7 minutes of its own clock here (9.13 in a run at load 4-8). pfdcp's three-cycle runs cost more in
+CI than the estimate from iterations (64.0 against ~46 run-minutes; 55.5 for the two-cycle deck before). Not
+tried yet: the characterisation of bench loop shared with the in-lock runs' start, the flow's first router
+iterations, pfdcp's secant steps from the nominal run's dt. These stay on signoff/pending (ci_time).
