@@ -222,12 +222,10 @@ def pick_interval(fpre, b):
     return math.exp(lnf[b] - dn / 2), math.exp(lnf[b] + up / 2)
 
 
-def end_lock(runs, t, bands=BANDS):
-    """One end t of a corner: lock points {(M, band): (v, how)}, range (lo, hi, what sets each), checks."""
-    t2 = [x for x in runs if x != t][0]
-    run, oth = runs[t], runs[t2]
-    fp, fp2 = presets(run, bands), presets(oth, bands)
-    lp, picked, checks = {}, [], {"move": 0.0, "hold": 0.0}
+def own_picks(run, t, fp):
+    """The picks of one run at temperature t from its preset frequencies fp: {(M, band): lock v}, the picks
+    [(band, t)] and the largest move difference, each pick and move checked against the run's record."""
+    lp, picked, mv = {}, [], 0.0
     for m in M_RANGE:
         f = m * 2 * F_REF_GHZ
         b = pick(fp, f)
@@ -238,9 +236,21 @@ def end_lock(runs, t, bands=BANDS):
         if d > TOL_MOVE_MV:
             raise ValueError(f"{t} C, M={m}: move {1000 * (v - run['preset_v']):.4f} mV, the record "
                              f"{run[f'move_{tag(m)}_mv']} mV")
-        checks["move"] = max(checks["move"], d)
+        mv = max(mv, d)
         lp[(m, b)] = v
         picked.append((b, t))
+    return lp, picked, mv
+
+
+def end_lock(runs, t, bands=BANDS):
+    """One end t of a corner: lock points {(M, band): (v, how)}, range (lo, hi, what sets each), checks."""
+    t2 = [x for x in runs if x != t][0]
+    run, oth = runs[t], runs[t2]
+    fp, fp2 = presets(run, bands), presets(oth, bands)
+    lp, picked, mv = own_picks(run, t, fp)
+    checks = {"move": mv, "hold": 0.0}
+    for m in M_RANGE:
+        f = m * 2 * F_REF_GHZ
         b2 = pick(fp2, f)
         v2 = lock_v(points(run, b2), f)
         hold = 1000 * min(v2 - run["window_lo_v"], run["window_hi_v"] - v2)
@@ -335,20 +345,8 @@ def own_lock(run, t, bands=BANDS):
     """A run at one temperature t alone (a crossing's ring record): lock points {(M, band): v} of its own
     picks, checked against its picks and moves, and the range those picks allow at t (no run at the other
     end, so no band picked there and held at t)."""
-    fp, lp, picked, mv = presets(run, bands), {}, [], 0.0
-    for m in M_RANGE:
-        f = m * 2 * F_REF_GHZ
-        b = pick(fp, f)
-        if b != int(run[f"pick_{tag(m)}_band"]):
-            raise ValueError(f"{t} C, M={m}: band {b} nearest, the record picked {int(run[f'pick_{tag(m)}_band'])}")
-        v = lock_v(points(run, b), f)
-        d = abs(1000 * (v - run["preset_v"]) - run[f"move_{tag(m)}_mv"])
-        if d > TOL_MOVE_MV:
-            raise ValueError(f"{t} C, M={m}: move {1000 * (v - run['preset_v']):.4f} mV, the record "
-                             f"{run[f'move_{tag(m)}_mv']} mV")
-        mv = max(mv, d)
-        lp[(m, b)] = v
-        picked.append((b, t))
+    fp = presets(run, bands)
+    lp, picked, mv = own_picks(run, t, fp)
     return {"lock": lp, **pick_range(run, picked, {t: fp}, bands), "checks": {"move": mv, "hold": 0.0}}
 
 
