@@ -335,6 +335,25 @@ def block_power_figures(data, vdd, t0, t1, p_total):
     return p
 
 
+def side_by_side(fn, arg_sets, what):
+    """fn(*args) for each of arg_sets in threads of its own, all joined; the first exception of any ends the
+    bench as BenchError naming what ran."""
+    errs = []
+
+    def one(args):
+        try:
+            fn(*args)
+        except Exception as e:          # reported below: the bench fails
+            errs.append(e)
+    ths = [threading.Thread(target=one, args=(a,)) for a in arg_sets]
+    for x in ths:
+        x.start()
+    for x in ths:
+        x.join()
+    if errs:
+        raise BenchError(f"{what} failed: {errs[0]}")
+
+
 def run_ngspice(text, tag, workdir):
     path = workdir / f"{tag}.sp"
     path.write_text(text)
@@ -666,27 +685,18 @@ def inlock_runs(header, netlist, vdd, v0, t_rel, fb_first, buf_delay, band, icod
     Prints each run's figures through log; returns (all counted N and corrected with the right sign, spur of
     the lag run over its last INLOCK_SPUR_CYCLES, its supply power there in W, {block: its supply power there
     in W}). The lag run meters each block's supply (metered_subckt); the run with fb early is the plain deck."""
-    inl, ierr = {}, []
+    inl = {}
     metered = metered_subckt((ROOT / "spice/pll.spice").read_text())
     (workdir / "pll_metered.spice").write_text(metered + "\n")
 
     def inlock(e0):
         tag = f"inlock_{'lag' if e0 > 0 else 'lead'}"
         t_ref0 = fb_first - e0
-        try:
-            dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
-                                          t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
-                                          t_ref0 - buf_delay, metered=metered if e0 > 0 else None), tag, workdir)
-            inl[e0] = (dd, st, wl, t_ref0)
-        except Exception as e:          # reported below: the bench fails
-            ierr.append(e)
-    ths = [threading.Thread(target=inlock, args=(e0,)) for e0 in (+INLOCK_ERR, -INLOCK_ERR)]
-    for x in ths:
-        x.start()
-    for x in ths:
-        x.join()
-    if ierr:
-        raise BenchError(f"a run started in lock failed: {ierr[0]}")
+        dd, st, wl = run_ngspice(deck(header, netlist, vdd, v0, t_rel, t_ref0 - 0.5 / F_REF,
+                                      t_ref0 + (INLOCK_CYCLES + 0.5) / F_REF, tag, band, icode,
+                                      t_ref0 - buf_delay, metered=metered if e0 > 0 else None), tag, workdir)
+        inl[e0] = (dd, st, wl, t_ref0)
+    side_by_side(inlock, [(+INLOCK_ERR,), (-INLOCK_ERR,)], "a run started in lock")
     ok_all, sp, p_w, p_blk = True, None, None, None
     for e0 in (+INLOCK_ERR, -INLOCK_ERR):
         dd, st, wl, t_ref0 = inl[e0]
@@ -902,21 +912,12 @@ def main():
     # the preset level places it (the whole deck runs within ~0.01 % of that run: deck_to_ring_ratio)
     v_a = v_pre
     v_b = v_a - V_STEP if f_pre[band] < f_target else v_a + V_STEP    # frequency rises as vctrl falls
-    cres, cerr = {}, []
+    cres = {}
 
     def char_run(v, tag):
-        try:
-            cres[tag] = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, tag, band, icode), tag,
-                                    workdir)[0]
-        except Exception as e:          # reported below: the bench fails
-            cerr.append(e)
-    ths = [threading.Thread(target=char_run, args=a) for a in ((v_a, "char0"), (v_b, "char1"))]
-    for x in ths:
-        x.start()
-    for x in ths:
-        x.join()
-    if cerr:
-        raise BenchError(f"an open-loop run of the whole deck failed: {cerr[0]}")
+        cres[tag] = run_ngspice(deck(header, netlist, vdd, v, off, off, T_CHAR, tag, band, icode), tag,
+                                workdir)[0]
+    side_by_side(char_run, [(v_a, "char0"), (v_b, "char1")], "an open-loop run of the whole deck")
     open_point(cres["char0"], v_a, off, T_CHAR, "char0")
     open_point(cres["char1"], v_b, off, T_CHAR, "char1")
     t_rel = T_EDGE - 40e-9

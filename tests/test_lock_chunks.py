@@ -387,3 +387,18 @@ def test_hold_garbled_fails(tmp_path, hold):
     run = FakeRun(record(np.zeros(40), T_REF0 + 41 * T), tmp_path)
     with pytest.raises(ValueError):
         lb.settle_until_verdict(run, [T_REF0 + 30 * T], VDD, T_REF0, 0.0, log=lambda s: None, hold=hold)
+
+
+# ---- runs side by side ---------------------------------------------------------------------------------------
+
+def test_side_by_side_runs_each_and_fails_on_any():
+    """Every argument set runs; an exception in any one (first or last) ends it as BenchError naming what ran."""
+    done = []
+    lb.side_by_side(lambda a, b: done.append(a + b), [(1, 2), (10, 20)], "planted")
+    assert sorted(done) == [3, 30]
+    for bad in (0, 1):
+        def fn(k):
+            if k == bad:
+                raise RuntimeError("planted failure")
+        with pytest.raises(lb.BenchError, match="planted runs failed: planted failure"):
+            lb.side_by_side(fn, [(0,), (1,)], "planted runs")
