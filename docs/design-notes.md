@@ -681,7 +681,17 @@ variables.
    5399f8e). Cause: every transient carried both pumps, the pfd and vc_preset (~60 % of a step), and every run
    a second temperature pass. Fix: benches ring and ring_hold by row family, the pumps only in the window's dc
    part, their load on vbn in the transients; 12 runs of 2.1-3.1 minutes (docs/notes/ci-time.md). Run: signoff
-   sim of both benches at tt, slow, fast, 2026-12-24 (tree d380e2d); not yet a clean-clone CI.
+   sim of both benches at tt, slow, fast, 2026-12-24 (tree d380e2d); clean-clone CI of 0564598: ring 16.8 and
+   ring_hold 13.6 run-minutes, longest 3.4.
+6. The settling run stopped at the first pause whose verdict passed, with the verdict's step bound barely met.
+   Seen: the last window's largest step 0.84 / 0.95 / 0.80 ps at tt / slow / fast against 1 ps. Cause: stopping
+   at the first pass judges the window on its threshold; nothing showed the loop held lock. Fix: the verdict
+   must hold at two successive pauses (SETTLE_HOLD_PAUSES), two cycles more. Run: signoff sim loop tt, build/me/
+   loop_tt, 2026-12-24: 8 pauses, last step 0.741 ps, 5.7 run-minutes; CI of 0564598: lock met at every corner.
+7. Three runs over 10 minutes in the clean-clone CI of 0564598 (38 min 6 s, green). Seen: bench loop slow 11.1,
+   tt 10.1; bench flow 10.8. Cause: loop's settling run and its two runs in lock side by side in one slot,
+   stretched by the CI's load (tt settle 411.8 s wall for 254.5 s CPU); the flow on one thread, ~9.5 CPU-minutes.
+   Fix: not made (pending ci_time); docs/notes/ci-time.md names the cuts not tried.
 
 ## Charge pump and pfdcp: lock-range levels, sink cascode headroom
 13. pfdcp judged the pump where the loop does not run. Seen: levels 0.50 / 0.57 / 0.64 V at code 40 (above the
