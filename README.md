@@ -137,7 +137,7 @@ transistors) with the model, not the ring. Random jitter (rj) is an estimate fro
 (benches/noise.py); no noiseless transient gives a jitter figure.
 
 Plots (each named with its run in docs/datasheet.md): docs/plots/lock_tt.png (the settling run at tt with the
-model's edge errors beside it, `make lock` on a fresh clone of commit 2b8926e with an empty HOME, 2026-12-23: 15.7
+model's edge errors beside it, `make lock` on a fresh clone of commit 9720979 with an empty HOME, 2026-12-24: 10
 minutes, row lock_tt met, exit 0; the drawn vco extracted); docs/plots/tuning_tt.png (the ring's tuning curves at
 tt 27 C on the drawn vco, 7 points a band); docs/plots/phase_noise_tt.png and phase_noise_slow.png (phase noise
 by source, an estimate from simulated device noise, bench model in the CI run of commit a675708);
@@ -168,8 +168,8 @@ picture), and `signoff`, the sign-off command. `signoff` judges every row
 of the specification; only its last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that
 failed is on the pending list, signoff/pending, which CI prints).
 
-The main job, the lock at the typical corner (bench `loop` at tt, the split described above, about 8
-minutes on an idle 8-core machine; writes docs/plots/lock_tt.png; it ends 0 exactly when signoff says row lock_tt is met, and prints
+The main job, the lock at the typical corner (bench `loop` at tt, the split described above, about 10
+minutes from a fresh clone on an idle 8-core machine, set-up included; writes docs/plots/lock_tt.png; it ends 0 exactly when signoff says row lock_tt is met, and prints
 signoff's line for the row and the bench's message otherwise):
 
     make lock

@@ -192,8 +192,8 @@ the vco's power.
   --corner tt --at temp=-40`, then scripts/tuning_run.sh at 27 C, 2026-12-23, commit 2b8926e).
 - Lock transient: docs/plots/lock_tt.png, the edge error and vctrl from the 1 ns phase step at N = 20, tt: the
   settling run of bench loop (behavioural ring and dividers fitted at tt, every other block on transistors) with
-  the model's settling beside it (`make lock` on a fresh clone of commit 2b8926e with an empty HOME, 2026-12-23,
-  15.7 minutes, row lock_tt met).
+  the model's settling beside it (`make lock` on a fresh clone of commit 9720979 with an empty HOME, 2026-12-24,
+  10 minutes, row lock_tt met; the settling run ends where its verdict holds at two successive pauses).
 - Phase noise by source: docs/plots/phase_noise_tt.png and docs/plots/phase_noise_slow.png (slow, the worst
   corner for rj), closed loop and free-running by source at 1.0 GHz, an estimate from simulated device noise:
   bench model's noise result in the CI run of commit a675708 (`python3 scripts/plot_phase_noise.py
