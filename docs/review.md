@@ -82,7 +82,7 @@ line says extracted); "CI" is the clean-clone sign-off run of this landing (READ
 | M-6 the bandwidth rows rest on the model's PFD sampling delay | not run in this landing | open: no run measures the loop's transfer from the settling run's own edge errors |
 | M-7 code that sets gating figures untested | tests/test_rj_integration.py (noise.py's closed_loop_by_source on canned .noise outputs, hand-worked 14.231 ps; the band from budget.RJ_BAND), test_pump_code_table.py (the table regenerated from the Makefile's inputs, byte for byte), test_budget_units.py (f_L 1e4..1e8 Hz, kappa 1e-10..1e-6 sqrt(s)), test_band_search.py with model/tb_band_search.sv (both end tests at their edges in Icarus); bench logic on the present loop's six tables only, every check counted, end-band tables made from them; each mutation tried once on a scratch copy (docs/notes/mutations.md, rows 28-47) | bench logic 0 failures, 44 runs, 30 of 30 cold starts locked, 0 listed misses (development run, tree b090fb4); the planted band_search_wrong_way 70 failures; every named mutation caught by a new test except f_L given in rad/s (2.07e6 lies inside the range: not refusable by a range, recorded in a test); band_search's fast end one count short escapes bench logic but fails test_band_search |
 | M-8 crossed-corner benches without figures; stale docs | `make crossing-BENCH-CORNER` (scripts/crossings.py, tests/test_crossings.py): one bench at one crossing, its own run folder, record docs/runs/crossings_CORNER_BENCH.txt, bench model among them; the divider's start check counts ring edges after the run's first crossing and asks five periods within 1 % (tests/test_divider_deck.py); pfdcp's levels at ss_cold from slow's -40 C end and at ff_hot from that crossing's own ring records (scripts/pfdcp_levels.py --crossing); the ring's other-end points each from a fresh op (bench ring_hold); charz's dc sweep upward (its op at 1.0 V fails at ss -40 C); the stale lines made true (this file's 'Open' below, 'no layout is drawn') | every bench measured at all four crossings (records of 2026-12-23/24, each naming its tree): ring and ring_hold every row met; divider 0 errors; pfdcp 17.2 / 3.4 / 6.0 / 17.1 ps at ss_cold / ff_hot / ff_wcs / ss_bcs; bench model: ss_bcs every row met; ff_wcs bw_n12 / bw_n20 3.62 / 3.63 MHz and ss_cold 5.08 / 5.09 MHz missed (max 3.5; pending crossing_bandwidth); ff_hot no figure: charz's window ends at 0.470 V, below the preset 0.4835 V, where the ring bench's window reaches 0.668 V (pending crossing_model_ff_hot) |
-| M-9 CI over 45 minutes | bench ring split by row family into ring (the locked rows) and ring_hold (preset_bracket, band_hold) on one include, the pumps only in the window's dc part, their load on vbn in the transients (docs/notes/ring.md); bench loop's settling run paused every 2 reference cycles through ngspice's pipe and ended where its unchanged verdict holds at two successive pauses (tests/test_lock_chunks.py), the runs in lock beside it; pfdcp's three-cycle runs with a breakpoint fixture; bench flow on one thread | development runs on a shared machine: ring 12 runs 30.6 run-minutes (was 6 runs, 117.6), every pick equal to the records; loop tt 12.4 -> 5.7 minutes (settle 98,430 -> 71,324 steps), figures unchanged; pfdcp ~0.83x the old deck's iterations a run; clean-clone CI of 0564598 (2026-12-24): green, pll and vco SIGNOFF PASS, 38 min 6 s, spec phase 1545 s on 177.4 run-minutes (ring 16.8 + ring_hold 13.6, pfdcp 64.0, loop 31.2); three runs over 10 minutes (loop slow 11.1, tt 10.1; flow 10.8): pending ci_time (docs/notes/ci-time.md) |
+| M-9 CI over 45 minutes | bench ring split by row family into ring (the locked rows) and ring_hold (preset_bracket, band_hold) on one include, the pumps only in the window's dc part, their load on vbn in the transients (docs/notes/ring.md); bench loop's settling run paused every 2 reference cycles through ngspice's pipe and ended where its unchanged verdict holds at two successive pauses (tests/test_lock_chunks.py), the runs in lock beside it; pfdcp's three-cycle runs with a breakpoint fixture; bench flow on one thread | development runs on a shared machine: ring 12 runs 30.6 run-minutes (was 6 runs, 117.6), every pick equal to the records; loop tt 12.4 -> 5.7 minutes (settle 98,430 -> 71,324 steps), figures unchanged; pfdcp ~0.83x the old deck's iterations a run; clean-clone CI of 0564598 (2026-12-24): green, pll and vco SIGNOFF PASS, 38 min 6 s, spec phase 1545 s on 177.4 run-minutes (ring 16.8 + ring_hold 13.6, pfdcp 64.0, loop 31.2); three runs over 10 minutes (loop slow 11.1, tt 10.1; flow 10.8); clean-clone CI of 3228122: green, 43 min 10 s, loop 11.4-13.0 and flow 10.4 minutes a run: pending ci_time (docs/notes/ci-time.md) |
 
 ## Open after this landing (read from the files; each is listed in signoff/pending where it is a row)
 - The development deck benches/vc_preset.sp still pulls the first loop's 66 pF; bench model measures the preset's

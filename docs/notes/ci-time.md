@@ -237,3 +237,10 @@ thread ran 10.7 minutes of its own clock here (9.13 in a run at load 4-8). pfdcp
 CI than the estimate from iterations (64.0 against ~46 run-minutes; 55.5 for the two-cycle deck before). Not
 tried yet: the characterisation of bench loop shared with the in-lock runs' start, the flow's first router
 iterations, pfdcp's secant steps from the nominal run's dt. These stay on signoff/pending (ci_time).
+
+Second clean-clone CI, commit 3228122 (the same benches; bench loop's runs side by side through one helper, the
+lock plot), 2026-12-24: green, pll and vco SIGNOFF PASS, **43 min 10 s**; pll's spec phase 1717 s, its faults 613
+s. Run-minutes: ring 25.3 (longest 5.2), ring_hold 13.8, pfdcp 68.3 (5.2), loop 36.2 (tt 11.7, slow 13.0, fast
+11.4), flow 10.4; 257.8 run-minutes in all under build/signoff/pll (spec and faults). The same decks ran 10-50 %
+longer than in the run before; the cause (the host's speed that hour, or the load) is not isolated. Runs over 10
+minutes: bench loop at every corner and bench flow (pending ci_time).
